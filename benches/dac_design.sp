@@ -1,0 +1,208 @@
+vc_dac and follower design bench
+.include build/header/tt_027C_1v80.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/netlist/vc_dac.sub.spice
+.include build/netlist/follower.sub.spice
+.option method=trap
+
+* supplies
+vdac vdd_dac 0 {vdd}
+vfol vdd_fol 0 {vdd}
+vbuf vdd_buf 0 {vdd}
+
+* control sources
+vhi0 hi0 0 dc 0
+vhi1 hi1 0 dc 0
+vhi2 hi2 0 dc 0
+vlo0 lo0 0 dc 0
+vlo1 lo1 0 dc 0
+vlo2 lo2 0 dc 0
+vlo3 lo3 0 dc 0
+vlo4 lo4a 0 dc 0
+vlo5 lo5 0 dc 0
+vlo6 lo6 0 dc 0
+vf0 f0 0 dc 0
+vf1 f1 0 dc 0
+vf2 f2 0 dc 0
+vf3 f3 0 dc 0
+vf4 f4 0 dc 0
+vf5 f5 0 dc 0
+vf6 f6 0 dc 0
+vf7 f7 0 dc 0
+vf8 f8a 0 dc 0
+vf9 f9 0 dc 0
+vf10 f10 0 dc 0
+vf11 f11 0 dc 0
+vf12 f12 0 dc 0
+vf13 f13 0 dc 0
+vf14 f14 0 dc 0
+vd dither 0 dc 0
+vbp bypassa 0 dc 0
+
+* steps added in the transient only (zero at the operating point)
+vlo4step lo4 lo4a dc 0 pwl(0 0 200n 0 200.1n {-vdd})
+vf8step f8 f8a dc 0 pwl(0 0 1000n 0 1000.1n {-vdd} 1800n {-vdd} 1800.1n 0 2600n 0 2600.1n {-vdd})
+vbpstep bypass bypassa dc 0 pwl(0 0 2200n 0 2200.1n {-vdd})
+
+* kit buffers
+xbhi0 hi0 0 0 vdd_buf vdd_buf bhi0 sky130_fd_sc_hd__buf_2
+xbhi1 hi1 0 0 vdd_buf vdd_buf bhi1 sky130_fd_sc_hd__buf_2
+xbhi2 hi2 0 0 vdd_buf vdd_buf bhi2 sky130_fd_sc_hd__buf_2
+xblo0 lo0 0 0 vdd_buf vdd_buf blo0 sky130_fd_sc_hd__buf_2
+xblo1 lo1 0 0 vdd_buf vdd_buf blo1 sky130_fd_sc_hd__buf_2
+xblo2 lo2 0 0 vdd_buf vdd_buf blo2 sky130_fd_sc_hd__buf_2
+xblo3 lo3 0 0 vdd_buf vdd_buf blo3 sky130_fd_sc_hd__buf_2
+xblo4 lo4 0 0 vdd_buf vdd_buf blo4 sky130_fd_sc_hd__buf_2
+xblo5 lo5 0 0 vdd_buf vdd_buf blo5 sky130_fd_sc_hd__buf_2
+xblo6 lo6 0 0 vdd_buf vdd_buf blo6 sky130_fd_sc_hd__buf_2
+xbf0 f0 0 0 vdd_buf vdd_buf bf0 sky130_fd_sc_hd__buf_2
+xbf1 f1 0 0 vdd_buf vdd_buf bf1 sky130_fd_sc_hd__buf_2
+xbf2 f2 0 0 vdd_buf vdd_buf bf2 sky130_fd_sc_hd__buf_2
+xbf3 f3 0 0 vdd_buf vdd_buf bf3 sky130_fd_sc_hd__buf_2
+xbf4 f4 0 0 vdd_buf vdd_buf bf4 sky130_fd_sc_hd__buf_2
+xbf5 f5 0 0 vdd_buf vdd_buf bf5 sky130_fd_sc_hd__buf_2
+xbf6 f6 0 0 vdd_buf vdd_buf bf6 sky130_fd_sc_hd__buf_2
+xbf7 f7 0 0 vdd_buf vdd_buf bf7 sky130_fd_sc_hd__buf_2
+xbf8 f8 0 0 vdd_buf vdd_buf bf8 sky130_fd_sc_hd__buf_2
+xbf9 f9 0 0 vdd_buf vdd_buf bf9 sky130_fd_sc_hd__buf_2
+xbf10 f10 0 0 vdd_buf vdd_buf bf10 sky130_fd_sc_hd__buf_2
+xbf11 f11 0 0 vdd_buf vdd_buf bf11 sky130_fd_sc_hd__buf_2
+xbf12 f12 0 0 vdd_buf vdd_buf bf12 sky130_fd_sc_hd__buf_2
+xbf13 f13 0 0 vdd_buf vdd_buf bf13 sky130_fd_sc_hd__buf_2
+xbf14 f14 0 0 vdd_buf vdd_buf bf14 sky130_fd_sc_hd__buf_2
+xbd dither 0 0 vdd_buf vdd_buf bd sky130_fd_sc_hd__buf_2
+xbbp bypass 0 0 vdd_buf vdd_buf bbp sky130_fd_sc_hd__buf_2
+
+* blocks
+xdac vdd_dac 0 vi bhi0 bhi1 bhi2 blo0 blo1 blo2 blo3 blo4 blo5 blo6
++ bf0 bf1 bf2 bf3 bf4 bf5 bf6 bf7 bf8 bf9 bf10 bf11 bf12 bf13 bf14 bd bbp vc_dac
+xfol vdd_fol vi vc 0 follower
+* ring stand-in, 1 kohm and 2 pF
+rring vc 0 1k
+cring vc 0 2p
+
+.control
+set num_threads=1
+op
+let supply = v(vdd_dac)
+set vsup = "$&supply"
+set best = 1
+set bestband = 0
+
+* band table at fine codes 0, 8 and 15
+foreach fine 0 8 15
+  foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let hi = floor($b / 8)
+    let lo = $b - 8 * hi
+    foreach k 0 1 2
+      let level = $vsup * ($k >= hi)
+      alter vhi$k dc = $&level
+    end
+    foreach k 0 1 2 3 4 5 6
+      let level = $vsup * ($k >= lo)
+      alter vlo$k dc = $&level
+    end
+    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+      let level = $vsup * ($k >= $fine)
+      alter vf$k dc = $&level
+    end
+    alter vd dc = $vsup
+    alter vbp dc = $vsup
+    op
+    let vib = v(vi)
+    let vcb = v(vc)
+    let idac = -i(vdac)
+    echo "band $b fine $fine vi = $&vib vc = $&vcb idac = $&idac"
+    if $fine = 8
+      let distance = abs(vcb - 0.48)
+      if distance < $best
+        set best = "$&distance"
+        set bestband = $b
+      end
+    end
+  end
+end
+
+* fine unit near 400 MHz
+let hi = floor($bestband / 8)
+let lo = $bestband - 8 * hi
+foreach k 0 1 2
+  let level = $vsup * ($k >= hi)
+  alter vhi$k dc = $&level
+end
+foreach k 0 1 2 3 4 5 6
+  let level = $vsup * ($k >= lo)
+  alter vlo$k dc = $&level
+end
+foreach fine 7 8 9
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let level = $vsup * ($k >= $fine)
+    alter vf$k dc = $&level
+  end
+  op
+  let vinow = v(vi)
+  let vcnow = v(vc)
+  set vi$fine = "$&vinow"
+  set vc$fine = "$&vcnow"
+end
+let step_vi = 500 * ($vi9 - $vi7)
+let step_vc = 500 * ($vc9 - $vc7)
+set fine_step_vc = "$&step_vc"
+echo "band_400 = $bestband"
+echo "vc_400 = $vc8"
+echo "fine_step_vi_mv = $&step_vi"
+echo "fine_step_vc_mv = $&step_vc"
+
+* transients from band 12, fine 8: lo4 on, fine8 on and off, bypass low, fine8 on
+foreach k 0 1 2
+  let level = $vsup * ($k >= 1)
+  alter vhi$k dc = $&level
+end
+foreach k 0 1 2 3 4 5 6
+  let level = $vsup * ($k >= 4)
+  alter vlo$k dc = $&level
+end
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let level = $vsup * ($k >= 8)
+  alter vf$k dc = $&level
+end
+tran 0.5n 4000n 0 2n
+
+meas tran vi_a find v(vi) at=195n
+meas tran vi_b find v(vi) at=990n
+let level = vi_a + 0.632 * (vi_b - vi_a)
+meas tran t_coarse when v(vi)=$&level rise=1 from=200n
+let tau_coarse_ns = (t_coarse - 200.1e-9) * 1e9
+let coarse_step = 1000 * (vi_b - vi_a)
+echo "coarse_step_vi_mv = $&coarse_step"
+echo "tau_coarse_ns = $&tau_coarse_ns"
+
+meas tran vi_c find v(vi) at=1790n
+let level = vi_b + 0.632 * (vi_c - vi_b)
+meas tran t_fast when v(vi)=$&level rise=1 from=1000n
+let tau_fine_fast_ns = (t_fast - 1000.1e-9) * 1e9
+echo "tau_fine_bypass_ns = $&tau_fine_fast_ns"
+
+meas tran vc_before find v(vc) at=2195n
+meas tran vc_max max v(vc) from=2200n to=2595n
+meas tran vc_min min v(vc) from=2200n to=2595n
+let bypass_step_mv = 1000 * max(abs(vc_max - vc_before), abs(vc_min - vc_before))
+let bypass_units = bypass_step_mv / $fine_step_vc
+echo "bypass_step_vc_mv = $&bypass_step_mv"
+echo "bypass_step_fine_units = $&bypass_units"
+
+meas tran vi_d find v(vi) at=2595n
+meas tran vi_e find v(vi) at=3995n
+let level = vi_d + 0.632 * (vi_e - vi_d)
+meas tran t_track when v(vi)=$&level rise=1 from=2600n
+let tau_fine_track_ns = (t_track - 2600.1e-9) * 1e9
+echo "tau_fine_tracking_ns = $&tau_fine_track_ns"
+
+meas tran idac avg i(vdac) from=100n to=4000n
+meas tran ifol avg i(vfol) from=100n to=4000n
+let power_dac_mw = -1000 * idac * $vsup
+let current_follower_ma = -1000 * ifol
+echo "power_dac_mw = $&power_dac_mw"
+echo "current_follower_ma = $&current_follower_ma"
+.endc
+.end

@@ -1,0 +1,100 @@
+"""Closed-loop runs: the behavioural loop, and the transistor loop from measured preset codes."""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from pll import behavioural, loopdeck, measure
+
+RELEASE_EDGE = 15          # reference edge at which the logic releases the divider and enters the middle gear
+START_ERROR = 200e-12      # feedback late by this much at the first compared edge
+LOCK_HOLD_CYCLES = 32
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def run_ngspice(deck_text, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    started = time.process_time()
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    cpu = _child_cpu() - started
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "simulation interrupted" in text.lower() or "\nerror" in text.lower():
+        raise RunError(f"ngspice failed on {deck}; see {log}")
+    return cpu
+
+
+def _child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def aligned_shift(fb_edges, shift_after=RELEASE_EDGE, start_error=START_ERROR):
+    """Stretch of one reference period after shift_after so that the next edge leads fb by start_error."""
+    nominal = loopdeck.reference_edges(shift_after + 2)[-1]
+    later = [edge for edge in fb_edges if edge - start_error >= nominal]
+    if not later:
+        raise RunError("the probe run shows no feedback edge after the release")
+    return later[0] - start_error - nominal
+
+
+def lock_figures(time_axis, traces, release_time, period):
+    """Figures of a lock run from its traces (reference, feedback and lock flag)."""
+    reference = measure.edges(time_axis, traces["ref"], 0.9)
+    feedback = measure.edges(time_axis, traces["fb"], traces["fb"].max() / 2)
+    compared = reference[reference > release_time]
+    errors = measure.phase_errors(compared, feedback)
+    held = measure.held_from(time_axis, traces["lock"], LOCK_HOLD_CYCLES * period, threshold=traces["lock"].max() / 2 if traces["lock"].max() > 0 else 0.5)
+    figures = {"locked": 0 if held is None else 1, "first_error_ps": errors[0] * 1e12}
+    if held is not None:
+        figures["settle_us"] = (held - release_time) * 1e6
+        inside = compared >= held
+        figures["lock_error_pp_ps"] = measure.peak_to_peak(errors[inside]) * 1e12
+    return figures, compared, errors
+
+
+def behavioural_run(folder, ratio=8, band=20, code=8 << 10, stop=3e-6):
+    library = Path("build/cosim/pll_logic_cosim.so").resolve()
+    if not library.exists():
+        raise RunError(f"{library} is missing; run make cosim")
+    data = "traces.txt"
+    probe_edges = loopdeck.reference_edges(RELEASE_EDGE + 4)
+    cpu = run_ngspice(behavioural.deck(library, ratio, band, code, probe_edges, probe_edges[-1], data), folder, "probe")
+    t, traces = measure.read_columns(folder / data, behavioural.TRACES)
+    shift = aligned_shift(measure.edges(t, traces["fb"], 0.5))
+    count = int(stop / loopdeck.REFERENCE_PERIOD) + 2
+    edges = loopdeck.reference_edges(count, RELEASE_EDGE, shift)
+    cpu += run_ngspice(behavioural.deck(library, ratio, band, code, edges, stop, data), folder, "lock")
+    t, traces = measure.read_columns(folder / data, behavioural.TRACES)
+    release = loopdeck.reference_edges(RELEASE_EDGE + 1)[-1]
+    figures, compared, errors = lock_figures(t, traces, release, loopdeck.REFERENCE_PERIOD)
+    figures["cpu_s"] = cpu
+    np.savetxt(folder / "errors.txt", np.column_stack([compared, errors]))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("which", choices=["behavioural"])
+    parser.add_argument("--folder", default="build/loop")
+    parser.add_argument("--stop-us", type=float, default=3.0)
+    arguments = parser.parse_args(argv)
+    figures = behavioural_run(Path(arguments.folder) / arguments.which, stop=arguments.stop_us * 1e-6)
+    for name, value in figures.items():
+        print(f"model.{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=clk}
+C {ipin.sym} -400 -260 0 0 {name=p2 lab=ratio0}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=ratio1}
+C {ipin.sym} -400 -180 0 0 {name=p4 lab=rst_b}
+C {opin.sym} -400 -140 0 0 {name=p5 lab=fb}
+C {opin.sym} -400 -100 0 0 {name=p6 lab=mod_clk}
+C {opin.sym} -400 -60 0 0 {name=p7 lab=state0}
+C {opin.sym} -400 -20 0 0 {name=p8 lab=state1}
+C {opin.sym} -400 20 0 0 {name=p9 lab=state2}
+C {iopin.sym} -400 60 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -400 100 0 0 {name=p11 lab=vss}
+T {ratio decode} -100 -380 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_1.sym} 0 -300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 -300 0 0 {name=l12 sig_type=std_logic lab=ratio1}
+C {lab_pin.sym} 40 -300 0 1 {name=l13 sig_type=std_logic lab=take_p0}
+C {sky130_stdcells/or2_1.sym} 0 -160 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -60 -180 0 0 {name=l14 sig_type=std_logic lab=ratio0}
+C {lab_pin.sym} -60 -140 0 0 {name=l15 sig_type=std_logic lab=ratio1}
+C {lab_pin.sym} 60 -160 0 1 {name=l16 sig_type=std_logic lab=take_p1}
+T {ratio 3 divides by 4} -60 -90 0 0 0.2 0.2 {}
+T {divide by 2, 3 or 4} 260 -380 0 0 0.3 0.3 {}
+C {sky130_stdcells/a22oi_1.sym} 300 -200 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 220 -260 0 0 {name=l17 sig_type=std_logic lab=p0}
+C {lab_pin.sym} 220 -220 0 0 {name=l18 sig_type=std_logic lab=take_p0}
+C {lab_pin.sym} 220 -180 0 0 {name=l19 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 220 -140 0 0 {name=l20 sig_type=std_logic lab=take_p1}
+C {lab_pin.sym} 380 -200 0 1 {name=l21 sig_type=std_logic lab=p0_next}
+C {sky130_stdcells/dfrtp_1.sym} 600 -280 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 510 -300 0 0 {name=l22 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 510 -280 0 0 {name=l23 sig_type=std_logic lab=p0_next}
+C {lab_pin.sym} 510 -260 0 0 {name=l24 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 690 -300 0 1 {name=l25 sig_type=std_logic lab=p0}
+C {sky130_stdcells/dfrtp_1.sym} 600 -120 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 510 -140 0 0 {name=l26 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 510 -120 0 0 {name=l27 sig_type=std_logic lab=p0}
+C {lab_pin.sym} 510 -100 0 0 {name=l28 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 690 -140 0 1 {name=l29 sig_type=std_logic lab=p1}
+C {sky130_stdcells/buf_2.sym} 900 -300 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 860 -300 0 0 {name=l30 sig_type=std_logic lab=p0}
+C {lab_pin.sym} 940 -300 0 1 {name=l31 sig_type=std_logic lab=fb}
+T {johnson pair on falling clk} 260 20 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_1.sym} 300 120 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 260 120 0 0 {name=l32 sig_type=std_logic lab=j1}
+C {lab_pin.sym} 340 120 0 1 {name=l33 sig_type=std_logic lab=j0_next}
+C {sky130_stdcells/dfrtn_1.sym} 600 100 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 510 80 0 0 {name=l34 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 510 100 0 0 {name=l35 sig_type=std_logic lab=j0_next}
+C {lab_pin.sym} 510 120 0 0 {name=l36 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 690 80 0 1 {name=l37 sig_type=std_logic lab=j0}
+C {sky130_stdcells/dfrtn_1.sym} 600 260 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 510 240 0 0 {name=l38 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 510 260 0 0 {name=l39 sig_type=std_logic lab=j0}
+C {lab_pin.sym} 510 280 0 0 {name=l40 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 690 240 0 1 {name=l41 sig_type=std_logic lab=j1}
+T {gray lsb on rising clk} 260 380 0 0 0.3 0.3 {}
+C {sky130_stdcells/xnor2_1.sym} 300 480 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 240 460 0 0 {name=l42 sig_type=std_logic lab=j0}
+C {lab_pin.sym} 240 500 0 0 {name=l43 sig_type=std_logic lab=j1}
+C {lab_pin.sym} 360 480 0 1 {name=l44 sig_type=std_logic lab=g0_next}
+C {sky130_stdcells/dfrtp_1.sym} 600 480 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 510 460 0 0 {name=l45 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 510 480 0 0 {name=l46 sig_type=std_logic lab=g0_next}
+C {lab_pin.sym} 510 500 0 0 {name=l47 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 690 460 0 1 {name=l48 sig_type=std_logic lab=g0}
+T {outputs} 880 20 0 0 0.3 0.3 {}
+C {sky130_stdcells/buf_2.sym} 1000 100 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 960 100 0 0 {name=l49 sig_type=std_logic lab=j1}
+C {lab_pin.sym} 1040 100 0 1 {name=l50 sig_type=std_logic lab=mod_clk}
+C {sky130_stdcells/buf_2.sym} 1000 200 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 960 200 0 0 {name=l51 sig_type=std_logic lab=j1}
+C {lab_pin.sym} 1040 200 0 1 {name=l52 sig_type=std_logic lab=state2}
+C {sky130_stdcells/buf_2.sym} 1000 300 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 960 300 0 0 {name=l53 sig_type=std_logic lab=j0}
+C {lab_pin.sym} 1040 300 0 1 {name=l54 sig_type=std_logic lab=state1}
+C {sky130_stdcells/buf_2.sym} 1000 400 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 960 400 0 0 {name=l55 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 1040 400 0 1 {name=l56 sig_type=std_logic lab=state0}

@@ -1,13 +1,25 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+export PDK_ROOT PDK
 PYTHON ?= python3
+CORNER ?= tt_027C_1v80
 
+CELLS := delay_cell follower vc_dac prop phase_ls div_tspc div_count bbpd ref_buf por
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_loop.sv rtl/pll_fine_path.sv rtl/pll_logic.sv
 COSIM := build/cosim/pll_logic_cosim.so
 
-.PHONY: all cosim netlist typ test clean
+.PHONY: all netlist cosim test typ corners behavioural model budget step layout datasheet clean
 
-all: cosim netlist
+all: netlist cosim
+
+netlist: $(NETLISTS)
+
+# xschem wants a settings folder under HOME, and a memory undo buffer when several run together
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/netlist $<
+	test -s $@
 
 cosim: $(COSIM)
 
@@ -18,6 +30,22 @@ $(COSIM): $(RTL) rtl/cosim/pll_logic_cosim.sv
 	cd build/cosim && ngspice vlnggen -- -Wno-fatal --top-module pll_logic_cosim \
 		$(addprefix $(CURDIR)/,$(RTL)) $(CURDIR)/rtl/cosim/pll_logic_cosim.sv > vlnggen.log 2>&1
 	mv build/cosim/.so $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+behavioural: cosim
+	$(PYTHON) -m pll.loop behavioural
+
+typ: all
+	signoff sim signoff/pll.toml loop --corner tt_027C_1v80
+
+corners: all
+	for corner in tt_027C_1v80 ss_100C_1v71 ff_n40C_1v89; do \
+		signoff sim signoff/pll.toml loop --corner $$corner || exit 1; done
+
+model budget step layout datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build

@@ -87,9 +87,20 @@ op
 let supply = v(vdd_dac)
 set vsup = "$&supply"
 set best = 1
+* vc expected at 400 MHz, linear over 150 to 530 MHz at 0.25 to 0.6 V
+set vc_target = 0.48
 set bestband = 0
 
 * band table at fine codes 0, 8 and 15
+setplot const
+let vi0 = vector(32)
+let vi8 = vector(32)
+let vi15 = vector(32)
+let vc0 = vector(32)
+let vc8 = vector(32)
+let vc15 = vector(32)
+let idac8 = vector(32)
+let inet8 = vector(32)
 foreach fine 0 8 15
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     let hi = floor($b / 8)
@@ -109,12 +120,20 @@ foreach fine 0 8 15
     alter vd dc = $vsup
     alter vbp dc = $vsup
     op
-    let vib = v(vi)
-    let vcb = v(vc)
-    let idac = -i(vdac)
-    echo "band $b fine $fine vi = $&vib vc = $&vcb idac = $&idac"
+    if $fine = 0
+      let const.vi0[$b] = v(vi)
+      let const.vc0[$b] = v(vc)
+    end
+    if $fine = 15
+      let const.vi15[$b] = v(vi)
+      let const.vc15[$b] = v(vc)
+    end
     if $fine = 8
-      let distance = abs(vcb - 0.48)
+      let const.vi8[$b] = v(vi)
+      let const.vc8[$b] = v(vc)
+      let const.idac8[$b] = -i(vdac)
+      let const.inet8[$b] = abs(@r.xdac.xrl.x0.rbody[i])
+      let distance = abs(v(vc) - $vc_target)
       if distance < $best
         set best = "$&distance"
         set bestband = $b
@@ -122,6 +141,30 @@ foreach fine 0 8 15
     end
   end
 end
+
+echo "band vi_fine0 vi_fine8 vi_fine15 vc_fine0 vc_fine8 vc_fine15 idac_fine8"
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let row = vector(7)
+  let row[0] = const.vi0[$b]
+  let row[1] = const.vi8[$b]
+  let row[2] = const.vi15[$b]
+  let row[3] = const.vc0[$b]
+  let row[4] = const.vc8[$b]
+  let row[5] = const.vc15[$b]
+  let row[6] = const.idac8[$b]
+  echo "$b $&row"
+end
+
+* overlap of adjacent bands in percent of a band step
+let overlap = 100 * (const.vc15[0,30] - const.vc0[1,31]) / (const.vc0[1,31] - const.vc0[0,30])
+let overlap_min = minimum(overlap)
+let overlap_max = maximum(overlap)
+let vc_low = const.vc8[0]
+let vc_high = const.vc8[31]
+echo "vc_band0_fine8 = $&vc_low"
+echo "vc_band31_fine8 = $&vc_high"
+echo "overlap_min_pct = $&overlap_min"
+echo "overlap_max_pct = $&overlap_max"
 
 * fine unit near 400 MHz
 let hi = floor($bestband / 8)
@@ -149,11 +192,15 @@ let step_vi = 500 * ($vi9 - $vi7)
 let step_vc = 500 * ($vc9 - $vc7)
 set fine_step_vc = "$&step_vc"
 echo "band_400 = $bestband"
+let power_network_mw = 1000 * $vsup * const.inet8[$bestband]
+let power_total_mw = 1000 * $vsup * const.idac8[$bestband]
+echo "power_network_band400_mw = $&power_network_mw"
+echo "power_dac_band400_mw = $&power_total_mw"
 echo "vc_400 = $vc8"
 echo "fine_step_vi_mv = $&step_vi"
 echo "fine_step_vc_mv = $&step_vc"
 
-* transients from band 12, fine 8: lo4 on, fine8 on and off, bypass low, fine8 on
+* transients from band 12, fine 8
 foreach k 0 1 2
   let level = $vsup * ($k >= 1)
   alter vhi$k dc = $&level
@@ -202,7 +249,7 @@ meas tran idac avg i(vdac) from=100n to=4000n
 meas tran ifol avg i(vfol) from=100n to=4000n
 let power_dac_mw = -1000 * idac * $vsup
 let current_follower_ma = -1000 * ifol
-echo "power_dac_mw = $&power_dac_mw"
+echo "power_dac_band12_tran_mw = $&power_dac_mw"
 echo "current_follower_ma = $&current_follower_ma"
 .endc
 .end

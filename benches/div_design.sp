@@ -14,7 +14,15 @@ vgnd vss 0 0
 * oscillator phase through a kit inverter
 vsrc src 0 pulse(0 {vdd} 0 40p 40p 1.21n 2.5n)
 xdrv src vss vss vdd vdd osc sky130_fd_sc_hd__clkinv_2
+
+* wire estimates
 cosc osc 0 10f
+cq q 0 5f
+cfb fb 0 5f
+cmod mod_clk 0 5f
+cs0 state0 0 5f
+cs1 state1 0 5f
+cs2 state2 0 5f
 
 * logic controls through kit buffers
 vr0 r0_in 0 0
@@ -26,7 +34,6 @@ xbrst rst_in vss vss vdd vdd rst_b sky130_fd_sc_hd__buf_1
 
 xtspc osc q qb vdd_div vss div_tspc
 xcount q ratio0 ratio1 rst_b fb mod_clk state0 state1 state2 vdd_div vss div_count
-cq q 0 5f
 
 * next stages
 xpd_clk fb vss vss vss vdd vdd pd_q sky130_fd_sc_hd__dfxtp_1
@@ -35,25 +42,33 @@ xmod mod_clk vss vss vss vdd vdd mod_q sky130_fd_sc_hd__dfxtp_1
 xsync0 vss state0 vss vss vdd vdd sync0 sky130_fd_sc_hd__dfxtp_1
 xsync1 vss state1 vss vss vdd vdd sync1 sky130_fd_sc_hd__dfxtp_1
 xsync2 vss state2 vss vss vdd vdd sync2 sky130_fd_sc_hd__dfxtp_1
-cfb fb 0 5f
-cmod mod_clk 0 5f
-cs0 state0 0 5f
-cs1 state1 0 5f
-cs2 state2 0 5f
 
 .control
 set num_threads=1
+setplot const
 let fails = 0
 
-foreach f FREQS
-  foreach r 0 1 2 3
+* runs coded as oscillator MHz times ten plus ratio code
+foreach run 8000 8001 8002 8003 1002 4002 12001 16001 20001 24001
+    let fmhz = floor($run/10)
+    let code = $run - 10*fmhz
+    set f = "$&fmhz"
+    set r = "$&code"
 
     * stimulus
     let vs = vsupply
     let per = 1/($f*1e6)
     let hi = per/2 - 40p
     let trel = 3.3*per
-    let stop = trel + 92*per
+    let n = 4 + 2*$r
+    if $r gt 2
+      let n = 8
+    end
+    let span = 9*n
+    if span lt 48
+      let span = 48
+    end
+    let stop = trel + (span + 8)*per
     let step = per/50
     let r1v = vs*floor($r/2)
     let r0v = vs*($r - 2*floor($r/2))
@@ -63,11 +78,6 @@ foreach f FREQS
     alter vr1 dc = $&r1v
     tran $&step $&stop 0 $&step
 
-    let per = 1/($f*1e6)
-    let n = 4 + 2*$r
-    if $r gt 2
-      let n = 8
-    end
     let vh = 0.5*vsupply
     let ok = 1
 
@@ -79,7 +89,7 @@ foreach f FREQS
     meas tran tq1 when v(q)=$&vh rise=1 td=$&trst
     meas tran tfb1 when v(fb)=$&vh rise=1
     let latency = 1 + floor((tfb1 - tq1)/(2*per))
-    let fb_delay = tfb1 - tq1 - (latency - 1)*2*per
+    let fb_delay_ps = 1e12*(tfb1 - tq1 - (latency - 1)*2*per)
     if tq1 lt -1
       let ok = 0
     end
@@ -139,7 +149,8 @@ foreach f FREQS
     * gray sequence sampled at every clk edge
     let tg = tfb1 + 4*per
     let gray_errors = 0
-    let gray_seq = 0
+    let gray_first = 0
+    let gray_next = 0
     let prev = -1
     let k = 1
     while k le 24
@@ -155,8 +166,13 @@ foreach f FREQS
       let b1 = abs(g1 - g2)
       let b0 = abs(g0 - b1)
       let bin = 4*g2 + 2*b1 + b0
-      if k le 8
-        let gray_seq = 10*gray_seq + 4*g2 + 2*g1 + g0
+      if k le 4
+        let gray_first = 10*gray_first + 4*g2 + 2*g1 + g0
+      end
+      if k gt 4
+        if k le 8
+          let gray_next = 10*gray_next + 4*g2 + 2*g1 + g0
+        end
       end
       if k gt 1
         let e1 = abs(bin - prev - 1)
@@ -181,23 +197,23 @@ foreach f FREQS
     meas tran idd avg i(vdut) from=$&tfb1 to=$&tcur
     let idd_ua = -1e6*idd
 
-    if ok lt 1
-      let fails = fails + 1
-    end
     echo "count_ok_f{$f}_r{$r} = $&ok"
     echo "fb_div_f{$f}_r{$r} = $&fb_div"
     echo "fb_period_min_f{$f}_r{$r} = $&pmin"
     echo "fb_period_max_f{$f}_r{$r} = $&pmax"
     echo "first_fb_clk_cycles_f{$f}_r{$r} = $&latency"
-    echo "clk_to_fb_ps_f{$f}_r{$r} = $&fb_delay"
+    echo "clk_to_fb_ps_f{$f}_r{$r} = $&fb_delay_ps"
     echo "mod_div_f{$f}_r{$r} = $&mod_div"
     echo "state0_div_f{$f}_r{$r} = $&state0_div"
     echo "state1_div_f{$f}_r{$r} = $&state1_div"
     echo "gray_errors_f{$f}_r{$r} = $&gray_errors"
-    echo "gray_seq_f{$f}_r{$r} = $&gray_seq"
+    echo "gray_first_f{$f}_r{$r} = $&gray_first"
+    echo "gray_next_f{$f}_r{$r} = $&gray_next"
     echo "idd_ua_f{$f}_r{$r} = $&idd_ua"
+    set passed = "$&ok"
     destroy $curplot
-  end
+    setplot const
+    let fails = fails + 1 - $passed
 end
 echo "count_failures = $&fails"
 .endc

@@ -47,7 +47,12 @@ while gear < 4
   meas tran ihi avg i(vsense) from=$&rise+15n to=$&rise+19.5n
   meas tran ilo avg i(vsense) from=$&fall+15n to=$&fall+19.5n
   meas tran vhold5 avg v(vc) from=$&rise+4.9n to=$&rise+5.1n
-  meas tran tedge when v(bb)=0.9 rise=1 from=$&rise-2n
+  let early = rise - 80n
+  meas tran vearly avg v(vc) from=$&early+15n to=$&early+19.5n
+  meas tran qrise integ i(vsense) from=$&rise to=$&rise+5n
+  meas tran qfall integ i(vsense) from=$&fall to=$&fall+5n
+  let before = rise - 2n
+  meas tran tedge when v(bb)=0.9 rise=1 from=$&before
   meas tran vmin_r min v(vc) from=$&rise to=$&rise+3n
   meas tran vmax_r max v(vc) from=$&rise to=$&rise+3n
   meas tran vmin_f min v(vc) from=$&fall to=$&fall+3n
@@ -64,8 +69,8 @@ while gear < 4
     echo gear$&gear unit_current_uA = $&unit_ua
     let v10 = vlo + 0.1*(vhi - vlo)
     let v90 = vlo + 0.9*(vhi - vlo)
-    meas tran t10 when v(vc)=$&v10 rise=1 from=$&rise
-    meas tran t90 when v(vc)=$&v90 rise=1 from=$&rise
+    meas tran t10 when v(vc)=$&v10 rise=1 from=$&tedge
+    meas tran t90 when v(vc)=$&v90 rise=1 from=$&tedge
     let settle_10_90 = (t90 - t10)*1e12
     let edge_to_90 = (t90 - tedge)*1e12
     let hold_ratio = (vhold5 - vlo)/(vhi - vlo)
@@ -73,6 +78,12 @@ while gear < 4
     echo gear$&gear edge_to_90_ps = $&edge_to_90
     echo gear$&gear step_at_5ns_fraction = $&hold_ratio
   end
+  let drift = (vearly - vhi)*1e6
+  echo gear$&gear shift_drift_uV = $&drift
+  let extra_rise = (qrise - ihi*5n)*1e15
+  let extra_fall = (qfall - ilo*5n)*1e15
+  echo gear$&gear charge_error_rise_fC = $&extra_rise
+  echo gear$&gear charge_error_fall_fC = $&extra_fall
   let glitch_rise_low = (vmin_r - vlo)*1e6
   let glitch_rise_high = (vmax_r - vhi)*1e6
   let glitch_fall_low = (vmin_f - vlo)*1e6
@@ -85,5 +96,15 @@ while gear < 4
 end
 let supply_ua = -idd*1e6
 echo supply_current_uA = $&supply_ua
+
+* headroom, middle and acquisition rest units at vc 0.25 to 0.7 V
+dc vfollow 0.25 0.75 0.05
+meas dc i025 find i(vsense) at=0.25
+meas dc i045 find i(vsense) at=0.45
+meas dc i070 find i(vsense) at=0.7
+let ratio_low = i025/i045
+let ratio_high = i070/i045
+echo headroom_current_ratio_vc0v25 = $&ratio_low
+echo headroom_current_ratio_vc0v7 = $&ratio_high
 .endc
 .end

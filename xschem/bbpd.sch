@@ -1,4 +1,4 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
@@ -124,6 +124,7 @@ C {lab_pin.sym} 820 70 0 0 {name=l85 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 780 100 0 0 {name=l86 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 820 130 0 0 {name=l87 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 820 100 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {small, keeps oa and ob light} 840 136 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 100 0 0 {name=Mlb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1060 70 0 0 {name=l89 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 1020 100 0 0 {name=l90 sig_type=std_logic lab=oa}
@@ -134,6 +135,7 @@ C {lab_pin.sym} 820 -10 0 0 {name=l93 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 780 -40 0 0 {name=l94 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 820 -70 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -40 0 0 {name=l96 sig_type=std_logic lab=vdd}
+T {restores the high side} 840 -4 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -40 0 0 {name=Mpb L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1060 -10 0 0 {name=l97 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 1020 -40 0 0 {name=l98 sig_type=std_logic lab=oa}
@@ -187,6 +189,7 @@ C {sky130_stdcells/nor2_1.sym} 1800 0 0 0 {name=x_late VGND=vss VNB=vss VPB=vdd 
 C {lab_pin.sym} 1740 -20 0 0 {name=l133 sig_type=std_logic lab=clear}
 C {lab_pin.sym} 1740 20 0 0 {name=l134 sig_type=std_logic lab=late_b}
 C {lab_pin.sym} 1860 0 0 0 {name=l135 sig_type=std_logic lab=late}
+T {holds the decision until the next rising ref} 1840 36 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 1800 200 0 0 {name=x_late_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1740 180 0 0 {name=l136 sig_type=std_logic lab=set}
 C {lab_pin.sym} 1740 220 0 0 {name=l137 sig_type=std_logic lab=late}
@@ -195,6 +198,7 @@ T {retime on falling ref} 2000 -80 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkinv_1.sym} 2100 400 0 0 {name=x_clk VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2060 400 0 0 {name=l139 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2140 400 0 0 {name=l140 sig_type=std_logic lab=clk_fall}
+T {unit drive, two flop clocks} 2140 436 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 2100 0 0 0 {name=x_bb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2010 -10 0 0 {name=l141 sig_type=std_logic lab=clk_fall}
 C {lab_pin.sym} 2010 10 0 0 {name=l142 sig_type=std_logic lab=late}

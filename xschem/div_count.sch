@@ -44,6 +44,7 @@ C {lab_pin.sym} 690 -140 0 1 {name=l29 sig_type=std_logic lab=p1}
 C {sky130_stdcells/buf_2.sym} 900 -300 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 860 -300 0 0 {name=l30 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 940 -300 0 1 {name=l31 sig_type=std_logic lab=fb}
+T {keeps the detector load off the counter} 840 -230 0 0 0.2 0.2 {}
 T {johnson pair on falling clk} 260 20 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 300 120 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 260 120 0 0 {name=l32 sig_type=std_logic lab=j1}
@@ -68,10 +69,12 @@ C {lab_pin.sym} 510 460 0 0 {name=l45 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 510 480 0 0 {name=l46 sig_type=std_logic lab=g0_next}
 C {lab_pin.sym} 510 500 0 0 {name=l47 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 690 460 0 1 {name=l48 sig_type=std_logic lab=g0}
+T {d has half a clk period after the johnson pair moves, the tightest path here} 540 550 0 0 0.2 0.2 {}
 T {outputs} 880 20 0 0 0.3 0.3 {}
 C {sky130_stdcells/buf_2.sym} 1000 100 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 960 100 0 0 {name=l49 sig_type=std_logic lab=j1}
 C {lab_pin.sym} 1040 100 0 1 {name=l50 sig_type=std_logic lab=mod_clk}
+T {same cell as x13, so mod_clk tracks state2} 940 170 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_2.sym} 1000 200 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 960 200 0 0 {name=l51 sig_type=std_logic lab=j1}
 C {lab_pin.sym} 1040 200 0 1 {name=l52 sig_type=std_logic lab=state2}

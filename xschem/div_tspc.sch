@@ -15,66 +15,79 @@ C {lab_pin.sym} 20 -270 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -240 0 0 {name=l7 sig_type=std_logic lab=o}
 C {lab_pin.sym} 20 -210 0 1 {name=l8 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 -240 0 1 {name=l9 sig_type=std_logic lab=vdd}
+T {stacked with M2, charges a in half a cycle} 80 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -170 0 1 {name=l10 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 -140 0 0 {name=l11 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 -110 0 1 {name=l12 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 -140 0 1 {name=l13 sig_type=std_logic lab=vdd}
+T {minimum, clk load} 80 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -70 0 1 {name=l14 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 -40 0 0 {name=l15 sig_type=std_logic lab=o}
 C {lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -40 0 1 {name=l17 sig_type=std_logic lab=vss}
+T {minimum} 80 -50 0 0 0.2 0.2 {}
 T {evaluate} 380 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -240 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -270 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -240 0 0 {name=l19 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 420 -210 0 1 {name=l20 sig_type=std_logic lab=b}
 C {lab_pin.sym} 420 -240 0 1 {name=l21 sig_type=std_logic lab=vdd}
+T {minimum, clk load, precharge only} 480 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -170 0 1 {name=l22 sig_type=std_logic lab=b}
 C {lab_pin.sym} 380 -140 0 0 {name=l23 sig_type=std_logic lab=a}
 C {lab_pin.sym} 420 -110 0 1 {name=l24 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 420 -140 0 1 {name=l25 sig_type=std_logic lab=vss}
+T {stacked with M6, pulls b down early} 480 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -70 0 1 {name=l26 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 380 -40 0 0 {name=l27 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 420 -10 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -40 0 1 {name=l29 sig_type=std_logic lab=vss}
+T {minimum, clk load} 480 -50 0 0 0.2 0.2 {}
 T {output latch} 780 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -240 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -270 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -240 0 0 {name=l31 sig_type=std_logic lab=b}
 C {lab_pin.sym} 820 -210 0 1 {name=l32 sig_type=std_logic lab=o}
 C {lab_pin.sym} 820 -240 0 1 {name=l33 sig_type=std_logic lab=vdd}
+T {sets the rise of o} 880 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -140 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -170 0 1 {name=l34 sig_type=std_logic lab=o}
 C {lab_pin.sym} 780 -140 0 0 {name=l35 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 820 -110 0 1 {name=l36 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 820 -140 0 1 {name=l37 sig_type=std_logic lab=vss}
+T {minimum, clk load} 880 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -40 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -70 0 1 {name=l38 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 780 -40 0 0 {name=l39 sig_type=std_logic lab=b}
 C {lab_pin.sym} 820 -10 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -40 0 1 {name=l41 sig_type=std_logic lab=vss}
+T {stacked with M8} 880 -50 0 0 0.2 0.2 {}
 T {output buffers} 1180 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -240 0 0 {name=M10 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 -270 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -240 0 0 {name=l43 sig_type=std_logic lab=o}
 C {lab_pin.sym} 1220 -210 0 1 {name=l44 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1220 -240 0 1 {name=l45 sig_type=std_logic lab=vdd}
+T {drives five flop clock pins} 1280 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -140 0 0 {name=M11 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 -170 0 1 {name=l46 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1180 -140 0 0 {name=l47 sig_type=std_logic lab=o}
 C {lab_pin.sym} 1220 -110 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -140 0 1 {name=l49 sig_type=std_logic lab=vss}
+T {drives five flop clock pins} 1280 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 -30 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l51 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1220 30 0 1 {name=l52 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1220 0 0 1 {name=l53 sig_type=std_logic lab=vdd}
+T {qb lightly loaded} 1280 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 70 0 1 {name=l54 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1180 100 0 0 {name=l55 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1220 130 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l57 sig_type=std_logic lab=vss}
+T {qb lightly loaded} 1280 90 0 0 0.2 0.2 {}

@@ -13,5 +13,5 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vc}
-T {long and wide for low flicker, under 100 ohm at 0.5 mA} 40 -10 0 0 0.2 0.2 {}
+T {long and wide for low flicker, 140 ohm at 0.4 mA} 40 -10 0 0 0.2 0.2 {}
 T {bulk on vc needs its own isolated p-well in deep n-well} 40 40 0 0 0.2 0.2 {}

@@ -10,24 +10,25 @@ C {ipin.sym} 200 -600 0 0 {name=p_bb lab=bb}
 C {ipin.sym} 300 -600 0 0 {name=p_bb_b lab=bb_b}
 C {ipin.sym} 400 -600 0 0 {name=p_gear0 lab=gear0}
 C {ipin.sym} 500 -600 0 0 {name=p_gear1 lab=gear1}
+C {iopin.sym} 600 -600 0 0 {name=p_vss lab=vss}
 T {bias} -400 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -400 0 0 {name=M1 L=2 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -400 0 0 {name=M1 L=1 W=0.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 -430 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 -400 2 0 {name=l2 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -380 -370 0 0 {name=l3 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -380 -400 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {4 units, 4x unit current} -340 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 -280 0 0 {name=R1 L=20 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {16 units, low bias impedance} -340 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 -280 0 0 {name=R1 L=5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -380 -310 0 0 {name=l5 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -380 -250 0 0 {name=l6 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} -400 -280 2 0 {name=l7 sig_type=std_logic lab=0}
+C {lab_pin.sym} -400 -280 2 0 {name=l7 sig_type=std_logic lab=vss}
 T {R1 and R2 set the unit current, scale both} -340 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 -180 0 0 {name=R2 L=28 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 -180 0 0 {name=R2 L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -380 -210 0 0 {name=l8 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} -380 -150 0 0 {name=l9 sig_type=std_logic lab=0}
-C {lab_pin.sym} -400 -180 2 0 {name=l10 sig_type=std_logic lab=0}
+C {lab_pin.sym} -380 -150 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -400 -180 2 0 {name=l10 sig_type=std_logic lab=vss}
 T {tap sets the cascode bias} -340 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -60 0 0 {name=M2 L=5 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -60 0 0 {name=M2 L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 -90 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 -60 2 0 {name=l12 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -380 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
@@ -40,41 +41,41 @@ C {lab_pin.sym} -380 90 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 60 0 0 {name=l18 sig_type=std_logic lab=vdd}
 T {cascode bias decoupling} -340 50 0 0 0.2 0.2 {}
 T {gear decode} 200 -500 0 0 0.3 0.3 {}
-C {sky130_stdcells/inv_1.sym} 200 -420 0 0 {name=x1 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 200 -420 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 160 -420 2 0 {name=l19 sig_type=std_logic lab=gear0}
 C {lab_pin.sym} 240 -420 0 0 {name=l20 sig_type=std_logic lab=gear0_b}
-C {sky130_stdcells/inv_1.sym} 200 -340 0 0 {name=x2 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 200 -340 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 160 -340 2 0 {name=l21 sig_type=std_logic lab=gear1}
 C {lab_pin.sym} 240 -340 0 0 {name=l22 sig_type=std_logic lab=gear1_b}
-C {sky130_stdcells/nor2_1.sym} 450 -450 0 0 {name=x3 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 450 -450 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 390 -470 2 0 {name=l23 sig_type=std_logic lab=gear0}
 C {lab_pin.sym} 390 -430 2 0 {name=l24 sig_type=std_logic lab=gear1}
 C {lab_pin.sym} 510 -450 0 0 {name=l25 sig_type=std_logic lab=sel_track}
-C {sky130_stdcells/nor2_1.sym} 450 -350 0 0 {name=x4 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 450 -350 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 390 -370 2 0 {name=l26 sig_type=std_logic lab=gear0_b}
 C {lab_pin.sym} 390 -330 2 0 {name=l27 sig_type=std_logic lab=gear1}
 C {lab_pin.sym} 510 -350 0 0 {name=l28 sig_type=std_logic lab=sel_mid}
-C {sky130_stdcells/nor2_1.sym} 450 -250 0 0 {name=x5 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 450 -250 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 390 -270 2 0 {name=l29 sig_type=std_logic lab=gear0}
 C {lab_pin.sym} 390 -230 2 0 {name=l30 sig_type=std_logic lab=gear1_b}
 C {lab_pin.sym} 510 -250 0 0 {name=l31 sig_type=std_logic lab=sel_acq}
 T {tracking pair} 0 0 0 0 0.3 0.3 {}
-C {sky130_stdcells/inv_1.sym} 60 80 0 0 {name=x10 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 60 80 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 20 80 2 0 {name=l32 sig_type=std_logic lab=sel_track}
 C {lab_pin.sym} 100 80 0 0 {name=l33 sig_type=std_logic lab=sel_track_b}
-C {sky130_stdcells/nor2_1.sym} 80 180 0 0 {name=x11 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 80 180 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 20 160 2 0 {name=l34 sig_type=std_logic lab=sel_track_b}
 C {lab_pin.sym} 20 200 2 0 {name=l35 sig_type=std_logic lab=bb}
 C {lab_pin.sym} 140 180 0 0 {name=l36 sig_type=std_logic lab=sw_track_rest}
-C {sky130_stdcells/nand2_1.sym} 80 280 0 0 {name=x12 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 80 280 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 20 260 2 0 {name=l37 sig_type=std_logic lab=sel_track}
 C {lab_pin.sym} 20 300 2 0 {name=l38 sig_type=std_logic lab=bb}
 C {lab_pin.sym} 140 280 0 0 {name=l39 sig_type=std_logic lab=sw_track_step}
-C {sky130_stdcells/nand2_1.sym} 80 380 0 0 {name=x13 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 80 380 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 20 360 2 0 {name=l40 sig_type=std_logic lab=sel_track}
 C {lab_pin.sym} 20 400 2 0 {name=l41 sig_type=std_logic lab=bb_b}
 C {lab_pin.sym} 140 380 0 0 {name=l42 sig_type=std_logic lab=dump_track}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M10 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M10 L=1 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 70 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 100 2 0 {name=l44 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 420 130 0 0 {name=l45 sig_type=std_logic lab=casc_track_rest}
@@ -95,10 +96,10 @@ T {small, low injection} 460 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 370 0 0 {name=l55 sig_type=std_logic lab=src_track_rest}
 C {lab_pin.sym} 380 400 2 0 {name=l56 sig_type=std_logic lab=dump_track}
-C {lab_pin.sym} 420 430 0 0 {name=l57 sig_type=std_logic lab=0}
+C {lab_pin.sym} 420 430 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 400 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {steers to ground while vc is off} 460 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=M14 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=M14 L=1 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 70 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 100 2 0 {name=l60 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 720 130 0 0 {name=l61 sig_type=std_logic lab=casc_track_step}
@@ -116,7 +117,7 @@ C {lab_pin.sym} 720 300 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 370 0 0 {name=l71 sig_type=std_logic lab=src_track_step}
 C {lab_pin.sym} 680 400 2 0 {name=l72 sig_type=std_logic lab=dump_track}
-C {lab_pin.sym} 720 430 0 0 {name=l73 sig_type=std_logic lab=0}
+C {lab_pin.sym} 720 430 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 400 0 0 {name=l74 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 270 0 0 {name=l75 sig_type=std_logic lab=vc}
@@ -125,22 +126,22 @@ C {lab_pin.sym} 1020 330 0 0 {name=l77 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1020 300 0 0 {name=l78 sig_type=std_logic lab=vdd}
 T {dummy on the complement edge} 1060 290 0 0 0.2 0.2 {}
 T {middle pair, 4 units} 1100 0 0 0 0.3 0.3 {}
-C {sky130_stdcells/inv_1.sym} 1160 80 0 0 {name=x14 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 1160 80 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1120 80 2 0 {name=l79 sig_type=std_logic lab=sel_mid}
 C {lab_pin.sym} 1200 80 0 0 {name=l80 sig_type=std_logic lab=sel_mid_b}
-C {sky130_stdcells/nor2_1.sym} 1180 180 0 0 {name=x15 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 1180 180 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1120 160 2 0 {name=l81 sig_type=std_logic lab=sel_mid_b}
 C {lab_pin.sym} 1120 200 2 0 {name=l82 sig_type=std_logic lab=bb}
 C {lab_pin.sym} 1240 180 0 0 {name=l83 sig_type=std_logic lab=sw_mid_rest}
-C {sky130_stdcells/nand2_1.sym} 1180 280 0 0 {name=x16 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1180 280 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1120 260 2 0 {name=l84 sig_type=std_logic lab=sel_mid}
 C {lab_pin.sym} 1120 300 2 0 {name=l85 sig_type=std_logic lab=bb}
 C {lab_pin.sym} 1240 280 0 0 {name=l86 sig_type=std_logic lab=sw_mid_step}
-C {sky130_stdcells/nand2_1.sym} 1180 380 0 0 {name=x17 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1180 380 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1120 360 2 0 {name=l87 sig_type=std_logic lab=sel_mid}
 C {lab_pin.sym} 1120 400 2 0 {name=l88 sig_type=std_logic lab=bb_b}
 C {lab_pin.sym} 1240 380 0 0 {name=l89 sig_type=std_logic lab=dump_mid}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=M20 L=2 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=M20 L=1 W=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 70 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 100 2 0 {name=l91 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1520 130 0 0 {name=l92 sig_type=std_logic lab=casc_mid_rest}
@@ -158,9 +159,9 @@ C {lab_pin.sym} 1520 300 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 370 0 0 {name=l102 sig_type=std_logic lab=src_mid_rest}
 C {lab_pin.sym} 1480 400 2 0 {name=l103 sig_type=std_logic lab=dump_mid}
-C {lab_pin.sym} 1520 430 0 0 {name=l104 sig_type=std_logic lab=0}
+C {lab_pin.sym} 1520 430 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 400 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M24 L=2 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M24 L=1 W=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 70 0 0 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 100 2 0 {name=l107 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1820 130 0 0 {name=l108 sig_type=std_logic lab=casc_mid_step}
@@ -178,7 +179,7 @@ C {lab_pin.sym} 1820 300 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 370 0 0 {name=l118 sig_type=std_logic lab=src_mid_step}
 C {lab_pin.sym} 1780 400 2 0 {name=l119 sig_type=std_logic lab=dump_mid}
-C {lab_pin.sym} 1820 430 0 0 {name=l120 sig_type=std_logic lab=0}
+C {lab_pin.sym} 1820 430 0 0 {name=l120 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 400 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2120 270 0 0 {name=l122 sig_type=std_logic lab=vc}
@@ -186,22 +187,22 @@ C {lab_pin.sym} 2080 300 2 0 {name=l123 sig_type=std_logic lab=dump_mid}
 C {lab_pin.sym} 2120 330 0 0 {name=l124 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 2120 300 0 0 {name=l125 sig_type=std_logic lab=vdd}
 T {acquisition pair, 40 units} 2200 0 0 0 0.3 0.3 {}
-C {sky130_stdcells/inv_1.sym} 2260 80 0 0 {name=x18 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 2260 80 0 0 {name=x18 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2220 80 2 0 {name=l126 sig_type=std_logic lab=sel_acq}
 C {lab_pin.sym} 2300 80 0 0 {name=l127 sig_type=std_logic lab=sel_acq_b}
-C {sky130_stdcells/nor2_1.sym} 2280 180 0 0 {name=x19 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 2280 180 0 0 {name=x19 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2220 160 2 0 {name=l128 sig_type=std_logic lab=sel_acq_b}
 C {lab_pin.sym} 2220 200 2 0 {name=l129 sig_type=std_logic lab=bb}
 C {lab_pin.sym} 2340 180 0 0 {name=l130 sig_type=std_logic lab=sw_acq_rest}
-C {sky130_stdcells/nand2_1.sym} 2280 280 0 0 {name=x20 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 2280 280 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2220 260 2 0 {name=l131 sig_type=std_logic lab=sel_acq}
 C {lab_pin.sym} 2220 300 2 0 {name=l132 sig_type=std_logic lab=bb}
 C {lab_pin.sym} 2340 280 0 0 {name=l133 sig_type=std_logic lab=sw_acq_step}
-C {sky130_stdcells/nand2_1.sym} 2280 380 0 0 {name=x21 VGND=0 VNB=0 VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 2280 380 0 0 {name=x21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2220 360 2 0 {name=l134 sig_type=std_logic lab=sel_acq}
 C {lab_pin.sym} 2220 400 2 0 {name=l135 sig_type=std_logic lab=bb_b}
 C {lab_pin.sym} 2340 380 0 0 {name=l136 sig_type=std_logic lab=dump_acq}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=M30 L=2 W=1 nf=1 mult=40 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=M30 L=1 W=0.5 nf=1 mult=40 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2620 70 0 0 {name=l137 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2580 100 2 0 {name=l138 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 2620 130 0 0 {name=l139 sig_type=std_logic lab=casc_acq_rest}
@@ -216,12 +217,13 @@ C {lab_pin.sym} 2620 270 0 0 {name=l145 sig_type=std_logic lab=src_acq_rest}
 C {lab_pin.sym} 2580 300 2 0 {name=l146 sig_type=std_logic lab=sw_acq_rest}
 C {lab_pin.sym} 2620 330 0 0 {name=l147 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 2620 300 0 0 {name=l148 sig_type=std_logic lab=vdd}
+T {wide for 20 uA headroom at vc 0.7 V} 2660 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 400 0 0 {name=M33 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2620 370 0 0 {name=l149 sig_type=std_logic lab=src_acq_rest}
 C {lab_pin.sym} 2580 400 2 0 {name=l150 sig_type=std_logic lab=dump_acq}
-C {lab_pin.sym} 2620 430 0 0 {name=l151 sig_type=std_logic lab=0}
+C {lab_pin.sym} 2620 430 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 400 0 0 {name=l152 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 100 0 0 {name=M34 L=2 W=1 nf=1 mult=40 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 100 0 0 {name=M34 L=1 W=0.5 nf=1 mult=40 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2920 70 0 0 {name=l153 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2880 100 2 0 {name=l154 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 2920 130 0 0 {name=l155 sig_type=std_logic lab=casc_acq_step}
@@ -239,7 +241,7 @@ C {lab_pin.sym} 2920 300 0 0 {name=l164 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 400 0 0 {name=M37 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2920 370 0 0 {name=l165 sig_type=std_logic lab=src_acq_step}
 C {lab_pin.sym} 2880 400 2 0 {name=l166 sig_type=std_logic lab=dump_acq}
-C {lab_pin.sym} 2920 430 0 0 {name=l167 sig_type=std_logic lab=0}
+C {lab_pin.sym} 2920 430 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2920 400 0 0 {name=l168 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3220 270 0 0 {name=l169 sig_type=std_logic lab=vc}

@@ -1,0 +1,62 @@
+"""Reading the netlists that signoff hands to a command bench, and the kit cells they lack."""
+
+import os
+import re
+from pathlib import Path
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def subcircuits(text):
+    """{lower-case name: text} of every .subckt in a netlist."""
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text):
+        found[match[1].lower()] = match[0]
+    return found
+
+
+def used_cells(text):
+    """Names of subcircuits that instances in the text call."""
+    names = set()
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.split("\n"):
+        words = line.split()
+        if words and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain:
+                names.add(plain[-1].lower())
+    return names
+
+
+def missing_kit_cells(*texts):
+    """Kit standard cells that the texts call but do not define, as one netlist text."""
+    defined, called = {}, set()
+    for text in texts:
+        defined |= subcircuits(text)
+        called |= used_cells(text)
+    wanted = sorted(name for name in called - set(defined) if name.startswith("sky130_fd_sc_hd__"))
+    if not wanted:
+        return ""
+    kit = subcircuits(KIT_CELLS.read_text())
+    absent = [name for name in wanted if name not in kit]
+    if absent:
+        raise FileNotFoundError(f"kit cells not found in {KIT_CELLS}: {', '.join(absent)}")
+    return "\n".join(kit[name] for name in wanted) + "\n"
+
+
+def signoff_inputs():
+    """Header, netlist and run folder from signoff's environment, or the design-time stand-ins."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        raise RuntimeError("run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set)")
+    return Path(header), Path(netlist), Path(folder)
+
+
+def corner():
+    """Name, supply and temperature of the corner signoff runs."""
+    try:
+        return os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise RuntimeError(f"{missing} is not set; run under signoff") from None

@@ -1,0 +1,158 @@
+"""Decks around pll_core: the static oscillator points that set the preset codes, and the closed loop."""
+
+import re
+from pathlib import Path
+
+from pll import loopdeck, spicefiles
+
+ROOT = Path(__file__).resolve().parent.parent
+HI = [f"coarse_hi_b{k}" for k in range(3)]
+LO = [f"coarse_lo_b{k}" for k in range(7)]
+FINE = [f"fine_b{k}" for k in range(15)]
+CONTROLS = [*HI, *LO, *FINE, "dither_b", "bypass", "gear0", "gear1", "div_rst_b"]
+SENSED = ["ref_clk", "mod_clk", "bb", "state0", "state1", "state2", "rst_b"]
+PHASES = [f"phase{k}" for k in range(10)]
+GEAR_REST = 3
+
+
+def core_instance():
+    ports = ["vdd", "0", "ref_in", "ratio0", "ratio1", *(f"{name}_in" for name in CONTROLS), *SENSED, *PHASES, "vi", "vc", "fb"]
+    lines, line = [], "xcore"
+    for port in ports:
+        if len(line) > 90:
+            lines.append(line)
+            line = "+"
+        line += " " + port
+    lines.append(line + " pll_core")
+    return "\n".join(lines)
+
+
+def control_levels(band, fine, dither=0, bypass=1, gear=GEAR_REST, div_run=1):
+    """Logic levels of the control inputs for static codes (active-low units)."""
+    levels = {}
+    for k in range(3):
+        levels[HI[k]] = 0 if k < band // 8 else 1
+    for k in range(7):
+        levels[LO[k]] = 0 if k < band % 8 else 1
+    for k in range(15):
+        levels[FINE[k]] = 0 if k < fine else 1
+    levels["dither_b"] = 0 if dither else 1
+    levels["bypass"] = bypass
+    levels["gear0"], levels["gear1"] = gear & 1, gear >> 1
+    levels["div_rst_b"] = div_run
+    return levels
+
+
+def includes(folder, header, netlist):
+    """Include lines for the corner, the cells, the kit cells they lack and the levels above."""
+    upper = [ROOT / "spice/ring_core.spice", ROOT / "spice/pll_core.spice"]
+    kit = spicefiles.missing_kit_cells(netlist.read_text(), *(path.read_text() for path in upper))
+    (folder / "kit_cells.spice").write_text(kit)
+    return "\n".join([f'.include "{header}"', f'.include "{netlist}"', '.include "kit_cells.spice"',
+                      *(f'.include "{path}"' for path in upper)])
+
+
+def ratio_sources(vdd, ratio):
+    code = loopdeck.RATIO_CODE[ratio]
+    return f"vratio0 ratio0 0 {vdd * (code & 1)}\nvratio1 ratio1 0 {vdd * (code >> 1)}"
+
+
+def dac_op_deck(folder, header, netlist, vdd, points):
+    """Operating points of vc_dac alone at each (band, fine, dither) point; prints its node voltages."""
+    netlist_text = netlist.read_text()
+    kit = spicefiles.missing_kit_cells(netlist_text)
+    (folder / "kit_cells.spice").write_text(kit)
+    ports = ["vdd", "0", "vi", *HI, *LO, *FINE, "dither_b", "bypass"]
+    first = control_levels(*points[0])
+    lines = ["vc_dac operating points", f'.include "{header}"', f'.include "{netlist}"', '.include "kit_cells.spice"',
+             f"vsupply vdd 0 {vdd}"]
+    lines += [f"v{name} {name} 0 {vdd * first[name]}" for name in [*HI, *LO, *FINE, "dither_b", "bypass"]]
+    lines.append("xdac " + " ".join(ports) + " vc_dac")
+    lines += [".control", "set num_threads=1"]
+    for index, point in enumerate(points):
+        levels = control_levels(*point)
+        lines += [f"alter v{name} dc={vdd * levels[name]}" for name in [*HI, *LO, *FINE, "dither_b", "bypass"]]
+        lines += ["op", f"echo point {index}", "print all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_op_prints(text):
+    """[{node: volts}] for each 'point N' block of an operating point log."""
+    points = []
+    for block in re.split(r"(?m)^point \d+\s*$", text)[1:]:
+        values = {}
+        for name, value in re.findall(r"(?m)^(\S+)\s+=\s+([-+0-9.eE]+)\s*$", block):
+            values[name.lower()] = float(value)
+        if "vi" not in values:
+            raise ValueError("an operating point printed no vi")
+        points.append(values)
+    return points
+
+
+def _common(title, folder, header, netlist, vdd, ratio):
+    return [title, includes(folder, header, netlist), ".option method=trap",
+            f"vsupply vdd 0 {vdd}", ratio_sources(vdd, ratio), core_instance()]
+
+
+def initial_conditions(op_values, prefix="xcore.xvc_dac.", nodes=("vi",)):
+    """.ic lines for the network's inner nodes and the named core nodes from operating point values."""
+    lines = []
+    for name, volts in sorted(op_values.items()):
+        if name.startswith("xdac."):
+            lines.append(f".ic v({prefix}{name[len('xdac.'):]})={volts:.6g}")
+    for node in nodes:
+        lines.append(f".ic v(xcore.{node})={op_values[node]:.6g}")
+    return lines
+
+
+def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, stop, data_file):
+    """pll_core with static codes, to read the oscillator frequency at one point."""
+    lines = _common("oscillator at static codes", folder, header, netlist, vdd, ratio)
+    lines.append("vref ref_in 0 0")
+    lines += [f"v{name}_in {name}_in 0 {vdd * level}" for name, level in levels.items()]
+    lines += initial_conditions(op_values)
+    lines += [".control", "set num_threads=1", f"tran 10p {stop:.4e} 0 10p",
+              f"wrdata {data_file} v(phase0) v(fb) v(vc) v(vi) i(vsupply)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+TRACES = ["ref", "fb", "lock", "gear0", "gear1", "bb", "vc", "vi", "supply", "bypass"]
+
+
+def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, op_values, stop, data_file):
+    """The closed loop: pll_core on transistors, the logic through d_cosim from preset codes."""
+    lines = _common("closed loop on transistors", folder, header, netlist, vdd, ratio)
+    lines.append(loopdeck.reference_source("vref", "ref_source", edges, high=vdd, edge=1e-9))
+    lines.append("rref ref_source ref_in 50")
+    sensed = {name: f"d_{name}" for name in SENSED}
+    lines.append(f"asense [{' '.join(SENSED)}] [{' '.join(sensed.values())}] to_digital")
+    outputs = {name: f"d_{name}" for name in loopdeck.LOGIC_OUTPUTS}
+    inputs = {"ref_clk": "d_ref_clk", "mod_clk": "d_mod_clk", "rst_b": "d_rst_b", "bb": "d_bb",
+              "state0": "d_state0", "state1": "d_state1", "state2": "d_state2"}
+    lines.append(loopdeck.logic_block(library, ratio, band, code, inputs, outputs))
+    driven = [f"d_{name}" for name in CONTROLS]
+    lines.append(f"adrive [{' '.join(driven)}] [{' '.join(f'{name}_in' for name in CONTROLS)}] to_analog")
+    lines.append("awatch [d_lock d_gear0 d_gear1 d_bypass] [lock_a gear0_a gear1_a bypass_a] to_analog")
+    lines.append(f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)")
+    lines.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)")
+    lines += initial_conditions(op_values)
+    lines += [".control", "set num_threads=1", f"tran 10p {stop:.4e} 0 12.5p",
+              f"wrdata {data_file} v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) i(vsupply) v(bypass_a)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_start(vc, prefix="xcore.xring", nets="xcore"):
+    """.ic lines that put the ring in one phase of its cycle.
+
+    The ring has no start circuit yet and stays at its dc point when vc ramps, so every deck starts it here.
+    """
+    values = []
+    for k in range(5):
+        cell = f"{prefix}.x{k}"
+        if k % 2 == 0:
+            values += [(f"{nets}.node{k}", 2 * vc), (f"{cell}.nop", vc), (f"{cell}.non", vc), (f"{cell}.nbp", 2 * vc), (f"{cell}.nbn", 0.0)]
+        else:
+            values += [(f"{nets}.node{k}", -vc), (f"{cell}.nop", 0.0), (f"{cell}.non", 0.0), (f"{cell}.nbp", vc), (f"{cell}.nbn", -vc)]
+    return [f".ic v({node})={volts:.4g}" for node, volts in values]

@@ -86,13 +86,20 @@ def behavioural_run(folder, ratio=8, band=20, code=8 << 10, stop=3e-6):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("which", choices=["behavioural"])
+    parser.add_argument("which", choices=["behavioural", "transistor"])
+    parser.add_argument("--ratio", type=int, default=4, choices=[4, 6, 8])
     parser.add_argument("--folder", default="build/loop")
     parser.add_argument("--stop-us", type=float, default=3.0)
     arguments = parser.parse_args(argv)
-    figures = behavioural_run(Path(arguments.folder) / arguments.which, stop=arguments.stop_us * 1e-6)
+    if arguments.which == "behavioural":
+        figures = behavioural_run(Path(arguments.folder) / arguments.which, stop=arguments.stop_us * 1e-6)
+        prefix = "model."
+    else:
+        from pll import transistor_loop
+        figures = transistor_loop.run(arguments.ratio)
+        prefix = ""
     for name, value in figures.items():
-        print(f"model.{name} = {value:.6g}")
+        print(f"{prefix}{name} = {value:.6g}")
     return 0
 
 

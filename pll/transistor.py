@@ -1,6 +1,8 @@
 """Decks around pll_core: the static oscillator points that set the preset codes, and the closed loop."""
 
+import os
 import re
+import threading
 from pathlib import Path
 
 from pll import loopdeck, spicefiles
@@ -47,9 +49,16 @@ def includes(folder, header, netlist):
     """Include lines for the corner, the cells, the kit cells they lack and the levels above."""
     upper = [ROOT / "spice/ring_core.spice", ROOT / "spice/pll_core.spice"]
     kit = spicefiles.missing_kit_cells(netlist.read_text(), *(path.read_text() for path in upper))
-    (folder / "kit_cells.spice").write_text(kit)
+    _write_once(folder / "kit_cells.spice", kit)
     return "\n".join([f'.include "{header}"', f'.include "{netlist}"', '.include "kit_cells.spice"',
                       *(f'.include "{path}"' for path in upper)])
+
+
+def _write_once(path, text):
+    """Write through a temporary name, so that a deck started alongside never reads half a file."""
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 def ratio_sources(vdd, ratio):
@@ -61,10 +70,10 @@ def dac_op_deck(folder, header, netlist, vdd, points):
     """Operating points of vc_dac alone at each (band, fine, dither) point; prints its node voltages."""
     netlist_text = netlist.read_text()
     kit = spicefiles.missing_kit_cells(netlist_text)
-    (folder / "kit_cells.spice").write_text(kit)
+    _write_once(folder / "dac_kit_cells.spice", kit)
     ports = ["vdd", "0", "vi", *HI, *LO, *FINE, "dither_b", "bypass"]
     first = control_levels(*points[0])
-    lines = ["vc_dac operating points", f'.include "{header}"', f'.include "{netlist}"', '.include "kit_cells.spice"',
+    lines = ["vc_dac operating points", f'.include "{header}"', f'.include "{netlist}"', '.include "dac_kit_cells.spice"',
              f"vsupply vdd 0 {vdd}"]
     lines += [f"v{name} {name} 0 {vdd * first[name]}" for name in [*HI, *LO, *FINE, "dither_b", "bypass"]]
     lines.append("xdac " + " ".join(ports) + " vc_dac")
@@ -91,7 +100,7 @@ def parse_op_prints(text):
 
 
 def _common(title, folder, header, netlist, vdd, ratio):
-    return [title, includes(folder, header, netlist), ".option method=trap",
+    return [title, includes(folder, header, netlist), ".option method=trap klu",
             f"vsupply vdd 0 {vdd}", ratio_sources(vdd, ratio), core_instance()]
 
 
@@ -102,17 +111,18 @@ def initial_conditions(op_values, prefix="xcore.xvc_dac.", nodes=("vi",)):
         if name.startswith("xdac."):
             lines.append(f".ic v({prefix}{name[len('xdac.'):]})={volts:.6g}")
     for node in nodes:
-        lines.append(f".ic v(xcore.{node})={op_values[node]:.6g}")
+        lines.append(f".ic v({node})={op_values[node]:.6g}")
     return lines
 
 
-def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, stop, data_file):
+def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, vc_start, step, stop, data_file):
     """pll_core with static codes, to read the oscillator frequency at one point."""
     lines = _common("oscillator at static codes", folder, header, netlist, vdd, ratio)
     lines.append("vref ref_in 0 0")
     lines += [f"v{name}_in {name}_in 0 {vdd * level}" for name, level in levels.items()]
     lines += initial_conditions(op_values)
-    lines += [".control", "set num_threads=1", f"tran 10p {stop:.4e} 0 10p",
+    lines += ring_start(vc_start)
+    lines += [".control", "set num_threads=1", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
               f"wrdata {data_file} v(phase0) v(fb) v(vc) v(vi) i(vsupply)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -120,13 +130,20 @@ def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, stop
 TRACES = ["ref", "fb", "lock", "gear0", "gear1", "bb", "vc", "vi", "supply", "bypass"]
 
 
-def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, op_values, stop, data_file):
+def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, op_values, vc_start, step, stop, data_file):
     """The closed loop: pll_core on transistors, the logic through d_cosim from preset codes."""
     lines = _common("closed loop on transistors", folder, header, netlist, vdd, ratio)
     lines.append(loopdeck.reference_source("vref", "ref_source", edges, high=vdd, edge=1e-9))
     lines.append("rref ref_source ref_in 50")
     sensed = {name: f"d_{name}" for name in SENSED}
+    sensed["rst_b"] = "d_por_b"
     lines.append(f"asense [{' '.join(SENSED)}] [{' '.join(sensed.values())}] to_digital")
+    # the power-on reset has long finished, so the bench resets the logic once more at the start
+    lines.append(f"vstart start 0 pwl(0 0 {loopdeck.RESET_END:.3e} 0 {loopdeck.RESET_END + 0.1e-9:.3e} {vdd})")
+    lines.append("astart [start] [d_start] to_digital")
+    lines.append("areset [d_por_b d_start] d_rst_b reset_and")
+    lines.append(".model reset_and d_and(rise_delay=10p fall_delay=10p)")
+    lines.append(f".ic v(xcore.xpor.timer)={vdd}")
     outputs = {name: f"d_{name}" for name in loopdeck.LOGIC_OUTPUTS}
     inputs = {"ref_clk": "d_ref_clk", "mod_clk": "d_mod_clk", "rst_b": "d_rst_b", "bb": "d_bb",
               "state0": "d_state0", "state1": "d_state1", "state2": "d_state2"}
@@ -137,7 +154,8 @@ def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, o
     lines.append(f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)")
     lines.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)")
     lines += initial_conditions(op_values)
-    lines += [".control", "set num_threads=1", f"tran 10p {stop:.4e} 0 12.5p",
+    lines += ring_start(vc_start)
+    lines += [".control", "set num_threads=1", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
               f"wrdata {data_file} v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) i(vsupply) v(bypass_a)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -151,8 +169,9 @@ def ring_start(vc, prefix="xcore.xring", nets="xcore"):
     values = []
     for k in range(5):
         cell = f"{prefix}.x{k}"
+        node = f"{nets}.node{k}" if nets else f"node{k}"
         if k % 2 == 0:
-            values += [(f"{nets}.node{k}", 2 * vc), (f"{cell}.nop", vc), (f"{cell}.non", vc), (f"{cell}.nbp", 2 * vc), (f"{cell}.nbn", 0.0)]
+            values += [(node, 2 * vc), (f"{cell}.nop", vc), (f"{cell}.non", vc), (f"{cell}.nbp", 2 * vc), (f"{cell}.nbn", 0.0)]
         else:
-            values += [(f"{nets}.node{k}", -vc), (f"{cell}.nop", 0.0), (f"{cell}.non", 0.0), (f"{cell}.nbp", vc), (f"{cell}.nbn", -vc)]
+            values += [(node, -vc), (f"{cell}.nop", 0.0), (f"{cell}.non", 0.0), (f"{cell}.nbp", vc), (f"{cell}.nbn", -vc)]
     return [f".ic v({node})={volts:.4g}" for node, volts in values]

@@ -16,12 +16,12 @@ C {lab_pin.sym} 20 -10 0 0 {name=l7 sig_type=std_logic lab=sense}
 C {lab_pin.sym} -20 -40 0 0 {name=l8 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 20 -70 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -40 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {one pfet drop sets the trip near 1.6 V} 40 -4 0 0 0.2 0.2 {}
+T {one pfet drop plus Mdetect sets the trip} 40 -4 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 160 0 0 {name=Rsense L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 130 0 0 {name=l11 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 0 190 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 160 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {2 Mohm, 0.4 uA at full supply} 40 196 0 0 0.2 0.2 {}
+T {long xhigh_po for a small sense current} 40 196 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 160 0 0 {name=Mdetect L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 260 130 0 0 {name=l14 sig_type=std_logic lab=low_b}
 C {lab_pin.sym} 220 160 0 0 {name=l15 sig_type=std_logic lab=sense}
@@ -31,7 +31,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 -40 0 0 {name=Rpullup L=350 model=res
 C {lab_pin.sym} 240 -70 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 -10 0 0 {name=l19 sig_type=std_logic lab=low_b}
 C {lab_pin.sym} 220 -40 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {2 Mohm, sets the only static current} 280 -4 0 0 0.2 0.2 {}
+T {long xhigh_po, sets most of the static current} 280 -4 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -40 0 0 {name=Mena L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 500 -10 0 0 {name=l21 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 460 -40 0 0 {name=l22 sig_type=std_logic lab=low_b}
@@ -48,13 +48,13 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -40 0 0 {name=Rdelay L=175 model=res_
 C {lab_pin.sym} 720 -70 0 0 {name=l29 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 720 -10 0 0 {name=l30 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 700 -40 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {1 Mohm with Mcap, about 1 us} 760 -4 0 0 0.2 0.2 {}
+T {sets the release delay with Mcap} 760 -4 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 160 0 0 {name=Mcap L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 740 130 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 160 0 0 {name=l33 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 740 190 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 160 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {mos capacitor, about 0.9 pF} 760 196 0 0 0.2 0.2 {}
+T {mos capacitor, 100 um2 of gate} 760 196 0 0 0.2 0.2 {}
 T {schmitt and output} 1000 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=Mp_top L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -10 0 0 {name=l36 sig_type=std_logic lab=sp}

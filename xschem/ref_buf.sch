@@ -40,7 +40,7 @@ C {lab_pin.sym} 260 130 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 100 0 0 {name=l26 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 260 70 0 0 {name=l27 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 260 100 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {weak feedback, about 0.1 V hysteresis} 280 136 0 0 0.2 0.2 {}
+T {weak feedback, small hysteresis} 280 136 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 240 0 0 {name=Mn_fb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 260 210 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 240 0 0 {name=l30 sig_type=std_logic lab=in_b}

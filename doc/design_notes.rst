@@ -1,0 +1,94 @@
+Design notes
+============
+
+Each design failure met so far, with its cause and its fix, and each attempt at a missed limit. Figures name
+the deck or bench that made them and come from schematics with estimated wire loads unless stated otherwise.
+
+Ring speed (range_high)
+-----------------------
+
+The bootstrapped ring does not reach the plan's span. With the first-cut cell (bootstrap capacitors of
+0.8 pF, lvt devices at their minimum lengths) the ring ran at 142 MHz at vc 0.6 V at the typical corner and
+182 MHz at the fast corner (benches/ring_design.sp with vc driven through 10 ohm). The limit is the
+pre-driver inverters: they run from vc with their drains below 0.6 V and must switch bootstrap capacitors
+several times larger than the output node, because the boost efficiency is C_B / (C_B + C_out). The
+precharge devices MP1 and MN1 are gated by the cell's own output, so they are fully on at the start of every
+edge and return part of the boost charge to vc.
+
+Attempts at the limit, each a recorded run. The searches were driven by design-time scripts around
+benches/ring_design.sp that are not kept in the repository; their results are given here.
+
+1. Random search over 88 sizings of the same cell at vc 0.6 V, typical, started from initial conditions
+   (two seeds): no sizing with small bootstrap capacitors (under 0.3 pF)
+   kept oscillating, because the boost then falls below the next stage's thresholds.
+2. Evolutionary search at vc 0.6 V, typical, frequency read 110 to 150 ns after start (16 generations
+   of six): best 193.7 MHz, with 1.8 pF bootstrap capacitors and wider pre-drivers. The same
+   search at vc 0.8 V with the node swing held under 1.85 V reached 318.7 MHz in eight generations.
+3. Topology changes: thick-oxide drivers and precharge devices (g5v0d10v5, so that vc could rise to 0.9 V)
+   and precharge devices gated two stages ahead to remove the contention. Neither kept oscillating in the
+   runs made (six runs each, vc 0.5 to 0.9 V).
+
+The second attempt's sizing is the cell now in xschem/delay_cell.sch. In the closed-loop core it runs at
+243.9 MHz in band 31 at vc 0.665 V at the typical corner (loop bench, static preset run), and its worst
+terminal pair is 1.63 V at vc 0.65 V typical and 1.69 V fast (benches/ring_design.sp), under the 1.89 V limit
+because the boost efficiency stays near 0.8. The highest band therefore sets vc above the plan's 0.6 V while
+the stress stays inside its limit. 400 MHz is out of reach of this cell, so range_high stays open with its
+best figure, and the transistor loop closes at 200 MHz (ratio 4) in the meantime.
+
+Ring start-up
+-------------
+
+From a vc ramp of 50 ns the ring rests at its dc point at every corner: every driver gate sits below
+threshold there, and the currents are at the nanoampere level, so a disturbance decays. Every bench starts
+the ring from initial conditions that place it in one phase of its cycle. A start circuit belongs to the
+sequencer, which enables the ring.
+
+Bootstrap restore devices
+-------------------------
+
+With the pre-driver pull-downs at minimum size the capacitor bottom plates were never restored within half a
+period and the swing collapsed to -0.07 to 0.85 V (ring bench with a start kick). The restore devices were
+sized to the push devices.
+
+Tuning network
+--------------
+
+* A 5-transistor OTA as the C_F hold buffer had up to 8 mV of systematic offset across the fine node's range,
+  a 0.35-unit step when bypass falls. A two-stage buffer whose second stage copies the load device eight
+  times brings the step to 0.012 units (benches/dac_design.sp, typical).
+* The hold loop's bandwidth was 1.5 MHz with the first Miller capacitor; halving it gave 2.2 MHz.
+* The coarse time constant was 43 ns with 26 MOS capacitors; 36 give 61 ns.
+* A coarse step dips the coarse bias line by 1.8 mV and leaves a 0.4-unit overshoot in vi that fades over
+  about 400 ns. It was accepted for the first cut.
+* pfet_01v8_lvt has no model below L = 0.35 um, so every lvt PMOS uses 0.35 um.
+* The network was sized against a stand-in load; the real ring draws less current, so vc sits 70 to 100 mV
+  higher than planned and bands 0 to 19 leave the ring stopped. The span is to be matched to the ring.
+
+Proportional path
+-----------------
+
+* On/off switches with no cascode kicked the bias line by 30 mV and dumped charge into vc (a 1.9 mV spike on a
+  100 uV step). A cascode with steering to a dump switch fixed both (benches/prop_design.sp).
+* 586 uV of drift 45 ns after entering acquisition came from a weak bias diode. A 16-unit diode with a
+  quarter of the resistance removed it.
+* The plan gives prop no ground port, so a vss port was added.
+
+Phase level shifter
+-------------------
+
+The first cut had no latch: the two-hop mirror path gave 100 ps of even-odd mismatch and a 46.4% duty cycle.
+Output inverters joined by a cross-coupled pair bring it to 10.5 ps on the block bench with ideal inputs
+(benches/phase_ls_design.sp). On the ring, where node_b comes from a tap inverter, the phase bench reads an
+even-odd split of 66 ps in the top band at the typical corner, so the complement tap needs matching.
+
+Loop logic
+----------
+
+* The middle gear's integral hunts by several 1/32-unit steps, so tracking entered from its last value
+  inherited 0.12 MHz of error, slipped for 32 cycles and fell back to the middle gear (behavioural loop). At
+  the gear shift the integral now takes the window's mean code plus the mean contribution of the middle
+  pair, and a slip before lock only restarts the window.
+* Verilator starts every flop at zero and gives no edge on a reset that is already low, so benches pulse the
+  logic's reset after time zero. The band and code registers take the preset straps as their reset value, so
+  the network holds the preset code from the first reference edge.
+* d_cosim takes the top bit of a vector first; the deck writers list the bits from the top down.

@@ -1,0 +1,92 @@
+"""Oscillator bench: lowest and highest band on transistors, and the ring's device stress at the top."""
+
+import itertools
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from pll import measure, spicefiles, transistor
+from pll.loop import RunError, run_ngspice
+
+WINDOW = (110e-9, 150e-9)
+
+
+def ring_devices(netlist_text):
+    """(device, [terminal nets]) of every MOSFET of delay_cell, nets named inside the cell."""
+    cells = spicefiles.subcircuits(netlist_text)
+    if "delay_cell" not in cells:
+        raise RunError("the netlist has no delay_cell")
+    devices = []
+    for line in re.sub(r"\n\+", " ", cells["delay_cell"]).split("\n")[1:]:
+        words = line.split()
+        if words and words[0][0] in "xX" and "fet" in " ".join(words).lower():
+            devices.append((words[0], [word.lower() for word in words[1:5]]))
+    if not devices:
+        raise RunError("delay_cell holds no MOSFET")
+    return devices
+
+
+def cell_net(k, net):
+    outer = {"in": f"xcore.node{(k - 1) % 5}", "out": f"xcore.node{k}", "vc": "vc", "vdd": "vdd", "vss": "0",
+             "vnw": "xcore.xring.vnw"}
+    return outer.get(net, f"xcore.xring.x{k}.{net}")
+
+
+def stress(folder, data, nets, devices):
+    t, traces = measure.read_columns(folder / data, nets)
+    inside = t >= WINDOW[0]
+    worst, where = 0.0, ""
+    for k in range(5):
+        for name, terminals in devices:
+            waves = [traces[cell_net(k, net)][inside] if cell_net(k, net) != "0" else np.zeros(inside.sum()) for net in terminals]
+            for a, b in itertools.combinations(range(4), 2):
+                value = float(np.max(np.abs(waves[a] - waves[b])))
+                if value > worst:
+                    worst, where = value, f"x{k}.{name} {terminals[a]}-{terminals[b]}"
+    return worst, where
+
+
+def point(folder, header, netlist, vdd, band, fine, name, nets):
+    run_ngspice(transistor.dac_op_deck(folder, header, netlist, vdd, [(band, fine, 0)]), folder, f"{name}_op")
+    op_values = transistor.parse_op_prints((folder / f"{name}_op.log").read_text())[0]
+    data = f"{name}.txt"
+    deck = transistor.oscillator_deck(folder, header, netlist, vdd, 4, transistor.control_levels(band, fine),
+                                      op_values, 0.5, 20e-12, WINDOW[1], data)
+    saved = " ".join(f"v({net})" for net in nets if net != "0")
+    deck = deck.replace(f"wrdata {data} v(phase0) v(fb) v(vc) v(vi) i(vsupply)", f"wrdata {data} v(phase0) {saved}")
+    run_ngspice(deck, folder, name)
+    t, traces = measure.read_columns(folder / data, ["phase0", *[net for net in nets if net != "0"]])
+    try:
+        return measure.frequency(measure.edges(t, traces["phase0"], vdd / 2), *WINDOW)
+    except measure.MeasureError:
+        return None
+
+
+def main():
+    header, netlist, folder = spicefiles.signoff_inputs()
+    corner, vdd, _ = spicefiles.corner()
+    devices = ring_devices(netlist.read_text())
+    nets = sorted({cell_net(k, net) for k in range(5) for _, terminals in devices for net in terminals} | {"vc"})
+    nets = [net for net in nets if net != "0"]
+    with ThreadPoolExecutor(2) as pool:
+        top = pool.submit(point, folder, header, netlist, vdd, 31, 15, "top", nets)
+        bottom = pool.submit(point, folder, header, netlist, vdd, 0, 0, "bottom", nets)
+        f_top, f_bottom = top.result(), bottom.result()
+    if f_top is None:
+        raise RunError("the ring does not oscillate in the top band")
+    worst, where = stress(folder, "top.txt", ["phase0", *nets], devices)
+    print(f"* worst terminal pair {where}")
+    print(f"fmax_mhz = {f_top / 1e6:.6g}")
+    print(f"stress_max_v = {worst:.6g}")
+    # a ring that stops in the lowest band has no lowest frequency to give
+    if f_bottom is None:
+        print("* the ring does not oscillate in band 0, fine code 0, so fmin_mhz is not given")
+    else:
+        print(f"fmin_mhz = {f_bottom / 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

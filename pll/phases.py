@@ -1,0 +1,80 @@
+"""Phase bench: the ring, its follower and network and the five level shifters, spacing of the ten phases."""
+
+import sys
+
+import numpy as np
+
+from pll import measure, spicefiles, transistor
+from pll.loop import RunError, run_ngspice
+
+WINDOW = (110e-9, 150e-9)
+BAND, FINE = 31, 15
+
+# phase k rises k tenths of a period after phase0: (ring node, output of its level shifter)
+PHASES = [(0, "out"), (1, "out_b"), (2, "out"), (3, "out_b"), (4, "out"),
+          (0, "out_b"), (1, "out"), (2, "out_b"), (3, "out"), (4, "out_b")]
+
+
+def deck(folder, header, netlist, vdd, op_values, data):
+    levels = transistor.control_levels(BAND, FINE)
+    dac_inputs = [*transistor.HI, *transistor.LO, *transistor.FINE, "dither_b", "bypass"]
+    lines = ["ring and level shifters", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{transistor.ROOT / "spice/ring_core.spice"}"',
+             f'.include "{transistor.ROOT / "spice/pll_core.spice"}"', ".option method=trap", f"vsupply vdd 0 {vdd}"]
+    lines += [f"v{name} {name} 0 {vdd * levels[name]}" for name in dac_inputs]
+    lines.append("xvc_dac vdd 0 vi " + " ".join(dac_inputs) + " vc_dac")
+    lines.append("xfollower vdd vi vc 0 follower")
+    lines.append("xring vc vdd 0 node0 node1 node2 node3 node4 node_b0 node_b1 node_b2 node_b3 node_b4 ring_core")
+    for k in range(5):
+        lines.append(f"xphase_ls{k} node{k} node_b{k} out{k} out_b{k} vc vdd 0 phase_ls")
+        lines.append(f"xload{k} out{k} vdd 0 tspc_clock_load")
+        lines.append(f"xload_b{k} out_b{k} vdd 0 tspc_clock_load")
+    lines += transistor.initial_conditions(op_values, prefix="xvc_dac.")
+    lines += transistor.ring_start(0.5, prefix="xring", nets="")
+    saved = " ".join(f"v({name}{k})" for k in range(5) for name in ("out", "out_b"))
+    lines += [".control", "set num_threads=1", f"tran 10p {WINDOW[1]:.4e} 0 10p", f"wrdata {data} {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spacing(edge_lists, start, stop):
+    """Worst, even and odd spacing errors of ten phase edge lists, in seconds."""
+    reference = np.asarray(edge_lists[0])
+    reference = reference[(reference >= start) & (reference <= stop)]
+    if reference.size < 3:
+        raise measure.MeasureError("fewer than three periods of phase0 in the window")
+    period = float(np.mean(np.diff(reference)))
+    errors = {"even": [], "odd": []}
+    for first in reference[:-1]:
+        times = [first]
+        for edges in edge_lists[1:]:
+            later = np.asarray(edges)[np.asarray(edges) > times[-1]]
+            if later.size == 0:
+                raise measure.MeasureError("a phase has no edge after the one before it")
+            times.append(float(later[0]))
+        for k in range(10):
+            step = (times[k + 1] if k < 9 else first + period) - times[k]
+            errors["even" if k % 2 == 0 else "odd"].append(step - period / 10)
+    even, odd = np.asarray(errors["even"]), np.asarray(errors["odd"])
+    return float(max(np.abs(even).max(), np.abs(odd).max())), float(np.mean(even)), float(np.mean(odd)), period
+
+
+def main():
+    header, netlist, folder = spicefiles.signoff_inputs()
+    _, vdd, _ = spicefiles.corner()
+    run_ngspice(transistor.dac_op_deck(folder, header, netlist, vdd, [(BAND, FINE, 0)]), folder, "phases_op")
+    op_values = transistor.parse_op_prints((folder / "phases_op.log").read_text())[0]
+    data = "phases.txt"
+    run_ngspice(deck(folder, header, netlist, vdd, op_values, data), folder, "phases")
+    names = [f"{name}{k}" for k in range(5) for name in ("out", "out_b")]
+    t, traces = measure.read_columns(folder / data, names)
+    edge_lists = [measure.edges(t, traces[f"{output}{node}"], vdd / 2) for node, output in PHASES]
+    worst, even, odd, period = spacing(edge_lists, *WINDOW)
+    print(f"frequency_mhz = {1e-6 / period:.6g}")
+    print(f"spacing_error_ps = {worst * 1e12:.6g}")
+    print(f"spacing_even_ps = {even * 1e12:.6g}")
+    print(f"spacing_odd_ps = {odd * 1e12:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -92,3 +92,28 @@ Loop logic
   logic's reset after time zero. The band and code registers take the preset straps as their reset value, so
   the network holds the preset code from the first reference edge.
 * d_cosim takes the top bit of a vector first; the deck writers list the bits from the top down.
+
+Phase detector
+--------------
+
+* With a NAND latch straight on the sense amplifier's outputs the decision point moved with the previous
+  decision, from -0.4 ps to beyond -5 ps, because the latch state loaded one output. Isolating inverters and a
+  NOR latch removed most of it (benches/pd_design.sp, typical).
+* The undriven tail node kept -0.25 V or +0.63 V depending on which input fell last, and the clock driver
+  loaded only the reference side. A tail reset device and a dummy load on the feedback side bring the decision
+  point to -0.05 ps from either previous state, at every corner.
+
+Power-on reset
+--------------
+
+On a 10 us supply ramp at the slow corner rst_b rises 0.45 us before vdd reaches 1.71 V, because the
+detector's trip point falls from 1.60 V at the typical corner to 1.42 V at the slow one (dc sweeps of the
+detector). A longer delay alone cannot fix it without pushing the 1 us ramp past its target. A trip point with
+a small temperature coefficient, or a ramp-rate detector, is needed. It is open; the loop bench does not use
+the power-on reset, because it starts with the supply up.
+
+Schematic sources
+-----------------
+
+The first versions of the leaf schematics were written by small scripts during block design, which are not
+kept. The .sch files are the sources from then on and are edited directly.

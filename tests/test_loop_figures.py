@@ -1,0 +1,85 @@
+import numpy as np
+import pytest
+
+from pll import loop, loopdeck, measure, phases
+
+
+def clock(edges, stop, high=1.8, step=10e-12, width=2e-9, ramp=50e-12):
+    """A clock of straight ramps whose rising edges cross half of high at the given times."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - ramp / 2, 0.0), (edge + ramp / 2, high), (edge + width, high), (edge + width + ramp, 0.0)]
+    points.append((stop, 0.0))
+    time = np.arange(0.0, stop, step)
+    return time, np.interp(time, *zip(*points))
+
+
+def test_aligned_shift_puts_the_reference_ahead_by_the_start_error():
+    nominal = loopdeck.reference_edges(loop.RELEASE_EDGE + 2)[-1]
+    feedback = [nominal - 3e-9, nominal + 4.5e-9, nominal + 24.5e-9]
+    shift = loop.aligned_shift(feedback)
+    assert shift == pytest.approx(4.5e-9 - loop.START_ERROR)
+    assert nominal + shift + loop.START_ERROR == pytest.approx(feedback[1])
+
+
+def test_aligned_shift_without_feedback_fails():
+    with pytest.raises(loop.RunError):
+        loop.aligned_shift([1e-9])
+
+
+def test_lock_figures_read_late_feedback_and_the_held_lock():
+    period = 20e-9
+    reference = [1e-9 + k * period for k in range(60)]
+    late = [edge + 150e-12 for edge in reference]
+    time, ref = clock(reference, 1.2e-6)
+    _, fb = clock(late, 1.2e-6)
+    lock = np.where(time > 0.3e-6, 1.0, 0.0)
+    figures, compared, errors = loop.lock_figures(time, {"ref": ref, "fb": fb, "lock": lock}, 0.1e-6, period)
+    assert figures["locked"] == 1
+    assert figures["first_error_ps"] == pytest.approx(150, abs=2)
+    assert figures["settle_us"] == pytest.approx(0.2, abs=0.002)
+    assert np.all(np.abs(errors * 1e12 - 150) < 2)
+
+
+def test_lock_figures_without_a_long_enough_lock():
+    period = 20e-9
+    reference = [1e-9 + k * period for k in range(30)]
+    time, ref = clock(reference, 0.6e-6)
+    lock = np.where((time > 0.3e-6) & (time < 0.5e-6), 1.0, 0.0)
+    figures, _, _ = loop.lock_figures(time, {"ref": ref, "fb": ref, "lock": lock}, 0.1e-6, period)
+    assert figures["locked"] == 0
+    assert "settle_us" not in figures
+
+
+def ten_phases(period, even, odd, count=6):
+    """Edge lists of ten phases whose even steps are period/10 + even and odd steps period/10 - even + odd."""
+    lists = [[] for _ in range(10)]
+    for n in range(count):
+        time = 1e-9 + n * period
+        for k in range(10):
+            lists[k].append(time)
+            time += period / 10 + (even if k % 2 == 0 else odd)
+    return [np.asarray(edges) for edges in lists]
+
+
+def test_spacing_reads_even_and_odd_apart():
+    period = 4e-9
+    edges = ten_phases(period, 30e-12, -30e-12)
+    worst, even, odd, measured = phases.spacing(edges, 0, 30e-9)
+    assert measured == pytest.approx(period)
+    assert even == pytest.approx(30e-12, abs=1e-13)
+    assert odd == pytest.approx(-30e-12, abs=1e-13)
+    assert worst == pytest.approx(30e-12, abs=1e-13)
+
+
+def test_spacing_worst_in_both_orders():
+    period = 4e-9
+    small_even = phases.spacing(ten_phases(period, 10e-12, -10e-12), 0, 30e-9)[0]
+    large_odd = phases.spacing(ten_phases(period, -25e-12, 25e-12), 0, 30e-9)[0]
+    assert small_even == pytest.approx(10e-12, abs=1e-13)
+    assert large_odd == pytest.approx(25e-12, abs=1e-13)
+
+
+def test_spacing_needs_three_periods():
+    with pytest.raises(measure.MeasureError):
+        phases.spacing(ten_phases(4e-9, 0, 0, count=2), 0, 30e-9)

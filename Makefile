@@ -23,11 +23,12 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 cosim: $(COSIM)
 
-# vlnggen names its library after the first .v source, and the sources here are .sv
+# vlnggen names its library after the first .v source, and the sources here are .sv.
+# --x-initial-edge gives the edge that a reset already low at time zero needs.
 $(COSIM): $(RTL) rtl/cosim/pll_logic_cosim.sv
 	rm -rf build/cosim/_obj_dir build/cosim/.so
 	mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- -Wno-fatal --top-module pll_logic_cosim \
+	cd build/cosim && ngspice vlnggen -- -Wno-fatal --x-initial-edge --top-module pll_logic_cosim \
 		$(addprefix $(CURDIR)/,$(RTL)) $(CURDIR)/rtl/cosim/pll_logic_cosim.sv > vlnggen.log 2>&1
 	mv build/cosim/.so $@
 

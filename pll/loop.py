@@ -40,9 +40,12 @@ def _child_cpu():
     return usage.children_user + usage.children_system
 
 
-def aligned_shift(fb_edges, shift_after=RELEASE_EDGE, start_error=START_ERROR):
-    """Stretch of one reference period after shift_after so that the next edge leads fb by start_error."""
-    nominal = loopdeck.reference_edges(shift_after + 2)[-1]
+def aligned_shift(fb_edges, shift_after=RELEASE_EDGE, start_error=START_ERROR, reference_delay=0.0):
+    """Stretch of one reference period after shift_after so that the next edge leads fb by start_error.
+
+    reference_delay is the input buffer's delay from the source's edge to ref_clk.
+    """
+    nominal = loopdeck.reference_edges(shift_after + 2)[-1] + reference_delay
     later = [edge for edge in fb_edges if edge - start_error >= nominal]
     if not later:
         raise RunError("the probe run shows no feedback edge after the release")
@@ -53,7 +56,7 @@ def lock_figures(time_axis, traces, release_time, period):
     """Figures of a lock run from its traces (reference, feedback and lock flag)."""
     reference = measure.edges(time_axis, traces["ref"], 0.9)
     feedback = measure.edges(time_axis, traces["fb"], traces["fb"].max() / 2)
-    compared = reference[reference > release_time]
+    compared = reference[reference > release_time + period / 2]
     errors = measure.phase_errors(compared, feedback)
     held = measure.held_from(time_axis, traces["lock"], LOCK_HOLD_CYCLES * period, threshold=traces["lock"].max() / 2 if traces["lock"].max() > 0 else 0.5)
     figures = {"locked": 0 if held is None else 1, "first_error_ps": errors[0] * 1e12}
@@ -89,14 +92,22 @@ def main(argv=None):
     parser.add_argument("which", choices=["behavioural", "transistor"])
     parser.add_argument("--ratio", type=int, default=4, choices=[4, 6, 8])
     parser.add_argument("--folder", default="build/loop")
-    parser.add_argument("--stop-us", type=float, default=3.0)
+    parser.add_argument("--stop-us", type=float, help="length of the lock run (default 3 us behavioural, 4.3 us transistor)")
     arguments = parser.parse_args(argv)
+    try:
+        return _run(arguments)
+    except (RunError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
+
+def _run(arguments):
     if arguments.which == "behavioural":
-        figures = behavioural_run(Path(arguments.folder) / arguments.which, stop=arguments.stop_us * 1e-6)
+        figures = behavioural_run(Path(arguments.folder) / arguments.which, stop=(arguments.stop_us or 3.0) * 1e-6)
         prefix = "model."
     else:
         from pll import transistor_loop
-        figures = transistor_loop.run(arguments.ratio)
+        figures = transistor_loop.run(arguments.ratio, (arguments.stop_us or 4.3) * 1e-6)
         prefix = ""
     for name, value in figures.items():
         print(f"{prefix}{name} = {value:.6g}")

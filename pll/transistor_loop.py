@@ -34,6 +34,21 @@ def _oscillator(folder, header, netlist, vdd, ratio, band, fine, op_values, vc_g
     return measure.frequency(rising, *SETTLE_WINDOW), float(np.mean(traces["vc"][inside]))
 
 
+def decision_latency(time_axis, reference, bb, vdd):
+    """Median time from a reference rising edge to the next change of bb, the proportional path's latency."""
+    ups = measure.edges(time_axis, reference, vdd / 2)
+    changes = np.sort(np.concatenate([measure.edges(time_axis, bb, vdd / 2, rising=True),
+                                      measure.edges(time_axis, bb, vdd / 2, rising=False)]))
+    delays = []
+    for change in changes:
+        before = ups[ups < change]
+        if before.size:
+            delays.append(change - before[-1])
+    if not delays:
+        raise measure.MeasureError("bb never changed after a reference edge")
+    return float(np.median(delays))
+
+
 def _interpolated(low, high, share):
     return {name: low[name] + share * (high[name] - low[name]) for name in low if name in high}
 
@@ -76,9 +91,11 @@ def preset(folder, header, netlist, vdd, ratio, log):
     return band, code, start, vc_start, figures
 
 
-def run(ratio, folder=None):
+def run(ratio, stop):
     header, netlist, folder = spicefiles.signoff_inputs()
     corner, vdd, temperature = spicefiles.corner()
+    if os.environ.get("SIGNOFF_PROCESS") != "tt":
+        raise RunError(f"the transistor loop runs at the typical corner only so far, not at {corner}")
     started = time.time()
     messages = []
 
@@ -102,10 +119,12 @@ def run(ratio, folder=None):
                                 start, vc_start, step, probe_edges[-1], data)
     cpu += run_ngspice(deck, folder, "probe")
     t, traces = measure.read_columns(folder / data, transistor.TRACES)
-    shift = aligned_shift(measure.edges(t, traces["fb"], vdd / 2))
+    sensed = measure.edges(t, traces["ref"], vdd / 2)
+    delay = float(np.median(sensed[:RELEASE_EDGE] - np.asarray(probe_edges[:RELEASE_EDGE])))
+    shift = aligned_shift(measure.edges(t, traces["fb"], vdd / 2), reference_delay=delay)
+    figures["ref_buf_delay_ps"] = delay * 1e12
     log(f"reference stretched by {shift * 1e9:.3f} ns after the release for a {START_ERROR * 1e12:.0f} ps start")
 
-    stop = float(os.environ.get("PLL_LOOP_STOP_US", "4.3")) * 1e-6
     edges = loopdeck.reference_edges(int(stop / loopdeck.REFERENCE_PERIOD) + 2, RELEASE_EDGE, shift)
     deck = transistor.loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges,
                                 start, vc_start, step, stop, data)
@@ -116,6 +135,7 @@ def run(ratio, folder=None):
     release = loopdeck.reference_edges(RELEASE_EDGE + 1)[-1]
     result, compared, errors = lock_figures(t, traces, release, loopdeck.REFERENCE_PERIOD)
     figures |= result
+    figures["latency_ns"] = 1e9 * decision_latency(t, traces["ref"], traces["bb"], vdd)
     if result["locked"]:
         held = release + result["settle_us"] * 1e-6
         window_end = held + IN_LOCK_CYCLES * loopdeck.REFERENCE_PERIOD

@@ -6,6 +6,7 @@ module pll_fine_path
     input  logic                           mod_clk,
     input  logic                           mod_rst_b,
     input  logic [FINE_BITS+WORD_BITS-1:0] code,
+    input  logic [FINE_BITS+WORD_BITS-1:0] reset_code,
     input  logic                           modulate,
     output logic [14:0]                    fine_b,
     output logic                           dither_b
@@ -20,7 +21,7 @@ module pll_fine_path
 
     always_ff @(posedge ref_clk or negedge ref_rst_b) begin
         if (!ref_rst_b) begin
-            held             <= code;
+            held             <= reset_code;
             request          <= 1'b0;
             acknowledge_sync <= '0;
             modulate_held    <= 1'b0;
@@ -48,10 +49,10 @@ module pll_fine_path
         if (!mod_rst_b) begin
             request_sync <= '0;
             acknowledge  <= 1'b0;
-            {fine, word} <= code;
+            {fine, word} <= reset_code;
             enabled      <= 1'b0;
             accumulator  <= '0;
-            fine_b       <= ~thermometer15(code[FINE_BITS+WORD_BITS-1 -: FINE_BITS]);
+            fine_b       <= ~thermometer15(reset_code[FINE_BITS+WORD_BITS-1 -: FINE_BITS]);
             dither_b     <= 1'b1;
         end else begin
             request_sync <= {request_sync[1:0], request};

@@ -54,12 +54,18 @@ module pll_logic (
     assign coarse_lo_b = ~thermometer7(band[2:0]);
 
     // fine code and dither word cross together
+    // straps give the reset code, so the units hold the preset from reset onward
+    logic [13:0] reset_code;
+
+    assign reset_code = preset_load ? preset_code : DEFAULT_CODE;
+
     pll_fine_path fine_path (
         .ref_clk   (ref_clk),
         .ref_rst_b (ref_rst_b),
         .mod_clk   (mod_clk),
         .mod_rst_b (mod_rst_b),
         .code      (code[13:FRACTION_BITS - WORD_BITS]),
+        .reset_code(reset_code[13:FRACTION_BITS - WORD_BITS]),
         .modulate  (modulate),
         .fine_b    (fine_b),
         .dither_b  (dither_b)
@@ -69,6 +75,6 @@ module pll_logic (
     assign cal_fail = 1'b0;
 
     logic unused;
-    assign unused = ^{state, ratio, code[FRACTION_BITS-WORD_BITS-1:0]};
+    assign unused = ^{state, ratio, code[FRACTION_BITS-WORD_BITS-1:0], reset_code[FRACTION_BITS-WORD_BITS-1:0]};
 
 endmodule

@@ -83,3 +83,29 @@ def test_spacing_worst_in_both_orders():
 def test_spacing_needs_three_periods():
     with pytest.raises(measure.MeasureError):
         phases.spacing(ten_phases(4e-9, 0, 0, count=2), 0, 30e-9)
+
+
+def test_decision_latency_is_half_a_period_after_the_edge():
+    from pll import transistor_loop
+    period = 20e-9
+    reference = [1e-9 + k * period for k in range(8)]
+    time, ref = clock(reference, 170e-9, width=10e-9)
+    # bb toggles 10.4 ns after every second reference edge
+    changes = [edge + 10.4e-9 for edge in reference[::2]]
+    _, bb = clock(changes, 170e-9, width=period)
+    assert transistor_loop.decision_latency(time, ref, bb, 1.8) == pytest.approx(10.4e-9, abs=20e-12)
+
+
+def test_decision_latency_without_changes_fails():
+    from pll import transistor_loop
+    time, ref = clock([1e-9, 21e-9], 50e-9)
+    with pytest.raises(measure.MeasureError):
+        transistor_loop.decision_latency(time, ref, np.zeros_like(time), 1.8)
+
+
+def test_aligned_shift_counts_the_input_buffer_delay():
+    nominal = loopdeck.reference_edges(loop.RELEASE_EDGE + 2)[-1]
+    feedback = [nominal + 4.5e-9]
+    plain = loop.aligned_shift(feedback)
+    delayed = loop.aligned_shift(feedback, reference_delay=0.4e-9)
+    assert plain - delayed == pytest.approx(0.4e-9)

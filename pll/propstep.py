@@ -11,7 +11,7 @@ from pll.loop import RunError, run_ngspice
 BAND, FINE = 31, 8
 TOGGLE = 200e-9
 EARLY, LATE = 5e-9, 300e-9
-STOP = TOGGLE + LATE + 10e-9
+STOP = TOGGLE + LATE + 30e-9
 
 
 def deck(folder, header, netlist, vdd, op_values, toggle, data):
@@ -39,10 +39,20 @@ def deck(folder, header, netlist, vdd, op_values, toggle, data):
     return "\n".join(lines) + "\n"
 
 
-def period_mean(t, v, centre, period):
-    inside = (t >= centre - period / 2) & (t <= centre + period / 2)
+def cycle_mean(t, v, edges, centre, cycles):
+    """Mean of v over whole ring cycles centred on centre, so that the ring's own ripple cancels."""
+    edges = np.asarray(edges)
+    if edges.size < cycles + 1:
+        raise measure.MeasureError("too few ring cycles around the averaging window")
+    period = float(np.median(np.diff(edges)))
+    first = edges[edges <= centre - cycles * period / 2]
+    if first.size == 0 or np.sum(edges > first[-1]) < cycles:
+        raise measure.MeasureError("too few ring cycles around the averaging window")
+    start = first[-1]
+    stop = edges[edges > start][cycles - 1]
+    inside = (t >= start) & (t <= stop)
     if inside.sum() < 10:
-        raise measure.MeasureError("too few points to average vc over a period")
+        raise measure.MeasureError("too few points to average vc over a cycle")
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
@@ -59,11 +69,11 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         stepped, still = pool.submit(one, TOGGLE, "prop_toggle"), pool.submit(one, None, "prop_still")
         (t1, a), (t2, b) = stepped.result(), still.result()
-    period = 1 / measure.frequency(measure.edges(t2, b["node0"], 0.3), TOGGLE - 60e-9, TOGGLE)
+    edges_stepped, edges_still = measure.edges(t1, a["node0"], 0.3), measure.edges(t2, b["node0"], 0.3)
     steps = []
-    for delay in (EARLY, LATE):
+    for delay, cycles in ((EARLY, 1), (LATE, 8)):
         centre = TOGGLE + delay
-        steps.append(period_mean(t1, a["vc"], centre, period) - period_mean(t2, b["vc"], centre, period))
+        steps.append(cycle_mean(t1, a["vc"], edges_stepped, centre, cycles) - cycle_mean(t2, b["vc"], edges_still, centre, cycles))
     if steps[0] == 0:
         raise RunError("the tracking pair moved vc by nothing 5 ns after the toggle")
     print(f"step_5ns_uv = {steps[0] * 1e6:.6g}")

@@ -109,3 +109,21 @@ def test_aligned_shift_counts_the_input_buffer_delay():
     plain = loop.aligned_shift(feedback)
     delayed = loop.aligned_shift(feedback, reference_delay=0.4e-9)
     assert plain - delayed == pytest.approx(0.4e-9)
+
+
+def test_cycle_mean_cancels_the_ripple():
+    from pll import propstep
+    period = 4e-9
+    time = np.arange(0, 400e-9, 5e-12)
+    ripple = 0.45 + 0.01 * np.sin(2 * np.pi * time / period) + np.where(time > 200e-9, 214e-6, 0.0)
+    edges = np.arange(0.5e-9, 400e-9, period)
+    before = propstep.cycle_mean(time, ripple, edges, 150e-9, 8)
+    after = propstep.cycle_mean(time, ripple, edges, 300e-9, 8)
+    assert after - before == pytest.approx(214e-6, rel=0.02)
+
+
+def test_cycle_mean_needs_cycles():
+    from pll import propstep
+    time = np.arange(0, 10e-9, 5e-12)
+    with pytest.raises(measure.MeasureError):
+        propstep.cycle_mean(time, np.zeros_like(time), np.array([1e-9]), 5e-9, 4)

@@ -67,18 +67,18 @@ def lock_figures(time_axis, traces, release_time, period):
     return figures, compared, errors
 
 
-def behavioural_run(folder, ratio=8, band=20, code=8 << 10, stop=3e-6):
+def behavioural_run(folder, ratio=8, band=20, code=8 << 10, stop=3e-6, gains=behavioural.PLANNED):
     library = Path("build/cosim/pll_logic_cosim.so").resolve()
     if not library.exists():
         raise RunError(f"{library} is missing; run make cosim")
     data = "traces.txt"
     probe_edges = loopdeck.reference_edges(RELEASE_EDGE + 4)
-    cpu = run_ngspice(behavioural.deck(library, ratio, band, code, probe_edges, probe_edges[-1], data), folder, "probe")
+    cpu = run_ngspice(behavioural.deck(library, ratio, band, code, probe_edges, probe_edges[-1], data, gains), folder, "probe")
     t, traces = measure.read_columns(folder / data, behavioural.TRACES)
     shift = aligned_shift(measure.edges(t, traces["fb"], 0.5))
     count = int(stop / loopdeck.REFERENCE_PERIOD) + 2
     edges = loopdeck.reference_edges(count, RELEASE_EDGE, shift)
-    cpu += run_ngspice(behavioural.deck(library, ratio, band, code, edges, stop, data), folder, "lock")
+    cpu += run_ngspice(behavioural.deck(library, ratio, band, code, edges, stop, data, gains), folder, "lock")
     t, traces = measure.read_columns(folder / data, behavioural.TRACES)
     release = loopdeck.reference_edges(RELEASE_EDGE + 1)[-1]
     figures, compared, errors = lock_figures(t, traces, release, loopdeck.REFERENCE_PERIOD)

@@ -5,7 +5,7 @@ FIRST_EDGE = 1e-9
 RESET_END = 10e-9
 
 LOGIC_INPUTS = ["ref_clk", "mod_clk", "rst_b", "bb", "state0", "state1", "state2", "ratio0", "ratio1", "preset_load",
-                *(f"preset_band{k}" for k in range(5)), *(f"preset_code{k}" for k in range(14))]
+                *(f"preset_band{k}" for k in range(5)), *(f"preset_code{k}" for k in range(14)), "preset_track"]
 LOGIC_OUTPUTS = [*(f"coarse_hi_b{k}" for k in range(3)), *(f"coarse_lo_b{k}" for k in range(7)),
                  *(f"fine_b{k}" for k in range(15)), "dither_b", "bypass", "gear0", "gear1", "div_rst_b", "lock", "cal_fail"]
 RATIO_CODE = {4: 0, 6: 1, 8: 2}
@@ -36,12 +36,12 @@ def _wrap(words, per_line=10):
     return "\n+ ".join(" ".join(words[k:k + per_line]) for k in range(0, len(words), per_line))
 
 
-def logic_block(library, ratio, preset_band, preset_code, inputs, outputs):
+def logic_block(library, ratio, preset_band, preset_code, inputs, outputs, track=False):
     """The d_cosim instance with its preset straps.
 
     inputs and outputs map logic port names to digital nodes; preset pins are tied here.
     """
-    straps = {"preset_load": 1, "ratio0": RATIO_CODE[ratio] & 1, "ratio1": RATIO_CODE[ratio] >> 1}
+    straps = {"preset_load": 1, "preset_track": int(track), "ratio0": RATIO_CODE[ratio] & 1, "ratio1": RATIO_CODE[ratio] >> 1}
     straps |= {f"preset_band{k}": (preset_band >> k) & 1 for k in range(5)}
     straps |= {f"preset_code{k}": (preset_code >> k) & 1 for k in range(14)}
     nodes_in = [inputs.get(name) or ("strap_high" if straps.get(name) else "strap_low") for name in LOGIC_INPUTS]

@@ -14,11 +14,11 @@ EARLY, LATE = 5e-9, 300e-9
 STOP = TOGGLE + LATE + 30e-9
 
 
-def deck(folder, header, netlist, vdd, op_values, toggle, data):
-    levels = transistor.control_levels(BAND, FINE)
+def deck(folder, header, netlist, vdd, op_values, toggle, data, band=BAND, fine=FINE, stop=STOP, vc_start=0.6):
+    levels = transistor.control_levels(band, fine)
     dac_inputs = [*transistor.HI, *transistor.LO, *transistor.FINE, "dither_b", "bypass"]
     kit = transistor.spicefiles.missing_kit_cells(netlist.read_text(), "xdrive a bb_n 0 0 vdd vdd bb sky130_fd_sc_hd__inv_2")
-    (folder / "prop_kit_cells.spice").write_text(kit)
+    transistor.write_once(folder / "prop_kit_cells.spice", kit)
     edge = f"pwl(0 {vdd} {toggle:.4e} {vdd} {toggle + 100e-12:.4e} 0)" if toggle else f"dc {vdd}"
     lines = ["proportional step", f'.include "{header}"', f'.include "{netlist}"', '.include "prop_kit_cells.spice"',
              f'.include "{transistor.ROOT / "spice/ring_core.spice"}"',
@@ -34,8 +34,8 @@ def deck(folder, header, netlist, vdd, op_values, toggle, data):
               "xbb_b bb_in 0 0 vdd vdd bb_b sky130_fd_sc_hd__inv_2", "xbb bb_b 0 0 vdd vdd bb sky130_fd_sc_hd__inv_2",
               "vgear0 gear0 0 0", "vgear1 gear1 0 0", "xprop vdd vc bb bb_b gear0 gear1 0 prop"]
     lines += transistor.initial_conditions(op_values, prefix="xvc_dac.")
-    lines += transistor.ring_start(0.6, prefix="xring", nets="")
-    lines += [".control", "set num_threads=1", f"tran 20p {STOP:.4e} 0 20p", f"wrdata {data} v(vc) v(node0)", ".endc", ".end"]
+    lines += transistor.ring_start(vc_start, prefix="xring", nets="")
+    lines += [".control", "set num_threads=1", f"tran 20p {stop:.4e} 0 20p", f"wrdata {data} v(vc) v(node0)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -49,12 +49,12 @@ def includes(folder, header, netlist):
     """Include lines for the corner, the cells, the kit cells they lack and the levels above."""
     upper = [ROOT / "spice/ring_core.spice", ROOT / "spice/pll_core.spice"]
     kit = spicefiles.missing_kit_cells(netlist.read_text(), *(path.read_text() for path in upper))
-    _write_once(folder / "kit_cells.spice", kit)
+    write_once(folder / "kit_cells.spice", kit)
     return "\n".join([f'.include "{header}"', f'.include "{netlist}"', '.include "kit_cells.spice"',
                       *(f'.include "{path}"' for path in upper)])
 
 
-def _write_once(path, text):
+def write_once(path, text):
     """Write through a temporary name, so that a deck started alongside never reads half a file."""
     temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
     temporary.write_text(text)
@@ -70,7 +70,7 @@ def dac_op_deck(folder, header, netlist, vdd, points):
     """Operating points of vc_dac alone at each (band, fine, dither) point; prints its node voltages."""
     netlist_text = netlist.read_text()
     kit = spicefiles.missing_kit_cells(netlist_text)
-    _write_once(folder / "dac_kit_cells.spice", kit)
+    write_once(folder / "dac_kit_cells.spice", kit)
     ports = ["vdd", "0", "vi", *HI, *LO, *FINE, "dither_b", "bypass"]
     first = control_levels(*points[0])
     lines = ["vc_dac operating points", f'.include "{header}"', f'.include "{netlist}"', '.include "dac_kit_cells.spice"',
@@ -127,10 +127,10 @@ def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, vc_s
     return "\n".join(lines) + "\n"
 
 
-TRACES = ["ref", "fb", "lock", "gear0", "gear1", "bb", "vc", "vi", "supply", "bypass"]
+TRACES = ["ref", "fb", "lock", "gear0", "gear1", "bb", "vc", "vi", "supply", "bypass", "phase0"]
 
 
-def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, op_values, vc_start, step, stop, data_file):
+def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, op_values, vc_start, step, stop, data_file, track=False):
     """The closed loop: pll_core on transistors, the logic through d_cosim from preset codes."""
     lines = _common("closed loop on transistors", folder, header, netlist, vdd, ratio)
     lines.append(loopdeck.reference_source("vref", "ref_source", edges, high=vdd, edge=1e-9))
@@ -147,7 +147,7 @@ def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, o
     outputs = {name: f"d_{name}" for name in loopdeck.LOGIC_OUTPUTS}
     inputs = {"ref_clk": "d_ref_clk", "mod_clk": "d_mod_clk", "rst_b": "d_rst_b", "bb": "d_bb",
               "state0": "d_state0", "state1": "d_state1", "state2": "d_state2"}
-    lines.append(loopdeck.logic_block(library, ratio, band, code, inputs, outputs))
+    lines.append(loopdeck.logic_block(library, ratio, band, code, inputs, outputs, track))
     driven = [f"d_{name}" for name in CONTROLS]
     lines.append(f"adrive [{' '.join(driven)}] [{' '.join(f'{name}_in' for name in CONTROLS)}] to_analog")
     lines.append("awatch [d_lock d_gear0 d_gear1 d_bypass] [lock_a gear0_a gear1_a bypass_a] to_analog")
@@ -156,7 +156,7 @@ def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, o
     lines += initial_conditions(op_values)
     lines += ring_start(vc_start)
     lines += [".control", "set num_threads=1", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-              f"wrdata {data_file} v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) i(vsupply) v(bypass_a)",
+              f"wrdata {data_file} v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) i(vsupply) v(bypass_a) v(phase0)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

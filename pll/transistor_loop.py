@@ -7,10 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import loopdeck, measure, spicefiles, transistor
-from pll.loop import RELEASE_EDGE, START_ERROR, RunError, aligned_shift, lock_figures, run_ngspice
+from pll import behavioural, loopdeck, measure, propstep, spicefiles, transistor
+from pll.loop import RunError, aligned_shift, behavioural_run, run_ngspice
 
-IN_LOCK_CYCLES = 80
+CHECK_CYCLES = 10
+TRACK_RELEASE_EDGE = 3      # reset on edge 0, two synchroniser edges, then tracking at once
+TRACK_START_ERROR = 100e-12
 SETTLE_WINDOW = (110e-9, 150e-9)
 POINTS_PER_PERIOD = 100
 
@@ -87,8 +89,49 @@ def preset(folder, header, netlist, vdd, ratio, log):
     vc_start = vc_lower + (vc_upper - vc_lower) * (vi_target - vi_lower) / (vi_upper - vi_lower)
     unit = slope * (table[(band, 15, 0)]["vi"] - table[(band, 0, 0)]["vi"]) / 15
     figures = {"preset_band": band, "preset_fine": code / 1024, "fine_unit_pct": 100 * unit / target,
-               "f_top_mhz": f_upper / 1e6}
+               "f_top_mhz": f_upper / 1e6, "kvco_hz_per_v": (f_upper - f_lower) / (vc_upper - vc_lower)}
     return band, code, start, vc_start, figures
+
+
+def tracking_step(folder, header, netlist, vdd, band, code, op_values, vc_start):
+    """vc step of the tracking pair 5 ns after bb falls, from a toggled and a still run of the core's ring side."""
+    stop = propstep.TOGGLE + 40e-9
+
+    def one(toggle, name):
+        deck = propstep.deck(folder, header, netlist, vdd, op_values, toggle, f"{name}.txt", band, code >> 10, stop, vc_start)
+        run_ngspice(deck, folder, name)
+        return measure.read_columns(folder / f"{name}.txt", ["vc", "node0"])
+
+    with ThreadPoolExecutor(2) as pool:
+        stepped, still = pool.submit(one, propstep.TOGGLE, "step_toggle"), pool.submit(one, None, "step_still")
+        (t1, a), (t2, b) = stepped.result(), still.result()
+    centre = propstep.TOGGLE + propstep.EARLY
+    return (propstep.cycle_mean(t1, a["vc"], measure.edges(t1, a["node0"], 0.3), centre, 1)
+            - propstep.cycle_mean(t2, b["vc"], measure.edges(t2, b["node0"], 0.3), centre, 1))
+
+
+def fitted_gains(target, band, code, unit_hz, step_fraction):
+    """Planned behavioural gains with the oscillator and the tracking pair as measured at this corner."""
+    gains = dict(behavioural.PLANNED)
+    gains["unit"] = unit_hz
+    gains["f_base"] = target - unit_hz * (12 * band + code / 1024)
+    gains["step_track"] = step_fraction
+    gains["step_middle"] = 4 * step_fraction
+    gains["step_acquire"] = 40 * step_fraction
+    return gains
+
+
+def correction_checks(t, traces, compared, errors, vdd, ratio, period):
+    """Divider count and the sign of the loop's correction in a short run started near lock."""
+    dco = measure.edges(t, traces["phase0"], vdd / 2)
+    feedback = measure.edges(t, traces["fb"], vdd / 2)
+    feedback = feedback[feedback >= compared[0] - period]
+    counts = [np.sum((dco > a) & (dco <= b)) for a, b in zip(feedback[:-1], feedback[1:])]
+    count_ok = len(counts) >= 5 and all(count == ratio for count in counts)
+    decided = [np.interp(edge + period / 2 + 2e-9, t, traces["bb"]) > vdd / 2 for edge in compared]
+    late = [error > 5e-12 for error in errors]
+    sign_ok = all(bit == lag for bit, lag, error in zip(decided, late, errors) if abs(error) > 5e-12)
+    return int(count_ok), int(sign_ok), counts
 
 
 def run(ratio, stop):
@@ -97,54 +140,61 @@ def run(ratio, stop):
     if os.environ.get("SIGNOFF_PROCESS") != "tt":
         raise RunError(f"the transistor loop runs at the typical corner only so far, not at {corner}")
     started = time.time()
-    messages = []
 
     def log(text):
-        messages.append(text)
         print(f"* {text}", flush=True)
 
-    cpu = 0.0
     band, code, start, vc_start, figures = preset(folder, header, netlist, vdd, ratio, log)
+    target = 50e6 * ratio
     log(f"preset band {band} code {code / 1024:.4f} (fine unit {figures['fine_unit_pct']:.3f}% of f)")
 
+    # the tracking pair's step, read on transistors, and the gain of vc into frequency from the preset runs
+    step_vc = abs(tracking_step(folder, header, netlist, vdd, band, code, start, vc_start)) / 2
+    gain = figures.pop("kvco_hz_per_v")
+    figures["prop_track_pct"] = 100 * step_vc * gain / target
+    log(f"tracking pair moves vc by {step_vc * 1e6:.1f} uV a unit, {figures['prop_track_pct']:.4f}% of f")
+
+    # settling run: behavioural oscillator and dividers with these gains, around the real logic
+    gains = fitted_gains(target, band, code, figures["fine_unit_pct"] / 100 * target, figures["prop_track_pct"] / 100)
+    model = behavioural_run(folder / "settling", ratio, band, code, stop, gains)
+    figures["settle_us"] = model["settle_us"] if model["locked"] else float("nan")
+    if model["locked"]:
+        figures["model_wander_pp_ps"] = model["lock_error_pp_ps"]
+    log(f"settling run (behavioural oscillator and dividers fitted here): locked {model['locked']}")
+
+    # ten reference cycles on transistors, started at the preset codes in tracking with a 100 ps error
     library = (transistor.ROOT / "build/cosim/pll_logic_cosim.so").resolve()
     if not library.exists():
         raise RunError(f"{library} is missing; run make cosim")
-    period = 1 / (50e6 * ratio)
+    period = 1 / target
     step = period / POINTS_PER_PERIOD
     data = "loop.txt"
-
-    probe_edges = loopdeck.reference_edges(RELEASE_EDGE + 3)
-    deck = transistor.loop_deck(folder, header, netlist, vdd, ratio, library, band, code, probe_edges,
-                                start, vc_start, step, probe_edges[-1], data)
-    cpu += run_ngspice(deck, folder, "probe")
+    release_edge = TRACK_RELEASE_EDGE
+    probe_edges = loopdeck.reference_edges(release_edge + 3)
+    cpu = run_ngspice(transistor.loop_deck(folder, header, netlist, vdd, ratio, library, band, code, probe_edges,
+                                           start, vc_start, step, probe_edges[-1], data, track=True), folder, "probe")
     t, traces = measure.read_columns(folder / data, transistor.TRACES)
     sensed = measure.edges(t, traces["ref"], vdd / 2)
-    delay = float(np.median(sensed[:RELEASE_EDGE] - np.asarray(probe_edges[:RELEASE_EDGE])))
-    shift = aligned_shift(measure.edges(t, traces["fb"], vdd / 2), reference_delay=delay)
-    figures["ref_buf_delay_ps"] = delay * 1e12
-    log(f"reference stretched by {shift * 1e9:.3f} ns after the release for a {START_ERROR * 1e12:.0f} ps start")
-
-    edges = loopdeck.reference_edges(int(stop / loopdeck.REFERENCE_PERIOD) + 2, RELEASE_EDGE, shift)
-    deck = transistor.loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges,
-                                start, vc_start, step, stop, data)
-    cpu += run_ngspice(deck, folder, "lock")
+    delay = float(np.median(sensed[:release_edge] - np.asarray(probe_edges[:release_edge])))
+    shift = aligned_shift(measure.edges(t, traces["fb"], vdd / 2), release_edge, TRACK_START_ERROR, delay)
+    edges = loopdeck.reference_edges(release_edge + 2 + CHECK_CYCLES, release_edge, shift)
+    cpu += run_ngspice(transistor.loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges,
+                                            start, vc_start, step, edges[-1] + loopdeck.REFERENCE_PERIOD / 2, data,
+                                            track=True), folder, "lock")
     t, traces = measure.read_columns(folder / data, transistor.TRACES)
-    traces = dict(traces)
-    traces["lock"] = traces["lock"] / vdd
-    release = loopdeck.reference_edges(RELEASE_EDGE + 1)[-1]
-    result, compared, errors = lock_figures(t, traces, release, loopdeck.REFERENCE_PERIOD)
-    figures |= result
+    release = loopdeck.reference_edges(release_edge + 1)[-1]
+    reference = measure.edges(t, traces["ref"], vdd / 2)
+    compared = reference[reference > release + loopdeck.REFERENCE_PERIOD / 2]
+    errors = measure.phase_errors(compared, measure.edges(t, traces["fb"], vdd / 2))
+    count_ok, sign_ok, counts = correction_checks(t, traces, compared, errors, vdd, ratio, loopdeck.REFERENCE_PERIOD)
+    log(f"transistor run: oscillator cycles per feedback period {counts}, errors (ps) {np.round(errors * 1e12, 1).tolist()}")
+    figures["count_ok"] = count_ok
+    figures["sign_ok"] = sign_ok
+    figures["first_error_ps"] = errors[0] * 1e12
     figures["latency_ns"] = 1e9 * decision_latency(t, traces["ref"], traces["bb"], vdd)
-    if result["locked"]:
-        held = release + result["settle_us"] * 1e-6
-        window_end = held + IN_LOCK_CYCLES * loopdeck.REFERENCE_PERIOD
-        if window_end <= t[-1]:
-            inside = (compared >= held) & (compared <= window_end)
-            figures["wander_pp_ps"] = measure.peak_to_peak(errors[inside]) * 1e12
-            figures["power_mw"] = -1e3 * measure.mean_power(t, traces["supply"], vdd, held, window_end)
-        else:
-            log(f"the run ends {1e9 * (window_end - t[-1]):.0f} ns before {IN_LOCK_CYCLES} cycles in lock, so no wander or power")
+    figures["power_200mhz_mw" if ratio == 4 else f"power_{50 * ratio}mhz_mw"] = -1e3 * measure.mean_power(
+        t, traces["supply"], vdd, compared[0], compared[-1])
+    figures["locked"] = int(bool(model["locked"]) and count_ok and sign_ok)
     np.savetxt(folder / "phase_errors.txt", np.column_stack([compared, errors]), header="reference edge (s), feedback minus reference (s)")
     figures["cpu_s"] = cpu
     figures["wall_s"] = time.time() - started

@@ -5,6 +5,7 @@ module pll_loop
     input  logic                 rst_b,
     input  logic                 bb,
     input  logic                 preset_load,
+    input  logic                 preset_track,
     input  logic [4:0]           preset_band,
     input  logic [CODE_BITS-1:0] preset_code,
     output logic [4:0]           band,
@@ -93,10 +94,15 @@ module pll_loop
             window_sum     <= '0;
             window_ups     <= '0;
         end else if (!running) begin
-            // vi settles with the divider held
+            // vi settles with the divider held; codes preset at lock start in tracking at once
             modulate     <= 1'b1;
             settle_count <= settle_count + 4'd1;
-            if (settle_count == 4'(SETTLE_CYCLES - 1)) begin
+            if (preset_load && preset_track) begin
+                running   <= 1'b1;
+                div_rst_b <= 1'b1;
+                gear      <= GEAR_TRACK;
+                bypass    <= 1'b0;
+            end else if (settle_count == 4'(SETTLE_CYCLES - 1)) begin
                 running   <= 1'b1;
                 div_rst_b <= 1'b1;
                 gear      <= GEAR_MIDDLE;

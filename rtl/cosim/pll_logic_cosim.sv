@@ -1,6 +1,6 @@
 // d_cosim with Verilator reorders ports, so the logic is seen through one vector each way
 module pll_logic_cosim (
-    input  logic [28:0] din,
+    input  logic [29:0] din,
     output logic [31:0] dout
 );
 
@@ -14,6 +14,7 @@ module pll_logic_cosim (
         .preset_load (din[9]),
         .preset_band (din[14:10]),
         .preset_code (din[28:15]),
+        .preset_track(din[29]),
         .coarse_hi_b (dout[2:0]),
         .coarse_lo_b (dout[9:3]),
         .fine_b      (dout[24:10]),

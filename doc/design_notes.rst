@@ -117,3 +117,25 @@ Schematic sources
 
 The first versions of the leaf schematics were written by small scripts during block design, which are not
 kept. The .sch files are the sources from then on and are edited directly.
+
+Loop bench run time
+-------------------
+
+The whole transistor lock run does not fit in 30 minutes. A 40 ns stretch of the closed-loop deck at the
+typical corner took 125 s of transient analysis with KLU (5259 time points, about 7.6 ps apiece, because the
+ten ring nodes, the level shifters and the divider switch throughout every period), so a lock run of 4.3 us
+with its 80 in-lock cycles would take close to four hours, and an earlier 0.6 us segment took 25 minutes. The
+loop bench therefore uses the specification's two-run form at the typical corner:
+
+* a settling run with the behavioural oscillator and dividers, whose fine unit, band position and tracking
+  step are read on transistors at the same corner in the same bench, around the real logic from a 200 ps
+  start in the middle gear, until the lock flag has held for 32 reference cycles;
+* ten reference cycles on transistors, every block included, started at the preset codes in the tracking
+  gear with a 100 ps error, which must show four oscillator cycles in every feedback period and a detector
+  decision of the right sign at every compared edge.
+
+The first transistor segment also showed that Verilator's zero start left every fine unit on until the first
+modulator clock edge, which pumped vi up by 8 mV (about seven fine units) before the release, and that the
+alignment ignored the 0.4 ns of the reference buffer, so the start error came out at -188 ps instead of
++200 ps. The fine units now take the strapped code as their reset value, the model gets an edge from a reset
+already low at time zero (--x-initial-edge), and the alignment adds the measured buffer delay.

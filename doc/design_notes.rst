@@ -7,33 +7,36 @@ the deck or bench that made them and come from schematics with estimated wire lo
 Ring speed (range_high)
 -----------------------
 
-The bootstrapped ring does not reach the plan's span. With the first-cut cell (bootstrap capacitors of
-0.8 pF, lvt devices at their minimum lengths) the ring ran at 142 MHz at vc 0.6 V at the typical corner and
-182 MHz at the fast corner (benches/ring_design.sp with vc driven through 10 ohm). The limit is the
-pre-driver inverters: they run from vc with their drains below 0.6 V and must switch bootstrap capacitors
-several times larger than the output node, because the boost efficiency is C_B / (C_B + C_out). The
-precharge devices MP1 and MN1 are gated by the cell's own output, so they are fully on at the start of every
-edge and return part of the boost charge to vc.
+The first-cut bootstrapped ring did not reach the plan's span. With bootstrap capacitors of 0.8 pF and lvt
+devices at their minimum lengths it ran at 142 MHz at vc 0.6 V at the typical corner and 182 MHz at the fast
+corner (benches/ring_design.sp, vc driven through 10 ohm). The pre-drivers run from vc and must switch
+bootstrap capacitors several times larger than the output node, because the boost efficiency is
+C_B / (C_B + C_out), and the restore devices MP1 and MN1, gated by the cell's own output, were too weak to
+bring the capacitors back each cycle.
 
-Attempts at the limit, each a recorded run. The searches were driven by design-time scripts around
-benches/ring_design.sp that are not kept in the repository; their results are given here.
+Attempts, each a recorded run. The searches were driven by design-time scripts around the ring bench that are
+not kept in the repository; their results are given here.
 
-1. Random search over 88 sizings of the same cell at vc 0.6 V, typical, started from initial conditions
-   (two seeds): no sizing with small bootstrap capacitors (under 0.3 pF)
-   kept oscillating, because the boost then falls below the next stage's thresholds.
-2. Evolutionary search at vc 0.6 V, typical, frequency read 110 to 150 ns after start (16 generations
-   of six): best 193.7 MHz, with 1.8 pF bootstrap capacitors and wider pre-drivers. The same
-   search at vc 0.8 V with the node swing held under 1.85 V reached 318.7 MHz in eight generations.
-3. Topology changes: thick-oxide drivers and precharge devices (g5v0d10v5, so that vc could rise to 0.9 V)
-   and precharge devices gated two stages ahead to remove the contention. Neither kept oscillating in the
-   runs made (six runs each, vc 0.5 to 0.9 V).
+1. Random search over 88 sizings at vc 0.6 V, typical, started from initial conditions (two seeds): no sizing
+   with bootstrap capacitors under 0.3 pF kept oscillating.
+2. Evolutionary search at vc 0.6 V, typical, frequency read 110 to 150 ns after start (16 generations of
+   six): best 193.7 MHz, with 1.8 pF capacitors and wider pre-drivers. This cell reached 243.9 MHz in band 31
+   of the closed-loop core at vc 0.665 V, and the loop was first closed with it at 200 MHz.
+3. Thick-oxide drivers and precharge devices, and precharge devices gated two stages ahead: neither kept
+   oscillating, or neither ran faster, in the runs made (six runs each, and two more runs of the second in a
+   later search, 219.3 and 128.5 MHz).
+4. The stress figure, taken over every terminal pair of every ring device, showed that the real boost is
+   about 0.8 of the ideal, so the node swing is about 2.8 vc and not 3 vc. vc can therefore rise well past the
+   plan's 0.6 V while every device stays under 1.89 V. A search scored on the slow corner at vc 0.7 V
+   (35 generations, frequency read 60 to 80 ns after start) gave the cell now in xschem/delay_cell.sch: standard-threshold PMOS at 0.15 um for the
+   pre-driver pull-ups, the drivers and the restore device, whose n-well now sits on nbp, and 3.2 pF
+   bootstrap capacitors. With an ideal vc it runs at 431.6 MHz at vc 0.8 V and 572.2 MHz at 0.9 V at the
+   typical corner, with a worst terminal pair of 1.815 V at 0.9 V.
 
-The second attempt's sizing is the cell now in xschem/delay_cell.sch. In the closed-loop core it runs at
-243.9 MHz in band 31 at vc 0.665 V at the typical corner (loop bench, static preset run), and its worst
-terminal pair is 1.63 V at vc 0.65 V typical and 1.69 V fast (benches/ring_design.sp), under the 1.89 V limit
-because the boost efficiency stays near 0.8. The highest band therefore sets vc above the plan's 0.6 V while
-the stress stays inside its limit. 400 MHz is out of reach of this cell, so range_high stays open with its
-best figure, and the transistor loop closes at 200 MHz (ratio 4) in the meantime.
+The network's band-0 level was raised by about 0.24 V (R_B 21.5 um, R_L 28.2 um of res_high_po_1p41) so that
+band 31 reaches vc 0.85 V. On the closed-loop core the oscillator bench gives the figures of the README. The
+ring settles slowly after a start from initial conditions, by up to a quarter of its frequency at the fast
+corner between 150 and 300 ns, so the oscillator bench reads 260 to 300 ns after the start.
 
 Ring start-up
 -------------

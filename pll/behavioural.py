@@ -7,9 +7,9 @@ from pll import loopdeck
 PLANNED = {
     "f_base": 211.5e6,     # band 0, fine code 0
     "unit": 0.76e6,        # one fine unit at 400 MHz, typical (0.19%)
-    "coarse_tau": 60e-9,
-    "fine_tau_track": 250e-9,
-    "fine_tau_fast": 20e-9,
+    "coarse_tau": 61e-9,       # vc_dac bench, typical
+    "fine_tau_track": 335e-9,  # R_F and C_F with C_I, vc_dac bench
+    "fine_tau_fast": 82e-9,    # C_F held, through R_F and C_I, vc_dac bench
     "step_track": 0.00025,
     "step_middle": 0.001,
     "step_acquire": 0.01,

@@ -21,17 +21,19 @@ class RunError(RuntimeError):
 
 
 def run_ngspice(deck_text, folder, name):
+    """Run one deck in folder; its standard output and its messages go to NAME.log and NAME.err apart,
+    because ngspice's notes on the error stream otherwise cut into printed values."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    log = folder / f"{name}.log"
-    started = time.process_time()
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    log, messages = folder / f"{name}.log", folder / f"{name}.err"
+    started = _child_cpu()
+    with open(log, "w") as out, open(messages, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     cpu = _child_cpu() - started
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or "simulation interrupted" in text.lower() or "\nerror" in text.lower():
-        raise RunError(f"ngspice failed on {deck}; see {log}")
+    text = (log.read_text(errors="replace") + messages.read_text(errors="replace")).lower()
+    if done.returncode != 0 or "simulation interrupted" in text or "\nerror" in text or text.startswith("error"):
+        raise RunError(f"ngspice failed on {deck}; see {log} and {messages}")
     return cpu
 
 

@@ -10,7 +10,7 @@ import numpy as np
 from pll import measure, spicefiles, transistor
 from pll.loop import RunError, run_ngspice
 
-WINDOW = (110e-9, 150e-9)
+WINDOW = (260e-9, 300e-9)
 
 
 def ring_devices(netlist_text):

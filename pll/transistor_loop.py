@@ -56,40 +56,63 @@ def _interpolated(low, high, share):
 
 
 def preset(folder, header, netlist, vdd, ratio, log):
-    """Band, 14-bit code and start voltages for the ratio's frequency, from static runs of the core."""
+    """Band, 14-bit code and start voltages for the ratio's frequency, from static runs of the core.
+
+    Two points eight bands apart give a first estimate, and a third point at that estimate refines it.
+    """
     target = 50e6 * ratio
     bands = range(32)
     table = _op_table(folder, header, netlist, vdd, [(band, fine, 0) for band in bands for fine in (0, 8, 15)])
-    upper, lower = (31, 8), (27, 8)
+
+    def fill(band):
+        if (band, 1, 0) not in table:
+            table.update(_op_table(folder, header, netlist, vdd, [(band, fine, 0) for fine in range(16)]))
+
+    def vi(band, fine):
+        if (band, fine, 0) not in table:
+            fill(band)
+        return table[(band, fine, 0)]["vi"]
+
+    upper, lower = (31, 8), (23, 8)
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(_oscillator, folder, header, netlist, vdd, ratio, *point, table[(*point, 0)], guess, name)
-                for point, guess, name in ((upper, 0.6, "osc_upper"), (lower, 0.55, "osc_lower"))]
+                for point, guess, name in ((upper, 0.8, "osc_upper"), (lower, 0.7, "osc_lower"))]
         (f_upper, vc_upper), (f_lower, vc_lower) = (run.result() for run in runs)
-    log(f"oscillator: band 31 fine 8 {f_upper / 1e6:.2f} MHz at vc {vc_upper:.4f} V, band 27 fine 8 {f_lower / 1e6:.2f} MHz at vc {vc_lower:.4f} V")
-    vi_upper, vi_lower = table[(*upper, 0)]["vi"], table[(*lower, 0)]["vi"]
-    slope = (f_upper - f_lower) / (vi_upper - vi_lower)
+    log(f"oscillator: band 31 fine 8 {f_upper / 1e6:.2f} MHz at vc {vc_upper:.4f} V, band 23 fine 8 {f_lower / 1e6:.2f} MHz at vc {vc_lower:.4f} V")
+    slope = (f_upper - f_lower) / (vi(*upper) - vi(*lower))
     if slope <= 0:
         raise RunError("the oscillator does not speed up with the code")
-    if target > f_upper + slope * (table[(31, 15, 0)]["vi"] - vi_upper):
+    if target > f_upper + slope * (vi(31, 15) - vi(*upper)):
         raise RunError(f"{target / 1e6:.0f} MHz lies above the top band ({f_upper / 1e6:.1f} MHz at band 31, fine 8)")
-    vi_target = vi_upper + (target - f_upper) / slope
 
-    def position(band):
-        low, high = table[(band, 0, 0)]["vi"], table[(band, 15, 0)]["vi"]
-        return 15 * (vi_target - low) / (high - low)
+    def choose(vi_target):
+        def position(band):
+            return 15 * (vi_target - vi(band, 0)) / (vi(band, 15) - vi(band, 0))
+        band = min(bands, key=lambda b: abs(position(b) - 7.5))
+        return band, position(band)
 
-    band = min(bands, key=lambda b: abs(position(b) - 7.5))
-    fine = position(band)
+    band, fine = choose(vi(*upper) + (target - f_upper) / slope)
+    middle = (band, min(max(int(round(fine)), 0), 15))
+    f_middle, vc_middle = _oscillator(folder, header, netlist, vdd, ratio, *middle, table[(*middle, 0)],
+                                      vc_lower + (vc_upper - vc_lower) * (vi(*middle) - vi(*lower)) / (vi(*upper) - vi(*lower)),
+                                      "osc_middle")
+    log(f"oscillator: band {middle[0]} fine {middle[1]} {f_middle / 1e6:.2f} MHz at vc {vc_middle:.4f} V")
+    near = (f_upper, vi(*upper), vc_upper) if abs(f_upper - target) < abs(f_lower - target) else (f_lower, vi(*lower), vc_lower)
+    local = (near[0] - f_middle) / (near[1] - vi(*middle))
+    if local <= 0:
+        raise RunError("the oscillator does not speed up with the code near the target")
+    vi_target = vi(*middle) + (target - f_middle) / local
+    band, fine = choose(vi_target)
     if not 1 <= fine <= 14:
         raise RunError(f"no band holds {target / 1e6:.0f} MHz inside its fine range (best band {band}, fine {fine:.2f})")
     code = int(round(fine * 1024))
     whole, share = code >> 10, (code & 1023) / 1024
-    points = _op_table(folder, header, netlist, vdd, [(band, whole, 0), (band, whole + 1, 0)])
-    start = _interpolated(points[(band, whole, 0)], points[(band, whole + 1, 0)], share)
-    vc_start = vc_lower + (vc_upper - vc_lower) * (vi_target - vi_lower) / (vi_upper - vi_lower)
-    unit = slope * (table[(band, 15, 0)]["vi"] - table[(band, 0, 0)]["vi"]) / 15
+    fill(band)
+    start = _interpolated(table[(band, whole, 0)], table[(band, whole + 1, 0)], share)
+    vc_start = vc_middle + (near[2] - vc_middle) * (vi_target - vi(*middle)) / (near[1] - vi(*middle))
+    unit = local * (vi(band, 15) - vi(band, 0)) / 15
     figures = {"preset_band": band, "preset_fine": code / 1024, "fine_unit_pct": 100 * unit / target,
-               "f_top_mhz": f_upper / 1e6, "kvco_hz_per_v": (f_upper - f_lower) / (vc_upper - vc_lower)}
+               "f_top_mhz": f_upper / 1e6, "kvco_hz_per_v": (near[0] - f_middle) / (near[2] - vc_middle)}
     return band, code, start, vc_start, figures
 
 
@@ -192,7 +215,8 @@ def run(ratio, stop):
     figures["sign_ok"] = sign_ok
     figures["first_error_ps"] = errors[0] * 1e12
     figures["latency_ns"] = 1e9 * decision_latency(t, traces["ref"], traces["bb"], vdd)
-    figures["power_200mhz_mw" if ratio == 4 else f"power_{50 * ratio}mhz_mw"] = -1e3 * measure.mean_power(
+    # ten cycles are short of the 80-cycle in-lock stretch that the power row asks for, so another name
+    figures["power_short_mw"] = -1e3 * measure.mean_power(
         t, traces["supply"], vdd, compared[0], compared[-1])
     figures["locked"] = int(bool(model["locked"]) and count_ok and sign_ok)
     np.savetxt(folder / "phase_errors.txt", np.column_stack([compared, errors]), header="reference edge (s), feedback minus reference (s)")

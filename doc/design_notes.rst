@@ -25,9 +25,9 @@ not kept in the repository; their results are given here.
 3. Thick-oxide drivers and precharge devices, and precharge devices gated two stages ahead: neither kept
    oscillating, or neither ran faster, in the runs made (six runs each, and two more runs of the second in a
    later search, 219.3 and 128.5 MHz).
-4. The stress figure, taken over every terminal pair of every ring device, showed that the real boost is
-   about 0.8 of the ideal, so the node swing is about 2.8 vc and not 3 vc. vc can therefore rise well past the
-   plan's 0.6 V while every device stays under 1.89 V. A search scored on the slow corner at vc 0.7 V
+4. The stress figure, taken over every terminal pair of every ring device, showed that the boost falls short
+   of the ideal: the worst pair was 2.5 vc for the earlier cells and is 2.0 vc for the present one, not 3 vc.
+   vc can therefore rise well past the plan's 0.6 V while every device stays under 1.89 V. A search scored on the slow corner at vc 0.7 V
    (35 generations, frequency read 60 to 80 ns after start) gave the cell now in xschem/delay_cell.sch: standard-threshold PMOS at 0.15 um for the
    pre-driver pull-ups, the drivers and the restore device, whose n-well now sits on nbp, and 3.2 pF
    bootstrap capacitors. With an ideal vc it runs at 431.6 MHz at vc 0.8 V and 572.2 MHz at 0.9 V at the

@@ -25,15 +25,16 @@ Findings of the first review
      - vc is driven by an nfet_01v8_lvt source follower and the proportional units inject into vc, which C_I
        never sees.
      - Row prop_step of signoff/pll.toml (bench prop): vc step 300 ns after a toggle of the tracking pair over
-       the step 5 ns after, at most 1.2, at every corner. Exists; state in the README table.
+       the step 5 ns after, at most 1.2, at every corner. Exists; state in the README table and
+       signoff/pending.
    * - DR-2
      - Two cycles of latency in the proportional path give a 27.5 ps limit cycle and 45 to 55 ps of wander.
      - serious
      - The detector's retime flop samples on the falling reference edge and drives the proportional units
        through kit gates; the logic register serves the integral path only.
-     - Loop bench: bbpd retimes on the falling edge (block bench pd_design.sp) and the lock run prints the
-       wander. Exists at the typical corner at 200 MHz; the wander row at every corner comes with the corner
-       loop runs.
+     - Loop bench: the transistor run prints latency_ns, the time from a reference edge to the change of bb
+       that drives the proportional units (half a period plus the retime delay). Exists at the typical corner;
+       the wander row comes with an 80-cycle in-lock transistor run.
    * - DR-3
      - The fine unit is 0.11 to 0.31% of f, and the modulator's 1/16 pattern at 3.1 MHz passes a 30 to 60 ns
        pole, giving 38 to 60 ps of wander at the fast corner.
@@ -68,8 +69,8 @@ Findings of the first review
      - Single-output level shifters need an extra inverter for the complements, 20 to 85 ps of skew.
      - serious
      - Five phase_ls cells with a true and a complement output of equal stage count and edge sense.
-     - Phase bench (bench phases) prints even and odd spacings. Exists; it runs in the top band because the ring
-       does not reach 400 MHz, so the spacing row stays open.
+     - Phase bench (bench phases) prints even and odd spacings near 400 MHz. Exists and fails: the complement
+       taps skew even against odd, so the spacing row stays open.
    * - DR-8
      - PMOS n-wells on vdd see ring nodes at -0.54 V, 2.43 V across a junction.
      - serious
@@ -82,7 +83,8 @@ Findings of the first review
      - serious
      - A lock run in the middle gear from preset codes, held for 32 cycles, and an in-lock stretch of at least
        80 cycles; the two-run form where a corner exceeds 30 minutes.
-     - The loop bench logs its CPU time (loop.cpu_s). Exists at the typical corner.
+     - The loop bench logs its CPU and wall time (loop.cpu_s, loop.wall_s). Exists at the typical corner. The
+       full lock run would take about four hours, so the bench uses the two-run form (design notes).
    * - DR-10
      - Resistor and follower noise on vc were not in the jitter budget.
      - minor
@@ -92,8 +94,8 @@ Findings of the first review
      - A spread read as a factor of 0.7 puts the top band at 371 MHz at the slow corner.
      - minor
      - The span is set from the first oscillator bench's measured spread, with 5% margin at each end.
-     - Oscillator bench range rows. Exists and fails: the first oscillator bench shows the ring far slower than
-       the plan's span (design notes, ring speed).
+     - Oscillator bench range rows. Exists: range_low is met at every corner and range_high at the typical and
+       slow corners; the span was set from the measured ring (design notes, ring speed).
 
 Cases from the second reading
 -----------------------------
@@ -146,11 +148,13 @@ Findings of design work
      - Fix or reason for none
      - Test or run, and state
    * - DW-1
-     - The bootstrapped ring in SKY130 runs far slower than the plan's span of 150 to 530 MHz at vc 0.25 to
-       0.6 V: its pre-drivers switch the bootstrap capacitors from vc, and the boost needs capacitors many times
-       the node capacitance.
-     - None found in three recorded attempts (design notes, ring speed). The loop closes at 200 MHz meanwhile.
-     - Oscillator bench fmax_mhz; range_high stays open with its best figure.
+     - The bootstrapped ring sized for vc at or below 0.6 V runs far slower than the plan's span of 150 to
+       530 MHz: its pre-drivers switch the bootstrap capacitors from vc, and the boost needs capacitors many
+       times the node capacitance.
+     - The boost falls short of the ideal, so the worst terminal pair is about 2 vc and not 3 vc, and vc may
+       rise to about 0.85 V with every pair under 1.89 V. A faster cell and a network span raised to match.
+     - Oscillator bench: range_high met at the typical and slow corners, missed at the fast corner
+       (392 MHz), open with three recorded attempts; stress met at every corner.
    * - DW-2
      - The ring has no start-up: from a vc ramp it rests at its dc point, because every driver gate sits below
        threshold there.
@@ -162,5 +166,5 @@ Findings of design work
        up to 0.2 MHz of frequency error and slips.
      - At the gear shift the integral takes the mean code of the balanced window plus the mean proportional
        contribution, and a slip before lock restarts the window instead of leaving tracking.
-     - Behavioural loop (`make behavioural`) locks from a 200 ps start; the transistor lock run passes
-       through the shift.
+     - Behavioural loop (`make behavioural`) and the loop bench's fitted settling run lock from a 200 ps
+       start through the shift.

@@ -8,7 +8,7 @@ from pll import measure, spicefiles, transistor
 from pll.loop import RunError, run_ngspice
 
 WINDOW = (110e-9, 150e-9)
-BAND, FINE = 31, 15
+BAND, FINE = 24, 4     # near 400 MHz at the typical corner
 
 # phase k rises k tenths of a period after phase0: (ring node, output of its level shifter)
 PHASES = [(0, "out"), (1, "out_b"), (2, "out"), (3, "out_b"), (4, "out"),

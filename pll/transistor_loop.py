@@ -68,15 +68,18 @@ def preset(folder, header, netlist, vdd, ratio, log):
         if (band, 1, 0) not in table:
             table.update(_op_table(folder, header, netlist, vdd, [(band, fine, 0) for fine in range(16)]))
 
-    def vi(band, fine):
+    def point(band, fine):
         if (band, fine, 0) not in table:
             fill(band)
-        return table[(band, fine, 0)]["vi"]
+        return table[(band, fine, 0)]
+
+    def vi(band, fine):
+        return point(band, fine)["vi"]
 
     upper, lower = (31, 8), (23, 8)
     with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(_oscillator, folder, header, netlist, vdd, ratio, *point, table[(*point, 0)], guess, name)
-                for point, guess, name in ((upper, 0.8, "osc_upper"), (lower, 0.7, "osc_lower"))]
+        runs = [pool.submit(_oscillator, folder, header, netlist, vdd, ratio, *where, table[(*where, 0)], guess, name)
+                for where, guess, name in ((upper, 0.8, "osc_upper"), (lower, 0.7, "osc_lower"))]
         (f_upper, vc_upper), (f_lower, vc_lower) = (run.result() for run in runs)
     log(f"oscillator: band 31 fine 8 {f_upper / 1e6:.2f} MHz at vc {vc_upper:.4f} V, band 23 fine 8 {f_lower / 1e6:.2f} MHz at vc {vc_lower:.4f} V")
     slope = (f_upper - f_lower) / (vi(*upper) - vi(*lower))
@@ -93,7 +96,7 @@ def preset(folder, header, netlist, vdd, ratio, log):
 
     band, fine = choose(vi(*upper) + (target - f_upper) / slope)
     middle = (band, min(max(int(round(fine)), 0), 15))
-    f_middle, vc_middle = _oscillator(folder, header, netlist, vdd, ratio, *middle, table[(*middle, 0)],
+    f_middle, vc_middle = _oscillator(folder, header, netlist, vdd, ratio, *middle, point(*middle),
                                       vc_lower + (vc_upper - vc_lower) * (vi(*middle) - vi(*lower)) / (vi(*upper) - vi(*lower)),
                                       "osc_middle")
     log(f"oscillator: band {middle[0]} fine {middle[1]} {f_middle / 1e6:.2f} MHz at vc {vc_middle:.4f} V")
@@ -107,8 +110,7 @@ def preset(folder, header, netlist, vdd, ratio, log):
         raise RunError(f"no band holds {target / 1e6:.0f} MHz inside its fine range (best band {band}, fine {fine:.2f})")
     code = int(round(fine * 1024))
     whole, share = code >> 10, (code & 1023) / 1024
-    fill(band)
-    start = _interpolated(table[(band, whole, 0)], table[(band, whole + 1, 0)], share)
+    start = _interpolated(point(band, whole), point(band, whole + 1), share)
     vc_start = vc_middle + (near[2] - vc_middle) * (vi_target - vi(*middle)) / (near[1] - vi(*middle))
     unit = local * (vi(band, 15) - vi(band, 0)) / 15
     figures = {"preset_band": band, "preset_fine": code / 1024, "fine_unit_pct": 100 * unit / target,

@@ -65,8 +65,10 @@ def deck(library, ratio, band, code, edges, stop, data_file, gains=PLANNED):
         ".model oscillator d_osc(cntl_array=[0 1] freq_array=[0 1e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)",
         "afb dco fb feedback_divider",
         f".model feedback_divider d_fdiv(div_factor={ratio} high_cycles={ratio // 2} i_count=0 rise_delay=1p fall_delay=1p)",
+        # mod_clk starts half its period away from fb: at ratio 8 the two edges would otherwise coincide with
+        # the reference edge in lock, and d_cosim then loses the reference domain's update (lock never rose)
         "amod dco mod_clk modulator_divider",
-        ".model modulator_divider d_fdiv(div_factor=8 high_cycles=4 i_count=0 rise_delay=1p fall_delay=1p)",
+        ".model modulator_divider d_fdiv(div_factor=8 high_cycles=4 i_count=4 rise_delay=1p fall_delay=1p)",
         "adecide fb ref_clk nil nil fb_seen fb_seen_b flop",
         "ainvert ref_clk ref_fall inverter",
         "aretime fb_seen_b ref_fall nil nil bb bb_b flop",

@@ -142,3 +142,13 @@ modulator clock edge, which pumped vi up by 8 mV (about seven fine units) before
 alignment ignored the 0.4 ns of the reference buffer, so the start error came out at -188 ps instead of
 +200 ps. The fine units now take the strapped code as their reset value, the model gets an edge from a reset
 already low at time zero (--x-initial-edge), and the alignment adds the measured buffer delay.
+
+Co-simulation of the logic
+--------------------------
+
+At ratio 8 the behavioural divider made mod_clk and fb from the same oscillator edge, so in lock mod_clk
+rose within picoseconds of ref_clk. In that case the logic run through d_cosim never raised its lock flag,
+although the same bb sequence, replayed into pll_loop in Icarus and in a Verilator testbench, locks after 36
+cycles. The behavioural mod_clk now starts half its period away from fb, as the divider's Johnson counter on
+the falling edge places it on transistors, and the settling run locks. The cause inside d_cosim was not
+looked into further.

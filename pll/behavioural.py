@@ -1,6 +1,5 @@
 """Behavioural loop: xspice oscillator, divider and detector with the planned gains around the real logic."""
 
-from pathlib import Path
 
 from pll import loopdeck
 

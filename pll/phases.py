@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from pll import measure, spicefiles, transistor
-from pll.loop import RunError, run_ngspice
+from pll.loop import run_ngspice
 
 WINDOW = (110e-9, 150e-9)
 BAND, FINE = 24, 4     # near 400 MHz at the typical corner

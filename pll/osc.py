@@ -10,7 +10,10 @@ import numpy as np
 from pll import measure, spicefiles, transistor
 from pll.loop import RunError, run_ngspice
 
-WINDOW = (260e-9, 300e-9)
+# the cell's bootstrap capacitors are restored within a half cycle, so the ring settles in about 30 ns;
+# the bench reads 60 to 100 ns after start and prints the change from the 30 to 60 ns window beside it
+WINDOW = (60e-9, 100e-9)
+EARLY = (30e-9, 60e-9)
 
 
 def ring_devices(netlist_text):
@@ -58,10 +61,20 @@ def point(folder, header, netlist, vdd, band, fine, name, nets):
     deck = deck.replace(f"wrdata {data} v(phase0) v(fb) v(vc) v(vi) i(vsupply)", f"wrdata {data} v(phase0) {saved}")
     run_ngspice(deck, folder, name)
     t, traces = measure.read_columns(folder / data, ["phase0", *[net for net in nets if net != "0"]])
+    rising = measure.edges(t, traces["phase0"], vdd / 2)
     try:
-        return measure.frequency(measure.edges(t, traces["phase0"], vdd / 2), *WINDOW)
+        late = measure.frequency(rising, *WINDOW)
     except measure.MeasureError:
         return None
+    try:
+        early = measure.frequency(rising, *EARLY)
+    except measure.MeasureError:
+        early = None
+    if early is None:
+        print(f"* {name}: no frequency in the early window, so the ring's settling is not shown")
+    else:
+        print(f"* {name}: {late / 1e6:.4g} MHz, {100 * (late - early) / early:+.3f}% from the early window")
+    return late
 
 
 def main():

@@ -7,8 +7,8 @@ import numpy as np
 from pll import measure, spicefiles, transistor
 from pll.loop import run_ngspice
 
-WINDOW = (110e-9, 150e-9)
-BAND, FINE = 24, 4     # near 400 MHz at the typical corner
+WINDOW = (60e-9, 100e-9)    # the ring settles within about 30 ns of its start
+BAND, FINE = 28, 8     # near 400 MHz at the typical corner
 
 # phase k rises k tenths of a period after phase0: (ring node, output of its level shifter)
 PHASES = [(0, "out"), (1, "out_b"), (2, "out"), (3, "out_b"), (4, "out"),
@@ -16,28 +16,21 @@ PHASES = [(0, "out"), (1, "out_b"), (2, "out"), (3, "out_b"), (4, "out"),
 
 
 def deck(folder, header, netlist, vdd, op_values, data):
-    levels = transistor.control_levels(BAND, FINE)
-    dac_inputs = [*transistor.HI, *transistor.LO, *transistor.FINE, "dither_b", "bypass"]
-    lines = ["ring and level shifters", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{transistor.ROOT / "spice/ring_core.spice"}"',
-             f'.include "{transistor.ROOT / "spice/pll_core.spice"}"', ".option method=trap", f"vsupply vdd 0 {vdd}"]
-    lines += [f"v{name} {name} 0 {vdd * levels[name]}" for name in dac_inputs]
-    lines.append("xvc_dac vdd 0 vi " + " ".join(dac_inputs) + " vc_dac")
-    lines.append("xfollower vdd vi vc 0 follower")
-    lines.append("xring vc vdd 0 node0 node1 node2 node3 node4 node_b0 node_b1 node_b2 node_b3 node_b4 ring_core")
+    lines = transistor.ring_side("ring and level shifters", header, netlist, vdd, BAND, FINE, op_values, 0.7)
     for k in range(5):
-        lines.append(f"xphase_ls{k} node{k} node_b{k} out{k} out_b{k} vc vdd 0 phase_ls")
         lines.append(f"xload{k} out{k} vdd 0 tspc_clock_load")
         lines.append(f"xload_b{k} out_b{k} vdd 0 tspc_clock_load")
-    lines += transistor.initial_conditions(op_values, prefix="xvc_dac.")
-    lines += transistor.ring_start(0.5, prefix="xring", nets="")
     saved = " ".join(f"v({name}{k})" for k in range(5) for name in ("out", "out_b"))
     lines += [".control", "set num_threads=1", f"tran 10p {WINDOW[1]:.4e} 0 10p", f"wrdata {data} {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def spacing(edge_lists, start, stop):
-    """Worst, even and odd spacing errors of ten phase edge lists, in seconds."""
+    """Worst, even and odd spacing errors of ten phase edge lists, in seconds.
+
+    Phase k's edge is the one nearest k tenths of a period after phase0's, so that two phases
+    that cross under mismatch give a negative step rather than a lost edge.
+    """
     reference = np.asarray(edge_lists[0])
     reference = reference[(reference >= start) & (reference <= stop)]
     if reference.size < 3:
@@ -46,11 +39,14 @@ def spacing(edge_lists, start, stop):
     errors = {"even": [], "odd": []}
     for first in reference[:-1]:
         times = [first]
-        for edges in edge_lists[1:]:
-            later = np.asarray(edges)[np.asarray(edges) > times[-1]]
-            if later.size == 0:
-                raise measure.MeasureError("a phase has no edge after the one before it")
-            times.append(float(later[0]))
+        for k, edges in enumerate(edge_lists[1:], start=1):
+            edges = np.asarray(edges)
+            if edges.size == 0:
+                raise measure.MeasureError(f"phase {k} has no edge")
+            nearest = edges[np.argmin(np.abs(edges - (first + k * period / 10)))]
+            if abs(nearest - (first + k * period / 10)) > period / 4:
+                raise measure.MeasureError(f"phase {k} has no edge within a quarter period of its place")
+            times.append(float(nearest))
         for k in range(10):
             step = (times[k + 1] if k < 9 else first + period) - times[k]
             errors["even" if k % 2 == 0 else "odd"].append(step - period / 10)

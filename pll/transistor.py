@@ -161,6 +161,26 @@ def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, o
     return "\n".join(lines) + "\n"
 
 
+def ring_side(title, header, netlist, vdd, band, fine, op_values, vc_start, includes=()):
+    """Deck lines of the core's ring side at static codes: network, follower, ring and the five level shifters.
+
+    op_values are the network's operating point at these codes; vc_start puts the ring in one phase of its cycle.
+    """
+    levels = control_levels(band, fine)
+    dac_inputs = [*HI, *LO, *FINE, "dither_b", "bypass"]
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', *(f'.include "{name}"' for name in includes),
+             f'.include "{ROOT / "spice/ring_core.spice"}"', f'.include "{ROOT / "spice/pll_core.spice"}"',
+             ".option method=trap", f"vsupply vdd 0 {vdd}"]
+    lines += [f"v{name} {name} 0 {vdd * levels[name]}" for name in dac_inputs]
+    lines.append("xvc_dac vdd 0 vi " + " ".join(dac_inputs) + " vc_dac")
+    lines.append("xfollower vdd vi vc 0 follower")
+    lines.append("xring vc vdd 0 node0 node1 node2 node3 node4 node_b0 node_b1 node_b2 node_b3 node_b4 ring_core")
+    lines += [f"xphase_ls{k} node{k} node_b{k} out{k} out_b{k} vc vdd 0 phase_ls" for k in range(5)]
+    lines += initial_conditions(op_values, prefix="xvc_dac.")
+    lines += ring_start(vc_start, prefix="xring", nets="")
+    return lines
+
+
 def ring_start(vc, prefix="xcore.xring", nets="xcore"):
     """.ic lines that put the ring in one phase of its cycle.
 

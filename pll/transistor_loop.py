@@ -12,7 +12,7 @@ from pll.loop import RunError, aligned_shift, behavioural_run, run_ngspice
 CHECK_CYCLES = 10
 TRACK_RELEASE_EDGE = 3      # reset on edge 0, two synchroniser edges, then tracking at once
 TRACK_START_ERROR = 100e-12
-SETTLE_WINDOW = (110e-9, 150e-9)
+SETTLE_WINDOW = (50e-9, 80e-9)   # the ring settles within about 30 ns of its start
 POINTS_PER_PERIOD = 100
 
 
@@ -118,20 +118,12 @@ def preset(folder, header, netlist, vdd, ratio, log):
 
 
 def tracking_step(folder, header, netlist, vdd, band, code, op_values, vc_start):
-    """vc step of the tracking pair 5 ns after bb falls, from a toggled and a still run of the core's ring side."""
-    stop = propstep.TOGGLE + 40e-9
+    """vc step of the tracking pair 5 ns after bb falls, from a toggled and a still run of the core's ring side.
 
-    def one(toggle, name):
-        deck = propstep.deck(folder, header, netlist, vdd, op_values, toggle, f"{name}.txt", band, code >> 10, stop, vc_start)
-        run_ngspice(deck, folder, name)
-        return measure.read_columns(folder / f"{name}.txt", ["vc", "node0"])
-
-    with ThreadPoolExecutor(2) as pool:
-        stepped, still = pool.submit(one, propstep.TOGGLE, "step_toggle"), pool.submit(one, None, "step_still")
-        (t1, a), (t2, b) = stepped.result(), still.result()
-    centre = propstep.TOGGLE + propstep.EARLY
-    return (propstep.cycle_mean(t1, a["vc"], measure.edges(t1, a["node0"], 0.3), centre, 1)
-            - propstep.cycle_mean(t2, b["vc"], measure.edges(t2, b["node0"], 0.3), centre, 1))
+    The ring settles within about 30 ns of its start, so the toggle comes at 60 ns.
+    """
+    return propstep.steps(folder, header, netlist, vdd, op_values, "step", [(propstep.EARLY, 1)], toggle=60e-9,
+                          band=band, fine=code >> 10, vc_start=vc_start)[0]
 
 
 def fitted_gains(target, band, code, unit_hz, step_fraction):

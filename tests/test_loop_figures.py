@@ -80,6 +80,23 @@ def test_spacing_worst_in_both_orders():
     assert large_odd == pytest.approx(25e-12, abs=1e-13)
 
 
+def test_spacing_keeps_phases_that_cross():
+    # phase 7 leads phase 6 by 10 ps: the step from 6 to 7 (an even step) is 410 ps short, not a lost edge
+    period = 4e-9
+    edges = ten_phases(period, 0, 0)
+    edges[7] = edges[6] - 10e-12
+    worst, even, odd, _ = phases.spacing(edges, 0, 30e-9)
+    assert worst == pytest.approx(period / 10 + 10e-12, abs=1e-13)
+    assert even < -50e-12 < odd
+
+
+def test_spacing_without_a_phase_fails():
+    edges = ten_phases(4e-9, 0, 0)
+    edges[3] = edges[3][:0]
+    with pytest.raises(measure.MeasureError):
+        phases.spacing(edges, 0, 30e-9)
+
+
 def test_spacing_needs_three_periods():
     with pytest.raises(measure.MeasureError):
         phases.spacing(ten_phases(4e-9, 0, 0, count=2), 0, 30e-9)

@@ -34,9 +34,39 @@ not kept in the repository; their results are given here.
    typical corner, with a worst terminal pair of 1.815 V at 0.9 V.
 
 The network's band-0 level was raised by about 0.24 V (R_B 21.5 um, R_L 28.2 um of res_high_po_1p41) so that
-band 31 reaches vc 0.85 V. On the closed-loop core the oscillator bench gives the figures of the README. The
-ring settles slowly after a start from initial conditions, by up to a quarter of its frequency at the fast
-corner between 150 and 300 ns, so the oscillator bench reads 260 to 300 ns after the start.
+band 31 reaches vc 0.85 V. The ring settled slowly after a start from initial conditions, by up to a quarter
+of its frequency at the fast corner between 150 and 300 ns, so the oscillator bench read 260 to 300 ns after
+the start. That slow settling was a fault of the cell, not of the start; see the next section.
+
+5. Attempt 4's cell was chosen on a frequency read 60 to 80 ns after the start, while it was still falling.
+   With its bootstrap charge restored each half cycle (next section) the cell settles within 30 ns, and the
+   stress figure becomes the true one, about 2.5 vc. The network now tops out where the worst pair meets
+   1.89 V at the fast corner. Oscillator bench on the schematic (signoff sim osc, one corner each, read 60
+   to 100 ns after start): top band 433.7 / 369.2 / 513.1 MHz at tt / ss / ff, stress 1.858 / 1.825 /
+   1.889 V, lowest band 94.8 / 98.5 / 68.2 MHz. range_high is met at tt and ff and missed by 8% at ss,
+   where vc tops out at a lower level because the network is ratioed to the 1.71 V supply, and the stress
+   limit leaves no room to raise it at ff.
+
+Bootstrap charge drift
+----------------------
+
+The ring of attempt 4 never settled. With vc held by an ideal source at 0.85 V at the typical corner (ring
+core alone, design runs not kept), its frequency fell from 810 MHz at 5 ns to 529 MHz at 100 ns and 460 MHz
+at 390 ns, still falling, and its output swing shrank to -0.35 to 1.38 V instead of about -vc to 2vc. At
+vc 0.5 V a ring of the same cell slowed from 85 to 35 MHz in 150 ns and kept fading.
+
+Cause: each bootstrap capacitor (3.2 pF) is restored through two devices in series, MP1 with MNP for C_BP
+and MN1 with MPN for C_BN. MNP was 0.68 um and MPN 2.52 um, so the restore time constant was 7 to 10 ns
+against a half period of 1.25 ns. The capacitors' charge then drifted over hundreds of cycles towards a
+weakly boosted state, and nbn rose until the isolated p-well's junction to the source of MN1 clamped it.
+
+Fix: C_B 0.8 pF (20 x 20 um), ten times the boosted node and easily restored; MNP 2 um, MPN 8 um, MP1 4 um,
+MN1 3 um. In design runs of the ring core alone with an ideal vc at the typical corner, the new cell settles
+within 30 ns: 90 MHz at vc 0.5 V (steady after 60 ns), 238 MHz at 0.6 V, 450 MHz at 0.75 V with a worst
+pair of 1.875 V. MPN below 8 um (6 um tried) fades again at 0.5 V. The oscillator, phase and loop benches
+now read 50 to 100 ns after the start, and the oscillator bench prints each frequency's change from the
+window before, which is below 0.04% in the top band at every corner and about 2 to 8% in band 0, where the
+ring still settles for longer.
 
 Ring start-up
 -------------
@@ -66,6 +96,9 @@ Tuning network
 * pfet_01v8_lvt has no model below L = 0.35 um, so every lvt PMOS uses 0.35 um.
 * The network was sized against a stand-in load; the real ring draws less current, so vc sits 70 to 100 mV
   higher than planned and bands 0 to 19 leave the ring stopped. The span is to be matched to the ring.
+* Matched to the settled ring: R_B 18.7 um and R_L 22.4 um of res_high_po_1p41 give vi from 0.977 V (band 0,
+  fine 0) to 1.334 V (band 31, fine 15) at the typical corner, 0.928 to 1.300 V at the slow corner and 1.025
+  to 1.374 V at the fast corner (operating points of the network alone), vc about 0.58 V lower.
 
 Proportional path
 -----------------

@@ -108,6 +108,11 @@ Proportional path
 * 586 uV of drift 45 ns after entering acquisition came from a weak bias diode. A 16-unit diode with a
   quarter of the resistance removed it.
 * The plan gives prop no ground port, so a vss port was added.
+* With the settled ring, which draws about 0.5 mA at 400 MHz, the tracking pair moved vc by 41.7 uV a unit,
+  0.0134% of f (loop bench at the typical corner, preset band 29), about half the plan's 0.025%, and the
+  fitted settling run overshot to -78 ps and did not lock within 4.3 us. The bias resistors R1 and R2 were
+  cut to 0.55 of their length: the prop bench at the typical corner (signoff sim prop, band 31, fine 8) now
+  gives 152.4 uV for the pair 5 ns after the toggle and a ratio of 1.012 at 300 ns.
 
 Phase level shifter
 -------------------

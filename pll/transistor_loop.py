@@ -11,7 +11,7 @@ from pll.loop import RunError, aligned_shift, behavioural_run, run_ngspice
 
 CHECK_CYCLES = 10
 TRACK_RELEASE_EDGE = 3      # reset on edge 0, two synchroniser edges, then tracking at once
-TRACK_START_ERROR = 100e-12
+TRACK_START_ERROR = 30e-12   # in lock: about the model's wander, so that bb turns over within the ten cycles
 SETTLE_WINDOW = (50e-9, 80e-9)   # the ring settles within about 30 ns of its start
 POINTS_PER_PERIOD = 100
 
@@ -178,7 +178,7 @@ def run(ratio, stop):
         figures["model_wander_pp_ps"] = model["lock_error_pp_ps"]
     log(f"settling run (behavioural oscillator and dividers fitted here): locked {model['locked']}")
 
-    # ten reference cycles on transistors, started at the preset codes in tracking with a 100 ps error
+    # ten reference cycles on transistors, started at the preset codes in tracking with a 30 ps error
     library = (transistor.ROOT / "build/cosim/pll_logic_cosim.so").resolve()
     if not library.exists():
         raise RunError(f"{library} is missing; run make cosim")

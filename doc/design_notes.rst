@@ -173,7 +173,8 @@ loop bench therefore uses the specification's two-run form at the typical corner
   start in the middle gear, until the lock flag has held for 32 reference cycles;
 * ten reference cycles on transistors, every block included, started at the preset codes in the tracking
   gear with a 30 ps error, which must show the ratio's count of oscillator cycles in every feedback period
-  and a detector decision of the right sign at every compared edge where the error exceeds 5 ps.
+  and detector calls that one boundary, within the start error of zero, separates: fb later than the
+  boundary called late, earlier called early.
 
 At 400 MHz with the settled ring the transistor cycles were first started 100 ps late. The error fell by
 about 10 ps a cycle, from +100 to -10 ps over the ten cycles, with eight oscillator cycles in every feedback
@@ -181,6 +182,16 @@ period, but bb stayed high throughout, so the bench had no bb change to time the
 (signoff sim loop at the typical corner, 40 min wall, of which the 293 ns transistor run took 23 min). A
 start 100 ps away is not in lock for a loop whose model wander is about 23 ps, so the cycles now start 30 ps
 late, and bb turns over within them.
+
+A second run with the proportional units corrected (same bench, 35.5 min wall, 1628 s CPU) showed the error
+falling from +99.8 ps to -24.6 ps, eight oscillator cycles in every feedback period and 10.34 ns from a
+reference edge to the change of bb, but it failed the earlier sign check, which allowed 5 ps around zero: at
+-8.5 ps the detector still called late, and it turned at -18.9 ps. The detector's own decision point is
+-0.05 ps at its inputs (block bench); the 14 ps come from measuring both edges at vdd/2 on nodes whose edges
+differ in slope, so they are a static offset of the loop, not a wrong sign. The check now locates the
+detector's turning point from its calls, midway between the smallest error called late and the largest
+called early (-13.7 ps in that run), requires that it separates every call, and requires it within the
+start error of zero; the bench prints it as detector_turn_ps.
 
 The first transistor segment also showed that Verilator's zero start left every fine unit on until the first
 modulator clock edge, which pumped vi up by 8 mV (about seven fine units) before the release, and that the

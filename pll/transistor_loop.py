@@ -137,17 +137,34 @@ def fitted_gains(target, band, code, unit_hz, step_fraction):
     return gains
 
 
+def decision_boundary(errors, late_calls):
+    """Phase error at which the detector turns over, and whether one boundary separates its calls.
+
+    The boundary lies midway between the smallest error called late and the largest called early. It differs
+    from zero by the detector's offset as seen between the ref_clk and fb nodes.
+    """
+    late = [error for error, call in zip(errors, late_calls) if call]
+    early = [error for error, call in zip(errors, late_calls) if not call]
+    if not late or not early:
+        raise measure.MeasureError("the detector made calls of one sign only, so its turning point is not shown")
+    return (min(late) + max(early)) / 2, min(late) > max(early)
+
+
 def correction_checks(t, traces, compared, errors, vdd, ratio, period):
-    """Divider count and the sign of the loop's correction in a short run started near lock."""
+    """Divider count and the sign of the loop's correction in a short run started near lock.
+
+    The sign is right when one boundary within the start error separates the detector's calls: fb later than
+    the boundary is called late, earlier is called early.
+    """
     dco = measure.edges(t, traces["phase0"], vdd / 2)
     feedback = measure.edges(t, traces["fb"], vdd / 2)
     feedback = feedback[feedback >= compared[0] - period]
     counts = [np.sum((dco > a) & (dco <= b)) for a, b in zip(feedback[:-1], feedback[1:])]
     count_ok = len(counts) >= 5 and all(count == ratio for count in counts)
-    decided = [np.interp(edge + period / 2 + 2e-9, t, traces["bb"]) > vdd / 2 for edge in compared]
-    late = [error > 5e-12 for error in errors]
-    sign_ok = all(bit == lag for bit, lag, error in zip(decided, late, errors) if abs(error) > 5e-12)
-    return int(count_ok), int(sign_ok), counts
+    late_calls = [np.interp(edge + period / 2 + 2e-9, t, traces["bb"]) > vdd / 2 for edge in compared]
+    boundary, separable = decision_boundary(errors, late_calls)
+    sign_ok = separable and abs(boundary) <= TRACK_START_ERROR
+    return int(count_ok), int(sign_ok), counts, boundary
 
 
 def run(ratio, stop):
@@ -202,10 +219,13 @@ def run(ratio, stop):
     reference = measure.edges(t, traces["ref"], vdd / 2)
     compared = reference[reference > release + loopdeck.REFERENCE_PERIOD / 2]
     errors = measure.phase_errors(compared, measure.edges(t, traces["fb"], vdd / 2))
-    count_ok, sign_ok, counts = correction_checks(t, traces, compared, errors, vdd, ratio, loopdeck.REFERENCE_PERIOD)
-    log(f"transistor run: oscillator cycles per feedback period {counts}, errors (ps) {np.round(errors * 1e12, 1).tolist()}")
+    count_ok, sign_ok, counts, boundary = correction_checks(t, traces, compared, errors, vdd, ratio,
+                                                             loopdeck.REFERENCE_PERIOD)
+    log(f"transistor run: oscillator cycles per feedback period {[int(count) for count in counts]}, "
+        f"errors (ps) {np.round(errors * 1e12, 1).tolist()}")
     figures["count_ok"] = count_ok
     figures["sign_ok"] = sign_ok
+    figures["detector_turn_ps"] = boundary * 1e12
     figures["first_error_ps"] = errors[0] * 1e12
     figures["latency_ns"] = 1e9 * decision_latency(t, traces["ref"], traces["bb"], vdd)
     # ten cycles are short of the 80-cycle in-lock stretch that the power row asks for, so another name

@@ -144,3 +144,33 @@ def test_cycle_mean_needs_cycles():
     time = np.arange(0, 10e-9, 5e-12)
     with pytest.raises(measure.MeasureError):
         propstep.cycle_mean(time, np.zeros_like(time), np.array([1e-9]), 5e-9, 4)
+
+
+def test_decision_boundary_lies_between_the_calls():
+    from pll import transistor_loop
+    errors = [40e-12, 20e-12, 5e-12, -9e-12, -19e-12, -25e-12]
+    calls = [True, True, True, True, False, False]
+    boundary, separable = transistor_loop.decision_boundary(errors, calls)
+    assert boundary == pytest.approx(-14e-12)
+    assert separable
+
+
+def test_decision_boundary_sees_swapped_calls():
+    from pll import transistor_loop
+    errors = [40e-12, 20e-12, -20e-12, -40e-12]
+    _, separable = transistor_loop.decision_boundary(errors, [False, False, True, True])
+    assert not separable
+
+
+def test_decision_boundary_in_either_order():
+    from pll import transistor_loop
+    errors = [-25e-12, -19e-12, -9e-12, 5e-12, 20e-12]
+    calls = [False, False, True, True, True]
+    assert transistor_loop.decision_boundary(errors, calls) == (pytest.approx(-14e-12), True)
+    assert transistor_loop.decision_boundary(errors[::-1], calls[::-1]) == (pytest.approx(-14e-12), True)
+
+
+def test_decision_boundary_needs_both_calls():
+    from pll import transistor_loop
+    with pytest.raises(measure.MeasureError):
+        transistor_loop.decision_boundary([30e-12, 10e-12], [True, True])

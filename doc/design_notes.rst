@@ -187,8 +187,9 @@ A second run with the proportional units corrected (same bench, 35.5 min wall, 1
 falling from +99.8 ps to -24.6 ps, eight oscillator cycles in every feedback period and 10.34 ns from a
 reference edge to the change of bb, but it failed the earlier sign check, which allowed 5 ps around zero: at
 -8.5 ps the detector still called late, and it turned at -18.9 ps. The detector's own decision point is
--0.05 ps at its inputs (block bench); the 14 ps come from measuring both edges at vdd/2 on nodes whose edges
-differ in slope, so they are a static offset of the loop, not a wrong sign. The check now locates the
+-0.05 ps at its inputs (block bench). The 14 ps are a static offset of the loop as measured at vdd/2 on
+ref_clk and fb, not a wrong sign; their likely source is the different edge slopes of the two nodes in the
+core, which was not looked into further. The check now locates the
 detector's turning point from its calls, midway between the smallest error called late and the largest
 called early (-13.7 ps in that run), requires that it separates every call, and requires it within the
 start error of zero; the bench prints it as detector_turn_ps.

@@ -40,12 +40,17 @@ the start. That slow settling was a fault of the cell, not of the start; see the
 
 5. Attempt 4's cell was chosen on a frequency read 60 to 80 ns after the start, while it was still falling.
    With its bootstrap charge restored each half cycle (next section) the cell settles within 30 ns, and the
-   stress figure becomes the true one, about 2.5 vc. The network now tops out where the worst pair meets
-   1.89 V at the fast corner. Oscillator bench on the schematic (signoff sim osc, one corner each, read 60
-   to 100 ns after start): top band 433.7 / 369.2 / 513.1 MHz at tt / ss / ff, stress 1.858 / 1.825 /
-   1.889 V, lowest band 94.8 / 98.5 / 68.2 MHz. range_high is met at tt and ff and missed by 8% at ss,
-   where vc tops out at a lower level because the network is ratioed to the 1.71 V supply, and the stress
-   limit leaves no room to raise it at ff.
+   stress figure becomes the true one, about 2.5 vc. The network now tops out where the worst pair stays
+   below 1.89 V at the fast corner. With R_B 18.7 um and R_L 22.4 um the oscillator bench on the schematic
+   (signoff sim osc, one corner each, read 60 to 100 ns after start) gave a top band of 433.7 / 369.2 /
+   513.1 MHz at tt / ss / ff and a stress of 1.858 / 1.825 / 1.889 V. After the proportional units were
+   raised (proportional path, below), their current lifted vc, and the CI run of commit 83247b8 read
+   1.8916 V at the fast corner, over the limit. R_B 17.6 um and R_L 21.1 um lower the top by about 19 mV
+   of vi; the same bench then gives a top band of 416.65 / 355.33 / 491.12 MHz, a stress of 1.828 / 1.794 /
+   1.858 V and a lowest band of 102.9 / 105.0 / 80.9 MHz. range_high is met at tt and ff and missed by 11%
+   at ss, where vc tops out lower because the network is ratioed to the 1.71 V supply, and the stress limit
+   leaves no room to raise it at ff. The ring would need more speed at the same stress, or a span that does
+   not follow the supply, to close the gap.
 
 Bootstrap charge drift
 ----------------------
@@ -96,9 +101,9 @@ Tuning network
 * pfet_01v8_lvt has no model below L = 0.35 um, so every lvt PMOS uses 0.35 um.
 * The network was sized against a stand-in load; the real ring draws less current, so vc sits 70 to 100 mV
   higher than planned and bands 0 to 19 leave the ring stopped. The span is to be matched to the ring.
-* Matched to the settled ring: R_B 18.7 um and R_L 22.4 um of res_high_po_1p41 give vi from 0.977 V (band 0,
-  fine 0) to 1.334 V (band 31, fine 15) at the typical corner, 0.928 to 1.300 V at the slow corner and 1.025
-  to 1.374 V at the fast corner (operating points of the network alone), vc about 0.58 V lower.
+* Matched to the settled ring: R_B 17.6 um and R_L 21.1 um of res_high_po_1p41 give vi from 0.977 V (band 0,
+  fine 0) to 1.315 V (band 31, fine 15) at the typical corner, 0.928 to 1.280 V at the slow corner and 1.025
+  to 1.355 V at the fast corner (operating points of the network alone), vc about 0.58 V lower at the top.
 
 Proportional path
 -----------------

@@ -95,7 +95,7 @@ Findings of the first review
      - minor
      - The span is set from the first oscillator bench's measured spread, with 5% margin at each end.
      - Oscillator bench range rows. Exists: range_low is met at every corner and range_high at the typical and
-       fast corners; it fails at the slow corner (369.2 MHz), where the stress limit at the fast corner caps
+       fast corners; it fails at the slow corner (355.3 MHz), where the stress limit at the fast corner caps
        the span (design notes, ring speed and bootstrap charge drift).
 
 Cases from the second reading

@@ -8,7 +8,7 @@ from pll import measure, spicefiles, transistor
 from pll.loop import run_ngspice
 
 WINDOW = (60e-9, 100e-9)    # the ring settles within about 30 ns of its start
-BAND, FINE = 28, 8     # near 400 MHz at the typical corner
+BAND, FINE = 30, 8     # near 400 MHz at the typical corner (the loop bench presets band 30, fine 7.8)
 
 # phase k rises k tenths of a period after phase0: (ring node, output of its level shifter)
 PHASES = [(0, "out"), (1, "out_b"), (2, "out"), (3, "out_b"), (4, "out"),

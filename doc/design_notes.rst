@@ -70,8 +70,8 @@ MN1 3 um. In design runs of the ring core alone with an ideal vc at the typical 
 within 30 ns: 90 MHz at vc 0.5 V (steady after 60 ns), 238 MHz at 0.6 V, 450 MHz at 0.75 V with a worst
 pair of 1.875 V. MPN below 8 um (6 um tried) fades again at 0.5 V. The oscillator, phase and loop benches
 now read 50 to 100 ns after the start, and the oscillator bench prints each frequency's change from the
-window before, which is below 0.04% in the top band at every corner and about 2 to 8% in band 0, where the
-ring still settles for longer.
+window before, which is below 0.05% in the top band at every corner and about 1 to 6% in band 0, where the
+ring still settles for longer (CI run of commit f45d048).
 
 Ring start-up
 -------------
@@ -198,6 +198,10 @@ core, which was not looked into further. The check now locates the
 detector's turning point from its calls, midway between the smallest error called late and the largest
 called early (-13.7 ps in that run), requires that it separates every call, and requires it within the
 start error of zero; the bench prints it as detector_turn_ps.
+
+With the faster-settling ring the whole loop bench at the typical corner took 1881 s of simulator CPU and
+2541 s of wall time in the CI run of commit f45d048, while the other benches ran beside it; the ten
+transistor cycles (a 293 ns run, after a 101 ns run that finds the feedback edge) take most of it.
 
 The first transistor segment also showed that Verilator's zero start left every fine unit on until the first
 modulator clock edge, which pumped vi up by 8 mV (about seven fine units) before the release, and that the

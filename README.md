@@ -29,29 +29,45 @@ Every analog block is a first-cut transistor schematic with estimated wire loads
 transistors at the typical corner at 400 MHz. No block is drawn yet. The whole transistor lock run would take
 about four hours of simulation, so the loop bench uses the specification's two-run form: a settling run with
 the behavioural oscillator and dividers, fitted at the same corner to the transistor blocks, and ten reference
-cycles on transistors started near lock. The rows still open, and why, are in signoff/pending; the design
+cycles on transistors started in lock. The rows still open, and why, are in signoff/pending; the design
 notes record the failures met and the attempts at missed limits.
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/pll.toml` on commit 23bcfec (the same circuits and benches
-as this one), on schematics with estimated wire loads. The bench that made each figure is named; model means the fitted behavioural loop.
+Figures from the CI run of `signoff run signoff/pll.toml` on commit dca86c7, on schematics with estimated wire
+loads; the commits after it change only this file, the design notes and the wording of reasons in
+signoff/pending. The bench that made each figure is named; model means the fitted behavioural loop,
+schematic the transistor circuits.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| Highest frequency, band 31, fine 15 | 485.5 MHz | 438.0 MHz | 392.0 MHz | at least 400 MHz | bench osc |
-| Lowest frequency, band 0, fine 0 | 90.8 MHz | 113.8 MHz | 67.2 MHz | at most 200 MHz | bench osc |
-| Ring stress, every terminal pair, top band | 1.702 V | 1.669 V | 1.657 V | at most 1.89 V | bench osc |
-| Proportional step, 300 ns over 5 ns | 0.863 | 1.038 | 1.127 | at most 1.2 | bench prop |
-| Phase spacing error near 400 MHz, mismatch samples | 91 to 213 ps (7 of 8) | 62 to 215 ps (8) | 171 to 352 ps (7 of 8) | 20 ps | bench phases |
+| Highest frequency, band 31, fine 15 | 416.7 MHz | 355.3 MHz | 491.1 MHz | at least 400 MHz | bench osc, schematic |
+| Lowest frequency, band 0, fine 0 | 102.9 MHz | 105.0 MHz | 80.9 MHz | at most 200 MHz | bench osc, schematic |
+| Ring stress, every terminal pair, top band | 1.828 V | 1.794 V | 1.858 V | at most 1.89 V | bench osc, schematic |
+| Proportional step, 300 ns over 5 ns | 0.998 | 1.013 | 1.044 | at most 1.2 | bench prop, schematic |
+| Phase spacing error, band 30, fine 8, eight mismatch samples | 50.3 to 139.7 ps (386 to 401 MHz) | 51.3 to 142.8 ps | 61.4 to 160.1 ps | at most 20 ps | bench phases, schematic |
+| Lock at 400 MHz (lock_typical) | met | not run | not run | locked | bench loop, model and schematic |
 
-The oscillator figures are read 260 to 300 ns after the ring is started from initial conditions. The loop
-bench at 400 MHz had finished its preset search and its fitted settling run (which locked) but not its ten
-transistor cycles when this table was written, so its figures are not given here: its preset put the loop in
-band 24 at fine code 3.4355, with a fine unit of 0.334% and a tracking step of 0.033% of 400 MHz, both read on
-transistors. An earlier full run of the same bench at 200 MHz, with the first-cut ring, passed lock_typical:
-four oscillator cycles in every feedback period, the right detector sign at every edge, 10.37 ns
-from a reference edge to the proportional step, and 1.98 mW in its ten transistor cycles.
+The oscillator figures are read 60 to 100 ns after the ring is started from initial conditions; in the top
+band the frequency moves by less than 0.05% from the 30 to 60 ns window at every corner, in band 0 by 1 to 6%.
+
+The loop bench at 400 MHz, typical corner (bench loop, CI run above; 1481 s of simulator CPU and 2123 s of
+wall time, beside the other benches):
+
+* preset search on the transistor core: band 30, fine code 7.787; fine unit 0.204% of f, read on the
+  schematic between band 30, fine 8 (400.19 MHz) and band 31, fine 8 (410.01 MHz);
+* tracking pair, read on the schematic: 82.8 uV of vc a unit, 0.0267% of f (plan 0.025%);
+* settling run, model (behavioural oscillator and dividers fitted to those figures, the real logic through
+  d_cosim) from a 200 ps start in the middle gear: lock flag held for 32 cycles 2.06 us after the release;
+  peak-to-peak phase error in lock 18.0 ps;
+* ten reference cycles on the schematic, every block as transistors, started in the tracking gear 30 ps
+  late: eight oscillator cycles in every feedback period; the error went 29.6, 22.1, 15.5, 9.7, 4.5, 0.2,
+  -3.9, -10.0, -18.2, -23.7, -21.7 ps, and the detector turned between -10.0 and -18.2 ps (a turning point of
+  -14.1 ps as seen on ref_clk and fb); 10.34 ns from a reference edge to the change of bb; 3.05 mW from the
+  supply over those ten cycles.
+
+No transistor figure of wander or of power over an 80-cycle in-lock stretch exists yet; those rows are in
+signoff/pending.
 
 ## Tools
 

@@ -1,44 +1,17 @@
 """Closed-loop runs: the behavioural loop, and the transistor loop from measured preset codes."""
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from pll import behavioural, loopdeck, measure
+from pll.runner import RunError, run_ngspice
 
 RELEASE_EDGE = 15          # reference edge at which the logic releases the divider and enters the middle gear
 START_ERROR = 200e-12      # feedback late by this much at the first compared edge
 LOCK_HOLD_CYCLES = 32
-
-
-class RunError(RuntimeError):
-    pass
-
-
-def run_ngspice(deck_text, folder, name):
-    """Run one deck in folder; its standard output and its messages go to NAME.log and NAME.err apart,
-    because ngspice's notes on the error stream otherwise cut into printed values."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    log, messages = folder / f"{name}.log", folder / f"{name}.err"
-    started = _child_cpu()
-    with open(log, "w") as out, open(messages, "w") as err:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
-    cpu = _child_cpu() - started
-    text = (log.read_text(errors="replace") + messages.read_text(errors="replace")).lower()
-    if done.returncode != 0 or "simulation interrupted" in text or "\nerror" in text or text.startswith("error"):
-        raise RunError(f"ngspice failed on {deck}; see {log} and {messages}")
-    return cpu
-
-
-def _child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 def aligned_shift(fb_edges, shift_after=RELEASE_EDGE, start_error=START_ERROR, reference_delay=0.0):

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from pll import measure, spicefiles, transistor
-from pll.loop import RunError, run_ngspice
+from pll.runner import RunError, run_ngspice
 
 # the cell's bootstrap capacitors are restored within a half cycle, so the ring settles in about 30 ns;
 # the bench reads 60 to 100 ns after start and prints the change from the 30 to 60 ns window beside it

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from pll import measure, spicefiles, transistor
-from pll.loop import run_ngspice
+from pll.runner import run_ngspice
 
 WINDOW = (60e-9, 100e-9)    # the ring settles within about 30 ns of its start
 BAND, FINE = 30, 8     # near 400 MHz at the typical corner (the loop bench presets band 30, fine 7.8)

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from pll import measure, spicefiles, transistor
-from pll.loop import RunError, run_ngspice
+from pll.runner import RunError, run_ngspice
 
 BAND, FINE = 31, 8
 TOGGLE = 200e-9

@@ -7,7 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from pll import behavioural, loopdeck, measure, propstep, spicefiles, transistor
-from pll.loop import RunError, aligned_shift, behavioural_run, run_ngspice
+from pll.loop import aligned_shift, behavioural_run
+from pll.runner import RunError, run_ngspice
 
 CHECK_CYCLES = 10
 TRACK_RELEASE_EDGE = 3      # reset on edge 0, two synchroniser edges, then tracking at once

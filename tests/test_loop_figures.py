@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pll import loop, loopdeck, measure, phases
+from pll import loop, loopdeck, measure, phases, runner
 
 
 def clock(edges, stop, high=1.8, step=10e-12, width=2e-9, ramp=50e-12):
@@ -23,7 +23,7 @@ def test_aligned_shift_puts_the_reference_ahead_by_the_start_error():
 
 
 def test_aligned_shift_without_feedback_fails():
-    with pytest.raises(loop.RunError):
+    with pytest.raises(runner.RunError):
         loop.aligned_shift([1e-9])
 
 

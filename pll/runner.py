@@ -1,0 +1,45 @@
+"""The ngspice runner that every bench shares."""
+
+import os
+import subprocess
+import time
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def run_ngspice(deck_text, folder, name):
+    """Run one deck in folder and return its CPU seconds.
+
+    Standard output and messages go to NAME.log and NAME.err apart, because ngspice's notes on the error
+    stream otherwise cut into printed values.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log, messages = folder / f"{name}.log", folder / f"{name}.err"
+    started = child_cpu()
+    with open(log, "w") as out, open(messages, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+    cpu = child_cpu() - started
+    text = (log.read_text(errors="replace") + messages.read_text(errors="replace")).lower()
+    if done.returncode != 0 or "simulation interrupted" in text or "\nerror" in text or text.startswith("error"):
+        raise RunError(f"ngspice failed on {deck}; see {log} and {messages}")
+    return cpu
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+class Clock:
+    """CPU seconds of the child processes and wall seconds since the bench started."""
+
+    def __init__(self):
+        self.cpu_start = child_cpu()
+        self.wall_start = time.time()
+
+    def figures(self, prefix=""):
+        return {f"{prefix}cpu_s": child_cpu() - self.cpu_start, f"{prefix}wall_s": time.time() - self.wall_start}

@@ -6,8 +6,9 @@ CORNER ?= tt_027C_1v80
 
 CELLS := delay_cell follower vc_dac prop phase_ls div_tspc div_count bbpd ref_buf por
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
-RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_loop.sv rtl/pll_fine_path.sv rtl/pll_logic.sv
+RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_band_count.sv rtl/pll_fine_path.sv rtl/pll_control.sv rtl/pll_logic.sv
 COSIM := build/cosim/pll_logic_cosim.so
+MODEL_COSIM := build/cosim/pll_model_cosim.so
 
 .PHONY: all netlist cosim test typ corners behavioural model budget step layout datasheet clean
 
@@ -21,16 +22,24 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/netlist $<
 	test -s $@
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(MODEL_COSIM)
 
 # vlnggen names its library after the first .v source, and the sources here are .sv.
 # --x-initial-edge gives the edge that a reset already low at time zero needs.
+define vlnggen
+	rm -rf build/cosim/$(1) && mkdir -p build/cosim/$(1)
+	cd build/cosim/$(1) && ngspice vlnggen -- -Wno-fatal --x-initial-edge --top-module $(1) \
+		$(addprefix $(CURDIR)/,$(2)) > vlnggen.log 2>&1
+	grep -v '^/\*' build/cosim/$(1)/_obj_dir/outputs.h | tr -d '\n' | grep -qx 'VL_DATA(8,dout_high,3,0)VL_DATA(,dout,31,0)' \
+		|| { echo "vlnggen changed its output order, see build/cosim/$(1)/_obj_dir/outputs.h" >&2; exit 1; }
+	mv build/cosim/$(1)/.so $@
+endef
+
 $(COSIM): $(RTL) rtl/cosim/pll_logic_cosim.sv
-	rm -rf build/cosim/_obj_dir build/cosim/.so
-	mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- -Wno-fatal --x-initial-edge --top-module pll_logic_cosim \
-		$(addprefix $(CURDIR)/,$(RTL)) $(CURDIR)/rtl/cosim/pll_logic_cosim.sv > vlnggen.log 2>&1
-	mv build/cosim/.so $@
+	$(call vlnggen,pll_logic_cosim,$(RTL) rtl/cosim/pll_logic_cosim.sv)
+
+$(MODEL_COSIM): $(RTL) model/pll_divider.sv rtl/cosim/pll_model_cosim.sv
+	$(call vlnggen,pll_model_cosim,$(RTL) model/pll_divider.sv rtl/cosim/pll_model_cosim.sv)
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -14,8 +14,14 @@ PLANNED = {
     "step_acquire": 0.01,
 }
 
-OUTPUT_NODES = {name: name for name in loopdeck.LOGIC_OUTPUTS}
-INPUT_NODES = {"ref_clk": "ref_clk", "mod_clk": "mod_clk", "rst_b": "rst_b", "bb": "bb"}
+OUTPUT_NODES = {name: f"l_{name}" for name in loopdeck.CODES} | {"lock": "lock", "fb": "fb", "mod_clk": "mod_clk"}
+INPUT_NODES = {"dco": "dco", "ref_clk": "ref_clk", "rst_b": "rst_b", "bb": "bb"}
+
+
+def hold_end(ratio):
+    """The logic shows the preset band from its first clocked edge, the third reference edge, and the fine code
+    once it has crossed to mod_clk, within four mod_clk periods after that."""
+    return loopdeck.FIRST_EDGE + 3 * loopdeck.REFERENCE_PERIOD + 4 * 8 / (50e6 * ratio) + 1e-9
 
 
 def frequency(band, code, gains=PLANNED):
@@ -23,8 +29,18 @@ def frequency(band, code, gains=PLANNED):
     return gains["f_base"] + gains["unit"] * (12 * band + code / 1024)
 
 
+def preset_levels(band, code):
+    """Logic levels of the code lines at a preset, the divider held and no pair acting."""
+    whole = code >> 10
+    levels = {f"coarse_hi_b{k}": int(k >= band // 8) for k in range(3)}
+    levels |= {f"coarse_lo_b{k}": int(k >= band % 8) for k in range(7)}
+    levels |= {f"fine_b{k}": int(k >= whole) for k in range(15)}
+    levels |= {"dither_b": 1, "bypass": 1, "gear0": 1, "gear1": 1, "ring_enable": 1, "div_rst_b": 0}
+    return levels
+
+
 def deck(library, ratio, band, code, edges, stop, data_file, gains=PLANNED):
-    bits = loopdeck.LOGIC_OUTPUTS
+    bits = [*loopdeck.CODES, "lock"]
     analog = [f"a{name}" for name in bits]
     hi = " - ".join(f"v(acoarse_hi_b{k})" for k in range(3))
     lo = " - ".join(f"v(acoarse_lo_b{k})" for k in range(7))
@@ -38,7 +54,9 @@ def deck(library, ratio, band, code, edges, stop, data_file, gains=PLANNED):
         "aref [ref_a] [ref_clk] to_digital",
         f"vrst rst_a 0 pwl(0 0 {loopdeck.RESET_END:.3e} 0 {loopdeck.RESET_END + 0.1e-9:.3e} 1.8)",
         "arst [rst_a] [rst_b] to_digital",
-        loopdeck.logic_block(library, ratio, band, code, INPUT_NODES, OUTPUT_NODES),
+        loopdeck.logic_block(library, ratio, band, code, INPUT_NODES, OUTPUT_NODES,
+                             ports=(loopdeck.MODEL_INPUTS, loopdeck.MODEL_OUTPUTS)),
+        *loopdeck.held_codes(loopdeck.CODES, preset_levels(band, code), "l_", "", hold_end(ratio), 1.8),
         f"aout [{' '.join(bits)} bb fb] [{' '.join(analog)} abb afb] to_analog",
         "",
         "* coarse path",
@@ -59,15 +77,9 @@ def deck(library, ratio, band, code, edges, stop, data_file, gains=PLANNED):
         "+ + (v(agear1) > 0.5 && v(agear0) < 0.5 ? step_acquire : 0))",
         "btune tune 0 v = v(coarse) + v(fine) + v(prop)",
         "",
-        "* oscillator, divider and detector",
+        "* oscillator and detector; the divider runs inside the logic's library",
         "aosc tune dco oscillator",
         ".model oscillator d_osc(cntl_array=[0 1] freq_array=[0 1e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)",
-        "afb dco fb feedback_divider",
-        f".model feedback_divider d_fdiv(div_factor={ratio} high_cycles={ratio // 2} i_count=0 rise_delay=1p fall_delay=1p)",
-        # mod_clk starts half its period away from fb: at ratio 8 the two edges would otherwise coincide with
-        # the reference edge in lock, and d_cosim then loses the reference domain's update (lock never rose)
-        "amod dco mod_clk modulator_divider",
-        ".model modulator_divider d_fdiv(div_factor=8 high_cycles=4 i_count=4 rise_delay=1p fall_delay=1p)",
         "adecide fb ref_clk nil nil fb_seen fb_seen_b flop",
         "ainvert ref_clk ref_fall inverter",
         "aretime fb_seen_b ref_fall nil nil bb bb_b flop",

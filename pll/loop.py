@@ -9,7 +9,7 @@ import numpy as np
 from pll import behavioural, loopdeck, measure
 from pll.runner import RunError, run_ngspice
 
-RELEASE_EDGE = 15          # reference edge at which the logic releases the divider and enters the middle gear
+RELEASE_EDGE = 4           # reference edge at which the logic releases the divider for the middle gear
 START_ERROR = 200e-12      # feedback late by this much at the first compared edge
 LOCK_HOLD_CYCLES = 32
 
@@ -42,7 +42,7 @@ def lock_figures(time_axis, traces, release_time, period):
 
 
 def behavioural_run(folder, ratio=8, band=20, code=8 << 10, stop=3e-6, gains=behavioural.PLANNED):
-    library = Path("build/cosim/pll_logic_cosim.so").resolve()
+    library = Path("build/cosim/pll_model_cosim.so").resolve()
     if not library.exists():
         raise RunError(f"{library} is missing; run make cosim")
     data = "traces.txt"

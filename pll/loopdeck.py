@@ -4,10 +4,14 @@ REFERENCE_PERIOD = 20e-9
 FIRST_EDGE = 1e-9
 RESET_END = 10e-9
 
-LOGIC_INPUTS = ["ref_clk", "mod_clk", "rst_b", "bb", "state0", "state1", "state2", "ratio0", "ratio1", "preset_load",
-                *(f"preset_band{k}" for k in range(5)), *(f"preset_code{k}" for k in range(14)), "preset_track"]
-LOGIC_OUTPUTS = [*(f"coarse_hi_b{k}" for k in range(3)), *(f"coarse_lo_b{k}" for k in range(7)),
-                 *(f"fine_b{k}" for k in range(15)), "dither_b", "bypass", "gear0", "gear1", "div_rst_b", "lock", "cal_fail"]
+LOGIC_INPUTS = ["ref_clk", "mod_clk", "rst_b", "bb", "state0", "state1", "state2", "ratio0", "ratio1", "standby",
+                "preset_load", "preset_track", *(f"preset_band{k}" for k in range(5)), *(f"preset_code{k}" for k in range(14))]
+CODES = [*(f"coarse_hi_b{k}" for k in range(3)), *(f"coarse_lo_b{k}" for k in range(7)),
+         *(f"fine_b{k}" for k in range(15)), "dither_b", "bypass", "gear0", "gear1", "ring_enable", "div_rst_b"]
+LOGIC_OUTPUTS = [*CODES, "div_ratio0", "div_ratio1", "lock", "cal_fail", "ratio_error"]
+MODEL_INPUTS = ["dco", "ref_clk", "rst_b", "bb", "ratio0", "ratio1", "standby", "preset_load", "preset_track",
+                *(f"preset_band{k}" for k in range(5)), *(f"preset_code{k}" for k in range(14))]
+MODEL_OUTPUTS = [*CODES, "lock", "cal_fail", "ratio_error", "fb", "mod_clk"]
 RATIO_CODE = {4: 0, 6: 1, 8: 2}
 
 
@@ -36,22 +40,43 @@ def _wrap(words, per_line=10):
     return "\n+ ".join(" ".join(words[k:k + per_line]) for k in range(0, len(words), per_line))
 
 
-def logic_block(library, ratio, preset_band, preset_code, inputs, outputs, track=False):
+def logic_block(library, ratio, preset_band, preset_code, inputs, outputs, track=False, ports=None, name="alogic"):
     """The d_cosim instance with its preset straps.
 
-    inputs and outputs map logic port names to digital nodes; preset pins are tied here.
+    inputs and outputs map logic port names to digital nodes; every input not in inputs is tied as a strap.
+    ports gives the library's input and output lists, the transistor deck's by default.
     """
+    port_in, port_out = ports or (LOGIC_INPUTS, LOGIC_OUTPUTS)
     straps = {"preset_load": 1, "preset_track": int(track), "ratio0": RATIO_CODE[ratio] & 1, "ratio1": RATIO_CODE[ratio] >> 1}
     straps |= {f"preset_band{k}": (preset_band >> k) & 1 for k in range(5)}
     straps |= {f"preset_code{k}": (preset_code >> k) & 1 for k in range(14)}
-    nodes_in = [inputs.get(name) or ("strap_high" if straps.get(name) else "strap_low") for name in LOGIC_INPUTS]
-    nodes_out = [outputs[name] for name in LOGIC_OUTPUTS]
+    nodes_in = [inputs.get(port) or ("strap_high" if straps.get(port) else "strap_low") for port in port_in]
+    nodes_out = [outputs.get(port, f"{name}_{port}") for port in port_out]
     # d_cosim takes the top bit of each vector first
     return "\n".join([
-        "astrap_high strap_high strap_one",
-        "astrap_low strap_low strap_zero",
+        f"{name}_high strap_high strap_one",
+        f"{name}_low strap_low strap_zero",
         ".model strap_one d_pullup(load=1e-12)",
         ".model strap_zero d_pulldown(load=1e-12)",
-        f"alogic [{_wrap(nodes_in[::-1])}]\n+ [{_wrap(nodes_out[::-1])}] logic_core",
-        f'.model logic_core d_cosim simulation="{library}"',
+        f"{name} [{_wrap(nodes_in[::-1])}]\n+ [{_wrap(nodes_out[::-1])}] {name}_core",
+        f'.model {name}_core d_cosim simulation="{library}"',
     ])
+
+
+def held_codes(names, levels, logic_prefix, out_prefix, hold_end, vdd):
+    """Gates that show the preset levels on the code lines until hold_end, then the logic's outputs.
+
+    The logic's outputs reset to band 0 and take the straps on its first clocked edge, about 60 ns in, while a
+    bench that starts in lock has the network and ring at the preset from time 0.
+    """
+    lines = [f"vhold hold_a 0 pwl(0 {vdd} {hold_end:.4e} {vdd} {hold_end + 0.1e-9:.4e} 0)",
+             "ahold_in [hold_a] [hold] hold_sense", "ahold_b hold hold_b hold_not",
+             f".model hold_sense adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
+             ".model hold_not d_inverter(rise_delay=1p fall_delay=1p)",
+             ".model hold_or d_or(rise_delay=1p fall_delay=1p)", ".model hold_and d_and(rise_delay=1p fall_delay=1p)"]
+    for name in names:
+        if levels[name]:
+            lines.append(f"ahold_{name} [{logic_prefix}{name} hold] {out_prefix}{name} hold_or")
+        else:
+            lines.append(f"ahold_{name} [{logic_prefix}{name} hold_b] {out_prefix}{name} hold_and")
+    return lines

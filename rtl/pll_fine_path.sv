@@ -6,61 +6,58 @@ module pll_fine_path
     input  logic                           mod_clk,
     input  logic                           mod_rst_b,
     input  logic [FINE_BITS+WORD_BITS-1:0] code,
-    input  logic [FINE_BITS+WORD_BITS-1:0] reset_code,
     input  logic                           modulate,
     output logic [14:0]                    fine_b,
     output logic                           dither_b
 );
 
-    // reference side: hold the word until the modulator side has taken it
-    logic [FINE_BITS+WORD_BITS-1:0] held;
-    logic                           request;
-    logic [1:0]                     acknowledge_sync;
-    logic                           modulate_held;
-    logic                           acknowledge;
+    localparam int SLOTS = 8;
+    localparam int WIDTH = FINE_BITS + WORD_BITS + 1;
+
+    // reference side: a new slot every cycle, its gray pointer published on the same edge
+    // The modulator reads a slot two mod_clk edges after it sees the pointer, so the slot has settled.
+    // A slot is rewritten eight reference cycles later, which is longer than the pointer takes to be
+    // read (one reference cycle and two mod_clk cycles) for any mod_clk above 17 MHz.
+    logic [SLOTS-1:0][WIDTH-1:0] slots;
+    logic [2:0]                  written;
+    logic [2:0]                  published;
 
     always_ff @(posedge ref_clk or negedge ref_rst_b) begin
         if (!ref_rst_b) begin
-            held             <= reset_code;
-            request          <= 1'b0;
-            acknowledge_sync <= '0;
-            modulate_held    <= 1'b0;
+            slots     <= '0;
+            written   <= '0;
+            published <= '0;
         end else begin
-            acknowledge_sync <= {acknowledge_sync[0], acknowledge};
-            if (acknowledge_sync[1] == request && (held != code || modulate_held != modulate)) begin
-                held          <= code;
-                modulate_held <= modulate;
-                request       <= ~request;
-            end
+            slots[written + 3'd1] <= {modulate, code};
+            written               <= written + 3'd1;
+            published             <= (written + 3'd1) ^ ((written + 3'd1) >> 1);
         end
     end
 
-    // modulator side: fine units and word change on one edge
-    logic [2:0]           request_sync;
+    // modulator side: fine units and dither change on one edge
+    logic [2:0]           published_meta, published_sync;
+    logic [2:0]           slot;
+    logic                 enabled;
     logic [FINE_BITS-1:0] fine;
     logic [WORD_BITS-1:0] word;
     logic [WORD_BITS-1:0] accumulator;
-    logic                 enabled;
     logic [WORD_BITS:0]   sum;
 
-    assign sum = {1'b0, accumulator} + {1'b0, word};
+    assign slot = {published_sync[2], published_sync[2] ^ published_sync[1],
+                   published_sync[2] ^ published_sync[1] ^ published_sync[0]};
+    assign {enabled, fine, word} = slots[slot];
+    assign sum  = {1'b0, accumulator} + {1'b0, word};
 
     always_ff @(posedge mod_clk or negedge mod_rst_b) begin
         if (!mod_rst_b) begin
-            request_sync <= '0;
-            acknowledge  <= 1'b0;
-            {fine, word} <= reset_code;
-            enabled      <= 1'b0;
-            accumulator  <= '0;
-            fine_b       <= ~thermometer15(reset_code[FINE_BITS+WORD_BITS-1 -: FINE_BITS]);
-            dither_b     <= 1'b1;
+            published_meta <= '0;
+            published_sync <= '0;
+            accumulator    <= '0;
+            fine_b         <= '1;
+            dither_b       <= 1'b1;
         end else begin
-            request_sync <= {request_sync[1:0], request};
-            if (request_sync[2] != request_sync[1]) begin
-                {fine, word} <= held;
-                enabled      <= modulate_held;
-                acknowledge  <= ~acknowledge;
-            end
+            published_meta <= published;
+            published_sync <= published_meta;
 
             // first-order modulator on the fine LSB
             if (enabled) begin

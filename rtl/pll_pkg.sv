@@ -4,31 +4,64 @@ package pll_pkg;
     localparam int FRACTION_BITS = 10;
     localparam int CODE_BITS     = FINE_BITS + FRACTION_BITS;
     localparam int WORD_BITS     = 4;
+    localparam int COUNT_BITS    = 11;
 
     typedef enum logic [1:0] {
-        GEAR_TRACK  = 2'd0,
-        GEAR_MIDDLE = 2'd1,
+        GEAR_TRACK   = 2'd0,
+        GEAR_MIDDLE  = 2'd1,
         GEAR_ACQUIRE = 2'd2,
-        GEAR_REST   = 2'd3
+        GEAR_REST    = 2'd3
     } gear_t;
 
     // integral steps in code LSBs (1/1024 fine unit)
     localparam int STEP_TRACK   = 1;
     localparam int STEP_MIDDLE  = 32;
-    localparam int STEP_ACQUIRE = 512;
+    // an eighth of a unit, not the half unit first planned: the fine path reaches the ring about seven
+    // reference cycles after a step, and a half unit a cycle over that delay outruns the 1% pair
+    localparam int STEP_ACQUIRE = 128;
 
-    // the middle pair's step as integral code at the typical corner (0.1% against a 0.19% unit)
-    localparam int MIDDLE_PROP_CODE = 540;
+    // proportional steps as integral code, for the hand-over at a gear shift (0.1% and 1% of f against a
+    // fine unit of about 0.2%)
+    localparam int MIDDLE_PROP_CODE  = 512;
+    localparam int ACQUIRE_PROP_CODE = 5120;
 
-    localparam int BALANCED_CYCLES = 16;
+    localparam int BAND_STEP_CODE = 12 << FRACTION_BITS;
+
+    // hand-over windows: a gear's mean code is good to about its pair's step times four over the window
+    localparam int ACQUIRE_WINDOW  = 32;
+    localparam int MIDDLE_WINDOW   = 32;
+    localparam int RELOCK_WINDOW   = 16;
+    localparam int LOCK_WINDOW     = 16;
+    // the acquisition pair alone pulls in one dco period at 200 MHz (5 ns) within 25 cycles
+    localparam int PULL_IN_CYCLES  = 25;
     localparam int RUN_LIMIT       = 4;
-    localparam int SLIP_CYCLES     = 32;
+    localparam int ONE_SIGN_CYCLES = 16;
+    localparam int END_CYCLES      = 8;
+    localparam int GEAR_TIMEOUT    = 256;
 
     // 0.25 us for vi at 50 MHz
     localparam int SETTLE_CYCLES = 13;
+    // the ring reaches full swing within 20 ns of enable
+    localparam int START_CYCLES = 2;
+    localparam int SEARCH_SETTLE_CYCLES = 15;
+    localparam int COUNT_CYCLES = 16;
+    localparam int DEAD_CYCLES  = 8;
 
-    localparam logic [4:0]  DEFAULT_BAND = 5'd16;
-    localparam logic [13:0] DEFAULT_CODE = 14'(8 << FRACTION_BITS);
+    localparam logic [4:0]  SEARCH_BAND = 5'd16;
+    localparam logic [13:0] MID_CODE    = 14'(8 << FRACTION_BITS);
+    localparam logic [13:0] CODE_MAX    = '1;
+
+    localparam logic [1:0] RATIO_4 = 2'd0;
+    localparam logic [1:0] RATIO_6 = 2'd1;
+    localparam logic [1:0] RATIO_8 = 2'd2;
+
+    function automatic logic [3:0] ratio_value(input logic [1:0] ratio);
+        case (ratio)
+            RATIO_4: return 4'd4;
+            RATIO_6: return 4'd6;
+            default: return 4'd8;
+        endcase
+    endfunction
 
     function automatic logic [2:0] thermometer3(input logic [1:0] count);
         return 3'((4'b1 << count) - 4'd1);

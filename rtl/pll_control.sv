@@ -33,7 +33,6 @@ module pll_control
         step_t                        step;
         logic [8:0]                   timer;
         logic                         relock;
-        logic                         starting;
         gear_t                        next_gear;
         logic [4:0]                   band;
         logic [CODE_BITS-1:0]         code;
@@ -42,6 +41,7 @@ module pll_control
         logic                         bb_last;
         logic [4:0]                   run_length;
         logic                         fresh;
+        logic                         hopped;
         logic [5:0]                   balanced_count;
         logic [CODE_BITS+4:0]         window_sum;
         logic signed [6:0]            window_ups;
@@ -111,7 +111,7 @@ module pll_control
             standby_meta <= standby;
             standby_sync <= standby_meta;
             count_last   <= count;
-            if (count != count_last)
+            if (count != count_last || !now.ring_enable)
                 dead_count <= '0;
             else if (dead_count != 4'(DEAD_CYCLES))
                 dead_count <= dead_count + 4'd1;
@@ -223,6 +223,7 @@ module pll_control
         result.next_gear  = entered;
         result.relock     = relock;
         result.fresh      = 1'b0;
+        result.hopped     = 1'b0;
         result.div_rst_b  = 1'b0;
         result.gear       = GEAR_REST;
         result.bypass     = 1'b1;
@@ -230,6 +231,26 @@ module pll_control
         result.modulate   = 1'b1;
         result.shown_band = given.band;
         result.shown_word = word_of(given.code);
+        return result;
+    endfunction
+
+    // a fine code at an end in lock moves the band by one with the flag held; the middle gear takes up the
+    // band step's error, and a second end is a loss of lock
+    function automatic control_t hop(input control_t given, input logic [4:0] band);
+        control_t result = clear_window(given);
+        if ((given.code == CODE_MAX && band == 5'd31) || (given.code == '0 && band == 5'd0))
+            return restart(given, GEAR_ACQUIRE, 1'b1);
+        result.band       = given.code == CODE_MAX ? band + 5'd1 : band - 5'd1;
+        result.code       = given.code == CODE_MAX ? given.code - CODE_BITS'(BAND_STEP_CODE)
+                                                   : given.code + CODE_BITS'(BAND_STEP_CODE);
+        result.shown_band = result.band;
+        result.shown_word = word_of(result.code);
+        result.end_count  = '0;
+        result.hopped     = 1'b1;
+        result.step       = MIDDLE;
+        result.gear       = GEAR_MIDDLE;
+        result.bypass     = 1'b1;
+        result.timer      = '0;
         return result;
     endfunction
 
@@ -277,7 +298,6 @@ module pll_control
     function automatic control_t resume(input control_t given, input logic [1:0] chosen);
         control_t result = given;
         result.active_ratio = chosen;
-        result.starting     = 1'b0;
         if (valid_of(given.store_valid, chosen)) begin
             result.band       = band_of(given.store_band, chosen);
             result.code       = code_of(given.store_code, chosen);
@@ -300,7 +320,7 @@ module pll_control
         logic [COUNT_BITS-1:0] target = COUNT_BITS'(ratio_cycles) << 4;
         logic [COUNT_BITS-1:0] measured = inputs.count - current.count_start;
         // a relock pulls the phase in with the pair alone first, so that a fresh stored code stays put
-        logic pulling_in = current.step == ACQUIRE && current.relock;
+        logic pulling_in = current.step == ACQUIRE && current.relock && current.timer < 9'(PULL_IN_CYCLES);
         logic [CODE_BITS-1:0] step = pulling_in ? '0 : integral_step(current.gear);
         logic [5:0] window = current.step == ACQUIRE ? 6'(ACQUIRE_WINDOW) :
                              current.step == TRACK ? 6'(LOCK_WINDOW) :
@@ -326,8 +346,9 @@ module pll_control
         balanced   = run_next <= 5'(RUN_LIMIT);
         one_sign   = run_next >= 5'(ONE_SIGN_CYCLES);
         phase_next = current.phase + $signed({1'b0, inputs.delta[6:0]}) - $signed({4'b0, ratio_cycles});
-        // a quarter of a reference period, plus the count's uncertainty of one dco cycle
-        phase_lost = phase_next > quarter || phase_next < -quarter;
+        // a quarter of a reference period, plus the count's uncertainty of one dco cycle (at ratio 6 the
+        // quarter is 1.5 cycles, so the flag may fall from 3.3 ns)
+        phase_lost = phase_next >= quarter || phase_next <= -quarter;
         sum_next   = current.window_sum + (CODE_BITS+5)'(current.code);
         ups_next   = current.window_ups + (late ? 7'sd1 : -7'sd1);
         window_done = balanced && current.balanced_count == window - 6'd1;
@@ -363,11 +384,13 @@ module pll_control
                     result.code         = preset_code;
                     result.ring_enable  = 1'b1;
                     result = restart(result, gear_t'(preset_track ? GEAR_TRACK : GEAR_MIDDLE), 1'b0);
+                end else if (current.timer != 9'(SETTLE_CYCLES)) begin
+                    // a reset can come with vi anywhere, so the ring waits for it to reach band 0
+                    result.timer = current.timer + 9'd1;
                 end else if (inputs.ready && inputs.ratio != 2'd3) begin
                     result.active_ratio = inputs.ratio;
                     result.step         = START;
                     result.timer        = '0;
-                    result.starting     = 1'b1;
                     result.ring_enable  = 1'b1;
                     result.div_rst_b    = 1'b1;
                 end
@@ -376,21 +399,22 @@ module pll_control
             START: begin
                 result.timer = current.timer + 9'd1;
                 if (current.timer == 9'(START_CYCLES - 1)) begin
-                    result.step        = SETTLE;
-                    result.timer       = '0;
-                    result.count_start = inputs.count;
-                    result.shown_band  = current.band;
-                    result.shown_word  = word_of(current.code);
+                    // a cold start has no code to wait for, so its search trial's settling is the wait
+                    if (valid_of(current.store_valid, current.active_ratio)) begin
+                        result.step       = SETTLE;
+                        result.timer      = '0;
+                        result.shown_band = current.band;
+                        result.shown_word = word_of(current.code);
+                    end else begin
+                        result = begin_search(result);
+                    end
                 end
             end
 
             SETTLE: begin
                 result.timer = current.timer + 9'd1;
                 if (current.timer == 9'(SETTLE_CYCLES - 1)) begin
-                    result.starting = 1'b0;
-                    if (current.starting && inputs.count - current.count_start < COUNT_BITS'(4))
-                        result = go_down(fail(result));
-                    else if (valid_of(current.store_valid, current.active_ratio))
+                    if (valid_of(current.store_valid, current.active_ratio))
                         result = restart(result, GEAR_ACQUIRE, 1'b1);
                     else
                         result = begin_search(result);
@@ -447,9 +471,7 @@ module pll_control
                         result.gear   = GEAR_MIDDLE;
                         result.timer  = '0;
                         result.relock = 1'b0;
-                        result.fresh  = 1'b1;
-                    end else if (current.timer == 9'(PULL_IN_CYCLES - 1)) begin
-                        result.relock = 1'b0;
+                        result.fresh  = current.timer < 9'(PULL_IN_CYCLES);
                     end
                 end else if (window_done) begin
                     handover = mean_code + (CODE_BITS+6)'(ups_next * ACQUIRE_PROP_CODE / ACQUIRE_WINDOW);
@@ -486,7 +508,9 @@ module pll_control
                     handover = mean_code + (CODE_BITS+6)'(ups_next * MIDDLE_PROP_CODE / int'(window));
                     result = clear_window(result);
                     result.fresh = 1'b0;
-                    if (!current.lock && !current.fresh) begin
+                    // the pair's mean share moves into the code, or tracking starts with a frequency error
+                    // as large as its own pair
+                    if (!current.lock) begin
                         result.code       = clamp_code(handover);
                         result.shown_word = word_of(result.code);
                     end
@@ -494,20 +518,22 @@ module pll_control
                     result.gear   = GEAR_TRACK;
                     result.bypass = 1'b0;
                     result.timer  = '0;
-                end else if (current.timer == 9'(GEAR_TIMEOUT) || result.end_count == 4'(END_CYCLES)) begin
-                    // the lock flag held through a fall-back stops here
+                end else if (current.lock && result.end_count == 4'(END_CYCLES)) begin
+                    result = current.hopped ? restart(result, GEAR_ACQUIRE, 1'b1) : hop(result, current.band);
+                end else if (!current.lock && (current.timer == 9'(GEAR_TIMEOUT) || result.end_count == 4'(END_CYCLES))) begin
                     result = clear_window(result);
                     result.step  = ACQUIRE;
                     result.gear  = GEAR_ACQUIRE;
-                    result.lock  = 1'b0;
                     result.timer = '0;
                 end
             end
 
             TRACK: begin
                 if (current.lock) begin
-                    if (phase_lost || result.end_count != '0) begin
+                    if (phase_lost) begin
                         result = restart(result, GEAR_ACQUIRE, 1'b1);
+                    end else if (result.end_count == 4'(END_CYCLES)) begin
+                        result = current.hopped ? restart(result, GEAR_ACQUIRE, 1'b1) : hop(result, current.band);
                     end else if (one_sign) begin
                         // a supply step in lock: the middle gear pulls in with the flag held
                         result = clear_window(result);
@@ -539,7 +565,6 @@ module pll_control
 
             STANDBY: begin
                 if (!inputs.standby) begin
-                    result.starting    = 1'b1;
                     result.step        = START;
                     result.timer       = '0;
                     result.ring_enable = 1'b1;
@@ -564,7 +589,7 @@ module pll_control
         if (current.step != OFF && current.step != DOWN && current.step != STANDBY && current.step != FAILED) begin
             if (inputs.standby) begin
                 result = go_down(result);
-            end else if (inputs.dead && current.step != START && current.step != SETTLE) begin
+            end else if (inputs.dead) begin
                 result = go_down(fail(result));
             end else if (inputs.ratio_new) begin
                 result = resume(result, inputs.ratio);

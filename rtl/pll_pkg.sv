@@ -15,7 +15,9 @@ package pll_pkg;
 
     // integral steps in code LSBs (1/1024 fine unit)
     localparam int STEP_TRACK   = 1;
-    localparam int STEP_MIDDLE  = 32;
+    // 1/64 unit: at ratio 4 the fine path's latency is about ten reference cycles, and 1/32 unit over that
+    // hunts past the 0.1% pair for microseconds
+    localparam int STEP_MIDDLE  = 16;
     // an eighth of a unit, not the half unit first planned: the fine path reaches the ring about seven
     // reference cycles after a step, and a half unit a cycle over that delay outruns the 1% pair
     localparam int STEP_ACQUIRE = 128;
@@ -42,7 +44,7 @@ package pll_pkg;
     // 0.25 us for vi at 50 MHz
     localparam int SETTLE_CYCLES = 13;
     // the ring reaches full swing within 20 ns of enable
-    localparam int START_CYCLES = 2;
+    localparam int START_CYCLES = 1;
     localparam int SEARCH_SETTLE_CYCLES = 15;
     localparam int COUNT_CYCLES = 16;
     localparam int DEAD_CYCLES  = 8;

@@ -132,12 +132,51 @@ Loop logic
 
 * The middle gear's integral hunts by several 1/32-unit steps, so tracking entered from its last value
   inherited 0.12 MHz of error, slipped for 32 cycles and fell back to the middle gear (behavioural loop). At
-  the gear shift the integral now takes the window's mean code plus the mean contribution of the middle
-  pair, and a slip before lock only restarts the window.
+  each gear shift the integral now takes the window's mean code plus the mean contribution of the pair.
 * Verilator starts every flop at zero and gives no edge on a reset that is already low, so benches pulse the
-  logic's reset after time zero. The band and code registers take the preset straps as their reset value, so
-  the network holds the preset code from the first reference edge.
-* d_cosim takes the top bit of a vector first; the deck writers list the bits from the top down.
+  logic's reset after time zero (--x-initial-edge gives the edge).
+* Preset straps as reset values gave 45 flops with an asynchronous load that the kit's flow cannot map. Every
+  register now resets to a constant and the straps load on the first clocked edge. The code lines therefore
+  show band 0 and fine code 0 for the first three reference edges, and the fine code reaches the modulator
+  about four mod_clk periods later. A bench that starts in lock from initial conditions at the preset codes
+  (the transistor loop and the settling run) shows the preset levels on the code lines until then, through
+  XSPICE gates ahead of the bridges (loopdeck.held_codes). Without them the fine units dropped to code 0 for
+  60 ns and the settling run started 1.3 ns off (behavioural loop at the typical corner).
+* vlnggen's shim tests output bits with a shift of a C int, so bits 32 and up of a 36-bit output vector came
+  out as copies of lower bits: fb stuck high and lock rising in the first 90 ns of the settling run. The
+  outputs above bit 31 now go in a second, 4-bit vector, which vlnggen lists first, and `make cosim` stops
+  if the listed order ever changes.
+* A hand-over computed as `ups * MIDDLE_PROP_CODE / 32'(window)` was unsigned, so a window with more early
+  than late calls entered tracking two fine units off (Icarus run of the logic around a simple oscillator).
+  The divisor is now a signed int.
+
+Gear dynamics
+~~~~~~~~~~~~~
+
+The integral path reaches the ring with a latency of about seven reference cycles: one cycle in the logic,
+two to three mod_clk cycles through the fine path's synchroniser and the fine code register, and the fast
+fine path's 82 ns time constant. A bang-bang loop hunts with a frequency swing of about its integral step
+times that latency, which must stay well under its proportional step. A reduced-order simulation of the
+three gears (phase in ps a reference cycle, the pairs and integral steps of the plan, the latency above,
+starts of -2.5 to +2.5 ns and -1.2 to +1.2% of frequency, not kept) showed:
+
+* with the plan's acquisition step of 1/2 unit (0.1% a cycle against the 1% pair), the acquisition
+  overshoots, runs the fine code to an end and hops bands, and cold lock from the end of the search took up
+  to 11 us; with 1/8 unit it took at most 3.5 us with no band hop;
+* a 16-cycle hand-over window leaves an error of about the pair's step times four over sixteen, 50 ps a
+  cycle (1.2 units) after acquisition and 5 ps a cycle after the middle gear, against a tracking pair of
+  5 ps a cycle; 32-cycle windows halve both and brought the middle gear from 400 to 120 cycles;
+* the relock of the plan, the acquisition pair with the integral running until bb first reverses, enters the
+  middle gear with the integral wound up by the phase pull-in of up to one DCO period, and the middle gear
+  then took over 1000 cycles to recover. A stored code is fresh except after a supply drift, so the relock
+  now pulls the phase in with the acquisition pair and the integral frozen for up to 25 cycles, enters the
+  middle gear at the first reversal with the code kept, and hands over to tracking after 16 balanced cycles
+  with the code kept. Only a code too stale for the pair alone, with no reversal within the pull-in, runs the
+  acquisition integral and the 32-cycle hand-overs.
+
+The fine path was also shortened: the reference side writes the next word into its slot on the same edge as
+the control registers, and publishes the slot's Gray pointer on that edge, and the modulator side registers
+the fine code and the dither from the slot directly. This removes one reference and one mod_clk cycle.
 
 Phase detector
 --------------

@@ -18,12 +18,6 @@ OUTPUT_NODES = {name: f"l_{name}" for name in loopdeck.CODES} | {"lock": "lock",
 INPUT_NODES = {"dco": "dco", "ref_clk": "ref_clk", "rst_b": "rst_b", "bb": "bb"}
 
 
-def hold_end(ratio):
-    """The logic shows the preset band from its first clocked edge, the third reference edge, and the fine code
-    once it has crossed to mod_clk, within four mod_clk periods after that."""
-    return loopdeck.FIRST_EDGE + 3 * loopdeck.REFERENCE_PERIOD + 4 * 8 / (50e6 * ratio) + 1e-9
-
-
 def frequency(band, code, gains=PLANNED):
     """Planned oscillator frequency for a band and a 14-bit integral code."""
     return gains["f_base"] + gains["unit"] * (12 * band + code / 1024)
@@ -56,7 +50,7 @@ def deck(library, ratio, band, code, edges, stop, data_file, gains=PLANNED):
         "arst [rst_a] [rst_b] to_digital",
         loopdeck.logic_block(library, ratio, band, code, INPUT_NODES, OUTPUT_NODES,
                              ports=(loopdeck.MODEL_INPUTS, loopdeck.MODEL_OUTPUTS)),
-        *loopdeck.held_codes(loopdeck.CODES, preset_levels(band, code), "l_", "", hold_end(ratio), 1.8),
+        *loopdeck.held_codes(loopdeck.CODES, preset_levels(band, code), "l_", "", loopdeck.hold_end(ratio), 1.8),
         f"aout [{' '.join(bits)} bb fb] [{' '.join(analog)} abb afb] to_analog",
         "",
         "* coarse path",

@@ -63,6 +63,12 @@ def logic_block(library, ratio, preset_band, preset_code, inputs, outputs, track
     ])
 
 
+def hold_end(ratio):
+    """The logic shows the preset band from its first clocked edge, the third reference edge, and the fine code
+    once it has crossed to mod_clk, within four mod_clk periods after that."""
+    return FIRST_EDGE + 3 * REFERENCE_PERIOD + 4 * 8 / (50e6 * ratio) + 1e-9
+
+
 def held_codes(names, levels, logic_prefix, out_prefix, hold_end, vdd):
     """Gates that show the preset levels on the code lines until hold_end, then the logic's outputs.
 

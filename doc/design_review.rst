@@ -98,6 +98,118 @@ Findings of the first review
        fast corners; it fails at the slow corner (355.3 MHz), where the stress limit at the fast corner caps
        the span (design notes, ring speed and bootstrap charge drift).
 
+Findings of the review of the first loop
+----------------------------------------
+
+After the first loop locked at the typical corner, its netlists, logic, benches and CI run were read again,
+one reviewer each on circuits, logic, verification and structure, and a last reviewer read the changed plan
+(DR-20 to DR-24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 38
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - DR-12
+     - The network is ratioed to vdd, so the top band reaches 355 MHz at the slow corner, the ring is
+       overstressed at 1.89 V, and a 1% supply drift in lock moves vi by about 21 fine units.
+     - serious
+     - Network rail and unit bias from a bandgap vref; ring speed at equal stress (DR-22); span reset from the
+       measured spread.
+     - Comes with the circuit repairs. The model bench measures the supply gain at each corner (0.75 to
+       1.23 GHz/V on the present network) and runs supply steps and a ramp in lock; those rows stay open
+       until the network follows vref (signoff/pending).
+   * - DR-13
+     - Phase spacing 50 to 160 ps: complement taps switching near 0.2 V, short shifter mirrors, and a phases
+       bench at a fixed band.
+     - serious
+     - phase_ls against vmid with mirror-image true and complement paths, matched ring edges, long mirrors;
+       the bench finds the 400 MHz codes at each corner.
+     - Comes with the circuit repairs; spacing stays open in signoff/pending.
+   * - DR-14
+     - The ring has a stable dc point and never starts from a vc ramp.
+     - serious
+     - ring_enable from the sequencer.
+     - The logic drives ring_enable (logic bench, start order case). The circuit's enable and its start bench
+       come with the circuit repairs (ring_start in signoff/pending).
+   * - DR-15
+     - The power-on reset trips at about 1.9 V when cold at the slow corner and releases early when hot.
+     - serious
+     - A divider of vdd against vref with hysteresis and a release delay.
+     - Comes with the circuit repairs (por_slow_ramp in signoff/pending).
+   * - DR-16
+     - A coarse-hi step switches 180 unit cells and fails the 20% overlap in about one part in six at the
+       major carries; coarse units have no dump path.
+     - serious
+     - Larger common-centroid units on one bias branch, an 11-unit band step where needed, dump paths.
+     - Comes with the circuit repairs (band_overlap in signoff/pending).
+   * - DR-17
+     - Straps as asynchronous reset values, bb through 14.7 ns of logic, mod_clk stopped through a relock, a
+       fine word that crossed about 21 times in 100 cycles, and a code parked at an end for ever.
+     - serious
+     - Constant reset values and straps loaded in the first state; both next states computed ahead of bb;
+       only div_tspc and the ratio counter reset, for one reference cycle; a new slot every reference cycle
+       in the fine path; band hop and cal_fail rules.
+     - Logic bench (bench logic): cold lock at each ratio, failed calibration, ratio changes, bad ratio,
+       reset during a search and during a word transfer, the fine word at every ratio, and the reference
+       swept over a mod_clk period; reset test in Icarus. The flow's slack rows come with the flow.
+   * - DR-18
+     - The ten transistor cycles cost 3.1 to 7.5 CPU seconds a simulated ns, and a CI run on a fresh clone
+       timed out in the loop bench after 60 minutes.
+     - serious
+     - Only the read vectors saved, a time-out with room for a machine twice as slow, CPU and wall time of
+       every bench in the log; reltol, the probe run and segmented in-lock runs come with the loop at every
+       corner.
+     - Every transistor bench saves only what it writes and prints cpu_s and wall_s. The rest comes with
+       the loop at every corner.
+   * - DR-19
+     - The settling run was behavioural beyond the oscillator and dividers, and the sign check could pass a
+       wrong loop; runs that ended early passed.
+     - serious
+     - Settling run with only the oscillator and dividers behavioural; the sign from late against early
+       calls; runs must reach their stop time.
+     - Comes with the loop at every corner.
+   * - DR-20
+     - Enable released with every cell low launches the in-phase mode or nothing.
+     - serious
+     - Alternating levels with one stage inconsistent while enable is low.
+     - Comes with the circuit repairs (ring_start in signoff/pending).
+   * - DR-21
+     - In standby at the 400 MHz codes the unloaded follower lifts vc to 0.84 to 0.94 V, and the first
+       boosted cycles after enable see up to 2.35 V.
+     - serious
+     - vi at band 0 whenever ring_enable is low; the codes load after enable within the wait for vi.
+     - Logic bench: start order and standby cases check band 0 on the coarse lines whenever ring_enable is
+       low, and the codes one cycle after enable. The stress over the first 50 ns after enable comes with
+       the circuit repairs.
+   * - DR-22
+     - At the slow corner the first ring gives about 355 to 371 MHz at vc 0.74 V; the oscillator bench ran
+       on an ideal vref.
+     - serious
+     - Ring resized or its worst pair lowered; top band limited by a replica follower; the bandgap in every
+       bench with vc_dac.
+     - Comes with the circuit repairs (range_high in signoff/pending).
+   * - DR-23
+     - A code stored at 1.71 V and reloaded at 1.89 V is up to four units stale, beyond the 1% pair, and
+       relock with a frozen integral takes over 6 us.
+     - serious
+     - The acquisition integral runs while the pair acts, until bb first reverses. Changed in design: the
+       pair first pulls the phase in alone for up to 25 cycles, because an integral running through the
+       pull-in winds up by the phase error of the restart (design notes, gear dynamics); the integral runs
+       when no reversal came.
+     - Logic bench cases with a stored code six units off, and the model's stale relock row.
+   * - DR-24
+     - A supply step of 4 to 6 mV in tracking gives 32 one-sign cycles while the phase has moved 9 ps, so
+       lock is declared lost.
+     - serious
+     - A one-sign run of 16 in lock falls back to the middle gear with the flag held; loss only on a slip, a
+       phase past a quarter period, or a code at an end after the band hop.
+     - Logic bench cases for each rule; model supply steps and ramp.
+
 Cases from the second reading
 -----------------------------
 

@@ -42,6 +42,7 @@ module pll_control
         logic [4:0]                   run_length;
         logic                         fresh;
         logic                         hopped;
+        logic                         reversed;
         logic [5:0]                   balanced_count;
         logic [CODE_BITS+4:0]         window_sum;
         logic signed [6:0]            window_ups;
@@ -202,6 +203,15 @@ module pll_control
         return result;
     endfunction
 
+    // within a quarter unit of an end, where the acquisition integral bounces rather than sits
+    function automatic logic at_top(input logic [CODE_BITS-1:0] code);
+        return &code[CODE_BITS-1 -: 6];
+    endfunction
+
+    function automatic logic at_bottom(input logic [CODE_BITS-1:0] code);
+        return ~|code[CODE_BITS-1 -: 6];
+    endfunction
+
     function automatic logic [FINE_BITS+WORD_BITS-1:0] word_of(input logic [CODE_BITS-1:0] code);
         return code[CODE_BITS-1 -: FINE_BITS+WORD_BITS];
     endfunction
@@ -215,7 +225,8 @@ module pll_control
     endfunction
 
     // a gear entered with the divider restarted on the next edge, so the first feedback edge
-    // comes one reference period later
+    // comes one reference period later; the gear starts on the edge after the release, and its pair acts on
+    // a call made while fb was still held for only half a period
     function automatic control_t restart(input control_t given, input gear_t entered, input logic relock);
         control_t result = clear_window(given);
         result.step       = RESTART;
@@ -224,6 +235,7 @@ module pll_control
         result.relock     = relock;
         result.fresh      = 1'b0;
         result.hopped     = 1'b0;
+        result.reversed   = 1'b0;
         result.div_rst_b  = 1'b0;
         result.gear       = GEAR_REST;
         result.bypass     = 1'b1;
@@ -238,11 +250,11 @@ module pll_control
     // band step's error, and a second end is a loss of lock
     function automatic control_t hop(input control_t given, input logic [4:0] band);
         control_t result = clear_window(given);
-        if ((given.code == CODE_MAX && band == 5'd31) || (given.code == '0 && band == 5'd0))
+        if ((at_top(given.code) && band == 5'd31) || (at_bottom(given.code) && band == 5'd0))
             return restart(given, GEAR_ACQUIRE, 1'b1);
-        result.band       = given.code == CODE_MAX ? band + 5'd1 : band - 5'd1;
-        result.code       = given.code == CODE_MAX ? given.code - CODE_BITS'(BAND_STEP_CODE)
-                                                   : given.code + CODE_BITS'(BAND_STEP_CODE);
+        result.band       = at_top(given.code) ? band + 5'd1 : band - 5'd1;
+        result.code       = at_top(given.code) ? given.code - CODE_BITS'(BAND_STEP_CODE)
+                                               : given.code + CODE_BITS'(BAND_STEP_CODE);
         result.shown_band = result.band;
         result.shown_word = word_of(result.code);
         result.end_count  = '0;
@@ -320,7 +332,7 @@ module pll_control
         logic [COUNT_BITS-1:0] target = COUNT_BITS'(ratio_cycles) << 4;
         logic [COUNT_BITS-1:0] measured = inputs.count - current.count_start;
         // a relock pulls the phase in with the pair alone first, so that a fresh stored code stays put
-        logic pulling_in = current.step == ACQUIRE && current.relock && current.timer < 9'(PULL_IN_CYCLES);
+        logic pulling_in = current.step == ACQUIRE && current.relock;
         logic [CODE_BITS-1:0] step = pulling_in ? '0 : integral_step(current.gear);
         logic [5:0] window = current.step == ACQUIRE ? 6'(ACQUIRE_WINDOW) :
                              current.step == TRACK ? 6'(LOCK_WINDOW) :
@@ -361,7 +373,7 @@ module pll_control
             result.phase      = current.lock ? phase_next : '0;
             result.timer      = current.timer == 9'(GEAR_TIMEOUT) ? current.timer : current.timer + 9'd1;
             result.code       = at_end ? (late ? CODE_MAX : '0) : (late ? raised[CODE_BITS-1:0] : lowered[CODE_BITS-1:0]);
-            result.end_count  = (result.code == CODE_MAX || result.code == '0) ?
+            result.end_count  = (at_top(result.code) || at_bottom(result.code)) ?
                               (current.end_count == 4'(END_CYCLES) ? current.end_count : current.end_count + 4'd1) : '0;
             result.shown_band = current.band;
             result.shown_word = word_of(result.code);
@@ -448,7 +460,7 @@ module pll_control
                 result.timer = current.timer + 9'd1;
                 if (current.timer == 9'd0)
                     result.div_rst_b = 1'b1;
-                if (current.timer == 9'd2) begin
+                if (current.timer == 9'd1) begin
                     result.step       = step_t'(current.next_gear == GEAR_ACQUIRE ? ACQUIRE :
                                               current.next_gear == GEAR_MIDDLE ? MIDDLE : TRACK);
                     result.gear       = current.next_gear;
@@ -463,17 +475,24 @@ module pll_control
 
             ACQUIRE: begin
                 if (current.relock) begin
-                    // a first reversal within the pull-in leaves the stored code as it is; a stored code
-                    // too stale for the pair alone starts the integral at the end of the pull-in
+                    // a reversal that bb answers within a few calls shows a fresh stored code, and the
+                    // middle gear takes it as it is; a stale one drifts through zero once and runs on, and
+                    // a full acquisition with its integral follows
                     if (late != current.bb_last && current.run_length != '0) begin
+                        result.reversed = 1'b1;
+                        if (current.reversed) begin
+                            result = clear_window(result);
+                            result.step   = MIDDLE;
+                            result.gear   = GEAR_MIDDLE;
+                            result.timer  = '0;
+                            result.relock = 1'b0;
+                            result.fresh  = 1'b1;
+                        end
+                    end else if ((current.reversed && !balanced) || current.timer == 9'(PULL_IN_CYCLES - 1)) begin
                         result = clear_window(result);
-                        result.step   = MIDDLE;
-                        result.gear   = GEAR_MIDDLE;
-                        result.timer  = '0;
                         result.relock = 1'b0;
-                        result.fresh  = current.timer < 9'(PULL_IN_CYCLES);
                     end
-                end else if (window_done) begin
+                end else if (window_done && result.end_count == '0) begin
                     handover = mean_code + (CODE_BITS+6)'(ups_next * ACQUIRE_PROP_CODE / ACQUIRE_WINDOW);
                     result = clear_window(result);
                     result.code       = clamp_code(handover);
@@ -485,11 +504,11 @@ module pll_control
 
                 // band hop after eight cycles at an end
                 if (result.step == ACQUIRE && result.end_count == 4'(END_CYCLES)) begin
-                    if ((result.code == CODE_MAX && current.band == 5'd31) || (result.code == '0 && current.band == 5'd0)) begin
+                    if ((at_top(result.code) && current.band == 5'd31) || (at_bottom(result.code) && current.band == 5'd0)) begin
                         result = fail(result);
                     end else begin
-                        result.band       = result.code == CODE_MAX ? current.band + 5'd1 : current.band - 5'd1;
-                        result.code       = result.code == CODE_MAX ? result.code - CODE_BITS'(BAND_STEP_CODE)
+                        result.band       = at_top(result.code) ? current.band + 5'd1 : current.band - 5'd1;
+                        result.code       = at_top(result.code) ? result.code - CODE_BITS'(BAND_STEP_CODE)
                                                                 : result.code + CODE_BITS'(BAND_STEP_CODE);
                         result.shown_band = result.band;
                         result.shown_word = word_of(result.code);

@@ -10,7 +10,7 @@ RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_band_count.sv rtl/pll_fine_p
 COSIM := build/cosim/pll_logic_cosim.so
 MODEL_COSIM := build/cosim/pll_model_cosim.so
 
-.PHONY: all netlist cosim test typ corners behavioural model budget step layout datasheet clean
+.PHONY: all netlist cosim test typ corners behavioural model logic budget step layout datasheet clean
 
 all: netlist cosim
 
@@ -54,7 +54,19 @@ corners: all
 	for corner in tt_027C_1v80 ss_100C_1v71 ff_n40C_1v89; do \
 		signoff sim signoff/pll.toml loop --corner $$corner || exit 1; done
 
-model budget step layout datasheet:
+# the model at the corners, then the logic bench's parameter sets from its measurements
+MODEL_CORNERS ?= tt_027C_1v80
+MODEL_RUNS := build/signoff/pll.sim.model/spec/model
+
+model: all
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/pll.toml model --corner $$corner || exit 1; \
+		$(PYTHON) -m pll.logic_cases $(MODEL_RUNS)/$$corner/params.json || exit 1; done
+
+logic:
+	$(PYTHON) -m pll.logic_bench --folder build/logic/run
+
+budget step layout datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -12,6 +12,8 @@ from pll.runner import Clock
 BENCHES = Path("benches/logic")
 MODEL_FILES = ["model/pll_divider.sv", "benches/logic/pll_analog_model.sv"]
 CASES = Path("tests/cases")
+# the band count's own cases (DR-6), which have a row of their own
+COUNT_CASES = ("band_count_",)
 
 CASE_LINE = re.compile(r"^case (\S+) (\S+): (PASS|FAIL)(?: \((\d+) failed checks?\))?(.*)$")
 FIGURE_LINE = re.compile(r"^logic\.(\w+) = (\S+)\s*$")
@@ -124,6 +126,7 @@ def main(argv=None):
     times = clock.figures()
     print(f"* simulator CPU {times['cpu_s']:.0f} s, wall {times['wall_s']:.0f} s")
     print(f"failures = {failures}")
+    print(f"count_failures = {sum(failed for _, name, _, failed, _ in found if name.startswith(COUNT_CASES))}")
     print(f"unknown_outputs = {unknown}")
     return 0
 

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from pll import measure, spicefiles, transistor
-from pll.runner import RunError, run_ngspice
+from pll.runner import Clock, RunError, run_ngspice
 
 BAND, FINE = 31, 8
 TOGGLE = 200e-9
@@ -23,7 +23,7 @@ def deck(folder, header, netlist, vdd, op_values, toggle, data, band, fine, stop
     lines += [f"vbb bb_source 0 {edge}", "rbb bb_source bb_in 100",
               "xbb_b bb_in 0 0 vdd vdd bb_b sky130_fd_sc_hd__inv_2", "xbb bb_b 0 0 vdd vdd bb sky130_fd_sc_hd__inv_2",
               "vgear0 gear0 0 0", "vgear1 gear1 0 0", "xprop vdd vc bb bb_b gear0 gear1 0 prop"]
-    lines += [".control", "set num_threads=1", f"tran 20p {stop:.4e} 0 20p", f"wrdata {data} v(vc) v(node0)", ".endc", ".end"]
+    lines += transistor.transient(20e-12, stop, data, ["v(vc)", "v(node0)"])
     return "\n".join(lines) + "\n"
 
 
@@ -38,10 +38,12 @@ def cycle_mean(t, v, edges, centre, cycles):
         raise measure.MeasureError("too few ring cycles around the averaging window")
     start = first[-1]
     stop = edges[edges > start][cycles - 1]
-    inside = (t >= start) & (t <= stop)
+    # the window's ends are interpolated, or the part steps at both ends drop out of the mean
+    inside = (t > start) & (t < stop)
     if inside.sum() < 10:
         raise measure.MeasureError("too few points to average vc over a cycle")
-    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    times = np.concatenate(([start], t[inside], [stop]))
+    return float(np.trapezoid(np.interp(times, t, v), times) / (stop - start))
 
 
 def steps(folder, header, netlist, vdd, op_values, name, delays, toggle=TOGGLE, band=BAND, fine=FINE, vc_start=0.6):
@@ -63,6 +65,7 @@ def steps(folder, header, netlist, vdd, op_values, name, delays, toggle=TOGGLE, 
 
 
 def main():
+    clock = Clock()
     header, netlist, folder = spicefiles.signoff_inputs()
     _, vdd, _ = spicefiles.corner()
     run_ngspice(transistor.dac_op_deck(folder, header, netlist, vdd, [(BAND, FINE, 0)]), folder, "prop_op")
@@ -73,6 +76,8 @@ def main():
     print(f"step_5ns_uv = {early * 1e6:.6g}")
     print(f"step_300ns_uv = {late * 1e6:.6g}")
     print(f"step_ratio = {late / early:.6g}")
+    for name, value in clock.figures().items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

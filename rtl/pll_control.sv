@@ -333,7 +333,10 @@ module pll_control
         logic [COUNT_BITS-1:0] measured = inputs.count - current.count_start;
         // a relock pulls the phase in with the pair alone first, so that a fresh stored code stays put
         logic pulling_in = current.step == ACQUIRE && current.relock;
-        logic [CODE_BITS-1:0] step = pulling_in ? '0 : integral_step(current.gear);
+        // tracking takes steps of 1/256 unit until lock, to take up the hand-over's error sooner
+        logic [CODE_BITS-1:0] step = pulling_in ? '0 :
+                                     current.gear == GEAR_TRACK && !current.lock ? CODE_BITS'(STEP_TRACK_SETTLE) :
+                                     integral_step(current.gear);
         logic [5:0] window = current.step == ACQUIRE ? 6'(ACQUIRE_WINDOW) :
                              current.step == TRACK ? 6'(LOCK_WINDOW) :
                              current.fresh ? 6'(RELOCK_WINDOW) : 6'(MIDDLE_WINDOW);

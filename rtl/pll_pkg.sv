@@ -15,6 +15,7 @@ package pll_pkg;
 
     // integral steps in code LSBs (1/1024 fine unit)
     localparam int STEP_TRACK   = 1;
+    localparam int STEP_TRACK_SETTLE = 4;
     // 1/64 unit: at ratio 4 the fine path's latency is about ten reference cycles, and 1/32 unit over that
     // hunts past the 0.1% pair for microseconds
     localparam int STEP_MIDDLE  = 16;

@@ -139,6 +139,15 @@ def test_cycle_mean_cancels_the_ripple():
     assert after - before == pytest.approx(214e-6, rel=0.02)
 
 
+def test_cycle_mean_counts_the_window_ends_on_a_coarse_grid():
+    from pll import propstep
+    period = 2.5e-9
+    edges = np.arange(0, 60) * period + 0.37e-9
+    time = np.arange(0, 150e-9, 0.2e-9)
+    ripple = 0.7 + 0.05 * np.sin(2 * np.pi * (time - edges[0]) / period)
+    assert propstep.cycle_mean(time, ripple, edges, 75e-9, 8) == pytest.approx(0.7, abs=2e-5)
+
+
 def test_cycle_mean_needs_cycles():
     from pll import propstep
     time = np.arange(0, 10e-9, 5e-12)

@@ -332,7 +332,7 @@ module pll_control
         logic [COUNT_BITS-1:0] target = COUNT_BITS'(ratio_cycles) << 4;
         logic [COUNT_BITS-1:0] measured = inputs.count - current.count_start;
         // a relock pulls the phase in with the pair alone first, so that a fresh stored code stays put
-        logic pulling_in = current.step == ACQUIRE && current.relock;
+        logic pulling_in = (current.step == ACQUIRE && current.relock) || (current.step == MIDDLE && current.fresh);
         // tracking takes steps of 1/256 unit until lock, to take up the hand-over's error sooner
         logic [CODE_BITS-1:0] step = pulling_in ? '0 :
                                      current.gear == GEAR_TRACK && !current.lock ? CODE_BITS'(STEP_TRACK_SETTLE) :
@@ -531,8 +531,8 @@ module pll_control
                     result = clear_window(result);
                     result.fresh = 1'b0;
                     // the pair's mean share moves into the code, or tracking starts with a frequency error
-                    // as large as its own pair
-                    if (!current.lock) begin
+                    // as large as its own pair; a fresh stored code is better than any 8-cycle estimate
+                    if (!current.lock && !current.fresh) begin
                         result.code       = clamp_code(handover);
                         result.shown_word = word_of(result.code);
                     end

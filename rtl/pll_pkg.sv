@@ -33,7 +33,8 @@ package pll_pkg;
     // hand-over windows: a gear's mean code is good to about its pair's step times four over the window
     localparam int ACQUIRE_WINDOW  = 32;
     localparam int MIDDLE_WINDOW   = 32;
-    localparam int RELOCK_WINDOW   = 16;
+    // after a relock pull-in the middle pair only settles the phase, with the stored code held
+    localparam int RELOCK_WINDOW   = 8;
     localparam int LOCK_WINDOW     = 16;
     // the acquisition pair alone pulls in one dco period at 200 MHz (5 ns) within 25 cycles
     localparam int PULL_IN_CYCLES  = 25;

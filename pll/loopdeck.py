@@ -70,7 +70,7 @@ def hold_end(ratio):
 
 
 def held_codes(names, levels, logic_prefix, out_prefix, hold_end, vdd):
-    """Gates that show the preset levels on the code lines until hold_end, then the logic's outputs.
+    """Gates that show the preset levels on the band and fine code lines until hold_end, then the logic's outputs.
 
     The logic's outputs reset to band 0 and take the straps on its first clocked edge, about 60 ns in, while a
     bench that starts in lock has the network and ring at the preset from time 0.
@@ -80,8 +80,12 @@ def held_codes(names, levels, logic_prefix, out_prefix, hold_end, vdd):
              f".model hold_sense adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
              ".model hold_not d_inverter(rise_delay=1p fall_delay=1p)",
              ".model hold_or d_or(rise_delay=1p fall_delay=1p)", ".model hold_and d_and(rise_delay=1p fall_delay=1p)"]
+    lines.append(".model hold_buffer d_buffer(rise_delay=1p fall_delay=1p)")
     for name in names:
-        if levels[name]:
+        # gear, bypass, enable and the divider reset reset to their start levels in the logic itself
+        if not name.startswith(("coarse", "fine", "dither")):
+            lines.append(f"ahold_{name} {logic_prefix}{name} {out_prefix}{name} hold_buffer")
+        elif levels[name]:
             lines.append(f"ahold_{name} [{logic_prefix}{name} hold] {out_prefix}{name} hold_or")
         else:
             lines.append(f"ahold_{name} [{logic_prefix}{name} hold_b] {out_prefix}{name} hold_and")

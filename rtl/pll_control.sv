@@ -246,23 +246,33 @@ module pll_control
         return result;
     endfunction
 
-    // a fine code at an end in lock moves the band by one with the flag held; the middle gear takes up the
-    // band step's error, and a second end is a loss of lock
-    function automatic control_t hop(input control_t given, input logic [4:0] band);
+    // the band moves by one and the code by a band step the other way
+    function automatic control_t moved_band(input control_t given, input logic [4:0] band);
         control_t result = clear_window(given);
-        if ((at_top(given.code) && band == 5'd31) || (at_bottom(given.code) && band == 5'd0))
-            return restart(given, GEAR_ACQUIRE, 1'b1);
         result.band       = at_top(given.code) ? band + 5'd1 : band - 5'd1;
         result.code       = at_top(given.code) ? given.code - CODE_BITS'(BAND_STEP_CODE)
                                                : given.code + CODE_BITS'(BAND_STEP_CODE);
         result.shown_band = result.band;
         result.shown_word = word_of(result.code);
         result.end_count  = '0;
-        result.hopped     = 1'b1;
-        result.step       = MIDDLE;
-        result.gear       = GEAR_MIDDLE;
-        result.bypass     = 1'b1;
-        result.timer      = '0;
+        return result;
+    endfunction
+
+    function automatic logic past_table(input logic [CODE_BITS-1:0] code, input logic [4:0] band);
+        return (at_top(code) && band == 5'd31) || (at_bottom(code) && band == 5'd0);
+    endfunction
+
+    // a fine code at an end in lock moves the band with the flag held; the middle gear takes up the band
+    // step's error, and a second end is a loss of lock
+    function automatic control_t hop(input control_t given, input logic [4:0] band);
+        control_t result = moved_band(given, band);
+        if (past_table(given.code, band))
+            return restart(given, GEAR_ACQUIRE, 1'b1);
+        result.hopped = 1'b1;
+        result.step   = MIDDLE;
+        result.gear   = GEAR_MIDDLE;
+        result.bypass = 1'b1;
+        result.timer  = '0;
         return result;
     endfunction
 
@@ -507,17 +517,7 @@ module pll_control
 
                 // band hop after eight cycles at an end
                 if (result.step == ACQUIRE && result.end_count == 4'(END_CYCLES)) begin
-                    if ((at_top(result.code) && current.band == 5'd31) || (at_bottom(result.code) && current.band == 5'd0)) begin
-                        result = fail(result);
-                    end else begin
-                        result.band       = at_top(result.code) ? current.band + 5'd1 : current.band - 5'd1;
-                        result.code       = at_top(result.code) ? result.code - CODE_BITS'(BAND_STEP_CODE)
-                                                                : result.code + CODE_BITS'(BAND_STEP_CODE);
-                        result.shown_band = result.band;
-                        result.shown_word = word_of(result.code);
-                        result.end_count  = '0;
-                        result            = clear_window(result);
-                    end
+                    result = past_table(result.code, current.band) ? fail(result) : moved_band(result, current.band);
                 end else if (result.step == ACQUIRE && current.timer == 9'(GEAR_TIMEOUT)) begin
                     result = begin_search(result);
                 end

@@ -25,19 +25,22 @@ fine unit.
 
 ## State of the design
 
-Every analog block is a first-cut transistor schematic with estimated wire loads, and the loop closes on
-transistors at the typical corner at 400 MHz. No block is drawn yet. The whole transistor lock run would take
-about four hours of simulation, so the loop bench uses the specification's two-run form: a settling run with
-the behavioural oscillator and dividers, fitted at the same corner to the transistor blocks, and ten reference
-cycles on transistors started in lock. The rows still open, and why, are in signoff/pending; the design
-notes record the failures met and the attempts at missed limits.
+Every analog block is a first-cut transistor schematic with estimated wire loads. No block is drawn yet. The
+logic is complete: sequencer, band search with a Gray band count, three gears with hand-over, code store and
+relock, lock rules, standby, and the failure flags (doc/logic.rst). It is checked by a self-checking bench in
+Icarus around an analog model of each corner, and the loop is fitted at each corner into a behavioural
+model, with a Verilog-A oscillator and the logic through d_cosim, whose block parameters the model bench
+measures on the transistors at the same corner. The transistor loop locks at the typical corner in the
+specification's two-run form: a settling run with the behavioural oscillator and dividers, and ten reference
+cycles on transistors started in lock. The rows still open, and why, are in signoff/pending; the design notes
+record the failures met and the attempts at missed limits.
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/pll.toml` on commit dca86c7, on schematics with estimated wire
-loads; the commits after it change only this file, the design notes and the wording of reasons in
-signoff/pending. The bench that made each figure is named; model means the fitted behavioural loop,
-schematic the transistor circuits.
+Figures on schematics with estimated wire loads. Each names the bench that made it; model means the fitted
+behavioural loop, schematic the transistor circuits. The oscillator, phase and proportional figures are from
+the CI run of commit dca86c7, on the blocks as they still are; the model and logic figures are from
+`signoff sim signoff/pll.toml model --corner ...` and `make logic` on commit ccf7610.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -45,34 +48,40 @@ schematic the transistor circuits.
 | Lowest frequency, band 0, fine 0 | 102.9 MHz | 105.0 MHz | 80.9 MHz | at most 200 MHz | bench osc, schematic |
 | Ring stress, every terminal pair, top band | 1.828 V | 1.794 V | 1.858 V | at most 1.89 V | bench osc, schematic |
 | Proportional step, 300 ns over 5 ns | 0.998 | 1.013 | 1.044 | at most 1.2 | bench prop, schematic |
-| Phase spacing error, band 30, fine 8, eight mismatch samples | 50.3 to 139.7 ps (386 to 401 MHz) | 51.3 to 142.8 ps | 61.4 to 160.1 ps | at most 20 ps | bench phases, schematic |
+| Phase spacing error, band 30, fine 8, eight mismatch samples | 50.3 to 139.7 ps | 51.3 to 142.8 ps | 61.4 to 160.1 ps | at most 20 ps | bench phases, schematic |
+| Cold start to lock at 400 MHz, worst of 3 start phases | 6.13 us | no lock (cal_fail, top band 355 MHz) | FF_COLD | at most 8 us | bench model, model |
+| Relock 400 to 300 MHz, stored codes, worst of 3 ring phases | 1.13 us | no 400 MHz lock | FF_RELOCK | at most 1.5 us | bench model, model |
+| Relock from a code six units stale | 3.89 us | none | FF_STALE | at most 1.5 us (own row) | bench model, model |
+| Wander in lock, worst of 16 words (word) | 14.3 ps (14) | none | FF_WANDER | | bench model, model |
+| Wander across a carry of the fine code | 16.1 ps | none | FF_CARRY | | bench model, model |
+| Reference spur, worst over words and carry | -80.9 dBc | none | FF_SPUR | at most -35 dBc (stretch) | bench model, model |
+| Lock held through supply steps of 20 mV, and a 1.71 to 1.89 V ramp | no, no | no, no | no, no | held (own rows) | bench model, model |
 | Lock at 400 MHz (lock_typical) | met | not run | not run | locked | bench loop, model and schematic |
 
-The oscillator figures are read 60 to 100 ns after the ring is started from initial conditions; in the top
-band the frequency moves by less than 0.05% from the 30 to 60 ns window at every corner, in band 0 by 1 to 6%.
+The model bench measures the network at all 512 codes, the ring against vc from six transient runs, each
+gear's pair, the detector's offset and latency, and the dividers' delays, on the transistors, and takes
+about 1960 s of simulator CPU and 670 s of wall time at the typical corner with three runs at a time. At the
+typical corner it reads a fine unit of 0.213% of f near 400 MHz, pairs of 0.0267, 0.107 and 1.07% of f, a
+detector offset of -10.5 ps (fb against ref_clk) and a latency of 10.40 ns; the model's mean error in lock,
+-10.5 ps, is that offset.
 
-The loop bench at 400 MHz, typical corner (bench loop, CI run above; 1481 s of simulator CPU and 2123 s of
-wall time, beside the other benches):
+The logic bench (bench logic, `make logic`) runs 42 cases at each of the three parameter sets in about
+100 s. At the typical set every case passes but the three relocks from a code six units stale, which take
+longer than 1.5 us; at the fast set those three fail, and so does the case after them (ratio 3), which
+starts from the lock that the last of them has not reached. At the slow set every case at ratio 8 fails,
+because that set's band table tops out at 355 MHz. The band count's own cases (the reference swept over a mod_clk period in 50 ps steps, and
+every counting window of every run) show no count error, and the reset test leaves no output unknown.
 
-* preset search on the transistor core: band 30, fine code 7.787; fine unit 0.204% of f, read on the
-  schematic between band 30, fine 8 (400.19 MHz) and band 31, fine 8 (410.01 MHz);
-* tracking pair, read on the schematic: 82.8 uV of vc a unit, 0.0267% of f (plan 0.025%);
-* settling run, model (behavioural oscillator and dividers fitted to those figures, the real logic through
-  d_cosim) from a 200 ps start in the middle gear: lock flag held for 32 cycles 2.06 us after the release;
-  peak-to-peak phase error in lock 18.0 ps;
-* ten reference cycles on the schematic, every block as transistors, started in the tracking gear 30 ps
-  late: eight oscillator cycles in every feedback period; the error went 29.6, 22.1, 15.5, 9.7, 4.5, 0.2,
-  -3.9, -10.0, -18.2, -23.7, -21.7 ps, and the detector turned between -10.0 and -18.2 ps (a turning point of
-  -14.1 ps as seen on ref_clk and fb); 10.34 ns from a reference edge to the change of bb; 3.05 mW from the
-  supply over those ten cycles.
-
-No transistor figure of wander or of power over an 80-cycle in-lock stretch exists yet; those rows are in
+The transistor loop at the typical corner is as the first loop reported it: preset band 30, fine code 7.787;
+tracking pair 82.8 uV a unit (0.0267% of f); settling run (model) locked from a 200 ps start; ten transistor
+cycles with eight oscillator cycles in every feedback period and the detector turning near -14 ps. No
+transistor figure of wander or of power over an 80-cycle in-lock stretch exists yet; those rows are in
 signoff/pending.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, xschem, Verilator, GNU make, a C++ compiler, Python 3
-with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command. Only
+The project needs ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, OpenVAF, GNU make,
+a C++ compiler, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command. Only
 a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
 pending list.
 
@@ -85,10 +94,12 @@ make typ      # netlists, the logic model, then the loop bench at 400 MHz at the
 make test     # netlists, the logic model, then the tests of the measurement code
 ```
 
-`make behavioural` closes the loop on behavioural blocks around the same logic. `make corners` runs the loop
-bench at every corner; it fails at the slow and fast corners, where the loop is not run yet. The targets
-`make model`, `make budget`, `make step`, `make layout` and `make datasheet` are not built yet and fail with
-a message.
+`make behavioural` closes the loop on behavioural blocks around the same logic. `make logic` runs the logic
+bench and the reset test in Icarus. `make model` runs the model bench at the typical corner
+(`MODEL_CORNERS="tt_027C_1v80 ss_100C_1v71 ff_n40C_1v89"` for all three) and writes the logic bench's
+parameter sets in tests/cases from its measurements. `make corners` runs the loop bench at every corner; it
+fails at the slow and fast corners, where the loop is not run yet. The targets `make budget`, `make step`,
+`make layout` and `make datasheet` are not built yet and fail with a message.
 
 The continuous integration script `.ci/run` builds everything from source, runs `make test`, then
 `signoff run signoff/pll.toml` whole, and prints signoff/pending.
@@ -99,9 +110,10 @@ The continuous integration script `.ci/run` builds everything from source, runs 
 |---|---|
 | xschem | leaf cells as xschem schematics |
 | spice | ring_core and pll_core, the levels above the leaf cells |
-| rtl | the logic in SystemVerilog, and the vector wrapper that d_cosim loads |
+| rtl | the logic in SystemVerilog, and the vector wrappers that d_cosim loads |
+| model | the behavioural divider in SystemVerilog and the Verilog-A oscillator of the model |
 | pll | deck writers and measurement code of the benches, in Python |
-| benches | block design benches |
+| benches | block design benches, the model's deck, and the logic bench in benches/logic |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | design review findings and design notes |
-| tests | tests of the measurement code |
+| tests | tests of the measurement code, the logic bench's parameter sets (tests/cases), the planted faults (tests/faults) |

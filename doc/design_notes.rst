@@ -188,6 +188,36 @@ Phase detector
   loaded only the reference side. A tail reset device and a dummy load on the feedback side bring the decision
   point to -0.05 ps from either previous state, at every corner.
 
+Divider
+-------
+
+* The first cut clocked the ratio counter on the rising edge of the TSPC output and reset it to the state
+  before a rise of fb, so fb rose on the first oscillator edge after a release instead of the ratio-th.
+  div_tspc had no reset. It now holds q low while rst_b is low (its precharged node a is held high with the
+  pull-down M3 cut off, and o is held high), so the first rising clock edge after the release sets q, and
+  every even oscillator edge after it is a falling edge of q. The ratio counter now runs on the falling edge
+  of q and restarts in the state that follows a rise of fb, and fb comes from a flop of its own that stays
+  low until an arming flop is set on the first falling edge. fb rises on the 4th, 6th and 8th oscillator
+  edge after a release at every corner, 521 ps after that edge at the typical corner, 726 ps at the slow
+  corner and 396 ps at the fast corner at 400 MHz (benches/div_design.sp, schematic).
+* rst_b also reset the Johnson pair and the Gray LSB that make mod_clk and the state bits, so mod_clk and
+  the count started again from zero at every divider reset. Their reset pins are now tied off. Each of the
+  pair's four states lies on its cycle, and the LSB follows the pair from the first rising edge of q, so the
+  state the flops take at power-on is a valid count (Gray 100 at the typical corner, 110 at the slow corner
+  and 110 at the fast corner in the design bench). While rst_b is low the held q pauses the count, and a
+  reset that finds q high clocks the pair once, as the divider model rounds an odd count up. Through a 20 ns
+  pulse at 400 MHz the count made that one extra step, held for eight oscillator cycles and ran on, so one
+  half period of mod_clk stretched to 27 to 30 ns (10 ns otherwise) and mod_clk then kept its period of
+  eight cycles.
+* mod_clk and state2 came from two equal buffers on the same flop with near-equal loads, so nothing kept a
+  mod_clk edge from leading the state2 change that the band count reads with it. mod_clk is now buffered
+  from state2 and follows it by 95 ps at the typical corner, 132 ps at the slow corner and 74 ps at the
+  fast corner. A mod_clk edge comes 680, 938 and 526 ps after its oscillator edge.
+* The state bits miscount at 2.4 GHz at the typical corner, where the Gray LSB, whose input has one
+  oscillator period after the pair moves, stops toggling, and from 2.0 GHz at the slow corner. They count
+  right up to 2.4 GHz at the fast corner, and fb and mod_clk keep their ratios up to 2.4 GHz at every
+  corner, against a ring that tops out below 500 MHz. This path is as it was in the first cut.
+
 Power-on reset
 --------------
 
@@ -257,3 +287,53 @@ although the same bb sequence, replayed into pll_loop in Icarus and in a Verilat
 cycles. The behavioural mod_clk now starts half its period away from fb, as the divider's Johnson counter on
 the falling edge places it on transistors, and the settling run locks. The cause inside d_cosim was not
 looked into further.
+
+Behavioural model
+-----------------
+
+The model bench (bench model) measures the blocks at its corner and runs the loop with a Verilog-A oscillator
+(model/dco.va), the network, follower and proportional pairs as equations in benches/model_loop.sp, and the
+logic with the behavioural divider through d_cosim. Failures met while building it:
+
+* Signoff's own .spiceinit sets ngbehavior=hsa. Outside it the ring ran 1.3% fast (421.8 against 416.3 MHz at
+  band 31, fine 15, typical), so the measurements run only through signoff's header. Under it the network's
+  dc sweep needs gmin stepping at nearly every point and costs 45 to 55 s for 608 points.
+* The prop bench's whole-cycle mean integrated only the samples inside the window, so the part steps at both
+  ends dropped out; with several millivolts of ring ripple the tracking pair read 70.8 uV where the
+  interpolated mean gives 81.5 uV, 13% low. The window ends are now interpolated (pll/propstep.py), with a
+  test on a coarse grid.
+* XSPICE's bridge saw an oscillator edge only at the next time point, adding up to 50 ps of edge jitter; the
+  oscillator bounds its step so that a time point falls just after each crossing.
+* A preset start in tracking showed band 0 for three reference edges and fine code 0 until the fine word
+  crossed, about 0.23 us with the ring enabled by the first state, so vi fell from 1.298 to 1.042 V and fb
+  started 7.4 ns early (model run at the typical corner). The benches that start in lock hold the preset on
+  the code lines until the logic shows it (Loop logic, above).
+
+Open findings of the model at the typical corner, on the first full run:
+
+* A band hop moves the coarse code at once, while the fine code's twelve units arrive about seven reference
+  cycles later through the fine-word crossing, so the frequency steps by a band for that time. It is not
+  mended yet.
+* The network follows the supply (vi moves by 0.55 to 0.96 V per volt, the whole path by 0.75 to 1.23 GHz/V),
+  so a 20 mV step moves 400 MHz by about 19 MHz and no lock survives it. The bandgap-referred network of the
+  circuit repairs is the fix.
+
+Relock from a stale code
+------------------------
+
+The model's own row for a relock from 400 to 300 MHz with the stored code six fine units off (the second
+review's case of a code stored at one supply and reloaded at another) asks for 1.5 us. Attempts, each a run
+of the model bench:
+
+1. The plan's relock, the acquisition pair with its integral running until bb first reverses, then the middle
+   gear: at the typical corner the code left acquisition at 9 when about 7 was needed, the middle gear ran
+   the phase out to -3.96 ns, and the gear's time-out sent it back to acquisition; no relock within 8 us in
+   either direction at the typical and fast corners (model bench with the logic of commit 373c7d4).
+2. The pull-in with the integral frozen, a reversal that bb must answer within four calls, and a full
+   acquisition with its 32-cycle hand-overs otherwise: 3.63 and 3.89 us at the typical corner, 3.65 us and
+   no relock within 8 us at the fast corner, where the stale code is 7.1 MHz off (model bench with the logic
+   of commit 09b86c0, signoff sim at each corner).
+
+A code beyond the 1% pair cannot be told from a fresh code with a large phase error by the calls alone, and
+the integral that recovers it also winds up on the phase pull-in of a fresh code, which the relock row needs
+within 1.5 us. The row stays open with its best figure, 3.89 us at the typical corner.

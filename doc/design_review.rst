@@ -48,23 +48,26 @@ Findings of the first review
      - serious
      - Acquisition integral step 1/2 unit, a middle gear (0.1%, 1/32 unit), one gear down after 16 balanced
        cycles with no slip.
-     - Middle and tracking gears exist in the logic and the behavioural loop (`make behavioural`); cold start
-       over search residuals comes with the model and the band search.
+     - Model bench, cold start from reset at ratio 8 over three start phases: 6.13 us at the typical corner,
+       6.05 us at the fast corner; none at the slow corner, whose top band is 355 MHz. Logic bench: cold lock
+       at each ratio and the gear shift at the worst phase. Changed in design: acquisition step 1/8 unit,
+       middle step 1/64 unit and 32-cycle hand-over windows, for the fine path's latency (design notes).
    * - DR-5
      - A 64-cycle lock window and a divider restarted while vi settles give relock times of 2.1 to 4.7 us.
      - serious
      - 16-cycle lock window; on relock the codes load, vi settles for 0.25 us, the divider restarts on a
        reference edge and the loop enters the middle gear.
-     - The 16-cycle window and the divider release on a reference edge exist in the logic. `make step` and the
-       relock row come with the code store.
+     - Model bench, relock 400 to 300 MHz over three ring phases: 1.13 us at the typical corner, 1.25 us at
+       the fast corner. Logic bench: the order of codes, wait, release and gears on every ratio change.
+       `make step` comes with the frequency step.
    * - DR-6
      - The band count samples a Gray counter that changes up to 1.2 ns after the divider's state bits and reads
        8 counts low in a quarter to half of all searches.
      - serious
      - Gray state bits and two Gray counters on opposite mod_clk edges, chosen by the sampled state's top bit.
-     - div_count gives Gray state bits (block bench div_design.sp, sequence 7, 5, 4, 0, 1, 3, 2, 6 with no
-       error up to 2.2 GHz at the typical corner). The band counter and its 50 ps sweep come with the band
-       search.
+     - div_count gives Gray state bits with mod_clk after state2 (benches/div_design.sp). Logic bench: the
+       reference swept over a mod_clk period in 50 ps steps and every counting window of every run show no
+       count error (row logic_band_count, and the logic fault reads the wrong counter).
    * - DR-7
      - Single-output level shifters need an extra inverter for the complements, 20 to 85 ps of skew.
      - serious
@@ -237,17 +240,20 @@ Cases from the second reading
    * - 3
      - On relock the ring's phase at the restart is arbitrary, up to 3.3 ns of error for the middle gear.
      - Reset div_tspc as well and centre the restart; start with the 1% pair and a frozen integral.
-     - Listed in signoff/pending (relock_phase_restart); comes with the code store.
+     - div_tspc has a reset, and a relock releases div_tspc and the ratio counter one reference period after
+       the reset on a reference edge; the logic bench checks the release on every ratio change.
    * - 4
      - The fine code changes on ref_clk while the modulator word follows three mod_clk cycles later, about
        64 ps of wander around a carry.
-     - The fine code and the word cross to the mod_clk domain together through one handshake, and the fine
-       units and the word change on the same mod_clk edge (pll_fine_path).
-     - An in-lock run that crosses an integer boundary is listed in signoff/pending (carry_crossing_wander).
+     - The fine code and the word cross to the mod_clk domain together through eight slots and a Gray
+       pointer, and the fine units and the dither change on the same mod_clk edge (pll_fine_path).
+     - Model bench: wander across a carry of the fine code, 16.1 ps at the typical corner and 24.9 ps at the
+       fast corner. The transistor run across a carry is listed in signoff/pending (carry_crossing_wander).
    * - 5
      - The first change to a ratio that never locked loads empty codes and cannot lock.
      - A valid bit for each ratio, with the band search when it is clear or when relock fails.
-     - Listed in signoff/pending (first_ratio_change); comes with the sequencer.
+     - Logic bench case first_ratio_x6_searches: a first change to a ratio that never locked searches and
+       locks.
 
 Findings of design work
 -----------------------

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from pll import measure, spicefiles, transistor
-from pll.runner import RunError, run_ngspice
+from pll.runner import Clock, RunError, run_ngspice
 
 # the cell's bootstrap capacitors are restored within a half cycle, so the ring settles in about 30 ns;
 # the bench reads 60 to 100 ns after start and prints the change from the 30 to 60 ns window beside it
@@ -55,10 +55,9 @@ def point(folder, header, netlist, vdd, band, fine, name, nets):
     run_ngspice(transistor.dac_op_deck(folder, header, netlist, vdd, [(band, fine, 0)]), folder, f"{name}_op")
     op_values = transistor.parse_op_prints((folder / f"{name}_op.log").read_text())[0]
     data = f"{name}.txt"
+    vectors = ["v(phase0)", *(f"v({net})" for net in nets if net != "0")]
     deck = transistor.oscillator_deck(folder, header, netlist, vdd, 4, transistor.control_levels(band, fine),
-                                      op_values, 0.5, 20e-12, WINDOW[1], data)
-    saved = " ".join(f"v({net})" for net in nets if net != "0")
-    deck = deck.replace(f"wrdata {data} v(phase0) v(fb) v(vc) v(vi) i(vsupply)", f"wrdata {data} v(phase0) {saved}")
+                                      op_values, 0.5, 20e-12, WINDOW[1], data, vectors)
     run_ngspice(deck, folder, name)
     t, traces = measure.read_columns(folder / data, ["phase0", *[net for net in nets if net != "0"]])
     rising = measure.edges(t, traces["phase0"], vdd / 2)
@@ -78,6 +77,7 @@ def point(folder, header, netlist, vdd, band, fine, name, nets):
 
 
 def main():
+    clock = Clock()
     header, netlist, folder = spicefiles.signoff_inputs()
     corner, vdd, _ = spicefiles.corner()
     devices = ring_devices(netlist.read_text())
@@ -98,6 +98,8 @@ def main():
         print("* the ring does not oscillate in band 0, fine code 0, so fmin_mhz is not given")
     else:
         print(f"fmin_mhz = {f_bottom / 1e6:.6g}")
+    for name, value in clock.figures().items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from pll import measure, spicefiles, transistor
-from pll.runner import run_ngspice
+from pll.runner import Clock, run_ngspice
 
 WINDOW = (60e-9, 100e-9)    # the ring settles within about 30 ns of its start
 BAND, FINE = 30, 8     # near 400 MHz at the typical corner (the loop bench presets band 30, fine 7.8)
@@ -20,8 +20,7 @@ def deck(folder, header, netlist, vdd, op_values, data):
     for k in range(5):
         lines.append(f"xload{k} out{k} vdd 0 tspc_clock_load")
         lines.append(f"xload_b{k} out_b{k} vdd 0 tspc_clock_load")
-    saved = " ".join(f"v({name}{k})" for k in range(5) for name in ("out", "out_b"))
-    lines += [".control", "set num_threads=1", f"tran 10p {WINDOW[1]:.4e} 0 10p", f"wrdata {data} {saved}", ".endc", ".end"]
+    lines += transistor.transient(10e-12, WINDOW[1], data, [f"v({name}{k})" for k in range(5) for name in ("out", "out_b")])
     return "\n".join(lines) + "\n"
 
 
@@ -55,6 +54,7 @@ def spacing(edge_lists, start, stop):
 
 
 def main():
+    clock = Clock()
     header, netlist, folder = spicefiles.signoff_inputs()
     _, vdd, _ = spicefiles.corner()
     run_ngspice(transistor.dac_op_deck(folder, header, netlist, vdd, [(BAND, FINE, 0)]), folder, "phases_op")
@@ -69,6 +69,8 @@ def main():
     print(f"spacing_error_ps = {worst * 1e12:.6g}")
     print(f"spacing_even_ps = {even * 1e12:.6g}")
     print(f"spacing_odd_ps = {odd * 1e12:.6g}")
+    for name, value in clock.figures().items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

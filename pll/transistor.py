@@ -115,15 +115,29 @@ def initial_conditions(op_values, prefix="xcore.xvc_dac.", nodes=("vi",)):
     return lines
 
 
-def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, vc_start, step, stop, data_file):
+OSCILLATOR_TRACES = ["v(phase0)", "v(fb)", "v(vc)", "v(vi)", "i(vsupply)"]
+
+
+def transient(step, stop, data_file, vectors):
+    """Control lines of one transient run that writes the vectors to data_file.
+
+    Only these vectors are saved, because ngspice otherwise keeps every node of the deck at every time point,
+    which for the core adds about 28 kB a point (0.9 GB over the ten-cycle loop run).
+    """
+    listed = " ".join(vectors)
+    return [".control", "set num_threads=1", f"save {listed}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+            f"wrdata {data_file} {listed}", ".endc", ".end"]
+
+
+def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, vc_start, step, stop, data_file,
+                    vectors=OSCILLATOR_TRACES):
     """pll_core with static codes, to read the oscillator frequency at one point."""
     lines = _common("oscillator at static codes", folder, header, netlist, vdd, ratio)
     lines.append("vref ref_in 0 0")
     lines += [f"v{name}_in {name}_in 0 {vdd * level}" for name, level in levels.items()]
     lines += initial_conditions(op_values)
     lines += ring_start(vc_start)
-    lines += [".control", "set num_threads=1", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-              f"wrdata {data_file} v(phase0) v(fb) v(vc) v(vi) i(vsupply)", ".endc", ".end"]
+    lines += transient(step, stop, data_file, vectors)
     return "\n".join(lines) + "\n"
 
 
@@ -148,16 +162,17 @@ def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, o
     inputs = {"ref_clk": "d_ref_clk", "mod_clk": "d_mod_clk", "rst_b": "d_rst_b", "bb": "d_bb",
               "state0": "d_state0", "state1": "d_state1", "state2": "d_state2"}
     lines.append(loopdeck.logic_block(library, ratio, band, code, inputs, outputs, track))
-    driven = [f"d_{name}" for name in CONTROLS]
+    lines += loopdeck.held_codes(CONTROLS, control_levels(band, code >> 10, div_run=0), "d_", "h_",
+                                 loopdeck.hold_end(ratio), vdd)
+    driven = [f"h_{name}" for name in CONTROLS]
     lines.append(f"adrive [{' '.join(driven)}] [{' '.join(f'{name}_in' for name in CONTROLS)}] to_analog")
     lines.append("awatch [d_lock d_gear0 d_gear1 d_bypass] [lock_a gear0_a gear1_a bypass_a] to_analog")
     lines.append(f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)")
     lines.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)")
     lines += initial_conditions(op_values)
     lines += ring_start(vc_start)
-    lines += [".control", "set num_threads=1", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-              f"wrdata {data_file} v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) i(vsupply) v(bypass_a) v(phase0)",
-              ".endc", ".end"]
+    lines += transient(step, stop, data_file, ["v(ref_clk)", "v(fb)", "v(lock_a)", "v(gear0_a)", "v(gear1_a)", "v(bb)",
+                                               "v(vc)", "v(vi)", "i(vsupply)", "v(bypass_a)", "v(phase0)"])
     return "\n".join(lines) + "\n"
 
 

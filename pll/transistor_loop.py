@@ -1,17 +1,16 @@
 """The closed loop on transistors at one corner: measure the blocks, derive preset codes, lock."""
 
 import os
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from pll import behavioural, loopdeck, measure, propstep, spicefiles, transistor
 from pll.loop import aligned_shift, behavioural_run
-from pll.runner import RunError, run_ngspice
+from pll.runner import Clock, RunError, run_ngspice
 
 CHECK_CYCLES = 10
-TRACK_RELEASE_EDGE = 3      # reset on edge 0, two synchroniser edges, then tracking at once
+TRACK_RELEASE_EDGE = 4      # reset on edge 0, two synchroniser edges, straps on edge 3, divider released on 4
 TRACK_START_ERROR = 30e-12   # in lock: about the model's wander, so that bb turns over within the ten cycles
 SETTLE_WINDOW = (50e-9, 80e-9)   # the ring settles within about 30 ns of its start
 POINTS_PER_PERIOD = 100
@@ -169,11 +168,11 @@ def correction_checks(t, traces, compared, errors, vdd, ratio, period):
 
 
 def run(ratio, stop):
+    clock = Clock()
     header, netlist, folder = spicefiles.signoff_inputs()
     corner, vdd, temperature = spicefiles.corner()
     if os.environ.get("SIGNOFF_PROCESS") != "tt":
         raise RunError(f"the transistor loop runs at the typical corner only so far, not at {corner}")
-    started = time.time()
 
     def log(text):
         print(f"* {text}", flush=True)
@@ -204,7 +203,7 @@ def run(ratio, stop):
     step = period / POINTS_PER_PERIOD
     data = "loop.txt"
     release_edge = TRACK_RELEASE_EDGE
-    probe_edges = loopdeck.reference_edges(release_edge + 3)
+    probe_edges = loopdeck.reference_edges(release_edge + 4)
     cpu = run_ngspice(transistor.loop_deck(folder, header, netlist, vdd, ratio, library, band, code, probe_edges,
                                            start, vc_start, step, probe_edges[-1], data, track=True), folder, "probe")
     t, traces = measure.read_columns(folder / data, transistor.TRACES)
@@ -234,6 +233,6 @@ def run(ratio, stop):
         t, traces["supply"], vdd, compared[0], compared[-1])
     figures["locked"] = int(bool(model["locked"]) and count_ok and sign_ok)
     np.savetxt(folder / "phase_errors.txt", np.column_stack([compared, errors]), header="reference edge (s), feedback minus reference (s)")
-    figures["cpu_s"] = cpu
-    figures["wall_s"] = time.time() - started
+    log(f"the two transistor runs took {cpu:.0f} s of simulator CPU")
+    figures |= clock.figures()
     return figures

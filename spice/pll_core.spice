@@ -60,7 +60,7 @@ xphase_ls3 node3 node_b3 phase8 phase3 vc vdd vss phase_ls
 xphase_ls4 node4 node_b4 phase4 phase9 vc vdd vss phase_ls
 
 * divider on phase0, dummies on the other phases
-xdiv_tspc phase0 tspc_q tspc_qb vdd vss div_tspc
+xdiv_tspc phase0 div_rst_b tspc_q tspc_qb vdd vss div_tspc
 xdiv_count tspc_q ratio0 ratio1 div_rst_b fb mod_clk state0 state1 state2 vdd vss div_count
 xload1 phase1 vdd vss tspc_clock_load
 xload2 phase2 vdd vss tspc_clock_load

@@ -24,40 +24,61 @@ C {lab_pin.sym} -60 -180 0 0 {name=l14 sig_type=std_logic lab=ratio0}
 C {lab_pin.sym} -60 -140 0 0 {name=l15 sig_type=std_logic lab=ratio1}
 C {lab_pin.sym} 60 -160 0 1 {name=l16 sig_type=std_logic lab=take_p1}
 T {ratio 3 divides by 4} -60 -90 0 0 0.2 0.2 {}
-T {divide by 2, 3 or 4} 260 -380 0 0 0.3 0.3 {}
+T {divide by 2, 3 or 4 on falling clk} 260 -400 0 0 0.3 0.3 {}
+T {q rises on the first dco edge after release, so the ratio-th edge is a falling one} 260 -370 0 0 0.2 0.2 {}
 C {sky130_stdcells/a22oi_1.sym} 300 -200 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 220 -260 0 0 {name=l17 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 220 -220 0 0 {name=l18 sig_type=std_logic lab=take_p0}
 C {lab_pin.sym} 220 -180 0 0 {name=l19 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 220 -140 0 0 {name=l20 sig_type=std_logic lab=take_p1}
 C {lab_pin.sym} 380 -200 0 1 {name=l21 sig_type=std_logic lab=p0_next}
-C {sky130_stdcells/dfrtp_1.sym} 600 -280 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 510 -300 0 0 {name=l22 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 510 -280 0 0 {name=l23 sig_type=std_logic lab=p0_next}
-C {lab_pin.sym} 510 -260 0 0 {name=l24 sig_type=std_logic lab=rst_b}
-C {lab_pin.sym} 690 -300 0 1 {name=l25 sig_type=std_logic lab=p0}
-C {sky130_stdcells/dfrtp_1.sym} 600 -120 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/dfbbn_1.sym} 600 -280 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 510 -310 0 0 {name=l22 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 510 -290 0 0 {name=l23 sig_type=std_logic lab=p0_next}
+C {lab_pin.sym} 510 -270 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 510 -250 0 0 {name=l57 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 690 -310 0 1 {name=l25 sig_type=std_logic lab=p0}
+C {lab_pin.sym} 690 -290 0 1 {name=l58 sig_type=std_logic lab=p0_b}
+T {set in reset, so the count restarts in the state that follows a rise of fb} 520 -220 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtn_1.sym} 600 -120 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 510 -140 0 0 {name=l26 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 510 -120 0 0 {name=l27 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 510 -100 0 0 {name=l28 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 690 -140 0 1 {name=l29 sig_type=std_logic lab=p1}
-C {sky130_stdcells/buf_2.sym} 900 -300 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 860 -300 0 0 {name=l30 sig_type=std_logic lab=p0}
-C {lab_pin.sym} 940 -300 0 1 {name=l31 sig_type=std_logic lab=fb}
-T {keeps the detector load off the counter} 840 -230 0 0 0.2 0.2 {}
+T {first feedback edge} 860 -400 0 0 0.3 0.3 {}
+T {fb stays low until armed is set, so its first rise comes a whole count after release} 860 -370 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 900 -280 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 840 -300 0 0 {name=l59 sig_type=std_logic lab=p0_next}
+C {lab_pin.sym} 840 -260 0 0 {name=l60 sig_type=std_logic lab=armed}
+C {lab_pin.sym} 960 -280 0 1 {name=l61 sig_type=std_logic lab=fb_next}
+C {sky130_stdcells/dfrtn_1.sym} 1000 -120 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 910 -140 0 0 {name=l62 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 910 -120 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 910 -100 0 0 {name=l64 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 1090 -140 0 1 {name=l65 sig_type=std_logic lab=armed}
+C {sky130_stdcells/dfrtn_1.sym} 1200 -280 0 0 {name=x18 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1110 -300 0 0 {name=l66 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1110 -280 0 0 {name=l67 sig_type=std_logic lab=fb_next}
+C {lab_pin.sym} 1110 -260 0 0 {name=l68 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 1290 -300 0 1 {name=l69 sig_type=std_logic lab=fb_q}
+C {sky130_stdcells/buf_2.sym} 1500 -300 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1460 -300 0 0 {name=l30 sig_type=std_logic lab=fb_q}
+C {lab_pin.sym} 1540 -300 0 1 {name=l31 sig_type=std_logic lab=fb}
+T {keeps the detector load off the counter} 1440 -230 0 0 0.2 0.2 {}
 T {johnson pair on falling clk} 260 20 0 0 0.3 0.3 {}
+T {never reset, because each of its four states lies on its cycle; q held low only pauses it} 260 50 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 300 120 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 260 120 0 0 {name=l32 sig_type=std_logic lab=j1}
 C {lab_pin.sym} 340 120 0 1 {name=l33 sig_type=std_logic lab=j0_next}
 C {sky130_stdcells/dfrtn_1.sym} 600 100 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 510 80 0 0 {name=l34 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 510 100 0 0 {name=l35 sig_type=std_logic lab=j0_next}
-C {lab_pin.sym} 510 120 0 0 {name=l36 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 510 120 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 690 80 0 1 {name=l37 sig_type=std_logic lab=j0}
 C {sky130_stdcells/dfrtn_1.sym} 600 260 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 510 240 0 0 {name=l38 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 510 260 0 0 {name=l39 sig_type=std_logic lab=j0}
-C {lab_pin.sym} 510 280 0 0 {name=l40 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 510 280 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 690 240 0 1 {name=l41 sig_type=std_logic lab=j1}
 T {gray lsb on rising clk} 260 380 0 0 0.3 0.3 {}
 C {sky130_stdcells/xnor2_1.sym} 300 480 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -67,17 +88,18 @@ C {lab_pin.sym} 360 480 0 1 {name=l44 sig_type=std_logic lab=g0_next}
 C {sky130_stdcells/dfrtp_1.sym} 600 480 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 510 460 0 0 {name=l45 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 510 480 0 0 {name=l46 sig_type=std_logic lab=g0_next}
-C {lab_pin.sym} 510 500 0 0 {name=l47 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 510 500 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 690 460 0 1 {name=l48 sig_type=std_logic lab=g0}
 T {d has half a clk period after the johnson pair moves, the tightest path here} 540 550 0 0 0.2 0.2 {}
+T {follows the pair from the first rising clk, so it needs no reset either} 540 580 0 0 0.2 0.2 {}
 T {outputs} 880 20 0 0 0.3 0.3 {}
-C {sky130_stdcells/buf_2.sym} 1000 100 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 960 100 0 0 {name=l49 sig_type=std_logic lab=j1}
-C {lab_pin.sym} 1040 100 0 1 {name=l50 sig_type=std_logic lab=mod_clk}
-T {same cell as x13, so mod_clk tracks state2} 940 170 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_2.sym} 1000 200 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 960 200 0 0 {name=l51 sig_type=std_logic lab=j1}
 C {lab_pin.sym} 1040 200 0 1 {name=l52 sig_type=std_logic lab=state2}
+C {sky130_stdcells/buf_2.sym} 1200 100 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 100 0 0 {name=l49 sig_type=std_logic lab=state2}
+C {lab_pin.sym} 1240 100 0 1 {name=l50 sig_type=std_logic lab=mod_clk}
+T {behind state2, so a band counter on mod_clk never moves before the state it is read with} 1140 150 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_2.sym} 1000 300 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 960 300 0 0 {name=l53 sig_type=std_logic lab=j0}
 C {lab_pin.sym} 1040 300 0 1 {name=l54 sig_type=std_logic lab=state1}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=clk}
+C {ipin.sym} -300 -240 0 0 {name=p6 lab=rst_b}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=q}
 C {opin.sym} -300 -120 0 0 {name=p3 lab=qb}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=vdd}
@@ -25,7 +26,7 @@ T {minimum, clk load} 80 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -70 0 1 {name=l14 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 -40 0 0 {name=l15 sig_type=std_logic lab=o}
-C {lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 20 -40 0 1 {name=l17 sig_type=std_logic lab=vss}
 T {minimum} 80 -50 0 0 0.2 0.2 {}
 T {evaluate} 380 -330 0 0 0.3 0.3 {}
@@ -72,13 +73,13 @@ C {lab_pin.sym} 1220 -270 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -240 0 0 {name=l43 sig_type=std_logic lab=o}
 C {lab_pin.sym} 1220 -210 0 1 {name=l44 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1220 -240 0 1 {name=l45 sig_type=std_logic lab=vdd}
-T {drives five flop clock pins} 1280 -250 0 0 0.2 0.2 {}
+T {drives seven flop clock pins} 1280 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -140 0 0 {name=M11 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 -170 0 1 {name=l46 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1180 -140 0 0 {name=l47 sig_type=std_logic lab=o}
 C {lab_pin.sym} 1220 -110 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -140 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {drives five flop clock pins} 1280 -150 0 0 0.2 0.2 {}
+T {drives seven flop clock pins} 1280 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 -30 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l51 sig_type=std_logic lab=q}
@@ -91,3 +92,23 @@ C {lab_pin.sym} 1180 100 0 0 {name=l55 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1220 130 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l57 sig_type=std_logic lab=vss}
 T {qb lightly loaded} 1280 90 0 0 0.2 0.2 {}
+T {reset} 1580 -330 0 0 0.3 0.3 {}
+T {a is held high, so b is low in every high clk phase and a release there cannot pull o down early} 1580 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -240 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -270 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -240 0 0 {name=l59 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 1620 -210 0 1 {name=l60 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1620 -240 0 1 {name=l61 sig_type=std_logic lab=vdd}
+T {minimum, a has no pull-down to fight while MR2 is off} 1680 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -140 0 0 {name=MR2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -170 0 1 {name=l62 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 1580 -140 0 0 {name=l63 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 1620 -110 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 -140 0 1 {name=l65 sig_type=std_logic lab=vss}
+T {twice M3, so a still falls well within a cycle} 1680 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -40 0 0 {name=MR3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -70 0 1 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -40 0 0 {name=l67 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 1620 -10 0 1 {name=l68 sig_type=std_logic lab=o}
+C {lab_pin.sym} 1620 -40 0 1 {name=l69 sig_type=std_logic lab=vdd}
+T {minimum, holds o while clk rests low, and more would slow the fall of o} 1680 -50 0 0 0.2 0.2 {}

@@ -49,18 +49,19 @@ the CI run of commit dca86c7, on the blocks as they still are; the model and log
 | Ring stress, every terminal pair, top band | 1.828 V | 1.794 V | 1.858 V | at most 1.89 V | bench osc, schematic |
 | Proportional step, 300 ns over 5 ns | 0.998 | 1.013 | 1.044 | at most 1.2 | bench prop, schematic |
 | Phase spacing error, band 30, fine 8, eight mismatch samples | 50.3 to 139.7 ps | 51.3 to 142.8 ps | 61.4 to 160.1 ps | at most 20 ps | bench phases, schematic |
-| Cold start to lock at 400 MHz, worst of 3 start phases | 6.13 us | no lock (cal_fail, top band 355 MHz) | FF_COLD | at most 8 us | bench model, model |
-| Relock 400 to 300 MHz, stored codes, worst of 3 ring phases | 1.13 us | no 400 MHz lock | FF_RELOCK | at most 1.5 us | bench model, model |
-| Relock from a code six units stale | 3.89 us | none | FF_STALE | at most 1.5 us (own row) | bench model, model |
-| Wander in lock, worst of 16 words (word) | 14.3 ps (14) | none | FF_WANDER | | bench model, model |
-| Wander across a carry of the fine code | 16.1 ps | none | FF_CARRY | | bench model, model |
-| Reference spur, worst over words and carry | -80.9 dBc | none | FF_SPUR | at most -35 dBc (stretch) | bench model, model |
+| Cold start to lock at 400 MHz, worst of 3 start phases | 6.13 us | no lock (cal_fail, top band 355 MHz) | 6.05 us | at most 8 us | bench model, model |
+| Relock 400 to 300 MHz, stored codes, worst of 3 ring phases | 1.13 us | no 400 MHz lock | 1.25 us | at most 1.5 us | bench model, model |
+| Relock from a code six units stale, worst of both signs | 3.89 us | none | no relock within 8 us | at most 1.5 us (own row) | bench model, model |
+| Wander in lock, worst of 16 words (word) | 14.3 ps (14) | none | 21.4 ps (15) | | bench model, model |
+| Wander across a carry of the fine code | 16.1 ps | none | 24.9 ps | | bench model, model |
+| Reference spur, worst over words and carry | -80.9 dBc | none | -76.8 dBc | at most -35 dBc (stretch) | bench model, model |
 | Lock held through supply steps of 20 mV, and a 1.71 to 1.89 V ramp | no, no | no, no | no, no | held (own rows) | bench model, model |
 | Lock at 400 MHz (lock_typical) | met | not run | not run | locked | bench loop, model and schematic |
 
 The model bench measures the network at all 512 codes, the ring against vc from six transient runs, each
 gear's pair, the detector's offset and latency, and the dividers' delays, on the transistors, and takes
-about 1960 s of simulator CPU and 670 s of wall time at the typical corner with three runs at a time. At the
+about 1960 s of simulator CPU and 670 s of wall time at the typical corner, and 2610 s and 920 s at the
+fast corner, with three runs at a time. At the
 typical corner it reads a fine unit of 0.213% of f near 400 MHz, pairs of 0.0267, 0.107 and 1.07% of f, a
 detector offset of -10.5 ps (fb against ref_clk) and a latency of 10.40 ns; the model's mean error in lock,
 -10.5 ps, is that offset.

@@ -337,3 +337,15 @@ of the model bench:
 A code beyond the 1% pair cannot be told from a fresh code with a large phase error by the calls alone, and
 the integral that recovers it also winds up on the phase pull-in of a fresh code, which the relock row needs
 within 1.5 us. The row stays open with its best figure, 3.89 us at the typical corner.
+
+Loop bench alignment with the centred restart
+---------------------------------------------
+
+With the divider restarted one reference period before the first compared edge, the first feedback edge of
+the transistor run lands about 0.4 ns before the reference edge it is aligned to. The alignment takes the
+first feedback edge after that reference edge plus the start error, so a probe of the release plus three
+edges found none and the bench stopped; the probe now runs one edge longer, and the alignment takes the next
+feedback edge, which stretches one reference period before the compared cycles by about 19.6 ns. An
+alignment that accepts a feedback edge up to half a period early shifts the reference by -0.41 ns instead,
+and gave eight oscillator cycles in every feedback period, a detector turning point of -7.6 ps and lock in a
+run on a copy of the tree (not a project run); it belongs with the loop bench's rewrite.

@@ -349,3 +349,16 @@ feedback edge, which stretches one reference period before the compared cycles b
 alignment that accepts a feedback edge up to half a period early shifts the reference by -0.41 ns instead,
 and gave eight oscillator cycles in every feedback period, a detector turning point of -7.6 ps and lock in a
 run on a copy of the tree (not a project run); it belongs with the loop bench's rewrite.
+
+Loop bench with the new logic
+-----------------------------
+
+In the clean-clone CI run of commit 7d5eaf0 the ten transistor cycles at the typical corner started 30 ps
+late, as set, and drifted to 200 ps late at about 17 ps a cycle, faster than the tracking pair's 5.3 ps, so
+every call was late and the sign check stopped the bench. The oscillator ran about 0.085% slow. Cause: the
+gates that hold the preset on the code lines until the logic shows it held the fine code at its whole part
+(7 for a preset of 7.787) with the dither off for the first 142 ns, because the logic's modulator only runs
+once the fine word has crossed; the first logic took its straps as reset values and dithered from reset.
+The fine node therefore relaxed towards 0.8 unit low and was still recovering through C_F in tracking. The
+held fine code is now the preset rounded to the nearest unit (8 here, 0.2 unit high). This fix has not been
+run yet.

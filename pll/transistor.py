@@ -162,7 +162,9 @@ def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, o
     inputs = {"ref_clk": "d_ref_clk", "mod_clk": "d_mod_clk", "rst_b": "d_rst_b", "bb": "d_bb",
               "state0": "d_state0", "state1": "d_state1", "state2": "d_state2"}
     lines.append(loopdeck.logic_block(library, ratio, band, code, inputs, outputs, track))
-    lines += loopdeck.held_codes(CONTROLS, control_levels(band, code >> 10, div_run=0), "d_", "h_",
+    # the held fine code is the preset rounded to a whole unit: the dither is off until the logic's modulator
+    # runs, and a code rounded down pulled the fine node up to 0.8 unit low before the loop started
+    lines += loopdeck.held_codes(CONTROLS, control_levels(band, (code + 512) >> 10, div_run=0), "d_", "h_",
                                  loopdeck.hold_end(ratio), vdd)
     driven = [f"h_{name}" for name in CONTROLS]
     lines.append(f"adrive [{' '.join(driven)}] [{' '.join(f'{name}_in' for name in CONTROLS)}] to_analog")

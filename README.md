@@ -30,9 +30,12 @@ logic is complete: sequencer, band search with a Gray band count, three gears wi
 relock, lock rules, standby, and the failure flags (doc/logic.rst). It is checked by a self-checking bench in
 Icarus around an analog model of each corner, and the loop is fitted at each corner into a behavioural
 model, with a Verilog-A oscillator and the logic through d_cosim, whose block parameters the model bench
-measures on the transistors at the same corner. The transistor loop locks at the typical corner in the
-specification's two-run form: a settling run with the behavioural oscillator and dividers, and ten reference
-cycles on transistors started in lock. The rows still open, and why, are in signoff/pending; the design notes
+measures on the transistors at the same corner. The transistor loop bench uses the specification's two-run
+form: a settling run with the behavioural oscillator and dividers, and ten reference cycles on transistors
+started in lock. It locked in the CI run of commit dca86c7 with the first logic; in the clean-clone CI run of
+commit 7d5eaf0 with the new logic the settling run locked, but the ten transistor cycles drifted late by
+about 17 ps a cycle, so the detector called late throughout and lock_typical failed (design notes, loop
+bench with the new logic). A fix is committed and has not been run yet. The rows still open, and why, are in signoff/pending; the design notes
 record the failures met and the attempts at missed limits.
 
 ## Results
@@ -56,7 +59,7 @@ the CI run of commit dca86c7, on the blocks as they still are; the model and log
 | Wander across a carry of the fine code | 16.1 ps | none | 24.9 ps | | bench model, model |
 | Reference spur, worst over words and carry | -80.9 dBc | none | -76.8 dBc | at most -35 dBc (stretch) | bench model, model |
 | Lock held through supply steps of 20 mV, and a 1.71 to 1.89 V ramp | no, no | no, no | no, no | held (own rows) | bench model, model |
-| Lock at 400 MHz (lock_typical) | met | not run | not run | locked | bench loop, model and schematic |
+| Lock at 400 MHz (lock_typical) | failed (CI run of 7d5eaf0; met in the CI run of dca86c7) | not run | not run | locked | bench loop, model and schematic |
 
 The model bench measures the network at all 512 codes, the ring against vc from six transient runs, each
 gear's pair, the detector's offset and latency, and the dividers' delays, on the transistors, and takes
@@ -73,9 +76,9 @@ starts from the lock that the last of them has not reached. At the slow set ever
 because that set's band table tops out at 355 MHz. The band count's own cases (the reference swept over a mod_clk period in 50 ps steps, and
 every counting window of every run) show no count error, and the reset test leaves no output unknown.
 
-The transistor loop at the typical corner is as the first loop reported it: preset band 30, fine code 7.787;
-tracking pair 82.8 uV a unit (0.0267% of f); settling run (model) locked from a 200 ps start; ten transistor
-cycles with eight oscillator cycles in every feedback period and the detector turning near -14 ps. No
+The transistor loop at the typical corner in the CI run of 7d5eaf0: preset band 30, fine code 7.787; tracking
+pair 82.8 uV a unit (0.0267% of f); settling run (model) locked; ten transistor cycles started 30 ps late
+drifted to 200 ps late with every call late. No
 transistor figure of wander or of power over an 80-cycle in-lock stretch exists yet; those rows are in
 signoff/pending.
 

@@ -1,7 +1,7 @@
 """Behavioural loop: xspice oscillator, divider and detector with the planned gains around the real logic."""
 
 
-from pll import loopdeck
+from pll import loopdeck, transistor
 
 PLANNED = {
     "f_base": 211.5e6,     # band 0, fine code 0
@@ -23,16 +23,6 @@ def frequency(band, code, gains=PLANNED):
     return gains["f_base"] + gains["unit"] * (12 * band + code / 1024)
 
 
-def preset_levels(band, code):
-    """Logic levels of the code lines at a preset, the divider held and no pair acting."""
-    whole = code >> 10
-    levels = {f"coarse_hi_b{k}": int(k >= band // 8) for k in range(3)}
-    levels |= {f"coarse_lo_b{k}": int(k >= band % 8) for k in range(7)}
-    levels |= {f"fine_b{k}": int(k >= whole) for k in range(15)}
-    levels |= {"dither_b": 1, "bypass": 1, "gear0": 1, "gear1": 1, "ring_enable": 1, "div_rst_b": 0}
-    return levels
-
-
 def deck(library, ratio, band, code, edges, stop, data_file, gains=PLANNED):
     bits = [*loopdeck.CODES, "lock"]
     analog = [f"a{name}" for name in bits]
@@ -50,7 +40,7 @@ def deck(library, ratio, band, code, edges, stop, data_file, gains=PLANNED):
         "arst [rst_a] [rst_b] to_digital",
         loopdeck.logic_block(library, ratio, band, code, INPUT_NODES, OUTPUT_NODES,
                              ports=(loopdeck.MODEL_INPUTS, loopdeck.MODEL_OUTPUTS)),
-        *loopdeck.held_codes(loopdeck.CODES, preset_levels(band, code), "l_", "", loopdeck.hold_end(ratio), 1.8),
+        *loopdeck.held_codes(loopdeck.CODES, transistor.control_levels(band, code >> 10), "l_", "", loopdeck.hold_end(ratio), 1.8),
         f"aout [{' '.join(bits)} bb fb] [{' '.join(analog)} abb afb] to_analog",
         "",
         "* coarse path",

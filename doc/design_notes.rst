@@ -334,9 +334,19 @@ of the model bench:
    no relock within 8 us at the fast corner, where the stale code is 7.1 MHz off (model bench with the logic
    of commit 09b86c0, signoff sim at each corner).
 
+3. At the fast corner the slow-side case reversed once within the pull-in and entered the middle gear as a
+   fresh code, where the integral is frozen and the 0.1% pair cannot hold a 1.2% error, so it waited for the
+   gear's 256-cycle time-out. A one-sign run of 16 cycles in that state now starts the full acquisition at
+   once: 3.89 us at the typical corner (unchanged) and 4.11 us at the fast corner, where there was no relock
+   before (model bench, signoff sim at each corner, with the logic as committed after this note).
+
 A code beyond the 1% pair cannot be told from a fresh code with a large phase error by the calls alone, and
 the integral that recovers it also winds up on the phase pull-in of a fresh code, which the relock row needs
-within 1.5 us. The row stays open with its best figure, 3.89 us at the typical corner.
+within 1.5 us. The relock of a fresh code already takes 1.13 to 1.25 us, of which 0.26 us is the wait for
+vi and 0.32 us the lock window, so a stale code would have to be found and corrected within about 0.3 us,
+less than the 25-cycle pull-in that tells it from a fresh one. The full acquisition's two 32-cycle
+hand-over windows alone take 1.28 us. The row is out of reach with a 1% acquisition pair and stays open with
+its best figure, 3.89 us at the typical corner and 4.11 us at the fast corner.
 
 Loop bench alignment with the centred restart
 ---------------------------------------------
@@ -359,6 +369,13 @@ every call was late and the sign check stopped the bench. The oscillator ran abo
 gates that hold the preset on the code lines until the logic shows it held the fine code at its whole part
 (7 for a preset of 7.787) with the dither off for the first 142 ns, because the logic's modulator only runs
 once the fine word has crossed; the first logic took its straps as reset values and dithered from reset.
-The fine node therefore relaxed towards 0.8 unit low and was still recovering through C_F in tracking. The
-held fine code is now the preset rounded to the nearest unit (8 here, 0.2 unit high). This fix has not been
-run yet.
+The fine node therefore relaxed towards 0.8 unit low and was still recovering through C_F in tracking.
+
+A first fix held the preset rounded to the nearest unit; that still leaves up to half a unit (0.1% of f,
+four times the tracking pair) and was not run. The hold now shows the preset's whole units with the dither
+line driven by the logic's own first-order modulator pattern of the preset's word, so the fine node keeps the
+preset's mean. A behavioural run of the settling deck at band 30 and code 7.787 (not a project run) also
+showed the hold ending about 15 ns before the logic's fine word had crossed: the slot is written on reference
+edge 4, not 3, so for those 15 ns the logic showed fine code 0 and the fine node fell by 0.7 unit. The hold
+now lasts to edge 4 plus four mod_clk periods, and the same run kept the fine node within 7.62 to 7.85 units
+from 10 to 270 ns.

@@ -40,7 +40,7 @@ def deck(library, ratio, band, code, edges, stop, data_file, gains=PLANNED):
         "arst [rst_a] [rst_b] to_digital",
         loopdeck.logic_block(library, ratio, band, code, INPUT_NODES, OUTPUT_NODES,
                              ports=(loopdeck.MODEL_INPUTS, loopdeck.MODEL_OUTPUTS)),
-        *loopdeck.held_codes(loopdeck.CODES, transistor.control_levels(band, code >> 10), "l_", "", loopdeck.hold_end(ratio), 1.8),
+        *loopdeck.held_codes(loopdeck.CODES, transistor.control_levels(band, code >> 10), code, ratio, "l_", "", 1.8),
         f"aout [{' '.join(bits)} bb fb] [{' '.join(analog)} abb afb] to_analog",
         "",
         "* coarse path",

@@ -64,26 +64,62 @@ def logic_block(library, ratio, preset_band, preset_code, inputs, outputs, track
 
 
 def hold_end(ratio):
-    """The logic shows the preset band from its first clocked edge, the third reference edge, and the fine code
-    once it has crossed to mod_clk, within four mod_clk periods after that."""
-    return FIRST_EDGE + 3 * REFERENCE_PERIOD + 4 * 8 / (50e6 * ratio) + 1e-9
+    """The logic shows the preset band from its first clocked edge, reference edge 3, and writes the fine word
+    into a slot on edge 4; the modulator shows it within four mod_clk periods after that."""
+    return FIRST_EDGE + 4 * REFERENCE_PERIOD + 4 * 8 / (50e6 * ratio) + 1e-9
 
 
-def held_codes(names, levels, logic_prefix, out_prefix, hold_end, vdd):
+WORD_SHIFT = 6      # the modulator takes the top four of the code's ten fraction bits
+
+
+def modulator_pattern(code, period, stop):
+    """Times and levels of dither_b from a first-order modulator of the code's word, clocked every period.
+
+    The modulator adds the word to a four-bit accumulator on each mod_clk edge and turns the dither unit on
+    (dither_b low) on each carry, as in the logic's fine path.
+    """
+    word = (code >> WORD_SHIFT) & 15
+    accumulator, points, time = 0, [], 0.0
+    while time < stop:
+        accumulator += word
+        carry = accumulator >= 16
+        accumulator &= 15
+        points.append((time, 0 if carry else 1))
+        time += period
+    return points
+
+
+def held_codes(names, levels, code, ratio, logic_prefix, out_prefix, vdd):
     """Gates that show the preset levels on the band and fine code lines until hold_end, then the logic's outputs.
 
-    The logic's outputs reset to band 0 and take the straps on its first clocked edge, about 60 ns in, while a
-    bench that starts in lock has the network and ring at the preset from time 0.
+    The logic's outputs reset to band 0 and take the straps on its first clocked edge, about 60 ns in, and its
+    modulator runs only once the fine word has crossed, while a bench that starts in lock has the network and
+    ring at the preset from time 0. levels are those of the code's whole units; dither_b carries the
+    modulator's pattern of the code's word over the hold, so that the fine node keeps the preset's mean.
     """
-    lines = [f"vhold hold_a 0 pwl(0 {vdd} {hold_end:.4e} {vdd} {hold_end + 0.1e-9:.4e} 0)",
-             "ahold_in [hold_a] [hold] hold_sense", "ahold_b hold hold_b hold_not",
+    end = hold_end(ratio)
+    period = 8 / (50e6 * ratio)
+    pattern = modulator_pattern(code, period, end)
+    edge = 0.1e-9
+    points = [(0.0, vdd * pattern[0][1])]
+    for (time, level), (_, before) in zip(pattern[1:], pattern[:-1]):
+        if level != before:
+            points += [(time, vdd * before), (time + edge, vdd * level)]
+    text = " ".join(f"{t:.4e} {v:g}" for t, v in points)
+    lines = [f"vhold hold_a 0 pwl(0 {vdd} {end:.4e} {vdd} {end + edge:.4e} 0)",
+             f"vhold_dither hold_dither_a 0 pwl({text})",
+             "ahold_in [hold_a hold_dither_a] [hold hold_dither] hold_sense", "ahold_b hold hold_b hold_not",
              f".model hold_sense adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
              ".model hold_not d_inverter(rise_delay=1p fall_delay=1p)",
              ".model hold_or d_or(rise_delay=1p fall_delay=1p)", ".model hold_and d_and(rise_delay=1p fall_delay=1p)"]
     lines.append(".model hold_buffer d_buffer(rise_delay=1p fall_delay=1p)")
     for name in names:
         # gear, bypass, enable and the divider reset reset to their start levels in the logic itself
-        if not name.startswith(("coarse", "fine", "dither")):
+        if name == "dither_b":
+            lines += [f"ahold_logic_{name} [{logic_prefix}{name} hold_b] hold_logic_{name} hold_and",
+                      f"ahold_shown_{name} [hold_dither hold] hold_shown_{name} hold_and",
+                      f"ahold_{name} [hold_logic_{name} hold_shown_{name}] {out_prefix}{name} hold_or"]
+        elif not name.startswith(("coarse", "fine")):
             lines.append(f"ahold_{name} {logic_prefix}{name} {out_prefix}{name} hold_buffer")
         elif levels[name]:
             lines.append(f"ahold_{name} [{logic_prefix}{name} hold] {out_prefix}{name} hold_or")

@@ -162,10 +162,9 @@ def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, o
     inputs = {"ref_clk": "d_ref_clk", "mod_clk": "d_mod_clk", "rst_b": "d_rst_b", "bb": "d_bb",
               "state0": "d_state0", "state1": "d_state1", "state2": "d_state2"}
     lines.append(loopdeck.logic_block(library, ratio, band, code, inputs, outputs, track))
-    # the held fine code is the preset rounded to a whole unit: the dither is off until the logic's modulator
-    # runs, and a code rounded down pulled the fine node up to 0.8 unit low before the loop started
-    lines += loopdeck.held_codes(CONTROLS, control_levels(band, (code + 512) >> 10, div_run=0), "d_", "h_",
-                                 loopdeck.hold_end(ratio), vdd)
+    # the held fine code is the preset's whole units with the modulator's dither pattern of its fraction: with
+    # the whole units alone and the dither off, a fraction of 0.79 pulled the fine node 0.3 unit low
+    lines += loopdeck.held_codes(CONTROLS, control_levels(band, code >> 10, div_run=0), code, ratio, "d_", "h_", vdd)
     driven = [f"h_{name}" for name in CONTROLS]
     lines.append(f"adrive [{' '.join(driven)}] [{' '.join(f'{name}_in' for name in CONTROLS)}] to_analog")
     lines.append("awatch [d_lock d_gear0 d_gear1 d_bypass] [lock_a gear0_a gear1_a bypass_a] to_analog")

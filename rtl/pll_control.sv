@@ -542,6 +542,14 @@ module pll_control
                     result.timer  = '0;
                 end else if (current.lock && result.end_count == 4'(END_CYCLES)) begin
                     result = current.hopped ? restart(result, GEAR_ACQUIRE, 1'b1) : hop(result, current.band);
+                end else if (current.fresh && one_sign) begin
+                    // a stored code that the acquisition pair pulled in, but too stale for the middle pair:
+                    // the full acquisition with its integral, not the gear's time-out with the code frozen
+                    result = clear_window(result);
+                    result.step  = ACQUIRE;
+                    result.gear  = GEAR_ACQUIRE;
+                    result.timer = '0;
+                    result.fresh = 1'b0;
                 end else if (!current.lock && (current.timer == 9'(GEAR_TIMEOUT) || result.end_count == 4'(END_CYCLES))) begin
                     result = clear_window(result);
                     result.step  = ACQUIRE;

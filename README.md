@@ -32,18 +32,18 @@ Icarus around an analog model of each corner, and the loop is fitted at each cor
 model, with a Verilog-A oscillator and the logic through d_cosim, whose block parameters the model bench
 measures on the transistors at the same corner. The transistor loop bench uses the specification's two-run
 form: a settling run with the behavioural oscillator and dividers, and ten reference cycles on transistors
-started in lock. It locked in the CI run of commit dca86c7 with the first logic; in the clean-clone CI run of
-commit 7d5eaf0 with the new logic the settling run locked, but the ten transistor cycles drifted late by
-about 17 ps a cycle, so the detector called late throughout and lock_typical failed (design notes, loop
-bench with the new logic). A fix is committed and has not been run yet. The rows still open, and why, are in signoff/pending; the design notes
-record the failures met and the attempts at missed limits.
+started in lock. In the clean-clone CI run of commit 7d5eaf0 the ten transistor cycles drifted late because
+the bench held the preset fine code without its dither at the start (design notes, loop bench with the new
+logic); with the hold mended the loop locks at the typical corner again. The rows still open, and why, are
+in signoff/pending; the design notes record the failures met and the attempts at missed limits.
 
 ## Results
 
 Figures on schematics with estimated wire loads. Each names the bench that made it; model means the fitted
 behavioural loop, schematic the transistor circuits. The oscillator, phase and proportional figures are from
-the CI run of commit dca86c7, on the blocks as they still are; the model and logic figures are from
-`signoff sim signoff/pll.toml model --corner ...` and `make logic` on commit ccf7610.
+the CI run of commit dca86c7, on the blocks as they still are; the model, loop and logic figures are from
+`signoff sim signoff/pll.toml model --corner ...`, `signoff sim signoff/pll.toml loop --corner tt_027C_1v80`
+and `make logic` on commit b08893f.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -54,31 +54,33 @@ the CI run of commit dca86c7, on the blocks as they still are; the model and log
 | Phase spacing error, band 30, fine 8, eight mismatch samples | 50.3 to 139.7 ps | 51.3 to 142.8 ps | 61.4 to 160.1 ps | at most 20 ps | bench phases, schematic |
 | Cold start to lock at 400 MHz, worst of 3 start phases | 6.13 us | no lock (cal_fail, top band 355 MHz) | 6.05 us | at most 8 us | bench model, model |
 | Relock 400 to 300 MHz, stored codes, worst of 3 ring phases | 1.13 us | no 400 MHz lock | 1.25 us | at most 1.5 us | bench model, model |
-| Relock from a code six units stale, worst of both signs | 3.89 us | none | no relock within 8 us | at most 1.5 us (own row) | bench model, model |
+| Relock from a code six units stale, worst of both signs | 3.89 us | none | 4.11 us | at most 1.5 us (own row) | bench model, model |
 | Wander in lock, worst of 16 words (word) | 14.3 ps (14) | none | 21.4 ps (15) | | bench model, model |
 | Wander across a carry of the fine code | 16.1 ps | none | 24.9 ps | | bench model, model |
 | Reference spur, worst over words and carry | -80.9 dBc | none | -76.8 dBc | at most -35 dBc (stretch) | bench model, model |
 | Lock held through supply steps of 20 mV, and a 1.71 to 1.89 V ramp | no, no | no, no | no, no | held (own rows) | bench model, model |
-| Lock at 400 MHz (lock_typical) | failed (CI run of 7d5eaf0; met in the CI run of dca86c7) | not run | not run | locked | bench loop, model and schematic |
+| Lock at 400 MHz (lock_typical) | locked | not run | not run | locked | bench loop, model and schematic |
 
 The model bench measures the network at all 512 codes, the ring against vc from six transient runs, each
 gear's pair, the detector's offset and latency, and the dividers' delays, on the transistors, and takes
-about 1960 s of simulator CPU and 670 s of wall time at the typical corner, and 2610 s and 920 s at the
+about 1920 s of simulator CPU and 660 s of wall time at the typical corner, and 2220 s and 790 s at the
 fast corner, with three runs at a time. At the
 typical corner it reads a fine unit of 0.213% of f near 400 MHz, pairs of 0.0267, 0.107 and 1.07% of f, a
 detector offset of -10.5 ps (fb against ref_clk) and a latency of 10.40 ns; the model's mean error in lock,
 -10.5 ps, is that offset.
 
 The logic bench (bench logic, `make logic`) runs 42 cases at each of the three parameter sets in about
-100 s. At the typical set every case passes but the three relocks from a code six units stale, which take
-longer than 1.5 us; at the fast set those three fail, and so does the case after them (ratio 3), which
-starts from the lock that the last of them has not reached. At the slow set every case at ratio 8 fails,
-because that set's band table tops out at 355 MHz. The band count's own cases (the reference swept over a mod_clk period in 50 ps steps, and
+150 s. At the typical and fast sets every case passes but the three relocks from a code six units stale,
+which take longer than 1.5 us. At the slow set the 23 cases that lock at ratio 8, or start from a lock
+there, fail because that set's band table tops out at 355 MHz. The band count's own cases (the reference swept over a mod_clk period in 50 ps steps, and
 every counting window of every run) show no count error, and the reset test leaves no output unknown.
 
-The transistor loop at the typical corner in the CI run of 7d5eaf0: preset band 30, fine code 7.787; tracking
-pair 82.8 uV a unit (0.0267% of f); settling run (model) locked; ten transistor cycles started 30 ps late
-drifted to 200 ps late with every call late. No
+The transistor loop at the typical corner: preset band 30, fine code 7.787; tracking pair 82.8 uV a unit
+(0.0267% of f); settling run (model) locked in 1.60 us with 14.0 ps of wander; ten transistor cycles
+(schematic) with eight oscillator cycles in every feedback period, errors from +31.0 to -35.4 ps, a detector
+turning point of -11.1 ps and a latency of 10.37 ns. The oscillator ran about 0.035% fast in those cycles,
+more than the tracking pair, so the error kept drifting early after the calls turned. The bench took 2720 s
+of CPU and 2500 s of wall time beside two model benches. No
 transistor figure of wander or of power over an 80-cycle in-lock stretch exists yet; those rows are in
 signoff/pending.
 

@@ -92,8 +92,9 @@ The code store keeps a band, a code and a valid bit for each ratio, written ever
 that has held two cycles and differs from the active one loads its stored codes with bypass high, waits
 13 reference cycles for vi, restarts the divider and pulls the phase in with the acquisition pair alone.
 When bb reverses and answers within four calls, the middle pair settles the phase for 8 balanced cycles
-with the stored code held, and tracking follows. A reversal that is not answered, or none within 25 cycles,
-starts a full acquisition. A ratio without a valid entry is searched.
+with the stored code held, and tracking follows. A reversal that is not answered, none within 25 cycles, or
+a run of 16 equal calls in that middle gear starts a full acquisition. A ratio without a valid entry is
+searched.
 
 In lock a run of 16 equal calls falls back to the middle gear with the lock flag held. Lock is lost when the
 phase counted from the oscillator and reference edges passes a quarter of a reference period plus one

@@ -146,10 +146,7 @@ def network_table(folder, header, netlist, vdd):
 
 def operating_points(folder, header, netlist, vdd, codes, name):
     """{(band, fine): node voltages} of the network alone, for the initial conditions of the ring runs."""
-    run_ngspice(transistor.dac_op_deck(folder, header, netlist, vdd, [(*code, 0) for code in codes]), folder, name)
-    values = transistor.parse_op_prints((folder / f"{name}.log").read_text())
-    if len(values) != len(codes):
-        raise RunError(f"the network gave {len(values)} operating points for {len(codes)} codes")
+    values = transistor.dac_operating_points(folder, header, netlist, vdd, [(*code, 0) for code in codes], name)
     return dict(zip(codes, values))
 
 

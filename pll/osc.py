@@ -37,23 +37,33 @@ def cell_net(k, net):
     return outer.get(net, f"xcore.xring.x{k}.{net}")
 
 
-def stress(folder, data, nets, devices):
-    t, traces = measure.read_columns(folder / data, nets)
-    inside = t >= WINDOW[0]
-    worst, where = 0.0, ""
-    for k in range(5):
-        for name, terminals in devices:
-            waves = [traces[cell_net(k, net)][inside] if cell_net(k, net) != "0" else np.zeros(inside.sum()) for net in terminals]
-            for a, b in itertools.combinations(range(4), 2):
-                value = float(np.max(np.abs(waves[a] - waves[b])))
-                if value > worst:
-                    worst, where = value, f"x{k}.{name} {terminals[a]}-{terminals[b]}"
+def worst_pair(devices):
+    """Largest voltage between any two terminals of any device, and where: devices are (name, nets, waves)."""
+    worst, where = None, ""
+    for name, nets, waves in devices:
+        for a, b in itertools.combinations(range(len(nets)), 2):
+            value = float(np.max(np.abs(np.asarray(waves[a]) - np.asarray(waves[b]))))
+            if not np.isfinite(value):
+                raise measure.MeasureError(f"{name} has no finite voltage between {nets[a]} and {nets[b]}")
+            if worst is None or value > worst:
+                worst, where = value, f"{name} {nets[a]}-{nets[b]}"
+    if worst is None:
+        raise measure.MeasureError("no device to read the stress of")
     return worst, where
 
 
+def stress(folder, data, nets, devices):
+    t, traces = measure.read_columns(folder / data, nets)
+    inside = t >= WINDOW[0]
+    ground = np.zeros(inside.sum())
+    waves = [(f"x{k}.{name}", terminals,
+              [ground if cell_net(k, net) == "0" else traces[cell_net(k, net)][inside] for net in terminals])
+             for k in range(5) for name, terminals in devices]
+    return worst_pair(waves)
+
+
 def point(folder, header, netlist, vdd, band, fine, name, nets):
-    run_ngspice(transistor.dac_op_deck(folder, header, netlist, vdd, [(band, fine, 0)]), folder, f"{name}_op")
-    op_values = transistor.parse_op_prints((folder / f"{name}_op.log").read_text())[0]
+    op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], f"{name}_op")[0]
     data = f"{name}.txt"
     vectors = ["v(phase0)", *(f"v({net})" for net in nets if net != "0")]
     deck = transistor.oscillator_deck(folder, header, netlist, vdd, 4, transistor.control_levels(band, fine),

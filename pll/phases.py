@@ -57,8 +57,7 @@ def main():
     clock = Clock()
     header, netlist, folder = spicefiles.signoff_inputs()
     _, vdd, _ = spicefiles.corner()
-    run_ngspice(transistor.dac_op_deck(folder, header, netlist, vdd, [(BAND, FINE, 0)]), folder, "phases_op")
-    op_values = transistor.parse_op_prints((folder / "phases_op.log").read_text())[0]
+    op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(BAND, FINE, 0)], "phases_op")[0]
     data = "phases.txt"
     run_ngspice(deck(folder, header, netlist, vdd, op_values, data), folder, "phases")
     names = [f"{name}{k}" for k in range(5) for name in ("out", "out_b")]

@@ -68,8 +68,7 @@ def main():
     clock = Clock()
     header, netlist, folder = spicefiles.signoff_inputs()
     _, vdd, _ = spicefiles.corner()
-    run_ngspice(transistor.dac_op_deck(folder, header, netlist, vdd, [(BAND, FINE, 0)]), folder, "prop_op")
-    op_values = transistor.parse_op_prints((folder / "prop_op.log").read_text())[0]
+    op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(BAND, FINE, 0)], "prop_op")[0]
     early, late = steps(folder, header, netlist, vdd, op_values, "prop", [(EARLY, 1), (LATE, 8)])
     if early == 0:
         raise RunError("the tracking pair moved vc by nothing 5 ns after the toggle")

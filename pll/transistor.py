@@ -6,6 +6,7 @@ import threading
 from pathlib import Path
 
 from pll import loopdeck, spicefiles
+from pll.runner import RunError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 HI = [f"coarse_hi_b{k}" for k in range(3)]
@@ -86,17 +87,39 @@ def dac_op_deck(folder, header, netlist, vdd, points):
     return "\n".join(lines) + "\n"
 
 
-def parse_op_prints(text):
-    """[{node: volts}] for each 'point N' block of an operating point log."""
-    points = []
-    for block in re.split(r"(?m)^point \d+\s*$", text)[1:]:
+def parse_op_prints(text, points, vdd):
+    """[{node: volts}] for each 'point N' block of an operating point log, one for each of the given points.
+
+    Each block must show the control levels of its own point, because a failed op leaves the previous
+    point's vectors in place and print all shows them again.
+    """
+    parts = re.split(r"(?m)^point (\d+)\s*$", text)
+    shown = [int(index) for index in parts[1::2]]
+    if shown != list(range(len(points))):
+        raise RunError(f"the log shows points {shown} for {len(points)} operating points")
+    controls = [*HI, *LO, *FINE, "dither_b", "bypass"]
+    results = []
+    for point, block in zip(points, parts[2::2]):
         values = {}
-        for name, value in re.findall(r"(?m)^(\S+)\s+=\s+([-+0-9.eE]+)\s*$", block):
-            values[name.lower()] = float(value)
+        for name, value in re.findall(r"(?m)^(\S+)\s+=\s+(.*?)\s*$", block):
+            try:
+                values[name.lower()] = float(value)
+            except ValueError:
+                raise RunError(f"garbled value {value!r} for {name} at point {point}") from None
         if "vi" not in values:
-            raise ValueError("an operating point printed no vi")
-        points.append(values)
-    return points
+            raise RunError(f"the operating point at {point} printed no vi")
+        levels = control_levels(*point)
+        for name in controls:
+            if name not in values or abs(values[name] - vdd * levels[name]) > 1e-3:
+                raise RunError(f"the operating point printed for {point} does not show its own control levels")
+        results.append(values)
+    return results
+
+
+def dac_operating_points(folder, header, netlist, vdd, points, name):
+    """The network's operating points at each (band, fine, dither) point, from one ngspice run."""
+    run_ngspice(dac_op_deck(folder, header, netlist, vdd, points), folder, name)
+    return parse_op_prints((folder / f"{name}.log").read_text(), points, vdd)
 
 
 def _common(title, folder, header, netlist, vdd, ratio):

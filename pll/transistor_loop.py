@@ -17,10 +17,7 @@ POINTS_PER_PERIOD = 100
 
 
 def _op_table(folder, header, netlist, vdd, points):
-    run_ngspice(transistor.dac_op_deck(folder, header, netlist, vdd, points), folder, "dac_op")
-    values = transistor.parse_op_prints((folder / "dac_op.log").read_text())
-    if len(values) != len(points):
-        raise RunError(f"the network gave {len(values)} operating points for {len(points)} codes")
+    values = transistor.dac_operating_points(folder, header, netlist, vdd, points, "dac_op")
     return dict(zip(points, values))
 
 

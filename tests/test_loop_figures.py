@@ -80,6 +80,21 @@ def test_spacing_worst_in_both_orders():
     assert large_odd == pytest.approx(25e-12, abs=1e-13)
 
 
+@pytest.mark.parametrize("first, worst_kind", [(4, "odd"), (5, "even")])
+def test_spacing_sees_one_large_step_of_either_kind(first, worst_kind):
+    # phases first and first+1 late by 20 and 40 ps: steps of +20, +20 and -40 ps, the last of worst_kind
+    period = 4e-9
+    edges = ten_phases(period, 0, 0)
+    edges[first] = edges[first] + 20e-12
+    edges[first + 1] = edges[first + 1] + 40e-12
+    worst, even, odd, _ = phases.spacing(edges, 0, 30e-9)
+    assert worst == pytest.approx(40e-12, abs=1e-13)
+    means = {"even": even, "odd": odd}
+    other = "even" if worst_kind == "odd" else "odd"
+    assert means[worst_kind] == pytest.approx(-4e-12, abs=1e-13)
+    assert means[other] == pytest.approx(4e-12, abs=1e-13)
+
+
 def test_spacing_keeps_phases_that_cross():
     # phase 7 leads phase 6 by 10 ps: the step from 6 to 7 (an even step) is 410 ps short, not a lost edge
     period = 4e-9

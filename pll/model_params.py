@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import loopdeck, osc, spicefiles, transistor, transistor_loop
+from pll import loopdeck, spicefiles, transistor, transistor_loop
 from pll import measure as signals
 from pll.runner import Clock, RunError, run_ngspice
 
@@ -176,7 +176,7 @@ def ring_deck(folder, header, netlist, vdd, band, fine, op_values, vc_start, sto
     return "\n".join(lines) + "\n"
 
 
-def ring_run(folder, header, netlist, vdd, band, fine, name, stop=osc.WINDOW[1], **options):
+def ring_run(folder, header, netlist, vdd, band, fine, name, stop=transistor.RING_WINDOW[1], **options):
     """One ring side run at static codes, started from the network's own operating point at this supply."""
     op_values = operating_points(folder, header, netlist, vdd, [(band, fine)], f"{name}_op")[(band, fine)]
     run_ngspice(ring_deck(folder, header, netlist, vdd, band, fine, op_values, op_values["vi"] - FOLLOWER_DROP, stop,
@@ -210,7 +210,7 @@ def cycle_mean(time_axis, value, edges, centre, cycles=1):
     return window_mean(time_axis, value, first[-1], edges[edges > first[-1]][cycles - 1])
 
 
-def ring_figures(time_axis, traces, vdd, window=osc.WINDOW):
+def ring_figures(time_axis, traces, vdd, window=transistor.RING_WINDOW):
     """Frequency of out0 in the window, and vc, vi and the follower's current averaged over its whole cycles."""
     rising = signals.edges(time_axis, traces["out0"], vdd / 2)
     inside = rising[(rising >= window[0]) & (rising <= window[1])]

@@ -1,40 +1,33 @@
-"""Oscillator bench: lowest and highest band on transistors, and the ring's device stress at the top."""
+"""Oscillator bench: every band on transistors, the divider at each band's top, and device stress."""
 
 import itertools
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from pll import measure, spicefiles, transistor
+from pll import measure, model_params, spicefiles, transistor
 from pll.runner import Clock, RunError, run_ngspice
 
-# the cell's bootstrap capacitors are restored within a half cycle, so the ring settles in about 30 ns;
-# the bench reads 60 to 100 ns after start and prints the change from the 30 to 60 ns window beside it
-WINDOW = (60e-9, 100e-9)
-EARLY = (30e-9, 60e-9)
+# ring runs over the span, for the frequency at every code from the network's operating points
+GAIN_CODES = [(8, 8), (16, 8), (24, 8)]
+STRESSED_CELLS = {"ring_core", "phase_ls", "follower"}
+RATIOS = (4, 6, 8)
+# feedback periods for each band's top frequency in the divider sweep; the last ones are checked
+SEGMENT_PERIODS = 5
+CHECKED_PERIODS = 3
+CLOCK_EDGE = 100e-12
 
 
-def ring_devices(netlist_text):
-    """(device, [terminal nets]) of every MOSFET of delay_cell, nets named inside the cell."""
-    cells = spicefiles.subcircuits(netlist_text)
-    if "delay_cell" not in cells:
-        raise RunError("the netlist has no delay_cell")
-    devices = []
-    for line in re.sub(r"\n\+", " ", cells["delay_cell"]).split("\n")[1:]:
-        words = line.split()
-        if words and words[0][0] in "xX" and "fet" in " ".join(words).lower():
-            devices.append((words[0], [word.lower() for word in words[1:5]]))
+def stressed_devices(netlist):
+    """(device, [terminal nets]) of every MOSFET of the ring core, the level shifters and the follower in pll_core."""
+    upper = [transistor.ROOT / "spice/ring_core.spice", transistor.ROOT / "spice/pll_core.spice"]
+    cells = spicefiles.subcircuits("\n".join([netlist.read_text(), *(path.read_text() for path in upper)]))
+    ports = transistor.core_instance().replace("\n+", " ").split()[1:-1]
+    devices = spicefiles.mosfets_under(cells, "pll_core", "xcore", ports, STRESSED_CELLS)
     if not devices:
-        raise RunError("delay_cell holds no MOSFET")
+        raise RunError("no MOSFET found in the ring core, the level shifters or the follower")
     return devices
-
-
-def cell_net(k, net):
-    outer = {"in": f"xcore.node{(k - 1) % 5}", "out": f"xcore.node{k}", "vc": "vc", "vdd": "vdd", "vss": "0",
-             "vnw": "xcore.xring.vnw"}
-    return outer.get(net, f"xcore.xring.x{k}.{net}")
 
 
 def worst_pair(devices):
@@ -52,57 +45,188 @@ def worst_pair(devices):
     return worst, where
 
 
-def stress(folder, data, nets, devices):
-    t, traces = measure.read_columns(folder / data, nets)
-    inside = t >= WINDOW[0]
+def stress(time_axis, traces, devices, start):
+    inside = time_axis >= start
     ground = np.zeros(inside.sum())
-    waves = [(f"x{k}.{name}", terminals,
-              [ground if cell_net(k, net) == "0" else traces[cell_net(k, net)][inside] for net in terminals])
-             for k in range(5) for name, terminals in devices]
+    waves = [(name, nets, [ground if net == "0" else traces[net][inside] for net in nets]) for name, nets in devices]
     return worst_pair(waves)
 
 
-def point(folder, header, netlist, vdd, band, fine, name, nets):
+def point(folder, header, netlist, vdd, band, fine, name, nets=()):
+    """Frequency of pll_core at static codes, and the saved nets' traces."""
     op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], f"{name}_op")[0]
     data = f"{name}.txt"
-    vectors = ["v(phase0)", *(f"v({net})" for net in nets if net != "0")]
+    saved = ["phase0", *nets]
     deck = transistor.oscillator_deck(folder, header, netlist, vdd, 4, transistor.control_levels(band, fine),
-                                      op_values, 0.5, 20e-12, WINDOW[1], data, vectors)
+                                      op_values, 0.5, 20e-12, transistor.RING_WINDOW[1], data,
+                                      [f"v({net})" for net in saved])
     run_ngspice(deck, folder, name)
-    t, traces = measure.read_columns(folder / data, ["phase0", *[net for net in nets if net != "0"]])
+    t, traces = measure.read_columns(folder / data, saved)
     rising = measure.edges(t, traces["phase0"], vdd / 2)
     try:
-        late = measure.frequency(rising, *WINDOW)
+        late = measure.frequency(rising, *transistor.RING_WINDOW)
     except measure.MeasureError:
-        return None
+        return None, t, traces
     try:
-        early = measure.frequency(rising, *EARLY)
-    except measure.MeasureError:
-        early = None
-    if early is None:
-        print(f"* {name}: no frequency in the early window, so the ring's settling is not shown")
-    else:
+        early = measure.frequency(rising, *transistor.RING_EARLY)
         print(f"* {name}: {late / 1e6:.4g} MHz, {100 * (late - early) / early:+.3f}% from the early window")
-    return late
+    except measure.MeasureError:
+        print(f"* {name}: no frequency in the early window, so the ring's settling is not shown")
+    return late, t, traces
+
+
+def band_frequencies(table, points):
+    """Frequency at every band and fine code, from vi at each code and the ring's frequency against vi.
+
+    points are (vi, frequency) of ring runs; between them the frequency is taken as linear in vi.
+    """
+    vi, frequency = np.asarray(sorted(points), dtype=float).T
+    if vi.size < 2 or np.any(np.diff(vi) <= 0) or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError("the ring runs do not speed up with vi")
+    slope_low = (frequency[1] - frequency[0]) / (vi[1] - vi[0])
+    slope_high = (frequency[-1] - frequency[-2]) / (vi[-1] - vi[-2])
+    table = np.asarray(table, dtype=float)
+    result = np.interp(table, vi, frequency)
+    result = np.where(table < vi[0], frequency[0] + slope_low * (table - vi[0]), result)
+    return np.where(table > vi[-1], frequency[-1] + slope_high * (table - vi[-1]), result)
+
+
+def band_overlap(frequencies):
+    """Smallest overlap of adjacent bands as a percentage of the band step, and the lower band of that pair.
+
+    Band b spans its fine codes 0 to 15; the band step is the distance from band b's bottom to band b+1's.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 2 or frequencies.shape[0] < 2:
+        raise measure.MeasureError("an overlap needs at least two bands")
+    bottom, top = frequencies[:, 0], frequencies[:, -1]
+    step = bottom[1:] - bottom[:-1]
+    if np.any(step <= 0) or np.any(top <= bottom):
+        raise measure.MeasureError("a band does not lie above the one below it")
+    shares = 100 * (top[:-1] - bottom[1:]) / step
+    worst = int(np.argmin(shares))
+    return float(shares[worst]), worst
+
+
+def sweep_edges(frequencies, ratio, start=2e-9):
+    """Rising clock edges that hold each frequency for SEGMENT_PERIODS feedback periods in turn."""
+    edges, segments, time = [], [], start
+    for frequency in frequencies:
+        first = time
+        for _ in range(SEGMENT_PERIODS * ratio):
+            edges.append(time)
+            time += 1 / frequency
+        segments.append((first, time))
+    return np.asarray(edges), segments
+
+
+def divider_deck(folder, header, netlist, vdd, ratio, edges, stop, data):
+    """div_tspc and div_count behind a kit inverter, clocked at the given edges, loaded as in the core."""
+    text = netlist.read_text()
+    transistor.write_once(folder / "sweep_kit_cells.spice", spicefiles.missing_kit_cells(
+        text, "xa a 0 0 vdd vdd b sky130_fd_sc_hd__clkinv_2\nxb a 0 0 vdd vdd b sky130_fd_sc_hd__buf_2\n"
+              "xc a 0 0 vdd vdd b sky130_fd_sc_hd__clkbuf_1\nxd a 0 0 vdd vdd b sky130_fd_sc_hd__buf_1"))
+    points = [(0.0, vdd)]
+    for rise, fall in zip(edges, np.append((edges[:-1] + edges[1:]) / 2, edges[-1] + (edges[-1] - edges[-2]) / 2)):
+        points += [(rise - CLOCK_EDGE / 2, vdd), (rise + CLOCK_EDGE / 2, 0.0),
+                   (fall - CLOCK_EDGE / 2, 0.0), (fall + CLOCK_EDGE / 2, vdd)]
+    code = {4: 0, 6: 1, 8: 2}[ratio]
+    lines = [f"divider over every band's top frequency at ratio {ratio}", f'.include "{header}"',
+             f'.include "{netlist}"', '.include "sweep_kit_cells.spice"',
+             f'.include "{transistor.ROOT / "spice/pll_core.spice"}"', ".option method=trap",
+             f"vsupply vdd 0 {vdd}",
+             "vclock clock_b 0 pwl(" + "\n+ ".join(" ".join(f"{t:.6e} {v:g}" for t, v in points[k:k + 8])
+                                                 for k in range(0, len(points), 8)) + ")",
+             "rclock clock_b clock_in 200",
+             "xdrive clock_in 0 0 vdd vdd phase0 sky130_fd_sc_hd__clkinv_2",
+             "cwire phase0 0 5f",
+             f"vrelease div_rst_b_in 0 pwl(0 0 1e-9 0 1.1e-9 {vdd})",
+             "xbuf_div_rst_b div_rst_b_in 0 0 vdd vdd div_rst_b sky130_fd_sc_hd__buf_2",
+             f"vratio0 ratio0 0 {vdd * (code & 1)}", f"vratio1 ratio1 0 {vdd * (code >> 1)}",
+             model_params.instance("xdiv_tspc", "div_tspc", text, {"clk": "phase0", "rst_b": "div_rst_b",
+                                                                   "q": "tspc_q", "qb": "tspc_qb", "vdd": "vdd",
+                                                                   "vss": "0"}),
+             model_params.instance("xdiv_count", "div_count", text, {
+                 "clk": "tspc_q", "ratio0": "ratio0", "ratio1": "ratio1", "rst_b": "div_rst_b", "fb": "fb",
+                 "mod_clk": "mod_clk", "state0": "state0", "state1": "state1", "state2": "state2", "vdd": "vdd",
+                 "vss": "0"}),
+             "vref_low ref_low 0 0",
+             model_params.instance("xbbpd", "bbpd", text, {"ref": "ref_low", "fb": "fb", "bb": "load_bb",
+                                                           "bb_b": "load_bb_b", "vdd": "vdd", "vss": "0"}),
+             "xlogic_mod mod_clk 0 0 vdd vdd logic_mod sky130_fd_sc_hd__clkbuf_1",
+             *(f"xlogic_state{k} state{k} 0 0 vdd vdd logic_state{k} sky130_fd_sc_hd__buf_1" for k in range(3))]
+    lines += transistor.transient(20e-12, stop, data, ["v(phase0)", "v(fb)"])
+    return "\n".join(lines) + "\n"
+
+
+def miscounted_segments(time_axis, phase0, fb, vdd, ratio, segments):
+    """Indices of the segments whose last CHECKED_PERIODS feedback periods do not each hold ratio clock edges."""
+    clocks = measure.edges(time_axis, phase0, vdd / 2)
+    feedback = measure.edges(time_axis, fb, vdd / 2)
+    wrong = []
+    for index, (first, last) in enumerate(segments):
+        inside = feedback[(feedback > first) & (feedback <= last)]
+        if inside.size < CHECKED_PERIODS + 1:
+            wrong.append(index)
+            continue
+        checked = inside[-(CHECKED_PERIODS + 1):]
+        counts = [int(np.sum((clocks > a) & (clocks <= b))) for a, b in zip(checked[:-1], checked[1:])]
+        if any(count != ratio for count in counts):
+            wrong.append(index)
+    return wrong
+
+
+def divider_sweep(folder, header, netlist, vdd, ratio, tops):
+    edges, segments = sweep_edges(tops, ratio)
+    data = f"divider_{ratio}.txt"
+    stop = segments[-1][1] + 1e-9
+    run_ngspice(divider_deck(folder, header, netlist, vdd, ratio, edges, stop, data), folder, f"divider_{ratio}")
+    t, traces = measure.read_columns(folder / data, ["phase0", "fb"])
+    return miscounted_segments(t, traces["phase0"], traces["fb"], vdd, ratio, segments)
 
 
 def main():
     clock = Clock()
     header, netlist, folder = spicefiles.signoff_inputs()
     corner, vdd, _ = spicefiles.corner()
-    devices = ring_devices(netlist.read_text())
-    nets = sorted({cell_net(k, net) for k in range(5) for _, terminals in devices for net in terminals} | {"vc"})
-    nets = [net for net in nets if net != "0"]
-    with ThreadPoolExecutor(2) as pool:
+    devices = stressed_devices(netlist)
+    nets = sorted({net for _, terminals in devices for net in terminals} - {"0"})
+    with ThreadPoolExecutor(3) as pool:
+        table_run = pool.submit(model_params.network_table, folder, header, netlist, vdd)
         top = pool.submit(point, folder, header, netlist, vdd, 31, 15, "top", nets)
-        bottom = pool.submit(point, folder, header, netlist, vdd, 0, 0, "bottom", nets)
-        f_top, f_bottom = top.result(), bottom.result()
-    if f_top is None:
-        raise RunError("the ring does not oscillate in the top band")
-    worst, where = stress(folder, "top.txt", ["phase0", *nets], devices)
+        bottom = pool.submit(point, folder, header, netlist, vdd, 0, 0, "bottom")
+        gains = {code: pool.submit(model_params.ring_run, folder, header, netlist, vdd, *code, f"gain_{code[0]}_{code[1]}")
+                 for code in GAIN_CODES}
+        table = table_run.result()[0]
+        f_top, t_top, traces_top = top.result()
+        f_bottom = bottom.result()[0]
+        if f_top is None:
+            raise RunError("the ring does not oscillate in the top band")
+        points = [(float(table[31, 15]), f_top)]
+        if f_bottom is not None:
+            points.append((float(table[0, 0]), f_bottom))
+        for code, run in gains.items():
+            figures = model_params.ring_figures(*run.result(), vdd)
+            points.append((float(table[code]), figures["f"]))
+        frequencies = band_frequencies(table, points)
+        tops = frequencies[:, 15]
+        sweeps = {ratio: pool.submit(divider_sweep, folder, header, netlist, vdd, ratio, tops) for ratio in RATIOS}
+        miscounted = {ratio: run.result() for ratio, run in sweeps.items()}
+
+    worst, where = stress(t_top, traces_top, devices, transistor.RING_WINDOW[0])
+    overlap, pair = band_overlap(frequencies)
+    bands = sorted(set(itertools.chain.from_iterable(miscounted.values())))
+    print(f"* ring runs (vi V, MHz): {', '.join(f'{vi:.4f} {f / 1e6:.2f}' for vi, f in sorted(points))}")
+    print(f"* band tops (MHz): {' '.join(f'{f / 1e6:.1f}' for f in tops)}")
+    print(f"* smallest overlap between bands {pair} and {pair + 1}")
+    for ratio, wrong in miscounted.items():
+        if wrong:
+            print(f"* ratio {ratio}: the divider miscounts at the top of bands {wrong}")
     print(f"* worst terminal pair {where}")
     print(f"fmax_mhz = {f_top / 1e6:.6g}")
     print(f"stress_max_v = {worst:.6g}")
+    print(f"overlap_min_pct = {overlap:.6g}")
+    print(f"divider_errors = {len(bands)}")
     # a ring that stops in the lowest band has no lowest frequency to give
     if f_bottom is None:
         print("* the ring does not oscillate in band 0, fine code 0, so fmin_mhz is not given")

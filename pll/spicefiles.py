@@ -60,3 +60,40 @@ def corner():
         return os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise RuntimeError(f"{missing} is not set; run under signoff") from None
+
+
+def _plain_words(line):
+    return [word for word in line.split() if "=" not in word]
+
+
+def mosfets_under(cells, cell, path, nets, selected, inside=False):
+    """(device, [drain, gate, source, bulk nets]) of every kit MOSFET in the selected cells below cell.
+
+    cells maps lower-case subcircuit names to their text, path is the instance path of cell in the deck
+    (xcore.xring), and nets maps the cell's ports to the deck's nets. Nets inside a cell are named by path.
+    """
+    text = re.sub(r"\n\+", " ", cells[cell])
+    lines = text.split("\n")
+    ports = [word.lower() for word in _plain_words(lines[0])[2:]]
+    if len(ports) != len(nets):
+        raise ValueError(f"{cell} has {len(ports)} ports, {len(nets)} nets given")
+    outer = dict(zip(ports, nets))
+
+    def net(name):
+        name = name.lower()
+        return "0" if name == "0" else outer.get(name, f"{path}.{name}")
+
+    found = []
+    for line in lines[1:]:
+        words = _plain_words(line)
+        if not words or words[0][0] not in "xX":
+            continue
+        model = words[-1].lower()
+        name = f"{path}.{words[0].lower()}"
+        if model.startswith("sky130_fd_pr__") and "fet" in model:
+            if inside:
+                found.append((name, [net(word) for word in words[1:5]]))
+        elif model in cells:
+            found += mosfets_under(cells, model, name, [net(word) for word in words[1:-1]], selected,
+                                   inside or model in selected)
+    return found

@@ -140,6 +140,11 @@ def initial_conditions(op_values, prefix="xcore.xvc_dac.", nodes=("vi",)):
 
 OSCILLATOR_TRACES = ["v(phase0)", "v(fb)", "v(vc)", "v(vi)", "i(vsupply)"]
 
+# the cell's bootstrap capacitors are restored within a half cycle, so the ring settles in about 30 ns;
+# benches read 60 to 100 ns after start, and the 30 to 60 ns window shows how far it had settled
+RING_WINDOW = (60e-9, 100e-9)
+RING_EARLY = (30e-9, 60e-9)
+
 
 def transient(step, stop, data_file, vectors):
     """Control lines of one transient run that writes the vectors to data_file.

@@ -10,7 +10,7 @@ RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_band_count.sv rtl/pll_fine_p
 COSIM := build/cosim/pll_logic_cosim.so
 MODEL_COSIM := build/cosim/pll_model_cosim.so
 
-.PHONY: all netlist cosim test typ corners behavioural model logic budget step layout datasheet clean
+.PHONY: all netlist cosim design test typ corners behavioural model logic budget step layout datasheet clean
 
 all: netlist cosim
 
@@ -23,6 +23,18 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	test -s $@
 
 cosim: $(COSIM) $(MODEL_COSIM)
+
+# the design benches under benches/ include the cells as plain subcircuits and a header for the corner
+DESIGN_CORNERS := tt_027C_1v80 ss_100C_1v71 ff_n40C_1v89
+design: $(addprefix build/netlist/,$(addsuffix .sub.spice,$(CELLS))) \
+	$(addprefix build/header/,$(addsuffix .spice,$(DESIGN_CORNERS)))
+
+build/netlist/%.sub.spice: build/netlist/%.spice
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $< | grep -v '^\.end$$' > $@
+
+build/header/%.spice: signoff/pll.limits.toml pll/headers.py
+	mkdir -p build/header
+	$(PYTHON) -m pll.headers $* > $@
 
 # vlnggen names its library after the first .v source, and the sources here are .sv.
 # --x-initial-edge gives the edge that a reset already low at time zero needs.

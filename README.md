@@ -107,6 +107,10 @@ parameter sets in tests/cases from its measurements. `make corners` runs the loo
 fails at the slow and fast corners, where the loop is not run yet. The targets `make budget`, `make step`,
 `make layout` and `make datasheet` are not built yet and fail with a message.
 
+`make design` writes what the design benches under benches/ include: each cell as a plain subcircuit
+(build/netlist/CELL.sub.spice) and a header for each corner (build/header/CORNER.spice). A design bench then
+runs from the project's root with `ngspice -b benches/NAME.sp`; its first include line picks the corner.
+
 The continuous integration script `.ci/run` builds everything from source, runs `make test`, then
 `signoff run signoff/pll.toml` whole, and prints signoff/pending.
 

@@ -124,10 +124,11 @@ def main(argv=None):
         verdict = "PASS" if passed else f"FAIL ({failed} failed check{'' if failed == 1 else 's'}): {reason}"
         print(f"* {corner} {name}: {verdict}")
     times = clock.figures()
-    print(f"* simulator CPU {times['cpu_s']:.0f} s, wall {times['wall_s']:.0f} s")
     print(f"failures = {failures}")
     print(f"count_failures = {sum(failed for _, name, _, failed, _ in found if name.startswith(COUNT_CASES))}")
     print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {times['cpu_s']:.6g}")
+    print(f"wall_s = {times['wall_s']:.6g}")
     return 0
 
 

@@ -425,17 +425,24 @@ CARRY_STOP = SETTLED + CARRY_RAMP + 0.5e-6
 START_PHASES = (0.1, 0.43, 0.77)
 
 
-def search_band(curves, target, ratio=8, trim=0.0):
-    """The band that the logic's binary search keeps: the highest whose count at fine 8 is at most 1/64 fast."""
+def search_trials(frequency, ratio=8):
+    """Bands that the logic's binary search tries, and the band it keeps: the highest whose count at fine 8
+    is at most 1/64 fast. frequency(band) gives the oscillator's frequency at fine 8."""
     wanted = ratio * 16
-    band = 16
+    band, tried = 16, []
     for trial in range(4, -1, -1):
-        count = (curves.frequency(band, 8) + trim) * 16 * PERIOD
+        tried.append(band)
+        count = frequency(band) * 16 * PERIOD
         if count > wanted + wanted / 64:
             band &= ~(1 << trial)
         if trial:
             band |= 1 << (trial - 1)
-    return band
+    return tried, band
+
+
+def search_band(curves, target, ratio=8, trim=0.0):
+    """The band that the logic's binary search keeps at this ratio."""
+    return search_trials(lambda band: curves.frequency(band, 8) + trim, ratio)[1]
 
 
 def lock_point(curves, target, ratio=8, trim=0.0):

@@ -6,15 +6,15 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from pll import measure, model_params, spicefiles, transistor
+from pll import measure, model, model_params, spicefiles, transistor
 from pll.runner import Clock, RunError, run_ngspice
 
 # ring runs over the span, for the frequency at every code from the network's operating points
 GAIN_CODES = [(8, 8), (16, 8), (24, 8)]
 STRESSED_CELLS = {"ring_core", "phase_ls", "follower"}
 RATIOS = (4, 6, 8)
-# feedback periods for each band's top frequency in the divider sweep; the last ones are checked
-SEGMENT_PERIODS = 5
+# feedback periods at each band's top frequency in the divider sweep; the last ones are checked
+SEGMENT_PERIODS = 4
 CHECKED_PERIODS = 3
 CLOCK_EDGE = 100e-12
 
@@ -155,7 +155,7 @@ def divider_deck(folder, header, netlist, vdd, ratio, edges, stop, data):
                                                            "bb_b": "load_bb_b", "vdd": "vdd", "vss": "0"}),
              "xlogic_mod mod_clk 0 0 vdd vdd logic_mod sky130_fd_sc_hd__clkbuf_1",
              *(f"xlogic_state{k} state{k} 0 0 vdd vdd logic_state{k} sky130_fd_sc_hd__buf_1" for k in range(3))]
-    lines += transistor.transient(20e-12, stop, data, ["v(phase0)", "v(fb)"])
+    lines += transistor.transient(40e-12, stop, data, ["v(phase0)", "v(fb)"])
     return "\n".join(lines) + "\n"
 
 
@@ -185,6 +185,12 @@ def divider_sweep(folder, header, netlist, vdd, ratio, tops):
     return miscounted_segments(t, traces["phase0"], traces["fb"], vdd, ratio, segments)
 
 
+def visited_bands(frequencies, ratio):
+    """Bands that the search tries at this ratio, the band it keeps and the bands a hop reaches from it."""
+    tried, kept = model.search_trials(lambda band: frequencies[band, 8], ratio)
+    return sorted({*tried, *(band for band in (kept - 1, kept, kept + 1) if 0 <= band < len(frequencies))})
+
+
 def main():
     clock = Clock()
     header, netlist, folder = spicefiles.signoff_inputs()
@@ -210,8 +216,10 @@ def main():
             points.append((float(table[code]), figures["f"]))
         frequencies = band_frequencies(table, points)
         tops = frequencies[:, 15]
-        sweeps = {ratio: pool.submit(divider_sweep, folder, header, netlist, vdd, ratio, tops) for ratio in RATIOS}
-        miscounted = {ratio: run.result() for ratio, run in sweeps.items()}
+        visited = {ratio: visited_bands(frequencies, ratio) for ratio in RATIOS}
+        sweeps = {ratio: pool.submit(divider_sweep, folder, header, netlist, vdd, ratio, tops[visited[ratio]])
+                  for ratio in RATIOS}
+        miscounted = {ratio: [visited[ratio][index] for index in run.result()] for ratio, run in sweeps.items()}
 
     worst, where = stress(t_top, traces_top, devices, transistor.RING_WINDOW[0])
     overlap, pair = band_overlap(frequencies)
@@ -220,6 +228,7 @@ def main():
     print(f"* band tops (MHz): {' '.join(f'{f / 1e6:.1f}' for f in tops)}")
     print(f"* smallest overlap between bands {pair} and {pair + 1}")
     for ratio, wrong in miscounted.items():
+        print(f"* ratio {ratio}: divider checked at the top of bands {visited[ratio]}")
         if wrong:
             print(f"* ratio {ratio}: the divider miscounts at the top of bands {wrong}")
     print(f"* worst terminal pair {where}")

@@ -118,3 +118,9 @@ def test_mosfets_with_the_wrong_port_count_fail():
     cells = spicefiles.subcircuits(CELLS)
     with pytest.raises(ValueError):
         spicefiles.mosfets_under(cells, "top", "xcore", ["n1", "0"], {"ring"})
+
+
+def test_visited_bands_follow_the_search_and_its_hops():
+    # 200 MHz at band 0 rising 10 MHz a band: at ratio 8 the search keeps band 20, the last below 406.25 MHz
+    frequencies = np.array([[200e6 + 10e6 * band] * 16 for band in range(32)])
+    assert osc.visited_bands(frequencies, 8) == [16, 19, 20, 21, 22, 24]

@@ -1,27 +1,13 @@
-"""Phase bench: the ring, its follower and network and the five level shifters, spacing of the ten phases."""
+"""Phase bench: pll_core at the codes that give 400 MHz at the corner, spacing of its ten phases."""
 
 import sys
 
 import numpy as np
 
-from pll import measure, spicefiles, transistor
+from pll import measure, spicefiles, transistor, transistor_loop
 from pll.runner import Clock, run_ngspice
 
-WINDOW = (60e-9, 100e-9)    # the ring settles within about 30 ns of its start
-BAND, FINE = 30, 8     # near 400 MHz at the typical corner (the loop bench presets band 30, fine 7.8)
-
-# phase k rises k tenths of a period after phase0: (ring node, output of its level shifter)
-PHASES = [(0, "out"), (1, "out_b"), (2, "out"), (3, "out_b"), (4, "out"),
-          (0, "out_b"), (1, "out"), (2, "out_b"), (3, "out"), (4, "out_b")]
-
-
-def deck(folder, header, netlist, vdd, op_values, data):
-    lines = transistor.ring_side("ring and level shifters", header, netlist, vdd, BAND, FINE, op_values, 0.7)
-    for k in range(5):
-        lines.append(f"xload{k} out{k} vdd 0 tspc_clock_load")
-        lines.append(f"xload_b{k} out_b{k} vdd 0 tspc_clock_load")
-    lines += transistor.transient(10e-12, WINDOW[1], data, [f"v({name}{k})" for k in range(5) for name in ("out", "out_b")])
-    return "\n".join(lines) + "\n"
+RATIO = 8
 
 
 def spacing(edge_lists, start, stop):
@@ -57,13 +43,23 @@ def main():
     clock = Clock()
     header, netlist, folder = spicefiles.signoff_inputs()
     _, vdd, _ = spicefiles.corner()
-    op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(BAND, FINE, 0)], "phases_op")[0]
+
+    def log(text):
+        print(f"* {text}", flush=True)
+
+    band, code, _, vc_start, _ = transistor_loop.preset(folder, header, netlist, vdd, RATIO, log)
+    fine = min(int(round(code / 1024)), 15)
+    log(f"phases read at band {band}, fine {fine}")
+    op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], "phases_op")[0]
+    names = [f"phase{k}" for k in range(10)]
     data = "phases.txt"
-    run_ngspice(deck(folder, header, netlist, vdd, op_values, data), folder, "phases")
-    names = [f"{name}{k}" for k in range(5) for name in ("out", "out_b")]
+    deck = transistor.oscillator_deck(folder, header, netlist, vdd, RATIO, transistor.control_levels(band, fine),
+                                      op_values, vc_start, 10e-12, transistor.RING_WINDOW[1], data,
+                                      [f"v({name})" for name in names])
+    run_ngspice(deck, folder, "phases")
     t, traces = measure.read_columns(folder / data, names)
-    edge_lists = [measure.edges(t, traces[f"{output}{node}"], vdd / 2) for node, output in PHASES]
-    worst, even, odd, period = spacing(edge_lists, *WINDOW)
+    edge_lists = [measure.edges(t, traces[name], vdd / 2) for name in names]
+    worst, even, odd, period = spacing(edge_lists, *transistor.RING_WINDOW)
     print(f"frequency_mhz = {1e-6 / period:.6g}")
     print(f"spacing_error_ps = {worst * 1e12:.6g}")
     print(f"spacing_even_ps = {even * 1e12:.6g}")

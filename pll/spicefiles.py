@@ -63,7 +63,13 @@ def corner():
 
 
 def _plain_words(line):
-    return [word for word in line.split() if "=" not in word]
+    """Instance name, nets and cell of a line, up to its first parameter (values may hold quoted spaces)."""
+    words = []
+    for word in line.split():
+        if "=" in word:
+            break
+        words.append(word)
+    return words
 
 
 def mosfets_under(cells, cell, path, nets, selected, inside=False):

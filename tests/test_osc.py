@@ -95,7 +95,7 @@ xring a mid vss ring
 xother a b vss other
 .ends top
 .subckt ring in out vss
-xm1 out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+xm1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad='int((nf+1)/2) * W/nf * 0.29' nf=1
 xinner out inside vss cell
 .ends ring
 .subckt cell p q vss

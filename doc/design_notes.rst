@@ -127,6 +127,29 @@ Output inverters joined by a cross-coupled pair bring it to 10.5 ps on the block
 (benches/phase_ls_design.sp). On the ring, where node_b comes from a tap inverter, the phase bench reads an
 even-odd split of 66 ps in the top band at the typical corner, so the complement tap needs matching.
 
+The shifter now compares its node against vmid and gives both outputs from one decision (doc/phase_ls.rst).
+Design runs on the ring with an ideal vc of 0.72 V (schematic):
+
+* With vmid in place of node_b in the old cell the delays were 590 to 760 ps and the even-odd error -103 ps,
+  because its standard-threshold PMOS mirrors carried about 1 uA. lvt mirrors and diodes, a small bleed on
+  each diode and twice the tail current bring the delays to 250 to 350 ps.
+* An lvt input pair never turns its vmid side off, since the tail cannot fall below the diode voltage; the
+  pair stays standard-threshold.
+* The even-odd error of the cell moves from -26 ps at -40 C to +19 ps at 100 C, and by about 10 ps per 0.1 V
+  of supply. It arises where the true and complement nodes compare the copied currents: the diode that turns
+  off decays through itself while the other is driven. More bleed narrows the spread from 70 to 40 ps and
+  then stops helping. A feed-forward capacitor from the input to the tail, and a cross-coupled pair across
+  the outputs, made it worse.
+* With mismatch switched on one device group at a time at the typical corner, the NMOS current copies give
+  12.2 ps of sigma, the diodes 5.9, the inverters 5.4, the mirrors 4.8 and the input pair 3.0: about 11%
+  current error in each small lvt copy, times the 110 ps slew of the compare nodes. Larger copies still left
+  11 to 14 ps, and resistor degeneration 18 to 21 ps. Voltage gain ahead of the single-ended conversion is
+  needed, not larger mirrors.
+
+The present cell misses its budget: 8 to 11 ps of systematic error of its own against 5 ps, a delay sigma of
+28 to 45 ps on the rising input against 13 ps at 3 sigma for ring and shifters together, and an output that
+overshoots to 1.945 V at the fast corner through the inverter's gate-drain capacitance. spacing stays open.
+
 Loop logic
 ----------
 
@@ -221,11 +244,57 @@ Divider
 Power-on reset
 --------------
 
-On a 10 us supply ramp at the slow corner rst_b rises 0.45 us before vdd reaches 1.71 V, because the
-detector's trip point falls from 1.60 V at the typical corner to 1.42 V at the slow one (dc sweeps of the
-detector). A longer delay alone cannot fix it without pushing the 1 us ramp past its target. A trip point with
-a small temperature coefficient, or a ramp-rate detector, is needed. It is open; the loop bench does not use
-the power-on reset, because it starts with the supply up.
+The first reset tripped at one pfet Vsg plus one nfet Vgs, 1.42 V at the slow corner and hot, so on a 10 us
+ramp rst_b rose 0.45 us before vdd reached 1.71 V. The reset now compares a kit-resistor divider of vdd
+against vref (doc/por.rst). Failures met while it was designed (benches/por_design.sp and design runs, all
+schematic):
+
+* With a vref that follows vdd in the bandgap's dropout range, vdd divided by 1.35 stood above vref for vdd
+  below about 1.2 V, and rst_b rose at 1.28 V on a 10 us ramp at the fast corner and 100 C. A comparator
+  against vref cannot tell a low vref from a high vdd. An absolute supply floor and a check on vref itself now
+  clear the release timer.
+* The first floor device tripped anywhere from 0.86 to 1.35 V, because its pull-up came from vref and it ran
+  in weak inversion. A kit-resistor pull-up and a narrow, long device near its zero temperature coefficient
+  point give 1.33 to 1.47 V.
+* The comparator was 17 mV late on a 10 us ramp while its first stage slewed a 17 fF gate; a smaller gain
+  device brings it to 4 mV.
+* rst_b followed vdd up to about 0.3 V at supplies below 0.45 V, through the Schmitt feedback and a leaking
+  output device. Longer feedback devices, a wider output device and small hold capacitors keep it below
+  0.11 V up to 0.9 V of supply.
+* The trip sat at 1.647 V with the real bandgap (1.22 V, not 1.20 V); the divider is now set for 1.218 V.
+  The falling trip was 1.48 to 1.51 V, where the bandgap already droops, so the hysteresis was cut to 80 mV.
+* The kit's high-value poly model has a voltage coefficient that let ngspice find operating points with the
+  divider at hundreds of volts. Decks set the divider's nodes to ground with .nodeset.
+* A vref that stays between 1.06 V and its final value is not detected: it moves the trip to 1.33 vref, down
+  to the supply floor. Catching it needs a second reference or a ready flag from the bandgap.
+
+Bandgap
+-------
+
+The bandgap (doc/bandgap.rst) gives 1.216 to 1.222 V over the three corners and -40 to 100 C, not the plan's
+1.2 V, because the kit's pnp model has its zero temperature slope there. The reset divider and the network's
+clamp are set for 1.22 V. A temperature sweep run after a transient in the same ngspice session returned a
+false operating point near 1.49 V, so its design bench runs the sweep first. The bandgap's operating point
+fails gmin stepping and is found by source stepping; decks that hold it skip gmin stepping
+(.option gminsteps=0), which cut the network bench from 525 s to 127 s with the same figures.
+
+Bandgap-referred network
+------------------------
+
+The network's rail and unit bias now come from vref (doc/vc_dac.rst). Failures met while it was designed
+(benches/dac_design.sp and design runs, schematic):
+
+* A unit-bias PMOS pair running from the rail with its well on vdd gave 4 uA instead of 16 uA: about 0.5 V of
+  reverse body bias raised its threshold to about 1 V against a 1.24 V rail. lvt devices with their well on
+  the rail fixed it.
+* An NMOS-input bias amplifier could not take a 0.735 V input and collapsed; its mirror on vdd also gave an
+  offset of 15 mV that followed the supply. A PMOS-input stage has 3 mV that does not follow it.
+* A kit resistor drawn with a multiplier simulates as one strip: R_L as ten parallel strips set vi to 0.07 V
+  at band 0. Resistors are now single strips, or strips in series.
+* The mismatch samples of the network were all equal, because the header's own seed was read first. The
+  seed must come before the header's include.
+* The band-0 level is 0.49 to 0.50 V of vc at every corner, and the ring does not run there at the fast
+  corner (design runs with an ideal vc). This stays open with the ring (range_low at the fast corner).
 
 Schematic sources
 -----------------

@@ -3,6 +3,7 @@
 REFERENCE_PERIOD = 20e-9
 FIRST_EDGE = 1e-9
 RESET_END = 10e-9
+ENABLE_AT = 1e-9      # the ring starts when its enable rises, after the operating point
 
 LOGIC_INPUTS = ["ref_clk", "mod_clk", "rst_b", "bb", "state0", "state1", "state2", "ratio0", "ratio1", "standby",
                 "preset_load", "preset_track", *(f"preset_band{k}" for k in range(5)), *(f"preset_code{k}" for k in range(14))]
@@ -95,7 +96,8 @@ def held_codes(names, levels, code, ratio, logic_prefix, out_prefix, vdd):
     The logic's outputs reset to band 0 and take the straps on its first clocked edge, about 60 ns in, and its
     modulator runs only once the fine word has crossed, while a bench that starts in lock has the network and
     ring at the preset from time 0. levels are those of the code's whole units; dither_b carries the
-    modulator's pattern of the code's word over the hold, so that the fine node keeps the preset's mean.
+    modulator's pattern of the code's word over the hold, so that the fine node keeps the preset's mean, and
+    ring_enable rises at ENABLE_AT, after the operating point.
     """
     end = hold_end(ratio)
     period = 8 / (50e6 * ratio)
@@ -108,7 +110,10 @@ def held_codes(names, levels, code, ratio, logic_prefix, out_prefix, vdd):
     text = " ".join(f"{t:.4e} {v:g}" for t, v in points)
     lines = [f"vhold hold_a 0 pwl(0 {vdd} {end:.4e} {vdd} {end + edge:.4e} 0)",
              f"vhold_dither hold_dither_a 0 pwl({text})",
-             "ahold_in [hold_a hold_dither_a] [hold hold_dither] hold_sense", "ahold_b hold hold_b hold_not",
+             f"vhold_enable hold_enable_a 0 pwl(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + edge:.3e} {vdd} {end:.4e} {vdd}"
+             f" {end + edge:.4e} 0)",
+             "ahold_in [hold_a hold_dither_a hold_enable_a] [hold hold_dither hold_enable] hold_sense",
+             "ahold_b hold hold_b hold_not",
              f".model hold_sense adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
              ".model hold_not d_inverter(rise_delay=1p fall_delay=1p)",
              ".model hold_or d_or(rise_delay=1p fall_delay=1p)", ".model hold_and d_and(rise_delay=1p fall_delay=1p)"]
@@ -119,6 +124,8 @@ def held_codes(names, levels, code, ratio, logic_prefix, out_prefix, vdd):
             lines += [f"ahold_logic_{name} [{logic_prefix}{name} hold_b] hold_logic_{name} hold_and",
                       f"ahold_shown_{name} [hold_dither hold] hold_shown_{name} hold_and",
                       f"ahold_{name} [hold_logic_{name} hold_shown_{name}] {out_prefix}{name} hold_or"]
+        elif name == "ring_enable":
+            lines.append(f"ahold_{name} [{logic_prefix}{name} hold_enable] {out_prefix}{name} hold_or")
         elif not name.startswith(("coarse", "fine")):
             lines.append(f"ahold_{name} {logic_prefix}{name} {out_prefix}{name} hold_buffer")
         elif levels[name]:

@@ -13,6 +13,7 @@ from pll.runner import Clock, RunError, run_ngspice
 GAIN_CODES = [(8, 8), (16, 8), (24, 8)]
 STRESSED_CELLS = {"ring_core", "phase_ls", "follower"}
 RATIOS = (4, 6, 8)
+SUPPLY_RANGE = (1.71, 1.89)
 # feedback periods at each band's top frequency in the divider sweep; the last ones are checked
 SEGMENT_PERIODS = 4
 CHECKED_PERIODS = 3
@@ -45,8 +46,8 @@ def worst_pair(devices):
     return worst, where
 
 
-def stress(time_axis, traces, devices, start):
-    inside = time_axis >= start
+def stress(time_axis, traces, devices, start, stop=np.inf):
+    inside = (time_axis >= start) & (time_axis <= stop)
     ground = np.zeros(inside.sum())
     waves = [(name, nets, [ground if net == "0" else traces[net][inside] for net in nets]) for name, nets in devices]
     return worst_pair(waves)
@@ -58,7 +59,7 @@ def point(folder, header, netlist, vdd, band, fine, name, nets=()):
     data = f"{name}.txt"
     saved = ["phase0", *nets]
     deck = transistor.oscillator_deck(folder, header, netlist, vdd, 4, transistor.control_levels(band, fine),
-                                      op_values, 0.5, 20e-12, transistor.RING_WINDOW[1], data,
+                                      op_values, 20e-12, transistor.RING_WINDOW[1], data,
                                       [f"v({net})" for net in saved])
     run_ngspice(deck, folder, name)
     t, traces = measure.read_columns(folder / data, saved)
@@ -185,6 +186,18 @@ def divider_sweep(folder, header, netlist, vdd, ratio, tops):
     return miscounted_segments(t, traces["phase0"], traces["fb"], vdd, ratio, segments)
 
 
+def supply_move(table, ends):
+    """Largest move of vi at fine 8 of any band between the supply range's ends, in that band's fine units."""
+    table = np.asarray(table, dtype=float)
+    units = (table[:, 15] - table[:, 0]) / 15
+    if np.any(units <= 0):
+        raise measure.MeasureError("a band's fine code does not raise vi")
+    low, high = (np.asarray(values, dtype=float) for values in ends)
+    moves = np.abs(high - low) / units
+    worst = int(np.argmax(moves))
+    return float(moves[worst]), worst
+
+
 def visited_bands(frequencies, ratio):
     """Bands that the search tries at this ratio, the band it keeps and the bands a hop reaches from it."""
     tried, kept = model.search_trials(lambda band: frequencies[band, 8], ratio)
@@ -203,6 +216,9 @@ def main():
         bottom = pool.submit(point, folder, header, netlist, vdd, 0, 0, "bottom")
         gains = {code: pool.submit(model_params.ring_run, folder, header, netlist, vdd, *code, f"gain_{code[0]}_{code[1]}")
                  for code in GAIN_CODES}
+        middle = [(band, 8, 0) for band in range(32)]
+        ends = [pool.submit(model_params.code_sweep, folder, header, netlist, middle, supply, f"supply_{supply:g}")
+                for supply in SUPPLY_RANGE]
         table = table_run.result()[0]
         f_top, t_top, traces_top = top.result()
         f_bottom = bottom.result()[0]
@@ -221,6 +237,7 @@ def main():
                   for ratio in RATIOS}
         miscounted = {ratio: [visited[ratio][index] for index in run.result()] for ratio, run in sweeps.items()}
 
+    move, moved_band = supply_move(table, [run.result() for run in ends])
     worst, where = stress(t_top, traces_top, devices, transistor.RING_WINDOW[0])
     overlap, pair = band_overlap(frequencies)
     bands = sorted(set(itertools.chain.from_iterable(miscounted.values())))
@@ -236,6 +253,8 @@ def main():
     print(f"stress_max_v = {worst:.6g}")
     print(f"overlap_min_pct = {overlap:.6g}")
     print(f"divider_errors = {len(bands)}")
+    print(f"* vi moves most in band {moved_band} over {SUPPLY_RANGE[0]} to {SUPPLY_RANGE[1]} V")
+    print(f"supply_move_units = {move:.6g}")
     # a ring that stops in the lowest band has no lowest frequency to give
     if f_bottom is None:
         print("* the ring does not oscillate in band 0, fine code 0, so fmin_mhz is not given")

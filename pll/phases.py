@@ -47,14 +47,14 @@ def main():
     def log(text):
         print(f"* {text}", flush=True)
 
-    band, code, _, vc_start, _ = transistor_loop.preset(folder, header, netlist, vdd, RATIO, log)
+    band, code, _, _ = transistor_loop.preset(folder, header, netlist, vdd, RATIO, log)
     fine = min(int(round(code / 1024)), 15)
     log(f"phases read at band {band}, fine {fine}")
     op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], "phases_op")[0]
     names = [f"phase{k}" for k in range(10)]
     data = "phases.txt"
     deck = transistor.oscillator_deck(folder, header, netlist, vdd, RATIO, transistor.control_levels(band, fine),
-                                      op_values, vc_start, 10e-12, transistor.RING_WINDOW[1], data,
+                                      op_values, 10e-12, transistor.RING_WINDOW[1], data,
                                       [f"v({name})" for name in names])
     run_ngspice(deck, folder, "phases")
     t, traces = measure.read_columns(folder / data, names)

@@ -13,11 +13,11 @@ TOGGLE = 200e-9
 EARLY, LATE = 5e-9, 300e-9
 
 
-def deck(folder, header, netlist, vdd, op_values, toggle, data, band, fine, stop, vc_start):
+def deck(folder, header, netlist, vdd, op_values, toggle, data, band, fine, stop):
     kit = spicefiles.missing_kit_cells(netlist.read_text(), "xdrive a bb_n 0 0 vdd vdd bb sky130_fd_sc_hd__inv_2")
     transistor.write_once(folder / "prop_kit_cells.spice", kit)
     edge = f"pwl(0 {vdd} {toggle:.4e} {vdd} {toggle + 100e-12:.4e} 0)" if toggle else f"dc {vdd}"
-    lines = transistor.ring_side("proportional step", header, netlist, vdd, band, fine, op_values, vc_start,
+    lines = transistor.ring_side("proportional step", header, netlist, vdd, band, fine, op_values,
                                  ["prop_kit_cells.spice"])
     # bb falls at the toggle, so the tracking pair goes from both units on to none
     lines += [f"vbb bb_source 0 {edge}", "rbb bb_source bb_in 100",
@@ -46,14 +46,14 @@ def cycle_mean(t, v, edges, centre, cycles):
     return float(np.trapezoid(np.interp(times, t, v), times) / (stop - start))
 
 
-def steps(folder, header, netlist, vdd, op_values, name, delays, toggle=TOGGLE, band=BAND, fine=FINE, vc_start=0.6):
+def steps(folder, header, netlist, vdd, op_values, name, delays, toggle=TOGGLE, band=BAND, fine=FINE):
     """vc of a toggled run minus vc of a still run, averaged over whole ring cycles at each (delay, cycles)."""
     # room for half the averaged cycles after each centre, at 5 ns a cycle (200 MHz), and 10 ns more
     stop = toggle + max(delay + cycles / 2 * 5e-9 for delay, cycles in delays) + 10e-9
 
     def one(toggled, run):
         data = f"{run}.txt"
-        run_ngspice(deck(folder, header, netlist, vdd, op_values, toggled, data, band, fine, stop, vc_start), folder, run)
+        run_ngspice(deck(folder, header, netlist, vdd, op_values, toggled, data, band, fine, stop), folder, run)
         return measure.read_columns(folder / data, ["vc", "node0"])
 
     with ThreadPoolExecutor(2) as pool:

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 HI = [f"coarse_hi_b{k}" for k in range(3)]
 LO = [f"coarse_lo_b{k}" for k in range(7)]
 FINE = [f"fine_b{k}" for k in range(15)]
-CONTROLS = [*HI, *LO, *FINE, "dither_b", "bypass", "gear0", "gear1", "div_rst_b"]
+CONTROLS = [*HI, *LO, *FINE, "dither_b", "bypass", "gear0", "gear1", "div_rst_b", "ring_enable"]
 SENSED = ["ref_clk", "mod_clk", "bb", "state0", "state1", "state2", "rst_b"]
 PHASES = [f"phase{k}" for k in range(10)]
 GEAR_REST = 3
@@ -30,7 +30,7 @@ def core_instance():
     return "\n".join(lines)
 
 
-def control_levels(band, fine, dither=0, bypass=1, gear=GEAR_REST, div_run=1):
+def control_levels(band, fine, dither=0, bypass=1, gear=GEAR_REST, div_run=1, enable=1):
     """Logic levels of the control inputs for static codes (active-low units)."""
     levels = {}
     for k in range(3):
@@ -43,6 +43,7 @@ def control_levels(band, fine, dither=0, bypass=1, gear=GEAR_REST, div_run=1):
     levels["bypass"] = bypass
     levels["gear0"], levels["gear1"] = gear & 1, gear >> 1
     levels["div_rst_b"] = div_run
+    levels["ring_enable"] = enable
     return levels
 
 
@@ -72,10 +73,11 @@ def dac_op_deck(folder, header, netlist, vdd, points):
     netlist_text = netlist.read_text()
     kit = spicefiles.missing_kit_cells(netlist_text)
     write_once(folder / "dac_kit_cells.spice", kit)
-    ports = ["vdd", "0", "vi", *HI, *LO, *FINE, "dither_b", "bypass"]
+    ports = ["vdd", "0", "vref", "vi", *HI, *LO, *FINE, "dither_b", "bypass"]
     first = control_levels(*points[0])
+    # the bandgap's op fails gmin stepping and only source stepping finds it, so gmin stepping is skipped
     lines = ["vc_dac operating points", f'.include "{header}"', f'.include "{netlist}"', '.include "dac_kit_cells.spice"',
-             f"vsupply vdd 0 {vdd}"]
+             ".option gminsteps=0", f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
     lines += [f"v{name} {name} 0 {vdd * first[name]}" for name in [*HI, *LO, *FINE, "dither_b", "bypass"]]
     lines.append("xdac " + " ".join(ports) + " vc_dac")
     lines += [".control", "set num_threads=1"]
@@ -122,14 +124,27 @@ def dac_operating_points(folder, header, netlist, vdd, points, name):
     return parse_op_prints((folder / f"{name}.log").read_text(), points, vdd)
 
 
+# the kit's high-value poly has a voltage coefficient that lets the op settle with the reset divider at
+# hundreds of volts, so its nodes start from ground
+POR_NODESETS = [".nodeset v(xcore.xpor.top)=0 v(xcore.xpor.sense)=0 v(xcore.xpor.floor_tap)=0"]
+
+
+def enable_source(name, node, vdd):
+    """ring_enable low for the operating point and raised at ENABLE_AT, which starts the ring."""
+    start = loopdeck.ENABLE_AT
+    return f"{name} {node} 0 pwl(0 0 {start:.3e} 0 {start + 0.1e-9:.3e} {vdd})"
+
+
 def _common(title, folder, header, netlist, vdd, ratio):
-    return [title, includes(folder, header, netlist), ".option method=trap klu",
-            f"vsupply vdd 0 {vdd}", ratio_sources(vdd, ratio), core_instance()]
+    return [title, includes(folder, header, netlist), ".option method=trap klu gminsteps=0",
+            f"vsupply vdd 0 {vdd}", ratio_sources(vdd, ratio), core_instance(), *POR_NODESETS]
 
 
 def initial_conditions(op_values, prefix="xcore.xvc_dac.", nodes=("vi",)):
-    """.ic lines for the network's inner nodes and the named core nodes from operating point values."""
+    """.ic lines for the network's inner nodes and the named core nodes from operating point values, or none."""
     lines = []
+    if op_values is None:
+        return lines
     for name, volts in sorted(op_values.items()):
         if name.startswith("xdac."):
             lines.append(f".ic v({prefix}{name[len('xdac.'):]})={volts:.6g}")
@@ -157,14 +172,17 @@ def transient(step, stop, data_file, vectors):
             f"wrdata {data_file} {listed}", ".endc", ".end"]
 
 
-def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, vc_start, step, stop, data_file,
+def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, step, stop, data_file,
                     vectors=OSCILLATOR_TRACES):
     """pll_core with static codes, to read the oscillator frequency at one point."""
     lines = _common("oscillator at static codes", folder, header, netlist, vdd, ratio)
     lines.append("vref ref_in 0 0")
-    lines += [f"v{name}_in {name}_in 0 {vdd * level}" for name, level in levels.items()]
+    lines += [f"v{name}_in {name}_in 0 {vdd * level}" for name, level in levels.items() if name != "ring_enable"]
+    if levels["ring_enable"]:
+        lines.append(enable_source("vring_enable_in", "ring_enable_in", vdd))
+    else:
+        lines.append("vring_enable_in ring_enable_in 0 0")
     lines += initial_conditions(op_values)
-    lines += ring_start(vc_start)
     lines += transient(step, stop, data_file, vectors)
     return "\n".join(lines) + "\n"
 
@@ -172,7 +190,7 @@ def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, vc_s
 TRACES = ["ref", "fb", "lock", "gear0", "gear1", "bb", "vc", "vi", "supply", "bypass", "phase0"]
 
 
-def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, op_values, vc_start, step, stop, data_file, track=False):
+def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, op_values, step, stop, data_file, track=False):
     """The closed loop: pll_core on transistors, the logic through d_cosim from preset codes."""
     lines = _common("closed loop on transistors", folder, header, netlist, vdd, ratio)
     lines.append(loopdeck.reference_source("vref", "ref_source", edges, high=vdd, edge=1e-9))
@@ -199,43 +217,25 @@ def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, o
     lines.append(f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)")
     lines.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)")
     lines += initial_conditions(op_values)
-    lines += ring_start(vc_start)
     lines += transient(step, stop, data_file, ["v(ref_clk)", "v(fb)", "v(lock_a)", "v(gear0_a)", "v(gear1_a)", "v(bb)",
                                                "v(vc)", "v(vi)", "i(vsupply)", "v(bypass_a)", "v(phase0)"])
     return "\n".join(lines) + "\n"
 
 
-def ring_side(title, header, netlist, vdd, band, fine, op_values, vc_start, includes=()):
-    """Deck lines of the core's ring side at static codes: network, follower, ring and the five level shifters.
-
-    op_values are the network's operating point at these codes; vc_start puts the ring in one phase of its cycle.
+def ring_side(title, header, netlist, vdd, band, fine, op_values, includes=()):
+    """Deck lines of the core's ring side at static codes: bandgap, network, follower, ring and the five level
+    shifters, the ring enabled at loopdeck.ENABLE_AT. op_values are the network's operating point at these codes.
     """
     levels = control_levels(band, fine)
     dac_inputs = [*HI, *LO, *FINE, "dither_b", "bypass"]
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', *(f'.include "{name}"' for name in includes),
              f'.include "{ROOT / "spice/ring_core.spice"}"', f'.include "{ROOT / "spice/pll_core.spice"}"',
-             ".option method=trap", f"vsupply vdd 0 {vdd}"]
+             ".option method=trap gminsteps=0", f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
     lines += [f"v{name} {name} 0 {vdd * levels[name]}" for name in dac_inputs]
-    lines.append("xvc_dac vdd 0 vi " + " ".join(dac_inputs) + " vc_dac")
+    lines.append("xvc_dac vdd 0 vref vi " + " ".join(dac_inputs) + " vc_dac")
     lines.append("xfollower vdd vi vc 0 follower")
-    lines.append("xring vc vdd 0 node0 node1 node2 node3 node4 node_b0 node_b1 node_b2 node_b3 node_b4 ring_core")
-    lines += [f"xphase_ls{k} node{k} node_b{k} out{k} out_b{k} vc vdd 0 phase_ls" for k in range(5)]
+    lines.append(enable_source("venable", "enable", vdd))
+    lines.append("xring vc enable vdd 0 node0 node1 node2 node3 node4 vmid ring_core")
+    lines += [f"xphase_ls{k} node{k} vmid out{k} out_b{k} vc vdd 0 phase_ls" for k in range(5)]
     lines += initial_conditions(op_values, prefix="xvc_dac.")
-    lines += ring_start(vc_start, prefix="xring", nets="")
     return lines
-
-
-def ring_start(vc, prefix="xcore.xring", nets="xcore"):
-    """.ic lines that put the ring in one phase of its cycle.
-
-    The ring has no start circuit yet and stays at its dc point when vc ramps, so every deck starts it here.
-    """
-    values = []
-    for k in range(5):
-        cell = f"{prefix}.x{k}"
-        node = f"{nets}.node{k}" if nets else f"node{k}"
-        if k % 2 == 0:
-            values += [(node, 2 * vc), (f"{cell}.nop", vc), (f"{cell}.non", vc), (f"{cell}.nbp", 2 * vc), (f"{cell}.nbn", 0.0)]
-        else:
-            values += [(node, -vc), (f"{cell}.nop", 0.0), (f"{cell}.non", 0.0), (f"{cell}.nbp", vc), (f"{cell}.nbn", -vc)]
-    return [f".ic v({node})={volts:.4g}" for node, volts in values]

@@ -21,10 +21,10 @@ def _op_table(folder, header, netlist, vdd, points):
     return dict(zip(points, values))
 
 
-def _oscillator(folder, header, netlist, vdd, ratio, band, fine, op_values, vc_guess, name):
+def _oscillator(folder, header, netlist, vdd, ratio, band, fine, op_values, name):
     data = f"{name}.txt"
     deck = transistor.oscillator_deck(folder, header, netlist, vdd, ratio, transistor.control_levels(band, fine),
-                                      op_values, vc_guess, 20e-12, SETTLE_WINDOW[1], data)
+                                      op_values, 20e-12, SETTLE_WINDOW[1], data)
     run_ngspice(deck, folder, name)
     t, traces = measure.read_columns(folder / data, ["phase0", "fb", "vc", "vi", "supply"])
     rising = measure.edges(t, traces["phase0"], vdd / 2)
@@ -74,8 +74,8 @@ def preset(folder, header, netlist, vdd, ratio, log):
 
     upper, lower = (31, 8), (23, 8)
     with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(_oscillator, folder, header, netlist, vdd, ratio, *where, table[(*where, 0)], guess, name)
-                for where, guess, name in ((upper, 0.8, "osc_upper"), (lower, 0.7, "osc_lower"))]
+        runs = [pool.submit(_oscillator, folder, header, netlist, vdd, ratio, *where, table[(*where, 0)], name)
+                for where, name in ((upper, "osc_upper"), (lower, "osc_lower"))]
         (f_upper, vc_upper), (f_lower, vc_lower) = (run.result() for run in runs)
     log(f"oscillator: band 31 fine 8 {f_upper / 1e6:.2f} MHz at vc {vc_upper:.4f} V, band 23 fine 8 {f_lower / 1e6:.2f} MHz at vc {vc_lower:.4f} V")
     slope = (f_upper - f_lower) / (vi(*upper) - vi(*lower))
@@ -92,9 +92,7 @@ def preset(folder, header, netlist, vdd, ratio, log):
 
     band, fine = choose(vi(*upper) + (target - f_upper) / slope)
     middle = (band, min(max(int(round(fine)), 0), 15))
-    f_middle, vc_middle = _oscillator(folder, header, netlist, vdd, ratio, *middle, point(*middle),
-                                      vc_lower + (vc_upper - vc_lower) * (vi(*middle) - vi(*lower)) / (vi(*upper) - vi(*lower)),
-                                      "osc_middle")
+    f_middle, vc_middle = _oscillator(folder, header, netlist, vdd, ratio, *middle, point(*middle), "osc_middle")
     log(f"oscillator: band {middle[0]} fine {middle[1]} {f_middle / 1e6:.2f} MHz at vc {vc_middle:.4f} V")
     near = (f_upper, vi(*upper), vc_upper) if abs(f_upper - target) < abs(f_lower - target) else (f_lower, vi(*lower), vc_lower)
     local = (near[0] - f_middle) / (near[1] - vi(*middle))
@@ -107,20 +105,19 @@ def preset(folder, header, netlist, vdd, ratio, log):
     code = int(round(fine * 1024))
     whole, share = code >> 10, (code & 1023) / 1024
     start = _interpolated(point(band, whole), point(band, whole + 1), share)
-    vc_start = vc_middle + (near[2] - vc_middle) * (vi_target - vi(*middle)) / (near[1] - vi(*middle))
     unit = local * (vi(band, 15) - vi(band, 0)) / 15
     figures = {"preset_band": band, "preset_fine": code / 1024, "fine_unit_pct": 100 * unit / target,
                "f_top_mhz": f_upper / 1e6, "kvco_hz_per_v": (near[0] - f_middle) / (near[2] - vc_middle)}
-    return band, code, start, vc_start, figures
+    return band, code, start, figures
 
 
-def tracking_step(folder, header, netlist, vdd, band, code, op_values, vc_start):
+def tracking_step(folder, header, netlist, vdd, band, code, op_values):
     """vc step of the tracking pair 5 ns after bb falls, from a toggled and a still run of the core's ring side.
 
     The ring settles within about 30 ns of its start, so the toggle comes at 60 ns.
     """
     return propstep.steps(folder, header, netlist, vdd, op_values, "step", [(propstep.EARLY, 1)], toggle=60e-9,
-                          band=band, fine=code >> 10, vc_start=vc_start)[0]
+                          band=band, fine=code >> 10)[0]
 
 
 def fitted_gains(target, band, code, unit_hz, step_fraction):
@@ -174,12 +171,12 @@ def run(ratio, stop):
     def log(text):
         print(f"* {text}", flush=True)
 
-    band, code, start, vc_start, figures = preset(folder, header, netlist, vdd, ratio, log)
+    band, code, start, figures = preset(folder, header, netlist, vdd, ratio, log)
     target = 50e6 * ratio
     log(f"preset band {band} code {code / 1024:.4f} (fine unit {figures['fine_unit_pct']:.3f}% of f)")
 
     # the tracking pair's step, read on transistors, and the gain of vc into frequency from the preset runs
-    step_vc = abs(tracking_step(folder, header, netlist, vdd, band, code, start, vc_start)) / 2
+    step_vc = abs(tracking_step(folder, header, netlist, vdd, band, code, start)) / 2
     gain = figures.pop("kvco_hz_per_v")
     figures["prop_track_pct"] = 100 * step_vc * gain / target
     log(f"tracking pair moves vc by {step_vc * 1e6:.1f} uV a unit, {figures['prop_track_pct']:.4f}% of f")
@@ -202,14 +199,14 @@ def run(ratio, stop):
     release_edge = TRACK_RELEASE_EDGE
     probe_edges = loopdeck.reference_edges(release_edge + 4)
     cpu = run_ngspice(transistor.loop_deck(folder, header, netlist, vdd, ratio, library, band, code, probe_edges,
-                                           start, vc_start, step, probe_edges[-1], data, track=True), folder, "probe")
+                                           start, step, probe_edges[-1], data, track=True), folder, "probe")
     t, traces = measure.read_columns(folder / data, transistor.TRACES)
     sensed = measure.edges(t, traces["ref"], vdd / 2)
     delay = float(np.median(sensed[:release_edge] - np.asarray(probe_edges[:release_edge])))
     shift = aligned_shift(measure.edges(t, traces["fb"], vdd / 2), release_edge, TRACK_START_ERROR, delay)
     edges = loopdeck.reference_edges(release_edge + 2 + CHECK_CYCLES, release_edge, shift)
     cpu += run_ngspice(transistor.loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges,
-                                            start, vc_start, step, edges[-1] + loopdeck.REFERENCE_PERIOD / 2, data,
+                                            start, step, edges[-1] + loopdeck.REFERENCE_PERIOD / 2, data,
                                             track=True), folder, "lock")
     t, traces = measure.read_columns(folder / data, transistor.TRACES)
     release = loopdeck.reference_edges(release_edge + 1)[-1]

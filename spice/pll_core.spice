@@ -2,14 +2,15 @@
 + coarse_hi_b0_in coarse_hi_b1_in coarse_hi_b2_in coarse_lo_b0_in coarse_lo_b1_in coarse_lo_b2_in coarse_lo_b3_in coarse_lo_b4_in
 + coarse_lo_b5_in coarse_lo_b6_in fine_b0_in fine_b1_in fine_b2_in fine_b3_in fine_b4_in fine_b5_in
 + fine_b6_in fine_b7_in fine_b8_in fine_b9_in fine_b10_in fine_b11_in fine_b12_in fine_b13_in
-+ fine_b14_in dither_b_in bypass_in gear0_in gear1_in div_rst_b_in ref_clk mod_clk
++ fine_b14_in dither_b_in bypass_in gear0_in gear1_in div_rst_b_in ring_enable_in ref_clk mod_clk
 + bb state0 state1 state2 rst_b phase0 phase1 phase2
 + phase3 phase4 phase5 phase6 phase7 phase8 phase9 vi
 + vc fb
 
-* reference and reset
+* reference, bandgap and reset
 xref_buf ref_in ref_clk vdd vss ref_buf
-xpor vdd rst_b vss por
+xbandgap vdd vss vref bandgap
+xpor vdd vref rst_b vss por
 
 * logic outputs reach the analog blocks through kit buffers
 xbuf_coarse_hi_b0 coarse_hi_b0_in vss vss vdd vdd coarse_hi_b0 sky130_fd_sc_hd__buf_2
@@ -42,22 +43,23 @@ xbuf_bypass bypass_in vss vss vdd vdd bypass sky130_fd_sc_hd__buf_2
 xbuf_gear0 gear0_in vss vss vdd vdd gear0 sky130_fd_sc_hd__buf_2
 xbuf_gear1 gear1_in vss vss vdd vdd gear1 sky130_fd_sc_hd__buf_2
 xbuf_div_rst_b div_rst_b_in vss vss vdd vdd div_rst_b sky130_fd_sc_hd__buf_2
+xbuf_ring_enable ring_enable_in vss vss vdd vdd ring_enable sky130_fd_sc_hd__buf_2
 
 * tuning
-xvc_dac vdd vss vi coarse_hi_b0 coarse_hi_b1 coarse_hi_b2 coarse_lo_b0 coarse_lo_b1
+xvc_dac vdd vss vref vi coarse_hi_b0 coarse_hi_b1 coarse_hi_b2 coarse_lo_b0 coarse_lo_b1
 + coarse_lo_b2 coarse_lo_b3 coarse_lo_b4 coarse_lo_b5 coarse_lo_b6 fine_b0 fine_b1 fine_b2 fine_b3 fine_b4
 + fine_b5 fine_b6 fine_b7 fine_b8 fine_b9 fine_b10 fine_b11 fine_b12 fine_b13 fine_b14
 + dither_b bypass vc_dac
 xfollower vdd vi vc vss follower
 xprop vdd vc bb bb_b gear0 gear1 vss prop
 
-* ring and phases: node k rises at k/10 of a period for even k, node k complement for odd k
-xring vc vdd vss node0 node1 node2 node3 node4 node_b0 node_b1 node_b2 node_b3 node_b4 ring_core
-xphase_ls0 node0 node_b0 phase0 phase5 vc vdd vss phase_ls
-xphase_ls1 node1 node_b1 phase6 phase1 vc vdd vss phase_ls
-xphase_ls2 node2 node_b2 phase2 phase7 vc vdd vss phase_ls
-xphase_ls3 node3 node_b3 phase8 phase3 vc vdd vss phase_ls
-xphase_ls4 node4 node_b4 phase4 phase9 vc vdd vss phase_ls
+* ring and phases: node k rises at k/10 of a period for even k, falls there for odd k
+xring vc ring_enable vdd vss node0 node1 node2 node3 node4 vmid ring_core
+xphase_ls0 node0 vmid phase0 phase5 vc vdd vss phase_ls
+xphase_ls1 node1 vmid phase6 phase1 vc vdd vss phase_ls
+xphase_ls2 node2 vmid phase2 phase7 vc vdd vss phase_ls
+xphase_ls3 node3 vmid phase8 phase3 vc vdd vss phase_ls
+xphase_ls4 node4 vmid phase4 phase9 vc vdd vss phase_ls
 
 * divider on phase0, dummies on the other phases
 xdiv_tspc phase0 div_rst_b tspc_q tspc_qb vdd vss div_tspc

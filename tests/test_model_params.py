@@ -59,6 +59,17 @@ def test_read_sweep_checks_its_points(tmp_path):
         model_params.read_sweep(tmp_path / "missing.txt", 2)
 
 
+def test_read_sweep_keeps_the_whole_indices_of_quarter_steps(tmp_path):
+    path = tmp_path / "sweep.txt"
+    index = np.arange(0, 3.01, 0.25)
+    np.savetxt(path, np.column_stack([index, 1.0 + index / 10]))
+    assert model_params.read_sweep(path, 4) == pytest.approx([1.0, 1.1, 1.2, 1.3])
+    # a sweep that stopped between two whole indices misses the last point
+    np.savetxt(path, np.column_stack([index[:-2], 1.0 + index[:-2] / 10]))
+    with pytest.raises(MeasureError):
+        model_params.read_sweep(path, 4)
+
+
 def ring(frequency, vc, stop=100e-9, step=5e-12, ripple=0.02):
     time = np.arange(0, stop, step)
     phase = (time * frequency) % 1.0

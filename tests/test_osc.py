@@ -124,3 +124,37 @@ def test_visited_bands_follow_the_search_and_its_hops():
     # 200 MHz at band 0 rising 10 MHz a band: at ratio 8 the search keeps band 20, the last below 406.25 MHz
     frequencies = np.array([[200e6 + 10e6 * band] * 16 for band in range(32)])
     assert osc.visited_bands(frequencies, 8) == [16, 19, 20, 21, 22, 24]
+
+
+def ring_wave(start, grow, period=4e-9, stop=150e-9):
+    # a node that starts at start and reaches its full 1 V swing over grow seconds
+    t = np.arange(0, stop, 20e-12)
+    envelope = np.clip((t - start) / grow, 0, 1)
+    return t, 0.5 + 0.5 * envelope * np.sin(2 * np.pi * (t - start) / period)
+
+
+def test_full_swing_time_is_the_latest_node():
+    from pll import start
+    t, fast = ring_wave(1e-9, 4e-9)
+    _, slow = ring_wave(1e-9, 12e-9)
+    found = start.full_swing_time(t, {"a": fast, "b": slow}, ["a", "b"], 1e-9)
+    assert 10e-9 < found < 16.5e-9
+    assert start.full_swing_time(t, {"a": fast}, ["a"], 1e-9) < found
+
+
+def test_a_node_that_stays_still_fails():
+    from pll import start
+    t = np.arange(0, 150e-9, 20e-12)
+    with pytest.raises(measure.MeasureError):
+        start.full_swing_time(t, {"a": np.full_like(t, 0.3)}, ["a"], 1e-9)
+
+
+@pytest.mark.parametrize("band", [0, 3])
+def test_supply_move_in_fine_units_in_either_place(band):
+    table = band_table(unit=1e-3)
+    low = table[:, 8].copy()
+    high = low + 0.5e-3
+    high[band] += 2e-3
+    move, where = osc.supply_move(table, [low, high])
+    assert where == band
+    assert move == pytest.approx(2.5)

@@ -5,96 +5,274 @@ V {}
 S {}
 E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {lab_pin.sym} -400 0 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {opin.sym} -400 40 0 0 {name=p3 lab=rst_b}
-C {lab_pin.sym} -400 40 0 0 {name=l4 sig_type=std_logic lab=rst_b}
-C {iopin.sym} -400 80 0 0 {name=p5 lab=vss}
-C {lab_pin.sym} -400 80 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {supply level detector} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=Mdiode L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -10 0 0 {name=l7 sig_type=std_logic lab=sense}
-C {lab_pin.sym} -20 -40 0 0 {name=l8 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 20 -70 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -40 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {one pfet drop plus Mdetect sets the trip} 40 -4 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 160 0 0 {name=Rsense L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 130 0 0 {name=l11 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 0 190 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 160 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {long xhigh_po for a small sense current} 40 196 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 160 0 0 {name=Mdetect L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 260 130 0 0 {name=l14 sig_type=std_logic lab=low_b}
-C {lab_pin.sym} 220 160 0 0 {name=l15 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 260 190 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 160 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 -40 0 0 {name=Rpullup L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 240 -70 0 0 {name=l18 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 -10 0 0 {name=l19 sig_type=std_logic lab=low_b}
-C {lab_pin.sym} 220 -40 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {long xhigh_po, sets most of the static current} 280 -4 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -40 0 0 {name=Mena L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 500 -10 0 0 {name=l21 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 460 -40 0 0 {name=l22 sig_type=std_logic lab=low_b}
-C {lab_pin.sym} 500 -70 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 -40 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {long, limits crowbar on the slow low_b edge} 520 -4 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 100 0 0 {name=Mena_n L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 500 70 0 0 {name=l25 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 460 100 0 0 {name=l26 sig_type=std_logic lab=low_b}
-C {lab_pin.sym} 500 130 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 100 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {release delay} 720 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -40 0 0 {name=Rdelay L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 720 -70 0 0 {name=l29 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 720 -10 0 0 {name=l30 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 700 -40 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {sets the release delay with Mcap} 760 -4 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 160 0 0 {name=Mcap L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 740 130 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 160 0 0 {name=l33 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 740 190 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 160 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {mos capacitor, 100 um2 of gate} 760 196 0 0 0.2 0.2 {}
-T {schmitt and output} 1000 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=Mp_top L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 -10 0 0 {name=l36 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 980 -40 0 0 {name=l37 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 1020 -70 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 -40 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=Mp_bot L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 130 0 0 {name=l40 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 980 100 0 0 {name=l41 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 1020 70 0 0 {name=l42 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1020 100 0 0 {name=l43 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 240 0 0 {name=Mn_top L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 210 0 0 {name=l44 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 980 240 0 0 {name=l45 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 1020 270 0 0 {name=l46 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1020 240 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 380 0 0 {name=Mn_bot L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 350 0 0 {name=l48 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 980 380 0 0 {name=l49 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 1020 410 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 380 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 100 0 0 {name=Mp_fb L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1260 130 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 100 0 0 {name=l53 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1260 70 0 0 {name=l54 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1260 100 0 0 {name=l55 sig_type=std_logic lab=vdd}
-T {strong feedback, wide hysteresis on the slow ramp} 1280 136 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 240 0 0 {name=Mn_fb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1260 210 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 240 0 0 {name=l57 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1260 270 0 0 {name=l58 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1260 240 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -40 0 0 {name=Mout_p L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 -10 0 0 {name=l60 sig_type=std_logic lab=rst_b}
-C {lab_pin.sym} 1480 -40 0 0 {name=l61 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1520 -70 0 0 {name=l62 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1520 -40 0 0 {name=l63 sig_type=std_logic lab=vdd}
-T {drives the logic reset buffer} 1540 -4 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=Mout_n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 70 0 0 {name=l64 sig_type=std_logic lab=rst_b}
-C {lab_pin.sym} 1480 100 0 0 {name=l65 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1520 130 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 100 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -400 0 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=vref}
+C {lab_pin.sym} -400 40 0 0 {name=l2 sig_type=std_logic lab=vref}
+C {opin.sym} -400 80 0 0 {name=p3 lab=rst_b}
+C {lab_pin.sym} -400 80 0 0 {name=l3 sig_type=std_logic lab=rst_b}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=vss}
+C {lab_pin.sym} -400 120 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {divider} 0 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 0 0 0 {name=Rhys L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 30 0 0 {name=l6 sig_type=std_logic lab=top}
+C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=vss}
+T {shorted after release, about 80 mV of hysteresis} 40 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 160 0 0 {name=Rtop L=108 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 130 0 0 {name=l8 sig_type=std_logic lab=top}
+C {lab_pin.sym} 0 190 0 0 {name=l9 sig_type=std_logic lab=sense}
+C {lab_pin.sym} -20 160 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {with Rhys, rising trip at 1.33 vref} 40 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 320 0 0 {name=Rbot L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 290 0 0 {name=l11 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 0 350 0 0 {name=l12 sig_type=std_logic lab=floor_tap}
+C {lab_pin.sym} -20 320 0 0 {name=l13 sig_type=std_logic lab=vss}
+T {0.45 uA in the divider at 1.8 V} 40 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 480 0 0 {name=Rlow L=300 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 450 0 0 {name=l14 sig_type=std_logic lab=floor_tap}
+C {lab_pin.sym} 0 510 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 480 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {floor tap at 0.56 vdd} 40 516 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=Mhys L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 610 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 20 670 0 0 {name=l19 sig_type=std_logic lab=top}
+C {lab_pin.sym} 20 640 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {on resistance far below Rhys} 40 676 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Cdiv_top W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 830 0 0 {name=l22 sig_type=std_logic lab=sense}
+T {with Cdiv_bot, same ratio as the resistors} 40 836 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=Cdiv_bot W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 0 930 0 0 {name=l23 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 0 990 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {swamps the input gate, fast ramps trip at the dc level} 40 996 0 0 0.2 0.2 {}
+T {bias from vref} 720 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=Mbias L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 740 -30 0 0 {name=l25 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 700 0 0 0 {name=l26 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 740 30 0 0 {name=l27 sig_type=std_logic lab=bias_source}
+C {lab_pin.sym} 740 0 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {current follows vref less about 0.7 V} 760 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 160 0 0 {name=Rbias L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 130 0 0 {name=l29 sig_type=std_logic lab=bias_source}
+C {lab_pin.sym} 720 190 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 160 0 0 {name=l31 sig_type=std_logic lab=vss}
+T {about 0.2 uA at vref 1.2 V} 760 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 320 0 0 {name=Mbias_p L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 740 290 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 320 0 0 {name=l33 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 740 350 0 0 {name=l34 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 740 320 0 0 {name=l35 sig_type=std_logic lab=vdd}
+T {lvt, low vsg for headroom near 1 V} 760 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 480 0 0 {name=Mbias_copy L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 740 450 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 480 0 0 {name=l37 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 740 510 0 0 {name=l38 sig_type=std_logic lab=bias_n}
+C {lab_pin.sym} 740 480 0 0 {name=l39 sig_type=std_logic lab=vdd}
+T {same size as Mbias_p} 760 516 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=Mbias_n L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 740 610 0 0 {name=l40 sig_type=std_logic lab=bias_n}
+C {lab_pin.sym} 700 640 0 0 {name=l41 sig_type=std_logic lab=bias_n}
+C {lab_pin.sym} 740 670 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 640 0 0 {name=l43 sig_type=std_logic lab=vss}
+T {long for mirror accuracy} 760 676 0 0 0.2 0.2 {}
+T {supply floor and vref check} 1440 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=Mvalid L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1460 -30 0 0 {name=l44 sig_type=std_logic lab=under}
+C {lab_pin.sym} 1420 0 0 0 {name=l45 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1460 30 0 0 {name=l46 sig_type=std_logic lab=valid_source}
+C {lab_pin.sym} 1460 0 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {longer than Mfloor, conducts above vref 1.0 V} 1480 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 160 0 0 {name=Mfloor L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1460 130 0 0 {name=l48 sig_type=std_logic lab=valid_source}
+C {lab_pin.sym} 1420 160 0 0 {name=l49 sig_type=std_logic lab=floor_tap}
+C {lab_pin.sym} 1460 190 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 160 0 0 {name=l51 sig_type=std_logic lab=vss}
+T {narrow and long, runs near its zero tc point} 1480 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 320 0 0 {name=Rfloor L=310 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 290 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 350 0 0 {name=l53 sig_type=std_logic lab=under}
+C {lab_pin.sym} 1420 320 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {0.3 uA at the floor, sets the density of Mfloor} 1480 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 480 0 0 {name=Mfloor_hold L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1460 450 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 480 0 0 {name=l56 sig_type=std_logic lab=under}
+C {lab_pin.sym} 1460 510 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 480 0 0 {name=l58 sig_type=std_logic lab=vdd}
+T {holds under at vdd during the ramp} 1480 516 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 640 0 0 {name=Mabove_p L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1460 610 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 640 0 0 {name=l60 sig_type=std_logic lab=under}
+C {lab_pin.sym} 1460 670 0 0 {name=l61 sig_type=std_logic lab=above}
+C {lab_pin.sym} 1460 640 0 0 {name=l62 sig_type=std_logic lab=vdd}
+T {long, small crowbar on the slow under edge} 1480 676 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 800 0 0 {name=Mabove_n L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1460 770 0 0 {name=l63 sig_type=std_logic lab=above}
+C {lab_pin.sym} 1420 800 0 0 {name=l64 sig_type=std_logic lab=under}
+C {lab_pin.sym} 1460 830 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 800 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {as Mabove_p} 1480 836 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 960 0 0 {name=Mwait_p L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1460 930 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 960 0 0 {name=l68 sig_type=std_logic lab=above}
+C {lab_pin.sym} 1460 990 0 0 {name=l69 sig_type=std_logic lab=wait}
+C {lab_pin.sym} 1460 960 0 0 {name=l70 sig_type=std_logic lab=vdd}
+T {restores under to full swing} 1480 996 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1120 0 0 {name=Mwait_n L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1460 1090 0 0 {name=l71 sig_type=std_logic lab=wait}
+C {lab_pin.sym} 1420 1120 0 0 {name=l72 sig_type=std_logic lab=above}
+C {lab_pin.sym} 1460 1150 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 1120 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {as Mwait_p} 1480 1156 0 0 0.2 0.2 {}
+T {comparator} 2160 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=Mtail L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 -30 0 0 {name=l75 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2140 0 0 0 {name=l76 sig_type=std_logic lab=bias_n}
+C {lab_pin.sym} 2180 30 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 0 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {twice the bias current} 2200 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 160 0 0 {name=Min_ref L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 130 0 0 {name=l79 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 2140 160 0 0 {name=l80 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2180 190 0 0 {name=l81 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2180 160 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {standard vt leaves the loads headroom at 1.6 V} 2200 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 320 0 0 {name=Min_sense L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 290 0 0 {name=l83 sig_type=std_logic lab=first}
+C {lab_pin.sym} 2140 320 0 0 {name=l84 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2180 350 0 0 {name=l85 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2180 320 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {matches Min_ref} 2200 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 480 0 0 {name=Mload L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 450 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 480 0 0 {name=l88 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 2180 510 0 0 {name=l89 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 2180 480 0 0 {name=l90 sig_type=std_logic lab=vdd}
+T {lvt for headroom, long for matching} 2200 516 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 640 0 0 {name=Mload_out L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 610 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 640 0 0 {name=l92 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 2180 670 0 0 {name=l93 sig_type=std_logic lab=first}
+C {lab_pin.sym} 2180 640 0 0 {name=l94 sig_type=std_logic lab=vdd}
+T {matches Mload} 2200 676 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 800 0 0 {name=Mgain L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 770 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 800 0 0 {name=l96 sig_type=std_logic lab=first}
+C {lab_pin.sym} 2180 830 0 0 {name=l97 sig_type=std_logic lab=decision}
+C {lab_pin.sym} 2180 800 0 0 {name=l98 sig_type=std_logic lab=vdd}
+T {small gate keeps the first stage fast} 2200 836 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 960 0 0 {name=Msink L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 930 0 0 {name=l99 sig_type=std_logic lab=decision}
+C {lab_pin.sym} 2140 960 0 0 {name=l100 sig_type=std_logic lab=bias_n}
+C {lab_pin.sym} 2180 990 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 960 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {half the tail current} 2200 996 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 1120 0 0 {name=Mdecision_p L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 1090 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 1120 0 0 {name=l104 sig_type=std_logic lab=decision}
+C {lab_pin.sym} 2180 1150 0 0 {name=l105 sig_type=std_logic lab=decision_b}
+C {lab_pin.sym} 2180 1120 0 0 {name=l106 sig_type=std_logic lab=vdd}
+T {long, light load on decision} 2200 1156 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1280 0 0 {name=Mdecision_n L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 1250 0 0 {name=l107 sig_type=std_logic lab=decision_b}
+C {lab_pin.sym} 2140 1280 0 0 {name=l108 sig_type=std_logic lab=decision}
+C {lab_pin.sym} 2180 1310 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 1280 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {as Mdecision_p} 2200 1316 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 1440 0 0 {name=Mdecision_hold L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 1410 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 1440 0 0 {name=l112 sig_type=std_logic lab=decision_b}
+C {lab_pin.sym} 2180 1470 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 1440 0 0 {name=l114 sig_type=std_logic lab=vdd}
+T {holds decision_b high during the ramp} 2200 1476 0 0 0.2 0.2 {}
+T {release delay} 2880 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 0 0 0 {name=Mcharge L=8 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2900 -30 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2860 0 0 0 {name=l116 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 2900 30 0 0 {name=l117 sig_type=std_logic lab=charge}
+C {lab_pin.sym} 2900 0 0 0 {name=l118 sig_type=std_logic lab=vdd}
+T {about a quarter of the bias current} 2920 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 160 0 0 {name=Menable L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2900 130 0 0 {name=l119 sig_type=std_logic lab=charge}
+C {lab_pin.sym} 2860 160 0 0 {name=l120 sig_type=std_logic lab=wait}
+C {lab_pin.sym} 2900 190 0 0 {name=l121 sig_type=std_logic lab=gated}
+C {lab_pin.sym} 2900 160 0 0 {name=l122 sig_type=std_logic lab=vdd}
+T {open above the floor only} 2920 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 320 0 0 {name=Mstart L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2900 290 0 0 {name=l123 sig_type=std_logic lab=gated}
+C {lab_pin.sym} 2860 320 0 0 {name=l124 sig_type=std_logic lab=decision_b}
+C {lab_pin.sym} 2900 350 0 0 {name=l125 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 2900 320 0 0 {name=l126 sig_type=std_logic lab=vdd}
+T {minimum size switch} 2920 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 480 0 0 {name=Mclear L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2900 450 0 0 {name=l127 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 2860 480 0 0 {name=l128 sig_type=std_logic lab=decision_b}
+C {lab_pin.sym} 2900 510 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 480 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {clears the timer within ns} 2920 516 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 640 0 0 {name=Mclear_floor L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2900 610 0 0 {name=l131 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 2860 640 0 0 {name=l132 sig_type=std_logic lab=wait}
+C {lab_pin.sym} 2900 670 0 0 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 640 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {as Mclear} 2920 676 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 800 0 0 {name=Ctimer W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2880 770 0 0 {name=l135 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 2880 830 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {2 us of delay at the fast corner, 6 us at the slow} 2920 836 0 0 0.2 0.2 {}
+T {schmitt and output} 3600 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=Mp_top L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 -30 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 0 0 0 {name=l138 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 3620 30 0 0 {name=l139 sig_type=std_logic lab=schmitt_p}
+C {lab_pin.sym} 3620 0 0 0 {name=l140 sig_type=std_logic lab=vdd}
+T {stacked, twice the nfet width} 3640 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 160 0 0 {name=Mp_bot L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 130 0 0 {name=l141 sig_type=std_logic lab=schmitt_p}
+C {lab_pin.sym} 3580 160 0 0 {name=l142 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 3620 190 0 0 {name=l143 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 3620 160 0 0 {name=l144 sig_type=std_logic lab=vdd}
+T {as Mp_top} 3640 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 320 0 0 {name=Mn_top L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 290 0 0 {name=l145 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 3580 320 0 0 {name=l146 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 3620 350 0 0 {name=l147 sig_type=std_logic lab=schmitt_n}
+C {lab_pin.sym} 3620 320 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {trip near mid supply} 3640 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 480 0 0 {name=Mn_bot L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 450 0 0 {name=l149 sig_type=std_logic lab=schmitt_n}
+C {lab_pin.sym} 3580 480 0 0 {name=l150 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 3620 510 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 480 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {as Mn_top} 3640 516 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 640 0 0 {name=Mp_fb L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 610 0 0 {name=l153 sig_type=std_logic lab=schmitt_p}
+C {lab_pin.sym} 3580 640 0 0 {name=l154 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 3620 670 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 640 0 0 {name=l156 sig_type=std_logic lab=vdd}
+T {weak, so reset comes up high below 0.5 V} 3640 676 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 800 0 0 {name=Mn_fb L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 770 0 0 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 800 0 0 {name=l158 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 3620 830 0 0 {name=l159 sig_type=std_logic lab=schmitt_n}
+C {lab_pin.sym} 3620 800 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {as Mp_fb} 3640 836 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 960 0 0 {name=Mreset_hold L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 930 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 960 0 0 {name=l162 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 3620 990 0 0 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3620 960 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {holds reset at vdd during the ramp} 3640 996 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1120 0 0 {name=Mout_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 1090 0 0 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 1120 0 0 {name=l166 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 3620 1150 0 0 {name=l167 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 3620 1120 0 0 {name=l168 sig_type=std_logic lab=vdd}
+T {long, little leakage while vdd is low} 3640 1156 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1280 0 0 {name=Mout_n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 1250 0 0 {name=l169 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 3580 1280 0 0 {name=l170 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 3620 1310 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 1280 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {drives a kit buffer input} 3640 1316 0 0 0.2 0.2 {}

@@ -77,9 +77,43 @@ Ring start-up
 -------------
 
 From a vc ramp of 50 ns the ring rests at its dc point at every corner: every driver gate sits below
-threshold there, and the currents are at the nanoampere level, so a disturbance decays. Every bench starts
-the ring from initial conditions that place it in one phase of its cycle. A start circuit belongs to the
-sequencer, which enables the ring.
+threshold there, and the currents are at the nanoampere level, so a disturbance decays. The first benches
+started the ring from initial conditions that placed it in one phase of its cycle.
+
+The cell now has an enable (doc/ring.rst), and benches start the ring by raising it with no initial
+conditions on the ring. Failures met while the enable was designed (benches/ring_design.sp and design runs,
+schematic, ideal vc):
+
+* A stage held low by a pull-down and then released into the static chain rose by only 0.33 V in 55 ns,
+  because static levels stay within 0 to vc and the PMOS threshold is about vc. The launch needs a kick from
+  vdd.
+* A two-device pull-down stack on the output drove its middle node to -0.4 V by charge injection at release
+  and held the output low; it was dropped.
+* A kick on nop through an NMOS follower from vdd gave a slow first rise to 0.85 V. The wave came round
+  before the next stage's nop had discharged, left its bootstrap capacitor half charged, and the ring
+  stalled for 40 ns at the fast corner. Capacitors left uncharged in the hold are not restored during the
+  first traversal, which is faster than a steady cycle. Every stage now holds its pre-drivers neutral with
+  both bootstrap capacitors charged, stage 0 holds its output high, and the launch pulls that stage's non low
+  for about 1 ns.
+* In the launch logic a weak long inverter used as the kick delay kicked its output to 2.8 V, a device next
+  to non reached 1.99 V, and a kick that overlapped the release pushed nbn negative (1.93 V). An RC delay, the
+  device moved to the ground side and a kick gated by the release's end fixed them, with small gate
+  capacitors on the logic nodes.
+* Windows of 10 to 20 ns read a ring of 50 to 150 MHz as stopped; low-end checks need 50 ns windows and runs
+  of 200 ns to see a ring that fades.
+
+Enabling the ring with vc already at the top band's level gives 2.17 to 2.20 V across the bootstrapped
+devices in the first 20 ns, so the ring must be enabled with vi at band 0, as the sequencer does.
+
+Ring speed at the slow corner, attempt 6: at the stress-limited top vc of 0.75 V (worst pair 2.44 vc, MN2's
+gate against nbn) the ring with the enable runs at 341 MHz at the slow corner, 383.5 MHz at the typical and
+420.7 MHz at the fast one (benches/ring_design.sp, schematic, ideal vc). Sizings found at the stress limit
+gave 430 to 517 MHz at the slow corner with vc at 0.87 to 0.9 V, but every one of them stopped oscillating
+at the low end (0.6 to 0.65 V at the fast corner) within 100 to 200 ns, and twelve sizings within 15% of
+the present cell that keep the low end gave no gain. The ring's duty at 400 MHz is 48.4 to 49.0%, about
+25 to 40 ps of even-odd error, and a 20% change of its drivers moves it by only 0.1 to 0.2%. Both point to
+the plan's fallback, a pseudo-differential ring of two bootstrapped chains, which changes the architecture
+and is reviewed before it is built.
 
 Bootstrap restore devices
 -------------------------
@@ -277,6 +311,14 @@ clamp are set for 1.22 V. A temperature sweep run after a transient in the same 
 false operating point near 1.49 V, so its design bench runs the sweep first. The bandgap's operating point
 fails gmin stepping and is found by source stepping; decks that hold it skip gmin stepping
 (.option gminsteps=0), which cut the network bench from 525 s to 127 s with the same figures.
+
+In the oscillator bench's code sweep (the network and the bandgap, one dc sweep of a point index at
+the typical corner) whole index steps failed Newton's method from the previous point and the sweep stopped
+at point 5; quarter steps through the code lines' transitions ran further but stopped at a bandgap pnp
+during the supply steps, and the first point settled in a false state with vi at 0.63 V instead of 0.94 V.
+Sweeps now run at one supply each in quarter steps, with gmin stepping left on and the bandgap's output set
+near 1.22 V by .nodeset; the three sweeps took 167 s and gave a table that rises with every code. The start
+bench's operating point of pll_core failed with gmin stepping skipped and converged with it.
 
 Bandgap-referred network
 ------------------------

@@ -113,7 +113,7 @@ def code_sweep_deck(folder, header, netlist, points, supply, data):
     transistor.write_once(folder / "dac_kit_cells.spice", spicefiles.missing_kit_cells(netlist.read_text()))
     levels = [transistor.control_levels(band, fine, dither) for band, fine, dither in points]
     lines = [f"vc_dac operating points by sweep, {GENERATED}", f'.include "{header}"',
-             f'.include "{netlist}"', '.include "dac_kit_cells.spice"', ".option gminsteps=0 itl2=400",
+             f'.include "{netlist}"', '.include "dac_kit_cells.spice"', ".option itl2=400", transistor.VREF_NODESET,
              "vindex index 0 0", f"vsupply vdd 0 {supply}"]
     for name in DAC_INPUTS:
         table = pin_table([(k, supply * point[name]) for k, point in enumerate(levels)])

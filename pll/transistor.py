@@ -77,7 +77,7 @@ def dac_op_deck(folder, header, netlist, vdd, points):
     first = control_levels(*points[0])
     # the bandgap's op fails gmin stepping and only source stepping finds it, so gmin stepping is skipped
     lines = ["vc_dac operating points", f'.include "{header}"', f'.include "{netlist}"', '.include "dac_kit_cells.spice"',
-             ".option gminsteps=0", f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
+             VREF_NODESET, f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
     lines += [f"v{name} {name} 0 {vdd * first[name]}" for name in [*HI, *LO, *FINE, "dither_b", "bypass"]]
     lines.append("xdac " + " ".join(ports) + " vc_dac")
     lines += [".control", "set num_threads=1"]
@@ -127,6 +127,9 @@ def dac_operating_points(folder, header, netlist, vdd, points, name):
 # the kit's high-value poly has a voltage coefficient that lets the op settle with the reset divider at
 # hundreds of volts, so its nodes start from ground
 POR_NODESETS = [".nodeset v(xcore.xpor.top)=0 v(xcore.xpor.sense)=0 v(xcore.xpor.floor_tap)=0"]
+# without a hint near its output the bandgap's op can settle in a false state (vi 0.63 V at band 0 at the
+# typical corner), so decks that hold it start its output near 1.22 V
+VREF_NODESET = ".nodeset v(vref)=1.22"
 
 
 def enable_source(name, node, vdd):
@@ -136,8 +139,9 @@ def enable_source(name, node, vdd):
 
 
 def _common(title, folder, header, netlist, vdd, ratio):
-    return [title, includes(folder, header, netlist), ".option method=trap klu gminsteps=0",
-            f"vsupply vdd 0 {vdd}", ratio_sources(vdd, ratio), core_instance(), *POR_NODESETS]
+    return [title, includes(folder, header, netlist), ".option method=trap klu",
+            f"vsupply vdd 0 {vdd}", ratio_sources(vdd, ratio), core_instance(), *POR_NODESETS,
+            ".nodeset v(xcore.vref)=1.22"]
 
 
 def initial_conditions(op_values, prefix="xcore.xvc_dac.", nodes=("vi",)):
@@ -230,7 +234,7 @@ def ring_side(title, header, netlist, vdd, band, fine, op_values, includes=()):
     dac_inputs = [*HI, *LO, *FINE, "dither_b", "bypass"]
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', *(f'.include "{name}"' for name in includes),
              f'.include "{ROOT / "spice/ring_core.spice"}"', f'.include "{ROOT / "spice/pll_core.spice"}"',
-             ".option method=trap gminsteps=0", f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
+             ".option method=trap", VREF_NODESET, f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
     lines += [f"v{name} {name} 0 {vdd * levels[name]}" for name in dac_inputs]
     lines.append("xvc_dac vdd 0 vref vi " + " ".join(dac_inputs) + " vc_dac")
     lines.append("xfollower vdd vi vc 0 follower")

@@ -25,6 +25,16 @@ fine unit.
 
 ## State of the design
 
+The circuit repairs of the first loop's review are joined in pll_core: a bandgap (doc/bandgap.rst), the
+network's rail and unit bias on its vref with a replica clamp of the top band (doc/vc_dac.rst), a power-on
+reset that compares vdd against vref (doc/por.rst), the ring with an enable and a vmid divider
+(doc/ring.rst), and level shifters that compare each node against vmid (doc/phase_ls.rst). Each has a design
+bench under benches/ (`make design` writes what they include). The oscillator bench now covers every band,
+the divider at the bands the search visits and the stress of every device of the ring core, the level
+shifters and the follower; a start bench runs the ring from its enable with no initial conditions. These
+benches have run at the typical corner only; the slow corner's range, the ring's duty and the level
+shifters' matching are missed (signoff/pending and the design notes).
+
 Every analog block is a first-cut transistor schematic with estimated wire loads. No block is drawn yet. The
 logic is complete: sequencer, band search with a Gray band count, three gears with hand-over, code store and
 relock, lock rules, standby, and the failure flags (doc/logic.rst). It is checked by a self-checking bench in

@@ -317,7 +317,9 @@ the typical corner) whole index steps failed Newton's method from the previous p
 at point 5; quarter steps through the code lines' transitions ran further but stopped at a bandgap pnp
 during the supply steps, and the first point settled in a false state with vi at 0.63 V instead of 0.94 V.
 Sweeps now run at one supply each in quarter steps, with gmin stepping left on and the bandgap's output set
-near 1.22 V by .nodeset; the three sweeps took 167 s and gave a table that rises with every code. The start
+near 1.22 V by .nodeset; the three sweeps took 167 s and gave a table that rises with every code. In the
+next oscillator bench run at the same corner the same sweep deck fell back to gmin and source stepping at
+most points and was still running after 25 minutes; the cause is not found yet. The start
 bench's operating point of pll_core failed with gmin stepping skipped and converged with it.
 
 Bandgap-referred network

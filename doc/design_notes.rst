@@ -319,7 +319,11 @@ during the supply steps, and the first point settled in a false state with vi at
 Sweeps now run at one supply each in quarter steps, with gmin stepping left on and the bandgap's output set
 near 1.22 V by .nodeset; the three sweeps took 167 s and gave a table that rises with every code. In the
 next oscillator bench run at the same corner the same sweep deck fell back to gmin and source stepping at
-most points and was still running after 25 minutes; the cause is not found yet. The start
+most points and was still running after 25 minutes. The fast run was made outside signoff, without the
+kit's HSPICE compatibility mode (ngbehavior=hsa), which signoff sets for every run: one 32-point supply sweep
+took 64 s with 9 source-stepping fallbacks without it and over 15 minutes with it. Why the mode slows
+Newton's method here is not found yet, and the oscillator bench timed out at 30 minutes at the typical
+corner. The start
 bench's operating point of pll_core failed with gmin stepping skipped and converged with it.
 
 Bandgap-referred network

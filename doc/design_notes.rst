@@ -323,7 +323,9 @@ most points and was still running after 25 minutes. The fast run was made outsid
 kit's HSPICE compatibility mode (ngbehavior=hsa), which signoff sets for every run: one 32-point supply sweep
 took 64 s with 9 source-stepping fallbacks without it and over 15 minutes with it. Why the mode slows
 Newton's method here is not found yet, and the oscillator bench timed out at 30 minutes at the typical
-corner. The start
+corner. Deck options tried under the mode (rshunt, gmin stepping off) did not help within 4 minutes. The
+phase bench, whose code search runs three oscillator runs of pll_core before its own, timed out at 20 minutes
+at the same corner after finding band 30, fine 12 at 399.95 MHz. The start
 bench's operating point of pll_core failed with gmin stepping skipped and converged with it.
 
 Bandgap-referred network

@@ -322,7 +322,8 @@ next oscillator bench run at the same corner the same sweep deck fell back to gm
 most points and was still running after 25 minutes. The fast run was made outside signoff, without the
 kit's HSPICE compatibility mode (ngbehavior=hsa), which signoff sets for every run: one 32-point supply sweep
 took 64 s with 9 source-stepping fallbacks without it and over 15 minutes with it. Why the mode slows
-Newton's method here is not found yet, and the oscillator bench timed out at 30 minutes at the typical
+Newton's method here is not found yet (the same sweep under ngbehavior=hs alone was also cut off after 150 s,
+so the HSPICE part of the mode is the one that matters), and the oscillator bench timed out at 30 minutes at the typical
 corner. Deck options tried under the mode (rshunt, gmin stepping off) did not help within 4 minutes. The
 phase bench, whose code search runs three oscillator runs of pll_core before its own, timed out at 20 minutes
 at the same corner after finding band 30, fine 12 at 399.95 MHz. The start

@@ -10,7 +10,7 @@ RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_band_count.sv rtl/pll_fine_p
 COSIM := build/cosim/pll_logic_cosim.so
 MODEL_COSIM := build/cosim/pll_model_cosim.so
 
-.PHONY: all netlist cosim design test typ corners behavioural model logic budget step layout datasheet clean
+.PHONY: all netlist cosim design crossings test typ corners behavioural model logic budget step layout datasheet clean
 
 all: netlist cosim
 
@@ -35,6 +35,19 @@ build/netlist/%.sub.spice: build/netlist/%.spice
 build/header/%.spice: signoff/pll.limits.toml pll/headers.py
 	mkdir -p build/header
 	$(PYTHON) -m pll.headers $* > $@
+
+# make crossings: every block's design bench once at each crossing of headers.CROSSINGS, its log in
+# build/crossings/BENCH.CROSSING.log; the results are read from the logs into doc/design_notes.rst
+CROSSINGS := ss_n40C_1v80 ff_100C_1v71 ss_100C_1v71_rclow ff_n40C_1v89_rchigh
+CROSSING_BENCHES := bandgap_design por_design dac_design prop_design ring_design phase_ls_design pd_design div_design
+CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b).$(c).log))
+crossings: $(CROSSING_LOGS)
+
+build/crossings/%.log: design $(addprefix build/header/,$(addsuffix .spice,$(CROSSINGS)))
+	mkdir -p build/crossings
+	sed 's#build/header/tt_027C_1v80.spice#build/header/$(subst .,,$(suffix $*)).spice#' \
+		benches/$(basename $*).sp > build/crossings/$*.sp
+	ngspice -b build/crossings/$*.sp > $@.part 2>&1 && mv $@.part $@
 
 # vlnggen names its library after the first .v source, and the sources here are .sv.
 # --x-initial-edge gives the edge that a reset already low at time zero needs.

@@ -184,6 +184,13 @@ The present cell misses its budget: 8 to 11 ps of systematic error of its own ag
 28 to 45 ps on the rising input against 13 ps at 3 sigma for ring and shifters together, and an output that
 overshoots to 1.945 V at the fast corner through the inverter's gate-drain capacitance. spacing stays open.
 
+On pll_core (signoff sim signoff/pll.toml phases --corner tt_027C_1v80, schematic, no mismatch) the phase
+bench found band 30, fine 11 at 398.86 MHz and read a worst spacing error of 56.2 ps: every step from an even
+phase to the next is 54.9 ps short and every odd step as long. The odd phases come from the falling edges of
+the ring nodes through the complement outputs, so the split is the ring's duty at vmid (48.4 to 49.0% on the
+ring bench, 25 to 40 ps) plus the shifter's own 8 to 11 ps. spacing and spacing_systematic stay open with
+that figure; matching the ring's rise and fall at vmid is the next step, with the fallback ring's review.
+
 Loop logic
 ----------
 
@@ -302,6 +309,16 @@ schematic):
 * A vref that stays between 1.06 V and its final value is not detected: it moves the trip to 1.33 vref, down
   to the supply floor. Catching it needs a second reference or a ready flag from the bandgap.
 
+The reset's own command bench (benches/por.sp: 1 us and 10 us ramps to the corner's supply, and a ramp with
+the bandgap held off) reads the supply at which the timer leaves ground on the 10 us ramp: 1.596 V at the
+typical corner, 1.689 V at the slow corner and 1.558 V at the fast corner (signoff sim signoff/pll.toml por
+--corner ..., schematic), against 1.62 V within 0.04 V; the delay after 1.62 V is 3.65, 5.03 and 2.86 us and
+the reset stays low without the bandgap at all three. The design bench's dc trip of 1.600 to 1.618 V does not
+show the ramp: at the fast corner and -40 C the bandgap starts late on the 10 us ramp (vref below 0.33 V
+until vdd reaches 1.47 V, 1.12 V at 1.56 V), so the timer starts as soon as vref passes the validity check,
+with sense already above the rising vref. reset_release stays open with these figures (first recorded
+attempt); the fix is a validity check that waits for vref to settle, or a faster bandgap start.
+
 Bandgap
 -------
 
@@ -319,15 +336,28 @@ during the supply steps, and the first point settled in a false state with vi at
 Sweeps now run at one supply each in quarter steps, with gmin stepping left on and the bandgap's output set
 near 1.22 V by .nodeset; the three sweeps took 167 s and gave a table that rises with every code. In the
 next oscillator bench run at the same corner the same sweep deck fell back to gmin and source stepping at
-most points and was still running after 25 minutes. The fast run was made outside signoff, without the
-kit's HSPICE compatibility mode (ngbehavior=hsa), which signoff sets for every run: one 32-point supply sweep
-took 64 s with 9 source-stepping fallbacks without it and over 15 minutes with it. Why the mode slows
-Newton's method here is not found yet (the same sweep under ngbehavior=hs alone was also cut off after 150 s,
-so the HSPICE part of the mode is the one that matters), and the oscillator bench timed out at 30 minutes at the typical
-corner. Deck options tried under the mode (rshunt, gmin stepping off) did not help within 4 minutes. The
-phase bench, whose code search runs three oscillator runs of pll_core before its own, timed out at 20 minutes
-at the same corner after finding band 30, fine 12 at 399.95 MHz. The start
-bench's operating point of pll_core failed with gmin stepping skipped and converged with it.
+most points, and the oscillator bench timed out at 30 minutes at the typical corner. The fast run had been
+made outside signoff, which runs ngspice in HSPICE compatibility mode (ngbehavior=hsa): a 64-point sweep took
+4 s without the mode and was cut off after 300 s with it (148 565 iterations for the first 13 points against
+4 180). The cause is in ngspice's dc sweep: in that mode every point starts afresh from the junction guess,
+as HSPICE does, instead of from the previous point's solution, so each point of the network with the bandgap
+is a cold operating point, which needs gmin or source stepping here. Node sets from a first operating point
+did not rescue it (the code-dependent nodes are far from any one set). Fix: the code sweep is now a staircase
+transient, each code held 400 ns (about eight of the network's slowest settling constants) with vi read at
+the end of each hold; in a 64-point trial at the typical corner the values were within 5 uV of the dc sweep
+made outside the mode, against a fine unit of about 1 mV. The network table (544 codes and two 32-code supply
+sweeps, in two runs side by side) then took 133 s of wall time at the typical corner.
+
+The phase bench's first code search ran three oscillator runs of pll_core after 96 cold operating points of
+the network, and timed out at 20 minutes at the typical corner after finding band 30, fine 12 at 399.95 MHz.
+It now places 400 MHz from two ring side runs eight bands apart and a staircase of every band's end codes,
+and reads the phases in a core run at those codes that it repeats once with a corrected code only when the
+core is more than 0.5% off; the phase run reads 40 to 70 ns.
+
+The start bench's run of pll_core with no initial condition at all failed at its first time point: under the
+compatibility mode the core's own operating point settled with the bandgap in a false state (vref 2.84 V, the
+reset divider at -42 V). The network and the bandgap now start from their own operating point at band 0, as in
+the other core decks; the ring, the level shifters and the rest still have none.
 
 Bandgap-referred network
 ------------------------

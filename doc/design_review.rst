@@ -123,33 +123,47 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
      - serious
      - Network rail and unit bias from a bandgap vref; ring speed at equal stress (DR-22); span reset from the
        measured spread.
-     - Comes with the circuit repairs. The model bench measures the supply gain at each corner (0.75 to
-       1.23 GHz/V on the present network) and runs supply steps and a ramp in lock; those rows stay open
-       until the network follows vref (signoff/pending).
+     - Repaired: the network runs from vref with a replica clamp of the top band. Osc bench (signoff sim,
+       schematic): vi at fine 8 of any band moves 1.08, 0.92 and 1.28 fine units over 1.71 to 1.89 V at the
+       typical, slow and fast corners (row vi_supply_move); top band 414.3, 362.3 and 461.4 MHz; stress
+       1.856 and 1.816 V at the typical and slow corners, 1.9415 V at the fast corner from a level shifter's
+       output overshoot. range_high at the slow corner and stress at the fast corner stay open
+       (signoff/pending); stress at 1.89 V at every process has its own row (stress_high_supply).
    * - DR-13
      - Phase spacing 50 to 160 ps: complement taps switching near 0.2 V, short shifter mirrors, and a phases
        bench at a fixed band.
      - serious
      - phase_ls against vmid with mirror-image true and complement paths, matched ring edges, long mirrors;
        the bench finds the 400 MHz codes at each corner.
-     - Comes with the circuit repairs; spacing stays open in signoff/pending.
+     - Repaired in part: the phase bench finds the 400 MHz codes at each corner (band 30, fine 11,
+       398.86 MHz at the typical corner) and prints even and odd steps apart; the systematic row
+       spacing_systematic is added. With the shifters against vmid the error is 56.2 ps with no mismatch,
+       from the ring's duty at vmid and the shifters' own even-odd error; spacing and spacing_systematic
+       stay open (signoff/pending).
    * - DR-14
      - The ring has a stable dc point and never starts from a vc ramp.
      - serious
      - ring_enable from the sequencer.
-     - The logic drives ring_enable (logic bench, start order case). The circuit's enable and its start bench
-       come with the circuit repairs (ring_start in signoff/pending).
+     - Repaired: the ring has an enable and starts from it with no initial condition on the ring. Start
+       bench (signoff sim, schematic): full swing 10.07, 9.80 and 13.51 ns after the enable at the typical,
+       slow and fast corners (row ring_start).
    * - DR-15
      - The power-on reset trips at about 1.9 V when cold at the slow corner and releases early when hot.
      - serious
      - A divider of vdd against vref with hysteresis and a release delay.
-     - Comes with the circuit repairs (por_slow_ramp in signoff/pending).
+     - Repaired: a divider against vref with hysteresis, a floor and a vref check. Reset bench
+       (benches/por.sp, signoff sim, schematic): timer start at 1.596, 1.689 and 1.558 V on a 10 us ramp,
+       delay after 1.62 V of 3.65, 5.03 and 2.86 us, held low without the bandgap at every corner.
+       reset_release misses at the slow and fast corners, where the bandgap's late start on the ramp sets
+       the release (signoff/pending).
    * - DR-16
      - A coarse-hi step switches 180 unit cells and fails the 20% overlap in about one part in six at the
        major carries; coarse units have no dump path.
      - serious
      - Larger common-centroid units on one bias branch, an 11-unit band step where needed, dump paths.
-     - Comes with the circuit repairs (band_overlap in signoff/pending).
+     - Repaired: larger units on one bias branch with dump paths. Osc bench: smallest overlap 24.8, 25.0
+       and 24.6% at the typical, slow and fast corners (row band_overlap); the overlap over eight mismatch
+       samples at the typical corner has its own row (overlap_mismatch, overlap bench).
    * - DR-17
      - Straps as asynchronous reset values, bb through 14.7 ns of logic, mod_clk stopped through a relock, a
        fine word that crossed about 21 times in 100 cycles, and a code parked at an end for ever.
@@ -180,22 +194,28 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
      - Enable released with every cell low launches the in-phase mode or nothing.
      - serious
      - Alternating levels with one stage inconsistent while enable is low.
-     - Comes with the circuit repairs (ring_start in signoff/pending).
+     - Repaired: stage 0 alone holds the inconsistent level and launches one edge. Start bench as for DR-14;
+       the circuit fault fault_circuit ties stage 0's start to vdd like the others and is caught by
+       start_stress at the typical corner (2.84 V). The start's mismatch row ring_start_mismatch is open.
    * - DR-21
      - In standby at the 400 MHz codes the unloaded follower lifts vc to 0.84 to 0.94 V, and the first
        boosted cycles after enable see up to 2.35 V.
      - serious
      - vi at band 0 whenever ring_enable is low; the codes load after enable within the wait for vi.
      - Logic bench: start order and standby cases check band 0 on the coarse lines whenever ring_enable is
-       low, and the codes one cycle after enable. The stress over the first 50 ns after enable comes with
-       the circuit repairs.
+       low, and the codes one cycle after enable. Start bench: stress over the first 50 ns after the enable
+       with vi at band 0 is 1.885 and 1.860 V at the typical and slow corners and 1.9405 V at the fast
+       corner (start_stress, open in signoff/pending).
    * - DR-22
      - At the slow corner the first ring gives about 355 to 371 MHz at vc 0.74 V; the oscillator bench ran
        on an ideal vref.
      - serious
      - Ring resized or its worst pair lowered; top band limited by a replica follower; the bandgap in every
        bench with vc_dac.
-     - Comes with the circuit repairs (range_high in signoff/pending).
+     - The bandgap is in every bench that holds vc_dac. The top band is limited by vc through a replica of
+       the follower. range_high: 414.3 MHz at the typical corner, 362.3 MHz at the slow corner
+       (osc bench), open: the ring's resizing at the stress limit failed at the low end (attempt 6 in the
+       design notes) and the pseudo-differential fallback is reviewed before it is built.
    * - DR-23
      - A code stored at 1.71 V and reloaded at 1.89 V is up to four units stale, beyond the 1% pair, and
        relock with a frozen integral takes over 6 us.

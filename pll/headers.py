@@ -1,4 +1,4 @@
-"""Corner headers for the design benches under benches/, from the corner table of the limits file.
+"""Corner headers for the design benches under benches/, from the corner table of the limits file and the crossings.
 
 They load the kit's models as the sign-off header does, so that a design bench reads
 `.include build/header/CORNER.spice` and runs from the project's root.
@@ -32,9 +32,19 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+# crossings for make crossings: slow and cold, fast and hot at the low supply, and the kit's resistors and
+# capacitors at the extreme opposite to the transistors, on either side
+CROSSINGS = [
+    {"name": "ss_n40C_1v80", "process": "ss", "temp": -40, "vdd": 1.8},
+    {"name": "ff_100C_1v71", "process": "ff", "temp": 100, "vdd": 1.71},
+    {"name": "ss_100C_1v71_rclow", "process": "ss", "temp": 100, "vdd": 1.71, "res": "low", "cap": "low"},
+    {"name": "ff_n40C_1v89_rchigh", "process": "ff", "temp": -40, "vdd": 1.89, "res": "high", "cap": "high"},
+]
+
+
 def main(argv):
     limits = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
-    corners = {corner["name"]: corner for corner in limits["corner"]}
+    corners = {corner["name"]: corner for corner in limits["corner"] + CROSSINGS}
     if len(argv) != 1 or argv[0] not in corners:
         print(f"usage: python3 -m pll.headers CORNER, one of {', '.join(corners)}", file=sys.stderr)
         return 2

@@ -100,37 +100,66 @@ def pin_table(indices_levels):
     return ", ".join(words)
 
 
-SWEEP_STEP = 0.25      # index step of a code sweep; whole indices are the points
+# A code sweep is a staircase in time, not a dc sweep: signoff runs ngspice in HSPICE compatibility mode
+# (ngbehavior=hsa), in which every point of a dc sweep starts cold from the junction guess rather than
+# from the previous point, and the network with the bandgap then falls back to gmin and source stepping at
+# nearly every point (a 64-point sweep took over 300 s against 4 s outside the mode). In a transient each
+# code starts from the last one's solution. SWEEP_HOLD is about eight of the network's slowest settling
+# constants (about 50 ns with the hold bypassed); in a 64-point trial at the typical corner (schematic) the
+# values read at the end of each hold were within 5 uV of the dc sweep outside the mode (a fine unit is
+# about 1 mV).
+SWEEP_HOLD = 400e-9    # time each code is held
+SWEEP_RAMP = 2e-9      # index ramp from one code to the next
+SWEEP_STEP = 2e-9      # largest time step
+
+
+def staircase(count, hold=SWEEP_HOLD, ramp=SWEEP_RAMP):
+    """pwl() pairs of an index that holds k from k*hold (after a ramp) to (k + 1)*hold, for k below count."""
+    if count < 1:
+        raise ValueError("a staircase needs at least one point")
+    words = []
+    for k in range(count):
+        words += [f"{k * hold + (ramp if k else 0.0):.9g}", f"{k}", f"{(k + 1) * hold:.9g}", f"{k}"]
+    return " ".join(words)
 
 
 def code_sweep_deck(folder, header, netlist, points, supply, data):
-    """vc_dac and the bandgap at each (band, fine, dither) point at one supply, as one dc sweep of a point index.
+    """vc_dac and the bandgap at each (band, fine, dither) point at one supply, as one staircase transient.
 
-    A separate op for each point costs about 0.5 s, and a point of the sweep about a seventh of that. Each code
-    line steps over 0.2 of an index, and the sweep takes quarter steps through it, because Newton's method
-    from the previous point failed on whole steps with the bandgap and the rail's amplifier in the deck.
+    Each code line of the network steps half-way between two indices of the staircase (pin_table), so the
+    codes change in the ramps between holds; vi is read at the end of each hold.
     """
     transistor.write_once(folder / "dac_kit_cells.spice", spicefiles.missing_kit_cells(netlist.read_text()))
     levels = [transistor.control_levels(band, fine, dither) for band, fine, dither in points]
-    lines = [f"vc_dac operating points by sweep, {GENERATED}", f'.include "{header}"',
-             f'.include "{netlist}"', '.include "dac_kit_cells.spice"', ".option itl2=400", transistor.VREF_NODESET,
-             "vindex index 0 0", f"vsupply vdd 0 {supply}"]
+    lines = [f"vc_dac operating points by a staircase of codes, {GENERATED}", f'.include "{header}"',
+             f'.include "{netlist}"', '.include "dac_kit_cells.spice"', transistor.VREF_NODESET,
+             # the first point's op fails gmin stepping, and at the slow corner one of its trials evaluated a
+             # kit resistor at 1e171 V and printed an error; source stepping alone finds it
+             ".option gminsteps=0",
+             f"vindex index 0 pwl({staircase(len(points))})", f"vsupply vdd 0 {supply}"]
     for name in DAC_INPUTS:
         table = pin_table([(k, supply * point[name]) for k, point in enumerate(levels)])
         lines.append(f"b{name} {name} 0 v = pwl(v(index), {table})")
     lines += ["xbandgap vdd 0 vref bandgap", "xdac vdd 0 vref vi " + " ".join(DAC_INPUTS) + " vc_dac"]
-    lines += [".control", "set num_threads=1", f"dc vindex 0 {len(points) - 1} {SWEEP_STEP}", f"wrdata {data} v(vi)",
+    lines += [".control", "set num_threads=1", "save v(index) v(vi)",
+              f"tran {SWEEP_STEP:.3g} {len(points) * SWEEP_HOLD:.9g}", f"wrdata {data} v(index) v(vi)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_sweep(path, count):
-    """vi at each whole index of a point sweep; the sweep must hold every index from 0 to count - 1 in order."""
-    index, traces = signals.read_columns(path, ["vi"])
-    whole = np.isclose(index, np.round(index), atol=1e-6)
-    index, vi = index[whole], traces["vi"][whole]
-    if index.size != count or not np.allclose(index, np.arange(count)):
-        raise signals.MeasureError(f"{path} holds {index.size} whole sweep points, expected {count}")
+def read_sweep(path, count, hold=SWEEP_HOLD):
+    """vi at the end of each hold of a staircase of count codes; the run must reach the last hold's end."""
+    time_axis, traces = signals.read_columns(path, ["index", "vi"])
+    ends = (np.arange(count) + 1) * hold
+    if time_axis.size < 2 or not np.all(np.diff(time_axis) > 0):
+        raise signals.MeasureError(f"{path} does not hold a rising time axis")
+    if time_axis[-1] < ends[-1] * (1 - 1e-9):
+        raise signals.MeasureError(f"{path} stops at {time_axis[-1]:.4g} s, before the last hold ends at "
+                                   f"{ends[-1]:.4g} s")
+    index = np.interp(ends, time_axis, traces["index"])
+    if not np.allclose(index, np.arange(count), atol=1e-6):
+        raise signals.MeasureError(f"{path} does not hold the index staircase of {count} points")
+    vi = np.interp(ends, time_axis, traces["vi"])
     if not np.all(np.isfinite(vi)):
         raise signals.MeasureError(f"{path} holds a vi that is not a number")
     return vi
@@ -142,15 +171,24 @@ def code_sweep(folder, header, netlist, points, supply, name):
     return read_sweep(folder / f"{name}.txt", len(points))
 
 
-def network_table(folder, header, netlist, vdd):
-    """vi_table, dither_vi and vi_supply_gain, from sweeps at the supply and SUPPLY_STEP either side of it."""
-    points = [(band, fine, 0) for band in range(32) for fine in range(16)] + [(band, 0, 1) for band in range(32)]
-    vi = code_sweep(folder, header, netlist, points, vdd, "network_sweep")
+def network_table(folder, header, netlist, vdd, workers=2):
+    """vi_table, dither_vi and vi_supply_gain, from sweeps at the supply and SUPPLY_STEP either side of it.
+
+    Each band is swept from its dither point up through its sixteen fine codes, so that no step of the
+    staircase is larger than a few fine units; the bands are split in two halves that run side by side.
+    """
+    halves = [[(band, 0, 1)] + [(band, fine, 0) for fine in range(16)] for band in range(32)]
+    halves = [sum(halves[:16], []), sum(halves[16:], [])]
     middle = [(band, 8, 0) for band in range(32)]
-    high, low = (code_sweep(folder, header, netlist, middle, vdd + sign * SUPPLY_STEP, f"network_supply_{label}")
-                 for sign, label in ((1, "high"), (-1, "low")))
-    table = vi[:512].reshape(32, 16)
-    dither = vi[512:544] - table[:, 0]
+    with ThreadPoolExecutor(workers) as pool:
+        sweeps = [pool.submit(code_sweep, folder, header, netlist, points, vdd, f"network_sweep_{k}")
+                  for k, points in enumerate(halves)]
+        supply = [pool.submit(code_sweep, folder, header, netlist, middle, vdd + sign * SUPPLY_STEP,
+                              f"network_supply_{label}") for sign, label in ((1, "high"), (-1, "low"))]
+        vi = np.concatenate([sweep.result() for sweep in sweeps]).reshape(32, 17)
+        high, low = (sweep.result() for sweep in supply)
+    table = vi[:, 1:]
+    dither = vi[:, 0] - table[:, 0]
     gain = (high - low) / (2 * SUPPLY_STEP)
     return table, dither, gain
 
@@ -261,7 +299,7 @@ def choose_codes(table, vi_target):
 # network steps
 
 def network_step_deck(folder, header, netlist, vdd, before, after, bypass, stop, data, load_ohms):
-    """vc_dac and the follower through a code step at STEP_TIME; before and after are (band, fine).
+    """vc_dac with the bandgap and the follower through a code step at STEP_TIME; before and after are (band, fine).
 
     A resistor and C_C's value stand in for the ring on vc, which loads vi only through the follower's gate.
     """
@@ -270,14 +308,15 @@ def network_step_deck(folder, header, netlist, vdd, before, after, bypass, stop,
     first = transistor.control_levels(*before, bypass=bypass)
     second = transistor.control_levels(*after, bypass=bypass)
     lines = [f"network step, {GENERATED}", f'.include "{header}"', f'.include "{netlist}"',
-             '.include "dac_kit_cells.spice"', ".option method=trap", f"vsupply vdd 0 {vdd}"]
+             '.include "dac_kit_cells.spice"', ".option method=trap gminsteps=0", transistor.VREF_NODESET,
+             f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
     for name in DAC_INPUTS:
         low, high = vdd * first[name], vdd * second[name]
         if low == high:
             lines.append(f"v{name} {name} 0 {low}")
         else:
             lines.append(f"v{name} {name} 0 pwl(0 {low} {STEP_TIME:.4e} {low} {STEP_TIME + 100e-12:.4e} {high})")
-    nets = {"vdd": "vdd", "vss": "0", "vi": "vi", **{name: name for name in DAC_INPUTS}}
+    nets = {"vdd": "vdd", "vss": "0", "vref": "vref", "vi": "vi", **{name: name for name in DAC_INPUTS}}
     lines += [instance("xvc_dac", "vc_dac", text, nets),
               "xfollower vdd vi vc 0 follower", f"rring vc 0 {load_ohms:.4g}", "cring vc 0 1p"]
     lines += [".control", "set num_threads=1", "save v(vi)", f"tran 0.5n {stop:.4e} 0 2n", f"wrdata {data} v(vi)",

@@ -1,13 +1,24 @@
 """Phase bench: pll_core at the codes that give 400 MHz at the corner, spacing of its ten phases."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from pll import measure, spicefiles, transistor, transistor_loop
-from pll.runner import Clock, run_ngspice
+from pll import measure, model_params, spicefiles, transistor
+from pll.runner import Clock, RunError, run_ngspice
 
 RATIO = 8
+TARGET = 400e6
+TOLERANCE = 0.005                  # a core run within 0.5% of the target is read as it is
+# the search: two ring side runs eight bands apart, read once the ring has settled (about 30 ns from its
+# enable), give vi at the target; the band ends of every band place it in the table
+SEARCH_CODES = [(31, 8), (23, 8)]
+SEARCH_WINDOW = (30e-9, 60e-9)
+# the phase run reads twelve cycles from 40 ns, after the slowest start seen in the mismatch samples of the
+# start bench at band 0 (39.5 ns to full swing; the ring starts faster at 400 MHz)
+PHASE_WINDOW = (40e-9, 70e-9)
+PHASE_STEP = 10e-12
 
 
 def spacing(edge_lists, start, stop):
@@ -39,6 +50,39 @@ def spacing(edge_lists, start, stop):
     return float(max(np.abs(even).max(), np.abs(odd).max())), float(np.mean(even)), float(np.mean(odd)), period
 
 
+def codes_for(vi_target, ends):
+    """Band and whole fine code nearest vi_target, from vi at fine codes 0 and 15 of every band.
+
+    The band is the one that puts the target nearest the middle of its fine range, as the search does.
+    """
+    bottoms, tops = (np.asarray(values, dtype=float) for values in zip(*ends))
+    position = 15 * (vi_target - bottoms) / (tops - bottoms)
+    band = int(np.argmin(np.abs(position - 7.5)))
+    return band, int(min(max(round(float(position[band])), 0), 15))
+
+
+def estimate(points, target=TARGET):
+    """vi at the target frequency, on the line through the two (vi, frequency) points nearest it."""
+    nearest = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    (vi_a, f_a), (vi_b, f_b) = nearest
+    if not (f_b - f_a) * (vi_b - vi_a) > 0:
+        raise RunError("the oscillator does not speed up with vi between the search points")
+    return vi_a + (target - f_a) * (vi_b - vi_a) / (f_b - f_a)
+
+
+def phase_run(folder, header, netlist, vdd, band, fine, name):
+    """pll_core at static codes; edges of the ten phases, and the frequency of phase0 in PHASE_WINDOW."""
+    op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], f"{name}_op")[0]
+    names = [f"phase{k}" for k in range(10)]
+    deck = transistor.oscillator_deck(folder, header, netlist, vdd, RATIO, transistor.control_levels(band, fine),
+                                      op_values, PHASE_STEP, PHASE_WINDOW[1], f"{name}.txt",
+                                      [f"v({phase})" for phase in names])
+    run_ngspice(deck, folder, name)
+    t, traces = measure.read_columns(folder / f"{name}.txt", names)
+    edge_lists = [measure.edges(t, traces[phase], vdd / 2) for phase in names]
+    return edge_lists, measure.frequency(edge_lists[0], *PHASE_WINDOW)
+
+
 def main():
     clock = Clock()
     header, netlist, folder = spicefiles.signoff_inputs()
@@ -47,19 +91,34 @@ def main():
     def log(text):
         print(f"* {text}", flush=True)
 
-    band, code, _, _ = transistor_loop.preset(folder, header, netlist, vdd, RATIO, log)
-    fine = min(int(round(code / 1024)), 15)
-    log(f"phases read at band {band}, fine {fine}")
-    op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], "phases_op")[0]
-    names = [f"phase{k}" for k in range(10)]
-    data = "phases.txt"
-    deck = transistor.oscillator_deck(folder, header, netlist, vdd, RATIO, transistor.control_levels(band, fine),
-                                      op_values, 10e-12, transistor.RING_WINDOW[1], data,
-                                      [f"v({name})" for name in names])
-    run_ngspice(deck, folder, "phases")
-    t, traces = measure.read_columns(folder / data, names)
-    edge_lists = [measure.edges(t, traces[name], vdd / 2) for name in names]
-    worst, even, odd, period = spacing(edge_lists, *transistor.RING_WINDOW)
+    ends_points = [(band, fine, 0) for band in range(32) for fine in (0, 15)]
+    with ThreadPoolExecutor(2) as pool:
+        sweep = pool.submit(model_params.code_sweep, folder, header, netlist, ends_points, vdd, "band_ends")
+        runs = {code: pool.submit(model_params.ring_run, folder, header, netlist, vdd, *code, f"search_{code[0]}",
+                                  stop=SEARCH_WINDOW[1]) for code in SEARCH_CODES}
+        vi_ends = sweep.result().reshape(32, 2)
+        points = []
+        for code, run in runs.items():
+            figures = model_params.ring_figures(*run.result(), vdd, window=SEARCH_WINDOW)
+            points.append((figures["vi"], figures["f"]))
+            log(f"ring side: band {code[0]} fine {code[1]} {figures['f'] / 1e6:.2f} MHz at vi {figures['vi']:.4f} V")
+    band, fine = codes_for(estimate(points), vi_ends)
+    tried = []
+    for attempt in range(2):
+        name = f"phases_{attempt}"
+        edge_lists, frequency = phase_run(folder, header, netlist, vdd, band, fine, name)
+        log(f"core: band {band} fine {fine} {frequency / 1e6:.2f} MHz")
+        tried.append((band, fine))
+        if abs(frequency / TARGET - 1) <= TOLERANCE:
+            break
+        # the core's phase0 drives the divider as well, so its frequency is set apart from the ring side's
+        points.append((float(vi_ends[band, 0] + fine * (vi_ends[band, 1] - vi_ends[band, 0]) / 15), frequency))
+        band, fine = codes_for(estimate(points), vi_ends)
+        if (band, fine) in tried:
+            break
+    # where the table tops out below the target (range_high), the phases are read at its top
+    log(f"phases read at band {tried[-1][0]}, fine {tried[-1][1]}")
+    worst, even, odd, period = spacing(edge_lists, *PHASE_WINDOW)
     print(f"frequency_mhz = {1e-6 / period:.6g}")
     print(f"spacing_error_ps = {worst * 1e12:.6g}")
     print(f"spacing_even_ps = {even * 1e12:.6g}")

@@ -1,4 +1,4 @@
-"""Start bench: pll_core at band 0 with no initial conditions, the ring enabled; time to full swing and stress."""
+"""Start bench: pll_core at band 0, the ring with no initial conditions and enabled; time to full swing and stress."""
 
 import sys
 
@@ -42,12 +42,21 @@ def main():
     devices = osc.stressed_devices(netlist)
     nets = sorted({net for _, terminals in devices for net in terminals} - {"0"} | set(NODES))
     data = "start.txt"
-    deck = transistor.oscillator_deck(folder, header, netlist, vdd, 4, transistor.control_levels(0, 0), None,
+    # the network and the bandgap start from their own operating point at band 0; the ring, its level
+    # shifters and every other block have no initial condition
+    op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(0, 0, 0)], "start_op")[0]
+    deck = transistor.oscillator_deck(folder, header, netlist, vdd, 4, transistor.control_levels(0, 0), op_values,
                                       20e-12, STOP, data, [f"v({net})" for net in nets])
     run_ngspice(deck, folder, "start")
     t, traces = measure.read_columns(folder / data, nets)
     enable = loopdeck.ENABLE_AT
-    start_time = full_swing_time(t, traces, NODES, enable)
+    try:
+        start_time = full_swing_time(t, traces, NODES, enable)
+    except measure.MeasureError as error:
+        # a ring that never reaches full swing gets the whole run after the enable, a lower bound that fails
+        # the row, rather than no figure
+        start_time = float(t[-1]) - enable
+        print(f"* {error}; start_ns is the time from the enable to the end of the run, a lower bound")
     worst, where = osc.stress(t, traces, devices, enable, enable + STRESS_WINDOW)
     print(f"* worst terminal pair in the first {STRESS_WINDOW * 1e9:.0f} ns after the enable: {where}")
     print(f"start_ns = {start_time * 1e9:.6g}")

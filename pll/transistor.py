@@ -77,7 +77,7 @@ def dac_op_deck(folder, header, netlist, vdd, points):
     first = control_levels(*points[0])
     # the bandgap's op fails gmin stepping and only source stepping finds it, so gmin stepping is skipped
     lines = ["vc_dac operating points", f'.include "{header}"', f'.include "{netlist}"', '.include "dac_kit_cells.spice"',
-             VREF_NODESET, f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
+             VREF_NODESET, ".option gminsteps=0", f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
     lines += [f"v{name} {name} 0 {vdd * first[name]}" for name in [*HI, *LO, *FINE, "dither_b", "bypass"]]
     lines.append("xdac " + " ".join(ports) + " vc_dac")
     lines += [".control", "set num_threads=1"]
@@ -144,14 +144,23 @@ def _common(title, folder, header, netlist, vdd, ratio):
             ".nodeset v(xcore.vref)=1.22"]
 
 
-def initial_conditions(op_values, prefix="xcore.xvc_dac.", nodes=("vi",)):
-    """.ic lines for the network's inner nodes and the named core nodes from operating point values, or none."""
+def initial_conditions(op_values, prefix="xcore.xvc_dac.", nodes=("vi",), bandgap="xcore.xbandgap.",
+                       vref="xcore.vref"):
+    """.ic lines for the network's and the bandgap's inner nodes and the named core nodes from operating point
+    values, or none. The bandgap's are given as well, because under signoff's HSPICE compatibility mode the
+    core's own op started cold can settle with the bandgap in a false state (vref 2.8 V at band 0, typical
+    corner, in the start bench) and the transient then fails at its first time point.
+    """
     lines = []
     if op_values is None:
         return lines
     for name, volts in sorted(op_values.items()):
         if name.startswith("xdac."):
             lines.append(f".ic v({prefix}{name[len('xdac.'):]})={volts:.6g}")
+        elif name.startswith("xbandgap."):
+            lines.append(f".ic v({bandgap}{name[len('xbandgap.'):]})={volts:.6g}")
+    if "vref" in op_values:
+        lines.append(f".ic v({vref})={op_values['vref']:.6g}")
     for node in nodes:
         lines.append(f".ic v({node})={op_values[node]:.6g}")
     return lines
@@ -241,5 +250,5 @@ def ring_side(title, header, netlist, vdd, band, fine, op_values, includes=()):
     lines.append(enable_source("venable", "enable", vdd))
     lines.append("xring vc enable vdd 0 node0 node1 node2 node3 node4 vmid ring_core")
     lines += [f"xphase_ls{k} node{k} vmid out{k} out_b{k} vc vdd 0 phase_ls" for k in range(5)]
-    lines += initial_conditions(op_values, prefix="xvc_dac.")
+    lines += initial_conditions(op_values, prefix="xvc_dac.", bandgap="xbandgap.", vref="vref")
     return lines

@@ -46,28 +46,48 @@ def test_pin_table_steps_half_way_between_indices():
     assert np.all(np.diff(xs) > 0)
 
 
-def test_read_sweep_checks_its_points(tmp_path):
+def staircase_file(path, values, hold=model_params.SWEEP_HOLD, stop_at=None):
+    """A wrdata file of index and vi for a staircase of values, sampled as a transient would be."""
+    count = len(values)
+    time = np.linspace(0, count * hold, 40 * count + 1) if stop_at is None else np.linspace(0, stop_at, 400)
+    index = np.clip(np.floor(time / hold - 1e-9), 0, count - 1)
+    vi = np.asarray(values)[index.astype(int)]
+    np.savetxt(path, np.column_stack([time, index, time, vi]))
+
+
+def test_staircase_holds_each_index():
+    words = [float(word) for word in model_params.staircase(3, hold=1.0, ramp=0.1).split()]
+    xs, ys = words[0::2], words[1::2]
+    assert np.all(np.diff(xs) > 0)
+    assert np.interp([0.5, 1.0, 1.5, 2.0, 2.5, 3.0], xs, ys) == pytest.approx([0, 0, 1, 1, 2, 2])
+    with pytest.raises(ValueError):
+        model_params.staircase(0)
+
+
+def test_read_sweep_reads_the_end_of_each_hold(tmp_path):
     path = tmp_path / "sweep.txt"
-    np.savetxt(path, np.column_stack([np.arange(4.0), [1.0, 1.1, 1.2, 1.3]]))
+    staircase_file(path, [1.0, 1.1, 1.2, 1.3])
     assert model_params.read_sweep(path, 4) == pytest.approx([1.0, 1.1, 1.2, 1.3])
+
+
+def test_read_sweep_fails_on_a_short_or_wrong_run(tmp_path):
+    path = tmp_path / "sweep.txt"
+    staircase_file(path, [1.0, 1.1, 1.2, 1.3])
     with pytest.raises(MeasureError):
-        model_params.read_sweep(path, 5)
-    path.write_text("0 1.0\n1 garbage\n")
+        model_params.read_sweep(path, 5)      # the run stops before a fifth hold
+    staircase_file(path, [1.0, 1.1, 1.2, 1.3], stop_at=2.5 * model_params.SWEEP_HOLD)
+    with pytest.raises(MeasureError):
+        model_params.read_sweep(path, 4)      # a run cut off in the third hold
+    data = np.loadtxt(path)
+    data[:, 1] = 0.0                          # an index that never steps
+    np.savetxt(path, data)
+    with pytest.raises(MeasureError):
+        model_params.read_sweep(path, 2)
+    path.write_text("0 0 0 1.0\n1 garbage 1 1.1\n")
     with pytest.raises(MeasureError):
         model_params.read_sweep(path, 2)
     with pytest.raises(MeasureError):
         model_params.read_sweep(tmp_path / "missing.txt", 2)
-
-
-def test_read_sweep_keeps_the_whole_indices_of_quarter_steps(tmp_path):
-    path = tmp_path / "sweep.txt"
-    index = np.arange(0, 3.01, 0.25)
-    np.savetxt(path, np.column_stack([index, 1.0 + index / 10]))
-    assert model_params.read_sweep(path, 4) == pytest.approx([1.0, 1.1, 1.2, 1.3])
-    # a sweep that stopped between two whole indices misses the last point
-    np.savetxt(path, np.column_stack([index[:-2], 1.0 + index[:-2] / 10]))
-    with pytest.raises(MeasureError):
-        model_params.read_sweep(path, 4)
 
 
 def ring(frequency, vc, stop=100e-9, step=5e-12, ripple=0.02):

@@ -30,7 +30,7 @@ design: $(addprefix build/netlist/,$(addsuffix .sub.spice,$(CELLS))) \
 	$(addprefix build/header/,$(addsuffix .spice,$(DESIGN_CORNERS)))
 
 build/netlist/%.sub.spice: build/netlist/%.spice
-	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $< | grep -v '^\.end$$' > $@
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*+/+/; s/^\*\*\.ends/.ends/' $< | grep -v '^\.end$$' > $@
 
 build/header/%.spice: signoff/pll.limits.toml pll/headers.py
 	mkdir -p build/header

@@ -529,3 +529,28 @@ showed the hold ending about 15 ns before the logic's fine word had crossed: the
 edge 4, not 3, so for those 15 ns the logic showed fine code 0 and the fine node fell by 0.7 unit. The hold
 now lasts to edge 4 plus four mod_clk periods, and the same run kept the fine node within 7.62 to 7.85 units
 from 10 to 270 ns.
+
+Repaired blocks at every corner
+-------------------------------
+
+Block benches on the repaired blocks, each run with `signoff sim signoff/pll.toml BENCH --corner ...` (or a
+copy of that configuration under another name, so that two corners could run side by side) on the schematic:
+
+* osc: top band 414.3, 362.3 and 461.4 MHz at the typical, slow and fast corners; band 0 at 81.7, 101.6 and
+  60.2 MHz, so the ring now runs at band 0 at the fast corner too; smallest overlap 24.8, 25.0 and 24.6%;
+  the divider counts right at every band the search visits; stress 1.856 and 1.816 V, and 1.9415 V at the
+  fast corner, where the worst pair is a level shifter's output against ground (phase0 overshooting the
+  1.89 V supply); vi moves 1.08, 0.92 and 1.28 fine units over 1.71 to 1.89 V. The bench took 669, 443 and
+  736 s of wall time with three runs at a time.
+* start: full swing 10.07, 9.80 and 13.51 ns after the enable; stress in the first 50 ns 1.885, 1.860 and
+  1.9405 V. The fast corner misses start_stress.
+* phases: band 30, fine 11 at 398.86 MHz at the typical corner, 56.2 ps (see phase level shifter).
+* por: see power-on reset.
+
+A first oscillator bench run at the slow corner stopped in the code sweep: its first operating point fell
+back to gmin stepping, one trial of which evaluated a kit resistor's body at 1e171 V, and ngspice printed an
+error although source stepping then found the point; the runner fails on any ngspice error. The same
+happened in the start bench's and the phase bench's network operating points at the fast and slow corners.
+The network decks (code sweep, operating points, code steps) now skip gmin stepping (.option gminsteps=0),
+as the bandgap needs, and source stepping finds the point at once; at the slow corner three operating points
+took 2.6 s and agreed with the earlier ones within 1 uV.

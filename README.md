@@ -120,6 +120,9 @@ fails at the slow and fast corners, where the loop is not run yet. The targets `
 `make design` writes what the design benches under benches/ include: each cell as a plain subcircuit
 (build/netlist/CELL.sub.spice) and a header for each corner (build/header/CORNER.spice). A design bench then
 runs from the project's root with `ngspice -b benches/NAME.sp`; its first include line picks the corner.
+`make crossings` runs every design bench once at four crossings of the corners (slow and cold; fast and hot
+at 1.71 V; slow transistors with low resistors and capacitors; fast transistors with high ones, see
+pll/headers.py) and leaves each log in build/crossings; the design notes record what they showed.
 
 The continuous integration script `.ci/run` builds everything from source, runs `make test`, then
 `signoff run signoff/pll.toml` whole, and prints signoff/pending.

@@ -554,3 +554,33 @@ happened in the start bench's and the phase bench's network operating points at 
 The network decks (code sweep, operating points, code steps) now skip gmin stepping (.option gminsteps=0),
 as the bandgap needs, and source stepping finds the point at once; at the slow corner three operating points
 took 2.6 s and agreed with the earlier ones within 1 uV.
+
+Crossings
+---------
+
+`make crossings` runs each block's design bench once at four crossings (pll/headers.py): ss at -40 C and
+1.80 V; ff at 100 C and 1.71 V; ss at 100 C and 1.71 V with the kit's resistors and capacitors low; ff at
+-40 C and 1.89 V with them high. Results read from the logs in build/crossings (schematic):
+
+* bandgap: vref 1.2144 to 1.2191 V at the four crossings, 2.99 to 3.54 mV over -40 to 100 C, supply
+  rejection 2.3 to 4.7 mV/V at dc and -26.8 dB at worst (316 kHz, ss with low passives), start-up settled on
+  1 us and 10 us ramps at every crossing.
+* reset (benches/por_design.sp): the dc rising trip lies at 1.600 to 1.615 V at every crossing. At ss,
+  100 C, 1.71 V with low passives the reset never releases on any ramp: the supply floor rises to 1.598 V,
+  which leaves no room below the 1.71 V supply once the comparator's own trip is added. On the 10 us ramp the
+  timer starts at 1.559 V (ff, 100 C), 1.753 V (ff, -40 C, high passives) and 1.772 V (ss, -40 C); these join
+  reset_release's miss in signoff/pending. Not mended yet.
+* ring (benches/ring_design.sp, ideal vc): 400 MHz at vc 0.702, 0.732, 0.825 and 0.830 V at the ff hot,
+  ff cold, ss hot and ss cold crossings. At ss and -40 C the ring does not run at vc 0.50 to 0.65 V, and at
+  ff, -40 C with high passives not at 0.50 V (58 MHz at 0.55 V): the network's band 0 sits near 0.49 V, so
+  the lowest bands would leave the ring stopped there. At the slow crossings the 400 MHz point needs 0.825
+  to 0.830 V of vc, above the 0.75 V that the top band's clamp allows. Duty at 400 MHz 48.4 to 49.0%.
+* level shifter (benches/phase_ls_design.sp, ideal inputs): spacing error of the cell alone 6.7 to 7.0 ps at
+  the hot crossings, 50.9 ps at ff, -40 C with high passives and 96.4 ps at ss, -40 C; the rising-input
+  skew between the true and complement outputs reaches -37.9 ps and the falling-input skew 50.1 ps.
+
+The network, proportional, detector and divider design benches stopped at their first crossing runs: the
+network bench's instance of vc_dac met a plain subcircuit whose continued port lines `make design` had left
+commented out (fixed in the Makefile), and the proportional bench still read its header from an environment
+variable (fixed); their crossing runs are not made yet, and the detector and divider benches were stopped
+before their runs ended.

@@ -352,7 +352,7 @@ The phase bench's first code search ran three oscillator runs of pll_core after 
 the network, and timed out at 20 minutes at the typical corner after finding band 30, fine 12 at 399.95 MHz.
 It now places 400 MHz from two ring side runs eight bands apart and a staircase of every band's end codes,
 and reads the phases in a core run at those codes that it repeats once with a corrected code only when the
-core is more than 0.5% off; the phase run reads 40 to 70 ns.
+core is more than 1% off; the phase run reads 40 to 70 ns.
 
 The start bench's run of pll_core with no initial condition at all failed at its first time point: under the
 compatibility mode the core's own operating point settled with the bandgap in a false state (vref 2.84 V, the
@@ -584,3 +584,20 @@ network bench's instance of vc_dac met a plain subcircuit whose continued port l
 commented out (fixed in the Makefile), and the proportional bench still read its header from an environment
 variable (fixed); their crossing runs are not made yet, and the detector and divider benches were stopped
 before their runs ended.
+
+Clean-clone CI run of commit 7db22d5
+------------------------------------
+
+Findings of the clean-clone CI run of commit 7db22d5 (all benches at once on one machine, schematic), read
+from its bench logs while it ran:
+
+* The oscillator bench at the typical and fast corners stopped in its divider runs about 30 minutes after it
+  started, at its time-out, while alone it takes 11 to 12 minutes; under CI's load the slow corner's took
+  1594 s. The time-outs of the oscillator, phase, proportional, model, start and stress benches are raised to
+  about twice their times under that load (75, 45, 40, 90, 30 and 30 minutes).
+* The model bench at the fast corner stopped: band 0 now runs at about 60 MHz there, and its 40 ns reading
+  window held fewer than three ring cycles. Band 0 is now read from 80 to 140 ns.
+* Under mismatch the network's top moves a great deal: in three of eight samples of the phase bench at the
+  typical corner vi at band 31, fine 8 was 1.231, 1.270 V and lower against 1.308 V with no mismatch, and the
+  top band gave 335, 342 and 375 MHz, so range_high has no margin against mismatch even at the typical corner.
+  The spacing error over those samples was 74 to 112 ps.

@@ -19,6 +19,14 @@ SUPPLY_STEP = 20e-3
 
 # oscillator points across the range; two more bracket the target band once these give its estimate
 SPREAD = [(31, 15), (21, 8), (11, 8), (0, 0)]
+# band 0 runs near 60 MHz at the fast corner, so it is read over a longer window that holds at least three
+# cycles down to 50 MHz
+LOW_BAND_WINDOW = (80e-9, 140e-9)
+
+
+def window_for(code):
+    """The reading window of a ring run at (band, fine)."""
+    return LOW_BAND_WINDOW if code[0] == 0 else transistor.RING_WINDOW
 RING_TRACES = ["out0", "vc", "vi", "follower"]
 
 # proportional pairs: bb falls at TOGGLE, and vc is read one ring cycle around PROP_BEFORE and PROP_AFTER
@@ -554,11 +562,11 @@ def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers:
             table_future = pool.submit(network_table, folder, header, netlist, vdd)
 
             # spread of the oscillator, first the two points that place the target
-            runs = {code: pool.submit(ring_run, folder, header, netlist, vdd, *code, f"osc_{code[0]}_{code[1]}")
-                    for code in SPREAD}
+            runs = {code: pool.submit(ring_run, folder, header, netlist, vdd, *code, f"osc_{code[0]}_{code[1]}",
+                                      stop=window_for(code)[1]) for code in SPREAD}
             detector = pool.submit(detector_search, folder, header, netlist, vdd, log)
             table, dither, supply_gain = table_future.result()
-            points = {code: ring_figures(*runs[code].result(), vdd) for code in SPREAD[:2]}
+            points = {code: ring_figures(*runs[code].result(), vdd, window=window_for(code)) for code in SPREAD[:2]}
             upper, lower = (points[code] for code in SPREAD[:2])
             slope = (upper["f"] - lower["f"]) / (upper["vi"] - lower["vi"])
             vi_target = float(np.clip(upper["vi"] + (TARGET - upper["f"]) / slope, table[0, 0], table[31, 15]))
@@ -585,7 +593,7 @@ def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers:
 
             for code, run in runs.items():
                 if code not in points:
-                    points[code] = ring_figures(*run.result(), vdd)
+                    points[code] = ring_figures(*run.result(), vdd, window=window_for(code))
             shifted = {sign: ring_figures(*supply[sign].result(), vdd + sign * SUPPLY_STEP) for sign in supply}
             still = runs[(band, fine)].result()
             prop = {name: pair_step(still, toggled[name].result(), vdd) for name in GEARS}

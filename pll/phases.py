@@ -10,7 +10,7 @@ from pll.runner import Clock, RunError, run_ngspice
 
 RATIO = 8
 TARGET = 400e6
-TOLERANCE = 0.005                  # a core run within 0.5% of the target is read as it is
+TOLERANCE = 0.01                   # a core run within 1% of the target is read as it is
 # the search: two ring side runs eight bands apart, read once the ring has settled (about 30 ns from its
 # enable), give vi at the target; the band ends of every band place it in the table
 SEARCH_CODES = [(31, 8), (23, 8)]

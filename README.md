@@ -29,13 +29,18 @@ The circuit repairs of the first loop's review are joined in pll_core: a bandgap
 network's rail and unit bias on its vref with a replica clamp of the top band (doc/vc_dac.rst), a power-on
 reset that compares vdd against vref (doc/por.rst), the ring with an enable and a vmid divider
 (doc/ring.rst), and level shifters that compare each node against vmid (doc/phase_ls.rst). Each has a design
-bench under benches/ (`make design` writes what they include). The oscillator bench now covers every band,
-the divider at the bands the search visits and the stress of every device of the ring core, the level
-shifters and the follower; a start bench runs the ring from its enable with no initial conditions. These
-benches have run at the typical corner only; the slow corner's range, the ring's duty and the level
-shifters' matching are missed (signoff/pending and the design notes).
+bench under benches/ (`make design` writes what they include, `make crossings` runs them at four crossings).
+The benches of the sign-off run at every corner on them: the oscillator bench over every band, with the
+divider at the bands the search visits and the stress of every device of the ring core, the level shifters
+and the follower; the phase bench at the codes that give 400 MHz at its corner; a start bench from the
+ring's enable; a reset bench on supply ramps; an overlap bench under mismatch; and a stress bench at 1.89 V.
+The network now follows vref (vi moves about one fine unit over the supply range) and the ring starts from
+its enable at every corner. Missed: the top band at the slow corner (362 MHz), the phase spacing (43 to 58 ps
+with no mismatch, from the ring's duty at vmid and the shifters), stress at the fast corner and at 1.89 V
+(a level shifter's output overshoot), the start stress at the fast corner, and the reset's release voltage on
+a 10 us ramp at the slow and fast corners (signoff/pending and the design notes).
 
-Every analog block is a first-cut transistor schematic with estimated wire loads. No block is drawn yet. The
+Every analog block is a first-cut transistor schematic without wire loads (signoff/pending). No block is drawn yet. The
 logic is complete: sequencer, band search with a Gray band count, three gears with hand-over, code store and
 relock, lock rules, standby, and the failure flags (doc/logic.rst). It is checked by a self-checking bench in
 Icarus around an analog model of each corner, and the loop is fitted at each corner into a behavioural
@@ -49,7 +54,7 @@ in signoff/pending; the design notes record the failures met and the attempts at
 
 ## Results
 
-Figures on schematics with estimated wire loads. Each names the bench that made it; model means the fitted
+Figures on schematics without wire loads. Each names the bench that made it; model means the fitted
 behavioural loop, schematic the transistor circuits. The oscillator, phase and proportional figures are from
 the CI run of commit dca86c7, on the blocks as they still are; the model, loop and logic figures are from
 `signoff sim signoff/pll.toml model --corner ...`, `signoff sim signoff/pll.toml loop --corner tt_027C_1v80`

@@ -598,6 +598,6 @@ from its bench logs while it ran:
 * The model bench at the fast corner stopped: band 0 now runs at about 60 MHz there, and its 40 ns reading
   window held fewer than three ring cycles. Band 0 is now read from 80 to 140 ns.
 * Under mismatch the network's top moves a great deal: in three of eight samples of the phase bench at the
-  typical corner vi at band 31, fine 8 was 1.231, 1.270 V and lower against 1.308 V with no mismatch, and the
-  top band gave 335, 342 and 375 MHz, so range_high has no margin against mismatch even at the typical corner.
+  typical corner the top band gave 335, 342 and 375 MHz (vi at band 31, fine 8 was 1.231 and 1.269 V in two
+  of them, against 1.308 V with no mismatch), so range_high has no margin against mismatch even at the typical corner.
   The spacing error over those samples was 74 to 112 ps.

@@ -352,7 +352,7 @@ The phase bench's first code search ran three oscillator runs of pll_core after 
 the network, and timed out at 20 minutes at the typical corner after finding band 30, fine 12 at 399.95 MHz.
 It now places 400 MHz from two ring side runs eight bands apart and a staircase of every band's end codes,
 and reads the phases in a core run at those codes that it repeats once with a corrected code only when the
-core is more than 1% off; the phase run reads 40 to 70 ns.
+core is more than 1% off; the phase run reads 40 to 60 ns and the ring side runs 30 to 50 ns.
 
 The start bench's run of pll_core with no initial condition at all failed at its first time point: under the
 compatibility mode the core's own operating point settled with the bandgap in a false state (vref 2.84 V, the

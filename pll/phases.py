@@ -14,10 +14,11 @@ TOLERANCE = 0.01                   # a core run within 1% of the target is read 
 # the search: two ring side runs eight bands apart, read once the ring has settled (about 30 ns from its
 # enable), give vi at the target; the band ends of every band place it in the table
 SEARCH_CODES = [(31, 8), (23, 8)]
-SEARCH_WINDOW = (30e-9, 60e-9)
-# the phase run reads twelve cycles from 40 ns, after the slowest start seen in the mismatch samples of the
-# start bench at band 0 (39.5 ns to full swing; the ring starts faster at 400 MHz)
-PHASE_WINDOW = (40e-9, 70e-9)
+SEARCH_WINDOW = (30e-9, 50e-9)
+# the phase run reads eight cycles from 40 ns, after the slowest start seen in the mismatch samples of the
+# start bench at band 0 (39.5 ns to full swing in an earlier version of the bench; the ring starts faster at
+# 400 MHz)
+PHASE_WINDOW = (40e-9, 60e-9)
 PHASE_STEP = 10e-12
 
 

@@ -52,6 +52,8 @@ Findings of the first review
        6.05 us at the fast corner; none at the slow corner, whose top band is 355 MHz. Logic bench: cold lock
        at each ratio and the gear shift at the worst phase. Changed in design: acquisition step 1/8 unit,
        middle step 1/64 unit and 32-cycle hand-over windows, for the fine path's latency (design notes).
+       Exists; cold_lock passes at the typical and fast corners and fails at the slow one (signoff/pending)
+       in the CI run of commit e553cf4.
    * - DR-5
      - A 64-cycle lock window and a divider restarted while vi settles give relock times of 2.1 to 4.7 us.
      - serious
@@ -67,7 +69,8 @@ Findings of the first review
      - Gray state bits and two Gray counters on opposite mod_clk edges, chosen by the sampled state's top bit.
      - div_count gives Gray state bits with mod_clk after state2 (benches/div_design.sp). Logic bench: the
        reference swept over a mod_clk period in 50 ps steps and every counting window of every run show no
-       count error (row logic_band_count, and the logic fault reads the wrong counter).
+       count error (row logic_band_count, and the logic fault reads the wrong counter). Exists and passes in
+       the CI run of commit e553cf4, with the fault caught.
    * - DR-7
      - Single-output level shifters need an extra inverter for the complements, 20 to 85 ps of skew.
      - serious
@@ -204,14 +207,18 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
        pair first pulls the phase in alone for up to 25 cycles, because an integral running through the
        pull-in winds up by the phase error of the restart (design notes, gear dynamics); the integral runs
        when no reversal came.
-     - Logic bench cases with a stored code six units off, and the model's stale relock row.
+     - Logic bench cases with a stored code six units off, and the model's stale relock row. Exist and fail
+       in the CI run of commit e553cf4: 3.89 us at the typical corner and 4.11 us at the fast one against
+       1.5 us, after three recorded attempts (design notes; signoff/pending).
    * - DR-24
      - A supply step of 4 to 6 mV in tracking gives 32 one-sign cycles while the phase has moved 9 ps, so
        lock is declared lost.
      - serious
      - A one-sign run of 16 in lock falls back to the middle gear with the flag held; loss only on a slip, a
        phase past a quarter period, or a code at an end after the band hop.
-     - Logic bench cases for each rule; model supply steps and ramp.
+     - Logic bench cases for each rule; model supply steps and ramp. The logic bench cases exist and pass at
+       the typical and fast sets; the model rows exist and fail, because the present network follows the
+       supply (CI run of commit e553cf4; signoff/pending).
 
 Cases from the second reading
 -----------------------------
@@ -241,7 +248,8 @@ Cases from the second reading
      - On relock the ring's phase at the restart is arbitrary, up to 3.3 ns of error for the middle gear.
      - Reset div_tspc as well and centre the restart; start with the 1% pair and a frozen integral.
      - div_tspc has a reset, and a relock releases div_tspc and the ratio counter one reference period after
-       the reset on a reference edge; the logic bench checks the release on every ratio change.
+       the reset on a reference edge; the logic bench checks the release on every ratio change. Exists and
+       passes at the typical and fast sets in the CI run of commit e553cf4.
    * - 4
      - The fine code changes on ref_clk while the modulator word follows three mod_clk cycles later, about
        64 ps of wander around a carry.
@@ -253,7 +261,8 @@ Cases from the second reading
      - The first change to a ratio that never locked loads empty codes and cannot lock.
      - A valid bit for each ratio, with the band search when it is clear or when relock fails.
      - Logic bench case first_ratio_x6_searches: a first change to a ratio that never locked searches and
-       locks.
+       locks. Exists and passes at the typical and fast sets, and fails at the slow set, which has no lock
+       at ratio 8 to start from (CI run of commit e553cf4).
 
 Findings of design work
 -----------------------

@@ -599,5 +599,12 @@ from its bench logs while it ran:
   window held fewer than three ring cycles. Band 0 is now read from 80 to 140 ns.
 * Under mismatch the network's top moves a great deal: in three of eight samples of the phase bench at the
   typical corner the top band gave 335, 342 and 375 MHz (vi at band 31, fine 8 was 1.231 and 1.269 V in two
-  of them, against 1.308 V with no mismatch), so range_high has no margin against mismatch even at the typical corner.
-  The spacing error over those samples was 74 to 112 ps.
+  of them, against 1.308 V with no mismatch), so range_high has no margin against mismatch even at the
+  typical corner. At the slow corner the eight samples' phase runs read the top band at 263 to 400 MHz. The
+  network's top under mismatch, which the clamp sets from vref through a replica follower, is the next thing
+  to measure on its own. The spacing error over the samples that finished was 73.7 to 113.7 ps at the
+  typical corner, 52.4 to 112.8 ps at the slow corner and 82.8 to 91.5 ps at the fast corner (three of eight;
+  the other five ran past the bench's 20 minutes).
+* The planted circuit fault could not be judged: signoff takes a fault only on a row that passes without it
+  at every corner, and start_stress fails at the fast corner (1.9405 V). It is listed in signoff/pending.
+* The sign-off took 5755 s in all, over the 100 minutes that .ci/run must keep (ci_time in signoff/pending).

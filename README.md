@@ -49,40 +49,54 @@ measures on the transistors at the same corner. The transistor loop bench uses t
 form: a settling run with the behavioural oscillator and dividers, and ten reference cycles on transistors
 started in lock. In the clean-clone CI run of commit 7d5eaf0 the ten transistor cycles drifted late because
 the bench held the preset fine code without its dither at the start (design notes, loop bench with the new
-logic); with the hold mended the loop locks at the typical corner again. The rows still open, and why, are
+logic); with the hold mended the loop locks at the typical corner, on the repaired blocks too. The rows still open, and why, are
 in signoff/pending; the design notes record the failures met and the attempts at missed limits.
 
 ## Results
 
-Figures on schematics without wire loads. Each names the bench that made it; model means the fitted
-behavioural loop, schematic the transistor circuits. The oscillator, phase and proportional figures are from
-the CI run of commit dca86c7, on the blocks as they still are; the model, loop and logic figures are from
-`signoff sim signoff/pll.toml model --corner ...`, `signoff sim signoff/pll.toml loop --corner tt_027C_1v80`
-and `make logic` on commit b08893f.
+Figures on schematics without wire loads, on the repaired blocks. Each names the bench that made it; model
+means the fitted behavioural loop, schematic the transistor circuits. "CI" is the clean-clone CI run of
+commit 7db22d5 (every bench at once; it ended SIGNOFF FAIL, see below); "sim" is
+`signoff sim signoff/pll.toml BENCH --corner ...` on commit 87e3759 or 3b15dca, one bench at a time.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| Highest frequency, band 31, fine 15 | 416.7 MHz | 355.3 MHz | 491.1 MHz | at least 400 MHz | bench osc, schematic |
-| Lowest frequency, band 0, fine 0 | 102.9 MHz | 105.0 MHz | 80.9 MHz | at most 200 MHz | bench osc, schematic |
-| Ring stress, every terminal pair, top band | 1.828 V | 1.794 V | 1.858 V | at most 1.89 V | bench osc, schematic |
-| Proportional step, 300 ns over 5 ns | 0.998 | 1.013 | 1.044 | at most 1.2 | bench prop, schematic |
-| Phase spacing error, band 30, fine 8, eight mismatch samples | 50.3 to 139.7 ps | 51.3 to 142.8 ps | 61.4 to 160.1 ps | at most 20 ps | bench phases, schematic |
-| Cold start to lock at 400 MHz, worst of 3 start phases | 6.13 us | no lock (cal_fail, top band 355 MHz) | 6.05 us | at most 8 us | bench model, model |
-| Relock 400 to 300 MHz, stored codes, worst of 3 ring phases | 1.13 us | no 400 MHz lock | 1.25 us | at most 1.5 us | bench model, model |
-| Relock from a code six units stale, worst of both signs | 3.89 us | none | 4.11 us | at most 1.5 us (own row) | bench model, model |
-| Wander in lock, worst of 16 words (word) | 14.3 ps (14) | none | 21.4 ps (15) | | bench model, model |
-| Wander across a carry of the fine code | 16.1 ps | none | 24.9 ps | | bench model, model |
-| Reference spur, worst over words and carry | -80.9 dBc | none | -76.8 dBc | at most -35 dBc (stretch) | bench model, model |
-| Lock held through supply steps of 20 mV, and a 1.71 to 1.89 V ramp | no, no | no, no | no, no | held (own rows) | bench model, model |
-| Lock at 400 MHz (lock_typical) | locked | not run | not run | locked | bench loop, model and schematic |
+| Highest frequency, band 31, fine 15 | 414.3 MHz | 362.3 MHz | 461.4 MHz | at least 400 MHz | bench osc, schematic (tt, ff sim; ss CI) |
+| Lowest frequency, band 0, fine 0 | 81.7 MHz | 101.6 MHz | 60.2 MHz | at most 200 MHz | bench osc, schematic (tt, ff sim; ss CI) |
+| Smallest band overlap | 24.8% | 25.0% | 24.6% | at least 20% | bench osc, schematic (sim) |
+| Smallest band overlap, eight mismatch samples, on vi | 21.7% | | | at least 20% (own row) | bench overlap, schematic (CI) |
+| Divider miscounts at the bands the search visits | 0 | 0 | 0 | none | bench osc, schematic (sim) |
+| Stress, every terminal pair, top band | 1.856 V | 1.816 V | 1.9415 V | at most 1.89 V | bench osc, schematic (sim) |
+| Stress, top band at 1.89 V | 1.942 V | 1.941 V | 1.9415 V | at most 1.89 V (own row) | bench stress, schematic (CI) |
+| Move of vi at fine 8 over 1.71 to 1.89 V | 1.08 units | 0.92 units | 1.28 units | at most 4 units (own row) | bench osc, schematic (sim) |
+| Ring start to full swing after enable | 10.07 ns | 9.80 ns | 13.51 ns | at most 20 ns (own row) | bench start, schematic (CI) |
+| Ring start, two mismatch samples | 10.37, 10.68 ns | | | at most 20 ns (own row) | bench start, schematic (CI) |
+| Stress in the first 50 ns after enable | 1.885 V | 1.860 V | 1.9405 V | at most 1.89 V (own row) | bench start, schematic (CI) |
+| Reset timer start on a 10 us ramp | 1.596 V | 1.689 V | 1.558 V | 1.58 to 1.66 V (own row) | bench por, schematic (CI) |
+| Reset delay after 1.62 V, shorter ramp | 3.65 us | 5.03 us | 2.86 us | at least 0.5 us (own row) | bench por, schematic (CI) |
+| Phase spacing error, no mismatch (at MHz) | 56.2 ps (398.9) | 43.4 ps (362.1) | 57.8 ps (400.5) | at most 5 ps (own row) | bench phases, schematic (CI) |
+| Phase spacing error, mismatch samples that finished | 73.7 to 113.7 ps (6) | 52.4 to 112.8 ps (8) | 82.8 to 91.5 ps (3) | at most 20 ps | bench phases, schematic (CI) |
+| Proportional step, 300 ns over 5 ns | | 1.004 | | at most 1.2 | bench prop, schematic (CI; tt and ff timed out) |
+| Cold start to lock at 400 MHz, worst of 3 start phases | 7.29 us | no lock (top band 362 MHz) | | at most 8 us | bench model, model (CI; ff stopped) |
+| Relock 400 to 300 MHz, stored codes | 1.486 us | no 400 MHz lock | | at most 1.5 us | bench model, model (CI) |
+| Relock from a code six units stale | 3.71 us | none | | at most 1.5 us (own row) | bench model, model (CI) |
+| Wander in lock, worst of 16 words (word); across a carry | 17.1 ps (1); 17.5 ps | none | | | bench model, model (CI) |
+| Reference spur | -82.3 dBc | none | | at most -35 dBc (stretch) | bench model, model (CI) |
+| Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | | held (own rows) | bench model, model (CI) |
+| Lock at 400 MHz (lock_typical) | locked | not run | not run | locked | bench loop, model and schematic (sim; CI timed out) |
 
-The model bench measures the network at all 512 codes, the ring against vc from six transient runs, each
-gear's pair, the detector's offset and latency, and the dividers' delays, on the transistors, and takes
-about 1920 s of simulator CPU and 660 s of wall time at the typical corner, and 2220 s and 790 s at the
-fast corner, with three runs at a time. At the
-typical corner it reads a fine unit of 0.213% of f near 400 MHz, pairs of 0.0267, 0.107 and 1.07% of f, a
-detector offset of -10.5 ps (fb against ref_clk) and a latency of 10.40 ns; the model's mean error in lock,
--10.5 ps, is that offset.
+In the CI run of 7db22d5 the sign-off took 5755 s with every bench and sample at once; the oscillator bench
+at the typical and fast corners, the proportional bench there and the loop bench ran past their time-outs,
+and the model bench stopped at the fast corner on a reading window too short for band 0 (since mended, and
+the time-outs raised; design notes, clean-clone CI run of commit 7db22d5). In the mismatch samples the top
+band fell to 263 to 400 MHz at the slow corner and 335 to 402 MHz at the typical one, so the network's top
+moves with mismatch far more than the nominal corners show.
+
+The model bench measures the network at all 512 codes (a staircase transient of the network and the bandgap,
+since signoff's ngspice starts every point of a dc sweep cold), the ring against vc from six transient runs,
+each gear's pair, the detector's offset and latency, and the dividers' delays, on the transistors. In the CI
+run of 7db22d5 it took 3001 s of simulator CPU and 2213 s of wall time at the typical corner beside every
+other bench.
 
 The logic bench (bench logic, `make logic`) runs 42 cases at each of the three parameter sets in about
 150 s. At the typical and fast sets every case passes but the three relocks from a code six units stale,
@@ -90,14 +104,13 @@ which take longer than 1.5 us. At the slow set the 23 cases that lock at ratio 8
 there, fail because that set's band table tops out at 355 MHz. The band count's own cases (the reference swept over a mod_clk period in 50 ps steps, and
 every counting window of every run) show no count error, and the reset test leaves no output unknown.
 
-The transistor loop at the typical corner: preset band 30, fine code 7.787; tracking pair 82.8 uV a unit
-(0.0267% of f); settling run (model) locked in 1.60 us with 14.0 ps of wander; ten transistor cycles
-(schematic) with eight oscillator cycles in every feedback period, errors from +31.0 to -35.4 ps, a detector
-turning point of -11.1 ps and a latency of 10.37 ns. The oscillator ran about 0.035% fast in those cycles,
-more than the tracking pair, so the error kept drifting early after the calls turned. The bench took 2720 s
-of CPU and 2500 s of wall time beside two model benches. No
-transistor figure of wander or of power over an 80-cycle in-lock stretch exists yet; those rows are in
-signoff/pending.
+The transistor loop at the typical corner on the repaired blocks (sim on commit 87e3759): preset band 30,
+fine code 12.074; tracking pair 82.1 uV a unit (0.0265% of f); settling run (model) locked in 1.46 us with
+16.7 ps of wander; ten transistor cycles (schematic) with eight oscillator cycles in every feedback period,
+errors from +29.7 to -53.7 ps, a detector turning point of -11.1 ps and a latency of 10.37 ns. The bench took
+3668 s of CPU and 3371 s of wall time beside three other benches, and did not finish within its 90 minutes in
+the CI run, where every bench ran at once. No transistor figure of wander or of power over an 80-cycle
+in-lock stretch exists yet; those rows are in signoff/pending.
 
 ## Tools
 

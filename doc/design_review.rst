@@ -218,7 +218,10 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
      - The bandgap is in every bench that holds vc_dac. The top band is limited by vc through a replica of
        the follower. range_high: 414.3 MHz at the typical corner, 362.3 MHz at the slow corner
        (osc bench), open: the ring's resizing at the stress limit failed at the low end (attempt 6 in the
-       design notes) and the pseudo-differential fallback is reviewed before it is built.
+       design notes) and the pseudo-differential fallback is reviewed before it is built. In the phase
+       bench's mismatch samples of the CI run of 7db22d5 the top band fell to 335 to 402 MHz at the typical
+       corner and 263 to 400 MHz at the slow corner, so the clamp's spread under mismatch needs its own
+       measurement.
    * - DR-23
      - A code stored at 1.71 V and reloaded at 1.89 V is up to four units stale, beyond the 1% pair, and
        relock with a frozen integral takes over 6 us.

@@ -191,6 +191,37 @@ the ring nodes through the complement outputs, so the split is the ring's duty a
 ring bench, 25 to 40 ps) plus the shifter's own 8 to 11 ps. spacing and spacing_systematic stay open with
 that figure; matching the ring's rise and fall at vmid is the next step, with the fallback ring's review.
 
+Level shifter outputs at the 1.89 V supply
+------------------------------------------
+
+At the fast corner (1.89 V) and in the stress bench at 1.89 V the worst terminal pair is not in the ring but
+at the shifter's output inverter: its output rises 40 to 55 mV above the supply while its input rises, through
+the inverter's gate-drain capacitance, before the pull-up has turned off. Every inverter in the cell does
+this. In a design run of the ring and five shifters at ff, -40 C, 1.89 V and vc 0.72 V (design deck not
+kept, schematic) the output inverter's NMOS read 1.945 V from out to ground, the second inverter
+1.939 V (comp_b, kicked by the compare node's 10 V/ns edge) and the first 1.926 V, while the compare nodes
+stayed at 1.797 V. The kick is the input slew times the gate-drain capacitance times the pull-up's
+resistance, which does not depend on the inverter's width, so with the limit equal to the highest supply a
+thin-oxide inverter that switches rail to rail cannot meet it. Attempts at stress, stress_high_supply and
+start_stress (same deck, same corner):
+
+1. Both inverter stages as 5 V devices (g5v0d10v5, L 0.5 um, about four times wider): the thin-oxide devices
+   of the cell then stay at 1.797 V, but the delay from the ring node to the output grows from 198 ps to 463,
+   614 and 792 ps at the fast, typical and slow corners, and the output itself overshoots by 135 to 140 mV
+   into the divider's thin-oxide gates. Rejected.
+2. Neutralising devices: each inverter's output also takes the overlap capacitance of a small device pair
+   gated by the opposite path's node, which moves the other way at the same instant. The overshoot halves, to
+   1.917 V, at a cost of 25 to 35 ps of delay and 5 ps more even-odd skew. Not enough.
+3. As 2, with the inverters on a local rail fed through 300 or 800 ohms and 1 pF: 1.9125 and 1.8954 V. The
+   drop comes from the shifters' own switching current, so it shrinks in proportion to the frequency and is
+   gone in band 0, where start_stress is read.
+
+The figure stays at 1.9415 V (stress, fast corner) and 1.94 V (stress at 1.89 V, every corner), and the cell
+is unchanged. A rail for the output stages held below the lowest supply by more than the overshoot, for
+example a small regulator from vref at about 1.6 V, would meet the limit at every supply and would also take
+supply noise out of the phases, but it is a new block and an architecture change, which is reviewed before
+it is built.
+
 Loop logic
 ----------
 

@@ -191,6 +191,62 @@ the ring nodes through the complement outputs, so the split is the ring's duty a
 ring bench, 25 to 40 ps) plus the shifter's own 8 to 11 ps. spacing and spacing_systematic stay open with
 that figure; matching the ring's rise and fall at vmid is the next step, with the fallback ring's review.
 
+Attempts at spacing and spacing_systematic, each a recorded run: the first cut without a latch (100 ps of
+even-odd error on the block bench), output inverters joined by a cross-coupled pair (10.5 ps on the block
+bench, 66 ps on the ring with its complement tap), and the present cell against vmid (56.2 ps on pll_core).
+A fourth moved vmid below vc/2, to where the ring node's duty is 50%, with the divider's two resistors at 38
+and 22 um instead of 30 and 30 (benches/phase_ls_design.sp with a changed copy of ring_core, ring and five
+shifters, ideal vc 0.72 V, schematic, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vmid
+     - Corner
+     - Ring's even step (ps)
+     - Shifters' even step (ps)
+     - Worst spacing error (ps)
+   * - 0.50 vc
+     - tt, 400.0 MHz
+     - -31.3
+     - -11.0
+     - 42.5
+   * - 0.43 vc
+     - tt, 399.8 MHz
+     - -19.0
+     - -2.1
+     - 21.4
+   * - 0.37 vc
+     - tt, 399.7 MHz
+     - -6.8
+     - 7.6
+     - 1.0
+   * - 0.50 vc
+     - ff, 435.2 MHz
+     - -35.2
+     - -10.4
+     - 45.7
+   * - 0.37 vc
+     - ff, 434.6 MHz
+     - -11.7
+     - -2.3
+     - 14.0
+   * - 0.50 vc
+     - ss, 356.7 MHz
+     - -26.6
+     - 8.0
+     - 20.2
+   * - 0.37 vc
+     - ss, 356.5 MHz
+     - 1.3
+     - 44.4
+     - 46.7
+
+The lower vmid centres the ring's duty at every corner, but at the slow corner, 100 C and 1.71 V the
+shifter's own error grows to 44 ps, with its input pair's common mode at 0.26 V (the cause was not looked
+into further). The divider stays at vc/2. Meeting 5 ps at every corner needs a ring whose duty does not move with
+the corner, which is the plan's pseudo-differential fallback.
+
 Level shifter outputs at the 1.89 V supply
 ------------------------------------------
 

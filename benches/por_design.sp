@@ -120,6 +120,9 @@ foreach run 1 2 3 4 5 6
     if released
       meas tran t_start when v(xpor.timer)=0.1 rise=last from=$&t_on to=$&t_rel
       meas tran v_start find v(vdd) at=$&t_start
+      meas tran t_leave when v(xpor.timer)=5m rise=last from=$&t_on to=$&t_rel
+      meas tran v_leave find v(vdd) at=$&t_leave
+      meas tran vref_leave find v(vref) at=$&t_leave
       meas tran vref_start find v(vref) at=$&t_start
       meas tran v_release find v(vdd) at=$&t_rel
       meas tran vref_release find v(vref) at=$&t_rel
@@ -128,6 +131,8 @@ foreach run 1 2 3 4 5 6
       let vref_release_ratio = vref_release/vref_final
       echo "por_start_vdd_$name = $&v_start"
       echo "por_start_vref_$name = $&vref_start"
+      echo "por_leave_vdd_$name = $&v_leave"
+      echo "por_leave_vref_$name = $&vref_leave"
       echo "por_release_vdd_$name = $&v_release"
       echo "por_delay_timer_us_$name = $&delay_timer_us"
       echo "por_delay_after_1v62_us_$name = $&delay_162_us"

@@ -32,7 +32,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 480 0 0 {name=Rlow L=300 model=res_xhig
 C {lab_pin.sym} 0 450 0 0 {name=l14 sig_type=std_logic lab=floor_tap}
 C {lab_pin.sym} 0 510 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 480 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {floor tap at 0.56 vdd} 40 516 0 0 0.2 0.2 {}
+T {lower leg in two strips, decks seed floor_tap} 40 516 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=Mhys L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 610 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=reset}
@@ -83,18 +83,18 @@ C {lab_pin.sym} 1460 -30 0 0 {name=l44 sig_type=std_logic lab=under}
 C {lab_pin.sym} 1420 0 0 0 {name=l45 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1460 30 0 0 {name=l46 sig_type=std_logic lab=valid_source}
 C {lab_pin.sym} 1460 0 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {longer than Mfloor, conducts above vref 1.0 V} 1480 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 160 0 0 {name=Mfloor L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {long, conducts above vref about 0.9 V} 1480 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 160 0 0 {name=Mfloor L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1460 130 0 0 {name=l48 sig_type=std_logic lab=valid_source}
-C {lab_pin.sym} 1420 160 0 0 {name=l49 sig_type=std_logic lab=floor_tap}
+C {lab_pin.sym} 1420 160 0 0 {name=l49 sig_type=std_logic lab=floor_ok}
 C {lab_pin.sym} 1460 190 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 160 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {narrow and long, runs near its zero tc point} 1480 196 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 320 0 0 {name=Rfloor L=310 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {on above the floor} 1480 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 320 0 0 {name=Runder L=310 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 290 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 350 0 0 {name=l53 sig_type=std_logic lab=under}
 C {lab_pin.sym} 1420 320 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {0.3 uA at the floor, sets the density of Mfloor} 1480 356 0 0 0.2 0.2 {}
+T {holds under high while either device is off} 1480 356 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 480 0 0 {name=Mfloor_hold L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1460 450 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 480 0 0 {name=l56 sig_type=std_logic lab=under}
@@ -276,3 +276,105 @@ C {lab_pin.sym} 3580 1280 0 0 {name=l170 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 3620 1310 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 1280 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {drives a kit buffer input} 3640 1316 0 0 0.2 0.2 {}
+T {supply floor reference} 4320 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4320 0 0 0 {name=Rfloor_hys L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4320 -30 0 0 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4320 30 0 0 {name=l174 sig_type=std_logic lab=floor_top}
+C {lab_pin.sym} 4300 0 0 0 {name=l175 sig_type=std_logic lab=vss}
+T {shorted after release, the floor drops 0.1 V} 4360 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4320 160 0 0 {name=Mfloor_hys L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4340 130 0 0 {name=l176 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4300 160 0 0 {name=l177 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 4340 190 0 0 {name=l178 sig_type=std_logic lab=floor_top}
+C {lab_pin.sym} 4340 160 0 0 {name=l179 sig_type=std_logic lab=vdd}
+T {as Mhys} 4360 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4320 320 0 0 {name=Rfloor_top L=166 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4320 290 0 0 {name=l180 sig_type=std_logic lab=floor_top}
+C {lab_pin.sym} 4320 350 0 0 {name=l181 sig_type=std_logic lab=floor_in}
+C {lab_pin.sym} 4300 320 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {floor at 1.585 V, below the vref trip} 4360 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4320 480 0 0 {name=Rfloor_bot L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4320 450 0 0 {name=l183 sig_type=std_logic lab=floor_in}
+C {lab_pin.sym} 4320 510 0 0 {name=l184 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4300 480 0 0 {name=l185 sig_type=std_logic lab=vss}
+T {cancels the slope of the drop on Rfloor_top} 4360 516 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4320 640 0 0 {name=Rfloor_a L=514 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4320 610 0 0 {name=l186 sig_type=std_logic lab=floor_in}
+C {lab_pin.sym} 4320 670 0 0 {name=l187 sig_type=std_logic lab=floor_a}
+C {lab_pin.sym} 4300 640 0 0 {name=l188 sig_type=std_logic lab=vss}
+T {ratio to Rfloor_ptat sets zero slope} 4360 676 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4320 800 0 0 {name=Rfloor_b L=514 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4320 770 0 0 {name=l189 sig_type=std_logic lab=floor_in}
+C {lab_pin.sym} 4320 830 0 0 {name=l190 sig_type=std_logic lab=floor_b}
+C {lab_pin.sym} 4300 800 0 0 {name=l191 sig_type=std_logic lab=vss}
+T {matches Rfloor_a} 4360 836 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4320 960 0 0 {name=Rfloor_ptat L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4320 930 0 0 {name=l192 sig_type=std_logic lab=floor_b}
+C {lab_pin.sym} 4320 990 0 0 {name=l193 sig_type=std_logic lab=floor_emitter}
+C {lab_pin.sym} 4300 960 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {about 0.7 uA a branch at the floor} 4360 996 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 4320 1120 0 0 {name=Qfloor_one model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 4340 1090 0 0 {name=l195 sig_type=std_logic lab=floor_a}
+C {lab_pin.sym} 4300 1120 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4340 1150 0 0 {name=l197 sig_type=std_logic lab=vss}
+T {one unit} 4360 1156 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 4320 1280 0 0 {name=Qfloor_eight model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
+C {lab_pin.sym} 4340 1250 0 0 {name=l198 sig_type=std_logic lab=floor_emitter}
+C {lab_pin.sym} 4300 1280 0 0 {name=l199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4340 1310 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {eight units} 4360 1316 0 0 0.2 0.2 {}
+T {floor comparator} 5040 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5040 0 0 0 {name=Mfloor_tail L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5060 -30 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 0 0 0 {name=l202 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 5060 30 0 0 {name=l203 sig_type=std_logic lab=floor_source}
+C {lab_pin.sym} 5060 0 0 0 {name=l204 sig_type=std_logic lab=vdd}
+T {about three times the bias current} 5080 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5040 160 0 0 {name=Mfloor_in_a L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5060 130 0 0 {name=l205 sig_type=std_logic lab=floor_source}
+C {lab_pin.sym} 5020 160 0 0 {name=l206 sig_type=std_logic lab=floor_a}
+C {lab_pin.sym} 5060 190 0 0 {name=l207 sig_type=std_logic lab=floor_diode}
+C {lab_pin.sym} 5060 160 0 0 {name=l208 sig_type=std_logic lab=floor_source}
+T {well on the source, inputs sit one vbe up} 5080 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5040 320 0 0 {name=Mfloor_in_b L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5060 290 0 0 {name=l209 sig_type=std_logic lab=floor_source}
+C {lab_pin.sym} 5020 320 0 0 {name=l210 sig_type=std_logic lab=floor_b}
+C {lab_pin.sym} 5060 350 0 0 {name=l211 sig_type=std_logic lab=floor_first}
+C {lab_pin.sym} 5060 320 0 0 {name=l212 sig_type=std_logic lab=floor_source}
+T {matches Mfloor_in_a} 5080 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5040 480 0 0 {name=Mfloor_mirror L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5060 450 0 0 {name=l213 sig_type=std_logic lab=floor_diode}
+C {lab_pin.sym} 5020 480 0 0 {name=l214 sig_type=std_logic lab=floor_diode}
+C {lab_pin.sym} 5060 510 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5060 480 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {diode on the floor_a side, so a cold start reads below the floor} 5080 516 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5040 640 0 0 {name=Mfloor_mirror_out L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5060 610 0 0 {name=l217 sig_type=std_logic lab=floor_first}
+C {lab_pin.sym} 5020 640 0 0 {name=l218 sig_type=std_logic lab=floor_diode}
+C {lab_pin.sym} 5060 670 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5060 640 0 0 {name=l220 sig_type=std_logic lab=vss}
+T {matches Mfloor_mirror} 5080 676 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5040 800 0 0 {name=Mfloor_gain L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5060 770 0 0 {name=l221 sig_type=std_logic lab=floor_ok}
+C {lab_pin.sym} 5020 800 0 0 {name=l222 sig_type=std_logic lab=floor_first}
+C {lab_pin.sym} 5060 830 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5060 800 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {half of Mfloor_mirror} 5080 836 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5040 960 0 0 {name=Mfloor_copy L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5060 930 0 0 {name=l225 sig_type=std_logic lab=floor_return}
+C {lab_pin.sym} 5020 960 0 0 {name=l226 sig_type=std_logic lab=floor_diode}
+C {lab_pin.sym} 5060 990 0 0 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5060 960 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {as Mfloor_gain} 5080 996 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5040 1120 0 0 {name=Mfloor_return L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5060 1090 0 0 {name=l229 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 1120 0 0 {name=l230 sig_type=std_logic lab=floor_return}
+C {lab_pin.sym} 5060 1150 0 0 {name=l231 sig_type=std_logic lab=floor_return}
+C {lab_pin.sym} 5060 1120 0 0 {name=l232 sig_type=std_logic lab=vdd}
+T {load follows the first stage, floor_ok stays low while it starts} 5080 1156 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5040 1280 0 0 {name=Mfloor_load L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5060 1250 0 0 {name=l233 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 1280 0 0 {name=l234 sig_type=std_logic lab=floor_return}
+C {lab_pin.sym} 5060 1310 0 0 {name=l235 sig_type=std_logic lab=floor_ok}
+C {lab_pin.sym} 5060 1280 0 0 {name=l236 sig_type=std_logic lab=vdd}
+T {matches Mfloor_return} 5080 1316 0 0 0.2 0.2 {}

@@ -403,8 +403,26 @@ typical corner, 1.689 V at the slow corner and 1.558 V at the fast corner (signo
 the reset stays low without the bandgap at all three. The design bench's dc trip of 1.600 to 1.618 V does not
 show the ramp: at the fast corner and -40 C the bandgap starts late on the 10 us ramp (vref below 0.33 V
 until vdd reaches 1.47 V, 1.12 V at 1.56 V), so the timer starts as soon as vref passes the validity check,
-with sense already above the rising vref. reset_release stays open with these figures (first recorded
-attempt); the fix is a validity check that waits for vref to settle, or a faster bandgap start.
+with sense already above the rising vref (first recorded attempt).
+
+On the 10 us ramp vref is still 2 to 9% low when vdd passes 1.62 V, because the bandgap's core starts late
+and its 0.7 us output filter follows, so the comparator reads vdd as high as soon as it has bias and the
+validity path alone set the timer start: 1.558 V at the fast corner, and 1.689 V at the slow corner, where
+the check node fell slowly with vref near 1.15 V. A check that waits for a settled vref cannot work at the
+slow corner, where vref settles about 0.5 us after the ramp has ended at 1.71 V, and vref is 1.05 to 1.14 V
+over the whole 1.58 to 1.66 V window there. The reset now has a supply floor of its own, a delta-vbe
+comparator on two pnp branches fed from a res_high_po divider of vdd (doc/por.rst), which trips at 1.575 to
+1.585 V in dc, 25 to 35 mV below the vref trip, and sets the timer start on fast ramps. Failures met on the
+way (design deck repeating the bench's 10 us ramp, schematic, not kept): a floor of xhigh_po resistors
+settled with its nodes near 1e14 V at time zero through the model's voltage coefficient, so the floor uses
+res_high_po; a slow first stage started in the wrong state when its bias arrived (1.538 to 1.569 V); a load
+fed from the bias came on before the first stage and let the floor's output pulse high (1.617 V at the fast
+corner, from that pulse); a 40 fF capacitor on that output removed the pulse but was too slow (1.663 V at
+the slow corner). With the second stage's load copied from the first stage's current and the divider
+trimmed, the por bench reads 1.619, 1.622 and 1.611 V, with delays of 3.77, 4.68 and 3.12 us and the reset
+held without vref (signoff sim signoff/pll.toml por at tt_027C_1v80, ss_100C_1v71 and ff_n40C_1v89,
+schematic). The reset now draws 5.8 to 7.9 uA instead of 2.2 uA. A 1 mV offset of the floor comparator moves
+the floor by about 17 mV of vdd; no mismatch run of the reset is made yet.
 
 Bandgap
 -------

@@ -154,11 +154,12 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
      - The power-on reset trips at about 1.9 V when cold at the slow corner and releases early when hot.
      - serious
      - A divider of vdd against vref with hysteresis and a release delay.
-     - Repaired: a divider against vref with hysteresis, a floor and a vref check. Reset bench
-       (benches/por.sp, signoff sim, schematic): timer start at 1.596, 1.689 and 1.558 V on a 10 us ramp,
-       delay after 1.62 V of 3.65, 5.03 and 2.86 us, held low without the bandgap at every corner.
-       reset_release misses at the slow and fast corners, where the bandgap's late start on the ramp sets
-       the release (signoff/pending).
+     - Repaired: a divider against vref with hysteresis, a vref check, and a delta-vbe supply floor of the
+       reset's own that sets the release on fast ramps, where vref is still low. Reset bench
+       (benches/por.sp, signoff sim, schematic): timer start at 1.619, 1.622 and 1.611 V on a 10 us ramp,
+       delay after 1.62 V of 3.77, 4.68 and 3.12 us, held low without the bandgap at every corner (rows
+       reset_release, reset_delay, reset_needs_vref). At the crossings ss at -40 C and ff at -40 C with high
+       passives the release is 1.677 and 1.694 V (design bench; corner_crossings in signoff/pending).
    * - DR-16
      - A coarse-hi step switches 180 unit cells and fails the 20% overlap in about one part in six at the
        major carries; coarse units have no dump path.

@@ -670,11 +670,14 @@ Crossings
 * bandgap: vref 1.2144 to 1.2191 V at the four crossings, 2.99 to 3.54 mV over -40 to 100 C, supply
   rejection 2.3 to 4.7 mV/V at dc and -26.8 dB at worst (316 kHz, ss with low passives), start-up settled on
   1 us and 10 us ramps at every crossing.
-* reset (benches/por_design.sp): the dc rising trip lies at 1.600 to 1.615 V at every crossing. At ss,
-  100 C, 1.71 V with low passives the reset never releases on any ramp: the supply floor rises to 1.598 V,
-  which leaves no room below the 1.71 V supply once the comparator's own trip is added. On the 10 us ramp the
-  timer starts at 1.559 V (ff, 100 C), 1.753 V (ff, -40 C, high passives) and 1.772 V (ss, -40 C); these join
-  reset_release's miss in signoff/pending. Not mended yet.
+* reset (benches/por_design.sp): with the first reset the dc rising trip lay at 1.600 to 1.615 V at every
+  crossing, but at ss, 100 C, 1.71 V with low passives it never released (its supply floor rose to 1.598 V),
+  and on the 10 us ramp the timer started at 1.559 V (ff, 100 C), 1.753 V (ff, -40 C, high passives) and
+  1.772 V (ss, -40 C). With the delta-vbe floor (power-on reset, above) the reset releases at every crossing:
+  timer start on the 10 us ramp 1.601 V (ff, 100 C), 1.608 V (ss, 100 C, low passives), 1.677 V (ss, -40 C)
+  and 1.694 V (ff, -40 C, high passives), delay after 1.62 V 2.59 to 6.12 us, dc floor 1.575 to 1.585 V. At
+  the two cold crossings vref stays below 1.0 V until vdd reaches 1.60 to 1.64 V, and the comparators' bias,
+  which comes from vref, waits for it; these two stay listed (corner_crossings in signoff/pending).
 * ring (benches/ring_design.sp, ideal vc): 400 MHz at vc 0.702, 0.732, 0.825 and 0.830 V at the ff hot,
   ff cold, ss hot and ss cold crossings. At ss and -40 C the ring does not run at vc 0.50 to 0.65 V, and at
   ff, -40 C with high passives not at 0.50 V (58 MHz at 0.55 V): the network's band 0 sits near 0.49 V, so
@@ -683,12 +686,16 @@ Crossings
 * level shifter (benches/phase_ls_design.sp, ideal inputs): spacing error of the cell alone 6.7 to 7.0 ps at
   the hot crossings, 50.9 ps at ff, -40 C with high passives and 96.4 ps at ss, -40 C; the rising-input
   skew between the true and complement outputs reaches -37.9 ps and the falling-input skew 50.1 ps.
+* network and follower (benches/dac_design.sp, with the bandgap): vref 1.2143 to 1.2190 V, clamp 0.732 to
+  0.735 V, band steps of 11.98 to 12.02 fine units with at least 2.98 units (24.8%) of overlap, band 0 at vc
+  0.486 to 0.509 V and band 31 at 0.727 to 0.735 V, vi's move over the supply range at most 1.80 fine units,
+  coarse time constant 56 to 69 ns and the fine path's tracking time constant 210 ns (ss, 100 C, low
+  passives) to 382 ns (ff, -40 C, high passives) against about 250 ns, bypass step at most 0.04 units. The
+  network works at every crossing; the tracking time constant follows the passives by -16 to +53%.
 
-The network, proportional, detector and divider design benches stopped at their first crossing runs: the
-network bench's instance of vc_dac met a plain subcircuit whose continued port lines `make design` had left
-commented out (fixed in the Makefile), and the proportional bench still read its header from an environment
-variable (fixed); their crossing runs are not made yet, and the detector and divider benches were stopped
-before their runs ended.
+The network and proportional benches first stopped at their crossing runs: the network bench's instance of
+vc_dac met a plain subcircuit whose continued port lines `make design` had left commented out (fixed in the
+Makefile), and the proportional bench read its header from an environment variable (fixed).
 
 Clean-clone CI run of commit 7db22d5
 ------------------------------------

@@ -198,9 +198,10 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
      - Enable released with every cell low launches the in-phase mode or nothing.
      - serious
      - Alternating levels with one stage inconsistent while enable is low.
-     - Repaired: stage 0 alone holds the inconsistent level and launches one edge. Start bench as for DR-14;
-       the circuit fault fault_circuit ties stage 0's start to vdd like the others and is caught by
-       start_stress at the typical corner (2.84 V). The start's mismatch row ring_start_mismatch is open.
+     - Repaired: stage 0 alone holds the inconsistent level and launches one edge. Start bench as for DR-14,
+       two mismatch samples at 10.37 and 10.68 ns (ring_start_mismatch). The planted slip fault_start_tied
+       ties stage 0's start to vdd like the others and raises start_stress to 2.84 V at the typical corner;
+       signoff cannot judge it while start_stress fails at the fast corner (signoff/pending).
    * - DR-21
      - In standby at the 400 MHz codes the unloaded follower lifts vc to 0.84 to 0.94 V, and the first
        boosted cycles after enable see up to 2.35 V.
@@ -209,7 +210,8 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
      - Logic bench: start order and standby cases check band 0 on the coarse lines whenever ring_enable is
        low, and the codes one cycle after enable. Start bench: stress over the first 50 ns after the enable
        with vi at band 0 is 1.885 and 1.860 V at the typical and slow corners and 1.9405 V at the fast
-       corner (start_stress, open in signoff/pending).
+       corner, at a level shifter's output, which overshoots the 1.89 V supply; three recorded attempts
+       leave it out of reach with the present shifter (start_stress, open in signoff/pending).
    * - DR-22
      - At the slow corner the first ring gives about 355 to 371 MHz at vc 0.74 V; the oscillator bench ran
        on an ideal vref.

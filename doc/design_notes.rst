@@ -464,6 +464,24 @@ compatibility mode the core's own operating point settled with the bandgap in a 
 reset divider at -42 V). The network and the bandgap now start from their own operating point at band 0, as in
 the other core decks; the ring, the level shifters and the rest still have none.
 
+Bandgap under mismatch
+----------------------
+
+In the phase bench's mismatch samples of the CI run of commit 09ec97c the network's operating point at band
+31, fine 8 at the typical corner read vref from 1.068 to 1.365 V over the eight samples, and the top band
+fell to 302 to 404 MHz. A start-up transient of the bandgap alone on a 10 us ramp at the typical corner with
+mismatch on (eight seeds, design deck not kept, schematic) settled at 1.284, 1.207, 1.085, 1.378, 1.430,
+1.139, 1.306 and 1.115 V, while the two branch tops that the error amplifier compares stayed within 1 to
+12 mV of each other. The amplifier's offset is therefore not the cause. In this core each branch has its own
+PMOS source, and the tops are equal when Ia Rscale + Vbe_a = Ib (Rscale + Rptat) + Vbe_b, so a current
+ratio error e between the two sources adds e Rscale / Rptat, about ten times e, to the PTAT current: 2.5% of
+mismatch between the two 4 um by 4 um lvt sources moves vref by about 140 mV. The 2% that vref must hold is
+met over corners and temperature without mismatch and missed by a factor of about ten with it. The fix is a
+core without matched current sources, in which the amplifier's output feeds both branches through their
+resistors, so that only the amplifier's offset is multiplied, with an input pair large enough for a few mV
+of vref at 3 sigma. It changes the bandgap and every bench after it, and is listed (vref_mismatch in
+signoff/pending). The same spread moves the network's span, the top band and the reset's vref trip.
+
 Bandgap-referred network
 ------------------------
 

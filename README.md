@@ -34,11 +34,13 @@ The benches of the sign-off run at every corner on them: the oscillator bench ov
 divider at the bands the search visits and the stress of every device of the ring core, the level shifters
 and the follower; the phase bench at the codes that give 400 MHz at its corner; a start bench from the
 ring's enable; a reset bench on supply ramps; an overlap bench under mismatch; and a stress bench at 1.89 V.
-The network now follows vref (vi moves about one fine unit over the supply range) and the ring starts from
-its enable at every corner. Missed: the top band at the slow corner (362 MHz), the phase spacing (43 to 58 ps
-with no mismatch, from the ring's duty at vmid and the shifters), stress at the fast corner and at 1.89 V
-(a level shifter's output overshoot), the start stress at the fast corner, and the reset's release voltage on
-a 10 us ramp at the slow and fast corners (signoff/pending and the design notes).
+The network now follows vref (vi moves about one fine unit over the supply range), the ring starts from
+its enable at every corner, and the reset releases at 1.61 to 1.62 V on a 10 us ramp at every corner through
+a supply floor of its own. Missed: the top band at the slow corner (362 MHz), the phase spacing (43 to 58 ps
+with no mismatch, from the ring's duty at vmid and the shifters), and the stress at the fast corner, at
+1.89 V and in the start, where a level shifter's output overshoots the 1.89 V supply by 40 to 55 mV through
+its gate-drain capacitance (three recorded attempts, out of reach with a thin-oxide output stage at that
+supply). The rows still open are in signoff/pending, and the design notes give the attempts.
 
 Every analog block is a first-cut transistor schematic without wire loads (signoff/pending). No block is drawn yet. The
 logic is complete: sequencer, band search with a Gray band count, three gears with hand-over, code store and

@@ -468,7 +468,7 @@ Bandgap under mismatch
 ----------------------
 
 In the phase bench's mismatch samples of the CI run of commit 09ec97c the network's operating point at band
-31, fine 8 at the typical corner read vref from 1.068 to 1.404 V over the eight samples, and the bench
+31, fine 8 at the typical corner read vref from 1.068 to 1.365 V over the eight samples, and the bench
 read its phases at 302 to 404 MHz, the top band staying below 400 MHz in five of the eight. A start-up transient of the bandgap alone on a 10 us ramp at the typical corner with
 mismatch on (eight seeds, design deck not kept, schematic) settled at 1.284, 1.207, 1.085, 1.378, 1.430,
 1.139, 1.306 and 1.115 V, while the two branch tops that the error amplifier compares stayed within 1 to

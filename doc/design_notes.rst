@@ -738,3 +738,18 @@ from its bench logs while it ran:
 * The planted circuit fault could not be judged: signoff takes a fault only on a row that passes without it
   at every corner, and start_stress fails at the fast corner (1.9405 V). It is listed in signoff/pending.
 * The sign-off took 5755 s in all, over the 100 minutes that .ci/run must keep (ci_time in signoff/pending).
+
+Clean-clone CI run of commit 09ec97c
+------------------------------------
+
+The run ended SIGNOFF OPEN: every failure is on the pending list. With the raised time-outs every bench
+finished; the sign-off took 6134 s of simulation with every bench and sample at once, the loop bench 6176 s
+of wall time (4424 s of CPU), the oscillator bench 1779 to 2391 s, the model bench 1902 to 2774 s and the
+proportional bench 941 to 1773 s. The figures are in the README.
+
+Five of the 24 runs of the phase bench's mismatch samples (four at the fast corner, one at the slow) stopped
+when an operating point of the network deck or of the core deck failed: during source stepping the kit's
+poly resistor model evaluated its voltage coefficient at about 1e208 V (ngspice: "out of range for ^", in
+the resistors xdac.xrdb and xcore.xring.xrbottom). The reset's decks met the same model fault and set their
+divider nodes by .nodeset; the network and core decks do not yet. These runs give no spacing value, and the
+spacing row stays open on the other samples.

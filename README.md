@@ -58,46 +58,45 @@ in signoff/pending; the design notes record the failures met and the attempts at
 
 Figures on schematics without wire loads, on the repaired blocks. Each names the bench that made it; model
 means the fitted behavioural loop, schematic the transistor circuits. "CI" is the clean-clone CI run of
-commit 7db22d5 (every bench at once; it ended SIGNOFF FAIL, see below); "sim" is
-`signoff sim signoff/pll.toml BENCH --corner ...` on commit 87e3759 or 3b15dca, one bench at a time.
+commit 09ec97c (every bench at once, SIGNOFF OPEN below); "sim" is `signoff sim signoff/pll.toml BENCH
+--corner ...` one bench at a time.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| Highest frequency, band 31, fine 15 | 414.3 MHz | 362.3 MHz | 461.4 MHz | at least 400 MHz | bench osc, schematic (tt, ff sim; ss CI) |
-| Lowest frequency, band 0, fine 0 | 81.7 MHz | 101.6 MHz | 60.2 MHz | at most 200 MHz | bench osc, schematic (tt, ff sim; ss CI) |
-| Smallest band overlap | 24.8% | 25.0% | 24.6% | at least 20% | bench osc, schematic (sim) |
+| Highest frequency, band 31, fine 15 | 414.3 MHz | 362.3 MHz | 461.4 MHz | at least 400 MHz | bench osc, schematic (CI) |
+| Lowest frequency, band 0, fine 0 | 81.7 MHz | 101.6 MHz | 60.2 MHz | at most 200 MHz | bench osc, schematic (CI) |
+| Smallest band overlap | 24.8% | 25.0% | 24.6% | at least 20% | bench osc, schematic (CI) |
 | Smallest band overlap, eight mismatch samples, on vi | 21.7% | | | at least 20% (own row) | bench overlap, schematic (CI) |
-| Divider miscounts at the bands the search visits | 0 | 0 | 0 | none | bench osc, schematic (sim) |
-| Stress, every terminal pair, top band | 1.856 V | 1.816 V | 1.9415 V | at most 1.89 V | bench osc, schematic (sim) |
-| Stress, top band at 1.89 V | 1.942 V | 1.941 V | 1.9415 V | at most 1.89 V (own row) | bench stress, schematic (CI) |
-| Move of vi at fine 8 over 1.71 to 1.89 V | 1.08 units | 0.92 units | 1.28 units | at most 4 units (own row) | bench osc, schematic (sim) |
+| Divider miscounts at the bands the search visits | 0 | 0 | 0 | none | bench osc, schematic (CI) |
+| Stress, every terminal pair, top band | 1.856 V | 1.816 V | 1.942 V | at most 1.89 V | bench osc, schematic (CI) |
+| Stress, top band at 1.89 V | 1.942 V | 1.941 V | 1.942 V | at most 1.89 V (own row) | bench stress, schematic (CI) |
+| Move of vi at fine 8 over 1.71 to 1.89 V | 1.08 units | 0.92 units | 1.28 units | at most 4 units (own row) | bench osc, schematic (CI) |
 | Ring start to full swing after enable | 10.07 ns | 9.80 ns | 13.51 ns | at most 20 ns (own row) | bench start, schematic (CI) |
-| Ring start, two mismatch samples | 10.37, 10.68 ns | | | at most 20 ns (own row) | bench start, schematic (CI) |
+| Ring start, two mismatch samples | 10.76, 10.07 ns | | | at most 20 ns (own row) | bench start, schematic (CI) |
 | Stress in the first 50 ns after enable | 1.885 V | 1.860 V | 1.9405 V | at most 1.89 V (own row) | bench start, schematic (CI) |
-| Reset timer start on a 10 us ramp | 1.596 V | 1.689 V | 1.558 V | 1.58 to 1.66 V (own row) | bench por, schematic (CI) |
-| Reset delay after 1.62 V, shorter ramp | 3.65 us | 5.03 us | 2.86 us | at least 0.5 us (own row) | bench por, schematic (CI) |
-| Phase spacing error, no mismatch (at MHz) | 56.2 ps (398.9) | 43.4 ps (362.1) | 57.8 ps (400.5) | at most 5 ps (own row) | bench phases, schematic (CI) |
-| Phase spacing error, mismatch samples that finished | 73.7 to 113.7 ps (6) | 52.4 to 112.8 ps (8) | 82.8 to 91.5 ps (3) | at most 20 ps | bench phases, schematic (CI) |
-| Proportional step, 300 ns over 5 ns | | 1.004 | | at most 1.2 | bench prop, schematic (CI; tt and ff timed out) |
-| Cold start to lock at 400 MHz, worst of 3 start phases | 7.29 us | no lock (top band 362 MHz) | | at most 8 us | bench model, model (CI; ff stopped) |
-| Relock 400 to 300 MHz, stored codes | 1.486 us | no 400 MHz lock | | at most 1.5 us | bench model, model (CI) |
-| Relock from a code six units stale | 3.71 us | none | | at most 1.5 us (own row) | bench model, model (CI) |
-| Wander in lock, worst of 16 words (word); across a carry | 17.1 ps (1); 17.5 ps | none | | | bench model, model (CI) |
-| Reference spur | -82.3 dBc | none | | at most -35 dBc (stretch) | bench model, model (CI) |
-| Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | | held (own rows) | bench model, model (CI) |
-| Lock at 400 MHz (lock_typical) | locked | not run | not run | locked | bench loop, model and schematic (sim; CI timed out) |
+| Reset timer start on a 10 us ramp | 1.619 V | 1.622 V | 1.611 V | 1.58 to 1.66 V (own row) | bench por, schematic (CI) |
+| Reset delay after 1.62 V, shorter ramp | 3.77 us | 4.68 us | 3.12 us | at least 0.5 us (own row) | bench por, schematic (CI) |
+| Phase spacing error, no mismatch (at MHz) | 56.2 ps (398.8) | 43.4 ps (362.1) | 57.7 ps (400.4) | at most 5 ps (own row) | bench phases, schematic (CI) |
+| Phase spacing error, mismatch samples (runs that gave a value) | 66.3 to 134.6 ps (8) | 55.3 to 130.1 ps (7) | 65.4 to 128.8 ps (4) | at most 20 ps | bench phases, schematic (CI) |
+| Proportional step, 300 ns over 5 ns | 0.995 | 1.004 | 0.986 | at most 1.2 | bench prop, schematic (CI) |
+| Cold start to lock at 400 MHz, worst of 3 start phases | 7.25 us | no lock (top band 362 MHz) | 5.89 us | at most 8 us | bench model, model (CI) |
+| Relock 400 to 300 MHz, stored codes | 1.325 us | no 400 MHz lock | 1.245 us | at most 1.5 us | bench model, model (CI) |
+| Relock from a code six units stale | 4.29 us | none | 3.69 us | at most 1.5 us (own row) | bench model, model (CI) |
+| Wander in lock, worst of 16 words (word); across a carry | 16.1 ps (5); 15.3 ps | none | 24.0 ps (14); 28.3 ps | | bench model, model (CI) |
+| Reference spur | -82.2 dBc | none | -73.7 dBc | at most -35 dBc (stretch) | bench model, model (CI) |
+| Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (CI) |
+| Lock at 400 MHz (lock_typical) | locked | not run | not run | locked | bench loop, model and schematic (CI) |
 
-In the CI run of 7db22d5 the sign-off took 5755 s with every bench and sample at once; the oscillator bench
-at the typical and fast corners, the proportional bench there and the loop bench ran past their time-outs,
-and the model bench stopped at the fast corner on a reading window too short for band 0 (since mended, and
-the time-outs raised; design notes, clean-clone CI run of commit 7db22d5). In the mismatch samples the top
-band fell to 263 to 400 MHz at the slow corner and 335 to 402 MHz at the typical one, so the network's top
-moves with mismatch far more than the nominal corners show.
+In the phase bench's mismatch samples the phases were read at 302 to 404 MHz at the typical corner and 262
+to 398 MHz at the slow corner, because the bandgap's vref spreads from about 1.07 to 1.43 V under mismatch
+and the network's span with it (design notes, bandgap under mismatch). Five of the 24 sample runs stopped
+on an operating point that the kit resistors' voltage coefficient sent out of range. The sign-off took
+6134 s of simulation, over the 100 minutes that .ci/run must keep (ci_time in signoff/pending).
 
 The model bench measures the network at all 512 codes (a staircase transient of the network and the bandgap,
 since signoff's ngspice starts every point of a dc sweep cold), the ring against vc from six transient runs,
 each gear's pair, the detector's offset and latency, and the dividers' delays, on the transistors. In the CI
-run of 7db22d5 it took 3001 s of simulator CPU and 2213 s of wall time at the typical corner beside every
+run of 09ec97c it took 3260 s of simulator CPU and 2516 s of wall time at the typical corner beside every
 other bench.
 
 The logic bench (bench logic, `make logic`) runs 42 cases at each of the three parameter sets in about
@@ -106,13 +105,12 @@ which take longer than 1.5 us. At the slow set the 23 cases that lock at ratio 8
 there, fail because that set's band table tops out at 355 MHz. The band count's own cases (the reference swept over a mod_clk period in 50 ps steps, and
 every counting window of every run) show no count error, and the reset test leaves no output unknown.
 
-The transistor loop at the typical corner on the repaired blocks (sim on commit 87e3759): preset band 30,
-fine code 12.074; tracking pair 82.1 uV a unit (0.0265% of f); settling run (model) locked in 1.46 us with
-16.7 ps of wander; ten transistor cycles (schematic) with eight oscillator cycles in every feedback period,
-errors from +29.7 to -53.7 ps, a detector turning point of -11.1 ps and a latency of 10.37 ns. The bench took
-3668 s of CPU and 3371 s of wall time beside three other benches, and did not finish within its 90 minutes in
-the CI run, where every bench ran at once. No transistor figure of wander or of power over an 80-cycle
-in-lock stretch exists yet; those rows are in signoff/pending.
+The transistor loop at the typical corner on the repaired blocks (CI run of 09ec97c): preset band 30, fine
+code 12.070; tracking pair 0.0265% of f; settling run (model) locked in 1.80 us with 15.3 ps of wander; ten
+transistor cycles (schematic) with eight oscillator cycles in every feedback period, a first error of
++29.5 ps, a detector turning point of -10.8 ps and a latency of 10.37 ns. The bench took 4424 s of CPU and
+6176 s of wall time beside every other bench, within its 150 minutes. No transistor figure of wander or of
+power over an 80-cycle in-lock stretch exists yet; those rows are in signoff/pending.
 
 ## Tools
 

@@ -4,6 +4,7 @@ phase detector, reference buffer and power-on reset design bench
 .include build/netlist/bbpd.sub.spice
 .include build/netlist/ref_buf.sub.spice
 .include build/netlist/por.sub.spice
+.include build/netlist/bandgap.sub.spice
 .option method=trap
 
 .param tr=100p pre=-200p off=0 clk_on=1 tramp=1u
@@ -37,7 +38,11 @@ Cwire_clk ref_clk 0 10f
 
 * por on its own ramped supply, loaded by a logic reset buffer
 Vdd_por vdd_por 0 PWL(0 0 {tramp} {vdd})
-Xpor vdd_por rst_b 0 por
+* the reset's divider nodes are seeded, and gmin stepping skipped for the bandgap, as in the reset's own bench
+.nodeset v(xpor.top)=0 v(xpor.sense)=0 v(xpor.floor_tap)=0
+.option gminsteps=0
+Xbandgap vdd_por 0 vref_por bandgap
+Xpor vdd_por vref_por rst_b 0 por
 Xrst_load rst_b 0 0 vdd_por vdd_por rst_load_out sky130_fd_sc_hd__buf_2
 Cwire_rst rst_b 0 5f
 

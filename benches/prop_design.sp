@@ -21,7 +21,7 @@ vg1 g1_src 0 pwl(0 0 405n 0 405.1n 1.8)
 rg0 g0_src gear0 100
 rg1 g1_src gear1 100
 
-xprop vdd prop_vc bb bb_b gear0 gear1 prop
+xprop vdd prop_vc bb bb_b gear0 gear1 0 prop
 
 * vc stand-in: follower and ring, C_C
 vsense prop_vc vc 0

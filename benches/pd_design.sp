@@ -154,8 +154,8 @@ end
 alterparam clk_on = 0
 foreach ramp 1 10
   let ramp_time = $ramp*1e-6
-  let t_stop = ramp_time + 3e-6
-  let t_quiet = ramp_time + 2.5e-6
+  let t_stop = ramp_time + 8e-6
+  let t_quiet = ramp_time + 7.5e-6
   let t_up = ramp_time*1.71/$vsup
   set t_up_s = "$&t_up"
   set t_stop_s = "$&t_stop"

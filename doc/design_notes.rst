@@ -711,9 +711,26 @@ Crossings
   passives) to 382 ns (ff, -40 C, high passives) against about 250 ns, bypass step at most 0.04 units. The
   network works at every crossing; the tracking time constant follows the passives by -16 to +53%.
 
-The network and proportional benches first stopped at their crossing runs: the network bench's instance of
-vc_dac met a plain subcircuit whose continued port lines `make design` had left commented out (fixed in the
-Makefile), and the proportional bench read its header from an environment variable (fixed).
+* divider (benches/div_design.sp): fb, mod_clk and the state bits count right in every run up to 1.6 GHz
+  at all four crossings, and fb rises on the ratio-th oscillator edge after a release; at the two slow
+  crossings the state bits miscount at 2.0 and 2.4 GHz, as at the slow corner, far above the ring's top.
+  fb follows its oscillator edge by 394 to 400 ps (ff, -40 C, high passives) up to 705 to 725 ps (ss,
+  100 C, low passives).
+* proportional path (benches/prop_design.sp): the unit current is 0.712 uA (ss, -40 C) to 0.946 uA (ss,
+  100 C, low passives) against 0.840 uA at the typical corner, the gears keep their 1 : 4 : 40 steps, the
+  current holds within 0.06% from vc 0.25 to 0.7 V, and no gear shift moves vc by more than 0.8 uV.
+
+* detector and reference buffer (benches/pd_design.sp): the decision point lies at -0.03 to -0.05 ps from
+  either previous decision at every crossing, the retime delay is 344 ps (ff, 100 C) to 487 ps (ss, 100 C,
+  low passives) and the slowest sense-amplifier decision 314 to 543 ps; the reference buffer delays 380 to
+  531 ps with 43 to 74 ps edges. The reset in the same bench, with its bandgap, releases 2.1 to 7.3 us after
+  vdd reaches 1.71 V on both ramps at every crossing, with rst_b below 0.104 V during the ramp.
+
+The network, proportional and detector benches first stopped at their crossing runs: the network bench's
+instance of vc_dac met a plain subcircuit whose continued port lines `make design` had left commented out
+(fixed in the Makefile), the proportional bench read its header from an environment variable and gave prop
+no ground port, and the detector bench's reset had no vref (all fixed; the detector bench now holds the
+bandgap, and its reset runs last 8 us after the ramp, as the reset's own benches do).
 
 Clean-clone CI run of commit 7db22d5
 ------------------------------------

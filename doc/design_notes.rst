@@ -721,9 +721,9 @@ Crossings
   current holds within 0.06% from vc 0.25 to 0.7 V, and no gear shift moves vc by more than 0.8 uV.
 
 * detector and reference buffer (benches/pd_design.sp): the decision point lies at -0.03 to -0.05 ps from
-  either previous decision at every crossing, the retime delay is 344 ps (ff, 100 C) to 487 ps (ss, 100 C,
-  low passives) and the slowest sense-amplifier decision 314 to 543 ps; the reference buffer delays 380 to
-  531 ps with 43 to 74 ps edges. The reset in the same bench, with its bandgap, releases 2.1 to 7.3 us after
+  either previous decision at every crossing, the retime delay is 303 ps (ff, -40 C, high passives) to
+  487 ps (ss, 100 C, low passives) and the slowest sense-amplifier decision 246 to 543 ps; the reference
+  buffer delays 346 to 531 ps with 36 to 74 ps edges. The reset in the same bench, with its bandgap, releases 2.1 to 7.3 us after
   vdd reaches 1.71 V on both ramps at every crossing, with rst_b below 0.104 V during the ramp.
 
 The network, proportional and detector benches first stopped at their crossing runs: the network bench's

@@ -307,8 +307,10 @@ Findings of design work
        times the node capacitance.
      - The boost falls short of the ideal, so the worst terminal pair is about 2 vc and not 3 vc, and vc may
        rise to about 0.85 V with every pair under 1.89 V. A faster cell and a network span raised to match.
-     - Oscillator bench: range_high met at the typical and slow corners, missed at the fast corner
-       (392 MHz), open with three recorded attempts; stress met at every corner.
+     - Oscillator bench on the repaired blocks (CI run of 09ec97c, schematic): range_high met at the
+       typical and fast corners (414.3 and 461.4 MHz), missed at the slow corner (362.3 MHz), open with six
+       recorded attempts in the design notes; stress met at the typical and slow corners, missed at the
+       fast corner at a level shifter's output (1.942 V), open with three recorded attempts.
    * - DW-2
      - The ring has no start-up: from a vc ramp it rests at its dc point, because every driver gate sits below
        threshold there.

@@ -551,6 +551,19 @@ alignment ignored the 0.4 ns of the reference buffer, so the start error came ou
 +200 ps. The fine units now take the strapped code as their reset value, the model gets an edge from a reset
 already low at time zero (--x-initial-edge), and the alignment adds the measured buffer delay.
 
+Tolerance of the in-lock run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ten-cycle transistor run of the loop bench at the typical corner (the deck lock.sp of the CI run of
+commit 09ec97c, 312 ns, every block on transistors) was run again alone, twice side by side, under
+signoff's start-up settings (ngbehavior=hsa, numdgt=10): with the bench's reltol of 1e-4 its trace was
+identical to the CI run's, in 2454 s of CPU; with reltol=1e-3 it took 1100 s. The counts were the same (125
+rising edges of phase0, 11 of fb), but phase0 ran 0.067 ps a cycle slower on average (0.40 ps at worst), so
+its edges drifted from 0.6 to 8.9 ps apart over the run, and fb's edges were 4.6 to 11.1 ps apart. That
+misses the 0.5 ps asked of any change of tolerance, so reltol stays at 1e-4 for now. The same deck run
+outside the compatibility mode ran 1.3% fast, as the behavioural model section notes, so every comparison
+of settings must be made under signoff's own start-up file.
+
 Co-simulation of the logic
 --------------------------
 

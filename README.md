@@ -36,8 +36,9 @@ and the follower; the phase bench at the codes that give 400 MHz at its corner; 
 ring's enable; a reset bench on supply ramps; an overlap bench under mismatch; and a stress bench at 1.89 V.
 The network now follows vref (vi moves about one fine unit over the supply range), the ring starts from
 its enable at every corner, and the reset releases at 1.61 to 1.62 V on a 10 us ramp at every corner through
-a supply floor of its own. Missed: the top band at the slow corner (362 MHz), the phase spacing (43 to 58 ps
-with no mismatch, from the ring's duty at vmid and the shifters), and the stress at the fast corner, at
+a supply floor of its own (CI run of 09ec97c, schematic). Missed in that run: the top band at the slow corner
+(362 MHz), the phase spacing (43 to 58 ps with no mismatch, from the ring's duty at vmid and the shifters),
+and the stress at the fast corner, at
 1.89 V and in the start, where a level shifter's output overshoots the 1.89 V supply by 40 to 55 mV through
 its gate-drain capacitance (three recorded attempts, out of reach with a thin-oxide output stage at that
 supply). The rows still open are in signoff/pending, and the design notes give the attempts.

@@ -783,3 +783,47 @@ poly resistor model evaluated its voltage coefficient at about 1e208 V (ngspice:
 the resistors xdac.xrdb and xcore.xring.xrbottom). The reset's decks met the same model fault and set their
 divider nodes by .nodeset; the network and core decks do not yet. These runs give no spacing value, and the
 spacing row stays open on the other samples.
+
+Sign-off run time
+-----------------
+
+The clean-clone CI run of commit 09ec97c took about 122 minutes, over the 100 minutes that .ci/run must
+keep, and the project's CI stopped it at its limit of 7200 s. In that run every bench but the loop had ended
+by 5811 s of the sign-off, while the loop bench's transistor runs, which follow one another (three preset
+runs of the core, the tracking pair's two runs, a probe of the transistor loop, then the ten-cycle run),
+went on to 6176 s: beside the other benches, each of which runs two or three ngspice processes at once, they
+had about half a core each (4424 s of CPU in 6176 s). The benches together used about 44000 s of CPU on the
+eight cores.
+
+What was changed, and how each change was checked (signoff sim at the typical corner, schematic, unless
+stated):
+
+* Every bench but the loop runs at nice 10 (signoff/pll.toml), so that the loop bench's chain of runs gets
+  its cores first and the others fill the rest. No figure depends on it.
+* The loop bench's probe runs beside the tracking pair's runs and the settling run, which it does not need,
+  and ends once the feedback edge that aligns the reference has come: 123.4 ns instead of 141 ns. The ten-
+  cycle deck that it gave (lock.sp) is the same, line for line, as the CI run's, so its trace and figures
+  are too; the probe took 15 minutes of wall time beside five other benches.
+* The oscillator bench reads its top band and its three gain runs, and the stress bench its top band, 40 to
+  70 ns after the start instead of 60 to 100 ns; band 0 keeps 60 to 100 ns. The top band came out 0.06%
+  slower (414.01 against 414.26 MHz), the smallest overlap 24.81 against 24.80%, the stress 1.8557 against
+  1.8559 V, and at the 1.89 V supply 414.97 against 415.21 MHz and 1.9426 against 1.9421 V. The oscillator
+  bench took 1788 s of CPU and the stress bench 326 s, against 2202 s and 494 s in the CI run (there beside
+  every other bench, so the two are not fully alike).
+* The model bench was run the same way with its ring runs read 40 to 70 ns. Its figures moved more than the
+  runs' 0.06%: cold lock 7.33 against 7.25 us, relock 1.586 against 1.325 us (over the 1.5 us limit), stale
+  relock 4.31 against 4.29 us, wander 16.6 against 16.1 ps and the carry run's wander 24.7 against 15.3 ps,
+  for 11% less CPU (2893 against 3260 s). The model therefore stays fitted on runs read 60 to 100 ns, and
+  the relock at the typical corner is seen to be close to its limit: a change of the fitted oscillator of
+  less than a tenth of a percent moves it by a quarter of a microsecond.
+* The proportional bench toggles bb 100 ns after the start instead of 200 ns: step ratio 0.9959 against
+  0.9954, 1515 s of CPU against 1836 s.
+* The phase bench's core run takes time steps of up to 20 ps instead of 10 ps: spacing error 56.66 against
+  56.22 ps at 398.82 against 398.80 MHz. Its two search runs are read 20 to 35 ns after the enable instead
+  of 30 to 50 ns; at the fast corner they read 451.69 and 321.71 MHz against 451.86 and 321.88 MHz, the
+  core run came to the same code (band 28, fine 5, 400.41 MHz) and its spacing error read 57.98 against
+  57.71 ps, in 613 s of CPU alone against 794 s. Read from 30 ns instead of 40 ns, the typical corner's
+  core run gave 57.5 against 56.7 ps, so the phase run keeps its window.
+* The start bench's run ends at 80 ns instead of 150 ns: the traces of the CI run of 09ec97c cut at 80 ns
+  gave the same start time within 0.01 ns at all three corners and in a mismatch sample, and the stress
+  window ends at 51 ns.

@@ -22,11 +22,15 @@ SPREAD = [(31, 15), (21, 8), (11, 8), (0, 0)]
 # band 0 runs near 60 MHz at the fast corner, so it is read over a longer window that holds at least three
 # cycles down to 50 MHz
 LOW_BAND_WINDOW = (80e-9, 140e-9)
+# the model is fitted on ring runs read 60 to 100 ns after the start: read 40 to 70 ns, as the oscillator
+# bench reads, the top band runs 0.06% slower, and that alone moved the model's relock at the typical corner
+# from 1.33 to 1.59 us (design notes, sign-off run time)
+FIT_WINDOW = (60e-9, 100e-9)
 
 
 def window_for(code):
     """The reading window of a ring run at (band, fine)."""
-    return LOW_BAND_WINDOW if code[0] == 0 else transistor.RING_WINDOW
+    return LOW_BAND_WINDOW if code[0] == 0 else FIT_WINDOW
 RING_TRACES = ["out0", "vc", "vi", "follower"]
 
 # proportional pairs: bb falls at TOGGLE, and vc is read one ring cycle around PROP_BEFORE and PROP_AFTER
@@ -233,7 +237,7 @@ def ring_deck(folder, header, netlist, vdd, band, fine, op_values, stop, data, g
     return "\n".join(lines) + "\n"
 
 
-def ring_run(folder, header, netlist, vdd, band, fine, name, stop=transistor.RING_WINDOW[1], **options):
+def ring_run(folder, header, netlist, vdd, band, fine, name, stop=FIT_WINDOW[1], **options):
     """One ring side run at static codes, started from the network's own operating point at this supply."""
     op_values = operating_points(folder, header, netlist, vdd, [(band, fine)], f"{name}_op")[(band, fine)]
     run_ngspice(ring_deck(folder, header, netlist, vdd, band, fine, op_values, stop, f"{name}.txt", **options),
@@ -266,7 +270,7 @@ def cycle_mean(time_axis, value, edges, centre, cycles=1):
     return window_mean(time_axis, value, first[-1], edges[edges > first[-1]][cycles - 1])
 
 
-def ring_figures(time_axis, traces, vdd, window=transistor.RING_WINDOW):
+def ring_figures(time_axis, traces, vdd, window=FIT_WINDOW):
     """Frequency of out0 in the window, and vc, vi and the follower's current averaged over its whole cycles."""
     rising = signals.edges(time_axis, traces["out0"], vdd / 2)
     inside = rising[(rising >= window[0]) & (rising <= window[1])]

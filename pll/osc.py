@@ -54,22 +54,28 @@ def stress(time_axis, traces, devices, start, stop=np.inf):
 
 
 def point(folder, header, netlist, vdd, band, fine, name, nets=()):
-    """Frequency of pll_core at static codes, and the saved nets' traces."""
+    """Frequency of pll_core at static codes, and the saved nets' traces.
+
+    The frequency is read 40 to 70 ns after the start, and band 0, which settles more slowly (3.7 to 6.5%
+    between 30 to 60 and 60 to 100 ns in the CI run of 09ec97c), 60 to 100 ns; the window's first half before
+    it shows how far the ring had settled.
+    """
     op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], f"{name}_op")[0]
     data = f"{name}.txt"
     saved = ["phase0", *nets]
+    window = model_params.FIT_WINDOW if band == 0 else transistor.RING_WINDOW
     deck = transistor.oscillator_deck(folder, header, netlist, vdd, 4, transistor.control_levels(band, fine),
-                                      op_values, 20e-12, transistor.RING_WINDOW[1], data,
+                                      op_values, 20e-12, window[1], data,
                                       [f"v({net})" for net in saved])
     run_ngspice(deck, folder, name)
     t, traces = measure.read_columns(folder / data, saved)
     rising = measure.edges(t, traces["phase0"], vdd / 2)
     try:
-        late = measure.frequency(rising, *transistor.RING_WINDOW)
+        late = measure.frequency(rising, *window)
     except measure.MeasureError:
         return None, t, traces
     try:
-        early = measure.frequency(rising, *transistor.RING_EARLY)
+        early = measure.frequency(rising, window[0] / 2, window[0])
         print(f"* {name}: {late / 1e6:.4g} MHz, {100 * (late - early) / early:+.3f}% from the early window")
     except measure.MeasureError:
         print(f"* {name}: no frequency in the early window, so the ring's settling is not shown")
@@ -214,8 +220,8 @@ def main():
         table_run = pool.submit(model_params.network_table, folder, header, netlist, vdd)
         top = pool.submit(point, folder, header, netlist, vdd, 31, 15, "top", nets)
         bottom = pool.submit(point, folder, header, netlist, vdd, 0, 0, "bottom")
-        gains = {code: pool.submit(model_params.ring_run, folder, header, netlist, vdd, *code, f"gain_{code[0]}_{code[1]}")
-                 for code in GAIN_CODES}
+        gains = {code: pool.submit(model_params.ring_run, folder, header, netlist, vdd, *code, f"gain_{code[0]}_{code[1]}",
+                                   stop=transistor.RING_WINDOW[1]) for code in GAIN_CODES}
         middle = [(band, 8, 0) for band in range(32)]
         ends = [pool.submit(model_params.code_sweep, folder, header, netlist, middle, supply, f"supply_{supply:g}")
                 for supply in SUPPLY_RANGE]
@@ -228,7 +234,7 @@ def main():
         if f_bottom is not None:
             points.append((float(table[0, 0]), f_bottom))
         for code, run in gains.items():
-            figures = model_params.ring_figures(*run.result(), vdd)
+            figures = model_params.ring_figures(*run.result(), vdd, window=transistor.RING_WINDOW)
             points.append((float(table[code]), figures["f"]))
         frequencies = band_frequencies(table, points)
         tops = frequencies[:, 15]

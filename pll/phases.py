@@ -11,15 +11,19 @@ from pll.runner import Clock, RunError, run_ngspice
 RATIO = 8
 TARGET = 400e6
 TOLERANCE = 0.01                   # a core run within 1% of the target is read as it is
-# the search: two ring side runs eight bands apart, read once the ring has settled (about 30 ns from its
-# enable), give vi at the target; the band ends of every band place it in the table
+# the search: two ring side runs eight bands apart give vi at the target, and the band ends of every band
+# place it in the table; they are read from 20 ns after the enable, where the ring is within about 0.2% of its
+# settled frequency, which is enough for a search whose result the core run checks to 1%
 SEARCH_CODES = [(31, 8), (23, 8)]
-SEARCH_WINDOW = (30e-9, 50e-9)
+SEARCH_WINDOW = (20e-9, 35e-9)
 # the phase run reads eight cycles from 40 ns, after the slowest start seen in the mismatch samples of the
 # start bench at band 0 (39.5 ns to full swing in an earlier version of the bench; the ring starts faster at
-# 400 MHz)
+# 400 MHz); the spacing still settles before that: read from 30 ns, the same run at the typical corner gave
+# 57.5 ps against 56.7 ps from 40 ns
 PHASE_WINDOW = (40e-9, 60e-9)
-PHASE_STEP = 10e-12
+# largest time step of the phase run: with 20 ps the typical corner's spacing error read 56.66 ps against
+# 56.22 ps with 10 ps (CI run of 09ec97c), and the bench took 498 s of CPU alone against 597 s in that run
+PHASE_STEP = 20e-12
 
 
 def spacing(edge_lists, start, stop):

@@ -9,7 +9,9 @@ from pll import measure, spicefiles, transistor
 from pll.runner import Clock, RunError, run_ngspice
 
 BAND, FINE = 31, 8
-TOGGLE = 200e-9
+# bb toggles 100 ns after the start, when the ring has long settled; the still run takes out what still
+# drifts (step ratio 0.9959 at the typical corner against 0.9954 with the toggle at 200 ns)
+TOGGLE = 100e-9
 EARLY, LATE = 5e-9, 300e-9
 
 

@@ -8,7 +8,9 @@ from pll import loopdeck, measure, osc, spicefiles, transistor
 from pll.runner import Clock, run_ngspice
 
 STRESS_WINDOW = 50e-9
-STOP = 150e-9
+# the run ends 80 ns after time zero: the traces of the CI run of 09ec97c, cut at 80 ns instead of 150 ns, gave
+# the same start time within 0.01 ns at every corner and in a mismatch sample
+STOP = 80e-9
 STEADY = 30e-9      # the last part of the run, whose swing counts as full
 FULL_SHARE = 0.9
 NODES = [f"xcore.node{k}" for k in range(5)]

@@ -169,9 +169,8 @@ def initial_conditions(op_values, prefix="xcore.xvc_dac.", nodes=("vi",), bandga
 OSCILLATOR_TRACES = ["v(phase0)", "v(fb)", "v(vc)", "v(vi)", "i(vsupply)"]
 
 # the cell's bootstrap capacitors are restored within a half cycle, so the ring settles in about 30 ns;
-# benches read 60 to 100 ns after start, and the 30 to 60 ns window shows how far it had settled
-RING_WINDOW = (60e-9, 100e-9)
-RING_EARLY = (30e-9, 60e-9)
+# benches read 40 to 70 ns after start (band 0 longer, see model_params.window_for)
+RING_WINDOW = (40e-9, 70e-9)
 
 
 def transient(step, stop, data_file, vectors):

@@ -175,21 +175,6 @@ def run(ratio, stop):
     target = 50e6 * ratio
     log(f"preset band {band} code {code / 1024:.4f} (fine unit {figures['fine_unit_pct']:.3f}% of f)")
 
-    # the tracking pair's step, read on transistors, and the gain of vc into frequency from the preset runs
-    step_vc = abs(tracking_step(folder, header, netlist, vdd, band, code, start)) / 2
-    gain = figures.pop("kvco_hz_per_v")
-    figures["prop_track_pct"] = 100 * step_vc * gain / target
-    log(f"tracking pair moves vc by {step_vc * 1e6:.1f} uV a unit, {figures['prop_track_pct']:.4f}% of f")
-
-    # settling run: behavioural oscillator and dividers with these gains, around the real logic
-    gains = fitted_gains(target, band, code, figures["fine_unit_pct"] / 100 * target, figures["prop_track_pct"] / 100)
-    model = behavioural_run(folder / "settling", ratio, band, code, stop, gains)
-    figures["settle_us"] = model["settle_us"] if model["locked"] else float("nan")
-    if model["locked"]:
-        figures["model_wander_pp_ps"] = model["lock_error_pp_ps"]
-    log(f"settling run (behavioural oscillator and dividers fitted here): locked {model['locked']}")
-
-    # ten reference cycles on transistors, started at the preset codes in tracking with a 30 ps error
     library = (transistor.ROOT / "build/cosim/pll_logic_cosim.so").resolve()
     if not library.exists():
         raise RunError(f"{library} is missing; run make cosim")
@@ -198,8 +183,37 @@ def run(ratio, stop):
     data = "loop.txt"
     release_edge = TRACK_RELEASE_EDGE
     probe_edges = loopdeck.reference_edges(release_edge + 4)
-    cpu = run_ngspice(transistor.loop_deck(folder, header, netlist, vdd, ratio, library, band, code, probe_edges,
-                                           start, step, probe_edges[-1], data, track=True), folder, "probe")
+    # the probe needs the first feedback edge at least TRACK_START_ERROR after the first shifted reference edge
+    # (index release_edge + 1, behind the input buffer's delay of well under 1 ns), which comes at most one
+    # feedback period (ratio oscillator cycles, 2% slack) later
+    probe_stop = probe_edges[release_edge + 1] + 1e-9 + TRACK_START_ERROR + 1.02 * ratio / target + 1e-9
+
+    def probe():
+        return run_ngspice(transistor.loop_deck(folder, header, netlist, vdd, ratio, library, band, code,
+                                                probe_edges, start, step, probe_stop, data, track=True),
+                           folder, "probe")
+
+    def step_and_settling():
+        # the tracking pair's step, read on transistors, and the gain of vc into frequency from the preset runs
+        step_vc = abs(tracking_step(folder, header, netlist, vdd, band, code, start)) / 2
+        track_pct = 100 * step_vc * figures["kvco_hz_per_v"] / target
+        log(f"tracking pair moves vc by {step_vc * 1e6:.1f} uV a unit, {track_pct:.4f}% of f")
+        # settling run: behavioural oscillator and dividers with these gains, around the real logic
+        gains = fitted_gains(target, band, code, figures["fine_unit_pct"] / 100 * target, track_pct / 100)
+        return track_pct, behavioural_run(folder / "settling", ratio, band, code, stop, gains)
+
+    # the probe of the transistor loop runs beside the step runs and the settling run, which it does not need
+    with ThreadPoolExecutor(2) as pool:
+        probe_run, settling_run = pool.submit(probe), pool.submit(step_and_settling)
+        cpu = probe_run.result()
+        figures["prop_track_pct"], model = settling_run.result()
+    figures.pop("kvco_hz_per_v")
+    figures["settle_us"] = model["settle_us"] if model["locked"] else float("nan")
+    if model["locked"]:
+        figures["model_wander_pp_ps"] = model["lock_error_pp_ps"]
+    log(f"settling run (behavioural oscillator and dividers fitted here): locked {model['locked']}")
+
+    # ten reference cycles on transistors, started at the preset codes in tracking with a 30 ps error
     t, traces = measure.read_columns(folder / data, transistor.TRACES)
     sensed = measure.edges(t, traces["ref"], vdd / 2)
     delay = float(np.median(sensed[:release_edge] - np.asarray(probe_edges[:release_edge])))

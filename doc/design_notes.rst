@@ -819,11 +819,16 @@ stated):
 * The proportional bench toggles bb 100 ns after the start instead of 200 ns: step ratio 0.9959 against
   0.9954, 1515 s of CPU against 1836 s.
 * The phase bench's core run takes time steps of up to 20 ps instead of 10 ps: spacing error 56.66 against
-  56.22 ps at 398.82 against 398.80 MHz. Its two search runs are read 20 to 35 ns after the enable instead
-  of 30 to 50 ns; at the fast corner they read 451.69 and 321.71 MHz against 451.86 and 321.88 MHz, the
-  core run came to the same code (band 28, fine 5, 400.41 MHz) and its spacing error read 57.98 against
-  57.71 ps, in 613 s of CPU alone against 794 s. Read from 30 ns instead of 40 ns, the typical corner's
-  core run gave 57.5 against 56.7 ps, so the phase run keeps its window.
+  56.22 ps at 398.82 against 398.80 MHz; at the fast corner 57.98 against 57.71 ps at the same code (band
+  28, fine 5, 400.41 MHz), in 613 s of CPU alone against 794 s. Read from 30 ns instead of 40 ns, the
+  typical corner's core run gave 57.5 against 56.7 ps, so the phase run keeps its window.
+* The phase bench's two search runs were read 20 to 35 ns after the enable instead of 30 to 50 ns. At the
+  fast corner they read 451.69 and 321.71 MHz against 451.86 and 321.88 MHz, but in the clean-clone CI run
+  of c0ee8f5 two samples at the slow corner, whose vref is low and whose top band lies near 260 MHz, read
+  1.1% fast there (263.37 against 260.50 MHz): the core run at the table's top then read slower than the
+  search point below it, the search's slope turned over and the sample gave no value. The search is read
+  30 to 50 ns again, and a core run at an end of the table (band 31, fine 15 below the target, or band 0,
+  fine 0 above it) now ends the search there, as the bench meant to do where the table tops out.
 * The start bench's run ends at 80 ns instead of 150 ns: the traces of the CI run of 09ec97c cut at 80 ns
   gave the same start time within 0.01 ns at all three corners and in a mismatch sample, and the stress
   window ends at 51 ns.

@@ -11,11 +11,11 @@ from pll.runner import Clock, RunError, run_ngspice
 RATIO = 8
 TARGET = 400e6
 TOLERANCE = 0.01                   # a core run within 1% of the target is read as it is
-# the search: two ring side runs eight bands apart give vi at the target, and the band ends of every band
-# place it in the table; they are read from 20 ns after the enable, where the ring is within about 0.2% of its
-# settled frequency, which is enough for a search whose result the core run checks to 1%
+# the search: two ring side runs eight bands apart, read once the ring has settled (about 30 ns from its
+# enable), give vi at the target; the band ends of every band place it in the table. Read from 20 ns, low
+# samples at the slow corner read 1.1% fast, which turned the search's slope over (CI run of c0ee8f5).
 SEARCH_CODES = [(31, 8), (23, 8)]
-SEARCH_WINDOW = (20e-9, 35e-9)
+SEARCH_WINDOW = (30e-9, 50e-9)
 # the phase run reads eight cycles from 40 ns, after the slowest start seen in the mismatch samples of the
 # start bench at band 0 (39.5 ns to full swing in an earlier version of the bench; the ring starts faster at
 # 400 MHz); the spacing still settles before that: read from 30 ns, the same run at the typical corner gave
@@ -115,6 +115,9 @@ def main():
         log(f"core: band {band} fine {fine} {frequency / 1e6:.2f} MHz")
         tried.append((band, fine))
         if abs(frequency / TARGET - 1) <= TOLERANCE:
+            break
+        # at an end of the table the target is out of reach, so the phases are read there
+        if (band, fine) == (31, 15) and frequency < TARGET or (band, fine) == (0, 0) and frequency > TARGET:
             break
         # the core's phase0 drives the divider as well, so its frequency is set apart from the ring side's
         points.append((float(vi_ends[band, 0] + fine * (vi_ends[band, 1] - vi_ends[band, 0]) / 15), frequency))

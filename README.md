@@ -52,7 +52,9 @@ measures on the transistors at the same corner. The transistor loop bench uses t
 form: a settling run with the behavioural oscillator and dividers, and ten reference cycles on transistors
 started in lock. In the clean-clone CI run of commit 7d5eaf0 the ten transistor cycles drifted late because
 the bench held the preset fine code without its dither at the start (design notes, loop bench with the new
-logic); with the hold mended the loop locks at the typical corner, on the repaired blocks too. The rows still open, and why, are
+logic); with the hold mended, the settling run (behavioural oscillator and dividers) locks at the typical
+corner, on the repaired blocks too, and the ten transistor cycles there show the right count and a
+correction of the right sign. No run on transistors alone has shown a held lock yet. The rows still open, and why, are
 in signoff/pending; the design notes record the failures met and the attempts at missed limits.
 
 ## Results
@@ -91,8 +93,12 @@ commit 09ec97c (every bench at once, SIGNOFF OPEN below); "sim" is `signoff sim 
 In the phase bench's mismatch samples the phases were read at 302 to 404 MHz at the typical corner and 262
 to 398 MHz at the slow corner, because the bandgap's vref spreads from about 1.07 to 1.43 V under mismatch
 and the network's span with it (design notes, bandgap under mismatch). Five of the 24 sample runs stopped
-on an operating point that the kit resistors' voltage coefficient sent out of range. The sign-off took
-6134 s of simulation, over the 100 minutes that .ci/run must keep (ci_time in signoff/pending).
+on an operating point that the kit resistors' voltage coefficient sent out of range. In that run the
+sign-off took 6134 s of simulation, over the 100 minutes that .ci/run must keep. With the loop bench's runs
+given their cores first and shorter reads where the figures hold (design notes, sign-off run time), the
+clean-clone CI run of commit c0ee8f5 took about 96 minutes in all, 5696 s of it in the sign-off; that is
+within the 100 minutes but not within the 75 minutes that the loop at every corner needs (ci_time in
+signoff/pending).
 
 The model bench measures the network at all 512 codes (a staircase transient of the network and the bandgap,
 since signoff's ngspice starts every point of a dc sweep cold), the ring against vc from six transient runs,
@@ -110,7 +116,8 @@ The transistor loop at the typical corner on the repaired blocks (CI run of 09ec
 code 12.070; tracking pair 0.0265% of f; settling run (model) locked in 1.80 us with 15.3 ps of wander; ten
 transistor cycles (schematic) with eight oscillator cycles in every feedback period, a first error of
 +29.5 ps, a detector turning point of -10.8 ps and a latency of 10.37 ns. The bench took 4424 s of CPU and
-6176 s of wall time beside every other bench, within its 150 minutes. No transistor figure of wander or of
+6176 s of wall time beside every other bench, within its 150 minutes; in the CI run of c0ee8f5, with its
+probe beside the other runs, it gave the same figures in 4177 s of CPU and 3604 s of wall time. No transistor figure of wander or of
 power over an 80-cycle in-lock stretch exists yet; those rows are in signoff/pending.
 
 ## Tools

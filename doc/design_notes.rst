@@ -837,6 +837,7 @@ In the clean-clone CI run of commit c0ee8f5 the whole of .ci/run took about 96 m
 the log's clock), 5696 s of it in the sign-off, SIGNOFF OPEN with the same rows open as before. The loop
 bench took 4177 s of CPU and 3604 s of wall time at the typical corner and gave the same figures as the CI
 run of 09ec97c (locked, a turning point of -10.8 ps, a first error of +29.5 ps). Seven of the 24 phase
-samples gave no value there, the slope turn of the search described above, which commit 277d30a mends.
+samples gave no value there, two of them slow-corner samples whose search turned over as described above,
+which commit 277d30a mends; the others stopped as in the CI run of 09ec97c (spacing in signoff/pending).
 That run is within the 100 minutes that .ci/run must keep, with about a fifth to spare; the 75 minutes that
 the loop at every corner needs are not reached by these changes (ci_time in signoff/pending).

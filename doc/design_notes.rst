@@ -839,5 +839,17 @@ bench took 4177 s of CPU and 3604 s of wall time at the typical corner and gave 
 run of 09ec97c (locked, a turning point of -10.8 ps, a first error of +29.5 ps). Seven of the 24 phase
 samples gave no value there, two of them slow-corner samples whose search turned over as described above,
 which commit 277d30a mends; the others stopped as in the CI run of 09ec97c (spacing in signoff/pending).
-That run is within the 100 minutes that .ci/run must keep, with about a fifth to spare; the 75 minutes that
-the loop at every corner needs are not reached by these changes (ci_time in signoff/pending).
+That run is within the 100 minutes that .ci/run must keep; the 75 minutes that the loop at every corner needs
+are not reached by these changes (ci_time in signoff/pending).
+
+The clean-clone CI run of commit 589be38 (the phase search mended) took about 105 minutes (22:00 to 23:45
+by the log's clock), 6271 s of it in the sign-off: 5814 s for the rows and 455 s for the faults. Design
+runs of the next loop bench, at nice 19, and two builds of the logic libraries, at nice 19 and nice 5, ran
+beside it on the same machine, so the run is not a clean measure of its own time. The benches printed about
+40500 s of CPU in all (model 9900 s, of which its block measurements 7100 s; oscillator 6450 s; phase bench
+and samples 12020 s in the 22 runs that printed a time; proportional 4560 s; loop 4098 s), which eight cores
+give in 5060 s at best. signoff
+runs eight jobs at once, each with two or three ngspice processes, and starts the phase bench's three
+nominal corners last (from 5170 s), so the stage ended at 5814 s. The phase samples gave values but for the
+five that stop on the kit resistors' operating point, as in the CI run of 09ec97c; the loop figures were
+the same (locked, a turning point of -10.8 ps, a first error of +29.5 ps).

@@ -98,7 +98,10 @@ sign-off took 6134 s of simulation, over the 100 minutes that .ci/run must keep.
 given their cores first and shorter reads where the figures hold (design notes, sign-off run time), the
 clean-clone CI run of commit c0ee8f5 took about 96 minutes in all, 5696 s of it in the sign-off; that is
 within the 100 minutes but not within the 75 minutes that the loop at every corner needs (ci_time in
-signoff/pending).
+signoff/pending). The clean-clone CI run of commit 589be38, with the phase search mended, took about 105
+minutes (6271 s in the sign-off) while design runs of the next loop bench and two builds of the logic
+libraries went on beside it on the same machine; its phase samples gave values but for the five that stop
+on the kit resistors' operating point.
 
 The model bench measures the network at all 512 codes (a staircase transient of the network and the bandgap,
 since signoff's ngspice starts every point of a dc sweep cold), the ring against vc from six transient runs,
@@ -117,7 +120,8 @@ code 12.070; tracking pair 0.0265% of f; settling run (model) locked in 1.80 us 
 transistor cycles (schematic) with eight oscillator cycles in every feedback period, a first error of
 +29.5 ps, a detector turning point of -10.8 ps and a latency of 10.37 ns. The bench took 4424 s of CPU and
 6176 s of wall time beside every other bench, within its 150 minutes; in the CI run of c0ee8f5, with its
-probe beside the other runs, it gave the same figures in 4177 s of CPU and 3604 s of wall time. No transistor figure of wander or of
+probe beside the other runs, it gave the same figures in 4177 s of CPU and 3604 s of wall time (4098 s and
+3652 s in the CI run of 589be38). No transistor figure of wander or of
 power over an 80-cycle in-lock stretch exists yet; those rows are in signoff/pending.
 
 ## Tools

@@ -784,6 +784,24 @@ the resistors xdac.xrdb and xcore.xring.xrbottom). The reset's decks met the sam
 divider nodes by .nodeset; the network and core decks do not yet. These runs give no spacing value, and the
 spacing row stays open on the other samples.
 
+Start of the ring's supply in the transistor runs
+-------------------------------------------------
+
+In a design run of the next loop bench at the typical corner, the first static run of the core (band 31,
+fine 8, read 50 to 80 ns) gave 407.51 MHz at vc 0.7256 V in one run and 412.95 MHz at 0.7298 V in the next,
+from decks that differed only in the sixth digit of two of the network's initial conditions. Their operating
+points, solved without the initial conditions, were equal to five digits; with them, vc started at 0.8036
+and 0.8071 V. Before the enable the ring holds still and draws almost nothing, so the follower barely
+conducts and vc sits on a node so weakly held that the solution lands millivolts apart. Once the ring runs,
+vc falls below its running value and creeps back over hundreds of nanoseconds (0.6 mV in 55 ns), so a read
+at 50 to 80 ns keeps the start's offset. Started with .ic v(vc) = 0.7256 V, both decks gave 413.502 MHz with
+vc flat at 0.7304 V from 20 ns on; started at 0.70 V, 413.735 MHz, and at 0.65 V, 414.19 MHz at 40 to 70 ns
+and 413.98 MHz at 60 to 80 ns: vc settles fast from below its running value and slowly from above. Every
+bench on this line that starts the ring from the still ring's operating point (oscillator, phases, stress,
+and the model bench's ring runs) may therefore read its frequencies up to about 1.3% low; this is open
+(cold_vc_start in signoff/pending). The start bench starts cold on purpose, since its rows are the start
+from the enable.
+
 Sign-off run time
 -----------------
 

@@ -787,8 +787,8 @@ spacing row stays open on the other samples.
 Start of the ring's supply in the transistor runs
 -------------------------------------------------
 
-In a design run of the next loop bench at the typical corner, the first static run of the core (band 31,
-fine 8, read 50 to 80 ns) gave 407.51 MHz at vc 0.7256 V in one run and 412.95 MHz at 0.7298 V in the next,
+In a design run of the next loop bench at the typical corner (schematic), the first static run of the core
+(band 31, fine 8, read 50 to 80 ns) gave 407.51 MHz at vc 0.7256 V in one run and 412.95 MHz at 0.7298 V in the next,
 from decks that differed only in the sixth digit of two of the network's initial conditions. Their operating
 points, solved without the initial conditions, were equal to five digits; with them, vc started at 0.8036
 and 0.8071 V. Before the enable the ring holds still and draws almost nothing, so the follower barely

@@ -800,7 +800,10 @@ and 413.98 MHz at 60 to 80 ns: vc settles fast from below its running value and 
 bench on this line that starts the ring from the still ring's operating point (oscillator, phases, stress,
 and the model bench's ring runs) may therefore read its frequencies up to about 1.3% low; this is open
 (cold_vc_start in signoff/pending). The start bench starts cold on purpose, since its rows are the start
-from the enable.
+from the enable. The size of the error differs from run to run: the oscillator bench's top-band deck of the
+CI run of 589be38 at the slow corner (band 31, fine 15), run again to 100 ns, read 365.67 MHz at 40 to 70 ns
+from its cold start (vc from 0.8169 V) and 366.77 MHz with vc started at 0.675 V (design runs, schematic),
+0.30% apart, so the slow corner's top band stays far below 400 MHz either way (range_high).
 
 Sign-off run time
 -----------------

@@ -788,22 +788,22 @@ Start of the ring's supply in the transistor runs
 -------------------------------------------------
 
 In a design run of the next loop bench at the typical corner (schematic), the first static run of the core
-(band 31, fine 8, read 50 to 80 ns) gave 407.51 MHz at vc 0.7256 V in one run and 412.95 MHz at 0.7298 V in the next,
-from decks that differed only in the sixth digit of two of the network's initial conditions. Their operating
-points, solved without the initial conditions, were equal to five digits; with them, vc started at 0.8036
-and 0.8071 V. Before the enable the ring holds still and draws almost nothing, so the follower barely
-conducts and vc sits on a node so weakly held that the solution lands millivolts apart. Once the ring runs,
-vc falls below its running value and creeps back over hundreds of nanoseconds (0.6 mV in 55 ns), so a read
-at 50 to 80 ns keeps the start's offset. Started with .ic v(vc) = 0.7256 V, both decks gave 413.502 MHz with
-vc flat at 0.7304 V from 20 ns on; started at 0.70 V, 413.735 MHz, and at 0.65 V, 414.19 MHz at 40 to 70 ns
-and 413.98 MHz at 60 to 80 ns: vc settles fast from below its running value and slowly from above. Every
-bench on this line that starts the ring from the still ring's operating point (oscillator, phases, stress,
-and the model bench's ring runs) may therefore read its frequencies up to about 1.3% low; this is open
-(cold_vc_start in signoff/pending). The start bench starts cold on purpose, since its rows are the start
-from the enable. The size of the error differs from run to run: the oscillator bench's top-band deck of the
-CI run of 589be38 at the slow corner (band 31, fine 15), run again to 100 ns, read 365.67 MHz at 40 to 70 ns
-from its cold start (vc from 0.8169 V) and 366.77 MHz with vc started at 0.675 V (design runs, schematic),
-0.30% apart, so the slow corner's top band stays far below 400 MHz either way (range_high).
+(band 31, fine 8, read 50 to 80 ns) gave 407.51 MHz at vc 0.7256 V in one run and 412.95 MHz at 0.7298 V in
+the next, from decks that differed only in the sixth digit of two of the network's initial conditions. Their
+operating points, solved without the initial conditions, were equal to five digits; with them, vc started at
+0.8036 and 0.8071 V. Before the enable the ring holds still and draws almost nothing, so the follower barely
+conducts and vc sits on a node so weakly held that the solution lands millivolts apart. Once the ring runs, vc
+falls below its running value and creeps back over hundreds of nanoseconds (0.6 mV in 55 ns), so a read at 50
+to 80 ns keeps the start's offset. Started with .ic v(vc) = 0.7256 V, both decks gave 413.502 MHz with vc flat
+at 0.7304 V from 20 ns on; started at 0.70 V, 413.735 MHz, and at 0.65 V, 414.19 MHz at 40 to 70 ns and 413.98
+MHz at 60 to 80 ns: vc settles fast from below its running value and slowly from above. Every bench on this
+line that starts the ring from the still ring's operating point (oscillator, phases, stress, and the model
+bench's ring runs) may therefore read its frequencies up to about 1.3% low; this is open (cold_vc_start in
+signoff/pending). The start bench starts cold on purpose, since its rows are the start from the enable. The
+size of the error differs from run to run: the oscillator bench's top-band deck of the CI run of 589be38 at
+the slow corner (band 31, fine 15), run again to 100 ns, read 365.67 MHz at 40 to 70 ns from its cold start
+(vc from 0.8169 V) and 366.77 MHz with vc started at 0.675 V (design runs, schematic), 0.30% apart, so the
+slow corner's top band stays far below 400 MHz either way (range_high).
 
 Sign-off run time
 -----------------
@@ -863,14 +863,13 @@ which commit 277d30a mends; the others stopped as in the CI run of 09ec97c (spac
 That run is within the 100 minutes that .ci/run must keep; the 75 minutes that the loop at every corner needs
 are not reached by these changes (ci_time in signoff/pending).
 
-The clean-clone CI run of commit 589be38 (the phase search mended) took about 105 minutes (22:00 to 23:45
-by the log's clock), 6271 s of it in the sign-off: 5814 s for the rows and 455 s for the faults. Design
-runs of the next loop bench, at nice 19, and two builds of the logic libraries, at nice 19 and nice 5, ran
-beside it on the same machine, so the run is not a clean measure of its own time. The benches printed about
-40500 s of CPU in all (model 9900 s, of which its block measurements 7100 s; oscillator 6450 s; phase bench
-and samples 12020 s in the 22 runs that printed a time; proportional 4560 s; loop 4098 s), which eight cores
-give in 5060 s at best. signoff
-runs eight jobs at once, each with two or three ngspice processes, and starts the phase bench's three
-nominal corners last (from 5170 s), so the stage ended at 5814 s. The phase samples gave values but for the
-five that stop on the kit resistors' operating point, as in the CI run of 09ec97c; the loop figures were
-the same (locked, a turning point of -10.8 ps, a first error of +29.5 ps).
+The clean-clone CI run of commit 589be38 (the phase search mended) took about 105 minutes (22:00 to 23:45 by
+the log's clock), 6271 s of it in the sign-off: 5814 s for the rows and 455 s for the faults. Design runs of
+the next loop bench, at nice 19, and two builds of the logic libraries, at nice 19 and nice 5, ran beside it
+on the same machine, so the run is not a clean measure of its own time. The benches printed about 40500 s of
+CPU in all (model 9900 s, of which its block measurements 7100 s; oscillator 6450 s; phase bench and samples
+12020 s in the 22 runs that printed a time; proportional 4560 s; loop 4098 s), which eight cores give in 5060
+s at best. signoff runs eight jobs at once, each with two or three ngspice processes, and starts the phase
+bench's three nominal corners last (from 5170 s), so the stage ended at 5814 s. The phase samples gave values
+but for the five that stop on the kit resistors' operating point, as in the CI run of 09ec97c; the loop
+figures were the same (locked, a turning point of -10.8 ps, a first error of +29.5 ps).

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import loopdeck, spicefiles, transistor, transistor_loop
+from pll import loopdeck, shared, spicefiles, transistor, transistor_loop
 from pll import measure as signals
 from pll.runner import Clock, RunError, run_ngspice
 
@@ -203,6 +203,14 @@ def network_table(folder, header, netlist, vdd, workers=2):
     dither = vi[:, 0] - table[:, 0]
     gain = (high - low) / (2 * SUPPLY_STEP)
     return table, dither, gain
+
+
+def shared_network_table(bench_folder, header, netlist, vdd, log):
+    """network_table(), made once a corner for the oscillator, model and phase benches (shared.once)."""
+    def make(folder, nominal):
+        return [values.tolist() for values in network_table(folder, nominal, netlist, vdd)]
+    table, dither, gain = shared.once(bench_folder, "network_table", header, netlist, vdd, make, log)
+    return np.asarray(table, dtype=float), np.asarray(dither, dtype=float), np.asarray(gain, dtype=float)
 
 
 def operating_points(folder, header, netlist, vdd, codes, name):
@@ -552,8 +560,11 @@ def divider_run(folder, header, netlist, vdd, vc):
 
 # the whole set
 
-def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers: int = 3) -> dict:
-    """The model's parameter set at the corner that signoff runs, from transistor runs in folder."""
+def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers: int = 3, bench_folder=None) -> dict:
+    """The model's parameter set at the corner that signoff runs, from transistor runs in folder.
+
+    The network's table is shared with the other benches at the corner under bench_folder (default folder).
+    """
     corner, _, temperature = spicefiles.corner()
     process = os.environ.get("SIGNOFF_PROCESS")
     if not process:
@@ -563,7 +574,7 @@ def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers:
     clock = Clock()
     with ThreadPoolExecutor(workers) as pool:
         try:
-            table_future = pool.submit(network_table, folder, header, netlist, vdd)
+            table_future = pool.submit(shared_network_table, bench_folder or folder, header, netlist, vdd, log)
 
             # spread of the oscillator, first the two points that place the target
             runs = {code: pool.submit(ring_run, folder, header, netlist, vdd, *code, f"osc_{code[0]}_{code[1]}",

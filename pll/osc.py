@@ -217,7 +217,8 @@ def main():
     devices = stressed_devices(netlist)
     nets = sorted({net for _, terminals in devices for net in terminals} - {"0"})
     with ThreadPoolExecutor(3) as pool:
-        table_run = pool.submit(model_params.network_table, folder, header, netlist, vdd)
+        table_run = pool.submit(model_params.shared_network_table, folder, header, netlist, vdd,
+                                lambda text: print(f"* {text}", flush=True))
         top = pool.submit(point, folder, header, netlist, vdd, 31, 15, "top", nets)
         bottom = pool.submit(point, folder, header, netlist, vdd, 0, 0, "bottom")
         gains = {code: pool.submit(model_params.ring_run, folder, header, netlist, vdd, *code, f"gain_{code[0]}_{code[1]}",

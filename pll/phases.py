@@ -5,22 +5,22 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from pll import measure, model_params, spicefiles, transistor
+from pll import measure, model_params, shared, spicefiles, transistor
 from pll.runner import Clock, RunError, run_ngspice
 
 RATIO = 8
 TARGET = 400e6
 TOLERANCE = 0.01                   # a core run within 1% of the target is read as it is
 # the search: two ring side runs eight bands apart, read once the ring has settled (about 30 ns from its
-# enable), give vi at the target; the band ends of every band place it in the table. Read from 20 ns, low
+# enable), give vi at the target; the network's table, shared with the oscillator and model benches, places it
+# in a band. Read from 20 ns, low
 # samples at the slow corner read 1.1% fast, which turned the search's slope over (CI run of c0ee8f5).
 SEARCH_CODES = [(31, 8), (23, 8)]
 SEARCH_WINDOW = (30e-9, 50e-9)
-# the phase run reads eight cycles from 40 ns, after the slowest start seen in the mismatch samples of the
-# start bench at band 0 (39.5 ns to full swing in an earlier version of the bench; the ring starts faster at
-# 400 MHz); the spacing still settles before that: read from 30 ns, the same run at the typical corner gave
-# 57.5 ps against 56.7 ps from 40 ns
-PHASE_WINDOW = (40e-9, 60e-9)
+# the phase run reads six cycles from 35 ns: the ring starts within 20 ns of its enable at 400 MHz, and the
+# 27 phase runs of the CI run of 589be38, read 40 to 60 ns, give a worst spacing 0.9 ps lower to 2.7 ps higher
+# when their saved edges are read 35 to 50 ns (design notes, sign-off run time)
+PHASE_WINDOW = (35e-9, 50e-9)
 # largest time step of the phase run: with 20 ps the typical corner's spacing error read 56.66 ps against
 # 56.22 ps with 10 ps (CI run of 09ec97c), and the bench took 498 s of CPU alone against 597 s in that run
 PHASE_STEP = 20e-12
@@ -88,6 +88,30 @@ def phase_run(folder, header, netlist, vdd, band, fine, name):
     return edge_lists, measure.frequency(edge_lists[0], *PHASE_WINDOW)
 
 
+def corner_search(folder, header, netlist, vdd, log):
+    """Codes for the target at the corner without mismatch, made once a corner (shared.once).
+
+    The network's table comes from the oscillator and model benches' shared set; two ring side runs eight
+    bands apart give vi at the target. Every mismatch sample is read at these codes.
+    """
+    def make(shared_folder, nominal):
+        with ThreadPoolExecutor(2) as pool:
+            runs = {code: pool.submit(model_params.ring_run, shared_folder, nominal, netlist, vdd, *code,
+                                      f"search_{code[0]}", stop=SEARCH_WINDOW[1]) for code in SEARCH_CODES}
+            table = model_params.shared_network_table(folder, header, netlist, vdd, log)[0]
+            points, notes = [], []
+            for code, run in runs.items():
+                figures = model_params.ring_figures(*run.result(), vdd, window=SEARCH_WINDOW)
+                points.append((figures["vi"], figures["f"]))
+                notes.append(f"ring side without mismatch: band {code[0]} fine {code[1]} {figures['f'] / 1e6:.2f} MHz "
+                             f"at vi {figures['vi']:.4f} V")
+        vi_ends = table[:, [0, 15]]
+        band, fine = codes_for(estimate(points), vi_ends)
+        return {"band": band, "fine": fine, "points": points, "vi_ends": vi_ends.tolist(), "notes": notes}
+
+    return shared.once(folder, "phase_codes", header, netlist, vdd, make, log)
+
+
 def main():
     clock = Clock()
     header, netlist, folder = spicefiles.signoff_inputs()
@@ -96,30 +120,29 @@ def main():
     def log(text):
         print(f"* {text}", flush=True)
 
-    ends_points = [(band, fine, 0) for band in range(32) for fine in (0, 15)]
-    with ThreadPoolExecutor(2) as pool:
-        sweep = pool.submit(model_params.code_sweep, folder, header, netlist, ends_points, vdd, "band_ends")
-        runs = {code: pool.submit(model_params.ring_run, folder, header, netlist, vdd, *code, f"search_{code[0]}",
-                                  stop=SEARCH_WINDOW[1]) for code in SEARCH_CODES}
-        vi_ends = sweep.result().reshape(32, 2)
-        points = []
-        for code, run in runs.items():
-            figures = model_params.ring_figures(*run.result(), vdd, window=SEARCH_WINDOW)
-            points.append((figures["vi"], figures["f"]))
-            log(f"ring side: band {code[0]} fine {code[1]} {figures['f'] / 1e6:.2f} MHz at vi {figures['vi']:.4f} V")
-    band, fine = codes_for(estimate(points), vi_ends)
+    sample = shared.is_sample(header.read_text())
+    search = corner_search(folder, header, netlist, vdd, log)
+    for note in search["notes"]:
+        log(note)
+    band, fine = search["band"], search["fine"]
+    points = [tuple(point) for point in search["points"]]
+    vi_ends = np.asarray(search["vi_ends"], dtype=float)
+    # a mismatch sample is read at the corner's codes, once; the corner's own run sets its codes apart from
+    # the ring side's, since the core's phase0 drives the divider as well
+    attempts = 1 if sample else 2
+    if sample:
+        log("mismatch sample: read at the codes found at the corner without mismatch")
     tried = []
-    for attempt in range(2):
+    for attempt in range(attempts):
         name = f"phases_{attempt}"
         edge_lists, frequency = phase_run(folder, header, netlist, vdd, band, fine, name)
         log(f"core: band {band} fine {fine} {frequency / 1e6:.2f} MHz")
         tried.append((band, fine))
-        if abs(frequency / TARGET - 1) <= TOLERANCE:
+        if attempt == attempts - 1 or abs(frequency / TARGET - 1) <= TOLERANCE:
             break
         # at an end of the table the target is out of reach, so the phases are read there
         if (band, fine) == (31, 15) and frequency < TARGET or (band, fine) == (0, 0) and frequency > TARGET:
             break
-        # the core's phase0 drives the divider as well, so its frequency is set apart from the ring side's
         points.append((float(vi_ends[band, 0] + fine * (vi_ends[band, 1] - vi_ends[band, 0]) / 15), frequency))
         band, fine = codes_for(estimate(points), vi_ends)
         if (band, fine) in tried:

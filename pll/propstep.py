@@ -9,18 +9,20 @@ from pll import measure, spicefiles, transistor
 from pll.runner import Clock, RunError, run_ngspice
 
 BAND, FINE = 31, 8
-# bb toggles 100 ns after the start, when the ring has long settled; the still run takes out what still
-# drifts (step ratio 0.9959 at the typical corner against 0.9954 with the toggle at 200 ns)
-TOGGLE = 100e-9
+# vc starts a little below its running value (transistor.vc_start), which it reaches within 20 ns, and bb
+# toggles at 50 ns; the still run takes out what still drifts (step ratio 0.9959 at the typical corner with vc
+# started at the still ring's operating point and the toggle at 100 ns, 0.9954 with the toggle at 200 ns)
+TOGGLE = 50e-9
 EARLY, LATE = 5e-9, 300e-9
 
 
-def deck(folder, header, netlist, vdd, op_values, toggle, data, band, fine, stop):
+def deck(folder, header, netlist, vdd, op_values, toggle, data, band, fine, stop, vc_volts=None):
     kit = spicefiles.missing_kit_cells(netlist.read_text(), "xdrive a bb_n 0 0 vdd vdd bb sky130_fd_sc_hd__inv_2")
     transistor.write_once(folder / "prop_kit_cells.spice", kit)
     edge = f"pwl(0 {vdd} {toggle:.4e} {vdd} {toggle + 100e-12:.4e} 0)" if toggle else f"dc {vdd}"
     lines = transistor.ring_side("proportional step", header, netlist, vdd, band, fine, op_values,
                                  ["prop_kit_cells.spice"])
+    lines += transistor.vc_start(vc_volts)
     # bb falls at the toggle, so the tracking pair goes from both units on to none
     lines += [f"vbb bb_source 0 {edge}", "rbb bb_source bb_in 100",
               "xbb_b bb_in 0 0 vdd vdd bb_b sky130_fd_sc_hd__inv_2", "xbb bb_b 0 0 vdd vdd bb sky130_fd_sc_hd__inv_2",
@@ -48,14 +50,19 @@ def cycle_mean(t, v, edges, centre, cycles):
     return float(np.trapezoid(np.interp(times, t, v), times) / (stop - start))
 
 
-def steps(folder, header, netlist, vdd, op_values, name, delays, toggle=TOGGLE, band=BAND, fine=FINE):
-    """vc of a toggled run minus vc of a still run, averaged over whole ring cycles at each (delay, cycles)."""
+def steps(folder, header, netlist, vdd, op_values, name, delays, toggle=TOGGLE, band=BAND, fine=FINE,
+          vc_volts=None):
+    """vc of a toggled run minus vc of a still run, averaged over whole ring cycles at each (delay, cycles).
+
+    vc_volts starts vc (transistor.vc_start); by default it starts at the still ring's operating point.
+    """
     # room for half the averaged cycles after each centre, at 5 ns a cycle (200 MHz), and 10 ns more
     stop = toggle + max(delay + cycles / 2 * 5e-9 for delay, cycles in delays) + 10e-9
 
     def one(toggled, run):
         data = f"{run}.txt"
-        run_ngspice(deck(folder, header, netlist, vdd, op_values, toggled, data, band, fine, stop), folder, run)
+        run_ngspice(deck(folder, header, netlist, vdd, op_values, toggled, data, band, fine, stop, vc_volts),
+                    folder, run)
         return measure.read_columns(folder / data, ["vc", "node0"])
 
     with ThreadPoolExecutor(2) as pool:
@@ -71,7 +78,8 @@ def main():
     header, netlist, folder = spicefiles.signoff_inputs()
     _, vdd, _ = spicefiles.corner()
     op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(BAND, FINE, 0)], "prop_op")[0]
-    early, late = steps(folder, header, netlist, vdd, op_values, "prop", [(EARLY, 1), (LATE, 8)])
+    early, late = steps(folder, header, netlist, vdd, op_values, "prop", [(EARLY, 1), (LATE, 8)],
+                        vc_volts=op_values["vi"] - transistor.FOLLOWER_DROP_GUESS)
     if early == 0:
         raise RunError("the tracking pair moved vc by nothing 5 ns after the toggle")
     print(f"step_5ns_uv = {early * 1e6:.6g}")

@@ -184,6 +184,24 @@ def transient(step, stop, data_file, vectors):
             f"wrdata {data_file} {listed}", ".endc", ".end"]
 
 
+# vc starts this far below vi where no running vc has been read yet: a little more than the follower's running
+# drop at the corners seen (0.578 V at the typical corner's top band), since vc settles fast from below its
+# running value and slowly from above (vc_start)
+FOLLOWER_DROP_GUESS = 0.62
+
+
+def vc_start(volts):
+    """.ic line that starts vc at or a little below its running value.
+
+    Before the enable the ring draws almost nothing, so the operating point leaves vc where the follower
+    barely conducts, at about 0.80 V at the typical corner's top band, on a node so weakly held that decks
+    differing in the sixth digit of their initial conditions found it 3.5 mV apart. Started from there, vc
+    falls below its running value once the ring runs and creeps back over hundreds of nanoseconds; started at
+    or below the running value it settles within 20 ns (design notes, start of the ring's supply).
+    """
+    return [] if volts is None else [f".ic v(vc)={volts:.6g}"]
+
+
 def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, step, stop, data_file,
                     vectors=OSCILLATOR_TRACES):
     """pll_core with static codes, to read the oscillator frequency at one point."""

@@ -873,3 +873,38 @@ s at best. signoff runs eight jobs at once, each with two or three ngspice proce
 bench's three nominal corners last (from 5170 s), so the stage ended at 5814 s. The phase samples gave values
 but for the five that stop on the kit resistors' operating point, as in the CI run of 09ec97c; the loop
 figures were the same (locked, a turning point of -10.8 ps, a first error of +29.5 ps).
+
+The project's CI run of commit 5bc61b9, whose code is that of 589be38, was stopped at its limit of 7200 s:
+its sign-off printed 6842 s for the rows alone, so that machine ran the same benches about 18% slower than
+the clean-clone run here. Only less simulation mends that, so the benches now share what they simulated
+alike and the phase samples no longer search:
+
+* The network's table (the staircase sweeps of all 512 codes at the supply and 20 mV either side) was made
+  by the oscillator bench and again by the model bench at each corner, from the same deck. It is now made
+  once a corner in the sign-off run's folder, under a lock and a key of the corner's header with mismatch
+  off, the cells and the supply, by whichever bench asks first; the others wait and read it (pll/shared.py).
+  In a design run of the oscillator and model benches together at the typical corner the model read the
+  oscillator bench's table after waiting 163 s.
+* The phase bench's mismatch samples each searched their own codes (the band ends, two ring side runs and a
+  second core run where the first missed 400 MHz by more than 1%) although, with vref spread by mismatch,
+  the search reached 400 MHz within 1% in only three of the eight samples at the typical corner and one at
+  the slow corner in the CI run of 589be38. The codes are now found once a corner, on the corner's header
+  with mismatch off, from the shared table and the two ring side runs, and every sample is read at them in
+  one core run; the corner's own run keeps its second core run. In a design run at the typical corner with
+  two samples (signoff sim, schematic) the corner read 398.75 MHz at band 30, fine 11, and 57.03 ps, and the
+  samples 288.9 and 324.8 MHz and 140.4 and 128.5 ps (in the CI run of 589be38, with their own searches,
+  302.6 and 338.8 MHz at band 31, fine 15, and 134.8 and 125.4 ps), in 213 and 219 s of CPU each against 423
+  and 552 s in that run.
+* The phase run reads 35 to 50 ns instead of 40 to 60 ns. The saved traces of the 27 phase runs of the CI
+  run of 589be38 (the corners and their samples), read again over 35 to 50 ns, give worst spacing errors from
+  0.9 ps lower to 2.7 ps higher than over 40 to 60 ns (1.3 ps or less but for one slow-corner sample), and
+  frequencies within 0.6%.
+* The proportional bench starts vc a little below its running value (vi less 0.62 V, as in the start of
+  the ring's supply above) and toggles bb at 50 ns instead of 100 ns, so each of its two runs ends at 380 ns
+  instead of 430 ns. Design run at every corner (signoff sim prop, schematic): step ratio 0.9944, 1.0052 and
+  0.9818 at the typical, slow and fast corners, against 0.995, 1.004 and 0.986 in the CI run of 09ec97c. The
+  loop bench's own tracking-pair runs are unchanged.
+
+Started vc below its running value does not make a run cheaper by itself: the phase bench's core run took
+218 s of CPU from 60 mV under its running vc against 235 s from the still ring's operating point, and a ring
+side run 71 s against 61 s with other runs beside it; a run's cost follows the time it simulates.

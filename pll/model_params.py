@@ -206,7 +206,7 @@ def network_table(folder, header, netlist, vdd, workers=2):
 
 
 def shared_network_table(bench_folder, header, netlist, vdd, log):
-    """network_table(), made once a corner for the oscillator, model and phase benches (shared.once)."""
+    """network_table(), made once a corner for the oscillator and model benches (shared.once)."""
     def make(folder, nominal):
         return [values.tolist() for values in network_table(folder, nominal, netlist, vdd)]
     table, dither, gain = shared.once(bench_folder, "network_table", header, netlist, vdd, make, log)

@@ -1,12 +1,14 @@
 """Oscillator bench: every band on transistors, the divider at each band's top, and device stress."""
 
+import hashlib
 import itertools
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from pll import measure, model, model_params, spicefiles, transistor
+from pll import measure, model, model_params, shared, spicefiles, transistor
 from pll.runner import Clock, RunError, run_ngspice
 
 # ring runs over the span, for the frequency at every code from the network's operating points
@@ -58,17 +60,27 @@ def point(folder, header, netlist, vdd, band, fine, name, nets=()):
 
     The frequency is read 40 to 70 ns after the start, and band 0, which settles more slowly (3.7 to 6.5%
     between 30 to 60 and 60 to 100 ns in the CI run of 09ec97c), 60 to 100 ns; the window's first half before
-    it shows how far the ring had settled.
+    it shows how far the ring had settled. The run is made once for every bench that asks for the same point
+    at the same corner and supply (shared.once): the stress bench's top run at the fast corner, whose supply
+    is 1.89 V, is the oscillator bench's.
     """
-    op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], f"{name}_op")[0]
-    data = f"{name}.txt"
     saved = ["phase0", *nets]
     window = model_params.FIT_WINDOW if band == 0 else transistor.RING_WINDOW
-    deck = transistor.oscillator_deck(folder, header, netlist, vdd, 4, transistor.control_levels(band, fine),
-                                      op_values, 20e-12, window[1], data,
-                                      [f"v({net})" for net in saved])
-    run_ngspice(deck, folder, name)
-    t, traces = measure.read_columns(folder / data, saved)
+    data = f"{name}.txt"
+
+    def make(shared_folder, nominal):
+        op_values = transistor.dac_operating_points(shared_folder, nominal, netlist, vdd, [(band, fine, 0)],
+                                                    f"{name}_op")[0]
+        deck = transistor.oscillator_deck(shared_folder, nominal, netlist, vdd, 4,
+                                          transistor.control_levels(band, fine), op_values, 20e-12, window[1],
+                                          data, [f"v({net})" for net in saved])
+        run_ngspice(deck, shared_folder, name)
+        return str(shared_folder / data)
+
+    tag = hashlib.sha256(" ".join(saved).encode()).hexdigest()[:8]
+    path = shared.once(folder, f"point_{name}_{band}_{fine}_{tag}", header, netlist, vdd, make,
+                       lambda text: print(f"* {text}", flush=True))
+    t, traces = measure.read_columns(Path(path), saved)
     rising = measure.edges(t, traces["phase0"], vdd / 2)
     try:
         late = measure.frequency(rising, *window)

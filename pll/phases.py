@@ -12,9 +12,9 @@ RATIO = 8
 TARGET = 400e6
 TOLERANCE = 0.01                   # a core run within 1% of the target is read as it is
 # the search: two ring side runs eight bands apart, read once the ring has settled (about 30 ns from its
-# enable), give vi at the target; the network's table, shared with the oscillator and model benches, places it
-# in a band. Read from 20 ns, low
-# samples at the slow corner read 1.1% fast, which turned the search's slope over (CI run of c0ee8f5).
+# enable), give vi at the target; the band ends of every band place it in the table. They are found once a
+# corner (corner_search). Read from 20 ns, low samples at the slow corner read 1.1% fast, which turned the
+# search's slope over (CI run of c0ee8f5).
 SEARCH_CODES = [(31, 8), (23, 8)]
 SEARCH_WINDOW = (30e-9, 50e-9)
 # the phase run reads six cycles from 35 ns: the ring starts within 20 ns of its enable at 400 MHz, and the
@@ -88,24 +88,35 @@ def phase_run(folder, header, netlist, vdd, band, fine, name):
     return edge_lists, measure.frequency(edge_lists[0], *PHASE_WINDOW)
 
 
+def band_ends(folder, header, netlist, vdd):
+    """vi at fine codes 0 and 15 of every band, from the network alone: a (32, 2) array."""
+    points = [(band, fine, 0) for band in range(32) for fine in (0, 15)]
+    return model_params.code_sweep(folder, header, netlist, points, vdd, "band_ends").reshape(32, 2)
+
+
+def vi_at(band, fine, ends):
+    """vi at a whole fine code, on the line through its band's ends."""
+    return float(ends[band, 0] + fine * (ends[band, 1] - ends[band, 0]) / 15)
+
+
 def corner_search(folder, header, netlist, vdd, log):
     """Codes for the target at the corner without mismatch, made once a corner (shared.once).
 
-    The network's table comes from the oscillator and model benches' shared set; two ring side runs eight
-    bands apart give vi at the target. Every mismatch sample is read at these codes.
+    vi at fine 0 and 15 of every band, from the network alone, and two ring side runs eight bands apart give
+    vi at the target and its codes. Every mismatch sample is read at these codes.
     """
     def make(shared_folder, nominal):
         with ThreadPoolExecutor(2) as pool:
+            sweep = pool.submit(band_ends, shared_folder, nominal, netlist, vdd)
             runs = {code: pool.submit(model_params.ring_run, shared_folder, nominal, netlist, vdd, *code,
                                       f"search_{code[0]}", stop=SEARCH_WINDOW[1]) for code in SEARCH_CODES}
-            table = model_params.shared_network_table(folder, header, netlist, vdd, log)[0]
+            vi_ends = sweep.result()
             points, notes = [], []
             for code, run in runs.items():
                 figures = model_params.ring_figures(*run.result(), vdd, window=SEARCH_WINDOW)
                 points.append((figures["vi"], figures["f"]))
                 notes.append(f"ring side without mismatch: band {code[0]} fine {code[1]} {figures['f'] / 1e6:.2f} MHz "
                              f"at vi {figures['vi']:.4f} V")
-        vi_ends = table[:, [0, 15]]
         band, fine = codes_for(estimate(points), vi_ends)
         return {"band": band, "fine": fine, "points": points, "vi_ends": vi_ends.tolist(), "notes": notes}
 
@@ -127,24 +138,32 @@ def main():
     band, fine = search["band"], search["fine"]
     points = [tuple(point) for point in search["points"]]
     vi_ends = np.asarray(search["vi_ends"], dtype=float)
-    # a mismatch sample is read at the corner's codes, once; the corner's own run sets its codes apart from
-    # the ring side's, since the core's phase0 drives the divider as well
-    attempts = 1 if sample else 2
+    # a mismatch sample is read at the corner's codes. One that runs more than 1% fast there is read again
+    # nearer the target, as the loop would tune it down, on its own band ends and the corner's slope; one that
+    # runs slow is read there, below the target, where its delays are longer. The corner's own run sets its
+    # codes apart from the ring side's, since the core's phase0 drives the divider as well.
     if sample:
         log("mismatch sample: read at the codes found at the corner without mismatch")
     tried = []
-    for attempt in range(attempts):
+    for attempt in range(2):
         name = f"phases_{attempt}"
         edge_lists, frequency = phase_run(folder, header, netlist, vdd, band, fine, name)
         log(f"core: band {band} fine {fine} {frequency / 1e6:.2f} MHz")
         tried.append((band, fine))
-        if attempt == attempts - 1 or abs(frequency / TARGET - 1) <= TOLERANCE:
+        if attempt == 1 or abs(frequency / TARGET - 1) <= TOLERANCE or sample and frequency < TARGET:
             break
         # at an end of the table the target is out of reach, so the phases are read there
         if (band, fine) == (31, 15) and frequency < TARGET or (band, fine) == (0, 0) and frequency > TARGET:
             break
-        points.append((float(vi_ends[band, 0] + fine * (vi_ends[band, 1] - vi_ends[band, 0]) / 15), frequency))
-        band, fine = codes_for(estimate(points), vi_ends)
+        if sample:
+            ends = band_ends(folder, header, netlist, vdd)
+            (vi_a, f_a), (vi_b, f_b) = points[:2]
+            here = vi_at(band, fine, ends)
+            line = [(here, frequency), (here + 0.01, frequency + 0.01 * (f_b - f_a) / (vi_b - vi_a))]
+            band, fine = codes_for(estimate(line), ends)
+        else:
+            points.append((vi_at(band, fine, vi_ends), frequency))
+            band, fine = codes_for(estimate(points), vi_ends)
         if (band, fine) in tried:
             break
     # where the table tops out below the target (range_high), the phases are read at its top

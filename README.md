@@ -79,9 +79,9 @@ commit 09ec97c (every bench at once, SIGNOFF OPEN below); "sim" is `signoff sim 
 | Stress in the first 50 ns after enable | 1.885 V | 1.860 V | 1.9405 V | at most 1.89 V (own row) | bench start, schematic (CI) |
 | Reset timer start on a 10 us ramp | 1.619 V | 1.622 V | 1.611 V | 1.58 to 1.66 V (own row) | bench por, schematic (CI) |
 | Reset delay after 1.62 V, shorter ramp | 3.77 us | 4.68 us | 3.12 us | at least 0.5 us (own row) | bench por, schematic (CI) |
-| Phase spacing error, no mismatch (at MHz) | 56.2 ps (398.8) | 43.4 ps (362.1) | 57.7 ps (400.4) | at most 5 ps (own row) | bench phases, schematic (CI) |
-| Phase spacing error, mismatch samples (runs that gave a value) | 66.3 to 134.6 ps (8) | 55.3 to 130.1 ps (7) | 65.4 to 128.8 ps (4) | at most 20 ps | bench phases, schematic (CI) |
-| Proportional step, 300 ns over 5 ns | 0.995 | 1.004 | 0.986 | at most 1.2 | bench prop, schematic (CI) |
+| Phase spacing error, no mismatch (at MHz) | 57.0 ps (398.7) | 44.4 ps (362.1) | 58.3 ps (400.3) | at most 5 ps (own row) | bench phases, schematic (CI of 71773a1) |
+| Phase spacing error, mismatch samples at the corner's codes (runs that gave a value) | 69.1 to 140.4 ps (8) | 58.1 to 131.1 ps (7) | 66.9 to 150.7 ps (8) | at most 20 ps | bench phases, schematic (CI of 71773a1) |
+| Proportional step, 300 ns over 5 ns | 0.994 | 1.005 | 0.982 | at most 1.2 | bench prop, schematic (CI of 71773a1) |
 | Cold start to lock at 400 MHz, worst of 3 start phases | 7.25 us | no lock (top band 362 MHz) | 5.89 us | at most 8 us | bench model, model (CI) |
 | Relock 400 to 300 MHz, stored codes | 1.325 us | no 400 MHz lock | 1.245 us | at most 1.5 us | bench model, model (CI) |
 | Relock from a code six units stale | 4.29 us | none | 3.69 us | at most 1.5 us (own row) | bench model, model (CI) |
@@ -90,18 +90,20 @@ commit 09ec97c (every bench at once, SIGNOFF OPEN below); "sim" is `signoff sim 
 | Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (CI) |
 | Lock at 400 MHz (lock_typical) | locked | not run | not run | locked | bench loop, model and schematic (CI) |
 
-In the phase bench's mismatch samples the phases were read at 302 to 404 MHz at the typical corner and 262
-to 398 MHz at the slow corner, because the bandgap's vref spreads from about 1.07 to 1.43 V under mismatch
-and the network's span with it (design notes, bandgap under mismatch). Five of the 24 sample runs stopped
-on an operating point that the kit resistors' voltage coefficient sent out of range. In that run the
-sign-off took 6134 s of simulation, over the 100 minutes that .ci/run must keep. With the loop bench's runs
-given their cores first and shorter reads where the figures hold (design notes, sign-off run time), the
-clean-clone CI run of commit c0ee8f5 took about 96 minutes in all, 5696 s of it in the sign-off; that is
-within the 100 minutes but not within the 75 minutes that the loop at every corner needs (ci_time in
-signoff/pending). The clean-clone CI run of commit 589be38, with the phase search mended, took about 105
-minutes (6271 s in the sign-off) while design runs of the next loop bench and two builds of the logic
-libraries went on beside it on the same machine; its phase samples gave values but for the five that stop
-on the kit resistors' operating point.
+The phase bench finds the codes for 400 MHz once a corner, without mismatch, and reads every mismatch sample
+at them; in the CI run of 71773a1 the samples ran there at 289 to 486 MHz at the typical corner, 263 to 433
+MHz at the slow corner and 273 to 505 MHz at the fast corner, because the bandgap's vref spreads from about
+1.07 to 1.43 V under mismatch and the network's span with it (design notes, bandgap under mismatch). One of
+the 24 sample runs stopped on an operating point that the kit resistors' voltage coefficient sent out of range.
+
+CI time: the clean-clone CI run of commit 09ec97c took about 122 minutes, over the 100 minutes that .ci/run
+must keep, and the project's CI stopped the run of 5bc61b9 at its 7200 s. The benches now share the
+network's table and the phase codes at each corner, and read shorter where the figures hold (design notes,
+sign-off run time). The clean-clone CI run of commit 71773a1 took about 115 minutes in all, 6843 s of it in
+the sign-off, SIGNOFF OPEN, on a day when the machine ran every bench markedly slower than in the earlier
+runs (the oscillator bench at the typical corner took 3364 s of CPU for less work than the 2054 s of the run
+of 589be38, and the loop bench's chain 5166 s of wall time against 3652 s); ci_time stays in signoff/pending.
+The other rows of the table name the run of 09ec97c.
 
 The model bench measures the network at all 512 codes (a staircase transient of the network and the bandgap,
 since signoff's ngspice starts every point of a dc sweep cold), the ring against vc from six transient runs,

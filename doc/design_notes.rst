@@ -918,7 +918,7 @@ now made no more than the network's table that it made there too; the model benc
 with the table read from the oscillator bench; the loop bench, at nice 0, 5953 s of CPU and 5166 s of wall
 time (its ten-cycle run 48.5 minutes against about 38), and gave the same figures (locked, a first error of
 +29.5 ps). The benches printed about 49700 s of CPU in all. The phase samples took 207 to 725 s of CPU each
-(423 to 1223 s before); 23 of 24 gave a value. The figures of the oscillator, model, start, stress and
-proportional benches were those of the earlier runs to the printed digits (stress at the fast corner and 1.89
-V 1.94208 V, top band 461.19 MHz). The loop bench's chain of runs (preset runs 15 minutes, probe 23 minutes,
+(423 to 1223 s before); 23 of 24 gave a value. Every figure that the oscillator, model, start and stress
+benches printed was that of the CI run of 589be38 to the printed digits (stress at the fast corner and 1.89 V
+1.94208 V, top band 461.19 MHz), and the proportional bench's those of its design runs above. The loop bench's chain of runs (preset runs 15 minutes, probe 23 minutes,
 ten-cycle run 48.5 minutes, one after another) sets the least time of the stage, so the next cut is there.

@@ -909,10 +909,10 @@ Started vc below its running value does not make a run cheaper by itself: the ph
 218 s of CPU from 60 mV under its running vc against 235 s from the still ring's operating point, and a ring
 side run 71 s against 61 s with other runs beside it; a run's cost follows the time it simulates.
 
-The clean-clone CI run of commit 71773a1 (these changes) took about 115 minutes in all (05:19 to 07:15 by
+The clean-clone CI run of commit 71773a1 (the changes above) took about 115 minutes in all (05:19 to 07:15 by
 the log's clock), 6843 s of it in the sign-off (6482 s for the rows, 360 s for the faults), SIGNOFF OPEN,
-exit 0, with the same rows open. No design run went on beside it but a stress bench and two phase benches at
-nice 15 in its last 20 minutes. The machine ran every bench markedly slower than in the earlier runs: the
+exit 0, with the same rows open. No design run went on beside it but a stress bench and a phase bench at
+nice 15 in its last 22 minutes. The machine ran every bench markedly slower than in the earlier runs: the
 oscillator bench took 3364 s of CPU at the typical corner against 2054 s in the run of 589be38, although it
 now made no more than the network's table that it made there too; the model bench 4699 s against 3550 s
 with the table read from the oscillator bench; the loop bench, at nice 0, 5953 s of CPU and 5166 s of wall
@@ -920,5 +920,6 @@ time (its ten-cycle run 48.5 minutes against about 38), and gave the same figure
 +29.5 ps). The benches printed about 49700 s of CPU in all. The phase samples took 207 to 725 s of CPU each
 (423 to 1223 s before); 23 of 24 gave a value. Every figure that the oscillator, model, start and stress
 benches printed was that of the CI run of 589be38 to the printed digits (stress at the fast corner and 1.89 V
-1.94208 V, top band 461.19 MHz), and the proportional bench's those of its design runs above. The loop bench's chain of runs (preset runs 15 minutes, probe 23 minutes,
-ten-cycle run 48.5 minutes, one after another) sets the least time of the stage, so the next cut is there.
+1.94208 V, top band 461.19 MHz), and the proportional bench's those of its design runs above. The loop
+bench's chain of runs (preset runs 15 minutes, probe 23 minutes, ten-cycle run 48.5 minutes, one after
+another) sets the least time of the stage, so the next cut is there.

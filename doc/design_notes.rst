@@ -890,22 +890,14 @@ alike and the phase samples no longer search:
   the search reached 400 MHz within 1% in only three of the eight samples at the typical corner and one at
   the slow corner in the CI run of 589be38. The codes are now found once a corner, on the corner's header
   with mismatch off, from the band ends and the two ring side runs, and every sample is read at them in one
-  core run; the corner's own run keeps its second core run. (The band ends were first taken from the shared
-  network table; in the clean-clone CI run of 71773a1 the first phase sample then waited 694 s for it with
-  its core idle, so the search sweeps its 64 band ends again, 28 s of CPU alone.) In a design run at the typical corner with
+  core run; the corner's own run keeps its second core run. In a design run at the typical corner with
   two samples (signoff sim, schematic) the corner read 398.75 MHz at band 30, fine 11, and 57.03 ps, and the
   samples 288.9 and 324.8 MHz and 140.4 and 128.5 ps (in the CI run of 589be38, with their own searches,
   302.6 and 338.8 MHz at band 31, fine 15, and 134.8 and 125.4 ps), in 213 and 219 s of CPU each against 423
   and 552 s in that run. In the clean-clone CI run of 71773a1 the samples read at the corner's codes ran at
   289 to 486 MHz (typical), 263 to 433 MHz (slow) and 273 to 505 MHz (fast), with spacing errors of 69.1 to
   140.4, 58.1 to 131.1 and 66.9 to 150.7 ps; 23 of the 24 gave a value (the slow corner's sample 6 stopped on
-  the kit resistors' operating point as before). A sample that runs fast at the corner's codes was read there
-  at a frequency the loop would never hold (sample 5: 486 MHz at the typical corner, 93.0 ps, against
-  396.4 MHz and 98.5 ps with its own search), so such a sample, more than 1% fast, is now read a second time
-  nearer 400 MHz, on its own band ends and the corner's slope, as the loop would tune it down. A sample that
-  runs slow stays at the corner's codes, below the frequency that the loop would reach at the table's top;
-  there the typical corner's first three samples read 140.4, 128.5 and 69.1 ps, against 134.8, 125.4 and
-  66.4 ps at the table's top in the CI run of 589be38.
+  the kit resistors' operating point as before).
 * The phase run reads 35 to 50 ns instead of 40 to 60 ns. The saved traces of the 27 phase runs of the CI
   run of 589be38 (the corners and their samples), read again over 35 to 50 ns, give worst spacing errors from
   0.9 ps lower to 2.7 ps higher than over 40 to 60 ns (1.3 ps or less but for one slow-corner sample), and
@@ -915,12 +907,6 @@ alike and the phase samples no longer search:
   instead of 430 ns. Design run at every corner (signoff sim prop, schematic): step ratio 0.9944, 1.0052 and
   0.9818 at the typical, slow and fast corners, against 0.995, 1.004 and 0.986 in the CI run of 09ec97c. The
   loop bench's own tracking-pair runs are unchanged.
-
-* The stress bench's run at the fast corner, whose supply is 1.89 V, is the oscillator bench's top run at
-  that corner, deck for deck (the headers differ only in their comment line); the run is now made once and
-  read by both (shared.once, keyed as above).
-* The project's own rows in signoff/pll.toml are listed with the benches of the longest runs first, since
-  signoff starts the runs in the order of the rows, the specification's rows first.
 
 Started vc below its running value does not make a run cheaper by itself: the phase bench's core run took
 218 s of CPU from 60 mV under its running vc against 235 s from the still ring's operating point, and a ring
@@ -940,3 +926,21 @@ benches printed was that of the CI run of 589be38 to the printed digits (stress 
 1.94208 V, top band 461.19 MHz), and the proportional bench's those of its design runs above. The loop
 bench's chain of runs (preset runs 15 minutes, probe 23 minutes, ten-cycle run 48.5 minutes, one after
 another) sets the least time of the stage, so the next cut is there.
+
+Changes after that run:
+
+* A phase sample that runs fast at the corner's codes was read there at a frequency the loop would never
+  hold (sample 5: 486 MHz at the typical corner, 93.0 ps, against 396.4 MHz and 98.5 ps with its own search
+  in the CI run of 589be38), so such a sample, more than 1% fast, is now read a second time nearer 400 MHz,
+  on its own band ends and the corner's slope, as the loop would tune it down. A sample that runs slow stays
+  at the corner's codes, below the frequency that the loop would reach at the table's top; there the typical
+  corner's first three samples read 140.4, 128.5 and 69.1 ps, against 134.8, 125.4 and 66.4 ps at the
+  table's top in the CI run of 589be38.
+* The phase codes' search took its band ends from the shared network table, and the first phase sample
+  waited 694 s for it with its core idle; the search sweeps its 64 band ends again (28 s of CPU alone).
+* The stress bench's run at the fast corner, whose supply is 1.89 V, is the oscillator bench's top run at
+  that corner, deck for deck (the headers differ only in their comment line); the run is now made once and
+  read by both (shared.once, keyed as above). A design run of the stress bench at the fast corner through
+  the shared run gave 461.19 MHz and 1.94208 V, as before.
+* The project's own rows in signoff/pll.toml are listed with the benches of the longest runs first, since
+  signoff starts the runs in the order of the rows, the specification's rows first.

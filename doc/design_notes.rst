@@ -929,13 +929,15 @@ another) sets the least time of the stage, so the next cut is there.
 
 Changes after that run:
 
-* A phase sample that runs fast at the corner's codes was read there at a frequency the loop would never
-  hold (sample 5: 486 MHz at the typical corner, 93.0 ps, against 396.4 MHz and 98.5 ps with its own search
-  in the CI run of 589be38), so such a sample, more than 1% fast, is now read a second time nearer 400 MHz,
-  on its own band ends and the corner's slope, as the loop would tune it down. A sample that runs slow stays
+* A phase sample that runs fast at the corner's codes was read there at a frequency the loop would never hold
+  (sample 5: 486 MHz at the typical corner, 93.0 ps, against 396.4 MHz and 98.5 ps with its own search in the
+  CI run of 589be38), so such a sample, more than 1% fast, is now read a second time nearer 400 MHz, on its
+  own band ends and the corner's slope, as the loop would tune it down: in a design run at the typical corner
+  with five samples (signoff sim, schematic) sample 5 was read again at band 24, fine 3, at 404.26 MHz, 97.6
+  ps, in 476 s of CPU, and the other four, read once, gave the CI run's figures. A sample that runs slow stays
   at the corner's codes, below the frequency that the loop would reach at the table's top; there the typical
-  corner's first three samples read 140.4, 128.5 and 69.1 ps, against 134.8, 125.4 and 66.4 ps at the
-  table's top in the CI run of 589be38.
+  corner's first three samples read 140.4, 128.5 and 69.1 ps, against 134.8, 125.4 and 66.4 ps at the table's
+  top in the CI run of 589be38.
 * The phase codes' search took its band ends from the shared network table, and the first phase sample
   waited 694 s for it with its core idle; the search sweeps its 64 band ends again (28 s of CPU alone).
 * The stress bench's run at the fast corner, whose supply is 1.89 V, is the oscillator bench's top run at

@@ -934,7 +934,7 @@ Changes after that run:
   CI run of 589be38), so such a sample, more than 1% fast, is now read a second time nearer 400 MHz, on its
   own band ends and the corner's slope, as the loop would tune it down: in a design run at the typical corner
   with five samples (signoff sim, schematic) sample 5 was read again at band 24, fine 3, at 404.26 MHz, 97.6
-  ps, in 476 s of CPU, and the other four, read once, gave the CI run's figures. A sample that runs slow stays
+  ps, in 476 s of CPU, and the other four, read once, gave the figures of the CI run of 71773a1. A sample that runs slow stays
   at the corner's codes, below the frequency that the loop would reach at the table's top; there the typical
   corner's first three samples read 140.4, 128.5 and 69.1 ps, against 134.8, 125.4 and 66.4 ps at the table's
   top in the CI run of 589be38.

@@ -51,10 +51,11 @@ aanalog [coarse_hi_b0 coarse_hi_b1 coarse_hi_b2 coarse_lo_b0 coarse_lo_b1 coarse
 bband band 0 v = 8*(3 - v(acoarse_hi_b0) - v(acoarse_hi_b1) - v(acoarse_hi_b2))
 + + 7 - v(acoarse_lo_b0) - v(acoarse_lo_b1) - v(acoarse_lo_b2) - v(acoarse_lo_b3) - v(acoarse_lo_b4)
 + - v(acoarse_lo_b5) - v(acoarse_lo_b6)
-bcoarse_set coarse_set 0 v = vi_coarse(v(band)) + vi_supply(v(band))*(v(vdd) - vdd_nominal)
+* a run started at preset codes holds the network there (hold high) until the logic shows them
+bcoarse_set coarse_set 0 v = v(hold) > 0.5 ? held_coarse : vi_coarse(v(band)) + vi_supply(v(band))*(v(vdd) - vdd_nominal)
 rcoarse coarse_set coarse 1k
 ccoarse coarse 0 {coarse_tau/1k}
-bfine_set fine_set 0 v = (1 - v(adither_b))*dither_unit(v(band))
+bfine_set fine_set 0 v = v(hold) > 0.5 ? held_fine : (1 - v(adither_b))*dither_unit(v(band))
 + + (1 - v(afine_b0))*fine_unit1(v(band)) + (1 - v(afine_b1))*fine_unit2(v(band)) + (1 - v(afine_b2))*fine_unit3(v(band))
 + + (1 - v(afine_b3))*fine_unit4(v(band)) + (1 - v(afine_b4))*fine_unit5(v(band)) + (1 - v(afine_b5))*fine_unit6(v(band))
 + + (1 - v(afine_b6))*fine_unit7(v(band)) + (1 - v(afine_b7))*fine_unit8(v(band)) + (1 - v(afine_b8))*fine_unit9(v(band))

@@ -64,27 +64,30 @@ def behavioural_run(folder, ratio=8, band=20, code=8 << 10, stop=3e-6, gains=beh
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("which", choices=["behavioural", "transistor"])
-    parser.add_argument("--ratio", type=int, default=4, choices=[4, 6, 8])
+    parser.add_argument("--ratio", type=int, default=8, choices=[4, 6, 8])
     parser.add_argument("--folder", default="build/loop")
-    parser.add_argument("--stop-us", type=float, help="length of the lock run (default 3 us behavioural, 4.3 us transistor)")
+    parser.add_argument("--stop-us", type=float, default=3.0, help="length of the behavioural lock run")
+    parser.add_argument("--parameters", help="design runs: a parameter set saved by an earlier run of the bench")
     arguments = parser.parse_args(argv)
-    try:
-        return _run(arguments)
-    except (RunError, measure.MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        return 1
-
-
-def _run(arguments):
     if arguments.which == "behavioural":
-        figures = behavioural_run(Path(arguments.folder) / arguments.which, stop=(arguments.stop_us or 3.0) * 1e-6)
-        prefix = "model."
-    else:
-        from pll import transistor_loop
-        figures = transistor_loop.run(arguments.ratio, (arguments.stop_us or 4.3) * 1e-6)
-        prefix = ""
+        try:
+            figures = behavioural_run(Path(arguments.folder) / arguments.which, stop=arguments.stop_us * 1e-6)
+        except (RunError, measure.MeasureError) as error:
+            print(f"loop bench failed: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"model.{name} = {value:.6g}")
+        return 0
+    # the corner bench: a run that fails prints locked = 0 with its reason and ends with exit 1
+    from pll import loopcheck, transistor_loop
+    try:
+        figures = transistor_loop.run(arguments.ratio, arguments.parameters)
+    except (RunError, measure.MeasureError, loopcheck.LoopFailure) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        print("locked = 0")
+        return 1
     for name, value in figures.items():
-        print(f"{prefix}{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

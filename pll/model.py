@@ -314,6 +314,10 @@ class Scenario:
     supply: list = field(default_factory=list)   # PWL points (time, vdd); empty for the nominal supply
     trim: list = field(default_factory=list)     # PWL points (time, Hz) added to the oscillator
     initial: tuple = None             # (coarse, fine) parts of vi at the start
+    preset: tuple = None              # (band, 14-bit code, track) on the logic's preset straps, loaded at once
+    hold: tuple = None                # (end, coarse, fine): the network held at these parts of vi until end
+    edges: list = None                # reference rising edges, in place of the regular ones with their shifts
+    reset_end: float = RESET_END
 
 
 def reference_edges(stop, shifts=()):
@@ -324,10 +328,13 @@ def reference_edges(stop, shifts=()):
 
 
 def _clock_pwl(edges, stop, high=1.8, edge=100e-12):
-    """Rising and falling edges whose mid-swing points are PWL corners, so the bridge sees them exactly."""
+    """Rising and falling edges whose mid-swing points are PWL corners, so the bridge sees them exactly.
+
+    Each pulse lasts half the time to the next rising edge, or half a period after the last."""
     points = [(0.0, 0.0)]
-    for rise in edges:
-        for moment, level in ((rise, 0.0), (rise + PERIOD / 2, high)):
+    gaps = np.append(np.diff(edges), PERIOD)
+    for rise, gap in zip(edges, gaps):
+        for moment, level in ((rise, 0.0), (rise + gap / 2, high)):
             points += [(moment - edge / 2, level), (moment, high / 2), (moment + edge / 2, high - level)]
     points = [(t, v) for t, v in points if t <= stop + PERIOD]
     return " ".join(f"{t:.12g} {v:g}" for t, v in points)
@@ -346,17 +353,30 @@ def _pwl_text(points, scale=1.0):
 
 
 def scenario_include(scenario, vdd, max_step, save_step=0.5e-9):
+    edges = reference_edges(scenario.stop, scenario.shifts) if scenario.edges is None else np.asarray(scenario.edges)
     lines = [f"{GENERATED}: scenario {scenario.name}",
              f".param start_phase={scenario.start_phase % 1:.6f}",
-             f"vreference ref_a 0 pwl({_clock_pwl(reference_edges(scenario.stop, scenario.shifts), scenario.stop)})",
-             f"vreset rst_b_a 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + 0.1e-9:g} 1.8)",
+             f"vreference ref_a 0 pwl({_clock_pwl(edges, scenario.stop)})",
+             f"vreset rst_b_a 0 pwl(0 0 {scenario.reset_end:g} 0 {scenario.reset_end + 0.1e-9:g} 1.8)",
              "vstandby standby_a 0 0"]
     for bit in range(2):
         changes = [(moment, RATIO_CODE[ratio] >> bit & 1) for moment, ratio in scenario.ratios]
         lines.append(f"vratio{bit} ratio{bit}_a 0 pwl({_pwl_text(steps(changes), 1.8)})")
     straps = ["preset_load", "preset_track", *(f"preset_band{k}" for k in range(5)),
               *(f"preset_code{k}" for k in range(14))]
-    lines += [f"v{name} {name}_a 0 0" for name in straps]
+    levels = dict.fromkeys(straps, 0)
+    if scenario.preset is not None:
+        band, code, track = scenario.preset
+        levels |= {"preset_load": 1, "preset_track": int(track)}
+        levels |= {f"preset_band{k}": band >> k & 1 for k in range(5)}
+        levels |= {f"preset_code{k}": code >> k & 1 for k in range(14)}
+    lines += [f"v{name} {name}_a 0 {1.8 * levels[name]:g}" for name in straps]
+    if scenario.hold is None:
+        lines += ["vhold hold 0 0", ".param held_coarse=0 held_fine=0"]
+    else:
+        end, coarse, fine = scenario.hold
+        lines += [f"vhold hold 0 pwl(0 1 {end:.6g} 1 {end + 0.1e-9:.6g} 0)",
+                  f".param held_coarse={coarse:.9g} held_fine={fine:.9g}"]
     lines.append(f"vsupply vdd 0 pwl({_pwl_text(scenario.supply or [(0.0, vdd)])})")
     lines.append(f"vtrim trim 0 pwl({_pwl_text(scenario.trim or [(0.0, 0.0)], 1e-6)})")
     if scenario.initial is not None:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import loopdeck, shared, spicefiles, transistor, transistor_loop
+from pll import loopcheck, loopdeck, shared, spicefiles, transistor
 from pll import measure as signals
 from pll.runner import Clock, RunError, run_ngspice
 
@@ -475,14 +475,14 @@ def detector_search(folder, header, netlist, vdd, log):
         calls.append(late)
         reference_delays += list(clocks - sources)
         try:
-            latencies.append(transistor_loop.decision_latency(t, traces["ref_clk"], traces["bb"], vdd))
+            latencies.append(loopcheck.decision_latency(t, traces["ref_clk"], traces["bb"], vdd))
         except signals.MeasureError:
             pass
         if late:
             high = target
         else:
             low = target
-    boundary, separable = transistor_loop.decision_boundary(offsets, calls)
+    boundary, separable = loopcheck.decision_boundary(offsets, calls)
     latest_early = max(offset for offset, late in zip(offsets, calls) if not late)
     earliest_late = min(offset for offset, late in zip(offsets, calls) if late)
     split = "one boundary" if separable else "calls overlap"

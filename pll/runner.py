@@ -43,3 +43,26 @@ class Clock:
 
     def figures(self, prefix=""):
         return {f"{prefix}cpu_s": child_cpu() - self.cpu_start, f"{prefix}wall_s": time.time() - self.wall_start}
+
+
+ABORTS = ("simulation interrupted", "aborted", "timestep too small", "singular matrix")
+
+
+def run_deck(folder, deck, name):
+    """Run a deck that already lies in folder; return its own CPU seconds and the text of its messages.
+
+    The CPU time is the child's own (wait4), so that runs side by side in threads do not count each other.
+    A non-zero exit, an abort message or an error line raises RunError.
+    """
+    log, messages = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as out, open(messages, "w") as err:
+        child = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(child.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace") + messages.read_text(errors="replace")
+    lowered = text.lower()
+    found = [word for word in ABORTS if word in lowered]
+    if code != 0 or found or "\nerror" in lowered or lowered.startswith("error"):
+        reason = f"exit {code}" if code else ", ".join(found) or "an error line"
+        raise RunError(f"ngspice failed on {folder / deck} ({reason}); see {log} and {messages}")
+    return usage.ru_utime + usage.ru_stime, text

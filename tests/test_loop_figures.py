@@ -118,21 +118,21 @@ def test_spacing_needs_three_periods():
 
 
 def test_decision_latency_is_half_a_period_after_the_edge():
-    from pll import transistor_loop
+    from pll import loopcheck
     period = 20e-9
     reference = [1e-9 + k * period for k in range(8)]
     time, ref = clock(reference, 170e-9, width=10e-9)
     # bb toggles 10.4 ns after every second reference edge
     changes = [edge + 10.4e-9 for edge in reference[::2]]
     _, bb = clock(changes, 170e-9, width=period)
-    assert transistor_loop.decision_latency(time, ref, bb, 1.8) == pytest.approx(10.4e-9, abs=20e-12)
+    assert loopcheck.decision_latency(time, ref, bb, 1.8) == pytest.approx(10.4e-9, abs=20e-12)
 
 
 def test_decision_latency_without_changes_fails():
-    from pll import transistor_loop
+    from pll import loopcheck
     time, ref = clock([1e-9, 21e-9], 50e-9)
     with pytest.raises(measure.MeasureError):
-        transistor_loop.decision_latency(time, ref, np.zeros_like(time), 1.8)
+        loopcheck.decision_latency(time, ref, np.zeros_like(time), 1.8)
 
 
 def test_aligned_shift_counts_the_input_buffer_delay():
@@ -171,30 +171,30 @@ def test_cycle_mean_needs_cycles():
 
 
 def test_decision_boundary_lies_between_the_calls():
-    from pll import transistor_loop
+    from pll import loopcheck
     errors = [40e-12, 20e-12, 5e-12, -9e-12, -19e-12, -25e-12]
     calls = [True, True, True, True, False, False]
-    boundary, separable = transistor_loop.decision_boundary(errors, calls)
+    boundary, separable = loopcheck.decision_boundary(errors, calls)
     assert boundary == pytest.approx(-14e-12)
     assert separable
 
 
 def test_decision_boundary_sees_swapped_calls():
-    from pll import transistor_loop
+    from pll import loopcheck
     errors = [40e-12, 20e-12, -20e-12, -40e-12]
-    _, separable = transistor_loop.decision_boundary(errors, [False, False, True, True])
+    _, separable = loopcheck.decision_boundary(errors, [False, False, True, True])
     assert not separable
 
 
 def test_decision_boundary_in_either_order():
-    from pll import transistor_loop
+    from pll import loopcheck
     errors = [-25e-12, -19e-12, -9e-12, 5e-12, 20e-12]
     calls = [False, False, True, True, True]
-    assert transistor_loop.decision_boundary(errors, calls) == (pytest.approx(-14e-12), True)
-    assert transistor_loop.decision_boundary(errors[::-1], calls[::-1]) == (pytest.approx(-14e-12), True)
+    assert loopcheck.decision_boundary(errors, calls) == (pytest.approx(-14e-12), True)
+    assert loopcheck.decision_boundary(errors[::-1], calls[::-1]) == (pytest.approx(-14e-12), True)
 
 
 def test_decision_boundary_needs_both_calls():
-    from pll import transistor_loop
+    from pll import loopcheck
     with pytest.raises(measure.MeasureError):
-        transistor_loop.decision_boundary([30e-12, 10e-12], [True, True])
+        loopcheck.decision_boundary([30e-12, 10e-12], [True, True])

@@ -39,7 +39,7 @@ alogic [s_preset_code13 s_preset_code12 s_preset_code11 s_preset_code10 s_preset
 + d_dither_b d_fine_b14 d_fine_b13 d_fine_b12 d_fine_b11 d_fine_b10 d_fine_b9 d_fine_b8 d_fine_b7 d_fine_b6
 + d_fine_b5 d_fine_b4 d_fine_b3 d_fine_b2 d_fine_b1 d_fine_b0 d_coarse_lo_b6 d_coarse_lo_b5 d_coarse_lo_b4 d_coarse_lo_b3
 + d_coarse_lo_b2 d_coarse_lo_b1 d_coarse_lo_b0 d_coarse_hi_b2 d_coarse_hi_b1 d_coarse_hi_b0] logic_core
-.model logic_core d_cosim simulation="pll_logic_cosim.so"
+.model logic_core d_cosim simulation="./pll_logic_cosim.so"
 astrap_high strap_high strap_one
 astrap_low strap_low strap_zero
 .model strap_one d_pullup(load=1e-12)

@@ -34,9 +34,9 @@ def run_edges(period, cycles, shift=0.0, step_from=None):
 
 
 def hold_end(edges, ratio):
-    """The logic shows the straps from edge 3 and its modulator the word four mod_clk periods after the
-    divider's release."""
-    return edges[RELEASE_INDEX] + 4 * 8 / (50e6 * ratio) + 1e-9
+    """The logic shows the straps from edge 3; its fine word crosses to mod_clk about four and a half mod_clk
+    periods after the divider's release, and the modulator's first carry comes within two more."""
+    return edges[RELEASE_INDEX] + 6 * 8 / (50e6 * ratio) + 1e-9
 
 
 def reference_pwl(edges, vdd, period, edge=1e-9):

@@ -45,7 +45,8 @@ class Clock:
         return {f"{prefix}cpu_s": child_cpu() - self.cpu_start, f"{prefix}wall_s": time.time() - self.wall_start}
 
 
-ABORTS = ("simulation interrupted", "aborted", "timestep too small", "singular matrix")
+ABORTS = ("simulation interrupted", "aborted", "timestep too small", "singular matrix", "doanalyses",
+          "too many iterations", "fatal", "cannot open shared library")
 
 
 def run_deck(folder, deck, name):

@@ -75,9 +75,10 @@ behavioural: cosim
 typ: all
 	signoff sim signoff/pll.toml loop --corner tt_027C_1v80
 
+# every corner runs even when one fails; the target fails if any did
 corners: all
-	for corner in tt_027C_1v80 ss_100C_1v71 ff_n40C_1v89; do \
-		signoff sim signoff/pll.toml loop --corner $$corner || exit 1; done
+	status=0; for corner in tt_027C_1v80 ss_100C_1v71 ff_n40C_1v89; do \
+		signoff sim signoff/pll.toml loop --corner $$corner || status=1; done; exit $$status
 
 # the model at the corners, then the logic bench's parameter sets from its measurements
 MODEL_CORNERS ?= tt_027C_1v80

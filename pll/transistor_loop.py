@@ -34,6 +34,8 @@ STEP_AFTER = 20              # the reference moves STEP later from cycle STEP_AF
 SEGMENT_CYCLES = 10          # counted cycles of each transistor segment
 WARM_CYCLES = 2              # cycles each segment runs before its counted ones, left out of the figures
 SHORT_CYCLES = 8
+CARRY_CYCLES = 12            # counted cycles of the run across a carry of the fine code
+CARRY_CORNERS = ("ff_n40C_1v89",)
 START_OFFSET = 15e-12        # the in-lock run starts this far late of the detector's turning point
 SHORT_START = 30e-12         # the short run starts this far early of it
 SETTLE_START = 200e-12
@@ -53,6 +55,7 @@ LOOP_TRACES = ["ref", "fb", "lock", "gear0", "gear1", "bb", "vc", "vi", "supply"
 @dataclass
 class TransistorRun:
     name: str
+    start: Start
     edges: np.ndarray
     stop: float
     cpu: float
@@ -75,7 +78,7 @@ def transistor_run(folder, name, corner_text, start, edges, period, vdd, ratio, 
     cpu, messages = run_deck(where, "loop_inlock.sp", "ngspice")
     t, traces = measure.read_columns(where / "loop.txt", LOOP_TRACES)
     loopcheck.complete(t[-1], stop, messages)
-    return TransistorRun(name, edges, stop, cpu, t, traces)
+    return TransistorRun(name, start, edges, stop, cpu, t, traces)
 
 
 def counted(run, vdd, period, cycles):
@@ -222,6 +225,9 @@ def run(ratio, saved=None):
             word_runs[word] = pool.submit(model_in_lock, folder / "words", setup, f"word_{word}", band, code, trim,
                                           offset + START_OFFSET, CYCLES)
         osc = pool.submit(oscillator_points, folder / "osc", header, netlist, vdd, ratio, band, whole, curves)
+        if corner in CARRY_CORNERS:
+            carry_osc = pool.submit(carry_point, folder / "carry_osc", header, netlist, vdd, ratio, band, whole + 1,
+                                    curves)
         wanders = {}
         for word, future in word_runs.items():
             _, (_, errors, _, lock) = future.result()
@@ -265,22 +271,33 @@ def run(ratio, saved=None):
     short_error = offset - SHORT_START
 
     def one(job):
-        name, first, seg_code, error, step_from = job
-        f_seg = f_code * (1 + (seg_code - code) / 1024 * (f_dither - f_plain) / f_code)
-        shift = shift_for(probe["fb"] + (probe["fb"] - loopdeck.ENABLE_AT) * (f_code / f_seg - 1), probe["delay"],
-                          error, period)
-        cycles = WARM_CYCLES + SEGMENT_CYCLES if name != "short" else SHORT_CYCLES
-        edges = run_edges(period, cycles, shift, step_from)
-        stop = edges[-1] + period / 2 + 3e-9
-        return transistor_run(folder, name, corner_text, Start(band, seg_code, start_values, vc_running), edges,
-                              period, vdd, ratio, stop, step)
+        name, start, f_start, run_period, error, cycles, step_from = job
+        # the first feedback edge after the release comes later by the ratio of the frequencies
+        first_fb = probe["fb"] + (probe["fb"] - loopdeck.ENABLE_AT) * (f_code / f_start - 1)
+        edges = run_edges(run_period, cycles, shift_for(first_fb, probe["delay"], error, run_period), step_from)
+        stop = edges[-1] + run_period / 2 + 3e-9
+        return transistor_run(folder, name, corner_text, start, edges, run_period, vdd, ratio, stop, step)
 
-    jobs = segments + [("short", 0, code, short_error, None)]
-    with ThreadPoolExecutor(WORKERS) as pool:
+    def at_code(seg_code):
+        return f_code * (1 + (seg_code - code) / 1024 * (f_dither - f_plain) / f_code)
+
+    jobs = [(name, Start(band, seg_code, start_values, vc_running), at_code(seg_code), period, error,
+             WARM_CYCLES + SEGMENT_CYCLES, step_from) for name, _, seg_code, error, step_from in segments]
+    jobs.append(("short", Start(band, code, start_values, vc_running), f_code, period, short_error, SHORT_CYCLES, None))
+    if corner in CARRY_CORNERS:
+        f_carry, carry_values, carry_vc = carry_osc.result()
+        carry_code = (whole + 1) << 10
+        jobs.append(("carry", Start(band, carry_code, carry_values, carry_vc), f_carry, ratio / f_carry,
+                     offset + START_OFFSET, WARM_CYCLES + CARRY_CYCLES, None))
+        log(f"carry run: band {band} fine {whole + 1} {f_carry / 1e6:.3f} MHz on transistors")
+    # every run at once: the segments are the bench's longest wait, so none queues behind another
+    with ThreadPoolExecutor(len(jobs)) as pool:
         results = list(pool.map(one, jobs))
-    runs, short = results[:-1], results[-1]
+    runs, short = results[:len(segments)], results[len(segments)]
     figures |= in_lock_figures(folder, runs, segments, model_errors, model_calls, vdd, ratio, period)
     figures |= short_figures(short, vdd, ratio, period, offset)
+    if corner in CARRY_CORNERS:
+        figures |= carry_figures(results[-1], vdd, ratio, ratio / f_carry)
     figures["inlock_cpu_s"] = sum(item.cpu for item in runs)
     figures["segment_cpu_max_s"] = max(item.cpu for item in runs)
     figures["short_cpu_s"] = short.cpu
@@ -327,6 +344,36 @@ def oscillator_points(folder, header, netlist, vdd, ratio, band, whole, curves):
                             f"osc_{point[2]}") for point, value in zip(points, values)]
         (f_plain, vc_plain), (f_dither, _) = (future.result() for future in runs)
     return f_plain, f_dither, values[0], vc_plain - 0.002
+
+
+def carry_point(folder, header, netlist, vdd, ratio, band, fine, curves):
+    """The transistor oscillator at (band, fine) with no dither, where the carry run locks."""
+    folder.mkdir(parents=True, exist_ok=True)
+    values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], "carry_op")[0]
+    vc_guess = float(np.interp(curves.vi(band, fine), curves.follower[:, 0], curves.follower[:, 1])) - 0.005
+    frequency, vc = oscillator(folder, header, netlist, vdd, ratio, (band, fine, 0), values, vc_guess, "carry")
+    return frequency, values, vc - 0.002
+
+
+def carry_figures(result, vdd, ratio, period):
+    """The run across the carry: its code crosses between fine + 15/16 and the next whole unit."""
+    reference, errors, calls = counted(result, vdd, period, WARM_CYCLES + CARRY_CYCLES)
+    flags(result, vdd, hold_end(result.edges, ratio))
+    dco = measure.edges(result.t, result.traces["phase0"], vdd / 2)
+    feedback = measure.edges(result.t, result.traces["fb"], vdd / 2)
+    inside = feedback[(feedback > reference[WARM_CYCLES] - period / 2) & (feedback < reference[-1] + period / 2)]
+    counts = loopcheck.counts(dco, inside)
+    counted_calls = calls[WARM_CYCLES:]
+    lock = np.interp(reference, result.t, result.traces["lock"]) > vdd / 2
+    codes = code_path(result.start.code, calls, lock)
+    crossings = int(np.sum(np.diff(np.floor(codes / 1024)) != 0))
+    log(f"carry run: errors (ps) {np.round(errors * 1e12, 1).tolist()}, calls "
+        f"{''.join('L' if c else 'E' for c in calls)}, {result.cpu:.0f} s CPU")
+    if set(counts) != {ratio}:
+        raise loopcheck.LoopFailure(f"carry run: feedback periods hold {sorted(set(counts))} oscillator cycles")
+    return {"carry_wander_pp_ps": measure.peak_to_peak(errors[WARM_CYCLES:]) * 1e12,
+            "carry_crossings": crossings, "carry_late_calls": int(np.sum(counted_calls)), "carry_early_calls": int(np.sum(~counted_calls)),
+            "carry_cpu_s": result.cpu}
 
 
 def model_setup(folder, parameters):

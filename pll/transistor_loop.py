@@ -290,11 +290,17 @@ def run(ratio, saved=None):
         jobs.append(("carry", Start(band, carry_code, carry_values, carry_vc), f_carry, ratio / f_carry,
                      offset + START_OFFSET, WARM_CYCLES + CARRY_CYCLES, None))
         log(f"carry run: band {band} fine {whole + 1} {f_carry / 1e6:.3f} MHz on transistors")
-    # every run at once: the segments are the bench's longest wait, so none queues behind another
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        results = list(pool.map(one, jobs))
+    # every run at once: the segments are the bench's longest wait, so none queues behind another;
+    # each segment's model replica starts as the segment does, with the lock flag low
+    with ThreadPoolExecutor(len(jobs) + len(segments)) as pool:
+        started = [pool.submit(one, job) for job in jobs]
+        replicas = [pool.submit(model_in_lock, folder / "replicas", setup, name, band, seg_code, trim, error,
+                                WARM_CYCLES + SEGMENT_CYCLES, step_from)
+                    for name, _, seg_code, error, step_from in segments]
+        results = [future.result() for future in started]
+        replicas = [future.result()[1] for future in replicas]
     runs, short = results[:len(segments)], results[len(segments)]
-    figures |= in_lock_figures(folder, runs, segments, model_errors, model_calls, vdd, ratio, period)
+    figures |= in_lock_figures(folder, runs, segments, replicas, model_errors, vdd, ratio, period)
     figures |= short_figures(short, vdd, ratio, period, offset)
     if corner in CARRY_CORNERS:
         figures |= carry_figures(results[-1], vdd, ratio, ratio / f_carry)
@@ -426,7 +432,7 @@ def probe_run(folder, corner_text, start, period, vdd, ratio, step):
     return {"fb": float(feedback[0]), "delay": delay, "cpu": result.cpu}
 
 
-def in_lock_figures(folder, runs, segments, model_errors, model_calls, vdd, ratio, period):
+def in_lock_figures(folder, runs, segments, replicas, model_errors, vdd, ratio, period):
     errors, calls, skip, powers, durations, counts, flags_up = [], [], set(), [], [], [], 0
     for result, (name, first, _, _, _) in zip(runs, segments):
         reference, seg_errors, seg_calls = counted(result, vdd, period, WARM_CYCLES + SEGMENT_CYCLES)
@@ -444,11 +450,12 @@ def in_lock_figures(folder, runs, segments, model_errors, model_calls, vdd, rati
         log(f"{name}: errors (ps) {np.round(seg_errors * 1e12, 1).tolist()}, calls "
             f"{''.join('L' if c else 'E' for c in seg_calls)}, {result.cpu:.0f} s CPU")
     errors, calls = np.array(errors), np.array(calls)
-    model_counted_errors = model_errors[WARM_CYCLES:WARM_CYCLES + CYCLES]
+    span = slice(WARM_CYCLES, WARM_CYCLES + SEGMENT_CYCLES)
+    model_counted_errors = np.concatenate([replica[1][span] for replica in replicas])
+    model_counted_calls = np.concatenate([replica[2][span] for replica in replicas])
     step_index = STEP_AFTER + 1
     figures = {"count_min": min(counts), "count_max": max(counts), "lock_flag_runs": flags_up}
-    model_counted_calls = model_calls[WARM_CYCLES:WARM_CYCLES + CYCLES]
-    model_late, model_early = loopcheck.sign_check(model_counted_errors, model_counted_calls)
+    model_late, model_early = loopcheck.sign_check(model_counted_errors, model_counted_calls, skip)
     late, early = loopcheck.in_lock_check(errors, calls, skip, model_early - model_late)
     figures |= {"after_late_ps": late * 1e12, "after_early_ps": early * 1e12,
                 "model_after_late_ps": model_late * 1e12, "model_after_early_ps": model_early * 1e12,
@@ -459,6 +466,9 @@ def in_lock_figures(folder, runs, segments, model_errors, model_calls, vdd, rati
     model_end = loopcheck.recovery_end(model_counted_errors, step_index)
     figures["wander_pp_ps"] = loopcheck.wander(errors, step_index, end) * 1e12
     figures["model_wander_pp_ps"] = loopcheck.wander(model_counted_errors, step_index, model_end) * 1e12
+    long_run = model_errors[WARM_CYCLES:WARM_CYCLES + CYCLES]
+    figures["model_run_wander_pp_ps"] = loopcheck.wander(long_run, step_index,
+                                                         loopcheck.recovery_end(long_run, step_index)) * 1e12
     slew, model_slew = loopcheck.slew(errors, step_index, end), loopcheck.slew(model_counted_errors, step_index, model_end)
     figures |= {"recovery_cycles": end - step_index, "model_recovery_cycles": model_end - step_index,
                 "slew_ps": slew * 1e12, "model_slew_ps": model_slew * 1e12,

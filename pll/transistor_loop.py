@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import loopcheck, loopdeck, measure, model, model_params, spicefiles, transistor
+from pll import loopcheck, loopdeck, measure, model, model_params, settling, spicefiles, transistor
 from pll.loopinputs import (RELEASE_INDEX, START_EDGES, Start, corner_include, hold_end, run_edges,
                             run_include, shift_for, start_include)
 from pll.runner import Clock, RunError, run_deck
@@ -247,10 +247,10 @@ def run(ratio, saved=None):
 
     # 3. settling run in the model and 4. the model's in-lock run with the step
     with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settling_run, folder / "settling", setup, band, code, trim, offset)
+        model_settling = pool.submit(settling_run, folder / "settling", setup, band, code, trim, offset)
         model_lock = pool.submit(model_in_lock, folder / "model", setup, "in_lock", band, code, trim,
                                  offset + START_OFFSET, CYCLES + WARM_CYCLES, STEP_AFTER + 1 + WARM_CYCLES)
-        figures |= settling.result()
+        figures |= model_settling.result()
         _, (_, model_errors, model_calls, model_lock_flags) = model_lock.result()
     # model cycle index i is counted cycle i - WARM_CYCLES
     codes = code_path(code, model_calls, model_lock_flags)
@@ -292,13 +292,18 @@ def run(ratio, saved=None):
         log(f"carry run: band {band} fine {whole + 1} {f_carry / 1e6:.3f} MHz on transistors")
     # every run at once: the segments are the bench's longest wait, so none queues behind another;
     # each segment's model replica starts as the segment does, with the lock flag low
-    with ThreadPoolExecutor(len(jobs) + len(segments)) as pool:
+    with ThreadPoolExecutor(len(jobs) + len(segments) + 1) as pool:
         started = [pool.submit(one, job) for job in jobs]
+        settled = pool.submit(settling.run, folder / "settling_blocks", header, netlist, vdd, ratio, parameters, band,
+                              code, start_values, vc_running, model.PERIOD, trim=trim)
         replicas = [pool.submit(model_in_lock, folder / "replicas", setup, name, band, seg_code, trim, error,
                                 WARM_CYCLES + SEGMENT_CYCLES, step_from)
                     for name, _, seg_code, error, step_from in segments]
         results = [future.result() for future in started]
         replicas = [future.result()[1] for future in replicas]
+        figures |= settled.result()
+    log(f"settling run (transistor blocks): settled {figures['settled']}, lock flag held from "
+        f"{figures['settle_us']:.3f} us after the release, {figures['settle_cpu_s']:.0f} s CPU")
     runs, short = results[:len(segments)], results[len(segments)]
     figures |= in_lock_figures(folder, runs, segments, replicas, model_errors, vdd, ratio, period)
     figures |= short_figures(short, vdd, ratio, period, offset)
@@ -404,15 +409,15 @@ def settling_run(folder, setup, band, code, trim, offset):
                                                      edges[-1] + 2e-9))
     release = edges[RELEASE_INDEX]
     held = model.lock_time(*result.events["lock"], release, result.scenario.stop)
-    figures = {"settled": 0 if held is None else 1, "settle_us": SETTLE_STOP * 1e6 if held is None else held * 1e6}
+    figures = {"model_settled": 0 if held is None else 1,
+               "model_settle_us": SETTLE_STOP * 1e6 if held is None else held * 1e6, "detector_offset_ps": offset * 1e12}
     if held is not None:
         reference = model.rising(result.events, "ref_clk")
         inside = reference[reference > release + held]
         errors = measure.phase_errors(inside, model.rising(result.events, "fb_out"))
-        figures |= {"settle_error_mean_ps": float(np.mean(errors)) * 1e12,
-                    "settle_error_pp_ps": measure.peak_to_peak(errors) * 1e12,
-                    "detector_offset_ps": offset * 1e12}
-    log(f"settling run (model): lock flag held from {figures['settle_us']:.3f} us after the release")
+        figures |= {"model_settle_error_mean_ps": float(np.mean(errors)) * 1e12,
+                    "model_settle_error_pp_ps": measure.peak_to_peak(errors) * 1e12}
+    log(f"settling run (model): lock flag held from {figures['model_settle_us']:.3f} us after the release")
     return figures
 
 

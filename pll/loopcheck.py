@@ -3,6 +3,7 @@
 import numpy as np
 
 from pll import measure
+from pll.runner import ABORTS
 
 MIN_CALLS = 3             # late and early calls each needed to show the correction's sign
 MIN_SEPARATION = 1e-12    # error change after early calls less that after late calls, at least
@@ -58,7 +59,7 @@ def counts(dco_edges, feedback_edges):
 def complete(end_time, stop, messages):
     """A run that stops short of its stop time or printed an abort message fails."""
     lowered = messages.lower()
-    for word in ("simulation interrupted", "aborted", "timestep too small", "singular matrix"):
+    for word in ABORTS:
         if word in lowered:
             raise LoopFailure(f"ngspice printed '{word}'")
     if end_time < stop * (1 - 1e-6):

@@ -45,7 +45,9 @@ class Clock:
         return {f"{prefix}cpu_s": child_cpu() - self.cpu_start, f"{prefix}wall_s": time.time() - self.wall_start}
 
 
-ABORTS = ("simulation interrupted", "aborted", "timestep too small", "singular matrix", "doanalyses",
+# ngspice recovers from a singular matrix by gmin stepping and only warns, so it is not listed; a run that
+# does not recover stops with one of these, and every reader checks that its trace reaches the stop
+ABORTS = ("simulation interrupted", "aborted", "timestep too small", "doanalyses",
           "too many iterations", "fatal", "cannot open shared library")
 
 

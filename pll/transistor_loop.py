@@ -339,6 +339,7 @@ def oscillator(folder, header, netlist, vdd, ratio, point, op_values, vc, name):
     (folder / f"{name}.sp").write_text(deck)
     run_deck(folder, f"{name}.sp", name)
     t, traces = measure.read_columns(folder / f"{name}.txt", ["phase0", "fb", "vc", "vi", "supply"])
+    loopcheck.complete(t[-1], OSC_WINDOW[1], "")
     rising = measure.edges(t, traces["phase0"], vdd / 2)
     inside = t >= OSC_WINDOW[0]
     return measure.frequency(rising, *OSC_WINDOW), float(np.mean(traces["vc"][inside]))

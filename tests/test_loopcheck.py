@@ -100,3 +100,7 @@ def test_counts_of_oscillator_cycles_in_each_feedback_period():
     dco = np.arange(0, 100e-9, 2.5e-9) + 0.1e-9
     fb = np.array([0.05e-9, 20.05e-9, 40.05e-9, 62.55e-9])
     assert loopcheck.counts(dco, fb) == [8, 8, 9]
+
+
+def test_a_recovered_singular_matrix_warning_passes():
+    loopcheck.complete(284e-9, 284e-9, "Warning: singular matrix:  check node xcore.xprop.vcas")

@@ -62,7 +62,7 @@ awatch [d_lock d_gear0 d_gear1 d_bypass] [lock_a gear0_a gear1_a bypass_a] to_an
 set num_threads=1
 * only the vectors that the bench reads, since ngspice otherwise keeps every node at every time point
 save v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) i(vsupply) v(phase0)
-tran $loop_step $loop_stop 0 $loop_step
+run
 wrdata loop.txt v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) i(vsupply) v(phase0)
 .endc
 .end

@@ -140,7 +140,7 @@ awatch [d_lock d_gear0 d_gear1] [lock_a gear0_a gear1_a] to_analog
 pre_osdi dco.osdi
 set num_threads=1
 save v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi)
-tran $loop_step $loop_stop 0 $loop_step
+run
 wrdata settle.txt v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi)
 .endc
 .end

@@ -101,5 +101,4 @@ def start_include(start, edges, period, vdd, ratio, track=True):
 
 
 def run_include(step, stop, tolerance=TOLERANCE):
-    return "\n".join([GENERATED, f".option {tolerance}", ".control", f"set loop_step = {step:.4e}",
-                      f"set loop_stop = {stop:.6e}", ".endc"]) + "\n"
+    return "\n".join([GENERATED, f".option {tolerance}", f".tran {step:.4e} {stop:.9e} 0 {step:.4e}"]) + "\n"

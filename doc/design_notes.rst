@@ -946,3 +946,81 @@ Changes after that run:
   the shared run gave 461.19 MHz and 1.94208 V, as before.
 * The project's own rows in signoff/pll.toml are listed with the benches of the longest runs first, since
   signoff starts the runs in the order of the rows, the specification's rows first.
+
+Loop bench at every corner
+--------------------------
+
+The loop bench was rewritten so that it runs at every corner within the sign-off's time-out. Its decks are
+plain ngspice decks under benches/ (loop_inlock.sp for every transistor run, loop_settle.sp for the settling
+run, model_loop.sp for the model) that include small files of codes, start values, reference edges and fitted
+parameters; pll/loopinputs.py, pll/settling.py and pll/model.py write them, and pll/loopcheck.py reads the
+results. The ngspice runner is pll/runner.py. At each corner the bench runs:
+
+#. the model bench's block measurements, and the top band on transistors, which ends the bench at once where
+   it lies below the ratio's frequency (the slow corner, range_high);
+#. sixteen model runs in lock, one for each modulator word of the whole fine code at the lock point, each
+   trimmed so that the model locks on that word, and the transistor oscillator at that code with and without
+   its dither unit, which sets the reference period so that the transistor loop locks on the worst word;
+#. the settling run: vc_dac, follower, prop, bbpd, ref_buf, bandgap, por and the code buffers on transistors,
+   the fitted Verilog-A oscillator and the behavioural divider, from the preset codes in the middle gear with
+   fb 200 ps late, for 4 us after the divider's release;
+#. the in-lock run: 80 reference cycles of every block on transistors with a 50 ps step of the reference
+   after cycle 20, run as eight segments side by side;
+#. a short transistor run started 30 ps early of the detector's turning point, which must show at least
+   three early calls that move fb later;
+#. at the fast corner, a transistor run whose code crosses a whole fine unit (carry_crossing_wander).
+
+Each segment counts ten cycles and starts two cycles earlier from the code and phase error of the model's
+own 80-cycle run at that cycle. Those two cycles are left out. Every segment starts with the lock flag low,
+because the logic's preset loads the tracking gear but not the flag, so its integral steps by 4/1024 of a
+unit a call where the long model run, whose flag rises near cycle 17, steps by 1/1024. The model side of the
+comparison is therefore a replica of each segment, started the same way, and the wander and step response
+of the long model run are printed beside it (model_run_wander_pp_ps). The sign check takes the change of
+error in the cycle after each call. Late calls must pull fb earlier than early calls by at least half of
+what the model's replicas show, with at least three of each, and no run of one sign may last 16 cycles. Its
+tests (tests/test_loopcheck.py) show that a detector read a cycle late, a detector stuck after cycle 30 and
+from cycle 3, a trace cut short and an abort message each fail.
+
+The settling run cannot load the transistor logic library beside the model's library, because both are
+Verilator models with the same symbol names, and the two together crash ngspice. The model's library carries
+the same logic, built from the same sources, with the behavioural divider, so that library alone runs the
+settling run's logic and divider. The ring's load on vc is the fitted follower's current at each vc, from an
+operating point of the follower and the proportional pairs (37.8 uA of the pairs' resting current included),
+and the ring's C_C is the only capacitance on vc.
+
+Design runs at the typical corner, schematic, with the block measurements of one bench run saved and read
+again (not sign-off runs):
+
+* The first run of the model's in-lock runs wandered by 94 to 125 ps: the network was held at the preset
+  until 105 ns, but the logic shows the fine code only from about 114 ns and its modulator's first carry
+  from 135 ns, so the fine node fell for 10 ns towards fine code 0 and took a microsecond to come back. The
+  hold now lasts six mod_clk periods after the divider's release (145 ns at ratio 8), and the sixteen words
+  gave 11.7 to 19.6 ps, the worst at word 2.
+* The transistor logic library was named by a bare file name, which d_cosim's loader does not look for in
+  the run's folder; ngspice printed that it could not open the library and ran on without the logic, so the
+  probe found no feedback edge. The deck now names ./pll_logic_cosim.so, and a message that a library cannot
+  be opened fails the run.
+* A stop time passed to the transient through a control variable keeps six digits, so every segment ended up
+  to 0.3 ps short of its stop and the completeness check failed them. The transient's line is now in the
+  generated include, at full precision.
+* A recovered singular matrix (ngspice's warning at the proportional pair's cascode node at the fast corner,
+  followed by gmin stepping and a whole trace) had stopped the oscillator run at the fast corner. It is no
+  longer taken for an abort; every reader checks that its trace reaches the stop instead.
+
+Settling run, design run at the typical corner (band 30, fine code 11.5, reference 20 ns, schematic blocks
+with the fitted oscillator): fb started 200.8 ps late, the lock flag rose 1.179 us after the release and held
+for the last 140 cycles of the 4 us run, and the error with the flag high had a mean of -8.15 ps and a
+peak-to-peak of 15.18 ps, in 953 s of CPU. The mean sits close to the detector's turning point, which the
+calls put at -10.55 ps, against the -10.48 ps of the model bench's detector search on the same corner. The
+error is a sawtooth around the turning point: an early call comes each time fb crosses it, and since bb
+changes about 10.4 ns after the reference edge the error rises for two cycles by about 3.3 ps each, after
+which late calls pull it down by about 1.3 ps a cycle. About 71% of the calls were late, since the tracking
+pair still carried about 0.02% of frequency that the integral, at 1/1024 of a unit a call, had not yet taken
+up; over the last 35 cycles the late share fell to 63% and the mean to -9.0 ps. The +49 ps mean error of the
+first loop's settling run in its CI run was not analysed again; that bench is gone.
+
+The detector's turning point of about -10.5 ps (fb before ref_clk) is the slope of its inputs: at the core,
+fb rises in 61 ps (10 to 90%) from the divider's output buffer (sky130_fd_sc_hd__buf_2), and ref_clk in 30 ps
+from the input buffer, so the sense amplifier's input delay differs between the two. In a design run of the
+model bench's detector search with a sky130_fd_sc_hd__buf_8 driving fb (27.5 ps edge) the turning point moved
+to -0.39 ps. A loop that locks 10 ps from zero costs no row, so the buffer is left as it is.

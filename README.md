@@ -48,13 +48,12 @@ logic is complete: sequencer, band search with a Gray band count, three gears wi
 relock, lock rules, standby, and the failure flags (doc/logic.rst). It is checked by a self-checking bench in
 Icarus around an analog model of each corner, and the loop is fitted at each corner into a behavioural
 model, with a Verilog-A oscillator and the logic through d_cosim, whose block parameters the model bench
-measures on the transistors at the same corner. The transistor loop bench uses the specification's two-run
-form: a settling run with the behavioural oscillator and dividers, and ten reference cycles on transistors
-started in lock. In the clean-clone CI run of commit 7d5eaf0 the ten transistor cycles drifted late because
-the bench held the preset fine code without its dither at the start (design notes, loop bench with the new
-logic); with the hold mended, the settling run (behavioural oscillator and dividers) locks at the typical
-corner, on the repaired blocks too, and the ten transistor cycles there show the right count and a
-correction of the right sign. No run on transistors alone has shown a held lock yet. The rows still open, and why, are
+measures on the transistors at the same corner. The loop bench uses the specification's two-run
+form at every corner: a settling run in which every block but the oscillator and the dividers is on
+transistors, with the fitted Verilog-A oscillator and the behavioural divider, and an in-lock run of 80
+reference cycles with every block on transistors, run as eight segments side by side, each started from the
+model's state at its first cycle (design notes, loop bench at every corner). No single transistor run shows
+the loop settling from a phase error; the settling run shows that with the fitted oscillator. The rows still open, and why, are
 in signoff/pending; the design notes record the failures met and the attempts at missed limits.
 
 ## Results
@@ -145,8 +144,8 @@ make test     # netlists, the logic model, then the tests of the measurement cod
 `make behavioural` closes the loop on behavioural blocks around the same logic. `make logic` runs the logic
 bench and the reset test in Icarus. `make model` runs the model bench at the typical corner
 (`MODEL_CORNERS="tt_027C_1v80 ss_100C_1v71 ff_n40C_1v89"` for all three) and writes the logic bench's
-parameter sets in tests/cases from its measurements. `make corners` runs the loop bench at every corner; it
-fails at the slow and fast corners, where the loop is not run yet. The targets `make budget`, `make step`,
+parameter sets in tests/cases from its measurements. `make corners` runs the loop bench at every corner and
+fails if it fails at any; at the slow corner it stops at once, since the top band there lies below 400 MHz. The targets `make budget`, `make step`,
 `make layout` and `make datasheet` are not built yet and fail with a message.
 
 `make design` writes what the design benches under benches/ include: each cell as a plain subcircuit

@@ -2,16 +2,7 @@ import numpy as np
 import pytest
 
 from pll import loop, loopdeck, measure, phases, runner
-
-
-def clock(edges, stop, high=1.8, step=10e-12, width=2e-9, ramp=50e-12):
-    """A clock of straight ramps whose rising edges cross half of high at the given times."""
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge - ramp / 2, 0.0), (edge + ramp / 2, high), (edge + width, high), (edge + width + ramp, 0.0)]
-    points.append((stop, 0.0))
-    time = np.arange(0.0, stop, step)
-    return time, np.interp(time, *zip(*points))
+from waveforms import clock
 
 
 def test_aligned_shift_puts_the_reference_ahead_by_the_start_error():

@@ -6,6 +6,7 @@ import pytest
 from pll import loopdeck, settling, transistor
 from pll.loopinputs import RELEASE_INDEX, Start, run_edges
 from pll.runner import RunError
+from waveforms import clock
 
 PERIOD = 20e-9
 PAIRS = [(1.0, 0.5), (1.2, 0.65)]
@@ -107,22 +108,12 @@ def test_start_presets_the_middle_gear_and_the_trim():
 
 # figures
 
-def clock(edges, stop, step=10e-12, width=5e-9, ramp=50e-12, high=1.8):
-    """A clock of straight ramps whose rising edges cross half of high at the given times."""
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge - ramp / 2, 0.0), (edge + ramp / 2, high), (edge + width, high), (edge + width + ramp, 0.0)]
-    points.append((stop, 0.0))
-    time = np.arange(0.0, stop, step)
-    return time, np.interp(time, *zip(*points))
-
-
 def settling_traces(rise, fall=None, stop=2e-6, late=np.array([20e-12, -10e-12])):
     """ref_clk from the run's edges, fb alternating late and early of it, and a lock flag."""
     edges = run_edges(PERIOD, int(stop / PERIOD))
     edges = edges[edges < stop - PERIOD]
-    time, reference = clock(edges, stop)
-    _, feedback = clock(edges + np.resize(late, edges.size), stop)
+    time, reference = clock(edges, stop, width=5e-9)
+    _, feedback = clock(edges + np.resize(late, edges.size), stop, width=5e-9)
     lock = np.where((time > rise) & ((time < fall) if fall else True), 1.8, 0.0)
     return time, {"ref": reference, "fb": feedback, "lock": lock}, edges
 
@@ -163,7 +154,7 @@ def test_flag_events_follow_the_trace():
 def test_probe_reads_the_first_feedback_edge_after_the_release():
     edges = run_edges(PERIOD, 0)
     time, reference = clock(edges + 0.39e-9, 60e-9, width=1.5e-9)
-    _, feedback = clock([44.6e-9], 60e-9)
+    _, feedback = clock([44.6e-9], 60e-9, width=5e-9)
     first, delay = settling.probe_figures(time, {"ref": reference, "fb": feedback}, edges, 1.8)
     assert first == pytest.approx(44.6e-9, abs=1e-12)
     assert delay == pytest.approx(0.39e-9, abs=1e-12)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from pll import behavioural, loopdeck, measure
-from pll.runner import RunError, run_ngspice
+from pll.runner import Clock, RunError, run_ngspice
 
 RELEASE_EDGE = 4           # reference edge at which the logic releases the divider for the middle gear
 START_ERROR = 200e-12      # feedback late by this much at the first compared edge
@@ -80,11 +80,13 @@ def main(argv=None):
         return 0
     # the corner bench: a run that fails prints locked = 0 with its reason and ends with exit 1
     from pll import loopcheck, transistor_loop
+    clock = Clock()
     try:
         figures = transistor_loop.run(arguments.ratio, arguments.parameters)
     except (RunError, measure.MeasureError, loopcheck.LoopFailure) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         print("locked = 0")
+        print(f"cpu_s = {clock.figures()['cpu_s']:.6g}")
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

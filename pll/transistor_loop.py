@@ -232,7 +232,7 @@ def run(ratio, saved=None):
         for word, future in word_runs.items():
             _, (_, errors, _, lock) = future.result()
             wanders[word] = measure.peak_to_peak(errors[STEP_AFTER:CYCLES]) * 1e12
-        f_plain, f_dither, start_values, vc_running = osc.result()
+        f_plain, f_dither, network_points, vc_running = osc.result()
     worst = max(wanders, key=wanders.get)
     log("model wander by word (ps): " + ", ".join(f"{word} {value:.1f}" for word, value in wanders.items()))
     code = whole << 10 | worst << 6
@@ -258,6 +258,7 @@ def run(ratio, saved=None):
     # 5. the transistor segments and the short run
     corner_text = corner_include(folder, header, netlist)
     step = 1 / (POINTS_PER_PERIOD * f_code)
+    start_values = network_start(network_points, code, whole)
     probe = probe_run(folder, corner_text, Start(band, code, start_values, vc_running), period, vdd, ratio, step)
     segments = []
     for index in range(CYCLES // SEGMENT_CYCLES):
@@ -281,8 +282,9 @@ def run(ratio, saved=None):
     def at_code(seg_code):
         return f_code * (1 + (seg_code - code) / 1024 * (f_dither - f_plain) / f_code)
 
-    jobs = [(name, Start(band, seg_code, start_values, vc_running), at_code(seg_code), period, error,
-             WARM_CYCLES + SEGMENT_CYCLES, step_from) for name, _, seg_code, error, step_from in segments]
+    jobs = [(name, Start(band, seg_code, network_start(network_points, seg_code, whole), vc_running),
+             at_code(seg_code), period, error, WARM_CYCLES + SEGMENT_CYCLES, step_from)
+            for name, _, seg_code, error, step_from in segments]
     jobs.append(("short", Start(band, code, start_values, vc_running), f_code, period, short_error, SHORT_CYCLES, None))
     if corner in CARRY_CORNERS:
         f_carry, carry_values, carry_vc = carry_osc.result()
@@ -355,7 +357,16 @@ def oscillator_points(folder, header, netlist, vdd, ratio, band, whole, curves):
         runs = [pool.submit(oscillator, folder, header, netlist, vdd, ratio, point, value, vc_guess,
                             f"osc_{point[2]}") for point, value in zip(points, values)]
         (f_plain, vc_plain), (f_dither, _) = (future.result() for future in runs)
-    return f_plain, f_dither, values[0], vc_plain - 0.002
+    return f_plain, f_dither, values, vc_plain - 0.002
+
+
+def network_start(points, code, whole):
+    """The network's start at a code: its operating points without and with the dither unit, weighed by the
+    modulator's word. C_F takes microseconds to charge to the dithered mean through R_F, so a run started at
+    the whole units alone runs slow by the word's share of a unit for all of its cycles."""
+    share = ((code >> 6) - (whole << 4)) / 16
+    plain, dithered = points
+    return {name: (1 - share) * plain[name] + share * dithered[name] for name in plain}
 
 
 def carry_point(folder, header, netlist, vdd, ratio, band, fine, curves):
@@ -460,14 +471,24 @@ def in_lock_figures(folder, runs, segments, replicas, model_errors, vdd, ratio, 
     model_counted_errors = np.concatenate([replica[1][span] for replica in replicas])
     model_counted_calls = np.concatenate([replica[2][span] for replica in replicas])
     step_index = STEP_AFTER + 1
-    figures = {"count_min": min(counts), "count_max": max(counts), "lock_flag_runs": flags_up}
-    model_late, model_early = loopcheck.sign_check(model_counted_errors, model_counted_calls, skip)
-    late, early = loopcheck.in_lock_check(errors, calls, skip, model_early - model_late)
-    figures |= {"after_late_ps": late * 1e12, "after_early_ps": early * 1e12,
-                "model_after_late_ps": model_late * 1e12, "model_after_early_ps": model_early * 1e12,
-                "longest_one_sign": loopcheck.longest_run(calls)}
+    figures = {"count_min": min(counts), "count_max": max(counts), "lock_flag_runs": flags_up,
+               "power_mw": 1e3 * float(np.sum(np.array(powers) * durations) / np.sum(durations)),
+               "longest_one_sign": loopcheck.longest_run(calls)}
     if set(counts) != {ratio}:
         raise loopcheck.LoopFailure(f"feedback periods hold {sorted(set(counts))} oscillator cycles, not {ratio}")
+    np.savetxt(folder / "in_lock_errors.txt",
+               np.column_stack([np.arange(CYCLES), errors, calls, model_counted_errors]),
+               header="counted cycle, transistor error (s), late call, model error (s)")
+
+    # the figures are printed when the sign check fails too, with in_lock_ok = 0
+    model_late, model_early = loopcheck.sign_check(model_counted_errors, model_counted_calls, skip)
+    figures |= {"model_after_late_ps": model_late * 1e12, "model_after_early_ps": model_early * 1e12}
+    try:
+        late, early = loopcheck.in_lock_check(errors, calls, skip, model_early - model_late)
+        figures |= {"after_late_ps": late * 1e12, "after_early_ps": early * 1e12, "in_lock_ok": 1}
+    except loopcheck.LoopFailure as error:
+        log(f"in-lock run fails its sign check: {error}")
+        figures["in_lock_ok"] = 0
     end = loopcheck.recovery_end(errors, step_index)
     model_end = loopcheck.recovery_end(model_counted_errors, step_index)
     figures["wander_pp_ps"] = loopcheck.wander(errors, step_index, end) * 1e12
@@ -479,16 +500,11 @@ def in_lock_figures(folder, runs, segments, replicas, model_errors, vdd, ratio, 
     figures |= {"recovery_cycles": end - step_index, "model_recovery_cycles": model_end - step_index,
                 "slew_ps": slew * 1e12, "model_slew_ps": model_slew * 1e12,
                 "model_error_pct": 100 * abs(slew - model_slew) / abs(model_slew)}
-    figures["power_mw"] = 1e3 * float(np.sum(np.array(powers) * durations) / np.sum(durations))
     figures["error_mean_ps"] = float(np.mean(errors)) * 1e12
     turn, separable = loopcheck.decision_boundary(errors, calls)
     figures["detector_turn_ps"] = turn * 1e12
     latency = [loopcheck.decision_latency(item.t, item.traces["ref"], item.traces["bb"], vdd) for item in runs]
     figures["latency_ns"] = float(np.median(latency)) * 1e9
-    figures["in_lock_ok"] = 1
-    np.savetxt(folder / "in_lock_errors.txt",
-               np.column_stack([np.arange(CYCLES), errors, calls, model_counted_errors]),
-               header="counted cycle, transistor error (s), late call, model error (s)")
     log(f"in-lock run: wander {figures['wander_pp_ps']:.2f} ps (model {figures['model_wander_pp_ps']:.2f} ps), "
         f"step's slew {slew * 1e12:.2f} ps a cycle (model {model_slew * 1e12:.2f}), power {figures['power_mw']:.3f} mW")
     return figures
@@ -500,10 +516,14 @@ def short_figures(result, vdd, ratio, period, offset):
     flags(result, vdd, hold_end(result.edges, ratio))
     log(f"short run: errors (ps) {np.round(errors * 1e12, 1).tolist()}, calls {''.join('L' if c else 'E' for c in calls)}")
     first_late = int(np.argmax(calls)) if np.any(calls) else calls.size
+    rise = float(np.mean(np.diff(errors[:first_late + 1]))) if first_late else float("nan")
+    figures = {"short_ok": 1, "short_first_error_ps": errors[0] * 1e12, "short_rise_ps": rise * 1e12,
+               "short_early_calls": first_late}
     if first_late < loopcheck.MIN_CALLS:
-        raise loopcheck.LoopFailure(f"the short run started {SHORT_START * 1e12:.0f} ps early of the turning point "
-                                    f"made {first_late} early calls before its first late one")
-    rise = float(np.mean(np.diff(errors[:first_late + 1])))
-    if rise < loopcheck.MIN_SEPARATION:
-        raise loopcheck.LoopFailure(f"after early calls the error moved by {rise * 1e12:.2f} ps a cycle, not later")
-    return {"short_ok": 1, "short_first_error_ps": errors[0] * 1e12, "short_rise_ps": rise * 1e12}
+        log(f"the short run started {SHORT_START * 1e12:.0f} ps early of the turning point made {first_late} early "
+            f"calls before its first late one")
+        figures["short_ok"] = 0
+    elif rise < loopcheck.MIN_SEPARATION:
+        log(f"after early calls the short run's error moved by {rise * 1e12:.2f} ps a cycle, not later")
+        figures["short_ok"] = 0
+    return figures

@@ -104,3 +104,12 @@ def test_counts_of_oscillator_cycles_in_each_feedback_period():
 
 def test_a_recovered_singular_matrix_warning_passes():
     loopcheck.complete(284e-9, 284e-9, "Warning: singular matrix:  check node xcore.xprop.vcas")
+
+
+def test_the_network_starts_at_the_dithered_mean():
+    from pll.transistor_loop import network_start
+    points = ({"vi": 1.0, "xdac.n1": 0.5}, {"vi": 1.016, "xdac.n1": 0.516})
+    start = network_start(points, 11 << 10 | 2 << 6 | 5, 11)
+    assert start["vi"] == pytest.approx(1.002)
+    assert start["xdac.n1"] == pytest.approx(0.502)
+    assert network_start(points, 11 << 10, 11)["vi"] == pytest.approx(1.0)

@@ -1003,6 +1003,18 @@ again (not sign-off runs):
 * A stop time passed to the transient through a control variable keeps six digits, so every segment ended up
   to 0.3 ps short of its stop and the completeness check failed them. The transient's line is now in the
   generated include, at full precision.
+* With those mended, the eight segments at the typical corner (band 30, fine code 11 and word 2, reference
+  period 20.01729 ns, 1018 to 1036 s of CPU each) counted eight oscillator cycles in every feedback period
+  and called late in 90 of their 96 cycles, while fb drifted later by 0.5 to 1.5 ps a cycle:
+  the ring ran about 0.03% slow of the reference (from the slopes after late and early calls, with the
+  tracking pair at 0.0265%), so 55 calls in a row were late and the sign check failed. vi sat at the whole
+  units' level (1.29989 V against 1.29991 V in the oscillator run without the dither unit) instead of 2/16 of
+  the dither unit above it: the segments started the network from its operating point at the whole units,
+  and C_F charges to the dithered mean through R_F over microseconds, so the word's share of a unit (0.03%)
+  was missing for all of each segment. The network now starts from the operating points without and with the
+  dither unit, weighed by the word. At the fast corner (band 28, fine code 4 and word 7) the segments of the
+  same bench version ran about 0.06% fast instead, with vi 0.5 to 0.8 mV above the oscillator run's at the
+  whole units, which the missing dither share does not explain; that was not analysed further.
 * A recovered singular matrix (ngspice's warning at the proportional pair's cascode node at the fast corner,
   followed by gmin stepping and a whole trace) had stopped the oscillator run at the fast corner. It is no
   longer taken for an abort; every reader checks that its trace reaches the stop instead.

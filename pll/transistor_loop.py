@@ -307,10 +307,17 @@ def run(ratio, saved=None):
     log(f"settling run (transistor blocks): settled {figures['settled']}, lock flag held from "
         f"{figures['settle_us']:.3f} us after the release, {figures['settle_cpu_s']:.0f} s CPU")
     runs, short = results[:len(segments)], results[len(segments)]
-    figures |= in_lock_figures(folder, runs, segments, replicas, model_errors, vdd, ratio, period)
+    try:
+        in_lock_figures(figures, folder, runs, segments, replicas, model_errors, vdd, ratio, period)
+    except loopcheck.LoopFailure as error:
+        log(f"in-lock run failed: {error}")
+        figures["in_lock_ok"] = 0
     figures |= short_figures(short, vdd, ratio, period, offset)
     if corner in CARRY_CORNERS:
-        figures |= carry_figures(results[-1], vdd, ratio, ratio / f_carry)
+        try:
+            figures |= carry_figures(results[-1], vdd, ratio, ratio / f_carry)
+        except loopcheck.LoopFailure as error:
+            log(f"carry run failed, so it gives no wander: {error}")
     figures["inlock_cpu_s"] = sum(item.cpu for item in runs)
     figures["segment_cpu_max_s"] = max(item.cpu for item in runs)
     figures["short_cpu_s"] = short.cpu
@@ -449,7 +456,8 @@ def probe_run(folder, corner_text, start, period, vdd, ratio, step):
     return {"fb": float(feedback[0]), "delay": delay, "cpu": result.cpu}
 
 
-def in_lock_figures(folder, runs, segments, replicas, model_errors, vdd, ratio, period):
+def in_lock_figures(figures, folder, runs, segments, replicas, model_errors, vdd, ratio, period):
+    """Figures of the segments, written into figures as they are found, so that a failure keeps those before it."""
     errors, calls, skip, powers, durations, counts, flags_up = [], [], set(), [], [], [], 0
     for result, (name, first, _, _, _) in zip(runs, segments):
         reference, seg_errors, seg_calls = counted(result, vdd, period, WARM_CYCLES + SEGMENT_CYCLES)
@@ -471,9 +479,9 @@ def in_lock_figures(folder, runs, segments, replicas, model_errors, vdd, ratio, 
     model_counted_errors = np.concatenate([replica[1][span] for replica in replicas])
     model_counted_calls = np.concatenate([replica[2][span] for replica in replicas])
     step_index = STEP_AFTER + 1
-    figures = {"count_min": min(counts), "count_max": max(counts), "lock_flag_runs": flags_up,
-               "power_mw": 1e3 * float(np.sum(np.array(powers) * durations) / np.sum(durations)),
-               "longest_one_sign": loopcheck.longest_run(calls)}
+    figures.update({"count_min": min(counts), "count_max": max(counts), "lock_flag_runs": flags_up,
+                    "power_mw": 1e3 * float(np.sum(np.array(powers) * durations) / np.sum(durations)),
+                    "longest_one_sign": loopcheck.longest_run(calls)})
     if set(counts) != {ratio}:
         raise loopcheck.LoopFailure(f"feedback periods hold {sorted(set(counts))} oscillator cycles, not {ratio}")
     np.savetxt(folder / "in_lock_errors.txt",
@@ -507,7 +515,6 @@ def in_lock_figures(folder, runs, segments, replicas, model_errors, vdd, ratio, 
     figures["latency_ns"] = float(np.median(latency)) * 1e9
     log(f"in-lock run: wander {figures['wander_pp_ps']:.2f} ps (model {figures['model_wander_pp_ps']:.2f} ps), "
         f"step's slew {slew * 1e12:.2f} ps a cycle (model {model_slew * 1e12:.2f}), power {figures['power_mw']:.3f} mW")
-    return figures
 
 
 def short_figures(result, vdd, ratio, period, offset):

@@ -1012,7 +1012,9 @@ again (not sign-off runs):
   the dither unit above it: the segments started the network from its operating point at the whole units,
   and C_F charges to the dithered mean through R_F over microseconds, so the word's share of a unit (0.03%)
   was missing for all of each segment. The network now starts from the operating points without and with the
-  dither unit, weighed by the word. At the fast corner (band 28, fine code 4 and word 7) the segments of the
+  dither unit, weighed by the word. Segment 1 of that run, run again alone with only its network start
+  changed (ngspice on the segment's deck, 1030 s of wall time), called EELLLLLLEELL with errors from -16.1 to
+  +2.1 ps around the detector's turning point, and vi at 1.29996 V. At the fast corner (band 28, fine code 4 and word 7) the segments of the
   same bench version ran about 0.06% fast instead, with vi 0.5 to 0.8 mV above the oscillator run's at the
   whole units, which the missing dither share does not explain; that was not analysed further.
 * A recovered singular matrix (ngspice's warning at the proportional pair's cascode node at the fast corner,

@@ -1016,7 +1016,12 @@ again (not sign-off runs):
   changed (ngspice on the segment's deck, 1030 s of wall time), called EELLLLLLEELL with errors from -16.1 to
   +2.1 ps around the detector's turning point, and vi at 1.29996 V. At the fast corner (band 28, fine code 4 and word 7) the segments of the
   same bench version ran about 0.06% fast instead, with vi 0.5 to 0.8 mV above the oscillator run's at the
-  whole units, which the missing dither share does not explain; that was not analysed further.
+  whole units, which the missing dither share does not explain. The fast corner's oscillator runs, which set
+  the reference period, show why: the ring's start pulls vi down by 1.4 mV within 20 ns at -40 C (0.36 mV at
+  the typical corner), and vi was still rising by about 0.1 mV in 10 ns through the 50 to 80 ns window that
+  the frequency is read in, so that frequency, and the reference period taken from it, belong to a vi below
+  the one that the network settles to. A read after vi has settled, or a start that keeps the dip off vi, is
+  the next step; neither was run.
 * A recovered singular matrix (ngspice's warning at the proportional pair's cascode node at the fast corner,
   followed by gmin stepping and a whole trace) had stopped the oscillator run at the fast corner. It is no
   longer taken for an abort; every reader checks that its trace reaches the stop instead.

@@ -1043,3 +1043,22 @@ fb rises in 61 ps (10 to 90%) from the divider's output buffer (sky130_fd_sc_hd_
 from the input buffer, so the sense amplifier's input delay differs between the two. In a design run of the
 model bench's detector search with a sky130_fd_sc_hd__buf_8 driving fb (27.5 ps edge) the turning point moved
 to -0.39 ps. A loop that locks 10 ps from zero costs no row, so the buffer is left as it is.
+
+The loop bench in the clean-clone CI run of commit 2aa4dbf, typical corner (schematic, every bench of the
+sign-off beside it): locked. The settling run (transistor blocks, fitted oscillator and divider) held the
+lock flag from 1.299 us after the release, with a mean error of -9.63 ps and 14.05 ps peak to peak in lock,
+in 1406 s of CPU. The eight segments, at band 30, fine code 11 and word 2, counted eight oscillator cycles in
+every feedback period, with calls of both signs in every segment and at most seven of one sign in a row, a
+detector turning point of -10.54 ps and a latency of 10.38 ns; they took 1169 to 1277 s of CPU each. Wander
+outside the step's recovery was 17.32 ps against the replicas' 20.22 ps and the long model run's 19.49 ps,
+and the supply power 4.082 mW. The short run started 40.7 ps early and made five early calls, which moved fb
+later by 7.27 ps a cycle. The whole bench took 13498 s of CPU and 3952 s of wall time.
+
+The step's response misses model_match: the error came back within 10 ps of its mean in 5 cycles at 7.41 ps
+a cycle on transistors, against 7 cycles at 5.70 ps a cycle in the replicas, 29.9% apart against the 20%
+allowed (attempt 1). The change of error after an early call was 4.26 ps on transistors and 3.14 ps in the
+model, and after a late call -1.31 and -2.15 ps, so the transistors carry about 0.9 ps a cycle more drift
+towards late than the model, on both kinds of call; the recovery from the step, made by early calls, adds it
+to the tracking pair's pull. Segment 1 run alone with the weighed network start had vi at 1.29996 V, 0.07 mV
+under the dithered mean of the oscillator runs, which is about that drift. The next attempt is a network
+start at the mean that the running network itself settles to.

@@ -1057,8 +1057,8 @@ later by 7.27 ps a cycle. The whole bench took 13498 s of CPU and 3952 s of wall
 The step's response misses model_match: the error came back within 10 ps of its mean in 5 cycles at 7.41 ps
 a cycle on transistors, against 7 cycles at 5.70 ps a cycle in the replicas, 29.9% apart against the 20%
 allowed (attempt 1). The change of error after an early call was 4.26 ps on transistors and 3.14 ps in the
-model, and after a late call -1.31 and -2.15 ps, so the transistors carry about 0.9 ps a cycle more drift
+model, and after a late call -1.31 and -2.15 ps, so the transistors carry about 1 ps a cycle more drift
 towards late than the model, on both kinds of call; the recovery from the step, made by early calls, adds it
-to the tracking pair's pull. Segment 1 run alone with the weighed network start had vi at 1.29996 V, 0.07 mV
-under the dithered mean of the oscillator runs, which is about that drift. The next attempt is a network
-start at the mean that the running network itself settles to.
+to the tracking pair's pull. A likely source is the network's start: segment 1, run alone with the weighed
+start, had vi at 1.29996 V, 0.07 mV under the dithered mean of the oscillator runs. That was not checked.
+The next attempt is a network start at the mean that the running network itself settles to.

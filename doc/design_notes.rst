@@ -1062,3 +1062,15 @@ towards late than the model, on both kinds of call; the recovery from the step, 
 to the tracking pair's pull. A likely source is the network's start: segment 1, run alone with the weighed
 start, had vi at 1.29996 V, 0.07 mV under the dithered mean of the oscillator runs. That was not checked.
 The next attempt is a network start at the mean that the running network itself settles to.
+
+At the fast corner in the same CI run the settling run locked (lock flag held from 1.119 us, mean error
+-7.96 ps, 15.41 ps peak to peak, 1631 s of CPU), but the in-lock segments, at band 28, fine code 4 and word
+7 with the network started at the dithered mean, drifted early by about 25 ps a cycle with only early calls
+(wander 275.9 ps, the sign check failed, locked = 0), and the short run drifted early too. The drift is 0.125%
+of frequency, larger than the 0.06% of the design run that started the network at its whole units, so the
+reference period itself is wrong at that corner: it comes from the oscillator runs read while vi recovers
+from the ring's start (above). The run across the carry (band 28, fine 5, twelve cycles) gave 61.1 ps with
+no crossing, against 40 ps (attempt 1), in 1947 s of CPU, over the 30 minutes that a run may take, so it now
+counts ten cycles. The segments took up to 1749 s of CPU each, and the bench 21438 s of CPU and 5180 s of wall
+time. At the slow corner the bench stopped after the top band's run (362.88 MHz) and the block measurements,
+in 689 s of CPU.

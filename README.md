@@ -87,7 +87,12 @@ commit 09ec97c (every bench at once, SIGNOFF OPEN below); "sim" is `signoff sim 
 | Wander in lock, worst of 16 words (word); across a carry | 16.1 ps (5); 15.3 ps | none | 24.0 ps (14); 28.3 ps | | bench model, model (CI) |
 | Reference spur | -82.2 dBc | none | -73.7 dBc | at most -35 dBc (stretch) | bench model, model (CI) |
 | Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (CI) |
-| Lock at 400 MHz (lock_typical) | locked | not run | not run | locked | bench loop, model and schematic (CI) |
+| Lock at 400 MHz: settling run and 80-cycle in-lock run (lock_typical, lock_corners) | locked | no run (top band 362.9 MHz) | not locked (segments drift 25 ps a cycle early) | locked | bench loop, schematic with fitted oscillator and divider in the settling run (CI of 2aa4dbf) |
+| Settling run from 200 ps in the middle gear: lock flag held from | 1.299 us | no run | 1.119 us | held 32 cycles | bench loop, schematic blocks with fitted oscillator and divider (CI of 2aa4dbf) |
+| Wander in lock, 80 transistor cycles at the model's worst word (word) | 17.3 ps (2) | no run | 275.9 ps (7), drifting | at most 40 ps | bench loop, schematic (CI of 2aa4dbf) |
+| Wander across a carry of the fine code | | | 61.1 ps, no crossing | at most 40 ps (own row) | bench loop, schematic (CI of 2aa4dbf) |
+| Supply power in lock at 400 MHz | 4.082 mW | | | at most 14 mW | bench loop, schematic (CI of 2aa4dbf) |
+| Model against transistors on a 50 ps step (slew, transistors against model) | 29.9% (7.41, 5.70 ps a cycle) | no run | no figure (no recovery) | at most 20% | bench loop, model and schematic (CI of 2aa4dbf) |
 
 The phase bench finds the codes for 400 MHz once a corner, without mismatch, and reads every mismatch sample
 at them; in the CI run of 71773a1 the samples ran there at 289 to 486 MHz at the typical corner, 263 to 433
@@ -116,14 +121,13 @@ which take longer than 1.5 us. At the slow set the 23 cases that lock at ratio 8
 there, fail because that set's band table tops out at 355 MHz. The band count's own cases (the reference swept over a mod_clk period in 50 ps steps, and
 every counting window of every run) show no count error, and the reset test leaves no output unknown.
 
-The transistor loop at the typical corner on the repaired blocks (CI run of 09ec97c): preset band 30, fine
-code 12.070; tracking pair 0.0265% of f; settling run (model) locked in 1.80 us with 15.3 ps of wander; ten
-transistor cycles (schematic) with eight oscillator cycles in every feedback period, a first error of
-+29.5 ps, a detector turning point of -10.8 ps and a latency of 10.37 ns. The bench took 4424 s of CPU and
-6176 s of wall time beside every other bench, within its 150 minutes; in the CI run of c0ee8f5, with its
-probe beside the other runs, it gave the same figures in 4177 s of CPU and 3604 s of wall time (4098 s and
-3652 s in the CI run of 589be38). No transistor figure of wander or of
-power over an 80-cycle in-lock stretch exists yet; those rows are in signoff/pending.
+The loop bench at the typical corner in the clean-clone CI run of 2aa4dbf: preset band 30, fine code 11.125
+(word 2, the model's worst), tracking pair 0.0265% of f; the settling run held its lock flag from 1.299 us with
+a mean error of -9.6 ps in lock, close to the detector's turning point of -10.5 ps, which comes from fb's
+slower edge at the detector (design notes, loop bench at every corner); the eight in-lock segments counted
+eight oscillator cycles in every feedback period and called both ways in each. The bench took 13498 s of CPU
+and 3952 s of wall time beside every other bench, each segment at most 1277 s of CPU. The step's response
+on transistors is 29.9% faster than the model's, so model_match is open (signoff/pending).
 
 ## Tools
 

@@ -1074,3 +1074,11 @@ no crossing, against 40 ps (attempt 1), in 1947 s of CPU, over the 30 minutes th
 counts ten cycles. The segments took up to 1749 s of CPU each, and the bench 21438 s of CPU and 5180 s of wall
 time. At the slow corner the bench stopped after the top band's run (362.88 MHz) and the block measurements,
 in 689 s of CPU.
+
+A design run of the fast corner's oscillator run without the dither unit (band 28, fine 4, the bench's deck
+with its stop moved from 80 to 240 ns, schematic) confirms the cause: vi fell to 1.28537 V after the ring's
+start and came back to 1.28645 V, its operating point, with a time constant of about 50 ns, and the frequency
+read 399.115 MHz over 50 to 80 ns but 399.773 MHz over 200 to 240 ns, 0.165% higher. The reference period of
+the fast corner's in-lock runs was therefore about 0.16% long, which the segments' 0.125% drift matches after
+the dither share and the tracking pair. The oscillator runs that set the reference period must be read after
+vi has settled; at the typical corner the same run moves by 0.36 mV and recovers within 20 ns.

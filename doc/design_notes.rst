@@ -1082,3 +1082,5 @@ read 399.115 MHz over 50 to 80 ns but 399.773 MHz over 200 to 240 ns, 0.165% hig
 the fast corner's in-lock runs was therefore about 0.16% long, which the segments' 0.125% drift matches after
 the dither share and the tracking pair. The oscillator runs that set the reference period must be read after
 vi has settled; at the typical corner the same run moves by 0.36 mV and recovers within 20 ns.
+The bench now reads the oscillator runs that set the reference period, and the carry run's, over 200 to 240
+ns, at about three times their CPU; this change has not yet run in the bench.

@@ -335,23 +335,26 @@ def top_band(folder, header, netlist, vdd, ratio):
 
 
 OSC_WINDOW = (50e-9, 80e-9)
+# the ring's start pulls vi down, and at -40 C it comes back with a time constant of about 50 ns, so the
+# points that set the reference period are read once vi has settled
+POINT_WINDOW = (200e-9, 240e-9)
 
 
-def oscillator(folder, header, netlist, vdd, ratio, point, op_values, vc, name):
+def oscillator(folder, header, netlist, vdd, ratio, point, op_values, vc, name, window=OSC_WINDOW):
     band, fine, dither = point
     levels = transistor.control_levels(band, fine, dither=dither)
     deck = transistor.oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, 20e-12,
-                                      OSC_WINDOW[1], f"{name}.txt")
+                                      window[1], f"{name}.txt")
     if vc is not None:
         deck = deck.replace(".control", "\n".join(transistor.vc_start(vc)) + "\n.control", 1)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     run_deck(folder, f"{name}.sp", name)
     t, traces = measure.read_columns(folder / f"{name}.txt", ["phase0", "fb", "vc", "vi", "supply"])
-    loopcheck.complete(t[-1], OSC_WINDOW[1], "")
+    loopcheck.complete(t[-1], window[1], "")
     rising = measure.edges(t, traces["phase0"], vdd / 2)
-    inside = t >= OSC_WINDOW[0]
-    return measure.frequency(rising, *OSC_WINDOW), float(np.mean(traces["vc"][inside]))
+    inside = t >= window[0]
+    return measure.frequency(rising, *window), float(np.mean(traces["vc"][inside]))
 
 
 def oscillator_points(folder, header, netlist, vdd, ratio, band, whole, curves):
@@ -362,7 +365,7 @@ def oscillator_points(folder, header, netlist, vdd, ratio, band, whole, curves):
     vc_guess = float(np.interp(curves.vi(band, whole), curves.follower[:, 0], curves.follower[:, 1])) - 0.005
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(oscillator, folder, header, netlist, vdd, ratio, point, value, vc_guess,
-                            f"osc_{point[2]}") for point, value in zip(points, values)]
+                            f"osc_{point[2]}", POINT_WINDOW) for point, value in zip(points, values)]
         (f_plain, vc_plain), (f_dither, _) = (future.result() for future in runs)
     return f_plain, f_dither, values, vc_plain - 0.002
 
@@ -381,7 +384,8 @@ def carry_point(folder, header, netlist, vdd, ratio, band, fine, curves):
     folder.mkdir(parents=True, exist_ok=True)
     values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], "carry_op")[0]
     vc_guess = float(np.interp(curves.vi(band, fine), curves.follower[:, 0], curves.follower[:, 1])) - 0.005
-    frequency, vc = oscillator(folder, header, netlist, vdd, ratio, (band, fine, 0), values, vc_guess, "carry")
+    frequency, vc = oscillator(folder, header, netlist, vdd, ratio, (band, fine, 0), values, vc_guess, "carry",
+                               POINT_WINDOW)
     return frequency, values, vc - 0.002
 
 

@@ -1084,3 +1084,12 @@ the dither share and the tracking pair. The oscillator runs that set the referen
 vi has settled; at the typical corner the same run moves by 0.36 mV and recovers within 20 ns.
 The bench now reads the oscillator runs that set the reference period, and the carry run's, over 200 to 240
 ns, at about three times their CPU; this change has not yet run in the bench.
+
+In that CI run the sign-off's rows took 6720 s, and the oscillator bench at every corner and the model bench
+at two corners were stopped at their time-outs of 75 and 90 minutes, so their rows gave no value and the
+sign-off failed. The loop bench ran at nice 0 with about twenty ngspice processes at once at the typical and
+fast corners, while every other bench ran at nice 10, which gave those benches a small share of the cores
+(the load stood near 38 on eight cores for an hour). Every bench now runs at the same priority. The loop
+bench's in-lock runs alone need about 35000 s of CPU at the two corners, as much as every other bench
+together, so the whole sign-off cannot fit in the time that CI allows until the loop's runs are cut; that
+is the next step (ci_time).

@@ -107,7 +107,7 @@ sign-off run time). The clean-clone CI run of commit 71773a1 took about 115 minu
 the sign-off, SIGNOFF OPEN, on a day when the machine ran every bench markedly slower than in the earlier
 runs (the oscillator bench at the typical corner took 3364 s of CPU for less work than the 2054 s of the run
 of 589be38, and the loop bench's chain 5166 s of wall time against 3652 s); ci_time stays in signoff/pending.
-The other rows of the table name the run of 09ec97c.
+The clean-clone CI run of commit 2aa4dbf, the first with the loop's in-lock run on transistors at the typical and fast corners, failed: the loop bench took 13498 and 21438 s of CPU there at a higher priority than the other benches, and the oscillator bench at every corner and the model bench at two corners were stopped at their time-outs (design notes, loop bench at every corner). Every bench now runs at the same priority, and the loop's rows of the table come from that run. The other rows of the table name the run of 09ec97c.
 
 The model bench measures the network at all 512 codes (a staircase transient of the network and the bandgap,
 since signoff's ngspice starts every point of a dc sweep cold), the ring against vc from six transient runs,

@@ -1085,7 +1085,7 @@ vi has settled; at the typical corner the same run moves by 0.36 mV and recovers
 The bench now reads the oscillator runs that set the reference period, and the carry run's, over 200 to 240
 ns, at about three times their CPU; this change has not yet run in the bench.
 
-In that CI run the sign-off's rows took 6720 s, and the oscillator bench at every corner and the model bench
+That CI run took about 122 minutes in all (19:23 to 21:25 by the machine's clock) and ended SIGNOFF FAIL. The sign-off's rows took 6720 s, and the oscillator bench at every corner and the model bench
 at two corners were stopped at their time-outs of 75 and 90 minutes, so their rows gave no value and the
 sign-off failed. The loop bench ran at nice 0 with about twenty ngspice processes at once at the typical and
 fast corners, while every other bench ran at nice 10, which gave those benches a small share of the cores

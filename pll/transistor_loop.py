@@ -362,12 +362,17 @@ def oscillator_points(folder, header, netlist, vdd, ratio, band, whole, curves):
     points = [(band, whole, 0), (band, whole, 1)]
     folder.mkdir(parents=True, exist_ok=True)
     values = transistor.dac_operating_points(folder, header, netlist, vdd, points, "osc_op")
-    vc_guess = float(np.interp(curves.vi(band, whole), curves.follower[:, 0], curves.follower[:, 1])) - 0.005
+    vc_guess = vc_below(curves, band, whole)
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(oscillator, folder, header, netlist, vdd, ratio, point, value, vc_guess,
                             f"osc_{point[2]}", POINT_WINDOW) for point, value in zip(points, values)]
         (f_plain, vc_plain), (f_dither, _) = (future.result() for future in runs)
     return f_plain, f_dither, values, vc_plain - 0.002
+
+
+def vc_below(curves, band, fine):
+    """vc's start for an oscillator run: the fitted follower's vc at the code, 5 mV below."""
+    return float(np.interp(curves.vi(band, fine), curves.follower[:, 0], curves.follower[:, 1])) - 0.005
 
 
 def network_start(points, code, whole):
@@ -383,7 +388,7 @@ def carry_point(folder, header, netlist, vdd, ratio, band, fine, curves):
     """The transistor oscillator at (band, fine) with no dither, where the carry run locks."""
     folder.mkdir(parents=True, exist_ok=True)
     values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], "carry_op")[0]
-    vc_guess = float(np.interp(curves.vi(band, fine), curves.follower[:, 0], curves.follower[:, 1])) - 0.005
+    vc_guess = vc_below(curves, band, fine)
     frequency, vc = oscillator(folder, header, netlist, vdd, ratio, (band, fine, 0), values, vc_guess, "carry",
                                POINT_WINDOW)
     return frequency, values, vc - 0.002
@@ -393,10 +398,7 @@ def carry_figures(result, vdd, ratio, period):
     """The run across the carry: its code crosses between fine + 15/16 and the next whole unit."""
     reference, errors, calls = counted(result, vdd, period, WARM_CYCLES + CARRY_CYCLES)
     flags(result, vdd, hold_end(result.edges, ratio))
-    dco = measure.edges(result.t, result.traces["phase0"], vdd / 2)
-    feedback = measure.edges(result.t, result.traces["fb"], vdd / 2)
-    inside = feedback[(feedback > reference[WARM_CYCLES] - period / 2) & (feedback < reference[-1] + period / 2)]
-    counts = loopcheck.counts(dco, inside)
+    counts = cycle_counts(result, (reference[WARM_CYCLES], reference[-1]), vdd, period)
     counted_calls = calls[WARM_CYCLES:]
     lock = np.interp(reference, result.t, result.traces["lock"]) > vdd / 2
     codes = code_path(result.start.code, calls, lock)
@@ -405,9 +407,17 @@ def carry_figures(result, vdd, ratio, period):
         f"{''.join('L' if c else 'E' for c in calls)}, {result.cpu:.0f} s CPU")
     if set(counts) != {ratio}:
         raise loopcheck.LoopFailure(f"carry run: feedback periods hold {sorted(set(counts))} oscillator cycles")
-    return {"carry_wander_pp_ps": measure.peak_to_peak(errors[WARM_CYCLES:]) * 1e12,
-            "carry_crossings": crossings, "carry_late_calls": int(np.sum(counted_calls)), "carry_early_calls": int(np.sum(~counted_calls)),
+    return {"carry_wander_pp_ps": measure.peak_to_peak(errors[WARM_CYCLES:]) * 1e12, "carry_crossings": crossings,
+            "carry_late_calls": int(np.sum(counted_calls)), "carry_early_calls": int(np.sum(~counted_calls)),
             "carry_cpu_s": result.cpu}
+
+
+def cycle_counts(result, window, vdd, period):
+    """Oscillator cycles in each feedback period whose edges lie within the window of reference edges."""
+    dco = measure.edges(result.t, result.traces["phase0"], vdd / 2)
+    feedback = measure.edges(result.t, result.traces["fb"], vdd / 2)
+    inside = feedback[(feedback > window[0] - period / 2) & (feedback < window[1] + period / 2)]
+    return loopcheck.counts(dco, inside)
 
 
 def model_setup(folder, parameters):
@@ -469,11 +479,8 @@ def in_lock_figures(figures, folder, runs, segments, replicas, model_errors, vdd
         errors += list(seg_errors[WARM_CYCLES:])
         calls += list(seg_calls[WARM_CYCLES:])
         flags_up += flags(result, vdd, hold_end(result.edges, ratio))
-        dco = measure.edges(result.t, result.traces["phase0"], vdd / 2)
-        feedback = measure.edges(result.t, result.traces["fb"], vdd / 2)
         window = reference[WARM_CYCLES], reference[-1]
-        inside = feedback[(feedback > window[0] - period / 2) & (feedback < window[1] + period / 2)]
-        counts += loopcheck.counts(dco, inside)
+        counts += cycle_counts(result, window, vdd, period)
         powers.append(-measure.mean_power(result.t, result.traces["supply"], vdd, *window))
         durations.append(window[1] - window[0])
         log(f"{name}: errors (ps) {np.round(seg_errors * 1e12, 1).tolist()}, calls "

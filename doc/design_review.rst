@@ -89,8 +89,10 @@ Findings of the first review
      - serious
      - A lock run in the middle gear from preset codes, held for 32 cycles, and an in-lock stretch of at least
        80 cycles; the two-run form where a corner exceeds 30 minutes.
-     - The loop bench logs its CPU and wall time (loop.cpu_s, loop.wall_s). Exists at the typical corner. The
-       full lock run would take about four hours, so the bench uses the two-run form (design notes).
+     - The loop bench runs the two-run form at every corner with an 80-cycle in-lock run on transistors in
+       eight segments (design notes, loop bench at every corner). CI run of 2aa4dbf: locked at the typical
+       corner (wander 17.3 ps, power 4.082 mW); not locked at the fast corner, whose reference period was
+       read before vi settled (read later since, not yet run); no run at the slow corner (range_high).
    * - DR-10
      - Resistor and follower noise on vc were not in the jitter budget.
      - minor
@@ -185,15 +187,20 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
      - Only the read vectors saved, a time-out with room for a machine twice as slow, CPU and wall time of
        every bench in the log; reltol, the probe run and segmented in-lock runs come with the loop at every
        corner.
-     - Every transistor bench saves only what it writes and prints cpu_s and wall_s. The rest comes with
-       the loop at every corner.
+     - Every transistor bench saves only what it writes and prints cpu_s and wall_s; the in-lock run is
+       segmented, each segment at most 1749 s of CPU in the CI run of 2aa4dbf; reltol stays 1e-4 (design
+       notes, tolerance of the in-lock run). Open: that CI run took about 122 minutes and starved other
+       benches past their time-outs (ci_time in signoff/pending).
    * - DR-19
      - The settling run was behavioural beyond the oscillator and dividers, and the sign check could pass a
        wrong loop; runs that ended early passed.
      - serious
      - Settling run with only the oscillator and dividers behavioural; the sign from late against early
        calls; runs must reach their stop time.
-     - Comes with the loop at every corner.
+     - Built: benches/loop_settle.sp with vc_dac, follower, prop, bbpd, ref_buf, bandgap and por on
+       transistors; the sign check from the change of error after late against early calls, with tests of
+       a late-read detector, a stuck detector and a truncated trace (tests/test_loopcheck.py). The settling
+       run locked at the typical and fast corners in the CI run of 2aa4dbf.
    * - DR-20
      - Enable released with every cell low launches the in-phase mode or nothing.
      - serious

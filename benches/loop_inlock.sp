@@ -60,6 +60,9 @@ awatch [d_lock d_gear0 d_gear1 d_bypass] [lock_a gear0_a gear1_a bypass_a] to_an
 
 .control
 set num_threads=1
+* XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; xtrtol keeps the default of 7
+* that the oscillator runs without XSPICE devices use, so the reference period they set holds here too
+set xtrtol=7
 * only the vectors that the bench reads, since ngspice otherwise keeps every node at every time point
 save v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) i(vsupply) v(phase0)
 run

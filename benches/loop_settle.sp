@@ -139,6 +139,9 @@ awatch [d_lock d_gear0 d_gear1] [lock_a gear0_a gear1_a] to_analog
 .control
 pre_osdi dco.osdi
 set num_threads=1
+* XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; xtrtol keeps the default of 7
+* that the oscillator runs without XSPICE devices use, so the reference period they set holds here too
+set xtrtol=7
 save v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi)
 run
 wrdata settle.txt v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi)

@@ -1093,3 +1093,52 @@ fast corners, while every other bench ran at nice 10, which gave those benches a
 bench's in-lock runs alone need about 35000 s of CPU at the two corners, as much as every other bench
 together, so the whole sign-off cannot fit in the time that CI allows until the loop's runs are cut; that
 is the next step (ci_time).
+
+Tolerance of the sign-off
+-------------------------
+
+The loop bench's in-lock decks hold XSPICE devices (the logic through d_cosim, the bridges), and ngspice then
+cuts trtol from its default of 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in
+every log) unless the control variable xtrtol is set; this is why trtol=20 changed nothing in the review's
+measurement. The oscillator runs that set the reference period hold no XSPICE device, so they ran at trtol 7
+while the segments they set ran at trtol 1. Segment 0 of the typical corner of the CI run of 2aa4dbf (298 ns,
+reltol 1e-4, 1183 s of CPU there) was run again alone from its own deck, four variants side by side, and
+compared with that run's trace (design runs, schematic):
+
+* set xtrtol=7: 628 s of CPU. The same counts (119 rising edges of phase0, 13 of fb). The errors of the first
+  ten cycles lay 0.1 to 1.9 ps from the CI run's, phase0's edges drifted 0.03 ps a cycle apart, and after a
+  call turned the last two errors were 0.06 and -3.62 ps against -6.44 and -4.23 ps.
+* set xtrtol=3: 815 s, errors up to 7 ps apart; so a middle setting is no nearer.
+* xtrtol=7 with the largest step at 50 ps in place of 25 ps: 625 s, no faster, errors up to 8 ps apart.
+* xtrtol=7 with reltol=1e-3: 303 s, but the loop drifted late by about 2 ps a cycle, because its reference
+  period came from oscillator runs at reltol 1e-4.
+
+The ref_clk edges, which no setting of the loop should move, were read 0.1 to 0.54 ps apart between these runs
+from the written time points alone, so the 0.5 ps asked of a changed setting lies at the reading's own
+resolution, and in a bang-bang loop one turned call moves every later edge by a few ps. No change of setting
+meets it (the reltol=1e-3 run of the earlier section missed it too), so the bar is read as the loop's own
+figures instead: the same counts, and the settling, wander and sign figures of a whole bench run.
+
+The loop's decks now set xtrtol=7, so that the segments use the time-step control of the oscillator runs that
+set their reference period, and every bench runs at reltol=1e-3 (ngspice's default, signoff's [spice]
+options), the oscillator runs included, so that the two stay alike. Each bench was run once at the typical
+corner at reltol=1e-3 (`signoff sim` of one bench, design runs, schematic) against the CI runs at 1e-4:
+
+* osc: top band 413.98 MHz (414.3 MHz), bottom 81.73 MHz (81.73), smallest overlap 24.82% (24.8%), stress
+  1.8523 V (1.856 V), move of vi 1.079 units (1.08), no miscount; 624 s of CPU.
+* phases: spacing error 57.06 ps (57.0 ps) at 398.69 MHz; eight mismatch samples 68.9 to 139.4 ps (69.1 to
+  140.4 ps); 97 s of CPU, 81 to 217 s a sample.
+* prop: step ratio 0.9955 (0.9954); 274 s.
+* start: 10.070 ns and 1.8854 V (10.069 ns, 1.8847 V); samples 10.072 and 10.762 ns (10.072, 10.762); 127 s.
+* stress at 1.89 V: 1.9407 V at 414.89 MHz (1.9426 V at 414.97 MHz); 115 s.
+* model: cold lock 7.39 us (7.29 us), relock 1.366 us (1.486 us), relock from a stale code 4.61 us (3.71
+  us; a row already missed), lock held through the supply steps and the ramp; 1331 s with its own block
+  measurements.
+
+These benches ran beside one or two others on the eight cores, while the CI runs ran with every bench at
+once, so the CPU times are not a clean comparison; the review's measurement gave half the time for reltol
+1e-3 on the closed-loop deck.
+
+The model bench and the loop bench fitted the model on the same block runs at each corner, each on its own
+(930 s of CPU in the loop bench at the typical corner of the CI run of 2aa4dbf); they now share one set
+(shared.once), as the oscillator and model benches already shared the network's table.

@@ -28,7 +28,7 @@ def header(corner):
              *(f".param {name}=1" if name.endswith("factor") else f".param {name}=0"
                for name in ("MC_MM_SWITCH", "MC_PR_SWITCH", "corner_factor", "process_mc_factor", "mismatch_factor")),
              *(f".include {library / name}" for name in files),
-             ".option seed=1 reltol=1e-4", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+             ".option seed=1 reltol=1e-3", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
 
 

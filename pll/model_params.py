@@ -205,6 +205,15 @@ def network_table(folder, header, netlist, vdd, workers=2):
     return table, dither, gain
 
 
+def shared_measure(bench_folder, header, netlist, vdd, log, workers):
+    """measure(), made once a corner for the model and loop benches (shared.once): both fit the model on the
+    same block runs, so the second bench at a corner reads the first one's parameters."""
+    def make(shared_folder, nominal):
+        return measure(shared_folder / "blocks", nominal, netlist, vdd, log, workers=workers,
+                       bench_folder=bench_folder)
+    return shared.once(bench_folder, "model_parameters", header, netlist, vdd, make, log)
+
+
 def shared_network_table(bench_folder, header, netlist, vdd, log):
     """network_table(), made once a corner for the oscillator and model benches (shared.once)."""
     def make(folder, nominal):

@@ -199,8 +199,7 @@ def run(ratio, saved=None):
         if saved:
             measured = pool.submit(lambda: json.loads(Path(saved).read_text()))
         else:
-            measured = pool.submit(model_params.measure, folder / "blocks", header, netlist, vdd, log, workers=4,
-                                   bench_folder=folder)
+            measured = pool.submit(model_params.shared_measure, folder, header, netlist, vdd, log, workers=4)
         f_top = top.result()
         figures["f_top_mhz"] = f_top / 1e6
         if f_top < target:
@@ -335,9 +334,11 @@ def top_band(folder, header, netlist, vdd, ratio):
 
 
 OSC_WINDOW = (50e-9, 80e-9)
-# the ring's start pulls vi down, and at -40 C it comes back with a time constant of about 50 ns, so the
-# points that set the reference period are read once vi has settled
-POINT_WINDOW = (200e-9, 240e-9)
+# the ring's start pulls vi down, and vi comes back over about 50 ns at -40 C and some hundreds of ns at 27 C,
+# through C_F; a segment runs through the same start, so the points that set the reference period are read
+# over the span of a segment's counted cycles, from the release's first warm cycle to its last counted one
+POINT_WINDOW = (START_EDGES[RELEASE_INDEX] + WARM_CYCLES * model.PERIOD,
+                START_EDGES[RELEASE_INDEX] + (WARM_CYCLES + SEGMENT_CYCLES) * model.PERIOD)
 
 
 def oscillator(folder, header, netlist, vdd, ratio, point, op_values, vc, name, window=OSC_WINDOW):

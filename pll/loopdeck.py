@@ -77,10 +77,14 @@ def modulator_pattern(code, period, stop):
     """Times and levels of dither_b from a first-order modulator of the code's word, clocked every period.
 
     The modulator adds the word to a four-bit accumulator on each mod_clk edge and turns the dither unit on
-    (dither_b low) on each carry, as in the logic's fine path.
+    (dither_b low) on each carry, as in the logic's fine path. The accumulator starts at half scale, not at
+    the logic's reset value of zero: a bench that starts in lock has the network at the pattern's mean, and a
+    pattern from zero opens with its longest run of one level (at word 15 a cycle with the unit off, which
+    pulled vi 0.25 mV under the mean at the typical corner, design notes), where from half scale its first
+    change falls in the middle of its period.
     """
     word = (code >> WORD_SHIFT) & 15
-    accumulator, points, time = 0, [], 0.0
+    accumulator, points, time = 8, [], 0.0
     while time < stop:
         accumulator += word
         carry = accumulator >= 16

@@ -1142,3 +1142,36 @@ once, so the CPU times are not a clean comparison; the review's measurement gave
 The model bench and the loop bench fitted the model on the same block runs at each corner, each on its own
 (930 s of CPU in the loop bench at the typical corner of the CI run of 2aa4dbf); they now share one set
 (shared.once), as the oscillator and model benches already shared the network's table.
+
+The loop bench at reltol 1e-3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the settings above, the shared block measurements, and the oscillator points that set the reference
+period read over the span of a segment's counted cycles (64 to 264 ns; at the typical corner that moved the
+plain point from 399.443 to 399.456 MHz against 200 to 240 ns), the loop bench was run at the typical and fast
+corners side by side (`signoff sim signoff/pll.toml loop`, design runs of commit cb75f35, schematic):
+
+* Fast corner: locked. Settling run (transistor blocks) held the lock flag from 1.119 us, mean error
+  -3.03 ps, in 764 s of CPU. Segments at band 28, fine 4, word 6 counted eight oscillator cycles in every
+  feedback period, calls of both signs in every segment, at most 10 of one sign in a row; wander 22.25 ps
+  (replicas 27.05 ps), step's slew 9.27 against 8.55 ps a cycle in the replicas, model_error_pct 8.4%
+  (attempt 2, met), supply power 5.145 mW. The short run started 42.8 ps early and made three early calls.
+  The run across the carry (fine 5) gave 16.26 ps but made 8 late and 2 early calls and did not cross the
+  whole unit in its ten cycles. Segments 369 to 377 s of CPU each; the bench 6403 s of CPU, 1837 s of wall.
+  The reference period from the settled window is what mended the 0.125% drift of the CI run of 2aa4dbf.
+* Typical corner: not locked. The model's worst word is now 15 (19.9 ps; word 2 before, at reltol 1e-4).
+  Every segment's errors rose by about 3 ps a cycle over its first three cycles under late calls and then
+  fell, so the calls were late in 16 cycles in a row across two segments, which the logic would take for a
+  loss of lock, and the sign check failed (wander 19.55 ps, model 19.20 ps; slew 8.88 against 5.38 ps a
+  cycle, model_error_pct 65%). Segments 298 to 313 s of CPU; the bench 4554 s of CPU, 1435 s of wall.
+
+Cause: vi in every segment fell from the pattern's mean (the network started at the operating points weighed
+by the word) to 0.25 mV under it within the first 20 ns and came back over some hundreds of ns, while the
+oscillator runs with the unit steadily on or off held vi within 0.04 mV of their operating points from 24 ns
+on. The hold's dither pattern came from a modulator started at zero, which at word 15 opens with the unit off
+for a whole cycle; C_F then carries that dip through the segment, so the ring ran about 0.02% slow on average.
+A design run of segment 0 with the unit held on through the hold (its deck otherwise the same) kept vi at
+1.30082 to 1.30101 V through the run, and its errors stayed around the turning point (-20.6 ps at the first
+edge, then -6.7 to -16.6 ps) with calls of both signs. The hold's pattern now starts from the accumulator's
+half-scale state, so that its first change falls in the middle of the pattern's period; the logic's own
+modulator still starts from zero, and its first cycles fall inside the hold.

@@ -179,6 +179,12 @@ def code_path(preset_code, calls, lock):
     return np.array(codes)
 
 
+def carry_crossings(preset_code, calls, lock):
+    """Times the integral code crosses a whole fine unit over the calls."""
+    codes = code_path(preset_code, calls, lock)
+    return int(np.sum(np.diff(np.floor(codes / 1024)) != 0))
+
+
 # the bench
 
 def run(ratio, saved=None):
@@ -288,8 +294,10 @@ def run(ratio, saved=None):
     if corner in CARRY_CORNERS:
         f_carry, carry_values, carry_vc = carry_osc.result()
         carry_code = (whole + 1) << 10
+        # started early of the turning point, so that its first calls are early and take the code down
+        # across the carry from the whole unit
         jobs.append(("carry", Start(band, carry_code, carry_values, carry_vc), f_carry, ratio / f_carry,
-                     offset + START_OFFSET, WARM_CYCLES + CARRY_CYCLES, None))
+                     offset - START_OFFSET, WARM_CYCLES + CARRY_CYCLES, None))
         log(f"carry run: band {band} fine {whole + 1} {f_carry / 1e6:.3f} MHz on transistors")
     # every run at once: the segments are the bench's longest wait, so none queues behind another;
     # each segment's model replica starts as the segment does, with the lock flag low
@@ -402,12 +410,14 @@ def carry_figures(result, vdd, ratio, period):
     counts = cycle_counts(result, (reference[WARM_CYCLES], reference[-1]), vdd, period)
     counted_calls = calls[WARM_CYCLES:]
     lock = np.interp(reference, result.t, result.traces["lock"]) > vdd / 2
-    codes = code_path(result.start.code, calls, lock)
-    crossings = int(np.sum(np.diff(np.floor(codes / 1024)) != 0))
+    crossings = carry_crossings(result.start.code, calls, lock)
     log(f"carry run: errors (ps) {np.round(errors * 1e12, 1).tolist()}, calls "
         f"{''.join('L' if c else 'E' for c in calls)}, {result.cpu:.0f} s CPU")
     if set(counts) != {ratio}:
         raise loopcheck.LoopFailure(f"carry run: feedback periods hold {sorted(set(counts))} oscillator cycles")
+    if crossings == 0:
+        raise loopcheck.LoopFailure("carry run: the code never crossed the whole unit, so its wander is not "
+                                    "the wander across a carry")
     return {"carry_wander_pp_ps": measure.peak_to_peak(errors[WARM_CYCLES:]) * 1e12, "carry_crossings": crossings,
             "carry_late_calls": int(np.sum(counted_calls)), "carry_early_calls": int(np.sum(~counted_calls)),
             "carry_cpu_s": result.cpu}

@@ -113,3 +113,12 @@ def test_the_network_starts_at_the_dithered_mean():
     assert start["vi"] == pytest.approx(1.002)
     assert start["xdac.n1"] == pytest.approx(0.502)
     assert network_start(points, 11 << 10, 11)["vi"] == pytest.approx(1.0)
+
+
+def test_a_carry_run_counts_its_crossings_of_a_whole_unit():
+    from pll.transistor_loop import carry_crossings
+    lock = np.zeros(10, dtype=bool)
+    # from a whole unit, late calls only move the code up, away from the carry
+    assert carry_crossings(5 << 10, np.ones(10, dtype=bool), lock) == 0
+    # an early first call takes it under the whole unit, and late calls bring it back
+    assert carry_crossings(5 << 10, np.array([False] + [True] * 9), lock) == 2

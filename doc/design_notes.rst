@@ -1175,3 +1175,30 @@ A design run of segment 0 with the unit held on through the hold (its deck other
 edge, then -6.7 to -16.6 ps) with calls of both signs. The hold's pattern now starts from the accumulator's
 half-scale state, so that its first change falls in the middle of the pattern's period; the logic's own
 modulator still starts from zero, and its first cycles fall inside the hold.
+
+With the hold's pattern from half scale (design runs of commit 2217865's code at the typical and fast
+corners, side by side, schematic):
+
+* Typical corner: locked. Settling run held the lock flag from 1.259 us, mean error -1.83 ps, 681 s of CPU.
+  Segments at band 30, fine 11, word 15: eight oscillator cycles in every feedback period, calls of both
+  signs in every segment, at most 14 of one sign in a row (the step's recovery); wander 21.48 ps (replicas
+  19.20 ps), step's slew 5.48 against 5.38 ps a cycle, model_error_pct 1.9%, supply power 4.087 mW; detector
+  turning point -9.32 ps, latency 10.34 ns. The short run started 35.8 ps early and made seven early calls.
+  Segments 348 to 361 s of CPU; the bench 5117 s of CPU and 1588 s of wall.
+* Fast corner: locked. Settling run from 1.099 us, mean error -3.08 ps, 766 s. Segments at band 28, fine 4,
+  word 6: eight cycles in every period, at most 7 of one sign in a row; wander 25.22 ps (replicas 27.05 ps),
+  slew 11.00 against 8.55 ps a cycle, model_error_pct 28.6%, power 5.147 mW. Segments 398 to 430 s; the
+  bench 6949 s of CPU and 1933 s of wall. The carry run, still started late of the turning point in this run,
+  again made 8 late and 2 early calls and never crossed the whole unit (16.2 ps).
+
+model_match, attempt 3 (the hold's pattern): 1.9% at the typical corner, but 28.6% at the fast corner, where
+the attempt before gave 8.4%. At the fast corner one proportional call moves the error by about 18 ps, so the
+errors jump between two bands about -2 and -20 ps, and the step's recovery in segment 2 is three or four such
+calls; its slope over the recovery depends on where in that pattern the step lands, which the segment's start
+sets. Read over one segment, the comparison is as fine as one call, about 20% of the slope at that corner; a
+comparison over several steps at different phases of the limit cycle would be needed to meet 20% there. The
+row stays open with these figures (signoff/pending).
+
+The carry run now starts early of the detector's turning point, so that its first calls take the code under
+the whole unit, and a carry run that never crosses gives no wander (its figure would not be the wander across
+a carry); this has not yet run in the bench.

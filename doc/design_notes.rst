@@ -1202,3 +1202,21 @@ row stays open with these figures (signoff/pending).
 The carry run now starts early of the detector's turning point, so that its first calls take the code under
 the whole unit, and a carry run that never crosses gives no wander (its figure would not be the wander across
 a carry); this has not yet run in the bench.
+
+The clean-clone CI run of commit 2217865 (reltol 1e-3, xtrtol 7 in the loop's decks, shared block
+measurements, the hold's pattern from half scale; every bench at once on eight cores) took 55.5 minutes in
+all (01:22 to 02:18 by the machine's clock): 3117 s for the sign-off's rows and 165 s for the faults, SIGNOFF
+OPEN, exit 0. The benches printed 22336 s of CPU in all (loop 11541 s at three corners, phases 3496 s,
+model 3024 s, osc 1945 s, prop 1330 s, start 619 s, stress 226 s, overlap 106 s, logic 50 s), against about
+49700 s in the CI run of 71773a1, whose loop bench ran ten transistor cycles at one corner. The loop's
+figures at the typical and fast corners were those of the design runs above to the printed digits (the
+same decks); the loop bench took 4592 s of CPU and 2809 s of wall at the typical corner, 6110 s and 2679 s at
+the fast corner, and 840 s at the slow corner, where it stops at the top band (362.74 MHz on transistors).
+The in-lock segments took 336 to 343 s of CPU each at the typical corner and 370 to 377 s at the fast corner,
+within the 30 minutes a run may take.
+
+The carry run, started 15 ps early of the turning point, made two early calls and took the code under the
+whole unit and back (two crossings), and gave 19.94 ps, which meets carry_crossing_wander's 40 ps (attempt 2).
+The figures of the other benches moved from the CI runs at reltol 1e-4 as listed above for the typical
+corner; at the fast corner the start stress read 1.936 V (1.9405 V) and the top band's stress 1.941 V
+(1.9415 V), both still over 1.89 V.

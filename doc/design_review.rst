@@ -90,9 +90,9 @@ Findings of the first review
      - A lock run in the middle gear from preset codes, held for 32 cycles, and an in-lock stretch of at least
        80 cycles; the two-run form where a corner exceeds 30 minutes.
      - The loop bench runs the two-run form at every corner with an 80-cycle in-lock run on transistors in
-       eight segments (design notes, loop bench at every corner). CI run of 2aa4dbf: locked at the typical
-       corner (wander 17.3 ps, power 4.082 mW); not locked at the fast corner, whose reference period was
-       read before vi settled (read later since, not yet run); no run at the slow corner (range_high).
+       eight segments (design notes, loop bench at every corner). CI run of 2217865: locked at the typical
+       corner (wander 21.5 ps, power 4.087 mW) and at the fast corner (wander 25.2 ps); no run at the slow
+       corner (range_high). model_match open at the fast corner (28.6%).
    * - DR-10
      - Resistor and follower noise on vc were not in the jitter budget.
      - minor
@@ -188,9 +188,10 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
        every bench in the log; reltol, the probe run and segmented in-lock runs come with the loop at every
        corner.
      - Every transistor bench saves only what it writes and prints cpu_s and wall_s; the in-lock run is
-       segmented, each segment at most 1749 s of CPU in the CI run of 2aa4dbf; reltol stays 1e-4 (design
-       notes, tolerance of the in-lock run). Open: that CI run took about 122 minutes and starved other
-       benches past their time-outs (ci_time in signoff/pending).
+       segmented, each segment at most 377 s of CPU in the CI run of 2217865, with reltol 1e-3 for every
+       bench and xtrtol 7 in the loop's decks (XSPICE devices otherwise cut trtol to 1, which is why trtol
+       changed nothing in the review's measurement); the model and loop benches share the block
+       measurements. That CI run took 55.5 minutes in all (design notes, tolerance of the sign-off).
    * - DR-19
      - The settling run was behavioural beyond the oscillator and dividers, and the sign check could pass a
        wrong loop; runs that ended early passed.
@@ -200,7 +201,7 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
      - Built: benches/loop_settle.sp with vc_dac, follower, prop, bbpd, ref_buf, bandgap and por on
        transistors; the sign check from the change of error after late against early calls, with tests of
        a late-read detector, a stuck detector and a truncated trace (tests/test_loopcheck.py). The settling
-       run locked at the typical and fast corners in the CI run of 2aa4dbf.
+       run locked at the typical and fast corners in the CI runs of 2aa4dbf and 2217865.
    * - DR-20
      - Enable released with every cell low launches the in-phase mode or nothing.
      - serious

@@ -1215,8 +1215,9 @@ the fast corner, and 840 s at the slow corner, where it stops at the top band (3
 The in-lock segments took 336 to 343 s of CPU each at the typical corner and 370 to 377 s at the fast corner,
 within the 30 minutes a run may take.
 
-The carry run, started 15 ps early of the turning point, made two early calls and took the code under the
-whole unit and back (two crossings), and gave 19.94 ps, which meets carry_crossing_wander's 40 ps (attempt 2).
+The carry run, started 15 ps early of the turning point, opened with two early calls, which took the code
+under the whole unit, and came back over it (two crossings, calls EELLLLEELLLL); over its ten counted cycles
+it gave 19.94 ps, which meets carry_crossing_wander's 40 ps (attempt 2).
 The figures of the other benches moved from the CI runs at reltol 1e-4 as listed above for the typical
 corner; at the fast corner the start stress read 1.936 V (1.9405 V) and the top band's stress 1.941 V
 (1.9415 V), both still over 1.89 V.

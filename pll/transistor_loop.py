@@ -342,9 +342,9 @@ def top_band(folder, header, netlist, vdd, ratio):
 
 
 OSC_WINDOW = (50e-9, 80e-9)
-# the ring's start pulls vi down, and vi comes back over about 50 ns at -40 C and some hundreds of ns at 27 C,
-# through C_F; a segment runs through the same start, so the points that set the reference period are read
-# over the span of a segment's counted cycles, from the release's first warm cycle to its last counted one
+# the ring's start pulls vi down, and at -40 C vi comes back over about 50 ns; a segment runs through the same
+# start, so the points that set the reference period are read over the span of a segment's counted cycles,
+# from the release's first warm cycle to its last counted one
 POINT_WINDOW = (START_EDGES[RELEASE_INDEX] + WARM_CYCLES * model.PERIOD,
                 START_EDGES[RELEASE_INDEX] + (WARM_CYCLES + SEGMENT_CYCLES) * model.PERIOD)
 

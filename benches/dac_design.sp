@@ -5,7 +5,7 @@ vc_dac and follower design bench
 * a mismatch sample: .option seed=N above the header's include and .param MC_MM_SWITCH=1 below it;
 * a seed placed after the include is ignored, because the header's own seed is read first
 .include build/header/tt_027C_1v80.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/header/kit_cells.spice
 .include build/netlist/vc_dac.sub.spice
 .include build/netlist/follower.sub.spice
 .include build/netlist/bandgap.sub.spice

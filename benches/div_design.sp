@@ -1,6 +1,6 @@
 feedback divider design bench (div_tspc into div_count)
 .include build/header/tt_027C_1v80.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/header/kit_cells.spice
 .include build/netlist/div_tspc.sub.spice
 .include build/netlist/div_count.sub.spice
 .option method=trap

@@ -1,6 +1,6 @@
 phase detector, reference buffer and power-on reset design bench
 .include build/header/tt_027C_1v80.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/header/kit_cells.spice
 .include build/netlist/bbpd.sub.spice
 .include build/netlist/ref_buf.sub.spice
 .include build/netlist/por.sub.spice

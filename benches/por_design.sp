@@ -1,6 +1,6 @@
 power-on reset design bench (por with the bandgap)
 .include build/header/tt_027C_1v80.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/header/kit_cells.spice
 .include build/netlist/por.sub.spice
 .include build/netlist/bandgap.sub.spice
 .option method=trap

@@ -1,7 +1,7 @@
 prop design bench: vc step, settling and injection per gear
 * run from the project root after make design; another corner: include its header from build/header instead
 .include build/header/tt_027C_1v80.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/header/kit_cells.spice
 .include build/netlist/prop.sub.spice
 .option method=trap
 

@@ -4,7 +4,7 @@ export PDK_ROOT PDK
 PYTHON ?= python3
 CORNER ?= tt_027C_1v80
 
-CELLS := delay_cell follower vc_dac prop phase_ls div_tspc div_count bbpd ref_buf por bandgap
+CELLS := delay_cell enable_ls follower vc_dac prop phase_ls div_tspc div_count bbpd ref_buf por bandgap
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_band_count.sv rtl/pll_fine_path.sv rtl/pll_control.sv rtl/pll_logic.sv
 COSIM := build/cosim/pll_logic_cosim.so
@@ -27,7 +27,12 @@ cosim: $(COSIM) $(MODEL_COSIM)
 # the design benches under benches/ include the cells as plain subcircuits and a header for the corner
 DESIGN_CORNERS := tt_027C_1v80 ss_100C_1v71 ff_n40C_1v89
 design: $(addprefix build/netlist/,$(addsuffix .sub.spice,$(CELLS))) \
-	$(addprefix build/header/,$(addsuffix .spice,$(DESIGN_CORNERS)))
+	$(addprefix build/header/,$(addsuffix .spice,$(DESIGN_CORNERS))) build/header/kit_cells.spice
+
+# the kit's digital cells, for the design benches that load a block with them
+build/header/kit_cells.spice:
+	mkdir -p build/header
+	echo '.include $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' > $@
 
 build/netlist/%.sub.spice: build/netlist/%.spice
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*+/+/; s/^\*\*\.ends/.ends/' $< | grep -v '^\.end$$' > $@

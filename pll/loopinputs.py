@@ -68,7 +68,7 @@ class Start:
 
 def corner_include(folder, header, netlist):
     """Corner header, cell netlists, the kit cells they lack and the levels above, by absolute paths."""
-    upper = [ROOT / "spice/ring_core.spice", ROOT / "spice/pll_core.spice"]
+    upper = transistor.UPPER_LEVELS
     kit = spicefiles.missing_kit_cells(netlist.read_text(), *(path.read_text() for path in upper))
     transistor.write_once(folder / "kit_cells.spice", kit)
     paths = [Path(header).resolve(), Path(netlist).resolve(), (folder / "kit_cells.spice").resolve(), *upper]

@@ -504,9 +504,12 @@ def detector_search(folder, header, netlist, vdd, log):
 
 # divider
 
+# a ring node swings from -NODE_BOOST vc to (1 + NODE_BOOST) vc
+NODE_BOOST = 0.55
+
+
 def divider_deck(folder, header, netlist, vdd, vc, data):
-    """div_tspc and div_count at ratio 8 behind a phase_ls whose input swings as a ring node does at vc,
-    against vmid at half of vc.
+    """div_tspc and div_count at ratio 8 behind a phase_ls whose inputs swing as a node of each chain does at vc.
 
     The cells are connected by port name, so the deck follows div_tspc with or without its reset pin.
     """
@@ -516,13 +519,14 @@ def divider_deck(folder, header, netlist, vdd, vc, data):
     transistor.write_once(folder / "divider_kit_cells.spice", spicefiles.missing_kit_cells(text, loads))
     period, edge = 1 / TARGET, 300e-12
     width = period / 2 - edge
+    low, high = -NODE_BOOST * vc, (1 + NODE_BOOST) * vc
     code = loopdeck.RATIO_CODE[DIVIDER_RATIO]
     lines = [f"divider behind a level shifter, {GENERATED}", f'.include "{header}"', f'.include "{netlist}"',
              '.include "divider_kit_cells.spice"', f'.include "{transistor.ROOT / "spice/pll_core.spice"}"',
              ".option method=trap", f"vsupply vdd 0 {vdd}", f"vvc vc 0 {vc:.4f}",
-             f"vnode node0 0 pulse({-0.73 * vc:.4f} {1.73 * vc:.4f} 1n {edge:.3e} {edge:.3e} {width:.4e} {period:.4e})",
-             f"vmid vmid 0 {vc / 2:.4f}",
-             "xphase_ls0 node0 vmid phase0 phase5 vc vdd 0 phase_ls", "xload5 phase5 vdd 0 tspc_clock_load",
+             f"vnode node0 0 pulse({low:.4f} {high:.4f} 1n {edge:.3e} {edge:.3e} {width:.4e} {period:.4e})",
+             f"vnode_b node_b0 0 pulse({high:.4f} {low:.4f} 1n {edge:.3e} {edge:.3e} {width:.4e} {period:.4e})",
+             "xphase_ls0 node0 node_b0 phase0 vc vdd 0 phase_ls", "cwire phase0 0 8.1f",
              f"vrelease div_rst_b_in 0 pwl(0 0 {DIVIDER_RELEASE:.3e} 0 {DIVIDER_RELEASE + 100e-12:.3e} {vdd})",
              "xbuf_div_rst_b div_rst_b_in 0 0 vdd vdd div_rst_b sky130_fd_sc_hd__buf_2",
              f"vratio0 ratio0 0 {vdd * (code & 1)}", f"vratio1 ratio1 0 {vdd * (code >> 1)}",

@@ -13,7 +13,7 @@ from pll.runner import Clock, RunError, run_ngspice
 
 # ring runs over the span, for the frequency at every code from the network's operating points
 GAIN_CODES = [(8, 8), (16, 8), (24, 8)]
-STRESSED_CELLS = {"ring_core", "phase_ls", "follower"}
+STRESSED_CELLS = {"ring_core", "enable_ls", "phase_ls", "follower"}
 RATIOS = (4, 6, 8)
 SUPPLY_RANGE = (1.71, 1.89)
 # feedback periods at each band's top frequency in the divider sweep; the last ones are checked
@@ -23,13 +23,14 @@ CLOCK_EDGE = 100e-12
 
 
 def stressed_devices(netlist):
-    """(device, [terminal nets]) of every MOSFET of the ring core, the level shifters and the follower in pll_core."""
-    upper = [transistor.ROOT / "spice/ring_core.spice", transistor.ROOT / "spice/pll_core.spice"]
-    cells = spicefiles.subcircuits("\n".join([netlist.read_text(), *(path.read_text() for path in upper)]))
+    """(device, [terminal nets]) of every 1.8 V MOSFET of the ring core, its enable, the level shifters and the
+    follower in pll_core."""
+    cells = spicefiles.subcircuits("\n".join([netlist.read_text(),
+                                              *(path.read_text() for path in transistor.UPPER_LEVELS)]))
     ports = transistor.core_instance().replace("\n+", " ").split()[1:-1]
     devices = spicefiles.mosfets_under(cells, "pll_core", "xcore", ports, STRESSED_CELLS)
     if not devices:
-        raise RunError("no MOSFET found in the ring core, the level shifters or the follower")
+        raise RunError("no 1.8 V MOSFET found in the ring core, its enable, the level shifters or the follower")
     return devices
 
 

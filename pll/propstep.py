@@ -27,7 +27,7 @@ def deck(folder, header, netlist, vdd, op_values, toggle, data, band, fine, stop
     lines += [f"vbb bb_source 0 {edge}", "rbb bb_source bb_in 100",
               "xbb_b bb_in 0 0 vdd vdd bb_b sky130_fd_sc_hd__inv_2", "xbb bb_b 0 0 vdd vdd bb sky130_fd_sc_hd__inv_2",
               "vgear0 gear0 0 0", "vgear1 gear1 0 0", "xprop vdd vc bb bb_b gear0 gear1 0 prop"]
-    lines += transistor.transient(20e-12, stop, data, ["v(vc)", "v(node0)"])
+    lines += transistor.transient(20e-12, stop, data, ["v(vc)", "v(out0)"])
     return "\n".join(lines) + "\n"
 
 
@@ -63,12 +63,12 @@ def steps(folder, header, netlist, vdd, op_values, name, delays, toggle=TOGGLE, 
         data = f"{run}.txt"
         run_ngspice(deck(folder, header, netlist, vdd, op_values, toggled, data, band, fine, stop, vc_volts),
                     folder, run)
-        return measure.read_columns(folder / data, ["vc", "node0"])
+        return measure.read_columns(folder / data, ["vc", "out0"])
 
     with ThreadPoolExecutor(2) as pool:
         stepped, still = pool.submit(one, toggle, f"{name}_toggle"), pool.submit(one, None, f"{name}_still")
         (t1, a), (t2, b) = stepped.result(), still.result()
-    edges_stepped, edges_still = measure.edges(t1, a["node0"], 0.3), measure.edges(t2, b["node0"], 0.3)
+    edges_stepped, edges_still = measure.edges(t1, a["out0"], vdd / 2), measure.edges(t2, b["out0"], vdd / 2)
     return [cycle_mean(t1, a["vc"], edges_stepped, toggle + delay, cycles)
             - cycle_mean(t2, b["vc"], edges_still, toggle + delay, cycles) for delay, cycles in delays]
 

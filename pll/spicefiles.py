@@ -73,7 +73,9 @@ def _plain_words(line):
 
 
 def mosfets_under(cells, cell, path, nets, selected, inside=False):
-    """(device, [drain, gate, source, bulk nets]) of every kit MOSFET in the selected cells below cell.
+    """(device, [drain, gate, source, bulk nets]) of every 1.8 V kit MOSFET in the selected cells below cell.
+
+    Thick-oxide devices (g5v0d10v5 and the like) are left out, since the 1.8 V limit does not bind them.
 
     cells maps lower-case subcircuit names to their text, path is the instance path of cell in the deck
     (xcore.xring), and nets maps the cell's ports to the deck's nets. Nets inside a cell are named by path.
@@ -97,7 +99,7 @@ def mosfets_under(cells, cell, path, nets, selected, inside=False):
         model = words[-1].lower()
         name = f"{path}.{words[0].lower()}"
         if model.startswith("sky130_fd_pr__") and "fet" in model:
-            if inside:
+            if inside and "_01v8" in model:
                 found.append((name, [net(word) for word in words[1:5]]))
         elif model in cells:
             found += mosfets_under(cells, model, name, [net(word) for word in words[1:-1]], selected,

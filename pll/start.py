@@ -13,7 +13,7 @@ STRESS_WINDOW = 50e-9
 STOP = 80e-9
 STEADY = 30e-9      # the last part of the run, whose swing counts as full
 FULL_SHARE = 0.9
-NODES = [f"xcore.node{k}" for k in range(5)]
+NODES = [f"xcore.xphases.{chain}{k}" for chain in ("node", "node_b") for k in range(5)]
 
 
 def full_swing_time(time_axis, traces, names, start, share=FULL_SHARE, steady=STEADY):

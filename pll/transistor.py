@@ -16,6 +16,8 @@ CONTROLS = [*HI, *LO, *FINE, "dither_b", "bypass", "gear0", "gear1", "div_rst_b"
 SENSED = ["ref_clk", "mod_clk", "bb", "state0", "state1", "state2", "rst_b"]
 PHASES = [f"phase{k}" for k in range(10)]
 GEAR_REST = 3
+# the levels above the leaf cells, in the order a deck includes them
+UPPER_LEVELS = [ROOT / "spice/ring_core.spice", ROOT / "spice/ring_phases.spice", ROOT / "spice/pll_core.spice"]
 
 
 def core_instance():
@@ -49,11 +51,10 @@ def control_levels(band, fine, dither=0, bypass=1, gear=GEAR_REST, div_run=1, en
 
 def includes(folder, header, netlist):
     """Include lines for the corner, the cells, the kit cells they lack and the levels above."""
-    upper = [ROOT / "spice/ring_core.spice", ROOT / "spice/pll_core.spice"]
-    kit = spicefiles.missing_kit_cells(netlist.read_text(), *(path.read_text() for path in upper))
+    kit = spicefiles.missing_kit_cells(netlist.read_text(), *(path.read_text() for path in UPPER_LEVELS))
     write_once(folder / "kit_cells.spice", kit)
     return "\n".join([f'.include "{header}"', f'.include "{netlist}"', '.include "kit_cells.spice"',
-                      *(f'.include "{path}"' for path in upper)])
+                      *(f'.include "{path}"' for path in UPPER_LEVELS)])
 
 
 def write_once(path, text):
@@ -253,19 +254,20 @@ def loop_deck(folder, header, netlist, vdd, ratio, library, band, code, edges, o
 
 
 def ring_side(title, header, netlist, vdd, band, fine, op_values, includes=()):
-    """Deck lines of the core's ring side at static codes: bandgap, network, follower, ring and the five level
-    shifters, the ring enabled at loopdeck.ENABLE_AT. op_values are the network's operating point at these codes.
+    """Deck lines of the core's ring side at static codes: bandgap, network, follower, ring and the ten level
+    shifters, each phase loaded as the divider's input, the ring enabled at loopdeck.ENABLE_AT. op_values are
+    the network's operating point at these codes.
     """
     levels = control_levels(band, fine)
     dac_inputs = [*HI, *LO, *FINE, "dither_b", "bypass"]
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', *(f'.include "{name}"' for name in includes),
-             f'.include "{ROOT / "spice/ring_core.spice"}"', f'.include "{ROOT / "spice/pll_core.spice"}"',
+             *(f'.include "{path}"' for path in UPPER_LEVELS),
              ".option method=trap", VREF_NODESET, f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
     lines += [f"v{name} {name} 0 {vdd * levels[name]}" for name in dac_inputs]
     lines.append("xvc_dac vdd 0 vref vi " + " ".join(dac_inputs) + " vc_dac")
     lines.append("xfollower vdd vi vc 0 follower")
     lines.append(enable_source("venable", "enable", vdd))
-    lines.append("xring vc enable vdd 0 node0 node1 node2 node3 node4 vmid ring_core")
-    lines += [f"xphase_ls{k} node{k} vmid out{k} out_b{k} vc vdd 0 phase_ls" for k in range(5)]
+    lines.append("xphases vc enable vdd 0 " + " ".join(f"out{k}" for k in range(10)) + " ring_phases")
+    lines += [f"xload{k} out{k} vdd 0 tspc_clock_load" for k in range(10)]
     lines += initial_conditions(op_values, prefix="xvc_dac.", bandgap="xbandgap.", vref="vref")
     return lines

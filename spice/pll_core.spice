@@ -53,13 +53,8 @@ xvc_dac vdd vss vref vi coarse_hi_b0 coarse_hi_b1 coarse_hi_b2 coarse_lo_b0 coar
 xfollower vdd vi vc vss follower
 xprop vdd vc bb bb_b gear0 gear1 vss prop
 
-* ring and phases: node k rises at k/10 of a period for even k, falls there for odd k
-xring vc ring_enable vdd vss node0 node1 node2 node3 node4 vmid ring_core
-xphase_ls0 node0 vmid phase0 phase5 vc vdd vss phase_ls
-xphase_ls1 node1 vmid phase6 phase1 vc vdd vss phase_ls
-xphase_ls2 node2 vmid phase2 phase7 vc vdd vss phase_ls
-xphase_ls3 node3 vmid phase8 phase3 vc vdd vss phase_ls
-xphase_ls4 node4 vmid phase4 phase9 vc vdd vss phase_ls
+* ring and phases
+xphases vc ring_enable vdd vss phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 ring_phases
 
 * divider on phase0, dummies on the other phases
 xdiv_tspc phase0 div_rst_b tspc_q tspc_qb vdd vss div_tspc

@@ -158,3 +158,18 @@ def test_supply_move_in_fine_units_in_either_place(band):
     move, where = osc.supply_move(table, [low, high])
     assert where == band
     assert move == pytest.approx(2.5)
+
+
+def test_thick_oxide_devices_are_left_out_of_the_stress():
+    cells = spicefiles.subcircuits("""
+.subckt top a vss
+xring a vss ring
+.ends top
+.subckt ring in vss
+xm1 out in vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1
+xm2 out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1
+xm3 out in vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1
+.ends ring
+""")
+    found = spicefiles.mosfets_under(cells, "top", "xcore", ["n1", "0"], {"ring"})
+    assert [name for name, _ in found] == ["xcore.xring.xm1"]

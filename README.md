@@ -2,8 +2,9 @@
 
 elevatedswing-pll is the fabric clock IP of a network-on-chip switch on SKY130. It is a bang-bang digital PLL
 that multiplies a 50 MHz reference by 4, 6 or 8 and gives ten phases of its output for mesochronous link
-retiming. The oscillator is a five-stage bootstrapped ring whose supply vc follows, through a source follower,
-a control voltage set by a 9-bit segmented network of PMOS current units. A sense-amplifier phase detector
+retiming. The oscillator is a pseudo-differential ring of two five-stage bootstrapped chains held in antiphase
+by weak couplers, and each phase is taken at a crossing of a node and its complement. The ring's supply vc
+follows, through a source follower, a control voltage set by a 9-bit segmented network of PMOS current units. A sense-amplifier phase detector
 drives small proportional current units straight into vc, and a proportional-integral filter in
 SystemVerilog, with middle and tracking gears, sets the network's codes. A first-order modulator dithers the
 fine unit.
@@ -20,7 +21,9 @@ fine unit.
                                    └─► prop (gear-enabled unit pairs) ──────┐
  vc_dac: coarse units ─► vi ◄─ R_F ◄─ fine + dither units, C_F held        │
                   vi ─► follower ─► vc ◄──────────────────────────────────┘
- phase[9:0] ◄── phase_ls x5 ◄── ring_core (5 bootstrapped delay cells)
+ ring_enable ─► enable_ls ─► enable at vc level ─┐
+                                                 ▼
+ phase[9:0] ◄── phase_ls x10 (crossing of node_k, node_b_k) ◄── ring_core (2 chains x 5 delay_cell, couplers)
 ```
 
 ## State of the design

@@ -10,7 +10,7 @@ RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_band_count.sv rtl/pll_fine_p
 COSIM := build/cosim/pll_logic_cosim.so
 MODEL_COSIM := build/cosim/pll_model_cosim.so
 
-.PHONY: all netlist cosim design crossings test typ corners behavioural model logic budget step layout datasheet clean
+.PHONY: all netlist cosim design crossings phase_ls_mismatch test typ corners behavioural model logic budget step layout datasheet clean
 
 all: netlist cosim
 
@@ -48,6 +48,24 @@ build/crossings/%.log: design $(addprefix build/header/,$(addsuffix .spice,$(CRO
 	sed 's#build/header/tt_027C_1v80.spice#build/header/$(subst .,,$(suffix $*)).spice#' \
 		benches/$(basename $*).sp > build/crossings/$*.sp
 	ngspice -b build/crossings/$*.sp > $@.part 2>&1 && mv $@.part $@
+
+# make phase_ls_mismatch: benches/phase_ls_mismatch.sp once for each of 32 seeds at the typical corner, each
+# on a copy of the header with mismatch on; the summary reads the rising delay of every sample
+PHASE_LS_SEEDS := $(shell seq 1 32)
+PHASE_LS_LOGS := $(foreach n,$(PHASE_LS_SEEDS),build/mismatch/phase_ls.$(n).log)
+phase_ls_mismatch: $(PHASE_LS_LOGS)
+	grep -H '^sample_delay_ps' $(PHASE_LS_LOGS) | sed 's#^build/mismatch/phase_ls\.\([0-9]*\)\.log:sample_delay_ps = #\1 #' | \
+		awk '{ seed[NR] = $$1; rise[NR] = $$2; sum += $$2 } END { mean = sum / NR; \
+		for (k = 1; k <= NR; k++) { var += (rise[k] - mean) ^ 2; if ((rise[k] - mean) ^ 2 > worst ^ 2) { worst = rise[k] - mean; at = seed[k] } } \
+		printf "samples %d, mean %.2f ps, sigma %.2f ps, worst %+.2f ps (seed %d)\n", NR, mean, sqrt(var / (NR - 1)), worst, at }'
+
+build/mismatch/phase_ls.%.log: benches/phase_ls_mismatch.sp build/header/tt_027C_1v80.spice build/netlist/phase_ls.sub.spice
+	mkdir -p build/mismatch
+	sed 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/; s/seed=1 /seed=$* /' build/header/tt_027C_1v80.spice \
+		> build/mismatch/tt_027C_1v80.$*.spice
+	sed 's#build/header/tt_027C_1v80.spice#build/mismatch/tt_027C_1v80.$*.spice#' benches/phase_ls_mismatch.sp \
+		> build/mismatch/phase_ls.$*.sp
+	ngspice -b build/mismatch/phase_ls.$*.sp > $@.part 2>&1 && mv $@.part $@
 
 # vlnggen names its library after the first .v source, and the sources here are .sv.
 # --x-initial-edge gives the edge that a reset already low at time zero needs.

@@ -22,12 +22,12 @@ C {lab_pin.sym} 320 -370 0 0 {name=l5 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 280 -400 2 0 {name=l6 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 320 -400 0 0 {name=l7 sig_type=std_logic lab=vdd}
 T {bias diode, long for a steady mirror} 360 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M2 L=0.25 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M2 L=0.25 W=11 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -430 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -370 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 -400 2 0 {name=l10 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1020 -400 0 0 {name=l11 sig_type=std_logic lab=vdd}
-T {tail of about 110 uA} 1060 -410 0 0 0.2 0.2 {}
+T {tail of about 120 uA} 1060 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 -430 0 0 {name=l12 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1720 -370 0 0 {name=l13 sig_type=std_logic lab=left}
@@ -64,7 +64,7 @@ C {lab_pin.sym} -380 30 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -420 0 2 0 {name=l34 sig_type=std_logic lab=left}
 C {lab_pin.sym} -380 0 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {matches m7} -340 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M9 L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M9 L=0.3 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -30 0 0 {name=l36 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 320 30 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 0 2 0 {name=l38 sig_type=std_logic lab=left}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1720 30 0 0 {name=l45 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1680 0 2 0 {name=l46 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1720 0 0 0 {name=l47 sig_type=std_logic lab=rail}
 T {mirror diode on the local rail} 1760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 200 0 0 {name=M12 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 200 0 0 {name=M12 L=0.35 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 170 0 0 {name=l48 sig_type=std_logic lab=rail}
 C {lab_pin.sym} -380 230 0 0 {name=l49 sig_type=std_logic lab=compare}
 C {lab_pin.sym} -420 200 2 0 {name=l50 sig_type=std_logic lab=mirror}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 320 230 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 200 2 0 {name=l54 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 320 200 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {small, compare carries little capacitance} 360 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=M14 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 170 0 0 {name=l56 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 1020 230 0 0 {name=l57 sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} 980 200 2 0 {name=l58 sig_type=std_logic lab=compare}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1720 230 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 200 2 0 {name=l62 sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} 1720 200 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {pulls the thick gate down on the rising output} 1760 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 400 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} -400 400 0 0 {name=M16 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 370 0 0 {name=l64 sig_type=std_logic lab=rail}
 C {lab_pin.sym} -380 430 0 0 {name=l65 sig_type=std_logic lab=drive}
 C {lab_pin.sym} -420 400 2 0 {name=l66 sig_type=std_logic lab=drive_b}
@@ -124,12 +124,12 @@ C {lab_pin.sym} 1020 430 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 400 2 0 {name=l74 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1020 400 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {thick oxide, the falling output is not timed} 1060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 400 0 0 {name=R2 L=2.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 400 0 0 {name=R2 L=1.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 370 0 0 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 430 0 0 {name=l77 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 1680 400 2 0 {name=l78 sig_type=std_logic lab=vss}
 T {feeds the rail about 0.2 to 0.4 V below vdd} 1760 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 600 0 0 {name=R3 L=6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 600 0 0 {name=R3 L=10 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -400 570 0 0 {name=l79 sig_type=std_logic lab=rail}
 C {lab_pin.sym} -400 630 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -420 600 2 0 {name=l81 sig_type=std_logic lab=vss}

@@ -33,6 +33,7 @@ cwire_n node_n vss 5f
 * cases, each cell on its own supply source
 * band0: band 0, vc 0.5 V at 180 MHz; top: top band, vc 0.9 V at 500 MHz; typical: vc 0.75 V at 400 MHz
 * fast_rise and slow_rise: 400 MHz with 100 and 150 ps edges, in_p rising on the first and in_n on the second
+* every case starts from the dc point with in_p low, except high_band0 and high_top, which start with in_p high
 vvc_band0 vc_band0 0 0.5
 vvc_top vc_top 0 0.9
 vvc_typical vc_typical 0 0.75
@@ -41,6 +42,8 @@ xin_top p_top n_top 0 ring_pair vcval=0.9 period=2n rise=100p fall=100p
 xin_typical p_typical n_typical 0 ring_pair vcval=0.75 period=2.5n rise=125p fall=125p
 xin_fast_rise p_fast_rise n_fast_rise 0 ring_pair vcval=0.75 period=2.5n rise=100p fall=150p
 xin_slow_rise p_slow_rise n_slow_rise 0 ring_pair vcval=0.75 period=2.5n rise=150p fall=100p
+xin_high_band0 n_high_band0 p_high_band0 0 ring_pair vcval=0.5 period=5.556n rise=300p fall=300p
+xin_high_top n_high_top p_high_top 0 ring_pair vcval=0.9 period=2n rise=100p fall=100p
 xin_bare p_bare n_bare 0 ring_pair vcval=0.75 period=2.5n rise=125p fall=125p
 
 vdd_band0 vdd_band0 0 {vdd}
@@ -48,12 +51,16 @@ vdd_top vdd_top 0 {vdd}
 vdd_typical vdd_typical 0 {vdd}
 vdd_fast_rise vdd_fast_rise 0 {vdd}
 vdd_slow_rise vdd_slow_rise 0 {vdd}
+vdd_high_band0 vdd_high_band0 0 {vdd}
+vdd_high_top vdd_high_top 0 {vdd}
 
 xband0 p_band0 n_band0 out_band0 vc_band0 vdd_band0 0 phase_ls
 xtop p_top n_top out_top vc_top vdd_top 0 phase_ls
 xtypical p_typical n_typical out_typical vc_typical vdd_typical 0 phase_ls
 xfast_rise p_fast_rise n_fast_rise out_fast_rise vc_typical vdd_fast_rise 0 phase_ls
 xslow_rise p_slow_rise n_slow_rise out_slow_rise vc_typical vdd_slow_rise 0 phase_ls
+xhigh_band0 p_high_band0 n_high_band0 out_high_band0 vc_band0 vdd_high_band0 0 phase_ls
+xhigh_top p_high_top n_high_top out_high_top vc_top vdd_high_top 0 phase_ls
 
 * loads: the divider's clock input and 20 fF of wire
 xload_band0 out_band0 vdd_band0 0 clock_load
@@ -61,20 +68,24 @@ xload_top out_top vdd_top 0 clock_load
 xload_typical out_typical vdd_typical 0 clock_load
 xload_fast_rise out_fast_rise vdd_fast_rise 0 clock_load
 xload_slow_rise out_slow_rise vdd_slow_rise 0 clock_load
+xload_high_band0 out_high_band0 vdd_high_band0 0 clock_load
+xload_high_top out_high_top vdd_high_top 0 clock_load
 cwire_band0 out_band0 0 20f
 cwire_top out_top 0 20f
 cwire_typical out_typical 0 20f
 cwire_fast_rise out_fast_rise 0 20f
 cwire_slow_rise out_slow_rise 0 20f
+cwire_high_band0 out_high_band0 0 20f
+cwire_high_top out_high_top 0 20f
 
 .control
 set num_threads=1
-tran 1p 24n 0 2p
+tran 1p 27n 0 2p
 
 * a failed meas keeps its old value, so every time starts at -1 and a failure shows as a wild figure
 let half = v(vdd_typical)[0] / 2
-set cases = ( band0 top typical fast_rise slow_rise )
-set periods = ( 5.556e-9 2e-9 2.5e-9 2.5e-9 2.5e-9 )
+set cases = ( band0 top typical fast_rise slow_rise high_band0 high_top )
+set periods = ( 5.556e-9 2e-9 2.5e-9 2.5e-9 2.5e-9 5.556e-9 2e-9 )
 
 * delays, averaged over the cycles after the first two
 * rise: input crossing with in_p rising to out rising through vdd/2; fall: the opposite crossing to out falling

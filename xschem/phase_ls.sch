@@ -88,7 +88,7 @@ C {lab_pin.sym} -380 230 0 0 {name=l49 sig_type=std_logic lab=compare}
 C {lab_pin.sym} -420 200 2 0 {name=l50 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} -380 200 0 0 {name=l51 sig_type=std_logic lab=rail}
 T {pull-up of compare, restores it within the half period} -340 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M13 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M13 L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 170 0 0 {name=l52 sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} 320 230 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 200 2 0 {name=l54 sig_type=std_logic lab=compare}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1720 230 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 200 2 0 {name=l62 sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} 1720 200 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {pulls the thick gate down on the rising output} 1760 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 400 0 0 {name=M16 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} -400 400 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 370 0 0 {name=l64 sig_type=std_logic lab=rail}
 C {lab_pin.sym} -380 430 0 0 {name=l65 sig_type=std_logic lab=drive}
 C {lab_pin.sym} -420 400 2 0 {name=l66 sig_type=std_logic lab=drive_b}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 320 430 0 0 {name=l69 sig_type=std_logic lab=out}
 C {lab_pin.sym} 280 400 2 0 {name=l70 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 320 400 0 0 {name=l71 sig_type=std_logic lab=vdd}
 T {thick oxide, off at the rail's level, drives the divider's clock and 20 fF} 360 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 400 0 0 {name=M18 L=0.5 W=3 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 400 0 0 {name=M18 L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 370 0 0 {name=l72 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1020 430 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 400 2 0 {name=l74 sig_type=std_logic lab=drive}

@@ -15,7 +15,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 -400 0 0 {name=R1 L=12 model=res_xhi
 C {lab_pin.sym} -400 -430 0 0 {name=l1 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -400 -370 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -420 -400 2 0 {name=l3 sig_type=std_logic lab=vss}
-T {about 10 uA of bias into m1} -340 -410 0 0 0.2 0.2 {}
+T {about 7 uA of bias into m1} -340 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M1 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -430 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -370 0 0 {name=l5 sig_type=std_logic lab=bias}
@@ -27,13 +27,13 @@ C {lab_pin.sym} 1020 -430 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -370 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 -400 2 0 {name=l10 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1020 -400 0 0 {name=l11 sig_type=std_logic lab=vdd}
-T {tail of about 120 uA} 1060 -410 0 0 0.2 0.2 {}
+T {tail of about 135 uA at the crossing} 1060 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 -430 0 0 {name=l12 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1720 -370 0 0 {name=l13 sig_type=std_logic lab=left}
 C {lab_pin.sym} 1680 -400 2 0 {name=l14 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 1720 -400 0 0 {name=l15 sig_type=std_logic lab=tail}
-T {input, well on the tail so no pair sees the boosted swing against vdd} 1760 -410 0 0 0.2 0.2 {}
+T {input, well on the tail so the boosted gate never faces vdd} 1760 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 -230 0 0 {name=l16 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -380 -170 0 0 {name=l17 sig_type=std_logic lab=right}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l36 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 320 30 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 0 2 0 {name=l38 sig_type=std_logic lab=left}
 C {lab_pin.sym} 320 0 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {1:1 copy of the left side for the pull-up} 360 -10 0 0 0.2 0.2 {}
+T {half-size copy of the left side, about 60 uA in the mirror branch} 360 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M10 L=0.3 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -30 0 0 {name=l40 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 1020 30 0 0 {name=l41 sig_type=std_logic lab=vss}
@@ -87,13 +87,13 @@ C {lab_pin.sym} -380 170 0 0 {name=l48 sig_type=std_logic lab=rail}
 C {lab_pin.sym} -380 230 0 0 {name=l49 sig_type=std_logic lab=compare}
 C {lab_pin.sym} -420 200 2 0 {name=l50 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} -380 200 0 0 {name=l51 sig_type=std_logic lab=rail}
-T {pull-up of compare, restores it within the half period} -340 190 0 0 0.2 0.2 {}
+T {2.5 times m11, restores compare within the half period at 500 MHz} -340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M13 L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 170 0 0 {name=l52 sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} 320 230 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 200 2 0 {name=l54 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 320 200 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {small, compare carries little capacitance} 360 190 0 0 0.2 0.2 {}
+T {small, so compare carries little capacitance} 360 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=M14 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 170 0 0 {name=l56 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 1020 230 0 0 {name=l57 sig_type=std_logic lab=drive_b}
@@ -105,13 +105,13 @@ C {lab_pin.sym} 1720 170 0 0 {name=l60 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1720 230 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 200 2 0 {name=l62 sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} 1720 200 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {pulls the thick gate down on the rising output} 1760 190 0 0 0.2 0.2 {}
+T {pulls the thick gate down for the rising output} 1760 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 400 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 370 0 0 {name=l64 sig_type=std_logic lab=rail}
 C {lab_pin.sym} -380 430 0 0 {name=l65 sig_type=std_logic lab=drive}
 C {lab_pin.sym} -420 400 2 0 {name=l66 sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} -380 400 0 0 {name=l67 sig_type=std_logic lab=rail}
-T {well on the rail} -340 390 0 0 0.2 0.2 {}
+T {well on the rail, small so that drive rises slowly and out overshoots less} -340 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 400 0 0 {name=M17 L=0.5 W=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 370 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 430 0 0 {name=l69 sig_type=std_logic lab=out}
@@ -123,17 +123,17 @@ C {lab_pin.sym} 1020 370 0 0 {name=l72 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1020 430 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 400 2 0 {name=l74 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1020 400 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {thick oxide, the falling output is not timed} 1060 390 0 0 0.2 0.2 {}
+T {thick oxide, the falling output is not timed but must finish within the half period} 1060 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1700 400 0 0 {name=R2 L=1.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 370 0 0 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 430 0 0 {name=l77 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 1680 400 2 0 {name=l78 sig_type=std_logic lab=vss}
-T {feeds the rail about 0.2 to 0.4 V below vdd} 1760 390 0 0 0.2 0.2 {}
+T {feeds the rail, 0.1 to 0.3 V below vdd while running} 1760 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 600 0 0 {name=R3 L=10 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -400 570 0 0 {name=l79 sig_type=std_logic lab=rail}
 C {lab_pin.sym} -400 630 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -420 600 2 0 {name=l81 sig_type=std_logic lab=vss}
-T {bleed, holds the rail 0.1 V down when the cell is idle} -340 590 0 0 0.2 0.2 {}
+T {bleed, keeps the idle rail at least 60 mV below vdd} -340 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M19 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 570 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 630 0 0 {name=l83 sig_type=std_logic lab=vss}

@@ -278,6 +278,70 @@ example a small regulator from vref at about 1.6 V, would meet the limit at ever
 supply noise out of the phases, but it is a new block and an architecture change, which is reviewed before
 it is built.
 
+Crossing phase level shifter
+----------------------------
+
+The present cell (doc/phase_ls.rst) compares in_p with in_n in a PMOS pair, converts the decision to one
+compare node through current copies, and drives a thick-oxide output inverter from two inverters on a
+resistor-fed local rail. Unless a bench is named, the figures below come from design runs that are not kept,
+of the cell alone at the typical corner, vc 0.75 V and 400 MHz, with pulse inputs through 1 kohm and 10 fF
+(schematic). The mismatch figures of those runs use 16 cells in one deck, so they are rough.
+
+Failures met on the way:
+
+* A compare node on vdd, kept below the rails by a PMOS cascode and a clamp of two stacked NMOS diodes, with
+  the thick-oxide output inverter on it: rising delay 312 ps, falling 950 ps, and 19 ps of delay spread over
+  16 samples. The standard PMOS input pair needs about 1 V of gate drive, so its tail sits at 1.13 to 1.4 V,
+  and the diodes and copies below it were too slow.
+* A local rail from an nfet_01v8_lvt follower sat at 1.12 to 1.2 V. Inverters on it took 90 to 150 ps each,
+  and the rising delay grew to 355 to 460 ps. The follower was replaced by a resistor with a bleed, which
+  holds the rail 0.1 to 0.3 V below vdd.
+* Thick-oxide cascodes, gates at the rails, on a compare node that drove the output inverter directly: 313 to
+  590 ps, or an output that did not reach ground. The compare node carried the thick gate, and the PMOS mirror released only through its own diode.
+  A cross-coupled half on the pair's diodes made the released side fall to ground within 150 ps, and it is
+  kept in the present cell.
+* A folded cascode (current source on the pair's drain, NMOS cascode, PMOS load from the rail) in place of
+  the copies: its three currents had to balance at half the tail current, the compare node slewed at about
+  5 mV/ps, and no balance was found within the runs.
+* Diodes of 1 / 0.3 um with a tail of 12 um read 2.02 V on m3 (in_p to tail) at ff_n40C_1v89
+  (benches/phase_ls_design.sp, changed copy). A narrow diode lets its side rise to about 1.5 V at full
+  current, and the tail follows it while the gate sits at -0.5 V. Diodes of 2 / 0.3 um bring the worst pair
+  to 1.84 V.
+* Those diodes with the 12 um tail drew 303 uA a cell (5.46 mW for ten at the typical corner). The tail is
+  11 um.
+* The first committed sizing (benches/phase_ls_design.sp at ss_100C_1v71) gave a falling delay of 1138 ps at
+  the top band, past the 1000 ps half period at 500 MHz. A 2.5:1 mirror, a first inverter of 1.2 um and an
+  output NMOS of 4 um bring it to 923 ps.
+* The output's overshoot above vdd was 237 mV at ff_n40C_1v89 with a 6 um pull-up in the second inverter.
+  A 2 um pull-up slows the output's gate at the untimed edge. With it, a first inverter of 1.2 um and an
+  output NMOS of 4 um the overshoot falls to 172 mV and the rising delay by 11 ps. The undershoot below ground on the timed edge, 240 mV, is open, and it
+  reaches the divider's thin-oxide clock input.
+
+The stress of the present cell stays within 1.89 V at every corner and crossing of benches/phase_ls_design.sp
+(worst 1.883 V at ff_n40C_1v89, ff_n40C_1v89_rchigh and ss_100C_1v71_rclow), so no attempt at stress is
+recorded for it.
+
+Attempts at the delay spread of 1.6 ps (make phase_ls_mismatch, 32 seeds, typical corner, schematic):
+
+1. The first committed sizing (tail 10 um, second inverter 3 / 4 um, rail resistor 2.2 um): 7.45 ps at a
+   mean delay of 438.8 ps, worst sample +15.9 ps.
+2. The present sizing: 6.71 ps at 381.9 ps, worst sample +14.46 ps (seed 6).
+3. The present sizing with a larger bias diode (m1 2 / 1 um), a tail of 22 / 0.5 um and a mirror copy of
+   2 / 0.6 um (changed netlist, not kept): 5.95 ps at 422.5 ps, worst sample +13.1 ps. It was run only at
+   the typical corner, so it is not taken yet.
+
+Each of these misses by a factor of four or more. Switching mismatch on one device group at a time (16
+samples each, the present sizing before the last output-stage change) gives 5.7 ps for the copies m9 and m10,
+5.0 ps for the bias, tail and pair, 4.3 ps for the mirror, 3.4 ps for the load diodes, 1.8 ps for the rail
+inverters and 0.6 ps for the thick-oxide output. The stages take 90 ps from the input crossing to the
+crossing of the two load nodes, 75 ps to the compare node, 53 and 36 ps through the inverters and 126 ps
+through the output. Every stage up to the compare node runs on the tail current or its copies into 10 to
+30 fF, so a current error of 2 to 4% in small devices moves a 250 ps part of the delay by 5 to 10 ps. A
+spread of 1.6 ps needs that part cut to about 60 ps or its current errors to below 1%. Either needs more
+current than the 5.2 mW budget for ten cells gives, or a rail close enough to vdd that the comparator's
+conversion can run on full-speed thin-oxide stages (for example a regulated rail from vref, which is a new
+block).
+
 Loop logic
 ----------
 

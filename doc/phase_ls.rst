@@ -1,19 +1,27 @@
 Phase level shifter
 ===================
 
-phase_ls turns one ring node into a pair of complementary 1.8 V clocks. A PMOS differential pair compares the
-ring node (in) with vmid, half of vc, and steers its tail current into two NMOS diodes. Each diode current is
-copied twice. The true node is pulled down by a copy of the in side and pulled up, through a PMOS mirror, by a
-copy of the vmid side. The complement node is the mirror image, so both outputs come from one decision through
-paths of equal stage count and edge sense, and no complement tap loads the ring. Two inverters bring each node
-to its output. The phases are taken on rising edges only, so a rising ring node gives its phase at out and a
-falling ring node gives its phase at out_b.
+phase_ls turns the crossing of two complementary ring nodes into one 1.8 V clock edge. Ten identical cells
+give the ten phases: phase 2k takes in_p from node_k and in_n from node_b_k, and phase 2k+1 takes the same
+pair swapped, so every phase is the rising output of the same circuit at a crossing of the two chains.
 
-The input pair is standard-threshold PMOS with its well on the tail. The tail follows the ring node down to
-about 1.07 V while the node sits at -0.73 vc, which keeps the gate within 1.67 V of every other terminal. The
-diodes, the copies and the PMOS mirrors are low-threshold devices, because the standard PMOS needs about
-1.1 V of gate drive at these currents and leaves the mirror nodes too slow. A small bleed current from the
-bias keeps each diode near threshold while its side is off. The vc port is not used inside the cell.
+A PMOS pair (m3, m4) compares in_p with in_n. Its loads are NMOS diodes (m5, m6) with a cross-coupled pair
+(m7, m8) of half their width, which raises the differential gain to about two without hysteresis. When in_p
+crosses above in_n, the tail current moves to the right side, and its 4:1 copy (m10) pulls the compare node
+down. The left side's half-size copy (m9) drives a low-threshold mirror (m11, m12) that pulls compare up at
+the opposite crossing. Two inverters (m13 to m16) restore the edge and drive the gate of the output inverter
+(m17, m18), which is a pair of thick-oxide devices on vdd. The cell therefore decides on the difference of
+the two nodes, with gain, before any conversion to a single-ended logic level.
+
+Every thin-oxide device must keep each terminal pair, bulk included, within 1.89 V with vdd at 1.89 V. The
+inputs swing from -0.55 vc to 1.55 vc, so the pair's n-well is tied to its tail, and no device with an input on its
+gate has a terminal that reaches vdd. Any node that swings between both rails also overshoots them through gate-drain
+capacitance. For this reason the compare node and the two inverters run on a local rail (rail), fed from vdd
+through a resistor (r2) with a bleed (r3) and about 0.5 pF of MOS decoupling (m19). The rail sits 0.1 to
+0.3 V below vdd while the cell runs and at least 60 mV below it when idle, which leaves room for the
+inverters' overshoot. The output inverter is the only stage that switches between vdd and ground, and its
+devices are thick-oxide, which the 1.8 V limit does not bind. Its PMOS stays off with its gate at the rail
+level, because its threshold is about 1 V. The vc port is not used inside the cell.
 
 Ports
 -----
@@ -25,18 +33,15 @@ Ports
    * - Port
      - Dir
      - Function
-   * - in
+   * - in_p
      - in
-     - ring node, swinging from about -0.73 vc to 1.73 vc
-   * - vmid
+     - ring node, from about -0.55 vc to 1.55 vc
+   * - in_n
      - in
-     - vc / 2 from the decoupled divider in ring_core
+     - complementary ring node
    * - out
      - out
-     - rises when in rises through vmid
-   * - out_b
-     - out
-     - rises when in falls through vmid
+     - rises when in_p crosses above in_n, falls at the opposite crossing; 0 to vdd
    * - vc
      - in
      - not connected inside the cell
@@ -49,160 +54,192 @@ Sizes
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 24 60
+   :widths: 16 26 58
 
    * - Devices
      - Size (W / L, um)
      - Reason
-   * - R1, M1
+   * - r1, m1
      - res_xhigh_po_0p35 12 um, pfet 1 / 0.5
-     - about 10 uA of bias from the supply
-   * - M2
-     - pfet 6 / 0.25
-     - tail of about 120 uA, short so that its drain adds little to the tail node, which must follow the node's
-       7 mV/ps rise
-   * - M3, M4
-     - pfet 2 / 0.15
-     - input pair, 10.7 mV of threshold spread each by the kit's matching constant, against its load on the ring
-   * - M5, M6
-     - nfet_01v8_lvt 1.5 / 0.15
-     - diodes low enough to leave the tail source its headroom at 1.71 V
-   * - M7, M8
-     - pfet 1 / 0.5
-     - bleed of about 10 uA into each diode
-   * - M9, M10, M13, M14
-     - nfet_01v8_lvt 1.5 / 0.15
-     - copies 1:1 with the diodes
-   * - M11, M12, M15, M16
-     - pfet_01v8_lvt 4 / 0.35
-     - two-hop pull-ups, 0.35 um being the kit's shortest low-threshold PMOS
-   * - M17 to M24
-     - pfet 2 and 2.5, nfet 0.5 and 1, all 0.15
-     - first inverter p/n 4:1 for the slow mirror edges, second drives the divider clock input and 10 fF of wire
+     - about 7 uA of bias
+   * - m2
+     - pfet 11 / 0.25
+     - tail of about 135 uA at the crossing (typical corner), set by the ten-cell power budget
+   * - m3, m4
+     - pfet 3 / 0.15
+     - input pair, 3.2 to 3.6 fF of input capacitance against the ring's 6 fF a node
+   * - m5, m6
+     - nfet 2 / 0.3
+     - load diodes, wide enough to hold each side below 1.12 V at full current, which keeps the input
+       devices within the limit at the top band
+   * - m7, m8
+     - nfet 1 / 0.3
+     - cross-coupled half of the load, gain of about two without hysteresis
+   * - m9, m10
+     - nfet 1 / 0.3, nfet 2 / 0.3 x 4
+     - copies: half size for the mirror branch, four times for the pull-down of compare, so that the pull-down
+       wins early on the timed edge
+   * - m11, m12
+     - pfet_01v8_lvt 2 / 0.35, 5 / 0.35
+     - mirror on the rail, 2.5:1, so compare rises within the half period at 500 MHz
+   * - m13, m14
+     - nfet 1.2 / 0.15, pfet 3 / 0.15
+     - first inverter on the rail
+   * - m15, m16
+     - nfet 3 / 0.15, pfet 2 / 0.15
+     - second inverter on the rail; the small pull-up slows the output's gate at the untimed edge, which lowers
+       the output's overshoot above vdd
+   * - m17, m18
+     - pfet_g5v0d10v5 12 / 0.5, nfet_g5v0d10v5 4 / 0.5
+     - thick-oxide output inverter for the divider's clock input and 20 fF of wire
+   * - r2, r3, m19
+     - res_high_po_0p35 1.4 um, res_xhigh_po_0p35 10 um, nfet 8 / 8
+     - local rail, its bleed and its decoupling
 
 Results
 -------
 
-The figures come from benches/phase_ls_design.sp on the schematic with estimated wire loads, one run at each
-corner. Five cells sit on ring_core (five delay cells with enable, and its own vmid divider of res_xhigh_po with
-1.25 pF of cap_mim_m3_1), with vc held at 0.72 V by an ideal source and every output loaded by the divider's
-clock input. At a fixed vc the ring runs at 404, 360 and 439 MHz, not at 400 MHz. Delays are from the node's
-vmid crossing to the output's mid-supply crossing, averaged over the five cells. The rise-to-rise difference is
-the out_b delay on a falling node less the out delay on a rising node, which is the cell's share of the even
-and odd steps. The mismatch figures come from eight cells with mismatch on a trapezoid of the node's swing and
-edges (270 ps up, 180 ps down) at 400 MHz, with the header's fixed seed.
+The figures come from benches/phase_ls_design.sp on the schematic. Each case is one cell with its own supply,
+its inputs from raised-cosine PWL sources through 1 kohm, each input node also carrying the ring bench's
+stand-in gate (nfet_01v8, 1 / 0.5 um) and 5 fF of wire, and its output loaded by the divider's clock input
+(the devices of tspc_clock_load) and 20 fF. The cases are band 0 (vc 0.5 V, 180 MHz, 300 ps edges), the top
+band (vc 0.9 V, 500 MHz, 100 ps edges) and 400 MHz at vc 0.75 V (125 ps edges). Delays run from the crossing
+of in_p and in_n to out at vdd/2 and are averaged over the cycles after the first two. The edge split is the
+rising delay with in_p rising in 150 ps and in_n falling in 100 ps, less the delay with the two edge times
+exchanged, at 400 MHz. The stress is the largest voltage between any two terminals of m1 to m16 and m19 over
+the whole run of every case, which includes the first edges after the dc point; two of the cases start with
+in_p high and the others with in_p low.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 40 20 20 20
 
    * - Figure
      - tt_027C_1v80
      - ss_100C_1v71
      - ff_n40C_1v89
-   * - in rising to out rising (ps)
-     - 269.9
-     - 343.8
-     - 197.9
-   * - in rising to out_b falling (ps)
-     - 273.1
-     - 331.8
-     - 224.4
-   * - in falling to out falling (ps)
-     - 234.4
-     - 301.1
-     - 183.8
-   * - in falling to out_b rising (ps)
-     - 258.9
-     - 351.9
-     - 187.5
-   * - true against complement, rising node / falling node (ps)
-     - -3.3 / 24.6
-     - 12.0 / 50.8
-     - -26.5 / 3.6
-   * - rise-to-rise difference (ps)
-     - -10.9
-     - 8.1
-     - -10.4
-   * - even step error of the ten phases (ps)
-     - -42.3
-     - -18.7
-     - -45.6
-   * - even step error of the ring nodes alone (ps)
-     - -31.3
-     - -26.7
-     - -35.2
-   * - supply current a cell with its loads (uA)
-     - 288.1
-     - 242.3
-     - 377.0
-   * - input capacitance, charge of one edge over the swing (fF)
-     - 1.6
-     - 1.7
-     - 1.5
-   * - stress of m1 to m8, bulk included (V)
-     - 1.653
-     - 1.665
-     - 1.637
-   * - stress of every device (V)
-     - 1.857
-     - 1.764
-     - 1.945
-   * - mismatch, standard deviation of the two rising delays (ps)
-     - 36.3 / 9.6
-     - 44.6 / 12.0
-     - 27.7 / 8.3
-   * - vmid ripple (mV)
-     - 0.72
-     - 0.52
-     - 0.97
+   * - rising delay, band 0 / top band / 400 MHz (ps)
+     - 391.1 / 379.4 / 381.0
+     - 468.3 / 457.0 / 460.6
+     - 318.7 / 306.3 / 308.3
+   * - falling delay, band 0 / top band / 400 MHz (ps)
+     - 702.9 / 715.9 / 707.5
+     - 892.3 / 922.8 / 908.5
+     - 556.4 / 557.3 / 552.9
+   * - edge split at 400 MHz (ps)
+     - -3.06
+     - -2.37
+     - -3.42
+   * - supply current with the load, band 0 / top band / 400 MHz (uA)
+     - 238.6 / 288.6 / 271.9
+     - 211.5 / 260.0 / 244.5
+     - 273.8 / 324.9 / 307.5
+   * - ten cells at 400 MHz (mW)
+     - 4.89
+     - 4.18
+     - 5.81
+   * - input capacitance of in_p (fF)
+     - 3.28
+     - 3.38
+     - 3.19
+   * - worst terminal pair of the thin-oxide devices (V)
+     - 1.806 (m4, in_n to tail)
+     - 1.811 (m4, in_n to tail)
+     - 1.883 (m12, compare to mirror)
+   * - out above vdd / below ground (mV)
+     - 175 / -224
+     - 168 / -204
+     - 172 / -240
+   * - rail while running (V)
+     - 1.52 to 1.72
+     - 1.42 to 1.62
+     - 1.61 to 1.81
 
-Against the plan's spacing budget at 400 MHz the cell misses both shares. Its rise-to-rise difference of
--10.9, 8.1 and -10.4 ps exceeds the 5 ps of systematic error on its own, before the ring's own even and odd
-error of about 30 ps. The mismatch samples have a long tail. One of the eight is 97 ps late at the typical
-corner, and an earlier draw of the same deck with five bare delay cells in place of ring_core gave 14.5 and
-16.7 ps. Either way 3 sigma for one step is far above the 13 ps that ring and shifters share. Five cells draw
-2.6 mW at the typical corner against 2 mW in the plan. The worst stress of every device at ff_n40C_1v89 is
-1.945 V, on the output inverter, because out overshoots the 1.89 V supply by 55 mV when the inverter's input
-rises. The devices that follow the ring node stay at or below 1.67 V.
+The crossings of pll/headers.py, from make crossings (build/crossings/phase_ls_design.CROSSING.log):
 
-Design record
--------------
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
 
-Each item is a failure met on the way to the present sizes, with its cause and its fix or the reason for none.
-Unless a bench is named, the figures come from design runs that are not kept, of the cell alone on the
-trapezoid input or of five cells on a bare ring of delay cells, at vc 0.72 V.
+   * - Figure
+     - ss_n40C_1v80
+     - ff_100C_1v71
+     - ss_100C_1v71_rclow
+     - ff_n40C_1v89_rchigh
+   * - rising delay, band 0 / top / 400 MHz (ps)
+     - 455.2 / 439.2 / 440.8
+     - 369.3 / 363.9 / 363.9
+     - 440.7 / 429.2 / 431.3
+     - 344.8 / 334.3 / 336.1
+   * - falling delay at the top band (ps)
+     - 794.2
+     - 719.7
+     - 855.2
+     - 605.7
+   * - edge split (ps)
+     - -6.14
+     - -0.84
+     - -2.63
+     - -4.16
+   * - ten cells at 400 MHz (mW)
+     - 4.16
+     - 4.86
+     - 4.78
+     - 4.89
+   * - input capacitance (fF)
+     - 2.92
+     - 3.57
+     - 3.44
+     - 3.11
+   * - worst thin-oxide terminal pair (V)
+     - 1.779
+     - 1.801
+     - 1.883
+     - 1.883
+   * - out above vdd / below ground (mV)
+     - 187 / -236
+     - 152 / -201
+     - 168 / -208
+     - 173 / -238
 
-* With the earlier cell and vmid in place of node_b (pfet_01v8 mirrors, 60 uA of tail) the delays were 590 to
-  760 ps and the rise-to-rise difference -103 ps at the typical corner. A dc sweep gives the cause: a
-  pfet_01v8 of 4 / 0.3 um carries 1.3 uA at 0.9 V of gate drive where a pfet_01v8_lvt of 4 / 0.35 um carries
-  107 uA, so the PMOS mirror nodes moved slowly, and each diode whose side turned off discharged only through
-  itself. Low-threshold mirrors and diodes, the bleed and twice the tail current brought the delays to 250 to
-  350 ps.
-* A low-threshold input pair never turns the vmid side off, because the tail cannot fall below the diode
-  voltage. Its rise-to-rise difference was 30 to 240 ps over the corners, so the pair stays standard-threshold.
-* The rise-to-rise difference moves from -26 ps at -40 C to +19 ps at 100 C (typical process, 1.8 V) and by
-  about 10 ps for each 0.1 V of supply. The pair itself is symmetric, since the diode nodes cross 19 to 22 ps
-  after the input on both edges at every temperature. The error arises where the true and complement nodes
-  compare the copied currents. The diode of the side turning off decays through itself while the other is
-  driven, and the tail source, with 0.2 to 0.3 V left when the vmid side conducts at 1.71 V, gives the two
-  states different currents. More bleed narrows the spread from about 70 ps to 40 ps and then saturates.
-* A cap_mim_m3_1 of 1.5 by 1.5 um from in to the tail, meant to supply the tail's charge on a rising node,
-  moved the difference by +43 ps at the typical and +78 ps at the slow corner, so it was dropped.
-* Mismatch, switched on one group of devices at a time at the typical corner, gives 12.2 ps for the four NMOS
-  copies, 5.9 ps for the diodes, 5.4 ps for the inverters, 4.8 ps for the PMOS mirrors, 3.0 ps for the input
-  pair, 2.2 ps for the bias and tail and 0.8 ps for the bleed. The true and complement nodes take about 110 ps
-  to slew, so a copy whose current is off by a fraction shifts the edge by about that fraction of 110 ps, and
-  a 1.5 / 0.15 um low-threshold copy at 0.2 V of overdrive is off by about 11% at one sigma. Copies of
-  3 / 0.5 um slowed the stage and left 11 to 14 ps. The fix is a different second stage, with voltage gain
-  ahead of the conversion to one output, so that the copies' errors are divided by the first stage's gain. A
-  second NMOS pair on the diode nodes with resistor loads did not steer fully, because the diode nodes swing
-  only 0.2 V.
-* Degenerating the diodes and the NMOS copies with 0.9 to 1.7 kohm of res_xhigh_po_0p69 raised the mismatch
-  spread to 18 to 21 ps and moved the slow corner's difference to +28 to +56 ps.
-* The weak cross-coupled pair that the earlier cell had across its outputs made the rise-to-rise difference
-  about 4 ps worse at the typical corner, and one across the true and complement nodes took it to -48 to
-  -77 ps at -40 C, so the cell has neither.
-* The output overshoot above 1.89 V at the fast corner is not yet addressed.
-* With a high time of 1.025 ns the bench's trapezoid sources stopped the run at 16.795 ns with a time step too
-  small, whatever the integration method. A high time of 1.03 ns runs.
+The mismatch run is benches/phase_ls_mismatch.sp, one cell at 400 MHz and vc 0.75 V at the typical corner,
+run by make phase_ls_mismatch for seeds 1 to 32. Each run uses a copy of the corner header with
+MC_MM_SWITCH=1 and its own seed in the .option line, and reads the rising delay averaged over four cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - mean rising delay (ps)
+     - 381.9
+   * - standard deviation (ps)
+     - 6.71
+   * - worst sample, from the mean (ps)
+     - +14.46 (seed 6, 396.4 ps)
+   * - fastest sample (ps)
+     - 368.4
+
+The cell meets the stress limit at every corner and crossing, with 7 mV to spare at ff_n40C_1v89,
+ff_n40C_1v89_rchigh and ss_100C_1v71_rclow, and the power budget of 5.2 mW for ten cells at the typical
+corner. It misses the delay spread of 1.6 ps by a factor of four, because its 380 ps of delay is spent in
+current-starved stages whose currents depend on small devices (design notes, crossing phase_ls). The falling
+output at the slow corner comes 923 ps after its crossing at 500 MHz, within the 1000 ps half period, so
+the top band at 500 MHz is the cell's speed limit.
+
+The output's thick-oxide inverter is driven by a fast gate edge and drives out past the rails by up to 240 mV
+through its gate-drain capacitance. The divider's clock input is thin-oxide, so its devices see up to about
+2.13 V. That stress belongs to the divider's figure and is open.
+
+Running the bench
+-----------------
+
+::
+
+   mkdir -p $HOME/.xschem
+   make design
+   ngspice -b benches/phase_ls_design.sp
+   make -j3 phase_ls_mismatch
+
+The corner is set by the header on the deck's second line, which make crossings replaces for each crossing.

@@ -327,8 +327,9 @@ Attempts at the delay spread of 1.6 ps (make phase_ls_mismatch, 32 seeds, typica
    mean delay of 438.8 ps, worst sample +15.9 ps.
 2. The present sizing: 6.71 ps at 381.9 ps, worst sample +14.46 ps (seed 6).
 3. The present sizing with a larger bias diode (m1 2 / 1 um), a tail of 22 / 0.5 um and a mirror copy of
-   2 / 0.6 um (changed netlist, not kept): 5.95 ps at 422.5 ps, worst sample +13.1 ps. It was run only at
-   the typical corner, so it is not taken yet.
+   2 / 0.6 um (changed netlist, not kept): 5.95 ps at 422.5 ps, worst sample +13.1 ps. At ff_n40C_1v89 the
+   same netlist reads 1.967 V between compare and mirror on m12 (benches/phase_ls_design.sp), because the
+   larger mirror current pulls the mirror node further below the rail, so it is rejected.
 
 Each of these misses by a factor of four or more. Switching mismatch on one device group at a time (16
 samples each, the present sizing before the last output-stage change) gives 5.7 ps for the copies m9 and m10,

@@ -31,9 +31,9 @@ cwire_n node_n vss 5f
 .ends ring_pair
 
 * cases, each cell on its own supply source
-* band0: band 0, vc 0.5 V at 180 MHz; top: top band, vc 0.9 V at 500 MHz; typical: vc 0.75 V at 400 MHz
-* fast_rise and slow_rise: 400 MHz with 100 and 150 ps edges, in_p rising on the first and in_n on the second
-* every case starts from the dc point with in_p low, except high_band0 and high_top, which start with in_p high
+* band0 is band 0 (vc 0.5 V, 180 MHz), top the top band (vc 0.9 V, 500 MHz), typical vc 0.75 V at 400 MHz
+* fast_rise has in_p rising in 100 ps against in_n falling in 150 ps, and slow_rise the reverse
+* high_band0 and high_top start from the dc point with in_p high, every other case with in_p low
 vvc_band0 vc_band0 0 0.5
 vvc_top vc_top 0 0.9
 vvc_typical vc_typical 0 0.75
@@ -88,7 +88,7 @@ set cases = ( band0 top typical fast_rise slow_rise high_band0 high_top )
 set periods = ( 5.556e-9 2e-9 2.5e-9 2.5e-9 2.5e-9 5.556e-9 2e-9 )
 
 * delays, averaged over the cycles after the first two
-* rise: input crossing with in_p rising to out rising through vdd/2; fall: the opposite crossing to out falling
+* rise is from the crossing with in_p rising to out rising through vdd/2, fall from the opposite crossing
 let index = 0
 foreach case $cases
   let index = index + 1
@@ -145,7 +145,7 @@ meas tran q_bare integ i_bare from=$&charge_start to=$&charge_stop
 let input_cap_ff = (q_cell - q_bare) / (2.1 * 0.75) * 1e15
 echo input_cap_ff = $&input_cap_ff
 
-* worst terminal pair of every thin-oxide device, bulk included, over the whole run from the first edge
+* worst terminal pair of every thin-oxide device, bulk included, over the whole run from the dc point
 * the resistors and the thick-oxide m17 and m18 are left out
 set devices = ( m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m19 )
 set terminals = ( bias bias vdd vdd tail bias vdd vdd left in_p tail tail right in_n tail tail left left vss vss right right vss vss left right vss vss right left vss vss mirror left vss vss compare right vss vss mirror mirror rail rail compare mirror rail rail drive_b compare vss vss drive_b compare rail rail drive drive_b vss vss drive drive_b rail rail vss rail vss vss )
@@ -197,7 +197,7 @@ foreach case $cases
 end
 echo out_above_vdd_v = $&out_high out_below_vss_v = $&out_low
 meas tran rail_low min v(xtop.rail) from=5n to=24n
-meas tran rail_high max v(xband0.rail)
+meas tran rail_high max v(xband0.rail) from=5n to=24n
 echo rail_v = $&rail_low $&rail_high
 .endc
 .end

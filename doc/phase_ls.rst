@@ -41,7 +41,7 @@ Ports
      - complementary ring node
    * - out
      - out
-     - rises when in_p crosses above in_n, falls at the opposite crossing; 0 to vdd
+     - 0 to vdd, rises when in_p crosses above in_n and falls at the opposite crossing
    * - vc
      - in
      - not connected inside the cell
@@ -67,10 +67,10 @@ Sizes
      - tail of about 135 uA at the crossing (typical corner), set by the ten-cell power budget
    * - m3, m4
      - pfet 3 / 0.15
-     - input pair, 3.2 to 3.6 fF of input capacitance against the ring's 6 fF a node
+     - input pair, 2.9 to 3.6 fF of input capacitance against the 6 fF a node allows
    * - m5, m6
      - nfet 2 / 0.3
-     - load diodes, wide enough to hold each side below 1.12 V at full current, which keeps the input
+     - load diodes, wide enough to hold each side near 1.1 V at full current, which keeps the input
        devices within the limit at the top band
    * - m7, m8
      - nfet 1 / 0.3

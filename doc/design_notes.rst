@@ -330,6 +330,11 @@ Attempts at the delay spread of 1.6 ps (make phase_ls_mismatch, 32 seeds, typica
    2 / 0.6 um (changed netlist, not kept): 5.95 ps at 422.5 ps, worst sample +13.1 ps. At ff_n40C_1v89 the
    same netlist reads 1.967 V between compare and mirror on m12 (benches/phase_ls_design.sp), because the
    larger mirror current pulls the mirror node further below the rail, so it is rejected.
+4. Tail, load diodes and copies all 1.5 times wider (a design run of 16 samples with the present sizing
+   beside it): 4.21 against 4.79 ps at the same delay, for 6.21 mW for ten cells at the typical corner, and
+   1.901 V on m12 at ff_n40C_1v89 (benches/phase_ls_design.sp, changed netlist). The spread falls only as
+   the square root of the scale, so 1.6 ps would need about 17 times the area and current of the present
+   cell, about 80 mW for ten cells.
 
 Each of these misses by a factor of four or more. Switching mismatch on one device group at a time (16
 samples each, the present sizing before the last output-stage change) gives 5.7 ps for the copies m9 and m10,

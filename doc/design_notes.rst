@@ -297,9 +297,9 @@ Failures met on the way:
   and the rising delay grew to 355 to 460 ps. The follower was replaced by a resistor with a bleed, which
   holds the rail 0.1 to 0.3 V below vdd.
 * Thick-oxide cascodes, gates at the rails, on a compare node that drove the output inverter directly: 313 to
-  590 ps, or an output that did not reach ground. The compare node carried the thick gate, and the PMOS mirror released only through its own diode.
-  A cross-coupled half on the pair's diodes made the released side fall to ground within 150 ps, and it is
-  kept in the present cell.
+  590 ps, or an output that did not reach ground. The compare node carried the thick gate, and the PMOS
+  mirror released only through its own diode. A cross-coupled half on the pair's diodes made the released
+  side fall to ground within 150 ps, and it is kept in the present cell.
 * A folded cascode (current source on the pair's drain, NMOS cascode, PMOS load from the rail) in place of
   the copies: its three currents had to balance at half the tail current, the compare node slewed at about
   5 mV/ps, and no balance was found within the runs.
@@ -314,8 +314,8 @@ Failures met on the way:
   output NMOS of 4 um bring it to 923 ps.
 * The output's overshoot above vdd was 237 mV at ff_n40C_1v89 with a 6 um pull-up in the second inverter.
   A 2 um pull-up slows the output's gate at the untimed edge. With it, a first inverter of 1.2 um and an
-  output NMOS of 4 um the overshoot falls to 172 mV and the rising delay by 11 ps. The undershoot below ground on the timed edge, 240 mV, is open, and it
-  reaches the divider's thin-oxide clock input.
+  output NMOS of 4 um the overshoot falls to 172 mV and the rising delay by 11 ps. The undershoot below
+  ground on the timed edge, 240 mV, is open, and it reaches the divider's thin-oxide clock input.
 
 The stress of the present cell stays within 1.89 V at every corner and crossing of benches/phase_ls_design.sp
 (worst 1.883 V at ff_n40C_1v89, ff_n40C_1v89_rchigh and ss_100C_1v71_rclow), so no attempt at stress is
@@ -336,7 +336,7 @@ Attempts at the delay spread of 1.6 ps (make phase_ls_mismatch, 32 seeds, typica
    the square root of the scale, so 1.6 ps would need about 17 times the area and current of the present
    cell, about 80 mW for ten cells.
 
-Each of these misses by a factor of four or more. Switching mismatch on one device group at a time (16
+Each of these misses by a factor of 2.6 or more. Switching mismatch on one device group at a time (16
 samples each, the present sizing before the last output-stage change) gives 5.7 ps for the copies m9 and m10,
 5.0 ps for the bias, tail and pair, 4.3 ps for the mirror, 3.4 ps for the load diodes, 1.8 ps for the rail
 inverters and 0.6 ps for the thick-oxide output. The stages take 90 ps from the input crossing to the

@@ -19,9 +19,10 @@ input on its gate has a terminal that reaches vdd. Any node that swings between 
 them through gate-drain capacitance. For this reason the compare node and the two inverters run on a local
 rail (rail), fed from vdd through a resistor (r2) with a bleed (r3) and about 0.5 pF of MOS decoupling
 (m19). The rail sits 0.1 to 0.3 V below vdd while the cell runs and at least 60 mV below it when idle,
-which leaves room for the inverters' overshoot. The output inverter is the only stage that switches between vdd and ground, and its
-devices are thick-oxide, which the 1.8 V limit does not bind. Its PMOS stays off with its gate at the rail
-level, because its threshold is about 1 V. The vc port is not used inside the cell.
+which leaves room for the inverters' overshoot. The output inverter is the only stage that switches
+between vdd and ground, and its devices are thick-oxide, which the 1.8 V limit does not bind. Its PMOS
+stays off with its gate at the rail level, because its threshold is about 1 V. The vc port is not used
+inside the cell.
 
 Ports
 -----

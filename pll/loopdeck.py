@@ -1,4 +1,4 @@
-"""Netlist text shared by the behavioural and transistor loop decks."""
+"""Netlist text common to the behavioural and transistor loop decks."""
 
 REFERENCE_PERIOD = 20e-9
 FIRST_EDGE = 1e-9

@@ -677,7 +677,7 @@ def measured_parameters(folder):
     header, netlist, _ = spicefiles.signoff_inputs()
     corner, vdd, _ = spicefiles.corner()
     from pll import model_params
-    parameters = model_params.shared_measure(folder, header, netlist, vdd, log, workers=3)
+    parameters = model_params.measure(folder / "blocks", header, netlist, vdd, log, workers=3)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters, f"the block measurements at {corner}"
 

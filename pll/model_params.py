@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import loopcheck, loopdeck, shared, spicefiles, transistor
+from pll import loopcheck, loopdeck, spicefiles, transistor
 from pll import measure as signals
 from pll.runner import Clock, RunError, run_ngspice
 
@@ -183,18 +183,31 @@ def code_sweep(folder, header, netlist, points, supply, name):
     return read_sweep(folder / f"{name}.txt", len(points))
 
 
-def network_table(folder, header, netlist, vdd, workers=2):
-    """vi_table, dither_vi and vi_supply_gain, from sweeps at the supply and SUPPLY_STEP either side of it.
+def vi_sweeps(folder, header, netlist, vdd, pool):
+    """Futures of the staircase sweeps of all 512 codes, and of their dither points, at the supply.
 
     Each band is swept from its dither point up through its sixteen fine codes, so that no step of the
     staircase is larger than a few fine units; the bands are split in two halves that run side by side.
     """
     halves = [[(band, 0, 1)] + [(band, fine, 0) for fine in range(16)] for band in range(32)]
     halves = [sum(halves[:16], []), sum(halves[16:], [])]
+    return [pool.submit(code_sweep, folder, header, netlist, points, vdd, f"network_sweep_{k}")
+            for k, points in enumerate(halves)]
+
+
+def vi_table(folder, header, netlist, vdd):
+    """vi at every band and fine code, a (32, 16) array: the staircase sweeps alone."""
+    with ThreadPoolExecutor(2) as pool:
+        sweeps = vi_sweeps(folder, header, netlist, vdd, pool)
+        return np.concatenate([sweep.result() for sweep in sweeps]).reshape(32, 17)[:, 1:]
+
+
+def network_table(folder, header, netlist, vdd, workers=2):
+    """vi_table, dither_vi and vi_supply_gain, from the staircase sweeps and sweeps of fine 8 of every band
+    SUPPLY_STEP either side of the supply."""
     middle = [(band, 8, 0) for band in range(32)]
     with ThreadPoolExecutor(workers) as pool:
-        sweeps = [pool.submit(code_sweep, folder, header, netlist, points, vdd, f"network_sweep_{k}")
-                  for k, points in enumerate(halves)]
+        sweeps = vi_sweeps(folder, header, netlist, vdd, pool)
         supply = [pool.submit(code_sweep, folder, header, netlist, middle, vdd + sign * SUPPLY_STEP,
                               f"network_supply_{label}") for sign, label in ((1, "high"), (-1, "low"))]
         vi = np.concatenate([sweep.result() for sweep in sweeps]).reshape(32, 17)
@@ -203,23 +216,6 @@ def network_table(folder, header, netlist, vdd, workers=2):
     dither = vi[:, 0] - table[:, 0]
     gain = (high - low) / (2 * SUPPLY_STEP)
     return table, dither, gain
-
-
-def shared_measure(bench_folder, header, netlist, vdd, log, workers):
-    """measure(), made once a corner for the model and loop benches (shared.once): both fit the model on the
-    same block runs, so the second bench at a corner reads the first one's parameters."""
-    def make(shared_folder, nominal):
-        return measure(shared_folder / "blocks", nominal, netlist, vdd, log, workers=workers,
-                       bench_folder=bench_folder)
-    return shared.once(bench_folder, "model_parameters", header, netlist, vdd, make, log)
-
-
-def shared_network_table(bench_folder, header, netlist, vdd, log):
-    """network_table(), made once a corner for the oscillator and model benches (shared.once)."""
-    def make(folder, nominal):
-        return [values.tolist() for values in network_table(folder, nominal, netlist, vdd)]
-    table, dither, gain = shared.once(bench_folder, "network_table", header, netlist, vdd, make, log)
-    return np.asarray(table, dtype=float), np.asarray(dither, dtype=float), np.asarray(gain, dtype=float)
 
 
 def operating_points(folder, header, netlist, vdd, codes, name):
@@ -569,11 +565,8 @@ def divider_run(folder, header, netlist, vdd, vc):
 
 # the whole set
 
-def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers: int = 3, bench_folder=None) -> dict:
-    """The model's parameter set at the corner that signoff runs, from transistor runs in folder.
-
-    The network's table is shared with the other benches at the corner under bench_folder (default folder).
-    """
+def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers: int = 3) -> dict:
+    """The model's parameter set at the corner that signoff runs, from transistor runs in folder."""
     corner, _, temperature = spicefiles.corner()
     process = os.environ.get("SIGNOFF_PROCESS")
     if not process:
@@ -583,7 +576,7 @@ def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers:
     clock = Clock()
     with ThreadPoolExecutor(workers) as pool:
         try:
-            table_future = pool.submit(shared_network_table, bench_folder or folder, header, netlist, vdd, log)
+            table_future = pool.submit(network_table, folder, header, netlist, vdd)
 
             # spread of the oscillator, first the two points that place the target
             runs = {code: pool.submit(ring_run, folder, header, netlist, vdd, *code, f"osc_{code[0]}_{code[1]}",

@@ -1,14 +1,12 @@
 """Oscillator bench: every band on transistors, the divider at each band's top, and device stress."""
 
-import hashlib
 import itertools
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from pll import measure, model, model_params, shared, spicefiles, transistor
+from pll import measure, model, model_params, spicefiles, transistor
 from pll.runner import Clock, RunError, run_ngspice
 
 # ring runs over the span, for the frequency at every code from the network's operating points
@@ -60,27 +58,16 @@ def point(folder, header, netlist, vdd, band, fine, name, nets=()):
 
     The frequency is read 40 to 70 ns after the start, and band 0, which settles more slowly (3.7 to 6.5%
     between 30 to 60 and 60 to 100 ns in the CI run of 09ec97c), 60 to 100 ns; the window's first half before
-    it shows how far the ring had settled. The run is made once for every bench that asks for the same point
-    at the same corner and supply (shared.once): the stress bench's top run at the fast corner, whose supply
-    is 1.89 V, is the oscillator bench's.
+    it shows how far the ring had settled.
     """
     saved = ["phase0", *nets]
     window = model_params.FIT_WINDOW if band == 0 else transistor.RING_WINDOW
     data = f"{name}.txt"
-
-    def make(shared_folder, nominal):
-        op_values = transistor.dac_operating_points(shared_folder, nominal, netlist, vdd, [(band, fine, 0)],
-                                                    f"{name}_op")[0]
-        deck = transistor.oscillator_deck(shared_folder, nominal, netlist, vdd, 4,
-                                          transistor.control_levels(band, fine), op_values, 20e-12, window[1],
-                                          data, [f"v({net})" for net in saved])
-        run_ngspice(deck, shared_folder, name)
-        return str(shared_folder / data)
-
-    tag = hashlib.sha256(" ".join(saved).encode()).hexdigest()[:8]
-    path = shared.once(folder, f"point_{name}_{band}_{fine}_{tag}", header, netlist, vdd, make,
-                       lambda text: print(f"* {text}", flush=True))
-    t, traces = measure.read_columns(Path(path), saved)
+    op_values = transistor.dac_operating_points(folder, header, netlist, vdd, [(band, fine, 0)], f"{name}_op")[0]
+    deck = transistor.oscillator_deck(folder, header, netlist, vdd, 4, transistor.control_levels(band, fine),
+                                      op_values, 20e-12, window[1], data, [f"v({net})" for net in saved])
+    run_ngspice(deck, folder, name)
+    t, traces = measure.read_columns(folder / data, saved)
     rising = measure.edges(t, traces["phase0"], vdd / 2)
     try:
         late = measure.frequency(rising, *window)
@@ -229,8 +216,7 @@ def main():
     devices = stressed_devices(netlist)
     nets = sorted({net for _, terminals in devices for net in terminals} - {"0"})
     with ThreadPoolExecutor(3) as pool:
-        table_run = pool.submit(model_params.shared_network_table, folder, header, netlist, vdd,
-                                lambda text: print(f"* {text}", flush=True))
+        table_run = pool.submit(model_params.vi_table, folder, header, netlist, vdd)
         top = pool.submit(point, folder, header, netlist, vdd, 31, 15, "top", nets)
         bottom = pool.submit(point, folder, header, netlist, vdd, 0, 0, "bottom")
         gains = {code: pool.submit(model_params.ring_run, folder, header, netlist, vdd, *code, f"gain_{code[0]}_{code[1]}",
@@ -238,7 +224,7 @@ def main():
         middle = [(band, 8, 0) for band in range(32)]
         ends = [pool.submit(model_params.code_sweep, folder, header, netlist, middle, supply, f"supply_{supply:g}")
                 for supply in SUPPLY_RANGE]
-        table = table_run.result()[0]
+        table = table_run.result()
         f_top, t_top, traces_top = top.result()
         f_bottom = bottom.result()[0]
         if f_top is None:

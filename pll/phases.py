@@ -5,16 +5,16 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from pll import measure, model_params, shared, spicefiles, transistor
+from pll import measure, model_params, spicefiles, transistor
 from pll.runner import Clock, RunError, run_ngspice
 
 RATIO = 8
 TARGET = 400e6
 TOLERANCE = 0.01                   # a core run within 1% of the target is read as it is
 # the search: two ring side runs eight bands apart, read once the ring has settled (about 30 ns from its
-# enable), give vi at the target; the band ends of every band place it in the table. They are found once a
-# corner (corner_search). Read from 20 ns, low samples at the slow corner read 1.1% fast, which turned the
-# search's slope over (CI run of c0ee8f5).
+# enable), give vi at the target; the band ends of every band place it in the table. Every run, mismatch
+# sample or not, searches on its own circuit. Read from 20 ns, low samples at the slow corner read 1.1% fast,
+# which turned the search's slope over (CI run of c0ee8f5).
 SEARCH_CODES = [(31, 8), (23, 8)]
 SEARCH_WINDOW = (30e-9, 50e-9)
 # the phase run reads six cycles from 35 ns: the ring starts within 20 ns of its enable at 400 MHz, and the
@@ -99,28 +99,20 @@ def vi_at(band, fine, ends):
     return float(ends[band, 0] + fine * (ends[band, 1] - ends[band, 0]) / 15)
 
 
-def corner_search(folder, header, netlist, vdd, log):
-    """Codes for the target at the corner without mismatch, made once a corner (shared.once).
-
-    vi at fine 0 and 15 of every band, from the network alone, and two ring side runs eight bands apart give
-    vi at the target and its codes. Every mismatch sample is read at these codes.
-    """
-    def make(shared_folder, nominal):
-        with ThreadPoolExecutor(2) as pool:
-            sweep = pool.submit(band_ends, shared_folder, nominal, netlist, vdd)
-            runs = {code: pool.submit(model_params.ring_run, shared_folder, nominal, netlist, vdd, *code,
-                                      f"search_{code[0]}", stop=SEARCH_WINDOW[1]) for code in SEARCH_CODES}
-            vi_ends = sweep.result()
-            points, notes = [], []
-            for code, run in runs.items():
-                figures = model_params.ring_figures(*run.result(), vdd, window=SEARCH_WINDOW)
-                points.append((figures["vi"], figures["f"]))
-                notes.append(f"ring side without mismatch: band {code[0]} fine {code[1]} {figures['f'] / 1e6:.2f} MHz "
-                             f"at vi {figures['vi']:.4f} V")
-        band, fine = codes_for(estimate(points), vi_ends)
-        return {"band": band, "fine": fine, "points": points, "vi_ends": vi_ends.tolist(), "notes": notes}
-
-    return shared.once(folder, "phase_codes", header, netlist, vdd, make, log)
+def search(folder, header, netlist, vdd, log):
+    """vi at fine 0 and 15 of every band, from the network alone, and two ring side runs eight bands apart;
+    the codes for the target, the (vi, frequency) points and the band ends."""
+    with ThreadPoolExecutor(2) as pool:
+        sweep = pool.submit(band_ends, folder, header, netlist, vdd)
+        runs = {code: pool.submit(model_params.ring_run, folder, header, netlist, vdd, *code, f"search_{code[0]}",
+                                  stop=SEARCH_WINDOW[1]) for code in SEARCH_CODES}
+        vi_ends = sweep.result()
+        points = []
+        for code, run in runs.items():
+            figures = model_params.ring_figures(*run.result(), vdd, window=SEARCH_WINDOW)
+            points.append((figures["vi"], figures["f"]))
+            log(f"ring side: band {code[0]} fine {code[1]} {figures['f'] / 1e6:.2f} MHz at vi {figures['vi']:.4f} V")
+    return codes_for(estimate(points), vi_ends), points, vi_ends
 
 
 def main():
@@ -131,42 +123,27 @@ def main():
     def log(text):
         print(f"* {text}", flush=True)
 
-    sample = shared.is_sample(header.read_text())
-    search = corner_search(folder, header, netlist, vdd, log)
-    for note in search["notes"]:
-        log(note)
-    band, fine = search["band"], search["fine"]
-    points = [tuple(point) for point in search["points"]]
-    vi_ends = np.asarray(search["vi_ends"], dtype=float)
-    # a mismatch sample is read at the corner's codes. One that runs more than 1% fast there is read again
-    # nearer the target, as the loop would tune it down, on its own band ends and the corner's slope; one that
-    # runs slow is read there, below the target, where its delays are longer. The corner's own run sets its
-    # codes apart from the ring side's, since the core's phase0 drives the divider as well.
-    if sample:
-        log("mismatch sample: read at the codes found at the corner without mismatch")
+    # a mismatch sample searches on its own network and ring, as the loop would, so that its spread of vref
+    # moves its codes and not its frequency; the core's own run then sets its codes apart from the ring
+    # side's, since the core's phase0 drives the divider as well
+    (band, fine), points, vi_ends = search(folder, header, netlist, vdd, log)
     tried = []
     for attempt in range(2):
         name = f"phases_{attempt}"
         edge_lists, frequency = phase_run(folder, header, netlist, vdd, band, fine, name)
         log(f"core: band {band} fine {fine} {frequency / 1e6:.2f} MHz")
         tried.append((band, fine))
-        if attempt == 1 or abs(frequency / TARGET - 1) <= TOLERANCE or sample and frequency < TARGET:
+        if attempt == 1 or abs(frequency / TARGET - 1) <= TOLERANCE:
             break
         # at an end of the table the target is out of reach, so the phases are read there
         if (band, fine) == (31, 15) and frequency < TARGET or (band, fine) == (0, 0) and frequency > TARGET:
             break
-        if sample:
-            ends = band_ends(folder, header, netlist, vdd)
-            (vi_a, f_a), (vi_b, f_b) = points[:2]
-            here = vi_at(band, fine, ends)
-            line = [(here, frequency), (here + 0.01, frequency + 0.01 * (f_b - f_a) / (vi_b - vi_a))]
-            band, fine = codes_for(estimate(line), ends)
-        else:
-            points.append((vi_at(band, fine, vi_ends), frequency))
-            band, fine = codes_for(estimate(points), vi_ends)
+        points.append((vi_at(band, fine, vi_ends), frequency))
+        band, fine = codes_for(estimate(points), vi_ends)
         if (band, fine) in tried:
             break
-    # where the table tops out below the target (range_high), the phases are read at its top
+    # where the table tops out below the target (range_high, or vref low under mismatch), the phases are read
+    # at its top
     log(f"phases read at band {tried[-1][0]}, fine {tried[-1][1]}")
     worst, even, odd, period = spacing(edge_lists, *PHASE_WINDOW)
     print(f"frequency_mhz = {1e-6 / period:.6g}")

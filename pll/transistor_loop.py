@@ -199,20 +199,18 @@ def run(ratio, saved=None):
             raise RunError(f"{library} is missing; run make cosim")
     figures = {}
 
-    # 1. the model's block measurements, and the top of the range on transistors
-    with ThreadPoolExecutor(2) as pool:
-        top = pool.submit(top_band, folder / "top", header, netlist, vdd, ratio)
-        if saved:
-            measured = pool.submit(lambda: json.loads(Path(saved).read_text()))
-        else:
-            measured = pool.submit(model_params.shared_measure, folder, header, netlist, vdd, log, workers=4)
-        f_top = top.result()
-        figures["f_top_mhz"] = f_top / 1e6
-        if f_top < target:
-            pool.shutdown(cancel_futures=True)
-            raise RunError(f"the top band reaches {f_top / 1e6:.2f} MHz at band 31, fine 15 on transistors, "
-                           f"below {target / 1e6:.0f} MHz, so the loop cannot lock at {corner}")
-        parameters = measured.result()
+    # 1. the top of the range on transistors, then the model's block measurements
+    # the top band comes first and alone, so that a corner whose range stops below the target (range_high)
+    # ends the bench before the block measurements
+    f_top = top_band(folder / "top", header, netlist, vdd, ratio)
+    figures["f_top_mhz"] = f_top / 1e6
+    if f_top < target:
+        raise RunError(f"the top band reaches {f_top / 1e6:.2f} MHz at band 31, fine 15 on transistors, "
+                       f"below {target / 1e6:.0f} MHz, so the loop cannot lock at {corner}")
+    if saved:
+        parameters = json.loads(Path(saved).read_text())
+    else:
+        parameters = model_params.measure(folder / "blocks", header, netlist, vdd, log, workers=4)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     setup = model_setup(folder, parameters)
     curves = setup.curves

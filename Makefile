@@ -1,8 +1,12 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
-PYTHON ?= python3
 CORNER ?= tt_027C_1v80
+
+# a fresh Debian's python3 refuses a system-wide pip install, so the packages of requirements.txt go into a
+# virtual environment under build/, and every Python run of the project, the sign-off's benches included, uses it
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 
 CELLS := delay_cell follower vc_dac prop phase_ls div_tspc div_count bbpd ref_buf por bandgap
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
@@ -10,9 +14,16 @@ RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_band_count.sv rtl/pll_fine_p
 COSIM := build/cosim/pll_logic_cosim.so
 MODEL_COSIM := build/cosim/pll_model_cosim.so
 
-.PHONY: all netlist cosim design crossings test typ corners behavioural model logic budget step layout datasheet clean
+.PHONY: all venv netlist cosim design crossings test typ corners behavioural model logic budget step layout datasheet clean
 
-all: netlist cosim
+all: venv netlist cosim
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -32,7 +43,7 @@ design: $(addprefix build/netlist/,$(addsuffix .sub.spice,$(CELLS))) \
 build/netlist/%.sub.spice: build/netlist/%.spice
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*+/+/; s/^\*\*\.ends/.ends/' $< | grep -v '^\.end$$' > $@
 
-build/header/%.spice: signoff/pll.limits.toml pll/headers.py
+build/header/%.spice: signoff/pll.limits.toml pll/headers.py | $(VENV)/installed
 	mkdir -p build/header
 	$(PYTHON) -m pll.headers $* > $@
 
@@ -69,7 +80,7 @@ $(MODEL_COSIM): $(RTL) model/pll_divider.sv rtl/cosim/pll_model_cosim.sv
 test: all
 	$(PYTHON) -m pytest -q tests
 
-behavioural: cosim
+behavioural: venv cosim
 	$(PYTHON) -m pll.loop behavioural
 
 typ: all
@@ -89,7 +100,7 @@ model: all
 		signoff sim signoff/pll.toml model --corner $$corner || exit 1; \
 		$(PYTHON) -m pll.logic_cases $(MODEL_RUNS)/$$corner/params.json || exit 1; done
 
-logic:
+logic: venv
 	$(PYTHON) -m pll.logic_bench --folder build/logic/run
 
 budget step layout datasheet:

@@ -14,7 +14,7 @@ RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_band_count.sv rtl/pll_fine_p
 COSIM := build/cosim/pll_logic_cosim.so
 MODEL_COSIM := build/cosim/pll_model_cosim.so
 
-.PHONY: all venv netlist cosim design crossings test typ corners behavioural model logic budget step layout datasheet clean
+.PHONY: all venv netlist cosim design crossings start-check test typ corners behavioural model logic budget step layout datasheet clean
 
 all: venv netlist cosim
 
@@ -76,6 +76,11 @@ $(COSIM): $(RTL) rtl/cosim/pll_logic_cosim.sv
 
 $(MODEL_COSIM): $(RTL) model/pll_divider.sv rtl/cosim/pll_model_cosim.sv
 	$(call vlnggen,pll_model_cosim,$(RTL) model/pll_divider.sv rtl/cosim/pll_model_cosim.sv)
+
+# the start bench's deck at one corner outside signoff, judged against the rows ring_start and start_stress; the
+# planted start slip (fault_start_tied) is caught by it
+start-check: design
+	$(PYTHON) -m pll.start --check $(CORNER)
 
 test: all
 	$(PYTHON) -m pytest -q tests

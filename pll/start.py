@@ -1,6 +1,8 @@
 """Start bench: pll_core at band 0, the ring with no initial conditions and enabled; time to full swing and stress."""
 
+import os
 import sys
+import tomllib
 
 import numpy as np
 
@@ -14,6 +16,9 @@ STOP = 80e-9
 STEADY = 30e-9      # the last part of the run, whose swing counts as full
 FULL_SHARE = 0.9
 NODES = [f"xcore.node{k}" for k in range(5)]
+# the cells of the check's netlist, as make design writes them
+CELLS = ["delay_cell", "follower", "vc_dac", "prop", "phase_ls", "div_tspc", "div_count", "bbpd", "ref_buf", "por",
+         "bandgap"]
 
 
 def full_swing_time(time_axis, traces, names, start, share=FULL_SHARE, steady=STEADY):
@@ -37,10 +42,8 @@ def full_swing_time(time_axis, traces, names, start, share=FULL_SHARE, steady=ST
     return latest - start
 
 
-def main():
-    clock = Clock()
-    header, netlist, folder = spicefiles.signoff_inputs()
-    _, vdd, _ = spicefiles.corner()
+def start_run(folder, header, netlist, vdd):
+    """pll_core at band 0 from the enable: start time, worst terminal pair in the stress window and where."""
     devices = osc.stressed_devices(netlist)
     nets = sorted({net for _, terminals in devices for net in terminals} - {"0"} | set(NODES))
     data = "start.txt"
@@ -60,6 +63,14 @@ def main():
         start_time = float(t[-1]) - enable
         print(f"* {error}; start_ns is the time from the enable to the end of the run, a lower bound")
     worst, where = osc.stress(t, traces, devices, enable, enable + STRESS_WINDOW)
+    return start_time, worst, where
+
+
+def main():
+    clock = Clock()
+    header, netlist, folder = spicefiles.signoff_inputs()
+    _, vdd, _ = spicefiles.corner()
+    start_time, worst, where = start_run(folder, header, netlist, vdd)
     print(f"* worst terminal pair in the first {STRESS_WINDOW * 1e9:.0f} ns after the enable: {where}")
     print(f"start_ns = {start_time * 1e9:.6g}")
     print(f"start_stress_v = {worst:.6g}")
@@ -68,5 +79,43 @@ def main():
     return 0
 
 
+def check(corner):
+    """The start bench's deck at one corner outside signoff, judged against the start rows' limits.
+
+    It runs on make design's header and cell netlists, under signoff's own ngspice start-up settings, which
+    move the ring's frequency by 1.3% (design notes, behavioural model). Exit 1 when a limit is missed.
+    """
+    clock = Clock()
+    root = transistor.ROOT
+    corners = {entry["name"]: entry for entry in tomllib.loads((root / "signoff/pll.limits.toml").read_text())["corner"]}
+    rows = {row["name"]: row for row in tomllib.loads((root / "signoff/pll.toml").read_text())["spec"]}
+    folder = root / "build/start_check" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                       "set ngbehavior=hsa\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((root / f"build/netlist/{cell}.sub.spice").read_text() for cell in CELLS))
+    header = root / f"build/header/{corner}.spice"
+    start_time, worst, where = start_run(folder, header, netlist, float(corners[corner]["vdd"]))
+    stress_limit, time_limit = rows["start_stress"]["max"], rows["ring_start"]["max"] * 1e-9
+    print(f"start_ns = {start_time * 1e9:.6g}")
+    print(f"start_stress_v = {worst:.6g} ({where})")
+    missed = []
+    if worst > stress_limit:
+        missed.append(f"stress {worst:.4g} V over {stress_limit:g} V at {where}")
+    if start_time > time_limit:
+        missed.append(f"start {start_time * 1e9:.4g} ns over {time_limit * 1e9:g} ns")
+    for name, value in clock.figures().items():
+        print(f"{name} = {value:.6g}")
+    if missed:
+        print(f"start check failed at {corner}: {'; '.join(missed)}")
+        return 1
+    print(f"start check passed at {corner}")
+    return 0
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--check"] and len(sys.argv) == 3:
+        sys.exit(check(sys.argv[2]))
     sys.exit(main())

@@ -79,6 +79,16 @@ def main():
     return 0
 
 
+def missed_limits(start_time, worst, where, stress_limit, time_limit):
+    """What the start check misses, one phrase a limit."""
+    missed = []
+    if worst > stress_limit:
+        missed.append(f"stress {worst:.4g} V over {stress_limit:g} V at {where}")
+    if start_time > time_limit:
+        missed.append(f"start {start_time * 1e9:.4g} ns over {time_limit * 1e9:g} ns")
+    return missed
+
+
 def check(corner):
     """The start bench's deck at one corner outside signoff, judged against the start rows' limits.
 
@@ -101,11 +111,7 @@ def check(corner):
     stress_limit, time_limit = rows["start_stress"]["max"], rows["ring_start"]["max"] * 1e-9
     print(f"start_ns = {start_time * 1e9:.6g}")
     print(f"start_stress_v = {worst:.6g} ({where})")
-    missed = []
-    if worst > stress_limit:
-        missed.append(f"stress {worst:.4g} V over {stress_limit:g} V at {where}")
-    if start_time > time_limit:
-        missed.append(f"start {start_time * 1e9:.4g} ns over {time_limit * 1e9:g} ns")
+    missed = missed_limits(start_time, worst, where, stress_limit, time_limit)
     for name, value in clock.figures().items():
         print(f"{name} = {value:.6g}")
     if missed:

@@ -158,3 +158,17 @@ def test_supply_move_in_fine_units_in_either_place(band):
     move, where = osc.supply_move(table, [low, high])
     assert where == band
     assert move == pytest.approx(2.5)
+
+
+def test_start_check_names_each_missed_limit():
+    from pll import start
+    assert start.missed_limits(10e-9, 1.885, "x", 1.89, 20e-9) == []
+    missed = start.missed_limits(25e-9, 2.82, "xcore.xring.x0.xmn2", 1.89, 20e-9)
+    assert len(missed) == 2 and "2.82 V over 1.89 V at xcore.xring.x0.xmn2" in missed[0] and "25 ns" in missed[1]
+
+
+def test_start_check_reads_its_limits_from_the_rows():
+    import tomllib
+    from pll import transistor
+    rows = {row["name"]: row for row in tomllib.loads((transistor.ROOT / "signoff/pll.toml").read_text())["spec"]}
+    assert rows["start_stress"]["max"] == 1.89 and rows["ring_start"]["max"] == 20

@@ -947,6 +947,56 @@ Changes after that run:
 * The project's own rows in signoff/pll.toml are listed with the benches of the longest runs first, since
   signoff starts the runs in the order of the rows, the specification's rows first.
 
+Benches without shared results
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No bench reads a result that another bench simulated, not even within one run folder of signoff, so the
+cache of pll/shared.py was removed and each bench makes what it reads:
+
+* The oscillator bench sweeps its own vi table (the two staircase sweeps of all 512 codes). It reads neither
+  the dither offsets nor the supply gain, so it leaves out the table's two supply sweeps. The model bench
+  makes the whole network table within its block measurements.
+* The model and loop benches each make their own block measurements. The loop bench runs its top band first
+  and alone, so that at the slow corner, whose top band lies below 400 MHz, it stops before the measurements.
+* The stress bench at the fast corner, whose supply is the corner's 1.89 V, makes its own top-band run.
+* Every phase run, mismatch sample or not, finds its own codes: the band ends of its own network, two ring side
+  runs on its own circuit, a core run, and a second core run where the first misses 400 MHz by more than 1%
+  away from the ends of the table. A sample's vref spread then moves its codes, not its frequency.
+
+Runs at the typical corner (signoff sim of one bench, schematic):
+
+* stress at 1.89 V: 414.89 MHz, 1.9407 V, 82 s of CPU, as before at this corner.
+* phases: band 30, fine 11, 398.69 MHz, spacing error 57.06 ps, 125 s of CPU. The eight samples, run side by
+  side, took 119 to 134 s of CPU each (1020 s together) and gave 66.6 to 135.1 ps at 302.4 to 403.0 MHz.
+  Three reached 400 MHz within 1% in one core run (402.6, 396.8 and 403.0 MHz); five stopped at the top of
+  their table, 302 to 378 MHz. Read at the corner's codes in the CI run of 2217865 they gave 68.9 to 139.4
+  ps at 289 to 404 MHz. A sample read once at the corner's codes took about 81 s before.
+* the oscillator bench's vi table alone (pll.model_params.vi_table, design run): 99 s of CPU, 51 s of wall.
+
+The added CPU, estimated against the clean-clone CI run of 2217865 (22336 s of bench CPU, 55.5 minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Added CPU
+   * - Loop bench's own block measurements at the typical and fast corners (about 740 s each; the loop
+       bench's 840 s at the slow corner was mostly that corner's measurements), none at the slow corner
+     - about 1500 s
+   * - Phase runs' own searches, 24 samples at about 45 s each, less the second reads of the fast samples
+     - about 1000 s
+   * - Oscillator bench's own vi table at three corners
+     - about 300 to 400 s
+   * - Stress bench's own top run at the fast corner
+     - about 100 s
+   * - fault_start_tied on the start check (118 s clean and 94 s with the slip, in signoff's copies)
+     - no more than the start row at three corners, which the fault reran before
+
+That gives about 25300 s of bench CPU. At the packing of the CI run of 2217865 (22336 s on eight cores in
+3117 s of the sign-off's rows) the rows take about 3500 s, and the whole CI about 62 minutes, within the 75
+minutes. The loop bench's chain grows by the top band's run alone (about 100 s of wall), because the
+measurements were in it before as well, made by the loop bench or waited for. No run was shortened.
+
 Loop bench at every corner
 --------------------------
 
@@ -956,8 +1006,8 @@ run, model_loop.sp for the model) that include small files of codes, start value
 parameters; pll/loopinputs.py, pll/settling.py and pll/model.py write them, and pll/loopcheck.py reads the
 results. The ngspice runner is pll/runner.py. At each corner the bench runs:
 
-#. the model bench's block measurements, and the top band on transistors, which ends the bench at once where
-   it lies below the ratio's frequency (the slow corner, range_high);
+#. the top band on transistors, which ends the bench at once where it lies below the ratio's frequency (the
+   slow corner, range_high), then the model bench's block measurements, made by this bench itself;
 #. sixteen model runs in lock, one for each modulator word of the whole fine code at the lock point, each
    trimmed so that the model locks on that word, and the transistor oscillator at that code with and without
    its dither unit, which sets the reference period so that the transistor loop locks on the worst word;

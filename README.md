@@ -96,11 +96,15 @@ signoff/pll.toml BENCH --corner ...` one bench at a time.
 | Detector turning point (fb minus ref_clk) from the in-lock calls | -9.3 ps | no run | -5.1 ps | | bench loop, schematic (CI) |
 | In-lock segments' CPU, each at most; the loop bench's CPU | 343 s; 4592 s | 840 s (stops) | 377 s; 6110 s | 30 minutes a run | bench loop (CI) |
 
-The phase bench finds the codes for 400 MHz once a corner, without mismatch, and reads every mismatch sample
-at them; in the CI run of 2217865 the samples ran there at 289 to 404 MHz at the typical corner, 263 to 402
+In the CI run of 2217865 the phase bench found the codes for 400 MHz once a corner, without mismatch, and
+read every mismatch sample at them: the samples ran there at 289 to 404 MHz at the typical corner, 263 to 402
 MHz at the slow corner and 273 to 404 MHz at the fast corner, because the bandgap's vref spreads from about
 1.07 to 1.43 V under mismatch and the network's span with it (design notes, bandgap under mismatch). Two of
 the 24 sample runs stopped on an operating point that the kit resistors' voltage coefficient sent out of range.
+Every run of the phase bench, mismatch sample or not, now finds its own codes from its own band ends and
+ring side runs, as the loop would. At the typical corner (sim, schematic) the eight samples then ran at
+302.4 to 403.0 MHz with spacing errors of 66.6 to 135.1 ps: three reached 400 MHz within 1%, and five stop
+at the top of their table, 302 to 378 MHz.
 
 CI time: the clean-clone CI run of commit 2217865 took 55.5 minutes in all (01:22 to 02:18 by the machine's
 clock), 3117 s of it in the sign-off's rows and 165 s in the faults, SIGNOFF OPEN, exit 0; its benches
@@ -109,12 +113,12 @@ start 619 s, stress 226 s, overlap 106 s, logic 50 s). The run of 2aa4dbf before
 What changed: every bench runs at reltol 1e-3, ngspice's default, in place of 1e-4; the loop's decks, which
 hold XSPICE devices, set xtrtol=7 so that ngspice does not cut trtol to 1 for them; and the model and loop
 benches share one set of block measurements at each corner (design notes, tolerance of the sign-off, with
-the figures that each change moved).
+the figures that each change moved). The benches have shared no results since (design notes, sign-off run time).
 
 The model bench measures the network at all 512 codes (a staircase transient of the network and the bandgap,
 since signoff's ngspice starts every point of a dc sweep cold), the ring against vc from six transient runs,
 each gear's pair, the detector's offset and latency, and the dividers' delays, on the transistors, and the
-loop bench reads the same set. In the CI run of 2217865 the model bench took 1346 s of simulator CPU at the
+loop bench makes the same set itself. In the CI run of 2217865 the model bench took 1346 s of simulator CPU at the
 typical corner beside every other bench.
 
 The logic bench (bench logic, `make logic`) runs 42 cases at each of the three parameter sets in about
@@ -137,7 +141,9 @@ corner the bench stops at the top band, 362.7 MHz on transistors.
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, OpenVAF, GNU make,
-a C++ compiler, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command. Only
+a C++ compiler, Python 3 with its venv module (python3-venv on Debian), the SKY130 PDK under `$PDK_ROOT`
+(sky130A), and `signoff`, the sign-off command. The Python packages (NumPy, pytest) are listed in
+requirements.txt, and make installs them itself. Only
 a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
 pending list.
 
@@ -146,9 +152,15 @@ pending list.
 On a fresh machine, these two commands do all the set-up and run:
 
 ```
-make typ      # netlists, the logic model, then the loop bench at 400 MHz at the typical corner
-make test     # netlists, the logic model, then the tests of the measurement code
+make typ      # Python packages, netlists, the logic model, then the loop bench at 400 MHz at the typical corner
+make test     # Python packages, netlists, the logic model, then the tests of the measurement code
 ```
+
+A fresh Debian's python3 refuses a system-wide pip install, so make first builds a virtual environment,
+build/venv, with `python3 -m venv` and installs requirements.txt into it with pip. Every Python run of the
+project uses its interpreter: the Makefile's PYTHON, and the bench commands in signoff/pll.toml, which
+signoff starts from the project's root. `make clean` removes it with the rest of build/, and the next make
+builds it again.
 
 `make behavioural` closes the loop on behavioural blocks around the same logic. `make logic` runs the logic
 bench and the reset test in Icarus. `make model` runs the model bench at the typical corner
@@ -164,8 +176,15 @@ runs from the project's root with `ngspice -b benches/NAME.sp`; its first includ
 at 1.71 V; slow transistors with low resistors and capacitors; fast transistors with high ones, see
 pll/headers.py) and leaves each log in build/crossings; the design notes record what they showed.
 
-The continuous integration script `.ci/run` builds everything from source, runs `make test`, then
-`signoff run signoff/pll.toml` whole, and prints signoff/pending.
+`make start-check` runs the start bench's deck at one corner (`CORNER`, typical by default) outside signoff,
+on the header and cells of `make design`, and fails with "start check failed" where the start stress
+exceeds 1.89 V or the start exceeds 20 ns. It judges the planted start slip (fault_start_tied) until
+start_stress is met at every corner.
+
+The continuous integration script `.ci/run` installs make, g++ and python3-venv where they are missing,
+builds everything from source with `make clean` and `make test` (the virtual environment first, so that it
+exists before the sign-off), then runs `signoff run signoff/pll.toml` whole and prints signoff/pending. It
+runs with an empty HOME too.
 
 ## Files
 

@@ -32,7 +32,8 @@ reset that compares vdd against vref (doc/por.rst), the ring with an enable and 
 bench under benches/ (`make design` writes what they include, `make crossings` runs them at four crossings).
 The benches of the sign-off run at every corner on them: the oscillator bench over every band, with the
 divider at the bands the search visits and the stress of every device of the ring core, the level shifters
-and the follower; the phase bench at the codes that give 400 MHz at its corner; a start bench from the
+and the follower; the phase bench at the codes that give 400 MHz, which every run, mismatch sample or not, finds
+on its own circuit; a start bench from the
 ring's enable; a reset bench on supply ramps; an overlap bench under mismatch; and a stress bench at 1.89 V.
 The network now follows vref (vi moves about one fine unit over the supply range), the ring starts from
 its enable at every corner, and the reset releases at 1.61 to 1.62 V on a 10 us ramp at every corner through
@@ -47,8 +48,8 @@ Every analog block is a first-cut transistor schematic without wire loads (signo
 logic is complete: sequencer, band search with a Gray band count, three gears with hand-over, code store and
 relock, lock rules, standby, and the failure flags (doc/logic.rst). It is checked by a self-checking bench in
 Icarus around an analog model of each corner, and the loop is fitted at each corner into a behavioural
-model, with a Verilog-A oscillator and the logic through d_cosim, whose block parameters the model bench
-measures on the transistors at the same corner. The loop bench uses the specification's two-run
+model, with a Verilog-A oscillator and the logic through d_cosim, whose block parameters the model bench,
+and the loop bench on its own, measure on the transistors at the same corner. The loop bench uses the specification's two-run
 form at every corner: a settling run in which every block but the oscillator and the dividers is on
 transistors, with the fitted Verilog-A oscillator and the behavioural divider, and an in-lock run of 80
 reference cycles with every block on transistors, run as eight segments side by side, each started from the

@@ -16,9 +16,6 @@ STOP = 80e-9
 STEADY = 30e-9      # the last part of the run, whose swing counts as full
 FULL_SHARE = 0.9
 NODES = [f"xcore.node{k}" for k in range(5)]
-# the cells of the check's netlist, as make design writes them
-CELLS = ["delay_cell", "follower", "vc_dac", "prop", "phase_ls", "div_tspc", "div_count", "bbpd", "ref_buf", "por",
-         "bandgap"]
 
 
 def full_swing_time(time_axis, traces, names, start, share=FULL_SHARE, steady=STEADY):
@@ -92,20 +89,23 @@ def missed_limits(start_time, worst, where, stress_limit, time_limit):
 def check(corner):
     """The start bench's deck at one corner outside signoff, judged against the start rows' limits.
 
-    It runs on make design's header and cell netlists, under signoff's own ngspice start-up settings, which
-    move the ring's frequency by 1.3% (design notes, behavioural model). Exit 1 when a limit is missed.
+    It runs on make design's header and the netlists of the configuration's cells, under signoff's own ngspice
+    start-up settings, which move the ring's frequency by 1.3% (design notes, behavioural model). Exit 1 when a
+    limit is missed.
     """
     clock = Clock()
     root = transistor.ROOT
     corners = {entry["name"]: entry for entry in tomllib.loads((root / "signoff/pll.limits.toml").read_text())["corner"]}
-    rows = {row["name"]: row for row in tomllib.loads((root / "signoff/pll.toml").read_text())["spec"]}
+    config = tomllib.loads((root / "signoff/pll.toml").read_text())
+    rows = {row["name"]: row for row in config["spec"]}
     folder = root / "build/start_check" / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                        "set ngbehavior=hsa\n")
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((root / f"build/netlist/{cell}.sub.spice").read_text() for cell in CELLS))
+    netlist.write_text("".join((root / f"build/netlist/{cell}.sub.spice").read_text()
+                                for cell in config["library"]["cells"]))
     header = root / f"build/header/{corner}.spice"
     start_time, worst, where = start_run(folder, header, netlist, float(corners[corner]["vdd"]))
     stress_limit, time_limit = rows["start_stress"]["max"], rows["ring_start"]["max"] * 1e-9

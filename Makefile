@@ -103,7 +103,7 @@ MODEL_RUNS := build/signoff/pll.sim.model/spec/model
 model: all
 	for corner in $(MODEL_CORNERS); do \
 		signoff sim signoff/pll.toml model --corner $$corner || exit 1; \
-		$(PYTHON) -m pll.logic_cases $(MODEL_RUNS)/$$corner/params.json || exit 1; done
+		$(PYTHON) -m pll.logic_cases $(MODEL_RUNS)/$$corner/model_parameters.json || exit 1; done
 
 logic: venv
 	$(PYTHON) -m pll.logic_bench --folder build/logic/run

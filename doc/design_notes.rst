@@ -965,6 +965,13 @@ cache of pll/shared.py was removed and each bench makes what it reads:
 
 Runs at the typical corner (signoff sim of one bench, schematic):
 
+* osc: top band 413.98 MHz, bottom 81.73 MHz, smallest overlap 24.82%, stress 1.8523 V, move of vi 1.079
+  units, no miscount, the figures of the design run at reltol 1e-3 (tolerance of the sign-off); 557 s of CPU
+  against 624 s there, where the bench made the whole network table.
+* model: cold lock 7.39 us, relock 1.366 us, stale relock 4.61 us, wander 13.9 ps (word 14), 16.2 ps across
+  a carry, spur -83.7 dBc, lock held through the supply steps and the ramp, as in the CI run of 2217865;
+  1239 s of CPU, of which the block measurements 625 s (223 s of wall).
+* start: 10.07 ns and 1.8854 V, samples 10.072 and 10.762 ns; 99 s of CPU.
 * stress at 1.89 V: 414.89 MHz, 1.9407 V, 82 s of CPU, as before at this corner.
 * phases: band 30, fine 11, 398.69 MHz, spacing error 57.06 ps, 125 s of CPU. The eight samples, run side by
   side, took 119 to 134 s of CPU each (1020 s together) and gave 66.6 to 135.1 ps at 302.4 to 403.0 MHz.
@@ -972,6 +979,9 @@ Runs at the typical corner (signoff sim of one bench, schematic):
   their table, 302 to 378 MHz. Read at the corner's codes in the CI run of 2217865 they gave 68.9 to 139.4
   ps at 289 to 404 MHz. A sample read once at the corner's codes took about 81 s before.
 * the oscillator bench's vi table alone (pll.model_params.vi_table, design run): 99 s of CPU, 51 s of wall.
+* start check (make start-check, typical corner): 10.07 ns and 1.8854 V, passed, 86 s of CPU. With the start
+  slip planted in a copy of the project, 14.79 ns and 2.818 V at xcore.xring.x0.xmn2, failed. signoff run
+  --only faults on a configuration that held fault_start_tied alone judged it caught in 215 s.
 
 The added CPU, estimated against the clean-clone CI run of 2217865 (22336 s of bench CPU, 55.5 minutes):
 
@@ -980,8 +990,9 @@ The added CPU, estimated against the clean-clone CI run of 2217865 (22336 s of b
 
    * - Change
      - Added CPU
-   * - Loop bench's own block measurements at the typical and fast corners (about 740 s each; the loop
-       bench's 840 s at the slow corner was mostly that corner's measurements), none at the slow corner
+   * - Loop bench's own block measurements at the typical and fast corners (625 s in the model bench's run
+       above, about 740 s beside the other benches, which the loop bench's 840 s at the slow corner of the CI
+       run, mostly that corner's measurements, bears out), none at the slow corner
      - about 1500 s
    * - Phase runs' own searches, 24 samples at about 45 s each, less the second reads of the fast samples
      - about 1000 s

@@ -972,6 +972,12 @@ Runs at the typical corner (signoff sim of one bench, schematic):
   a carry, spur -83.7 dBc, lock held through the supply steps and the ramp, as in the CI run of 2217865;
   1239 s of CPU, of which the block measurements 625 s (223 s of wall).
 * start: 10.07 ns and 1.8854 V, samples 10.072 and 10.762 ns; 99 s of CPU.
+* loop (make typ): top band 415.0 MHz, presets at band 30, fine 11.938 (word 15), lock flag held from 1.259
+  us in the settling run, locked in lock, wander 21.48 ps (model 19.20 ps), step's slew 5.48 against 5.38 ps a
+  cycle (model_error_pct 1.9%), 4.087 mW, the figures of the CI run of 2217865; 4723 s of CPU and 1463 s of
+  wall alone, of which its own block measurements 708 s of CPU and 200 s of wall. `signoff sim --corner`
+  puts every row at the typical corner, so carry_crossing_wander, a row of the fast corner alone, gets no
+  figure there and make typ exits 1.
 * stress at 1.89 V: 414.89 MHz, 1.9407 V, 82 s of CPU, as before at this corner.
 * phases: band 30, fine 11, 398.69 MHz, spacing error 57.06 ps, 125 s of CPU. The eight samples, run side by
   side, took 119 to 134 s of CPU each (1020 s together) and gave 66.6 to 135.1 ps at 302.4 to 403.0 MHz.
@@ -991,8 +997,8 @@ The added CPU, estimated against the clean-clone CI run of 2217865 (22336 s of b
    * - Change
      - Added CPU
    * - Loop bench's own block measurements at the typical and fast corners (625 s in the model bench's run
-       above, about 740 s beside the other benches, which the loop bench's 840 s at the slow corner of the CI
-       run, mostly that corner's measurements, bears out), none at the slow corner
+       above and 708 s in the loop bench's, about 740 s beside the other benches, which the loop bench's 840 s
+       at the slow corner of the CI run, mostly that corner's measurements, bears out), none at the slow corner
      - about 1500 s
    * - Phase runs' own searches, 24 samples at about 45 s each, less the second reads of the fast samples
      - about 1000 s

@@ -979,11 +979,17 @@ Runs at the typical corner (signoff sim of one bench, schematic):
   puts every row at the typical corner, so carry_crossing_wander, a row of the fast corner alone, gets no
   figure there and make typ exits 1.
 * stress at 1.89 V: 414.89 MHz, 1.9407 V, 82 s of CPU, as before at this corner.
+* stress at the fast corner, on its own top-band run: 461.09 MHz, 1.9413 V (461.1 MHz and 1.941 V through the
+  oscillator bench's run in the CI run of 2217865), 189 s of CPU.
 * phases: band 30, fine 11, 398.69 MHz, spacing error 57.06 ps, 125 s of CPU. The eight samples, run side by
   side, took 119 to 134 s of CPU each (1020 s together) and gave 66.6 to 135.1 ps at 302.4 to 403.0 MHz.
   Three reached 400 MHz within 1% in one core run (402.6, 396.8 and 403.0 MHz); five stopped at the top of
   their table, 302 to 378 MHz. Read at the corner's codes in the CI run of 2217865 they gave 68.9 to 139.4
   ps at 289 to 404 MHz. A sample read once at the corner's codes took about 81 s before.
+* phases at the slow corner: band 31, fine 15, 362.13 MHz, 44.44 ps, 138 s of CPU. Seven samples gave 57.7 to
+  131.2 ps, six of them at the top of their table (262.7 to 369.3 MHz) and sample 5 at 398.41 MHz (band 28,
+  fine 7), in 145 to 172 s of CPU each; sample 6 stopped in its core run on the kit resistors' operating
+  point ("out of range for ^"), as in the CI run of 2217865, which gave the same 57.7 to 131.2 ps.
 * the oscillator bench's vi table alone (pll.model_params.vi_table, design run): 99 s of CPU, 51 s of wall.
 * start check (make start-check, typical corner): 10.07 ns and 1.8854 V, passed, 86 s of CPU. With the start
   slip planted in a copy of the project, 14.79 ns and 2.818 V at xcore.xring.x0.xmn2, failed. signoff run
@@ -1005,12 +1011,12 @@ The added CPU, estimated against the clean-clone CI run of 2217865 (22336 s of b
    * - Oscillator bench's own vi table at three corners
      - about 300 to 400 s
    * - Stress bench's own top run at the fast corner
-     - about 100 s
+     - about 200 s
    * - fault_start_tied on the start check (118 s clean and 94 s with the slip, in signoff's copies)
      - no more than the start row at three corners, which the fault reran before
 
-That gives about 25300 s of bench CPU. At the packing of the CI run of 2217865 (22336 s on eight cores in
-3117 s of the sign-off's rows) the rows take about 3500 s, and the whole CI about 62 minutes, within the 75
+That gives about 25400 s of bench CPU. At the packing of the CI run of 2217865 (22336 s on eight cores in
+3117 s of the sign-off's rows) the rows take about 3550 s, and the whole CI about 63 minutes, within the 75
 minutes. The loop bench's chain grows by the top band's run alone (about 100 s of wall), because the
 measurements were in it before as well, made by the loop bench or waited for. No run was shortened.
 

@@ -1006,8 +1006,9 @@ The added CPU, estimated against the clean-clone CI run of 2217865 (22336 s of b
        above and 708 s in the loop bench's, about 740 s beside the other benches, which the loop bench's 840 s
        at the slow corner of the CI run, mostly that corner's measurements, bears out), none at the slow corner
      - about 1500 s
-   * - Phase runs' own searches, 24 samples at about 45 s each, less the second reads of the fast samples
-     - about 1000 s
+   * - Phase runs' own searches, 24 samples at about 45 to 60 s each, less the second reads of the fast
+       samples
+     - about 1000 to 1400 s
    * - Oscillator bench's own vi table at three corners
      - about 300 to 400 s
    * - Stress bench's own top run at the fast corner
@@ -1015,9 +1016,9 @@ The added CPU, estimated against the clean-clone CI run of 2217865 (22336 s of b
    * - fault_start_tied on the start check (118 s clean and 94 s with the slip, in signoff's copies)
      - no more than the start row at three corners, which the fault reran before
 
-That gives about 25400 s of bench CPU. At the packing of the CI run of 2217865 (22336 s on eight cores in
-3117 s of the sign-off's rows) the rows take about 3550 s, and the whole CI about 63 minutes, within the 75
-minutes. The loop bench's chain grows by the top band's run alone (about 100 s of wall), because the
+That gives about 25400 to 25800 s of bench CPU. At the packing of the CI run of 2217865 (22336 s on eight
+cores in 3117 s of the sign-off's rows) the rows take about 3550 to 3600 s, and the whole CI about 63 to 64
+minutes, within the 75 minutes. The loop bench's chain grows by the top band's run alone (about 100 s of wall), because the
 measurements were in it before as well, made by the loop bench or waited for. No run was shortened.
 
 Loop bench at every corner

@@ -1042,12 +1042,24 @@ Runs at the typical corner (signoff sim of one bench, schematic):
   a carry, spur -83.7 dBc, lock held through the supply steps and the ramp, as in the CI run of 2217865;
   1239 s of CPU, of which the block measurements 625 s (223 s of wall).
 * start: 10.07 ns and 1.8854 V, samples 10.072 and 10.762 ns; 99 s of CPU.
+* loop (make typ): top band 415.0 MHz, presets at band 30, fine 11.938 (word 15), lock flag held from 1.259
+  us in the settling run, locked in lock, wander 21.48 ps (model 19.20 ps), step's slew 5.48 against 5.38 ps a
+  cycle (model_error_pct 1.9%), 4.087 mW, the figures of the CI run of 2217865; 4723 s of CPU and 1463 s of
+  wall alone, of which its own block measurements 708 s of CPU and 200 s of wall. `signoff sim --corner`
+  puts every row at the typical corner, so carry_crossing_wander, a row of the fast corner alone, gets no
+  figure there and make typ exits 1.
 * stress at 1.89 V: 414.89 MHz, 1.9407 V, 82 s of CPU, as before at this corner.
+* stress at the fast corner, on its own top-band run: 461.09 MHz, 1.9413 V (461.1 MHz and 1.941 V through the
+  oscillator bench's run in the CI run of 2217865), 189 s of CPU.
 * phases: band 30, fine 11, 398.69 MHz, spacing error 57.06 ps, 125 s of CPU. The eight samples, run side by
   side, took 119 to 134 s of CPU each (1020 s together) and gave 66.6 to 135.1 ps at 302.4 to 403.0 MHz.
   Three reached 400 MHz within 1% in one core run (402.6, 396.8 and 403.0 MHz); five stopped at the top of
   their table, 302 to 378 MHz. Read at the corner's codes in the CI run of 2217865 they gave 68.9 to 139.4
   ps at 289 to 404 MHz. A sample read once at the corner's codes took about 81 s before.
+* phases at the slow corner: band 31, fine 15, 362.13 MHz, 44.44 ps, 138 s of CPU. Seven samples gave 57.7 to
+  131.2 ps, six of them at the top of their table (262.7 to 369.3 MHz) and sample 5 at 398.41 MHz (band 28,
+  fine 7), in 145 to 172 s of CPU each; sample 6 stopped in its core run on the kit resistors' operating
+  point ("out of range for ^"), as in the CI run of 2217865, which gave the same 57.7 to 131.2 ps.
 * the oscillator bench's vi table alone (pll.model_params.vi_table, design run): 99 s of CPU, 51 s of wall.
 * start check (make start-check, typical corner): 10.07 ns and 1.8854 V, passed, 86 s of CPU. With the start
   slip planted in a copy of the project, 14.79 ns and 2.818 V at xcore.xring.x0.xmn2, failed. signoff run
@@ -1061,21 +1073,22 @@ The added CPU, estimated against the clean-clone CI run of 2217865 (22336 s of b
    * - Change
      - Added CPU
    * - Loop bench's own block measurements at the typical and fast corners (625 s in the model bench's run
-       above, about 740 s beside the other benches, which the loop bench's 840 s at the slow corner of the CI
-       run, mostly that corner's measurements, bears out), none at the slow corner
+       above and 708 s in the loop bench's, about 740 s beside the other benches, which the loop bench's 840 s
+       at the slow corner of the CI run, mostly that corner's measurements, bears out), none at the slow corner
      - about 1500 s
-   * - Phase runs' own searches, 24 samples at about 45 s each, less the second reads of the fast samples
-     - about 1000 s
+   * - Phase runs' own searches, 24 samples at about 45 to 60 s each, less the second reads of the fast
+       samples
+     - about 1000 to 1400 s
    * - Oscillator bench's own vi table at three corners
      - about 300 to 400 s
    * - Stress bench's own top run at the fast corner
-     - about 100 s
+     - about 200 s
    * - fault_start_tied on the start check (118 s clean and 94 s with the slip, in signoff's copies)
      - no more than the start row at three corners, which the fault reran before
 
-That gives about 25300 s of bench CPU. At the packing of the CI run of 2217865 (22336 s on eight cores in
-3117 s of the sign-off's rows) the rows take about 3500 s, and the whole CI about 62 minutes, within the 75
-minutes. The loop bench's chain grows by the top band's run alone (about 100 s of wall), because the
+That gives about 25400 to 25800 s of bench CPU. At the packing of the CI run of 2217865 (22336 s on eight
+cores in 3117 s of the sign-off's rows) the rows take about 3550 to 3600 s, and the whole CI about 63 to 64
+minutes, within the 75 minutes. The loop bench's chain grows by the top band's run alone (about 100 s of wall), because the
 measurements were in it before as well, made by the loop bench or waited for. No run was shortened.
 
 Loop bench at every corner

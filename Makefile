@@ -4,7 +4,7 @@ export PDK_ROOT PDK
 PYTHON ?= python3
 CORNER ?= tt_027C_1v80
 
-CELLS := delay_cell follower vc_dac prop phase_ls div_tspc div_count bbpd ref_buf por bandgap
+CELLS := delay_cell enable_ls follower vc_dac prop phase_ls div_tspc div_count bbpd ref_buf por bandgap
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_band_count.sv rtl/pll_fine_path.sv rtl/pll_control.sv rtl/pll_logic.sv
 COSIM := build/cosim/pll_logic_cosim.so

@@ -1,301 +1,503 @@
-bootstrapped ring core design bench
+ring core design bench
 .include build/header/tt_027C_1v80.spice
 .include build/netlist/delay_cell.sub.spice
+.include build/netlist/enable_ls.sub.spice
 .include spice/ring_core.spice
 .option method=trap noinit
 
 vsup vdd 0 {vdd}
-vctl vset 0 0.6
+vctl vset 0 0.8
 rctl vset vc 10
-venable enable 0 pwl(0 0 5n 0 5.1n {vdd})
-xring vc enable vdd 0 node0 node1 node2 node3 node4 vmid ring_core
+vrun run 0 pwl(0 0 5n 0 5.1n {vdd})
+xshift run enable vc vdd 0 enable_ls
+xring vc enable vdd 0 node0 node1 node2 node3 node4 node_b0 node_b1 node_b2 node_b3 node_b4 ring_core
 
-* phase shifter stand-ins
-* one pfet_01v8 input gate of w=2 l=0.15 (about 3.5 ff) with its source on a 1 v tail, and 5 ff of wire, on every node
-vtail tail 0 1
-xls0 0 node0 tail tail sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
-xls1 0 node1 tail tail sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
-xls2 0 node2 tail tail sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
-xls3 0 node3 tail tail sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
-xls4 0 node4 tail tail sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
-cwire0 node0 0 5f
-cwire1 node1 0 5f
-cwire2 node2 0 5f
-cwire3 node3 0 5f
-cwire4 node4 0 5f
+* phase_ls stand-ins
+* two inputs on every node, each the gate of an nfet_01v8 of w=1 l=0.5 (about 5 ff) on a 0.45 v tail
+vtail tail 0 0.45
+xin0p tail node0 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xin0n tail node0 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xin1p tail node1 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xin1n tail node1 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xin2p tail node2 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xin2n tail node2 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xin3p tail node3 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xin3n tail node3 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xin4p tail node4 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xin4n tail node4 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xinb0p tail node_b0 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xinb0n tail node_b0 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xinb1p tail node_b1 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xinb1n tail node_b1 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xinb2p tail node_b2 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xinb2n tail node_b2 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xinb3p tail node_b3 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xinb3n tail node_b3 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xinb4p tail node_b4 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xinb4n tail node_b4 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
 
 .control
 set num_threads=1
 
 * settings
-* vtop is the top band's vc, vstart the band-0 vc at which the sequencer raises enable
-set vtop = 0.75
-set vstart = 0.58
-set ftarget = 400e6
+* the stress limit is the worst pair that ring_fmax allows, fband0 the band-0 frequency for the start
+let limit = 1.85
+let fband0 = 165e6
 let tonset = 5n
-let tsteady = 60n
-
-set terminals = ( tnop tin tvc tvc tnop tin tvss tvss tnon tin tvc tvc tnon tin tvss tvss tnbp )
-set terminals = ( $terminals tout tvc tnbp tout tin tnbp tnbp tout tin tnbn tnbn tnbn tout tvss )
-set terminals = ( $terminals tnbn thold tenable tvdd tvdd thold tenable tvss tvss tvss thold tvss )
-set terminals = ( $terminals tvss tnop thold tvss tvss tvc thold tnon tvss thstart tstart tvdd )
-set terminals = ( $terminals tvdd thstart tstart tvss tvss tvc thstart tout tnbn tvss thstart tvss )
-set terminals = ( $terminals tvss tvss trc tvss tvss tlate trc tvdd tvdd tlate trc tvss tvss tvss )
-set terminals = ( $terminals tlate tvss tvss trun thstart tvdd tvdd trun thstart tvss tvss tvss )
-set terminals = ( $terminals trun tvss tvss tnon tlate tkick tvss tkick trun tvss tvss )
-set devices = ( mpp mnp mpn mnn mp1 mp2 mn2 mn1 mpe mne mce mqp mun mpt mnt mhu mch mcs mps mns )
-set devices = ( $devices mcl mpr mnr mcr mk1 mk2 )
-set first = ( 1 1 1 2 2 3 )
-set second = ( 2 3 4 3 4 4 )
+let tw0 = 40n
+let tw1 = 80n
+set sweep = ( 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 )
 set prevs = ( 4 0 1 2 3 )
-set starts = ( enable vdd vdd vdd vdd )
+set firsts = ( enable enable enable enable enable enable high high high high in in in )
+set firsts = ( $firsts in in in in low low low nbn nbn nbn nbn nbp nbp )
+set firsts = ( $firsts nbp nbp nbp neutral neutral neutral non non nop nop out out out )
+set firsts = ( $firsts out preset preset preset preset_gate preset_gate preset_gate preset_high preset_high start start start_low start_low )
+set seconds = ( low nbn neutral non vc vss nbp neutral vc vss nbn nbp non )
+set seconds = ( $seconds nop out vc vss nbn vc vss out start start_low vss neutral out )
+set seconds = ( $seconds preset_gate preset_high vc nop vc vss vc vss vc vss preset_gate start_low vc )
+set seconds = ( $seconds vss preset_high vc vss preset_high vc vss vc vss start_low vc vc vss )
 
-* frequency against vc
+* frequency and steady stress against vc
 * every run starts from the operating point with enable low, so no initial condition is set
-set vprev = 0
-set fprev = 0
-set v400 = 0
-foreach v 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
+let vprev = 0
+let fprev = 0
+let sprev = 0
+let vlimit = 0
+let v180 = 0
+let v400 = 0
+let vband0 = 0
+let vlowest = 0
+foreach v $sweep
   alter vctl dc = $v
-  tran 20p 120n 0 20p
-  let ta = 0
-  let tb = 0
-  meas tran ta when v(node0)=v(vmid) rise=2 td=60n
-  meas tran tb when v(node0)=v(vmid) rise=4 td=60n
+  let vcnow = $v
+  tran 20p 80n 0 20p
+
+* frequency from node0's rising mid-swing crossings in the steady window
+meas tran high max v(node0) from=$&tw0 to=$&tw1
+meas tran low min v(node0) from=$&tw0 to=$&tw1
+let mid = (high + low) / 2
+let t1 = 0
+let t2 = 0
+let tlast = 0
+meas tran t1 when v(node0)=$&mid rise=1 td=$&tw0
+meas tran t2 when v(node0)=$&mid rise=2 td=$&tw0
+meas tran tlast when v(node0)=$&mid rise=last td=$&tw0
+let f = 0
+if t2 > t1
+  let cycles = floor((tlast - t1) / (t2 - t1) + 0.5)
+  let f = cycles / (tlast - t1)
+end
+if high - low < 0.8 * vcnow
   let f = 0
-  if tb > ta
-    let f = 2 / (tb - ta)
-  end
-  let fmhz = f / 1e6
-  echo sweep vc $v freq_mhz $&fmhz
-  if f > $ftarget
-    if $fprev < $ftarget
-      if $fprev > 0
-        let v400 = $vprev + ($ftarget - $fprev) * ($v - $vprev) / (f - $fprev)
-        set v400 = $&v400
-      end
-    end
-  end
-  set vprev = $v
-  set fprev = $&f
-  destroy all
 end
+let fmhz = f / 1e6
 
-* duty and vc current at 400 mhz
-* duty is the fraction of each period that a node spends above vmid
-if $v400 > 0
-  alter vctl dc = $v400
-  tran 20p 120n 0 20p
-  let ta = 0
-  let tb = 0
-  meas tran ta when v(node0)=v(vmid) rise=2 td=60n
-  meas tran tb when v(node0)=v(vmid) rise=6 td=60n
-  let period = (tb - ta) / 4
-  let fmhz = 1e-6 / period
-  meas tran ivc avg i(vctl) from=60n to=120n
-  let ivc_ua = -1e6 * ivc
-  echo point400 vc $v400 freq_mhz $&fmhz ivc_ua $&ivc_ua
-  foreach k 0 1 2 3 4
-    let up = 0
-    let down = 0
-    meas tran up when v(node$k)=v(vmid) rise=2 td=60n
-    meas tran down when v(node$k)=v(vmid) fall=1 td=up
-    let duty = (down - up) / period
-    echo point400 node$k duty $&duty
+  let window = time ge tw0
+
+* worst terminal pair over every device of ring_core within the window
+let stress = 0
+set worst = none
+let tvc = v(vc)
+let tvss = 0 * v(vc)
+let tenable = v(enable)
+let chainindex = 0
+foreach chain a b
+  let chainindex = chainindex + 1
+  if chainindex = 1
+    set prefix = node
+  else
+    set prefix = node_b
   end
-  destroy all
-end
-
-* stress at the top band's vc, over steady cycles and over the first 50 ns after enable
-alter vctl dc = $vtop
-tran 20p 120n 0 20p
-let ta = 0
-let tb = 0
-meas tran ta when v(node0)=v(vmid) rise=2 td=60n
-meas tran tb when v(node0)=v(vmid) rise=6 td=60n
-let fmhz = 4e-6 / (tb - ta)
-echo top vc $vtop freq_mhz $&fmhz
-let window = time ge tsteady
-
-* stress over every device of every stage, four terminals each, bulk included
-* the first eight devices of each stage carry the boosted nodes and are also reported alone
-  let tvc = v(vc)
-  let tvss = 0 * v(vc)
-  let tvdd = v(vdd)
-  let tenable = v(enable)
-  let stress = 0
-  let ringstress = 0
-  set worst = none
-  set ringworst = none
   let cell = 0
   foreach k 0 1 2 3 4
     let cell = cell + 1
     set prev = $prevs[$&cell]
-    set startnet = $starts[$&cell]
-    let tin = v(node$prev)
-    let tout = v(node$k)
-    let tstart = v($startnet)
-    foreach net nop non nbp nbn hold hstart rc late run kick
-      let t$net = v(xring.x{$k}.$net)
-    end
-    let device = 0
-    foreach name $devices
-      let pair = 0
-      foreach p 1 2 3 4 5 6
-        let pair = pair + 1
-        let one = 4 * device + $first[$&pair]
-        let two = 4 * device + $second[$&pair]
-        set a = $terminals[$&one]
-        set b = $terminals[$&two]
-        let s = vecmax(abs($a - $b) * window)
-        if s > stress
-          let stress = s
-          set worst = "x{$k}.$name $a $b"
-        end
-        if device < 8
-          if s > ringstress
-            let ringstress = s
-            set ringworst = "x{$k}.$name $a $b"
-          end
-        end
+    let tin = v({$prefix}{$prev})
+    let tout = v({$prefix}{$k})
+    let tstart = v(vc)
+    let tpreset = v(vc)
+    if $k = 0
+      if chainindex = 1
+        let tstart = v(enable)
+      else
+        let tpreset = v(enable)
       end
-      let device = device + 1
+    end
+    let tnop = v(xring.nop_{$chain}{$k})
+    let tnon = v(xring.non_{$chain}{$k})
+    foreach net nbp nbn neutral low high start_low preset_high preset_gate
+      let t$net = v(xring.x{$chain}{$k}.$net)
+    end
+    let pair = 0
+    foreach first $firsts
+      let pair = pair + 1
+      set second = $seconds[$&pair]
+      let s = vecmax(abs(t$first - t$second) * window)
+      if s > stress
+        let stress = s
+        set worst = "x{$chain}{$k} $first $second"
+      end
     end
   end
+end
+* couplers
+foreach k 0 1 2 3 4
+  foreach net nop non
+    let ta = v(xring.{$net}_a{$k})
+    let tb = v(xring.{$net}_b{$k})
+    foreach s1 ta tb
+      foreach s2 tb tvc tvss
+        let s = vecmax(abs($s1 - $s2) * window)
+        if s > stress
+          let stress = s
+          set worst = "coupler {$net}{$k}"
+        end
+      end
+    end
+  end
+end
 
-echo top steady stress $&stress at $worst, bootstrapped devices $&ringstress at $ringworst
-let window = (time ge tonset) * (time le tonset + 50n)
+  echo sweep vc $v freq_mhz $&fmhz stress $&stress at $worst
+  if f > 0
+    if vlowest = 0
+      let vlowest = vcnow
+    end
+  end
+  if fprev > 0
+    if f >= 180e6
+      if fprev < 180e6
+        let v180 = vprev + (180e6 - fprev) * (vcnow - vprev) / (f - fprev)
+      end
+    end
+    if f >= fband0
+      if fprev < fband0
+        let vband0 = vprev + (fband0 - fprev) * (vcnow - vprev) / (f - fprev)
+      end
+    end
+    if f >= 400e6
+      if fprev < 400e6
+        let v400 = vprev + (400e6 - fprev) * (vcnow - vprev) / (f - fprev)
+      end
+    end
+  end
+  if stress >= limit
+    if sprev < limit
+      if sprev > 0
+        let vlimit = vprev + (limit - sprev) * (vcnow - vprev) / (stress - sprev)
+      end
+    end
+  end
+  let vprev = vcnow
+  let fprev = f
+  let sprev = stress
+  destroy all
+end
+echo lowest vc that runs $&vlowest, vc for 180 MHz $&v180, band-0 vc for the start $&vband0
 
-* stress over every device of every stage, four terminals each, bulk included
-* the first eight devices of each stage carry the boosted nodes and are also reported alone
-  let tvc = v(vc)
-  let tvss = 0 * v(vc)
-  let tvdd = v(vdd)
-  let tenable = v(enable)
-  let stress = 0
-  let ringstress = 0
-  set worst = none
-  set ringworst = none
+* 400 mhz point and the stress-limited top
+let pointindex = 0
+foreach point p400 top
+  set label = $point
+  let pointindex = pointindex + 1
+  if pointindex = 1
+    let vcnow = v400
+  else
+    let vcnow = vlimit
+  end
+  if vcnow > 0
+    alter vctl dc = $&vcnow
+    tran 20p 80n 0 20p
+
+* frequency from node0's rising mid-swing crossings in the steady window
+meas tran high max v(node0) from=$&tw0 to=$&tw1
+meas tran low min v(node0) from=$&tw0 to=$&tw1
+let mid = (high + low) / 2
+let t1 = 0
+let t2 = 0
+let tlast = 0
+meas tran t1 when v(node0)=$&mid rise=1 td=$&tw0
+meas tran t2 when v(node0)=$&mid rise=2 td=$&tw0
+meas tran tlast when v(node0)=$&mid rise=last td=$&tw0
+let f = 0
+if t2 > t1
+  let cycles = floor((tlast - t1) / (t2 - t1) + 0.5)
+  let f = cycles / (tlast - t1)
+end
+if high - low < 0.8 * vcnow
+  let f = 0
+end
+let fmhz = f / 1e6
+
+    let window = time ge tw0
+
+* worst terminal pair over every device of ring_core within the window
+let stress = 0
+set worst = none
+let tvc = v(vc)
+let tvss = 0 * v(vc)
+let tenable = v(enable)
+let chainindex = 0
+foreach chain a b
+  let chainindex = chainindex + 1
+  if chainindex = 1
+    set prefix = node
+  else
+    set prefix = node_b
+  end
   let cell = 0
   foreach k 0 1 2 3 4
     let cell = cell + 1
     set prev = $prevs[$&cell]
-    set startnet = $starts[$&cell]
-    let tin = v(node$prev)
-    let tout = v(node$k)
-    let tstart = v($startnet)
-    foreach net nop non nbp nbn hold hstart rc late run kick
-      let t$net = v(xring.x{$k}.$net)
-    end
-    let device = 0
-    foreach name $devices
-      let pair = 0
-      foreach p 1 2 3 4 5 6
-        let pair = pair + 1
-        let one = 4 * device + $first[$&pair]
-        let two = 4 * device + $second[$&pair]
-        set a = $terminals[$&one]
-        set b = $terminals[$&two]
-        let s = vecmax(abs($a - $b) * window)
-        if s > stress
-          let stress = s
-          set worst = "x{$k}.$name $a $b"
-        end
-        if device < 8
-          if s > ringstress
-            let ringstress = s
-            set ringworst = "x{$k}.$name $a $b"
-          end
-        end
+    let tin = v({$prefix}{$prev})
+    let tout = v({$prefix}{$k})
+    let tstart = v(vc)
+    let tpreset = v(vc)
+    if $k = 0
+      if chainindex = 1
+        let tstart = v(enable)
+      else
+        let tpreset = v(enable)
       end
-      let device = device + 1
+    end
+    let tnop = v(xring.nop_{$chain}{$k})
+    let tnon = v(xring.non_{$chain}{$k})
+    foreach net nbp nbn neutral low high start_low preset_high preset_gate
+      let t$net = v(xring.x{$chain}{$k}.$net)
+    end
+    let pair = 0
+    foreach first $firsts
+      let pair = pair + 1
+      set second = $seconds[$&pair]
+      let s = vecmax(abs(t$first - t$second) * window)
+      if s > stress
+        let stress = s
+        set worst = "x{$chain}{$k} $first $second"
+      end
     end
   end
+end
+* couplers
+foreach k 0 1 2 3 4
+  foreach net nop non
+    let ta = v(xring.{$net}_a{$k})
+    let tb = v(xring.{$net}_b{$k})
+    foreach s1 ta tb
+      foreach s2 tb tvc tvss
+        let s = vecmax(abs($s1 - $s2) * window)
+        if s > stress
+          let stress = s
+          set worst = "coupler {$net}{$k}"
+        end
+      end
+    end
+  end
+end
 
-echo top start stress $&stress at $worst, bootstrapped devices $&ringstress at $ringworst
-destroy all
+    meas tran ivc avg i(vctl) from=$&tw0 to=$&tw1
+    let ivc_ua = -1e6 * ivc
+    let betahigh = high / vcnow - 1
+    let betalow = -low / vcnow
+    echo $label vc $&vcnow freq_mhz $&fmhz ivc_ua $&ivc_ua beta_high $&betahigh beta_low $&betalow stress $&stress at $worst
+
+* chain skew, node_k rising minus node_b_k falling at mid-swing, over four cycles
+let period = 1 / f
+let skewmax = 0
+set antiphase = yes
+foreach k 0 1 2 3 4
+  meas tran ha max v(node$k) from=$&tw0 to=$&tw1
+  meas tran la min v(node$k) from=$&tw0 to=$&tw1
+  meas tran hb max v(node_b$k) from=$&tw0 to=$&tw1
+  meas tran lb min v(node_b$k) from=$&tw0 to=$&tw1
+  let mida = (ha + la) / 2
+  let midb = (hb + lb) / 2
+  let total = 0
+  foreach c 1 2 3 4
+    let ra = 0
+    let fb = 0
+    meas tran ra when v(node$k)=$&mida rise=$c td=$&tw0
+    let tback = ra - period / 2
+    meas tran fb when v(node_b$k)=$&midb fall=1 td=$&tback
+    let total = total + ra - fb
+  end
+  let skew = total / 4
+  let skewps = skew * 1e12
+  echo $label skew node$k ps $&skewps
+  if abs(skew) > abs(skewmax)
+    let skewmax = skew
+  end
+  if abs(skew) > period / 4
+    set antiphase = no
+  end
+end
+let skewps = skewmax * 1e12
+echo $label skew worst ps $&skewps antiphase $antiphase
+
+    destroy all
+  end
+end
 
 * start at the band-0 vc
-* full swing is reached when every node has crossed 90% and 10% of its steady range
-alter vctl dc = $vstart
-tran 20p 120n 0 20p
-let tfull = 0
-foreach k 0 1 2 3 4
-  meas tran high max v(node$k) from=60n to=120n
-  meas tran low min v(node$k) from=60n to=120n
-  let upper = low + 0.9 * (high - low)
-  let lower = low + 0.1 * (high - low)
-  let tup = 1
-  let tdown = 1
-  meas tran tup when v(node$k)=$&upper rise=1 td=5n
-  meas tran tdown when v(node$k)=$&lower fall=1 td=5n
-  if tup > tfull
-    let tfull = tup
+* full swing is reached when every node has crossed 90% and 10% of its steady range after enable
+if vband0 > 0
+  set label = start
+  alter vctl dc = $&vband0
+  let vcnow = vband0
+  tran 20p 80n 0 20p
+  let tfull = 0
+  foreach name node0 node1 node2 node3 node4 node_b0 node_b1 node_b2 node_b3 node_b4
+    meas tran top max v($name) from=$&tw0 to=$&tw1
+    meas tran bottom min v($name) from=$&tw0 to=$&tw1
+    let upper = bottom + 0.9 * (top - bottom)
+    let lower = bottom + 0.1 * (top - bottom)
+    let tup = 1
+    let tdown = 1
+    meas tran tup when v($name)=$&upper rise=1 td=$&tonset
+    meas tran tdown when v($name)=$&lower fall=1 td=$&tonset
+    if tup > tfull
+      let tfull = tup
+    end
+    if tdown > tfull
+      let tfull = tdown
+    end
   end
-  if tdown > tfull
-    let tfull = tdown
-  end
-end
-let ta = 0
-let tb = 0
-let tc = 0
-meas tran ta when v(node0)=v(vmid) rise=1 td=tfull
-meas tran tb when v(node0)=v(vmid) rise=3 td=tfull
-meas tran tc when v(node0)=v(vmid) rise=6 td=60n
-let fearly = 2e-6 / (tb - ta)
-let fsteady = 0
-meas tran td when v(node0)=v(vmid) rise=2 td=60n
-let fsteady = 4e-6 / (tc - td)
-let tstart_ns = 1e9 * (tfull - tonset)
-echo start vc $vstart full_swing_ns $&tstart_ns freq_mhz_after $&fearly freq_mhz_steady $&fsteady
-let window = (time ge tonset) * (time le tonset + 50n)
 
-* stress over every device of every stage, four terminals each, bulk included
-* the first eight devices of each stage carry the boosted nodes and are also reported alone
-  let tvc = v(vc)
-  let tvss = 0 * v(vc)
-  let tvdd = v(vdd)
-  let tenable = v(enable)
-  let stress = 0
-  let ringstress = 0
-  set worst = none
-  set ringworst = none
+* frequency from node0's rising mid-swing crossings in the steady window
+meas tran high max v(node0) from=$&tw0 to=$&tw1
+meas tran low min v(node0) from=$&tw0 to=$&tw1
+let mid = (high + low) / 2
+let t1 = 0
+let t2 = 0
+let tlast = 0
+meas tran t1 when v(node0)=$&mid rise=1 td=$&tw0
+meas tran t2 when v(node0)=$&mid rise=2 td=$&tw0
+meas tran tlast when v(node0)=$&mid rise=last td=$&tw0
+let f = 0
+if t2 > t1
+  let cycles = floor((tlast - t1) / (t2 - t1) + 0.5)
+  let f = cycles / (tlast - t1)
+end
+if high - low < 0.8 * vcnow
+  let f = 0
+end
+let fmhz = f / 1e6
+
+  let tstart_ns = 1e9 * (tfull - tonset)
+  let window = (time ge tonset) * (time le tonset + 50n)
+
+* worst terminal pair over every device of ring_core within the window
+let stress = 0
+set worst = none
+let tvc = v(vc)
+let tvss = 0 * v(vc)
+let tenable = v(enable)
+let chainindex = 0
+foreach chain a b
+  let chainindex = chainindex + 1
+  if chainindex = 1
+    set prefix = node
+  else
+    set prefix = node_b
+  end
   let cell = 0
   foreach k 0 1 2 3 4
     let cell = cell + 1
     set prev = $prevs[$&cell]
-    set startnet = $starts[$&cell]
-    let tin = v(node$prev)
-    let tout = v(node$k)
-    let tstart = v($startnet)
-    foreach net nop non nbp nbn hold hstart rc late run kick
-      let t$net = v(xring.x{$k}.$net)
-    end
-    let device = 0
-    foreach name $devices
-      let pair = 0
-      foreach p 1 2 3 4 5 6
-        let pair = pair + 1
-        let one = 4 * device + $first[$&pair]
-        let two = 4 * device + $second[$&pair]
-        set a = $terminals[$&one]
-        set b = $terminals[$&two]
-        let s = vecmax(abs($a - $b) * window)
-        if s > stress
-          let stress = s
-          set worst = "x{$k}.$name $a $b"
-        end
-        if device < 8
-          if s > ringstress
-            let ringstress = s
-            set ringworst = "x{$k}.$name $a $b"
-          end
-        end
+    let tin = v({$prefix}{$prev})
+    let tout = v({$prefix}{$k})
+    let tstart = v(vc)
+    let tpreset = v(vc)
+    if $k = 0
+      if chainindex = 1
+        let tstart = v(enable)
+      else
+        let tpreset = v(enable)
       end
-      let device = device + 1
+    end
+    let tnop = v(xring.nop_{$chain}{$k})
+    let tnon = v(xring.non_{$chain}{$k})
+    foreach net nbp nbn neutral low high start_low preset_high preset_gate
+      let t$net = v(xring.x{$chain}{$k}.$net)
+    end
+    let pair = 0
+    foreach first $firsts
+      let pair = pair + 1
+      set second = $seconds[$&pair]
+      let s = vecmax(abs(t$first - t$second) * window)
+      if s > stress
+        let stress = s
+        set worst = "x{$chain}{$k} $first $second"
+      end
     end
   end
+end
+* couplers
+foreach k 0 1 2 3 4
+  foreach net nop non
+    let ta = v(xring.{$net}_a{$k})
+    let tb = v(xring.{$net}_b{$k})
+    foreach s1 ta tb
+      foreach s2 tb tvc tvss
+        let s = vecmax(abs($s1 - $s2) * window)
+        if s > stress
+          let stress = s
+          set worst = "coupler {$net}{$k}"
+        end
+      end
+    end
+  end
+end
 
-echo start stress $&stress at $worst, bootstrapped devices $&ringstress at $ringworst
+  echo start vc $&vband0 full_swing_ns $&tstart_ns freq_mhz $&fmhz stress_first_50ns $&stress at $worst
+
+* chain skew, node_k rising minus node_b_k falling at mid-swing, over four cycles
+let period = 1 / f
+let skewmax = 0
+set antiphase = yes
+foreach k 0 1 2 3 4
+  meas tran ha max v(node$k) from=$&tw0 to=$&tw1
+  meas tran la min v(node$k) from=$&tw0 to=$&tw1
+  meas tran hb max v(node_b$k) from=$&tw0 to=$&tw1
+  meas tran lb min v(node_b$k) from=$&tw0 to=$&tw1
+  let mida = (ha + la) / 2
+  let midb = (hb + lb) / 2
+  let total = 0
+  foreach c 1 2 3 4
+    let ra = 0
+    let fb = 0
+    meas tran ra when v(node$k)=$&mida rise=$c td=$&tw0
+    let tback = ra - period / 2
+    meas tran fb when v(node_b$k)=$&midb fall=1 td=$&tback
+    let total = total + ra - fb
+  end
+  let skew = total / 4
+  let skewps = skew * 1e12
+  echo $label skew node$k ps $&skewps
+  if abs(skew) > abs(skewmax)
+    let skewmax = skew
+  end
+  if abs(skew) > period / 4
+    set antiphase = no
+  end
+end
+let skewps = skewmax * 1e12
+echo $label skew worst ps $&skewps antiphase $antiphase
+
+
+* thin-oxide devices of the enable level shifter over the whole run
+  let tgate = v(xshift.gate)
+  let tout = v(enable)
+  let tvc = v(vc)
+  let tvss = 0 * v(vc)
+  let shift = 0
+  foreach s1 tgate tout tvc
+    foreach s2 tgate tout tvc tvss
+      let s = vecmax(abs($s1 - $s2))
+      if s > shift
+        let shift = s
+      end
+    end
+  end
+  echo enable_ls thin-oxide worst pair $&shift
+end
 .endc
 .end

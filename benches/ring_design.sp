@@ -46,7 +46,7 @@ let fband0 = 165e6
 let tonset = 5n
 let tw0 = 40n
 let tw1 = 80n
-set sweep = ( 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 )
+set sweep = ( 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 )
 set prevs = ( 4 0 1 2 3 )
 set firsts = ( enable enable enable enable enable enable high high high high in in in )
 set firsts = ( $firsts in in in in low low low nbn nbn nbn nbn nbp nbp )
@@ -137,6 +137,20 @@ foreach chain a b
         let stress = s
         set worst = "x{$chain}{$k} $first $second"
       end
+    end
+  end
+end
+* launch kick
+let tlate = v(xring.late)
+let tlateb = v(xring.late_b)
+let tkick = v(xring.kick_b)
+let tkickmid = v(xring.kick_mid)
+foreach s1 tenable tlate tlateb tkick tkickmid
+  foreach s2 tlate tlateb tkick tkickmid tvc tvss
+    let s = vecmax(abs($s1 - $s2) * window)
+    if s > stress
+      let stress = s
+      set worst = "launch kick $s1 $s2"
     end
   end
 end
@@ -276,6 +290,20 @@ foreach chain a b
     end
   end
 end
+* launch kick
+let tlate = v(xring.late)
+let tlateb = v(xring.late_b)
+let tkick = v(xring.kick_b)
+let tkickmid = v(xring.kick_mid)
+foreach s1 tenable tlate tlateb tkick tkickmid
+  foreach s2 tlate tlateb tkick tkickmid tvc tvss
+    let s = vecmax(abs($s1 - $s2) * window)
+    if s > stress
+      let stress = s
+      set worst = "launch kick $s1 $s2"
+    end
+  end
+end
 * couplers
 foreach k 0 1 2 3 4
   foreach net nop non
@@ -345,10 +373,10 @@ if vband0 > 0
   tran 20p 80n 0 20p
   let tfull = 0
   foreach name node0 node1 node2 node3 node4 node_b0 node_b1 node_b2 node_b3 node_b4
-    meas tran top max v($name) from=$&tw0 to=$&tw1
-    meas tran bottom min v($name) from=$&tw0 to=$&tw1
-    let upper = bottom + 0.9 * (top - bottom)
-    let lower = bottom + 0.1 * (top - bottom)
+    meas tran settledhigh max v($name) from=$&tw0 to=$&tw1
+    meas tran settledlow min v($name) from=$&tw0 to=$&tw1
+    let upper = settledlow + 0.9 * (settledhigh - settledlow)
+    let lower = settledlow + 0.1 * (settledhigh - settledlow)
     let tup = 1
     let tdown = 1
     meas tran tup when v($name)=$&upper rise=1 td=$&tonset
@@ -427,6 +455,20 @@ foreach chain a b
         let stress = s
         set worst = "x{$chain}{$k} $first $second"
       end
+    end
+  end
+end
+* launch kick
+let tlate = v(xring.late)
+let tlateb = v(xring.late_b)
+let tkick = v(xring.kick_b)
+let tkickmid = v(xring.kick_mid)
+foreach s1 tenable tlate tlateb tkick tkickmid
+  foreach s2 tlate tlateb tkick tkickmid tvc tvss
+    let s = vecmax(abs($s1 - $s2) * window)
+    if s > stress
+      let stress = s
+      set worst = "launch kick $s1 $s2"
     end
   end
 end

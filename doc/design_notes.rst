@@ -122,6 +122,99 @@ With the pre-driver pull-downs at minimum size the capacitor bottom plates were 
 period and the swing collapsed to -0.07 to 0.85 V (ring bench with a start kick). The restore devices were
 sized to the push devices.
 
+Two-chain ring core
+-------------------
+
+The ring core was rebuilt as two chains of light bootstrapped cells coupled at their pre-driver outputs
+(doc/ring.rst). The sizings below were found with design-time decks of the two-chain core (ideal vc through
+10 ohm, two phase_ls stand-ins and 5 to 10 fF of wire on every node, schematic), which are not kept in the
+repository. The figures of the chosen cell come from benches/ring_design.sp and benches/ring_lowend.sp.
+
+Low-end fade. With the pre-driver pull-ups MPP and MPN as pfet_01v8 at 0.15 um, C_B of 10.6 x 10.6 um and the
+ring at ff_n40C_1v89, the ring stopped at vc 0.55 and 0.6 V and at 0.65 V ran irregularly, falling from 111
+to 94 MHz within 150 ns with the chains out of step. Within a cycle non returned only to 0.42 to 0.52 V
+instead of vc while MN1 pulled nbn back to ground, and nbp was restored only to about 0.5 V before the next
+rise. The capacitor CBN is restored through MPN in series with MN1, and MPN's gate is driven by the boosted
+input, about (1 + beta) vc or 1 V at this corner. At -40 C the pfet_01v8 is nearly off there: at a gate drive
+of 0.8 V a 2 um device carries 1.0 uA at ff_n40C_1v89 against 4.3 uA at tt_027C_1v80, where a
+pfet_01v8_lvt of L 0.35 um carries 33 uA. Each cycle that leaves CBN short of charge lowers beta, which
+lowers the gate drive of every PMOS in the next cycle, so the swing collapses over some tens of cycles. The
+heavy capacitors of the first cut hid this by keeping beta near 0.72. Fix: MPN as pfet_01v8_lvt, L 0.35 um,
+W 3 um. With the same sizing otherwise the ring then ran at 173.4 MHz at vc 0.65 V, equal to 0.1 MHz in the
+windows 60 to 90 ns and 105 to 150 ns. MPP as an lvt device as well fixed the fade too but cost 15% at the
+top (307 against 363 MHz at ss_100C_1v71, vc 0.86 V), and MP1 as an lvt device alone did not fix it.
+
+In-phase lock. With couplers of nfet_01v8 at W 0.42 um alone, the two chains locked in phase at 169 MHz at
+ff_n40C_1v89 and vc 0.65 V (correlation of node0 and node_b0 +0.999), because a standard-threshold gate at
+vc 0.65 V and -40 C barely conducts. The couplers are now cross-coupled inverters of nfet_01v8_lvt (W 0.42 um)
+and pfet_01v8_lvt (W 1 um, L 0.35 um) on both pre-driver pairs of every stage.
+
+Speed at the stress limit. Attempts, each at ss_100C_1v71 with the frequency read 17 to 25 ns after enable:
+
+1. Random search, 30 sizings, every PMOS of the pre-drivers at 0.15 um and C_B of 6 to 14 um a side, vc
+   0.86 V: best 332 MHz at a worst pair of 1.60 V, about 384 MHz when scaled to 1.85 V. Nodes carried 10 fF of
+   wire in this search, which alone cost about 25% against 1 fF.
+2. Local search of 30 around the best, 5 fF of wire: estimates of 388 to 405 MHz at 1.85 V with beta 0.52 to
+   0.64 and C_B of 8.5 to 16 um. These sizings fade at the low end as above.
+3. Local search of 30 with both pre-driver pull-ups as lvt devices: 320 to 340 MHz at 1.85 V. It misses by
+   about 30%.
+4. MPN alone as lvt (the cell kept): 363 MHz at vc 0.86 V with a worst pair of 1.75 V (C_B 10.6 um, beta
+   0.54), about 384 MHz at 1.85 V.
+5. Lighter capacitors on the cell of attempt 4: at vc 0.95 V, C_B of 8.5, 7 and 6 um gave 425, 403 and 377
+   MHz at worst pairs of 1.75, 1.60 and 1.46 V (beta 0.45, 0.36 and 0.29). At their stress limits C_B of
+   8.5 um gave 467 MHz at vc 1.0 V, 7 um gave 513 MHz at 1.08 V and 6 um 548 MHz at 1.15 V. A lighter
+   capacitor boosts less, so vc can rise further before the node's own swing reaches 1.85 V, and the drivers
+   gain more from vc than they lose from beta. C_B of 7 um (about 1.3 times out and nbp) was kept. The
+   feed-forward pre-drivers were not needed.
+
+The price is a top band's vc of about 1.17 V at ss_100C_1v71 and 1.23 to 1.32 V at the other corners, where
+the plan expected about 0.88 V, and beta of about 0.25 to 0.38 instead of 0.55. Whether the follower and the
+network can reach that vc at 1.71 V has not been checked. At vc 0.88 V the ring runs at about 303 MHz at
+ss_100C_1v71 (benches/ring_design.sp).
+
+Start. Failures met on the way to the present enable, design runs and benches/ring_design.sp, schematic:
+
+* A held-high stage whose pull-up was a pfet_01v8 reached only 0.4 V against MN2, and the hold gates of
+  nfet_01v8 released 3 to 5 ns late at -40 C, because a standard-threshold device with a gate of vc at
+  0.65 to 0.75 V barely conducts. Every device of the hold logic is now an lvt device.
+* Static levels on vc cannot drive the pfet_01v8 drivers and pre-drivers, so the held-low stage of chain a
+  rose from 0.04 to 0.6 V in 9 ns after enable and chain b's launch stalled at 0.2 V. The held-high stage of
+  chain b falls through the NMOS side and launches well once its CBN is charged. The held-low stage of chain
+  a is kicked high through MHH by a pulse after enable (kick_b).
+* In the hold, MNN of the held-high stage (in high) pulled non down to 0.12 V against MUN of 1.5 um, so CBN
+  was empty at launch. MUN is now 6 um.
+* The enable from enable_ls took about 5 ns to reach vc with MPB of 2 um, so the two held stages let go at
+  different times. MPB is now 8 um.
+* A kick of 2.7 ns (rkick L 8 um) was still on when the first edge came round at tt_027C_1v80 and vc 0.75 V.
+  MHH then drove current through MN2 into nbn of stage 0, which rose to 0.45 V, and chain a stalled with
+  node0 at 0.45 V while chain b ran. rkick of L 3 um gives about 1 ns.
+
+Chain skew. The skew of node_k's rising and node_b_k's falling mid-swing crossings equals the distance of
+each node's duty from 50%, 48.7% at tt_027C_1v80 and 355 MHz (36.6 ps, steady from 55 to 145 ns in a design
+run). A 30% change of MN2 or MP2 or of MNN moved it by less than 9 ps, and couplers of twice the width by
+2 ps, so the duty is set by the shape of the boosted edges rather than by the balance of the drivers.
+
+Figures of the cell kept (benches/ring_design.sp and benches/ring_lowend.sp, schematic, floorplan wire loads,
+couplers and two phase_ls stand-ins on every node), with every target of the two-chain ring:
+
+* Top band: 526.7 MHz at ss_100C_1v71 with vc 1.184 V at the 1.85 V worst pair, met. It gives 655.4 MHz at 1.244 V
+  at tt_027C_1v80 and 844.6 MHz at 1.349 V at ff_n40C_1v89.
+* Band 0: the ring runs at 165 MHz with vc 0.721, 0.720 and 0.763 V (tt, ss, ff), and 180 MHz needs 0.736,
+  0.735 and 0.774 V. It stops at 0.65 V in the sweep at every corner, 0.70 V being the lowest point that runs.
+* Low end: 1 us at ff_n40C_1v89 and vc 0.76 V gives 160.765 MHz, a swing of 1.2287 V and a chain skew of
+  108.4 ps both around 300 ns and over the last 200 ns, with no fade, latch or in-phase mode, met.
+* Chain skew at most 10 ps: missed at 400 MHz (29.1, 12.8 and 42.6 ps at tt, ss and ff), met at the top at
+  ss (6.9 ps) and missed by 2.5 ps at tt and ff. The cause is the duty of each node, above.
+* Start within 20 ns at band 0: 19.7 ns at tt, 8.8 ns at ff, missed at ss (29.5 ns) and in the mismatch
+  sample at tt (seed 7, 22.8 ns). In both misses the chains run at full swing within about 15 ns but take 20
+  to 40 ns more to settle into antiphase, so the last node reaches its settled range late. The skew 40 to 80
+  ns after enable is still 1043 ps at ss and 767 ps in the sample. The launch of chain b's held stage is the
+  slower of the two at the slow corner, and the couplers pull the chains together slowly at band 0.
+* Worst pair in the first 50 ns after enable at band 0: 1.373, 1.453 and 1.408 V (tt, ss, ff), and 0.765 to
+  0.805 V on the thin-oxide devices of enable_ls, met.
+* Current from vc at 400 MHz: 830 uA at tt_027C_1v80 (911 uA at ss, 787 uA at ff), within the 1.2 mA that the
+  budget gives the two chains and the follower only if the follower's own current stays below about 0.37 mA.
+
 Tuning network
 --------------
 

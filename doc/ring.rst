@@ -1,11 +1,15 @@
 Ring core
 =========
 
-The oscillator is a ring of five inverting bootstrapped stages (delay_cell) supplied from vc. Each stage
-drives its output from two boosted rails, so a node swings from about -0.75 vc to 1.7 vc while every
-device sees well under three times vc. The ring core also holds the supply bypass C_C and the vmid divider
-against which the phase level shifters compare the nodes. Figures below come from the schematic with
-estimated wire loads, benches/ring_design.sp, vc from an ideal source through 10 ohm.
+The oscillator is two rings of five inverting bootstrapped stages (delay_cell), chain a on node0 to node4
+and chain b on node_b0 to node_b4, supplied from vc. Each stage drives its output from two boosted rails, so
+a node swings from about -beta vc to (1 + beta) vc. The chains run in antiphase, held there by weak
+cross-coupled pairs between the pre-driver outputs of each stage's two cells, and every phase is taken at a
+crossing of node_k and node_b_k. The ring core also holds the launch kick and the supply bypass C_C. Every
+device in it sees only nets that swing within the node swing, so its stress follows vc. The enable arrives
+at the vc level from enable_ls, which sits outside. Figures below come from the schematic with the
+floorplan's wire loads and two phase_ls stand-ins on every node, benches/ring_design.sp and
+benches/ring_lowend.sp, vc from an ideal source through 10 ohm.
 
 Ports
 -----
@@ -21,16 +25,16 @@ Ports
      - ring supply from the follower
    * - enable
      - input
-     - 1.8 V logic, high to run
+     - 0 to vc from enable_ls, high to run
    * - vdd, vss
      - supply
-     - 1.8 V supply and ground
+     - 1.8 V supply (deep n-well bias only) and ground
    * - node0 to node4
      - output
-     - stage outputs, each the inverse of the one before, a tenth of a period later
-   * - vmid
+     - chain a, each node the inverse of the one before, a tenth of a period later
+   * - node_b0 to node_b4
      - output
-     - vc/2 from a decoupled divider, the shifters' reference
+     - chain b, node_b_k the inverse of node_k
 
 .. list-table:: delay_cell
    :header-rows: 1
@@ -43,143 +47,272 @@ Ports
      - stage input and output, boosted swing
    * - enable
      - input
-     - 1.8 V logic, high to run
+     - 0 to vc, low holds the pre-drivers neutral and both capacitors charged
    * - start
      - input
-     - 1.8 V logic, tied to enable in stage 0 and to vdd in the other stages
+     - 0 to vc, low holds out low (enable in stage 0 of chain a, vc elsewhere)
+   * - preset
+     - input
+     - 0 to vc, low holds out high (enable in stage 0 of chain b, kick_b in stage 0 of chain a, vc elsewhere)
+   * - nop, non
+     - output
+     - pre-driver outputs (0 to vc), the bottom plates of CBP and CBN, for the couplers
    * - vc, vdd, vss
      - supply
-     - ring supply, logic supply, ground
+     - ring supply, deep n-well bias, ground
+
+.. list-table:: enable_ls
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - in
+     - input
+     - 1.8 V logic (ring_enable), high to run
+   * - out
+     - output
+     - 0 to vc, to ring_core's enable
+   * - vc, vdd, vss
+     - supply
+     - ring supply, 1.8 V supply, ground
 
 Stage
 -----
 
 The pre-drivers MPP/MNP and MPN/MNN are inverters on vc that drive the bottom plates of CBP and CBN. When
-in falls, nop and non rise, nbp is pushed from vc towards 2 vc and MP2 pulls out up to it. When in rises,
-nop and non fall, nbn is pushed from ground towards -vc and MN2 pulls out down to it. MP1 restores nbp to vc
-while out is low, and MN1 restores nbn to ground while out is high. MP1 and MP2 sit in an n-well on nbp.
-MN1, MN2 and MHU sit in an isolated p-well, in a deep n-well on vdd, tied to nbn.
+in falls, nop and non rise, nbp is pushed above vc and MP2 pulls out up to it. When in rises, nop and non
+fall, nbn is pushed below ground and MN2 pulls out down to it. MP1 restores nbp to vc while out is low, and
+MN1 restores nbn to ground while out is high, each in series with the pre-driver that holds the capacitor's
+bottom plate. MN1, MN2 and every NMOS whose terminals reach nbn sit in an isolated p-well, in a deep n-well on
+vdd, tied to nbn. MP1, MP2 and every PMOS on nbp sit in an n-well tied to nbp.
 
-.. list-table:: Sizes (L = 0.15 um unless stated)
+The capacitors are light, about 1.3 times the capacitance of out and nbp, so beta is 0.12 to 0.38 and vc can
+rise to 1.18 V at ss_100C_1v71 before the worst pair reaches 1.85 V. The worst pair is always the gate of
+MN2 against nbn, the node's own swing, (1 + beta_high + beta_low) vc. The top band's vc is therefore well
+above the 0.88 V that heavier capacitors would allow, and the follower and the network must reach it at
+1.71 V. At vc 0.88 V the ring runs at about 303 MHz at ss_100C_1v71.
+
+.. list-table:: delay_cell sizes (L = 0.15 um unless stated)
    :header-rows: 1
 
    * - Device
      - Type
      - W (um)
-   * - MPP, MPN
+     - Reason
+   * - MPP
      - pfet_01v8
-     - 8.07, 8
-   * - MNP, MNN
+     - 5.1
+     - pushes CBP, short because its gate swings below ground
+   * - MNP
      - nfet_01v8_lvt
-     - 2, 3.09
-   * - MP1, MP2
-     - pfet_01v8
-     - 4, 3.64
-   * - MN2, MN1
+     - 1
+     - returns nop and, with MP1, restores CBP
+   * - MPN
+     - pfet_01v8_lvt, L 0.35
+     - 3
+     - restores CBN with MN1 within a half period at -40 C and band 0 (design notes, two-chain ring core)
+   * - MNN
      - nfet_01v8_lvt
-     - 1.9, 3
+     - 1.8
+     - pushes CBN
    * - CBP, CBN
      - cap_mim_m3_1
-     - 20 x 20 (0.8 pF)
+     - 7 x 7 (about 0.1 pF)
+     - 1.3 times out and nbp, beta about 0.3
+   * - MP1, MP2
+     - pfet_01v8
+     - 1.45, 3.7
+     - restore of CBP, rise driver
+   * - MN2, MN1
+     - nfet_01v8_lvt
+     - 1.5, 1.85
+     - fall driver, restore of CBN
    * - MQP, MUN
-     - nfet_01v8
-     - 1, 1
-   * - MPE, MNE and MPT, MNT
-     - pfet_01v8, nfet_01v8
+     - nfet_01v8_lvt, pfet_01v8_lvt (L 0.35)
+     - 0.8, 6
+     - hold nop low and non at vc while disabled, MUN outweighs MNN in the stage held high
+   * - MHL, MHH
+     - nfet_01v8_lvt, pfet_01v8_lvt (L 0.35)
      - 0.42, 2
-   * - MHU
-     - nfet_01v8
-     - 1, L = 0.5
-   * - MK1, MK2
-     - nfet_01v8
-     - 2, 2
-   * - RD
-     - res_xhigh_po_0p35
-     - L = 8
-   * - MPS, MNS and MPR, MNR
-     - pfet_01v8, nfet_01v8
-     - 0.42, 1 and 0.42, 0.84
-   * - MCE, MCH, MCS, MCR and MCL
-     - nfet_01v8 gate capacitors
-     - 2 x 2 and 1 x 1
+     - hold out low or high while disabled, MHH also carries the kick
+   * - MHN, MHB
+     - nfet_01v8_lvt, pfet_01v8_lvt (L 0.35)
+     - 0.42
+     - hold nbn at ground and nbp at vc while disabled
+   * - MG1 to MG6, MS1 to MS6
+     - lvt, pfets at L 0.35
+     - 0.42 (MS5 2)
+     - hold gates on vc, nbn and nbp, so that every hold device is off while running
+
+Coupling and beta
+-----------------
+
+Each stage k has two cross-coupled inverters, one between nop of its chain a cell and nop of its chain b cell
+and one between the two non, each of an nfet_01v8_lvt of W 0.42 um and a pfet_01v8_lvt of W 1 um, L 0.35 um
+on vc, about a quarter to a third of the pre-driver they load. These nets swing 0 to vc, so the couplers never
+conduct against a boosted node, and no coupler sits on the boosted side. With the couplers in, beta read from
+node0's swing (beta_high from its top, beta_low from its bottom) is:
+
+.. list-table:: beta with the couplers in, benches/ring_design.sp
+   :header-rows: 1
+
+   * - Point
+     - tt_027C_1v80
+     - ss_100C_1v71
+     - ff_n40C_1v89
+   * - 400 MHz, beta_high / beta_low
+     - 0.24 / 0.37
+     - 0.26 / 0.38
+     - 0.20 / 0.34
+   * - Stress-limited top, beta_high / beta_low
+     - 0.19 / 0.31
+     - 0.23 / 0.35
+     - 0.12 / 0.27
 
 Enable and start
 ----------------
 
-The ring has a stable dc point, so it is started by enable and never by a vc ramp. While enable is low,
-every stage holds nop low (MQP) and non at vc (MUN), so both bootstrap capacitors of every stage stay
-charged to vc with nbp at vc and nbn at ground. Stage 0, whose start input follows enable, also holds its
-output at vc through MHU. The other stages settle as static inverters, so the ring rests at
-node0 high, node1 low, node2 high, node3 low and node4 high, with stage 0 as the only inconsistent stage.
+While enable is low every stage holds nop low, non at vc, nbp at vc and nbn at ground, so both capacitors
+are charged. Stage 0 of chain a holds its output low through MHL and stage 0 of chain b holds its output high
+through MHH, the other stages settle as static inverters, so chain a rests at node0 low, node1 high, node2
+low, node3 high and node4 low with stage 0 as its only inconsistent stage, and chain b at the inverse levels.
 
-Static levels on vc cannot switch the pre-drivers quickly, because the PMOS threshold is close to vc at the
-low end. When enable rises, MHU lets go first, and once hstart has fallen MK1 and MK2 pull non of stage 0
-low until rc, delayed through RD and MCS, crosses the threshold of MPS (about 1 ns). Stage 0 therefore
-launches a single boosted falling edge, and every following stage finds its capacitors charged for its
-first transition. In stages 1 to 4, start is tied to vdd, which keeps MHU, MK1 and MK2 off with the same
-load on out and non as in stage 0.
+When enable rises, stage 0 of chain b falls through its NMOS side with a full boost. A rise from a static
+input is too slow on the pfets, so stage 0 of chain a is kicked high through MHH by kick_b, a pulse of about
+1 ns from rkick (res_xhigh_po_0p35, L 3 um), ckick (nfet_01v8, 2 x 2 um) and a NAND on vc. The kick must end
+before the first edge comes round, and a kick of 2.7 ns stalled chain a at the typical corner. The two chains
+therefore start with one edge each, in antiphase.
 
-The first cycles after enable are boosted harder than steady cycles, because every capacitor starts fully
-charged. The sequencer must raise enable with vi at band 0: started at vc 0.75 V the worst pair reaches
-2.17 to 2.20 V in the first 20 ns, against about 1.72 V when started at 0.58 V.
+enable_ls converts ring_enable to the vc level. A thick-oxide inverter (nfet_g5v0d10v5 and pfet_g5v0d10v5,
+W 1 um, L 0.5 um) gives in_b, and thick-oxide pull-downs MNA (W 1 um) and MNB (W 2 um) drive a cross-coupled
+pair of pfet_01v8_lvt (MPA 0.42 um, MPB 8 um, L 0.35 um) on vc. Only the thick-oxide devices see vdd, so the
+1.8 V limit binds MPA and MPB alone, whose terminals stay within 0 to vc. Their worst pair read
+0.805 V at ff_n40C_1v89 over the start run. MPB is wide so that enable rises within about 1 ns at band 0.
 
-vmid and bypass
----------------
+Floorplan and wire loads
+------------------------
 
-vmid is taken from two res_xhigh_po_0p35 resistors of 30 um (about 170 kohm each), which draw about 2.2 uA
-at vc 0.75 V, and is decoupled by 1.25 pF of cap_mim_m3_1. C_C is kept at 22 x 22 um (about 1 pF), so a
-proportional current step still reaches the ring within 2 ns.
+A cell is about 18 um wide and 10 um tall with CBP and CBN side by side over its devices. Chain a fills the
+top row and chain b the bottom row, mirrored about the channel between them, which holds each stage's two
+couplers and its two phase_ls cells. The stages are placed in the order 0, 4, 1, 3, 2, so no hop is longer
+than two pitches, and the one-pitch hops (node2 and node4) carry an 18 um dogleg, so every node and its
+complement have the same length, the same neighbours and the same load::
+
+   x (um)   0        18       36       54       72       90
+            +--------+--------+--------+--------+--------+
+   row a    |   a0   |   a4   |   a1   |   a3   |   a2   |   CBP, CBN over each cell
+            +--------+--------+--------+--------+--------+
+              ====== node tracks, met2, two pitches each ======
+   channel  | c0  p0 | c4  p4 | c1  p1 | c3  p3 | c2  p2 |   couplers c, phase_ls pair p
+              ====== node_b tracks, met2, mirrored ============
+            +--------+--------+--------+--------+--------+
+   row b    |   b0   |   b4   |   b1   |   b3   |   b2   |
+            +--------+--------+--------+--------+--------+
+
+Each node runs 36 um along its track plus a 6 um spur between the inputs of its phase_ls pair (42 um of
+met2, 0.14 um wide), with met1 drops of 6 um at the driving cell, 6 um at the receiving cell, 10 um to the
+phase_ls pair and 8 um inside the receiving cell to its six gates (30 um of met1). The capacitance per length
+of a minimum-width wire is its width times the area capacitance plus two edges, from the kit's technology LEF
+of sky130_fd_sc_hd, nominal corner, layer sections: 84.75 aF/um for met1 (25.78e-6 pF/um^2 and 40.57e-6
+pF/um) and 77.89 aF/um for met2 (16.94e-6 pF/um^2 and 37.76e-6 pF/um).
+
+.. list-table:: Wire loads in spice/ring_core.spice
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Capacitance (fF)
+   * - node0 to node4, node_b0 to node_b4
+     - 42 um met2, 30 um met1
+     - 5.81 each
+   * - nop and non of every cell, to its coupler
+     - 16 um met1
+     - 1.36 each
+   * - enable
+     - 230 um met2 along both rows
+     - 17.9
+
+Inside the cell nop and non carry 1 fF and nbp and nbn 2 fF for their routes to the capacitors.
+
+C_C stays at 22 x 22 um of cap_mim_m3_1 (about 1 pF). Two chains draw twice the current at the same vc, so
+the ring's own resistance on vc is halved and a proportional current step reaches the ring at least as fast
+as with one chain.
 
 Figures
 -------
 
-Each node carries a pfet_01v8 gate of W = 2 um, L = 0.15 um with its source on a 1 V tail (about 3.5 fF)
-and 5 fF of wire, in place of one phase level shifter input. The deck runs without signoff's .spiceinit,
-and the design notes (Behavioural model) record the ring 1.3% faster there than under ngbehavior=hsa.
-
-.. list-table:: Frequency (MHz) against vc (V), steady cycles 60 to 120 ns after enable
+.. list-table:: Frequency (MHz) against vc (V), steady cycles 40 to 80 ns after enable, benches/ring_design.sp
    :header-rows: 1
 
    * - vc
      - tt_027C_1v80
      - ss_100C_1v71
      - ff_n40C_1v89
-   * - 0.50
-     - 72.1
-     - 102.3
-     - stopped
-   * - 0.55
-     - 132.9
-     - 150.1
-     - below 60 or stopped
    * - 0.60
-     - 199.1
-     - 199.8
-     - 144.0
+     - stopped
+     - stopped
+     - stopped
    * - 0.65
-     - 264.2
-     - 248.7
-     - 249.5
+     - stopped
+     - stopped
+     - stopped
    * - 0.70
-     - 325.8
-     - 296.0
-     - 340.2
+     - 144.2
+     - 144.2
+     - 62.6
    * - 0.75
-     - 383.5
-     - 341.0
-     - 420.7
+     - 194.5
+     - 195.4
+     - 146.5
    * - 0.80
-     - 437.2
-     - 383.5
-     - 492.5
+     - 246.1
+     - 237.0
+     - 217.6
    * - 0.85
-     - 487.0
-     - 423.6
-     - 557.0
+     - 297.7
+     - 278.5
+     - 287.5
    * - 0.90
-     - 533.2
-     - 461.2
-     - 614.9
+     - 348.5
+     - 319.0
+     - 355.3
+   * - 0.95
+     - 398.0
+     - 358.5
+     - 420.7
+   * - 1.00
+     - 445.9
+     - 396.8
+     - 483.4
+   * - 1.05
+     - 492.3
+     - 433.9
+     - 543.3
+   * - 1.10
+     - 536.9
+     - 469.7
+     - 600.4
+   * - 1.15
+     - 579.7
+     - 504.1
+     - 654.6
+   * - 1.20
+     - 620.7
+     - 537.2
+     - 706.0
+   * - 1.25
+     - 659.9
+     - 569.0
+     - 754.9
+   * - 1.30
+     - 697.5
+     - 599.5
+     - 801.3
+   * - 1.35
+     - 733.4
+     - 628.8
+     - 845.5
 
 .. list-table:: Ring figures, benches/ring_design.sp, schematic
    :header-rows: 1
@@ -188,70 +321,92 @@ and the design notes (Behavioural model) record the ring 1.3% faster there than 
      - tt_027C_1v80
      - ss_100C_1v71
      - ff_n40C_1v89
-   * - Frequency at vc 0.735 V (MHz, interpolated)
-     - 366.2
-     - 327.5
-     - 396.6
-   * - vc for 180 MHz (V)
-     - 0.586
-     - 0.580
-     - 0.617
-   * - vc for 420 MHz (V)
-     - 0.784
-     - 0.846
-     - 0.750
+   * - vc at the stress limit, worst pair 1.85 V (V)
+     - 1.244
+     - 1.184
+     - 1.349
+   * - Frequency there (MHz)
+     - 655.4
+     - 526.7
+     - 844.6
+   * - Chain skew there, worst k (ps)
+     - 12.5
+     - 6.9
+     - 12.6
+   * - Current from vc there (uA)
+     - 1831
+     - 1439
+     - 2498
    * - vc for 400 MHz (V)
-     - 0.765
-     - 0.821
-     - 0.737
-   * - Duty at 400 MHz, every node (%)
-     - 48.71
-     - 49.00
-     - 48.39
+     - 0.952
+     - 1.004
+     - 0.934
+   * - Chain skew at 400 MHz, worst k (ps)
+     - 29.1
+     - 12.8
+     - 42.6
    * - Current from vc at 400 MHz (uA)
-     - 589
-     - 651
-     - 544
-   * - Worst pair at vc 0.75 V, steady, bootstrapped devices (V)
-     - 1.829
-     - 1.833
-     - 1.812
-   * - Worst pair at vc 0.765 V and vdd 1.89 V, steady, bootstrapped devices (V), design runs
-     - 1.861
-     - 1.865
-     - 1.845
-   * - Worst pair in the first 50 ns after enable at vc 0.58 V, bootstrapped devices (V)
-     - 1.713
-     - 1.722
-     - 1.701
-   * - Time to full swing after enable at vc 0.58 V (ns)
-     - 4.8
-     - 4.8
-     - 6.6
+     - 830
+     - 911
+     - 787
+   * - Worst pair at 400 MHz, steady (V)
+     - 1.509
+     - 1.627
+     - 1.408
+   * - vc for 180 MHz (V)
+     - 0.736
+     - 0.735
+     - 0.774
+   * - Lowest vc of the sweep that runs (V)
+     - 0.70
+     - 0.70
+     - 0.70
+   * - Band-0 vc, 165 MHz (V)
+     - 0.721
+     - 0.720
+     - 0.763
+   * - Time to full swing after enable at band 0 (ns)
+     - 19.7
+     - 29.5
+     - 8.8
+   * - Worst pair in the first 50 ns after enable at band 0 (V)
+     - 1.373
+     - 1.453
+     - 1.408
+   * - Chain skew at band 0, 40 to 80 ns after enable, worst k (ps)
+     - 82
+     - 1043
+     - 105
+   * - enable_ls thin-oxide worst pair over the start run (V)
+     - 0.765
+     - 0.762
+     - 0.805
 
-The worst pair of the bootstrapped devices is always the gate of MN2 against nbn, about 2.44 vc. The top
-band's vc is taken as 0.75 V, so that vref 2% high (0.765 V) still leaves 25 mV at the slow corner. There
-the ring runs at 341 MHz, and 420 MHz would need vc 0.846 V, where the worst pair is about 2.06 V. The logic
-devices of the enable path see vdd itself, and their outputs are kicked 2 mV beyond the rails by the ring's
-swing under MHU, MQP and MUN in steady cycles and by up to 25 mV at the enable edge (run under MPR), so the
-whole cell reads 1.892 V steady and 1.915 V at the start at 1.89 V.
+"Runs" means a steady full swing 40 to 80 ns after enable from the operating point. The skew is node_k's
+rising mid-swing crossing minus node_b_k's falling one, averaged over four cycles; it is the same at every k
+within 0.1 ps and equals each node's distance from 50% duty.
 
-A mismatch sample (ff_n40C_1v89 with MC_MM_SWITCH=1, seed 7) reaches full swing 7.0 ns after enable at
-vc 0.58 V, runs at 419.7 MHz at 0.75 V, and its duty at 400 MHz spreads from 47.93% to 48.81% over the five
-nodes.
+A 1 us run at ff_n40C_1v89 and vc 0.76 V (band 0, benches/ring_lowend.sp) gives 160.765 MHz, a node swing of
+1.2287 V (-0.279 to 0.950 V) and a chain skew of 108.4 ps both from 260 to 340 ns and from 800 ns to 1 us, so
+the ring neither fades nor latches and the chains stay in antiphase.
+
+A mismatch sample (tt_027C_1v80 with MC_MM_SWITCH=1, seed 7) runs at 166.1 MHz at vc 0.725 V and reaches
+full swing 22.8 ns after enable, with a skew of 767 ps still left 40 to 80 ns after enable.
 
 Running the bench
 -----------------
 
-The bench needs the cell netlisted as a subcircuit::
+The benches need the cells netlisted as subcircuits, which `make design` does::
 
    mkdir -p $HOME/.xschem
-   xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc \
-       -o build/netlist -N delay_cell.sub.spice xschem/delay_cell.sch
+   make design
    ngspice -b benches/ring_design.sp
+   ngspice -b benches/ring_lowend.sp
 
 The corner is set by the header on the deck's second line (build/header/tt_027C_1v80.spice,
-ss_100C_1v71.spice or ff_n40C_1v89.spice), and the top band's vc and the start vc by vtop and vstart at the
-head of the control section. A mismatch sample uses a copy of the header with MC_MM_SWITCH=1 and its own
-seed in the .option line. The kit draws the threshold shift of every MOSFET instance from AGAUSS scaled by
-its mismatch coefficient over the square root of W L, so one seed gives one sample of every device.
+ss_100C_1v71.spice or ff_n40C_1v89.spice). The design bench sweeps vc, finds the vc where the worst pair of
+any ring_core device reaches 1.85 V, the vc for 180 MHz, 400 MHz and band 0 (165 MHz), and then runs the 400
+MHz point, the top and the start at band 0. The low-end bench runs 1 us at ff_n40C_1v89 with vc set at the
+head of its control section. A mismatch sample uses a copy of the header with MC_MM_SWITCH=1 and its own seed
+in the .option line. The kit draws the threshold shift of every MOSFET instance from AGAUSS scaled by its
+mismatch coefficient over the square root of W L, so one seed gives one sample of every device.

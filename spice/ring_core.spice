@@ -2,7 +2,8 @@
 
 * chain a
 * stage 0 holds its output low while enable is low, so the chain rests with one inconsistent stage
-xa0 node4 node0 enable enable vc nop_a0 non_a0 vc vdd vss delay_cell
+* at launch the kick pulls it high, because a rise from a static input is too slow on the pfets
+xa0 node4 node0 enable enable kick_b nop_a0 non_a0 vc vdd vss delay_cell
 xa1 node0 node1 enable vc vc nop_a1 non_a1 vc vdd vss delay_cell
 xa2 node1 node2 enable vc vc nop_a2 non_a2 vc vdd vss delay_cell
 xa3 node2 node3 enable vc vc nop_a3 non_a3 vc vdd vss delay_cell
@@ -58,6 +59,18 @@ xcn_non4a non_a4 non_b4 vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 a
 xcn_non4b non_b4 non_a4 vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1
 xcp_non4a non_a4 non_b4 vc vc sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
 xcp_non4b non_b4 non_a4 vc vc sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+
+* launch kick
+* kick_b is low for about 1 ns after enable rises, set by rkick and ckick
+* a kick still on when the first edge comes round charges nbn of stage 0 and stalls chain a, so it must end within one traversal
+xrkick enable late vss sky130_fd_pr__res_xhigh_po_0p35 l=3 mult=1 m=1
+xckick vss late vss vss sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+xmlate1 late_b late vc vc sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1
+xmlate2 late_b late vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1
+xmkick1 kick_b enable vc vc sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1
+xmkick2 kick_b late_b vc vc sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 m=1
+xmkick3 kick_b enable kick_mid vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 m=1
+xmkick4 kick_mid late_b vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 m=1
 
 * supply bypass
 * about 1 pf, kept for two chains because their lower resistance already shortens the step into vc

@@ -99,7 +99,7 @@ C {lab_pin.sym} 20 1770 0 1 {name=l53 lab=nbp}
 C {lab_pin.sym} -20 1800 0 0 {name=l54 lab=neutral}
 C {lab_pin.sym} 20 1830 0 1 {name=l55 lab=high}
 C {lab_pin.sym} 20 1800 0 1 {name=l56 lab=nbp}
-T {high follows nbp while running, so mhb stays off when nbp is boosted} 60 1790 0 0 0.2 0.2 {}
+T {high follows nbp while running, so mhb and mun stay off when nbp is boosted} 60 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=MG6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1970 0 1 {name=l57 lab=high}
 C {lab_pin.sym} -20 2000 0 0 {name=l58 lab=neutral}
@@ -112,12 +112,12 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l62 lab=neutral}
 C {lab_pin.sym} 1620 1030 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1620 1000 0 1 {name=l64 lab=vss}
 T {holds nop low while disabled so that cbp stays charged, outweighs mpp at a static input} 1660 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MUN L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MUN L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 1170 0 1 {name=l65 lab=vc}
-C {lab_pin.sym} 1580 1200 0 0 {name=l66 lab=enable}
+C {lab_pin.sym} 1580 1200 0 0 {name=l66 lab=high}
 C {lab_pin.sym} 1620 1230 0 1 {name=l67 lab=non}
 C {lab_pin.sym} 1620 1200 0 1 {name=l68 lab=vc}
-T {holds non at vc while disabled so that cbn stays charged, outweighs mnn} 1660 1190 0 0 0.2 0.2 {}
+T {holds non at vc while disabled so that cbn stays charged, wide enough to outweigh mnn in the stage held high, lets go with mhh} 1660 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1400 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 1370 0 1 {name=l69 lab=nbn}
 C {lab_pin.sym} 1580 1400 0 0 {name=l70 lab=low}
@@ -153,13 +153,13 @@ C {lab_pin.sym} 20 2970 0 1 {name=l89 lab=preset_high}
 C {lab_pin.sym} -20 3000 0 0 {name=l90 lab=preset}
 C {lab_pin.sym} 20 3030 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 20 3000 0 1 {name=l92 lab=vss}
-T {} 60 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=MS5 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {preset to preset_high} 60 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=MS5 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 3170 0 1 {name=l93 lab=nbp}
 C {lab_pin.sym} -20 3200 0 0 {name=l94 lab=preset_high}
 C {lab_pin.sym} 20 3230 0 1 {name=l95 lab=preset_gate}
 C {lab_pin.sym} 20 3200 0 1 {name=l96 lab=nbp}
-T {wide, so that mhh lets go within about 0.3 ns of enable} 60 3190 0 0 0.2 0.2 {}
+T {wide, so that mhh lets go before non falls in the stage held high} 60 3190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3400 0 0 {name=MS6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 3370 0 1 {name=l97 lab=preset_gate}
 C {lab_pin.sym} -20 3400 0 0 {name=l98 lab=preset_high}
@@ -172,12 +172,12 @@ C {lab_pin.sym} 1580 2400 0 0 {name=l102 lab=start_low}
 C {lab_pin.sym} 1620 2430 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1620 2400 0 1 {name=l104 lab=nbn}
 T {holds out low when start is low, outweighs mp2 at a static input} 1660 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2800 0 0 {name=MHH L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2800 0 0 {name=MHH L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 2770 0 1 {name=l105 lab=vc}
 C {lab_pin.sym} 1580 2800 0 0 {name=l106 lab=preset_gate}
 C {lab_pin.sym} 1620 2830 0 1 {name=l107 lab=out}
 C {lab_pin.sym} 1620 2800 0 1 {name=l108 lab=nbp}
-T {holds out high when preset is low, outweighs mn2} 1660 2790 0 0 0.2 0.2 {}
+T {holds out high when preset is low and kicks the held-low stage of chain a high at launch} 1660 2790 0 0 0.2 0.2 {}
 C {capa.sym} 4800 0 0 0 {name=Cw1 value=1f m=1}
 C {lab_pin.sym} 4800 -30 0 1 {name=l109 lab=nop}
 C {lab_pin.sym} 4800 30 0 1 {name=l110 lab=vss}

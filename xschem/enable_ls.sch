@@ -39,10 +39,10 @@ C {lab_pin.sym} 3180 0 0 0 {name=l18 lab=out}
 C {lab_pin.sym} 3220 30 0 1 {name=l19 lab=gate}
 C {lab_pin.sym} 3220 0 0 1 {name=l20 lab=vc}
 T {latches gate at vc while out is low} 3260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 200 0 0 {name=MPB L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 200 0 0 {name=MPB L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3220 170 0 1 {name=l21 lab=vc}
 C {lab_pin.sym} 3180 200 0 0 {name=l22 lab=gate}
 C {lab_pin.sym} 3220 230 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 3220 200 0 1 {name=l24 lab=vc}
-T {drives the enable net of ring_core (about 0.2 pF of gates and wire) within about 1 ns} 3260 190 0 0 0.2 0.2 {}
+T {wide, so that enable rises within about 1 ns at band 0 and the two held stages let go together} 3260 190 0 0 0.2 0.2 {}
 T {only the thick oxide devices see vdd, so the 1.8 V limit binds mpa and mpb alone, whose terminals stay within 0 to vc} -300 400 0 0 0.2 0.2 {}

@@ -40,8 +40,10 @@ xinb4n tail node_b4 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=
 set num_threads=1
 
 * settings
-* the stress limit is the worst pair that ring_fmax allows, fband0 the band-0 frequency for the start
+* the stress limit is the worst pair that ring_fmax allows, vcap the specification's ceiling on vc,
+* fband0 the band-0 frequency for the start
 let limit = 1.85
+let vcap = 0.9
 let fband0 = 165e6
 let tonset = 5n
 let tw0 = 40n
@@ -207,8 +209,17 @@ end
   destroy all
 end
 echo lowest vc that runs $&vlowest, vc for 180 MHz $&v180, band-0 vc for the start $&vband0
+echo stress-limited vc $&vlimit
 
-* 400 mhz point and the stress-limited top
+* the top band sits at the lower of the stress-limited vc and vcap
+let vtop = vcap
+if vlimit > 0
+  if vlimit < vcap
+    let vtop = vlimit
+  end
+end
+
+* 400 mhz point and the top
 let pointindex = 0
 foreach point p400 top
   set label = $point
@@ -216,7 +227,7 @@ foreach point p400 top
   if pointindex = 1
     let vcnow = v400
   else
-    let vcnow = vlimit
+    let vcnow = vtop
   end
   if vcnow > 0
     alter vctl dc = $&vcnow

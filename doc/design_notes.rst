@@ -162,15 +162,23 @@ Speed at the stress limit. Attempts, each at ss_100C_1v71 with the frequency rea
    0.54), about 384 MHz at 1.85 V.
 5. Lighter capacitors on the cell of attempt 4: at vc 0.95 V, C_B of 8.5, 7 and 6 um gave 425, 403 and 377
    MHz at worst pairs of 1.75, 1.60 and 1.46 V (beta 0.45, 0.36 and 0.29). At their stress limits C_B of
-   8.5 um gave 467 MHz at vc 1.0 V, 7 um gave 513 MHz at 1.08 V and 6 um 548 MHz at 1.15 V. A lighter
-   capacitor boosts less, so vc can rise further before the node's own swing reaches 1.85 V, and the drivers
-   gain more from vc than they lose from beta. C_B of 7 um (about 1.3 times out and nbp) was kept. The
-   feed-forward pre-drivers were not needed.
+   8.5 um gave 467 MHz at vc 1.0 V, 7 um gave 513 MHz at 1.08 V and 6 um 548 MHz at 1.15 V, because a lighter
+   capacitor lets vc rise further before the node's own swing reaches 1.85 V. The specification holds vc at
+   or below 0.9 V, so these figures do not count, and the top band is read at the lower of the stress-limited
+   vc and 0.9 V.
+6. C_B at vc 0.9 V, ss_100C_1v71, benches/ring_design.sp with the final hold devices: C_B of 7, 8.5, 10 and
+   12 um gave 319.0, 341.9, 354.4 and 363.4 MHz at worst pairs of 1.50, 1.64, 1.74 and 1.83 V. Below the
+   stress limit a heavier capacitor helps a little, but even 12 um (about four times out and nbp) misses 485
+   MHz by 25%. The whole bench with 8.5 um (about twice out and nbp) read 341.9 MHz at 0.9 V at ss_100C_1v71,
+   but its start at band 0 took 46.3 ns there, and at tt_027C_1v80 no point of the sweep ran steadily at or
+   below 180 MHz (0.65 V stopped, 0.7 V ran at 186 MHz). C_B of 7 um (about 1.3 times out and nbp) is kept.
 
-The price is a top band's vc of about 1.17 V at ss_100C_1v71 and 1.23 to 1.32 V at the other corners, where
-the plan expected about 0.88 V, and beta of about 0.25 to 0.38 instead of 0.55. Whether the follower and the
-network can reach that vc at 1.71 V has not been checked. At vc 0.88 V the ring runs at about 303 MHz at
-ss_100C_1v71 (benches/ring_design.sp).
+The feed-forward pre-drivers have not been tried. The only earlier ring signal of the right
+polarity is node_b_(k-2), a whole stage earlier. With the pre-drivers on it, nop would rise while out is still
+low, so MP1 (gated by out) would clamp nbp to vc and empty CBP. Regating MP1 from node_(k-2) avoids that, but
+nbp would then be boosted alone, before MP2 conducts, towards 2 vc against out at -beta vc, about 2.1 V at vc
+0.9 V. A feed-forward input needs both a restore gated from an earlier node and a bound on nbp's early boost,
+and it is the next step for range_high.
 
 Start. Failures met on the way to the present enable, design runs and benches/ring_design.sp, schematic:
 
@@ -197,23 +205,26 @@ run). A 30% change of MN2 or MP2 or of MNN moved it by less than 9 ps, and coupl
 Figures of the cell kept (benches/ring_design.sp and benches/ring_lowend.sp, schematic, floorplan wire loads,
 couplers and two phase_ls stand-ins on every node), with every target of the two-chain ring:
 
-* Top band: 526.7 MHz at ss_100C_1v71 with vc 1.184 V at the 1.85 V worst pair, met. It gives 655.4 MHz at 1.244 V
-  at tt_027C_1v80 and 844.6 MHz at 1.349 V at ff_n40C_1v89.
+* Top band at the lower of the stress-limited vc and 0.9 V: 319.0 MHz at ss_100C_1v71, missed by 34%, 348.5
+  MHz at tt_027C_1v80 and 355.3 MHz at ff_n40C_1v89, all at vc 0.9 V. The worst pair reaches 1.85 V only at vc
+  1.184, 1.244 and 1.349 V (ss, tt, ff), and 400 MHz needs vc 1.004, 0.952 and 0.934 V, above the 0.9 V
+  ceiling at every corner.
 * Band 0: the ring runs at 165 MHz with vc 0.721, 0.720 and 0.763 V (tt, ss, ff), and 180 MHz needs 0.736,
-  0.735 and 0.774 V. It stops at 0.65 V in the sweep at every corner, 0.70 V being the lowest point that runs.
-* Low end: 1 us at ff_n40C_1v89 and vc 0.76 V gives 160.765 MHz, a swing of 1.2287 V and a chain skew of
-  108.4 ps both around 300 ns and over the last 200 ns, with no fade, latch or in-phase mode, met.
-* Chain skew at most 10 ps: missed at 400 MHz (29.1, 12.8 and 42.6 ps at tt, ss and ff), met at the top at
-  ss (6.9 ps) and missed by 2.5 ps at tt and ff. The cause is the duty of each node, above.
-* Start within 20 ns at band 0: 19.7 ns at tt, 8.8 ns at ff, missed at ss (29.5 ns) and in the mismatch
-  sample at tt (seed 7, 22.8 ns). In both misses the chains run at full swing within about 15 ns but take 20
-  to 40 ns more to settle into antiphase, so the last node reaches its settled range late. The skew 40 to 80
-  ns after enable is still 1043 ps at ss and 767 ps in the sample. The launch of chain b's held stage is the
-  slower of the two at the slow corner, and the couplers pull the chains together slowly at band 0.
-* Worst pair in the first 50 ns after enable at band 0: 1.373, 1.453 and 1.408 V (tt, ss, ff), and 0.765 to
+  0.735 and 0.774 V. The lowest point of the sweep that runs is 0.70, 0.70 and 0.70 V.
+* Low end: 1 us at ff_n40C_1v89 and vc 0.76 V gives 160.765 MHz, a swing of 1.2287 V and a chain skew of 108.4
+  ps both around 300 ns and over the last 200 ns, with no fade, latch or in-phase mode, met.
+* Chain skew at most 10 ps: missed at 400 MHz (29.1, 12.8 and 42.6 ps at tt, ss and ff) and at the top band
+  (35.0, 18.8 and 48.9 ps). The cause is the duty of each node, above.
+* Start within 20 ns at band 0: 19.7 ns at tt, 29.5 ns at ss and 8.8 ns at ff, and 22.8 ns in the mismatch
+  sample at tt (seed 7). In the misses the chains run at full swing within about 15 ns but take 20 to 40 ns
+  more to settle into antiphase, so the last node reaches its settled range late. The couplers pull the chains
+  together slowly at band 0, and doubling them made the start slower (34.2 ns at ss, 30.5 ns in the sample),
+  as did the heavier capacitors of attempt 6. A kick of about 1.6 ns (rkick L 5 um) gave 26.8 ns at ss, 18.3
+  ns at tt and 20.9 ns in the sample, not enough to adopt.
+* Worst pair in the first 50 ns after enable at band 0: 1.373, 1.453 and 1.408 V (tt, ss, ff), and 0.762 to
   0.805 V on the thin-oxide devices of enable_ls, met.
 * Current from vc at 400 MHz: 830 uA at tt_027C_1v80 (911 uA at ss, 787 uA at ff), within the 1.2 mA that the
-  budget gives the two chains and the follower only if the follower's own current stays below about 0.37 mA.
+  budget gives the two chains and the follower only if the follower's own current stays below about 0.39 mA.
 
 Tuning network
 --------------

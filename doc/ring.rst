@@ -87,11 +87,12 @@ MN1 restores nbn to ground while out is high, each in series with the pre-driver
 bottom plate. MN1, MN2 and every NMOS whose terminals reach nbn sit in an isolated p-well, in a deep n-well on
 vdd, tied to nbn. MP1, MP2 and every PMOS on nbp sit in an n-well tied to nbp.
 
-The capacitors are light, about 1.3 times the capacitance of out and nbp, so beta is 0.12 to 0.38 and vc can
-rise to 1.18 V at ss_100C_1v71 before the worst pair reaches 1.85 V. The worst pair is always the gate of
-MN2 against nbn, the node's own swing, (1 + beta_high + beta_low) vc. The top band's vc is therefore well
-above the 0.88 V that heavier capacitors would allow, and the follower and the network must reach it at
-1.71 V. At vc 0.88 V the ring runs at about 303 MHz at ss_100C_1v71.
+The capacitors are light, about 1.3 times the capacitance of out and nbp, so beta is 0.20 to 0.41 and the worst
+pair reaches 1.85 V only at vc 1.18 V at ss_100C_1v71. The worst pair is always the gate of MN2 against
+nbn, the node's own swing, (1 + beta_high + beta_low) vc. The specification holds vc at or below 0.9 V, so the
+top band sits at the lower of the stress-limited vc and 0.9 V, where the ring runs at 319.0 MHz at
+ss_100C_1v71, short of the 485 MHz that the frequency plan asks for (design notes, two-chain ring core).
+400 MHz needs vc above 0.9 V at every corner.
 
 .. list-table:: delay_cell sizes (L = 0.15 um unless stated)
    :header-rows: 1
@@ -165,10 +166,10 @@ node0's swing (beta_high from its top, beta_low from its bottom) is:
      - 0.24 / 0.37
      - 0.26 / 0.38
      - 0.20 / 0.34
-   * - Stress-limited top, beta_high / beta_low
-     - 0.19 / 0.31
-     - 0.23 / 0.35
-     - 0.12 / 0.27
+   * - Top band, beta_high / beta_low
+     - 0.25 / 0.39
+     - 0.28 / 0.41
+     - 0.20 / 0.35
 
 Enable and start
 ----------------
@@ -325,18 +326,30 @@ Figures
      - 1.244
      - 1.184
      - 1.349
-   * - Frequency there (MHz)
+   * - Frequency at the stress-limited vc (MHz)
      - 655.4
      - 526.7
      - 844.6
+   * - Top band's vc, the lower of that and 0.9 V (V)
+     - 0.900
+     - 0.900
+     - 0.900
+   * - Frequency at the top band (MHz)
+     - 348.5
+     - 319.0
+     - 355.3
+   * - Worst pair at the top band, steady (V)
+     - 1.447
+     - 1.496
+     - 1.370
    * - Chain skew there, worst k (ps)
-     - 12.5
-     - 6.9
-     - 12.6
+     - 35.0
+     - 18.8
+     - 48.9
    * - Current from vc there (uA)
-     - 1831
-     - 1439
-     - 2498
+     - 680
+     - 645
+     - 672
    * - vc for 400 MHz (V)
      - 0.952
      - 1.004
@@ -406,7 +419,7 @@ The benches need the cells netlisted as subcircuits, which `make design` does::
 The corner is set by the header on the deck's second line (build/header/tt_027C_1v80.spice,
 ss_100C_1v71.spice or ff_n40C_1v89.spice). The design bench sweeps vc, finds the vc where the worst pair of
 any ring_core device reaches 1.85 V, the vc for 180 MHz, 400 MHz and band 0 (165 MHz), and then runs the 400
-MHz point, the top and the start at band 0. The low-end bench runs 1 us at ff_n40C_1v89 with vc set at the
+MHz point, the top band at the lower of that vc and 0.9 V, and the start at band 0. The low-end bench runs 1 us at ff_n40C_1v89 with vc set at the
 head of its control section. A mismatch sample uses a copy of the header with MC_MM_SWITCH=1 and its own seed
 in the .option line. The kit draws the threshold shift of every MOSFET instance from AGAUSS scaled by its
 mismatch coefficient over the square root of W L, so one seed gives one sample of every device.

@@ -41,7 +41,7 @@ T {pushes cbn on the fall} 60 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CBP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l17 lab=nbp}
 C {lab_pin.sym} 1600 30 0 1 {name=l18 lab=nop}
-T {7 x 7 um (about 0.1 pF), 1.3 times out and nbp, so beta is about 0.35 and vc can reach about 1.1 V at the stress limit} 1640 -10 0 0 0.2 0.2 {}
+T {7 x 7 um (about 0.1 pF), 1.3 times out and nbp, beta about 0.3, heavier capacitors gained little at vc 0.9 V and slowed the start} 1640 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CBN W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 1 {name=l19 lab=nbn}
 C {lab_pin.sym} 1600 430 0 1 {name=l20 lab=non}

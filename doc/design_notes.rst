@@ -173,16 +173,16 @@ Speed at the stress limit. Attempts, each at ss_100C_1v71 with the frequency rea
    but its start at band 0 took 46.3 ns there, and at tt_027C_1v80 no point of the sweep ran steadily at or
    below 180 MHz (0.65 V stopped, 0.7 V ran at 186 MHz). C_B of 7 um (about 1.3 times out and nbp) is kept.
 
-7. Feed-forward pre-drivers, one design run at ss_100C_1v71 and vc 0.9 V with the cell kept. The only earlier
+7. Feed-forward pre-drivers, one design run at ss_100C_1v71 and vc 0.9 V with the sizes kept. The only earlier
    ring signal of the right polarity is node_b_(k-2), a whole stage ahead, so the pre-drivers of stage k of
    chain a took their input from node_b_(k-2) (chain b from node_(k-2)). With MP1 and MN1 still gated by out,
    nop would rise while out is still low and MP1 would empty CBP, so the restore devices were gated from
    node_(k-2) instead. The ring ran at 374 MHz against 362 MHz in the same deck without feed-forward (the
    design deck reads about 13% above benches/ring_design.sp, so only the ratio counts), but beta fell from
-   0.37 to 0.22 and node0's top sank from 1.25 to 0.95 V within 40 ns, because nbp is pushed while MP2 is
-   still off and its charge is shared late. At vc 0.8 V it needed 28 ns to run steadily. A gain of about 3%
-   does not close a gap of 34%, so the feed-forward was not kept. Closing range_high within vc 0.9 V needs a
-   cell with more drive per unit of node capacitance, which is the next step.
+   0.37 to 0.22 and node0's top sank from 1.25 to 0.95 V within 40 ns, which points to nbp being pushed while
+   MP2 is still off and its charge is shared late. At vc 0.8 V it needed 28 ns to run steadily. A gain of
+   about 3% does not close a gap of 34%, so the feed-forward was not kept. Closing range_high within vc 0.9 V
+   needs a cell with more drive per unit of node capacitance, which is the next step.
 
 Start. Failures met on the way to the present enable, design runs and benches/ring_design.sp, schematic:
 

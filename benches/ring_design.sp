@@ -50,14 +50,16 @@ let tw0 = 40n
 let tw1 = 80n
 set sweep = ( 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 )
 set prevs = ( 4 0 1 2 3 )
-set firsts = ( enable enable enable enable enable enable high high high high in in in )
-set firsts = ( $firsts in in in in low low low nbn nbn nbn nbn nbp nbp )
-set firsts = ( $firsts nbp nbp nbp neutral neutral neutral non non nop nop out out out )
-set firsts = ( $firsts out preset preset preset preset_gate preset_gate preset_gate preset_high preset_high start start start_low start_low )
-set seconds = ( low nbn neutral non vc vss nbp neutral vc vss nbn nbp non )
-set seconds = ( $seconds nop out vc vss nbn vc vss out start start_low vss neutral out )
-set seconds = ( $seconds preset_gate preset_high vc nop vc vss vc vss vc vss preset_gate start_low vc )
-set seconds = ( $seconds vss preset_high vc vss preset_high vc vss vc vss start_low vc vc vss )
+set firsts = ( enable enable enable enable enable high high high high in in in in )
+set firsts = ( $firsts in in in late_enable late_enable late_enable late_enable low low low nbn nbn nbn )
+set firsts = ( $firsts nbn nbp nbp nbp nbp nbp neutral neutral neutral non non nop nop )
+set firsts = ( $firsts out out out out preset preset preset preset_gate preset_gate preset_gate preset_high preset_high start )
+set firsts = ( $firsts start start_low start_low )
+set seconds = ( low nbn neutral vc vss nbp neutral vc vss nbn nbp non nop )
+set seconds = ( $seconds out vc vss neutral non vc vss nbn vc vss out start start_low )
+set seconds = ( $seconds vss neutral out preset_gate preset_high vc nop vc vss vc vss vc vss )
+set seconds = ( $seconds preset_gate start_low vc vss preset_high vc vss preset_high vc vss vc vss start_low )
+set seconds = ( $seconds vc vc vss )
 
 * frequency and steady stress against vc
 * every run starts from the operating point with enable low, so no initial condition is set
@@ -127,7 +129,7 @@ foreach chain a b
     end
     let tnop = v(xring.nop_{$chain}{$k})
     let tnon = v(xring.non_{$chain}{$k})
-    foreach net nbp nbn neutral low high start_low preset_high preset_gate
+    foreach net nbp nbn neutral low high late_enable start_low preset_high preset_gate
       let t$net = v(xring.x{$chain}{$k}.$net)
     end
     let pair = 0
@@ -286,7 +288,7 @@ foreach chain a b
     end
     let tnop = v(xring.nop_{$chain}{$k})
     let tnon = v(xring.non_{$chain}{$k})
-    foreach net nbp nbn neutral low high start_low preset_high preset_gate
+    foreach net nbp nbn neutral low high late_enable start_low preset_high preset_gate
       let t$net = v(xring.x{$chain}{$k}.$net)
     end
     let pair = 0
@@ -454,7 +456,7 @@ foreach chain a b
     end
     let tnop = v(xring.nop_{$chain}{$k})
     let tnon = v(xring.non_{$chain}{$k})
-    foreach net nbp nbn neutral low high start_low preset_high preset_gate
+    foreach net nbp nbn neutral low high late_enable start_low preset_high preset_gate
       let t$net = v(xring.x{$chain}{$k}.$net)
     end
     let pair = 0

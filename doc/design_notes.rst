@@ -166,7 +166,7 @@ Speed at the stress limit. Attempts, each at ss_100C_1v71 with the frequency rea
    capacitor lets vc rise further before the node's own swing reaches 1.85 V. The specification holds vc at
    or below 0.9 V, so these figures do not count, and the top band is read at the lower of the stress-limited
    vc and 0.9 V.
-6. C_B at vc 0.9 V, ss_100C_1v71, benches/ring_design.sp with the final hold devices: C_B of 7, 8.5, 10 and
+6. C_B at vc 0.9 V, ss_100C_1v71, benches/ring_design.sp with MUN gated from high: C_B of 7, 8.5, 10 and
    12 um gave 319.0, 341.9, 354.4 and 363.4 MHz at worst pairs of 1.50, 1.64, 1.74 and 1.83 V. Below the
    stress limit a heavier capacitor helps a little, but even 12 um (about four times out and nbp) misses 485
    MHz by 25%. The whole bench with 8.5 um (about twice out and nbp) read 341.9 MHz at 0.9 V at ss_100C_1v71,
@@ -197,6 +197,12 @@ Start. Failures met on the way to the present enable, design runs and benches/ri
   was empty at launch. MUN is now 6 um.
 * The enable from enable_ls took about 5 ns to reach vc with MPB of 2 um, so the two held stages let go at
   different times. MPB is now 8 um.
+* With MUN gated by enable, non of the held-high stage fell before MHH had let go, so part of CBN's charge
+  went through MN2 into the stage's own output, and chain b launched with node_b0 reaching only -0.04 V at
+  ss_100C_1v71. Gating MUN two gates late from high, which follows nbp, gave 19.7, 29.5 and 22.8 ns to full
+  swing (tt, ss and the mismatch sample), but high dips with nbp while running and leaves MUN partly on.
+  MUN is now gated by late_enable, the same delay on vc and ground (design runs at band 0: 16.2, 29.1 and
+  21.1 ns).
 * A kick of 2.7 ns (rkick L 8 um) was still on when the first edge came round at tt_027C_1v80 and vc 0.75 V.
   MHH then drove current through MN2 into nbn of stage 0, which rose to 0.45 V, and chain a stalled with
   node0 at 0.45 V while chain b ran. rkick of L 3 um gives about 1 ns.
@@ -209,26 +215,29 @@ run). A 30% change of MN2 or MP2 or of MNN moved it by less than 9 ps, and coupl
 Figures of the cell kept (benches/ring_design.sp and benches/ring_lowend.sp, schematic, floorplan wire loads,
 couplers and two phase_ls stand-ins on every node), with every target of the two-chain ring:
 
-* Top band at the lower of the stress-limited vc and 0.9 V: 319.0 MHz at ss_100C_1v71, missed by 34%, 348.5
-  MHz at tt_027C_1v80 and 355.3 MHz at ff_n40C_1v89, all at vc 0.9 V. The worst pair reaches 1.85 V only at vc
-  1.184, 1.244 and 1.349 V (ss, tt, ff), and 400 MHz needs vc 1.004, 0.952 and 0.934 V, above the 0.9 V
-  ceiling at every corner.
-* Band 0: the ring runs at 165 MHz with vc 0.721, 0.720 and 0.763 V (tt, ss, ff), and 180 MHz needs 0.736,
-  0.735 and 0.774 V. The lowest point of the sweep that runs is 0.70, 0.70 and 0.70 V.
-* Low end: 1 us at ff_n40C_1v89 and vc 0.76 V gives 160.765 MHz, a swing of 1.2287 V and a chain skew of 108.4
+* Top band at the lower of the stress-limited vc and 0.9 V: 321.6 MHz at ss_100C_1v71, missed by 34%, 351.3
+  MHz at tt_027C_1v80 and 358.4 MHz at ff_n40C_1v89, all at vc 0.9 V. The worst pair reaches 1.85 V only at vc
+  1.173, 1.233 and 1.334 V (ss, tt, ff), and 400 MHz needs vc 1.001, 0.949 and 0.932 V, above the 0.9 V
+  ceiling at every corner. The sweep point at 1.1 V at tt_027C_1v80 aborted at its first time point (timestep
+  too small).
+* Band 0: the ring runs at 165 MHz with vc 0.719, 0.709 and 0.762 V (tt, ss, ff), and 180 MHz needs 0.734,
+  0.728 and 0.773 V. Every point of the sweep from 0.70 V up runs at every corner, apart from the aborted one,
+  and 0.65 V stops at every
+  corner (at ss_100C_1v71 the point at 0.60 V read 77 MHz).
+* Low end: 1 us at ff_n40C_1v89 and vc 0.76 V gives 161.759 MHz, a swing of 1.2351 V and a chain skew of 117.1
   ps both around 300 ns and over the last 200 ns, with no fade, latch or in-phase mode, met.
-* Chain skew at most 10 ps: missed at 400 MHz (29.1, 12.8 and 42.6 ps at tt, ss and ff) and at the top band
-  (35.0, 18.8 and 48.9 ps). The cause is the duty of each node, above.
-* Start within 20 ns at band 0: 19.7 ns at tt, 29.5 ns at ss and 8.8 ns at ff, and 22.8 ns in the mismatch
-  sample at tt (seed 7). In the misses the chains run at full swing within about 15 ns but take 20 to 40 ns
-  more to settle into antiphase, so the last node reaches its settled range late. The couplers pull the chains
-  together slowly at band 0, and doubling them made the start slower (34.2 ns at ss, 30.5 ns in the sample),
-  as did the heavier capacitors of attempt 6. A kick of about 1.6 ns (rkick L 5 um) gave 26.8 ns at ss, 18.3
-  ns at tt and 20.9 ns in the sample, not enough to adopt.
-* Worst pair in the first 50 ns after enable at band 0: 1.373, 1.453 and 1.408 V (tt, ss, ff), and 0.762 to
-  0.805 V on the thin-oxide devices of enable_ls, met.
-* Current from vc at 400 MHz: 830 uA at tt_027C_1v80 (911 uA at ss, 787 uA at ff), within the 1.2 mA that the
-  budget gives the two chains and the follower only if the follower's own current stays below about 0.39 mA.
+* Chain skew at most 10 ps: missed at 400 MHz (31.2, 14.7 and 45.3 ps at tt, ss and ff) and at the top band
+  (37.2, 21.1 and 51.5 ps). The cause is the duty of each node, above.
+* Start within 20 ns at band 0: 16.2 ns at tt, 29.1 ns at ss and 8.5 ns at ff, and 20.6 ns in the mismatch
+  sample at tt (seed 7). In the misses the chains run at full swing within about 15 ns but take longer to
+  settle into antiphase, so the last node reaches its settled range late. The couplers pull the chains
+  together slowly at band 0, and doubling them made the start slower (34.2 ns at ss, 30.5 ns in the sample,
+  with MUN gated from high), as did the heavier capacitors of attempt 6. A kick of about 1.6 ns (rkick L 5 um)
+  gave 26.8 ns at ss, 18.3 ns at tt and 20.9 ns in the sample, not enough to adopt.
+* Worst pair in the first 50 ns after enable at band 0: 1.405, 1.463 and 1.473 V (tt, ss, ff), and 0.752 to
+  0.804 V on the thin-oxide devices of enable_ls, met.
+* Current from vc at 400 MHz: 820 uA at tt_027C_1v80 (900 uA at ss, 777 uA at ff), within the 1.2 mA that the
+  budget gives the two chains and the follower only if the follower's own current stays below about 0.40 mA.
 
 Tuning network
 --------------

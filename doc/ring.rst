@@ -87,10 +87,10 @@ MN1 restores nbn to ground while out is high, each in series with the pre-driver
 bottom plate. MN1, MN2 and every NMOS whose terminals reach nbn sit in an isolated p-well, in a deep n-well on
 vdd, tied to nbn. MP1, MP2 and every PMOS on nbp sit in an n-well tied to nbp.
 
-The capacitors are light, about 1.3 times the capacitance of out and nbp, so beta is 0.20 to 0.41 and the worst
-pair reaches 1.85 V only at vc 1.18 V at ss_100C_1v71. The worst pair is always the gate of MN2 against
+The capacitors are light, about 1.3 times the capacitance of out and nbp, so beta is 0.21 to 0.40 and the worst
+pair reaches 1.85 V only at vc 1.17 V at ss_100C_1v71. The worst pair is always the gate of MN2 against
 nbn, the node's own swing, (1 + beta_high + beta_low) vc. The specification holds vc at or below 0.9 V, so the
-top band sits at the lower of the stress-limited vc and 0.9 V, where the ring runs at 319.0 MHz at
+top band sits at the lower of the stress-limited vc and 0.9 V, where the ring runs at 321.6 MHz at
 ss_100C_1v71, short of the 485 MHz that the frequency plan asks for (design notes, two-chain ring core).
 400 MHz needs vc above 0.9 V at every corner.
 
@@ -141,7 +141,7 @@ ss_100C_1v71, short of the 485 MHz that the frequency plan asks for (design note
      - nfet_01v8_lvt, pfet_01v8_lvt (L 0.35)
      - 0.42
      - hold nbn at ground and nbp at vc while disabled
-   * - MG1 to MG6, MS1 to MS6
+   * - MG1 to MG8, MS1 to MS6
      - lvt, pfets at L 0.35
      - 0.42 (MS5 2)
      - hold gates on vc, nbn and nbp, so that every hold device is off while running
@@ -163,13 +163,13 @@ node0's swing (beta_high from its top, beta_low from its bottom) is:
      - ss_100C_1v71
      - ff_n40C_1v89
    * - 400 MHz, beta_high / beta_low
-     - 0.24 / 0.37
-     - 0.26 / 0.38
-     - 0.20 / 0.34
+     - 0.26 / 0.37
+     - 0.28 / 0.38
+     - 0.21 / 0.34
    * - Top band, beta_high / beta_low
-     - 0.25 / 0.39
-     - 0.28 / 0.41
-     - 0.20 / 0.35
+     - 0.27 / 0.38
+     - 0.30 / 0.40
+     - 0.22 / 0.35
 
 Enable and start
 ----------------
@@ -189,7 +189,7 @@ enable_ls converts ring_enable to the vc level. A thick-oxide inverter (nfet_g5v
 W 1 um, L 0.5 um) gives in_b, and thick-oxide pull-downs MNA (W 1 um) and MNB (W 2 um) drive a cross-coupled
 pair of pfet_01v8_lvt (MPA 0.42 um, MPB 8 um, L 0.35 um) on vc. Only the thick-oxide devices see vdd, so the
 1.8 V limit binds MPA and MPB alone, whose terminals stay within 0 to vc. Their worst pair read
-0.805 V at ff_n40C_1v89 over the start run. MPB is wide so that enable rises within about 1 ns at band 0.
+0.804 V at ff_n40C_1v89 over the start run. MPB is wide so that enable rises within about 1 ns at band 0.
 
 Floorplan and wire loads
 ------------------------
@@ -252,68 +252,68 @@ Figures
      - ff_n40C_1v89
    * - 0.60
      - stopped
-     - stopped
+     - 77.0
      - stopped
    * - 0.65
      - stopped
      - stopped
      - stopped
    * - 0.70
-     - 144.2
-     - 144.2
-     - 62.6
+     - 145.8
+     - 157.3
+     - 63.2
    * - 0.75
-     - 194.5
-     - 195.4
-     - 146.5
+     - 196.7
+     - 198.0
+     - 147.4
    * - 0.80
-     - 246.1
-     - 237.0
-     - 217.6
+     - 248.6
+     - 239.9
+     - 219.4
    * - 0.85
-     - 297.7
-     - 278.5
-     - 287.5
+     - 300.3
+     - 281.1
+     - 290.0
    * - 0.90
-     - 348.5
-     - 319.0
-     - 355.3
+     - 351.3
+     - 321.6
+     - 358.4
    * - 0.95
-     - 398.0
-     - 358.5
-     - 420.7
+     - 400.9
+     - 361.0
+     - 424.3
    * - 1.00
-     - 445.9
-     - 396.8
-     - 483.4
+     - 449.0
+     - 399.3
+     - 487.4
    * - 1.05
-     - 492.3
-     - 433.9
-     - 543.3
+     - 495.5
+     - 436.3
+     - 547.7
    * - 1.10
-     - 536.9
-     - 469.7
-     - 600.4
+     - aborted
+     - 472.1
+     - 605.1
    * - 1.15
-     - 579.7
-     - 504.1
-     - 654.6
+     - 583.0
+     - 506.5
+     - 659.5
    * - 1.20
-     - 620.7
-     - 537.2
-     - 706.0
+     - 624.1
+     - 539.5
+     - 711.2
    * - 1.25
-     - 659.9
-     - 569.0
-     - 754.9
+     - 663.4
+     - 571.2
+     - 760.2
    * - 1.30
-     - 697.5
-     - 599.5
-     - 801.3
+     - 700.9
+     - 601.7
+     - 806.8
    * - 1.35
-     - 733.4
-     - 628.8
-     - 845.5
+     - 736.9
+     - 630.8
+     - 851.1
 
 .. list-table:: Ring figures, benches/ring_design.sp, schematic
    :header-rows: 1
@@ -323,84 +323,85 @@ Figures
      - ss_100C_1v71
      - ff_n40C_1v89
    * - vc at the stress limit, worst pair 1.85 V (V)
-     - 1.244
-     - 1.184
-     - 1.349
+     - 1.233
+     - 1.173
+     - 1.334
    * - Top band's vc, the lower of that and 0.9 V (V)
      - 0.900
      - 0.900
      - 0.900
    * - Frequency at the top band (MHz)
-     - 348.5
-     - 319.0
-     - 355.3
+     - 351.3
+     - 321.6
+     - 358.4
    * - Worst pair at the top band, steady (V)
-     - 1.447
-     - 1.496
-     - 1.370
+     - 1.455
+     - 1.505
+     - 1.378
    * - Chain skew there, worst k (ps)
-     - 35.0
-     - 18.8
-     - 48.9
+     - 37.2
+     - 21.1
+     - 51.5
    * - Current from vc there (uA)
      - 680
      - 645
      - 672
    * - vc for 400 MHz (V)
-     - 0.952
-     - 1.004
-     - 0.934
+     - 0.949
+     - 1.001
+     - 0.932
    * - Chain skew at 400 MHz, worst k (ps)
-     - 29.1
-     - 12.8
-     - 42.6
+     - 31.2
+     - 14.7
+     - 45.3
    * - Current from vc at 400 MHz (uA)
-     - 830
-     - 911
-     - 787
+     - 820
+     - 900
+     - 777
    * - Worst pair at 400 MHz, steady (V)
-     - 1.509
-     - 1.627
-     - 1.408
+     - 1.515
+     - 1.633
+     - 1.414
    * - vc for 180 MHz (V)
-     - 0.736
-     - 0.735
-     - 0.774
-   * - Lowest vc of the sweep that runs (V)
+     - 0.734
+     - 0.728
+     - 0.773
+   * - Lowest vc of the sweep above which every point runs (V)
      - 0.70
      - 0.70
      - 0.70
    * - Band-0 vc, 165 MHz (V)
-     - 0.721
-     - 0.720
-     - 0.763
-   * - Time to full swing after enable at band 0 (ns)
-     - 19.7
-     - 29.5
-     - 8.8
-   * - Worst pair in the first 50 ns after enable at band 0 (V)
-     - 1.373
-     - 1.453
-     - 1.408
-   * - Chain skew at band 0, 40 to 80 ns after enable, worst k (ps)
-     - 82
-     - 1043
-     - 105
-   * - enable_ls thin-oxide worst pair over the start run (V)
-     - 0.765
+     - 0.719
+     - 0.709
      - 0.762
-     - 0.805
+   * - Time to full swing after enable at band 0 (ns)
+     - 16.2
+     - 29.1
+     - 8.5
+   * - Worst pair in the first 50 ns after enable at band 0 (V)
+     - 1.405
+     - 1.463
+     - 1.473
+   * - Chain skew at band 0, 40 to 80 ns after enable, worst k (ps)
+     - 262
+     - 841
+     - 115
+   * - enable_ls thin-oxide worst pair over the start run (V)
+     - 0.763
+     - 0.752
+     - 0.804
 
-"Runs" means a steady full swing 40 to 80 ns after enable from the operating point. The skew is node_k's
+"Runs" means a steady full swing 40 to 80 ns after enable from the operating point, and "aborted" a run that
+stopped at its first time point (timestep too small). The skew is node_k's
 rising mid-swing crossing minus node_b_k's falling one, averaged over four cycles; it is the same at every k
 within 0.1 ps and equals each node's distance from 50% duty.
 
-A 1 us run at ff_n40C_1v89 and vc 0.76 V (band 0, benches/ring_lowend.sp) gives 160.765 MHz, a node swing of
-1.2287 V (-0.279 to 0.950 V) and a chain skew of 108.4 ps both from 260 to 340 ns and from 800 ns to 1 us, so
+A 1 us run at ff_n40C_1v89 and vc 0.76 V (band 0, benches/ring_lowend.sp) gives 161.759 MHz, a node swing of
+1.2351 V (-0.275 to 0.960 V) and a chain skew of 117.1 ps both from 260 to 340 ns and from 800 ns to 1 us, so
 the ring neither fades nor latches and the chains stay in antiphase.
 
-A mismatch sample (tt_027C_1v80 with MC_MM_SWITCH=1, seed 7) runs at 166.1 MHz at vc 0.725 V and reaches
-full swing 22.8 ns after enable, with a skew of 767 ps still left 40 to 80 ns after enable.
+A mismatch sample (tt_027C_1v80 with MC_MM_SWITCH=1, seed 7) runs at 164.8 MHz at vc 0.718 V and reaches
+full swing 20.6 ns after enable, with a skew of 189 ps left 40 to 80 ns after enable.
 
 Running the bench
 -----------------

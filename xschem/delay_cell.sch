@@ -99,100 +99,112 @@ C {lab_pin.sym} 20 1770 0 1 {name=l53 lab=nbp}
 C {lab_pin.sym} -20 1800 0 0 {name=l54 lab=neutral}
 C {lab_pin.sym} 20 1830 0 1 {name=l55 lab=high}
 C {lab_pin.sym} 20 1800 0 1 {name=l56 lab=nbp}
-T {high follows nbp while running, so mhb and mun stay off when nbp is boosted} 60 1790 0 0 0.2 0.2 {}
+T {high follows nbp while running, so mhb stays off when nbp is boosted} 60 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=MG6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1970 0 1 {name=l57 lab=high}
 C {lab_pin.sym} -20 2000 0 0 {name=l58 lab=neutral}
 C {lab_pin.sym} 20 2030 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 20 2000 0 1 {name=l60 lab=vss}
 T {neutral to high} 60 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MG7 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2170 0 1 {name=l61 lab=vc}
+C {lab_pin.sym} -20 2200 0 0 {name=l62 lab=neutral}
+C {lab_pin.sym} 20 2230 0 1 {name=l63 lab=late_enable}
+C {lab_pin.sym} 20 2200 0 1 {name=l64 lab=vc}
+T {enable two gates late, on vc so that mun stays off while nbp dips} 60 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2300 0 0 {name=MG8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2270 0 1 {name=l65 lab=late_enable}
+C {lab_pin.sym} -20 2300 0 0 {name=l66 lab=neutral}
+C {lab_pin.sym} 20 2330 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 20 2300 0 1 {name=l68 lab=vss}
+T {neutral to late_enable} 60 2290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=MQP L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 970 0 1 {name=l61 lab=nop}
-C {lab_pin.sym} 1580 1000 0 0 {name=l62 lab=neutral}
-C {lab_pin.sym} 1620 1030 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1620 1000 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 1620 970 0 1 {name=l69 lab=nop}
+C {lab_pin.sym} 1580 1000 0 0 {name=l70 lab=neutral}
+C {lab_pin.sym} 1620 1030 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1620 1000 0 1 {name=l72 lab=vss}
 T {holds nop low while disabled so that cbp stays charged, outweighs mpp at a static input} 1660 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MUN L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 1170 0 1 {name=l65 lab=vc}
-C {lab_pin.sym} 1580 1200 0 0 {name=l66 lab=high}
-C {lab_pin.sym} 1620 1230 0 1 {name=l67 lab=non}
-C {lab_pin.sym} 1620 1200 0 1 {name=l68 lab=vc}
+C {lab_pin.sym} 1620 1170 0 1 {name=l73 lab=vc}
+C {lab_pin.sym} 1580 1200 0 0 {name=l74 lab=late_enable}
+C {lab_pin.sym} 1620 1230 0 1 {name=l75 lab=non}
+C {lab_pin.sym} 1620 1200 0 1 {name=l76 lab=vc}
 T {holds non at vc while disabled so that cbn stays charged, wide enough to outweigh mnn in the stage held high, lets go with mhh} 1660 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1400 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 1370 0 1 {name=l69 lab=nbn}
-C {lab_pin.sym} 1580 1400 0 0 {name=l70 lab=low}
-C {lab_pin.sym} 1620 1430 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1620 1400 0 1 {name=l72 lab=nbn}
+C {lab_pin.sym} 1620 1370 0 1 {name=l77 lab=nbn}
+C {lab_pin.sym} 1580 1400 0 0 {name=l78 lab=low}
+C {lab_pin.sym} 1620 1430 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1620 1400 0 1 {name=l80 lab=nbn}
 T {holds nbn at ground while disabled} 1660 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1600 0 0 {name=MHB L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 1570 0 1 {name=l73 lab=vc}
-C {lab_pin.sym} 1580 1600 0 0 {name=l74 lab=high}
-C {lab_pin.sym} 1620 1630 0 1 {name=l75 lab=nbp}
-C {lab_pin.sym} 1620 1600 0 1 {name=l76 lab=nbp}
+C {lab_pin.sym} 1620 1570 0 1 {name=l81 lab=vc}
+C {lab_pin.sym} 1580 1600 0 0 {name=l82 lab=high}
+C {lab_pin.sym} 1620 1630 0 1 {name=l83 lab=nbp}
+C {lab_pin.sym} 1620 1600 0 1 {name=l84 lab=nbp}
 T {holds nbp at vc while disabled} 1660 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MS1 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 2370 0 1 {name=l77 lab=vc}
-C {lab_pin.sym} -20 2400 0 0 {name=l78 lab=start}
-C {lab_pin.sym} 20 2430 0 1 {name=l79 lab=start_low}
-C {lab_pin.sym} 20 2400 0 1 {name=l80 lab=vc}
+C {lab_pin.sym} 20 2370 0 1 {name=l85 lab=vc}
+C {lab_pin.sym} -20 2400 0 0 {name=l86 lab=start}
+C {lab_pin.sym} 20 2430 0 1 {name=l87 lab=start_low}
+C {lab_pin.sym} 20 2400 0 1 {name=l88 lab=vc}
 T {start to start_low} 60 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 2570 0 1 {name=l81 lab=start_low}
-C {lab_pin.sym} -20 2600 0 0 {name=l82 lab=start}
-C {lab_pin.sym} 20 2630 0 1 {name=l83 lab=nbn}
-C {lab_pin.sym} 20 2600 0 1 {name=l84 lab=nbn}
+C {lab_pin.sym} 20 2570 0 1 {name=l89 lab=start_low}
+C {lab_pin.sym} -20 2600 0 0 {name=l90 lab=start}
+C {lab_pin.sym} 20 2630 0 1 {name=l91 lab=nbn}
+C {lab_pin.sym} 20 2600 0 1 {name=l92 lab=nbn}
 T {start_low follows nbn while running} 60 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2800 0 0 {name=MS3 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 2770 0 1 {name=l85 lab=vc}
-C {lab_pin.sym} -20 2800 0 0 {name=l86 lab=preset}
-C {lab_pin.sym} 20 2830 0 1 {name=l87 lab=preset_high}
-C {lab_pin.sym} 20 2800 0 1 {name=l88 lab=vc}
+C {lab_pin.sym} 20 2770 0 1 {name=l93 lab=vc}
+C {lab_pin.sym} -20 2800 0 0 {name=l94 lab=preset}
+C {lab_pin.sym} 20 2830 0 1 {name=l95 lab=preset_high}
+C {lab_pin.sym} 20 2800 0 1 {name=l96 lab=vc}
 T {preset to preset_high} 60 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3000 0 0 {name=MS4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 2970 0 1 {name=l89 lab=preset_high}
-C {lab_pin.sym} -20 3000 0 0 {name=l90 lab=preset}
-C {lab_pin.sym} 20 3030 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 20 3000 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 20 2970 0 1 {name=l97 lab=preset_high}
+C {lab_pin.sym} -20 3000 0 0 {name=l98 lab=preset}
+C {lab_pin.sym} 20 3030 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 20 3000 0 1 {name=l100 lab=vss}
 T {preset to preset_high} 60 2990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=MS5 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 3170 0 1 {name=l93 lab=nbp}
-C {lab_pin.sym} -20 3200 0 0 {name=l94 lab=preset_high}
-C {lab_pin.sym} 20 3230 0 1 {name=l95 lab=preset_gate}
-C {lab_pin.sym} 20 3200 0 1 {name=l96 lab=nbp}
+C {lab_pin.sym} 20 3170 0 1 {name=l101 lab=nbp}
+C {lab_pin.sym} -20 3200 0 0 {name=l102 lab=preset_high}
+C {lab_pin.sym} 20 3230 0 1 {name=l103 lab=preset_gate}
+C {lab_pin.sym} 20 3200 0 1 {name=l104 lab=nbp}
 T {wide, so that mhh lets go before non falls in the stage held high} 60 3190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3400 0 0 {name=MS6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 3370 0 1 {name=l97 lab=preset_gate}
-C {lab_pin.sym} -20 3400 0 0 {name=l98 lab=preset_high}
-C {lab_pin.sym} 20 3430 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 20 3400 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 20 3370 0 1 {name=l105 lab=preset_gate}
+C {lab_pin.sym} -20 3400 0 0 {name=l106 lab=preset_high}
+C {lab_pin.sym} 20 3430 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 20 3400 0 1 {name=l108 lab=vss}
 T {preset_gate follows nbp while running} 60 3390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2400 0 0 {name=MHL L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 2370 0 1 {name=l101 lab=out}
-C {lab_pin.sym} 1580 2400 0 0 {name=l102 lab=start_low}
-C {lab_pin.sym} 1620 2430 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 1620 2400 0 1 {name=l104 lab=nbn}
+C {lab_pin.sym} 1620 2370 0 1 {name=l109 lab=out}
+C {lab_pin.sym} 1580 2400 0 0 {name=l110 lab=start_low}
+C {lab_pin.sym} 1620 2430 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 1620 2400 0 1 {name=l112 lab=nbn}
 T {holds out low when start is low, outweighs mp2 at a static input} 1660 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2800 0 0 {name=MHH L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 2770 0 1 {name=l105 lab=vc}
-C {lab_pin.sym} 1580 2800 0 0 {name=l106 lab=preset_gate}
-C {lab_pin.sym} 1620 2830 0 1 {name=l107 lab=out}
-C {lab_pin.sym} 1620 2800 0 1 {name=l108 lab=nbp}
+C {lab_pin.sym} 1620 2770 0 1 {name=l113 lab=vc}
+C {lab_pin.sym} 1580 2800 0 0 {name=l114 lab=preset_gate}
+C {lab_pin.sym} 1620 2830 0 1 {name=l115 lab=out}
+C {lab_pin.sym} 1620 2800 0 1 {name=l116 lab=nbp}
 T {holds out high when preset is low and kicks the held-low stage of chain a high at launch} 1660 2790 0 0 0.2 0.2 {}
 C {capa.sym} 4800 0 0 0 {name=Cw1 value=1f m=1}
-C {lab_pin.sym} 4800 -30 0 1 {name=l109 lab=nop}
-C {lab_pin.sym} 4800 30 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 4800 -30 0 1 {name=l117 lab=nop}
+C {lab_pin.sym} 4800 30 0 1 {name=l118 lab=vss}
 T {cell wire, about 10 um of met1 to the capacitor's bottom plate} 4840 -10 0 0 0.2 0.2 {}
 C {capa.sym} 4800 200 0 0 {name=Cw2 value=1f m=1}
-C {lab_pin.sym} 4800 170 0 1 {name=l111 lab=non}
-C {lab_pin.sym} 4800 230 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 4800 170 0 1 {name=l119 lab=non}
+C {lab_pin.sym} 4800 230 0 1 {name=l120 lab=vss}
 T {cell wire, about 10 um of met1 to the capacitor's bottom plate} 4840 190 0 0 0.2 0.2 {}
 C {capa.sym} 4800 400 0 0 {name=Cw3 value=2f m=1}
-C {lab_pin.sym} 4800 370 0 1 {name=l113 lab=nbp}
-C {lab_pin.sym} 4800 430 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 4800 370 0 1 {name=l121 lab=nbp}
+C {lab_pin.sym} 4800 430 0 1 {name=l122 lab=vss}
 T {cell wire, about 10 um of met1 and the via stack to the capacitor} 4840 390 0 0 0.2 0.2 {}
 C {capa.sym} 4800 600 0 0 {name=Cw4 value=2f m=1}
-C {lab_pin.sym} 4800 570 0 1 {name=l115 lab=nbn}
-C {lab_pin.sym} 4800 630 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 4800 570 0 1 {name=l123 lab=nbn}
+C {lab_pin.sym} 4800 630 0 1 {name=l124 lab=vss}
 T {cell wire, about 10 um of met1 and the via stack to the capacitor} 4840 590 0 0 0.2 0.2 {}
 T {mn1, mn2, mhl, mhn and mg4, ms2 sit in an isolated p-well (deep n-well on vdd) tied to nbn} -300 3700 0 0 0.2 0.2 {}
 T {mp1, mp2, mhh, mhb and mg5, ms5 sit in an n-well tied to nbp} -300 3740 0 0 0.2 0.2 {}

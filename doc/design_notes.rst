@@ -222,8 +222,7 @@ couplers and two phase_ls stand-ins on every node), with every target of the two
   too small).
 * Band 0: the ring runs at 165 MHz with vc 0.719, 0.709 and 0.762 V (tt, ss, ff), and 180 MHz needs 0.734,
   0.728 and 0.773 V. Every point of the sweep from 0.70 V up runs at every corner, apart from the aborted one,
-  and 0.65 V stops at every
-  corner (at ss_100C_1v71 the point at 0.60 V read 77 MHz).
+  and 0.65 V stops at every corner (at ss_100C_1v71 the point at 0.60 V read 77 MHz).
 * Low end: 1 us at ff_n40C_1v89 and vc 0.76 V gives 161.759 MHz, a swing of 1.2351 V and a chain skew of 117.1
   ps both around 300 ns and over the last 200 ns, with no fade, latch or in-phase mode, met.
 * Chain skew at most 10 ps: missed at 400 MHz (31.2, 14.7 and 45.3 ps at tt, ss and ff) and at the top band

@@ -182,8 +182,10 @@ low, node3 high and node4 low with stage 0 as its only inconsistent stage, and c
 When enable rises, stage 0 of chain b falls through its NMOS side with a full boost. A rise from a static
 input is too slow on the pfets, so stage 0 of chain a is kicked high through MHH by kick_b, a pulse of about
 1 ns from rkick (res_xhigh_po_0p35, L 3 um), ckick (nfet_01v8, 2 x 2 um) and a NAND on vc. The kick must end
-before the first edge comes round, and a kick of 2.7 ns stalled chain a at the typical corner. The two chains
-therefore start with one edge each, in antiphase.
+before the first edge comes round, and a kick of 2.7 ns stalled chain a at the typical corner. MUN and MHH
+let go two gates after enable (late_enable and preset_gate), so the held-high stage keeps CBN's charge for its
+launch. The two chains therefore start with one edge each, in antiphase, but at ss_100C_1v71 the chains drift
+apart in the first cycles and settle into antiphase only 30 to 50 ns after enable (figures).
 
 enable_ls converts ring_enable to the vc level. A thick-oxide inverter (nfet_g5v0d10v5 and pfet_g5v0d10v5,
 W 1 um, L 0.5 um) gives in_b, and thick-oxide pull-downs MNA (W 1 um) and MNB (W 2 um) drive a cross-coupled

@@ -122,6 +122,122 @@ With the pre-driver pull-downs at minimum size the capacitor bottom plates were 
 period and the swing collapsed to -0.07 to 0.85 V (ring bench with a start kick). The restore devices were
 sized to the push devices.
 
+Two-chain ring core
+-------------------
+
+The ring core was rebuilt as two chains of light bootstrapped cells coupled at their pre-driver outputs
+(doc/ring.rst). The sizings below were found with design-time decks of the two-chain core (ideal vc through
+10 ohm, two phase_ls stand-ins and 5 to 10 fF of wire on every node, schematic), which are not kept in the
+repository. The figures of the chosen cell come from benches/ring_design.sp and benches/ring_lowend.sp.
+
+Low-end fade. With the pre-driver pull-ups MPP and MPN as pfet_01v8 at 0.15 um, C_B of 10.6 x 10.6 um and the
+ring at ff_n40C_1v89, the ring stopped at vc 0.55 and 0.6 V and at 0.65 V ran irregularly, falling from 111
+to 94 MHz within 150 ns with the chains out of step. Within a cycle non returned only to 0.42 to 0.52 V
+instead of vc while MN1 pulled nbn back to ground, and nbp was restored only to about 0.5 V before the next
+rise. The capacitor CBN is restored through MPN in series with MN1, and MPN's gate is driven by the boosted
+input, about (1 + beta) vc or 1 V at this corner. At -40 C the pfet_01v8 is nearly off there: at a gate drive
+of 0.8 V a 2 um device carries 1.0 uA at ff_n40C_1v89 against 4.3 uA at tt_027C_1v80, where a
+pfet_01v8_lvt of L 0.35 um carries 33 uA. Each cycle that leaves CBN short of charge lowers beta, which
+lowers the gate drive of every PMOS in the next cycle, so the swing collapses over some tens of cycles. The
+heavy capacitors of the first cut hid this by keeping beta near 0.72. Fix: MPN as pfet_01v8_lvt, L 0.35 um,
+W 3 um. With the same sizing otherwise the ring then ran at 173.4 MHz at vc 0.65 V, equal to 0.1 MHz in the
+windows 60 to 90 ns and 105 to 150 ns. MPP as an lvt device as well fixed the fade too but cost 15% at the
+top (307 against 363 MHz at ss_100C_1v71, vc 0.86 V), and MP1 as an lvt device alone did not fix it.
+
+In-phase lock. With couplers of nfet_01v8 at W 0.42 um alone, the two chains locked in phase at 169 MHz at
+ff_n40C_1v89 and vc 0.65 V (correlation of node0 and node_b0 +0.999), because a standard-threshold gate at
+vc 0.65 V and -40 C barely conducts. The couplers are now cross-coupled inverters of nfet_01v8_lvt (W 0.42 um)
+and pfet_01v8_lvt (W 1 um, L 0.35 um) on both pre-driver pairs of every stage.
+
+Speed at the stress limit. Attempts, each at ss_100C_1v71 with the frequency read 17 to 25 ns after enable:
+
+1. Random search, 30 sizings, every PMOS of the pre-drivers at 0.15 um and C_B of 6 to 14 um a side, vc
+   0.86 V: best 332 MHz at a worst pair of 1.60 V, about 384 MHz when scaled to 1.85 V. Nodes carried 10 fF of
+   wire in this search, which alone cost about 25% against 1 fF.
+2. Local search of 30 around the best, 5 fF of wire: estimates of 388 to 405 MHz at 1.85 V with beta 0.52 to
+   0.64 and C_B of 8.5 to 16 um. These sizings fade at the low end as above.
+3. Local search of 30 with both pre-driver pull-ups as lvt devices: 320 to 340 MHz at 1.85 V. It misses by
+   about 30%.
+4. MPN alone as lvt (the cell kept): 363 MHz at vc 0.86 V with a worst pair of 1.75 V (C_B 10.6 um, beta
+   0.54), about 384 MHz at 1.85 V.
+5. Lighter capacitors on the cell of attempt 4: at vc 0.95 V, C_B of 8.5, 7 and 6 um gave 425, 403 and 377
+   MHz at worst pairs of 1.75, 1.60 and 1.46 V (beta 0.45, 0.36 and 0.29). At their stress limits C_B of
+   8.5 um gave 467 MHz at vc 1.0 V, 7 um gave 513 MHz at 1.08 V and 6 um 548 MHz at 1.15 V, because a lighter
+   capacitor lets vc rise further before the node's own swing reaches 1.85 V. The specification holds vc at
+   or below 0.9 V, so these figures do not count, and the top band is read at the lower of the stress-limited
+   vc and 0.9 V.
+6. C_B at vc 0.9 V, ss_100C_1v71, benches/ring_design.sp with MUN gated from high: C_B of 7, 8.5, 10 and
+   12 um gave 319.0, 341.9, 354.4 and 363.4 MHz at worst pairs of 1.50, 1.64, 1.74 and 1.83 V. Below the
+   stress limit a heavier capacitor helps a little, but even 12 um (about four times out and nbp) misses 485
+   MHz by 25%. The whole bench with 8.5 um (about twice out and nbp) read 341.9 MHz at 0.9 V at ss_100C_1v71,
+   but its start at band 0 took 46.3 ns there, and at tt_027C_1v80 no point of the sweep ran steadily at or
+   below 180 MHz (0.65 V stopped, 0.7 V ran at 186 MHz). C_B of 7 um (about 1.3 times out and nbp) is kept.
+
+7. Feed-forward pre-drivers, one design run at ss_100C_1v71 and vc 0.9 V with the sizes kept. The only earlier
+   ring signal of the right polarity is node_b_(k-2), a whole stage ahead, so the pre-drivers of stage k of
+   chain a took their input from node_b_(k-2) (chain b from node_(k-2)). With MP1 and MN1 still gated by out,
+   nop would rise while out is still low and MP1 would empty CBP, so the restore devices were gated from
+   node_(k-2) instead. The ring ran at 374 MHz against 362 MHz in the same deck without feed-forward (the
+   design deck reads about 13% above benches/ring_design.sp, so only the ratio counts), but beta fell from
+   0.37 to 0.22 and node0's top sank from 1.25 to 0.95 V within 40 ns, which points to nbp being pushed while
+   MP2 is still off and its charge is shared late. At vc 0.8 V it needed 28 ns to run steadily. A gain of
+   about 3% does not close a gap of 34%, so the feed-forward was not kept. Closing range_high within vc 0.9 V
+   needs a cell with more drive per unit of node capacitance, which is the next step.
+
+Start. Failures met on the way to the present enable, design runs and benches/ring_design.sp, schematic:
+
+* A held-high stage whose pull-up was a pfet_01v8 reached only 0.4 V against MN2, and the hold gates of
+  nfet_01v8 released 3 to 5 ns late at -40 C, because a standard-threshold device with a gate of vc at
+  0.65 to 0.75 V barely conducts. Every device of the hold logic is now an lvt device.
+* Static levels on vc cannot drive the pfet_01v8 drivers and pre-drivers, so the held-low stage of chain a
+  rose from 0.04 to 0.6 V in 9 ns after enable and chain b's launch stalled at 0.2 V. The held-high stage of
+  chain b falls through the NMOS side and launches well once its CBN is charged. The held-low stage of chain
+  a is kicked high through MHH by a pulse after enable (kick_b).
+* In the hold, MNN of the held-high stage (in high) pulled non down to 0.12 V against MUN of 1.5 um, so CBN
+  was empty at launch. MUN is now 6 um.
+* The enable from enable_ls took about 5 ns to reach vc with MPB of 2 um, so the two held stages let go at
+  different times. MPB is now 8 um.
+* With MUN gated by enable, non of the held-high stage fell before MHH had let go, so part of CBN's charge
+  went through MN2 into the stage's own output, and chain b launched with node_b0 reaching only -0.04 V at
+  ss_100C_1v71. Gating MUN two gates late from high, which follows nbp, gave 19.7, 29.5 and 22.8 ns to full
+  swing (tt, ss and the mismatch sample), but high dips with nbp while running and leaves MUN partly on.
+  MUN is now gated by late_enable, the same delay on vc and ground (design runs at band 0: 16.2, 29.1 and
+  21.1 ns).
+* A kick of 2.7 ns (rkick L 8 um) was still on when the first edge came round at tt_027C_1v80 and vc 0.75 V.
+  MHH then drove current through MN2 into nbn of stage 0, which rose to 0.45 V, and chain a stalled with
+  node0 at 0.45 V while chain b ran. rkick of L 3 um gives about 1 ns.
+
+Chain skew. The skew of node_k's rising and node_b_k's falling mid-swing crossings equals the distance of
+each node's duty from 50%, 48.7% at tt_027C_1v80 and 355 MHz (36.6 ps, steady from 55 to 145 ns in a design
+run). A 30% change of MN2 or MP2 or of MNN moved it by less than 9 ps, and couplers of twice the width by
+2 ps, so the duty is set by the shape of the boosted edges rather than by the balance of the drivers.
+
+Figures of the cell kept (benches/ring_design.sp and benches/ring_lowend.sp, schematic, floorplan wire loads,
+couplers and two phase_ls stand-ins on every node), with every target of the two-chain ring:
+
+* Top band at the lower of the stress-limited vc and 0.9 V: 321.6 MHz at ss_100C_1v71, missed by 34%, 351.3
+  MHz at tt_027C_1v80 and 358.4 MHz at ff_n40C_1v89, all at vc 0.9 V. The worst pair reaches 1.85 V only at vc
+  1.173, 1.233 and 1.334 V (ss, tt, ff), and 400 MHz needs vc 1.001, 0.949 and 0.932 V, above the 0.9 V
+  ceiling at every corner. The sweep point at 1.1 V at tt_027C_1v80 aborted at its first time point (timestep
+  too small).
+* Band 0: the ring runs at 165 MHz with vc 0.719, 0.709 and 0.762 V (tt, ss, ff), and 180 MHz needs 0.734,
+  0.728 and 0.773 V. Every point of the sweep from 0.70 V up runs at every corner, apart from the aborted one,
+  and 0.65 V stops at every corner (at ss_100C_1v71 the point at 0.60 V read 77 MHz).
+* Low end: 1 us at ff_n40C_1v89 and vc 0.76 V gives 161.759 MHz, a swing of 1.2351 V and a chain skew of 117.1
+  ps both around 300 ns and over the last 200 ns, with no fade, latch or in-phase mode, met.
+* Chain skew at most 10 ps: missed at 400 MHz (31.2, 14.7 and 45.3 ps at tt, ss and ff) and at the top band
+  (37.2, 21.1 and 51.5 ps). The cause is the duty of each node, above.
+* Start within 20 ns at band 0: 16.2 ns at tt, 29.1 ns at ss and 8.5 ns at ff, and 20.6 ns in the mismatch
+  sample at tt (seed 7). In the misses the chains run at full swing within about 15 ns but take longer to
+  settle into antiphase, so the last node reaches its settled range late. The couplers pull the chains
+  together slowly at band 0, and doubling them made the start slower (34.2 ns at ss, 30.5 ns in the sample,
+  with MUN gated from high), as did the heavier capacitors of attempt 6. A kick of about 1.6 ns (rkick L 5 um)
+  gave 26.8 ns at ss, 18.3 ns at tt and 20.9 ns in the sample, not enough to adopt.
+* Worst pair in the first 50 ns after enable at band 0: 1.405, 1.463 and 1.473 V (tt, ss, ff), and 0.752 to
+  0.804 V on the thin-oxide devices of enable_ls, met.
+* Current from vc at 400 MHz: 820 uA at tt_027C_1v80 (900 uA at ss, 777 uA at ff), within the 1.2 mA that the
+  budget gives the two chains and the follower only if the follower's own current stays below about 0.40 mA.
+
 Tuning network
 --------------
 

@@ -38,11 +38,11 @@ C {lab_pin.sym} -20 600 0 0 {name=l14 lab=in}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=vss}
 T {pushes cbn on the fall} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CBP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CBP W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l17 lab=nbp}
 C {lab_pin.sym} 1600 30 0 1 {name=l18 lab=nop}
-T {7 x 7 um (about 0.1 pF), 1.3 times out and nbp, beta about 0.3, heavier capacitors gained little at vc 0.9 V and slowed the start} 1640 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CBN W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {11 x 11 um (about 0.25 pF), about 2.5 times out and nbp, so that beta fills the stress limit at the 0.9 V ceiling on vc} 1640 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CBN W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 1 {name=l19 lab=nbn}
 C {lab_pin.sym} 1600 430 0 1 {name=l20 lab=non}
 T {as cbp} 1640 390 0 0 0.2 0.2 {}

@@ -187,6 +187,11 @@ def carry_crossings(preset_code, calls, lock):
 
 # the bench
 
+# corners at which the bench runs: the in-lock segments of the two-chain ring have not yet been sized for
+# CI's time at the other corners
+RING_CORNERS = ("tt_027C_1v80",)
+
+
 def run(ratio, saved=None):
     """The whole bench; saved names a parameter set of an earlier run, in place of the block measurements
     (design runs only: the sign-off measures)."""
@@ -198,6 +203,9 @@ def run(ratio, saved=None):
         if not library.exists():
             raise RunError(f"{library} is missing; run make cosim")
     figures = {}
+    if corner not in RING_CORNERS:
+        raise RunError(f"the loop on the two-chain ring is run at {', '.join(RING_CORNERS)} only until its runs are "
+                       f"sized from the doubled ring's CPU a cycle, so {corner} is not run (signoff/pending)")
 
     # 1. the top of the range on transistors, then the model's block measurements
     # the top band comes first and alone, so that a corner whose range stops below the target (range_high)

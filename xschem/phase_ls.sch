@@ -28,13 +28,13 @@ C {lab_pin.sym} 1020 -370 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 -400 2 0 {name=l10 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1020 -400 0 0 {name=l11 sig_type=std_logic lab=vdd}
 T {tail of about 135 uA at the crossing} 1060 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 -430 0 0 {name=l12 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1720 -370 0 0 {name=l13 sig_type=std_logic lab=left}
 C {lab_pin.sym} 1680 -400 2 0 {name=l14 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 1720 -400 0 0 {name=l15 sig_type=std_logic lab=tail}
-T {input, well on the tail so the boosted gate never faces vdd} 1760 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {input, well on the tail so the boosted gate never faces vdd, 2 um because its gate and miller charge load the ring node} 1760 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 -230 0 0 {name=l16 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -380 -170 0 0 {name=l17 sig_type=std_logic lab=right}
 C {lab_pin.sym} -420 -200 2 0 {name=l18 sig_type=std_logic lab=in_n}

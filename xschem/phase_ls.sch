@@ -11,11 +11,11 @@ C {iopin.sym} 300 -600 0 0 {name=p_vc lab=vc}
 C {iopin.sym} 400 -600 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} 500 -600 0 0 {name=p_vss lab=vss}
 T {vc is not used inside the cell} 0 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 -400 0 0 {name=R1 L=12 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 -400 0 0 {name=R1 L=18 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -400 -430 0 0 {name=l1 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -400 -370 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -420 -400 2 0 {name=l3 sig_type=std_logic lab=vss}
-T {about 7 uA of bias into m1} -340 -410 0 0 0.2 0.2 {}
+T {about 5 uA of bias into m1, so the tail stays low enough that the boosted input never sees 1.89 V against it} -340 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M1 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -430 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -370 0 0 {name=l5 sig_type=std_logic lab=bias}

@@ -464,6 +464,55 @@ current than the 5.2 mW budget for ten cells gives, or a rail close enough to vd
 conversion can run on full-speed thin-oxide stages (for example a regulated rail from vref, which is a new
 block).
 
+Ring and phases in the core
+--------------------------
+
+With the two-chain ring, ten crossing phase_ls cells and the network in pll_core, the top band came out well
+below the ring bench's figures. Each step below is a recorded run, schematic, with `signoff sim
+signoff/pll.toml BENCH --corner CORNER` unless a deck is named.
+
+Top band within the 0.9 V ceiling. The ring bench's cell with 7 x 7 um bootstrap capacitors gave 351 MHz at
+vc 0.9 V at the typical corner, so the typical corner could not reach 400 MHz, which the loop needs. Its
+worst pair there was only 1.45 V, so beta had room: with 10, 11 and 12 um capacitors the same deck (vc 0.9 V
+through 10 ohm, stand-in inputs) gave 407.6, 415.8 and 421.7 MHz at the typical corner, 356.4, 361.6 and
+365.3 MHz at the slow corner and 457.4, 471.1 and 480.7 MHz at the fast corner, with node swings of 1.76 to
+1.87 V. 11 um keeps the worst pair at 1.75 to 1.80 V at vc 0.9 V (benches/ring_design.sp) and is kept. The
+slow corner stays near 362 MHz, and range_high stays open there (attempt 8 at the ring's speed).
+
+The phase_ls input pair as ring load. In pll_core the top band read 402.9 MHz at the typical corner with vc
+at 0.897 V, against 415.8 MHz on the ring bench. A design deck of the ring with ten real phase_ls cells in
+place of the stand-ins (vc 0.9 V through 10 ohm) gave 396.6 MHz with the cell's 3 um input pair, 419.5 MHz
+with 2 um and 431.9 MHz with 1.5 um. The pair's gate charge, with its drain swinging under it, is a larger
+load on the node than its input capacitance suggests. The pair is now 2 um.
+
+The narrower pair raised the worst pair of the core. With 2 um the input device read 1.997 V between its
+gate (the ring node at -0.54 V) and the tail (1.46 V) at the typical corner and 1.89 V (stress bench). The
+tail rides on the load diode of the side that conducts, and at 1.89 V the resistor-set bias gives about
+200 uA of tail current, which lifts that diode to 1.13 V. The bias resistor of 18 um in place of 12 um lowers
+the tail current by about a third: the same bench then reads 1.863 V and 423.0 MHz at vc 0.894 V. The
+cell's delay rises from 385 to 426 ps at 400 MHz at the typical corner (benches/phase_ls_design.sp) and its
+delay sigma from 6.5 to 9.95 ps (make phase_ls_mismatch, 32 seeds, worst sample -21.7 ps at seed 3).
+
+These are the new cell's attempts at stress_high_supply, on the core at the typical corner and 1.89 V: the
+3 um pair with the 12 um bias resistor, 1.891 V at the input pair (vc 0.902 V); the 2 um pair, 1.997 V;
+the 2 um pair with the 18 um resistor, 1.863 V, met. A third sizing, 2.6 um load diodes with their copies
+scaled alike, read 1.892 V between compare and mirror at the fast corner on the cell's bench and was not
+kept.
+
+Network and follower for the two chains. The two chains draw about 0.9 to 1.0 mA at the top band against
+0.45 mA for the single chain, and the ring runs steadily down to vc 0.60 to 0.63 V (a 1 us run at the
+typical corner and 0.63 V gave 153.8 MHz, a copy of benches/ring_lowend.sp at that corner and vc; 0.60 V stops there). The
+follower is now 400 um wide (80 fingers), so its replica finger stands for 1/80 of the ring. The clamp
+divider sets vclamp to 0.7295 vref, and the replica carries 34 unit cells, which puts the top code's vc at
+0.889 V at 1.8 V and 0.894 V at 1.89 V at the typical corner, below the specification's 0.9 V. The pass
+device has 20 fingers, because the rail now sits near 1.48 V. The span was set in two runs of the
+oscillator bench at the typical corner: with R_S of 23 strips of 11.2 um band 0 fell to vc 0.58 V, where
+the ring stopped settling (97.4 MHz, 17.8% below its early window), and with 13.8 um the replica's load
+fell with the unit current and the top band with it (394.4 MHz), so the replica gained cells. With 14.2 um
+strips band 0 gives 148 to 156 MHz. C_C is 3 pF, with which the top band's vc ripples by about 0.6 mV
+either way (stress bench, typical corner), and a proportional step still reaches the ring through the
+follower's 70 ohm with a time constant of about 0.2 ns.
+
 Loop logic
 ----------
 

@@ -2,8 +2,10 @@ Phase level shifter
 ===================
 
 phase_ls turns the crossing of two complementary ring nodes into one 1.8 V clock edge. Ten identical cells
-give the ten phases: phase 2k takes in_p from node_k and in_n from node_b_k, and phase 2k+1 takes the same
-pair swapped, so every phase is the rising output of the same circuit at a crossing of the two chains.
+give the ten phases. Each pair (node_k, node_b_k) feeds two cells, one with the pair as it is and one with it
+swapped, so every phase is the rising output of the same circuit at a crossing of the two chains. The cells
+are numbered in time order: phase j rises j tenths of a period after phase0 (spice/ring_phases.spice lists
+the pair of each phase).
 
 A PMOS pair (m3, m4) compares in_p with in_n. Its loads are NMOS diodes (m5, m6) with a cross-coupled pair
 (m7, m8) of half their width, which raises the differential gain to about two without hysteresis. When in_p
@@ -61,14 +63,16 @@ Sizes
      - Size (W / L, um)
      - Reason
    * - r1, m1
-     - res_xhigh_po_0p35 12 um, pfet 1 / 0.5
-     - about 7 uA of bias
+     - res_xhigh_po_0p35 18 um, pfet 1 / 0.5
+     - about 5 uA of bias, low enough that at 1.89 V the tail stays within 1.89 V of a boosted input at
+       -0.55 V
    * - m2
      - pfet 11 / 0.25
-     - tail of about 135 uA at the crossing (typical corner), set by the ten-cell power budget
+     - tail, 22 times the bias diode's current
    * - m3, m4
-     - pfet 3 / 0.15
-     - input pair, 2.9 to 3.6 fF of input capacitance against the 6 fF a node allows
+     - pfet 2 / 0.15
+     - input pair; its gate charge, with the drain swinging under it, loads the ring node, and 3 um cost the
+       ring 5% of its top frequency against 2 um (design notes, ring and phases in the core)
    * - m5, m6
      - nfet 2 / 0.3
      - load diodes, wide enough to hold each side near 1.1 V at full current, which keeps the input
@@ -120,41 +124,41 @@ in_p high and the others with in_p low.
      - ss_100C_1v71
      - ff_n40C_1v89
    * - rising delay, band 0 / top band / 400 MHz (ps)
-     - 391.1 / 379.4 / 381.0
-     - 468.3 / 457.0 / 460.6
-     - 318.7 / 306.3 / 308.3
+     - 440.2 / 423.5 / 426.2
+     - 521.7 / 504.0 / 508.9
+     - 363.5 / 346.9 / 350.0
    * - falling delay, band 0 / top band / 400 MHz (ps)
-     - 702.9 / 715.9 / 707.5
-     - 892.3 / 922.8 / 908.5
-     - 556.4 / 557.3 / 552.9
+     - 763.1 / 763.3 / 758.4
+     - 960.0 / 972.2 / 962.9
+     - 607.6 / 599.4 / 597.5
    * - edge split at 400 MHz (ps)
-     - -3.06
-     - -2.37
-     - -3.42
+     - -3.81
+     - -3.15
+     - -4.14
    * - supply current with the load, band 0 / top band / 400 MHz (uA)
-     - 238.6 / 288.6 / 271.9
-     - 211.5 / 260.0 / 244.5
-     - 273.8 / 324.9 / 307.5
+     - 192.1 / 241.3 / 225.0
+     - 172.2 / 219.6 / 204.5
+     - 218.5 / 269.0 / 252.0
    * - ten cells at 400 MHz (mW)
-     - 4.89
-     - 4.18
-     - 5.81
+     - 4.05
+     - 3.50
+     - 4.76
    * - input capacitance of in_p (fF)
-     - 3.28
-     - 3.38
-     - 3.19
+     - 2.15
+     - 2.20
+     - 2.10
    * - worst terminal pair of the thin-oxide devices (V)
-     - 1.806 (m4, in_n to tail)
-     - 1.811 (m4, in_n to tail)
-     - 1.883 (m12, compare to mirror)
+     - 1.794 (m12, compare to mirror)
+     - 1.776 (m3, in_p to tail)
+     - 1.880 (m12, compare to mirror)
    * - out above vdd / below ground (mV)
-     - 175 / -224
-     - 168 / -204
-     - 172 / -240
+     - 175 / -231
+     - 169 / -210
+     - 173 / -247
    * - rail while running (V)
-     - 1.52 to 1.72
-     - 1.42 to 1.62
-     - 1.61 to 1.81
+     - 1.54 to 1.72
+     - 1.44 to 1.63
+     - 1.63 to 1.81
 
 The crossings of pll/headers.py, from make crossings (build/crossings/phase_ls_design.CROSSING.log):
 
@@ -214,20 +218,19 @@ MC_MM_SWITCH=1 and its own seed in the .option line, and reads the rising delay 
    * - Figure
      - Value
    * - mean rising delay (ps)
-     - 381.9
+     - 427.8
    * - standard deviation (ps)
-     - 6.71
+     - 9.95
    * - worst sample, from the mean (ps)
-     - +14.46 (seed 6, 396.4 ps)
-   * - fastest sample (ps)
-     - 368.4
+     - -21.65 (seed 3)
 
-The cell meets the stress limit at every corner and crossing, with 7 mV to spare at ff_n40C_1v89,
-ff_n40C_1v89_rchigh and ss_100C_1v71_rclow, and the power budget of 5.2 mW for ten cells at the typical
-corner. It misses the delay spread of 1.6 ps by a factor of four, because its 380 ps of delay is spent in
-current-starved stages whose currents depend on small devices (design notes, crossing phase_ls). The falling
-output at the slow corner comes 923 ps after its crossing at 500 MHz, within the 1000 ps half period, so
-the top band at 500 MHz is the cell's speed limit.
+On its own bench the cell meets the stress limit at every corner, with 10 mV to spare at ff_n40C_1v89, and
+the power budget of 5.2 mW for ten cells at the typical corner. On the ring in pll_core at the typical corner
+and 1.89 V its input pair reads 1.863 V (stress bench). It misses the delay spread of 1.6 ps by a factor of
+six, because its 430 ps of delay is spent in current-starved stages whose currents depend on small devices
+(design notes, crossing phase_ls, and ring and phases in the core). The falling output at the slow corner
+comes 972 ps after its crossing at 500 MHz, within the 1000 ps half period, so the top band at 500 MHz is
+the cell's speed limit.
 
 The output's thick-oxide inverter is driven by a fast gate edge and drives out past the rails by up to 240 mV
 through its gate-drain capacitance. The divider's clock input is thin-oxide, so its devices see up to about

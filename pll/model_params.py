@@ -145,9 +145,9 @@ def code_sweep_deck(folder, header, netlist, points, supply, data):
     levels = [transistor.control_levels(band, fine, dither) for band, fine, dither in points]
     lines = [f"vc_dac operating points by a staircase of codes, {GENERATED}", f'.include "{header}"',
              f'.include "{netlist}"', '.include "dac_kit_cells.spice"', transistor.VREF_NODESET,
-             # the first point's op fails gmin stepping, and at the slow corner one of its trials evaluated a
-             # kit resistor at 1e171 V and printed an error; source stepping alone finds it
-             ".option gminsteps=0",
+             # the first point's op fails gmin stepping, and at the slow corner its direct trials evaluated a
+             # kit resistor at 1e171 to 1e206 V and printed an error; source stepping alone finds it
+             ".option gminsteps=0 noopiter",
              f"vindex index 0 pwl({staircase(len(points))})", f"vsupply vdd 0 {supply}"]
     for name in DAC_INPUTS:
         table = pin_table([(k, supply * point[name]) for k, point in enumerate(levels)])
@@ -333,7 +333,7 @@ def network_step_deck(folder, header, netlist, vdd, before, after, bypass, stop,
     first = transistor.control_levels(*before, bypass=bypass)
     second = transistor.control_levels(*after, bypass=bypass)
     lines = [f"network step, {GENERATED}", f'.include "{header}"', f'.include "{netlist}"',
-             '.include "dac_kit_cells.spice"', ".option method=trap gminsteps=0", transistor.VREF_NODESET,
+             '.include "dac_kit_cells.spice"', ".option method=trap gminsteps=0 noopiter", transistor.VREF_NODESET,
              f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
     for name in DAC_INPUTS:
         low, high = vdd * first[name], vdd * second[name]

@@ -78,7 +78,7 @@ def dac_op_deck(folder, header, netlist, vdd, points):
     first = control_levels(*points[0])
     # the bandgap's op fails gmin stepping and only source stepping finds it, so gmin stepping is skipped
     lines = ["vc_dac operating points", f'.include "{header}"', f'.include "{netlist}"', '.include "dac_kit_cells.spice"',
-             VREF_NODESET, ".option gminsteps=0", f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
+             VREF_NODESET, ".option gminsteps=0 noopiter", f"vsupply vdd 0 {vdd}", "xbandgap vdd 0 vref bandgap"]
     lines += [f"v{name} {name} 0 {vdd * first[name]}" for name in [*HI, *LO, *FINE, "dither_b", "bypass"]]
     lines.append("xdac " + " ".join(ports) + " vc_dac")
     lines += [".control", "set num_threads=1"]

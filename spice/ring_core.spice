@@ -73,8 +73,8 @@ xmkick3 kick_b enable kick_mid vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.84 nf=
 xmkick4 kick_mid late_b vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 m=1
 
 * supply bypass
-* about 3 pf, so the two chains' edges ripple vc by about a millivolt; with the follower's 70 ohm a proportional step still
-* reaches the ring within 1 ns
+* about 3 pf, so the two chains' edges ripple vc by under a millivolt; with the follower's 70 ohm a proportional step still
+* reaches the ring with a time constant of about 0.2 ns
 xcc vc vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 mf=1 m=1
 
 * floorplan wire loads

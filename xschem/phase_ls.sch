@@ -27,7 +27,7 @@ C {lab_pin.sym} 1020 -430 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -370 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 -400 2 0 {name=l10 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1020 -400 0 0 {name=l11 sig_type=std_logic lab=vdd}
-T {tail of about 135 uA at the crossing} 1060 -410 0 0 0.2 0.2 {}
+T {tail, 22 times the bias diode's current} 1060 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 -430 0 0 {name=l12 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1720 -370 0 0 {name=l13 sig_type=std_logic lab=left}

@@ -264,3 +264,39 @@ in the figures above (0.721 to 0.738 V with the same ring stand-in).
 Band 0 fine 0 puts vc at 0.49 to 0.50 V at every corner, and the sequencer enables the ring there, so the
 ring must start and run at that level at every corner. The top code gives 0.72 to 0.74 V, where the ring
 must reach 420 MHz.
+
+Span for the two-chain ring
+---------------------------
+
+The ring of two chains draws about twice the current of the single chain and runs from vc 0.60 to 0.63 V
+upwards, and the specification holds vc at or below 0.9 V. The network was set for it as below. The figures
+in the sections above were made before this change, with the single chain's span, and have not been rerun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Element
+     - Size
+     - Reason
+   * - vclamp divider
+     - res_xhigh_po_0p35, 28.40 and 76.60 um
+     - 0.7295 vref, 0.89 V, so the top code stays below 0.9 V of vc at 1.89 V
+   * - R_S
+     - 23 strips of the R_L poly, 14.2 um each
+     - band 0 near vc 0.64 V, where the ring runs at every corner
+   * - replica load
+     - 34 unit cells
+     - the follower's replica finger at the density of the two chains' 0.9 mA
+   * - rail pass device
+     - pfet_01v8_lvt, 20 x 5/0.35 um
+     - the rail sits near 1.48 V, so less headroom is left at 1.71 V
+   * - follower
+     - nfet_01v8_lvt, 400/0.5 um in 80 fingers
+     - about 70 ohm at the top band's current
+
+With these values the oscillator bench at the typical corner (`signoff sim signoff/pll.toml osc`, schematic)
+reads vi from 1.140 V at band 0 to 1.480 V at the top, vc 0.897 V at the top code, a lowest band of 148.1 MHz
+and a top band of 402.9 MHz with the first phase_ls input pair, and the smallest overlap 24.9%. The network's
+decks now go straight to source stepping for their operating point (.option noopiter), because with the new
+divider the direct trial at the slow corner evaluated a kit resistor at about 1e206 V and printed an error.

@@ -41,10 +41,10 @@ set num_threads=1
 
 * settings
 * the stress limit is the worst pair that ring_fmax allows, vcap the specification's ceiling on vc,
-* fband0 the band-0 frequency for the start
+* starts the vc of band 0 in the tuning network and a point above it
 let limit = 1.85
 let vcap = 0.9
-let fband0 = 165e6
+set starts = ( 0.635 0.65 )
 let tonset = 5n
 let tw0 = 40n
 let tw1 = 80n
@@ -69,7 +69,6 @@ let sprev = 0
 let vlimit = 0
 let v180 = 0
 let v400 = 0
-let vband0 = 0
 let vlowest = 0
 foreach v $sweep
   alter vctl dc = $v
@@ -187,11 +186,6 @@ end
         let v180 = vprev + (180e6 - fprev) * (vcnow - vprev) / (f - fprev)
       end
     end
-    if f >= fband0
-      if fprev < fband0
-        let vband0 = vprev + (fband0 - fprev) * (vcnow - vprev) / (f - fprev)
-      end
-    end
     if f >= 400e6
       if fprev < 400e6
         let v400 = vprev + (400e6 - fprev) * (vcnow - vprev) / (f - fprev)
@@ -210,7 +204,7 @@ end
   let sprev = stress
   destroy all
 end
-echo lowest vc that runs $&vlowest, vc for 180 MHz $&v180, band-0 vc for the start $&vband0
+echo lowest vc that runs $&vlowest, vc for 180 MHz $&v180
 echo stress-limited vc $&vlimit
 
 * the top band sits at the lower of the stress-limited vc and vcap
@@ -377,11 +371,12 @@ echo $label skew worst ps $&skewps antiphase $antiphase
   end
 end
 
-* start at the band-0 vc
+* start at band 0
 * full swing is reached when every node has crossed 90% and 10% of its steady range after enable
-if vband0 > 0
+foreach vstart $starts
   set label = start
-  alter vctl dc = $&vband0
+  alter vctl dc = $vstart
+  let vband0 = $vstart
   let vcnow = vband0
   tran 20p 80n 0 20p
   let tfull = 0
@@ -553,6 +548,7 @@ echo $label skew worst ps $&skewps antiphase $antiphase
     end
   end
   echo enable_ls thin-oxide worst pair $&shift
+  destroy all
 end
 .endc
 .end

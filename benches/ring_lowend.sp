@@ -40,8 +40,8 @@ xinb4n tail node_b4 tail tail sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=
 set num_threads=1
 
 * settings
-* band 0's vc at this corner, where benches/ring_design.sp reads about 165 mhz
-let vband0 = 0.76
+* band 0 of the tuning network
+let vband0 = 0.635
 alter vctl dc = $&vband0
 tran 50p 1u 0 50p
 

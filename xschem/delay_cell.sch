@@ -118,12 +118,12 @@ C {lab_pin.sym} -20 2300 0 0 {name=l66 lab=neutral}
 C {lab_pin.sym} 20 2330 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 20 2300 0 1 {name=l68 lab=vss}
 T {neutral to late_enable} 60 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=MQP L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=MQP L=0.15 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 970 0 1 {name=l69 lab=nop}
 C {lab_pin.sym} 1580 1000 0 0 {name=l70 lab=neutral}
 C {lab_pin.sym} 1620 1030 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1620 1000 0 1 {name=l72 lab=vss}
-T {holds nop low while disabled so that cbp stays charged, outweighs mpp at a static input} 1660 990 0 0 0.2 0.2 {}
+T {holds nop low while disabled so that cbp stays charged, wide enough to outweigh mpp at a static input at band 0 and 100 C} 1660 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MUN L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 1170 0 1 {name=l73 lab=vc}
 C {lab_pin.sym} 1580 1200 0 0 {name=l74 lab=late_enable}

@@ -207,36 +207,73 @@ Start. Failures met on the way to the present enable, design runs and benches/ri
   MHH then drove current through MN2 into nbn of stage 0, which rose to 0.45 V, and chain a stalled with
   node0 at 0.45 V while chain b ran. rkick of L 3 um gives about 1 ns.
 
+Start at band 0 of the tuning network. With the 11 um capacitors band 0 sits at vc of about 0.635 V, where the
+start part of benches/ring_design.sp (schematic) read 56.4, 56.7 and 35.4 ns to full swing (tt, ss, ff),
+59.6 ns in the mismatch sample (tt_027C_1v80, seed 7) and 45.4 ns at ss_100C_1v71 and vc 0.65 V. The figures
+of 39.8 and 20.5 ns read earlier at ss and ff were taken at the vc for 165 MHz, which the bench then searched
+for. Traced at ss_100C_1v71 and vc 0.635 V before anything was sized:
+
+* While disabled, MQP (0.8 um) lost to MPP wherever a stage's input was low, so nop of stage 0 of chain a
+  rested at 0.60 V instead of ground and the held stage's CBP carried no charge. MHL (0.42 um) held node0 only
+  at 0.38 V against MP2, so chain a rested near its trip point (node0 to node3 at 0.37 to 0.41 V, node4 at
+  0.09 V), and nop of stage 1 rested at 0.58 V, which left its CBP empty as well.
+* The kick did not reach node0 at this vc. kick_b fell only to 0.16 V, preset_high rose only to 0.49 V and
+  preset_gate stayed at nbp, so MHH never conducted. node0 crept from 0.35 to 0.58 V on the unboosted MP2
+  for 22 ns, while chain b, whose held stage falls through MN2 with CBN charged, ran from about 12 ns after
+  enable.
+* Chain a's first edge came 22.5 ns after enable (node4 rising, node0 falling). node1 then rose without a
+  boost to 0.61 V, and stage 2, whose MNN and MN2 have their gates at that level, took 17 ns to pull node2
+  from 0.87 to -0.20 V.
+
+The chains were held out of step by chain a's own launch, about 10 ns behind chain b, and by the 17 ns stall
+of its first unboosted edge, not by weak coupling. From 50 to 71 ns after enable node0's rising crossing still
+sat 0.26 to 0.36 of a period from node_b0's falling one, and the couplers closed the rest over several more
+cycles. This is why doubling the couplers and a longer kick had helped so little with the 7 um capacitors:
+couplers of twice the width gave 34.2 ns at ss and 30.5 ns in the sample (MUN gated from high), and a kick of
+about 1.6 ns (rkick L 5 um) gave 26.8, 18.3 and 20.9 ns (ss, tt, sample). Attempts, start part of the bench
+at ss_100C_1v71 and vc 0.635 V unless stated:
+
+1. MS6 from 0.42 to 1.5 um, so that preset_gate follows the kick: 55.9 ns. preset_gate still stayed at nbp,
+   because the pulse is too shallow at this vc to pass two gates. Not kept.
+2. Attempt 1 with MHL of 1.2 um, to hold chain a at clean levels: 70.1 ns. node0 then rests low, but the held
+   stage's CBP is still empty, so its rise has neither a boost nor a kick. Not kept.
+3. Attempt 1 with rkick of L 5 um, a longer kick: 50.1 ns. Not kept.
+4. MQP of 3 um, kept. While disabled nop of stage 1 rests at 0.08 V and every CBP is charged. At enable MQP
+   lets go, nop of stage 0 rises through MPP and pushes nbp to 0.86 V, and MP2 lifts node0 on a boosted rail,
+   so chain a launches 4.4 ns after enable (node0 through 0.55 V) against 14.2 ns before. 10.4 ns at ss, 8.0
+   ns at tt, 8.5 ns at ff and 8.8 ns in the mismatch sample, and 9.0, 7.0, 7.2 and 7.6 ns at vc 0.65 V. MQP's
+   drain sits on nop, which the capacitor already loads, so the top band moved by less than 0.4%.
+5. MQP of 3 um with MHL of 1.2 um: 10.6, 8.2, 8.5 and 9.0 ns (ss, tt, ff, sample) at 0.635 V, no better than
+   attempt 4, and MHL's drain loads every node. Not kept.
+6. MQP of 6 um with MHL of 1.2 um: 9.9 ns at ss. Not kept for 0.5 ns.
+
 Chain skew. The skew of node_k's rising and node_b_k's falling mid-swing crossings equals the distance of
 each node's duty from 50%, 48.7% at tt_027C_1v80 and 355 MHz (36.6 ps, steady from 55 to 145 ns in a design
 run). A 30% change of MN2 or MP2 or of MNN moved it by less than 9 ps, and couplers of twice the width by
 2 ps, so the duty is set by the shape of the boosted edges rather than by the balance of the drivers.
 
-Figures of the cell kept (benches/ring_design.sp and benches/ring_lowend.sp, schematic, floorplan wire loads,
-couplers and two phase_ls stand-ins on every node), with every target of the two-chain ring:
+Figures of the cell kept (11 um capacitors, MQP of 3 um; benches/ring_design.sp and benches/ring_lowend.sp,
+schematic, floorplan wire loads, couplers and two phase_ls stand-ins on every node), with every target of the
+two-chain ring:
 
-* Top band at the lower of the stress-limited vc and 0.9 V: 321.6 MHz at ss_100C_1v71, missed by 34%, 351.3
-  MHz at tt_027C_1v80 and 358.4 MHz at ff_n40C_1v89, all at vc 0.9 V. The worst pair reaches 1.85 V only at vc
-  1.173, 1.233 and 1.334 V (ss, tt, ff), and 400 MHz needs vc 1.001, 0.949 and 0.932 V, above the 0.9 V
-  ceiling at every corner. The sweep point at 1.1 V at tt_027C_1v80 aborted at its first time point (timestep
-  too small).
-* Band 0: the ring runs at 165 MHz with vc 0.719, 0.709 and 0.762 V (tt, ss, ff), and 180 MHz needs 0.734,
-  0.728 and 0.773 V. Every point of the sweep from 0.70 V up runs at every corner, apart from the aborted one,
-  and 0.65 V stops at every corner (at ss_100C_1v71 the point at 0.60 V read 77 MHz).
-* Low end: 1 us at ff_n40C_1v89 and vc 0.76 V gives 161.759 MHz, a swing of 1.2351 V and a chain skew of 117.1
-  ps both around 300 ns and over the last 200 ns, with no fade, latch or in-phase mode, met.
-* Chain skew at most 10 ps: missed at 400 MHz (31.2, 14.7 and 45.3 ps at tt, ss and ff) and at the top band
-  (37.2, 21.1 and 51.5 ps). The cause is the duty of each node, above.
-* Start within 20 ns at band 0: 16.2 ns at tt, 29.1 ns at ss and 8.5 ns at ff, and 20.6 ns in the mismatch
-  sample at tt (seed 7). In the misses the chains run at full swing within about 15 ns but take longer to
-  settle into antiphase, so the last node reaches its settled range late. The couplers pull the chains
-  together slowly at band 0, and doubling them made the start slower (34.2 ns at ss, 30.5 ns in the sample,
-  with MUN gated from high), as did the heavier capacitors of attempt 6. A kick of about 1.6 ns (rkick L 5 um)
-  gave 26.8 ns at ss, 18.3 ns at tt and 20.9 ns in the sample, not enough to adopt.
-* Worst pair in the first 50 ns after enable at band 0: 1.405, 1.463 and 1.473 V (tt, ss, ff), and 0.752 to
-  0.804 V on the thin-oxide devices of enable_ls, met.
-* Current from vc at 400 MHz: 820 uA at tt_027C_1v80 (900 uA at ss, 777 uA at ff), within the 1.2 mA that the
-  budget gives the two chains and the follower only if the follower's own current stays below about 0.40 mA.
+* Top band at vc 0.9 V: 414.7 MHz at tt_027C_1v80, 360.8 MHz at ss_100C_1v71 (missed by 26%) and 469.7 MHz at
+  ff_n40C_1v89, with worst pairs of 1.784, 1.797 and 1.747 V. The worst pair reaches 1.85 V at vc 0.942, 0.933
+  and 0.970 V, and 400 MHz needs vc 0.884, 0.955 and 0.841 V (tt, ss, ff). The sweep point at 1.1 V at
+  tt_027C_1v80 aborted at its first time point (timestep too small).
+* Band 0 and the low end: every point of the sweep from 0.60 V up runs at every corner apart from the aborted
+  one, and 180 MHz needs vc 0.657, 0.669 and 0.666 V. 1 us at ff_n40C_1v89 and vc 0.635 V gives 140.368 MHz,
+  a swing of 1.3824 V and a chain skew of 123.7 ps both around 300 ns and over the last 200 ns, with no fade,
+  latch or in-phase mode, met.
+* Start within 20 ns at band 0: 8.0, 10.4 and 8.5 ns at vc 0.635 V and 7.0, 9.0 and 7.2 ns at 0.65 V (tt, ss,
+  ff), and 8.8 and 7.6 ns in the mismatch sample (tt_027C_1v80, seed 7), every run in antiphase, met.
+* Worst pair in the first 50 ns after enable: 1.594, 1.690 and 1.564 V at vc 0.635 V and 1.616, 1.724 and
+  1.581 V at 0.65 V (tt, ss, ff, the last at vdd 1.89 V), and at most 0.697 V on the thin-oxide devices of
+  enable_ls, met.
+* Chain skew at most 10 ps: missed at 400 MHz (30.0, 14.0 and 44.3 ps at tt, ss and ff) and at the top band
+  (28.4, 16.8 and 35.8 ps). The cause is the duty of each node, above.
+* Current from vc at 400 MHz: 922 uA at tt_027C_1v80 (1015 uA at ss, 859 uA at ff), so the follower's own
+  current must stay below about 0.28 mA at tt for the 1.2 mA that the budget gives the two chains and the
+  follower.
 
 Tuning network
 --------------

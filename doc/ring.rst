@@ -87,12 +87,12 @@ MN1 restores nbn to ground while out is high, each in series with the pre-driver
 bottom plate. MN1, MN2 and every NMOS whose terminals reach nbn sit in an isolated p-well, in a deep n-well on
 vdd, tied to nbn. MP1, MP2 and every PMOS on nbp sit in an n-well tied to nbp.
 
-The capacitors are light, about 1.3 times the capacitance of out and nbp, so beta is 0.21 to 0.40 and the worst
-pair reaches 1.85 V only at vc 1.17 V at ss_100C_1v71. The worst pair is always the gate of MN2 against
-nbn, the node's own swing, (1 + beta_high + beta_low) vc. The specification holds vc at or below 0.9 V, so the
-top band sits at the lower of the stress-limited vc and 0.9 V, where the ring runs at 321.6 MHz at
+The capacitors, about 2.5 times the capacitance of out and nbp, give beta_high of 0.39 to 0.44 and beta_low
+of about 0.59 at vc 0.9 V. The worst pair is always the gate of MN2 against nbn, the node's own swing,
+(1 + beta_high + beta_low) vc, and it reaches 1.85 V at vc 0.933 to 0.970 V, just above the 0.9 V that the
+specification allows on vc. The top band therefore sits at vc 0.9 V, where the ring runs at 360.8 MHz at
 ss_100C_1v71, short of the 485 MHz that the frequency plan asks for (design notes, two-chain ring core).
-400 MHz needs vc above 0.9 V at every corner.
+400 MHz needs vc 0.884 V at tt_027C_1v80, 0.955 V at ss_100C_1v71 and 0.841 V at ff_n40C_1v89.
 
 .. list-table:: delay_cell sizes (L = 0.15 um unless stated)
    :header-rows: 1
@@ -119,8 +119,8 @@ ss_100C_1v71, short of the 485 MHz that the frequency plan asks for (design note
      - pushes CBN
    * - CBP, CBN
      - cap_mim_m3_1
-     - 7 x 7 (about 0.1 pF)
-     - 1.3 times out and nbp, beta about 0.3
+     - 11 x 11 (about 0.25 pF)
+     - 2.5 times out and nbp, so that the worst pair fills 1.85 V near vc 0.9 V
    * - MP1, MP2
      - pfet_01v8
      - 1.45, 3.7
@@ -131,8 +131,8 @@ ss_100C_1v71, short of the 485 MHz that the frequency plan asks for (design note
      - fall driver, restore of CBN
    * - MQP, MUN
      - nfet_01v8_lvt, pfet_01v8_lvt (L 0.35)
-     - 0.8, 6
-     - hold nop low and non at vc while disabled, MUN outweighs MNN in the stage held high
+     - 3, 6
+     - hold nop low and non at vc while disabled, MQP outweighs MPP and MUN outweighs MNN at a static input
    * - MHL, MHH
      - nfet_01v8_lvt, pfet_01v8_lvt (L 0.35)
      - 0.42, 2
@@ -163,35 +163,39 @@ node0's swing (beta_high from its top, beta_low from its bottom) is:
      - ss_100C_1v71
      - ff_n40C_1v89
    * - 400 MHz, beta_high / beta_low
-     - 0.26 / 0.37
-     - 0.28 / 0.38
-     - 0.21 / 0.34
+     - 0.43 / 0.60
+     - 0.43 / 0.58
+     - 0.41 / 0.61
    * - Top band, beta_high / beta_low
-     - 0.27 / 0.38
-     - 0.30 / 0.40
-     - 0.22 / 0.35
+     - 0.43 / 0.59
+     - 0.44 / 0.59
+     - 0.39 / 0.59
 
 Enable and start
 ----------------
 
 While enable is low every stage holds nop low, non at vc, nbp at vc and nbn at ground, so both capacitors
-are charged. Stage 0 of chain a holds its output low through MHL and stage 0 of chain b holds its output high
-through MHH, the other stages settle as static inverters, so chain a rests at node0 low, node1 high, node2
-low, node3 high and node4 low with stage 0 as its only inconsistent stage, and chain b at the inverse levels.
+are charged. MQP and MUN must outweigh the pre-driver that a static input turns on (MPP or MNN), because a
+stage whose capacitor is empty at enable gives an unboosted edge, and at band 0 an unboosted edge stalls the
+next stage for many nanoseconds. Stage 0 of chain b holds its output high through MHH, and chain b rests at
+node_b0 high, node_b1 low, node_b2 high, node_b3 low and node_b4 high. Stage 0 of chain a holds its output
+low through MHL, which at band 0 holds node0 only at about 0.38 V against MP2, so chain a rests near its trip
+point. This does no harm while every CBP is charged.
 
-When enable rises, stage 0 of chain b falls through its NMOS side with a full boost. A rise from a static
-input is too slow on the pfets, so stage 0 of chain a is kicked high through MHH by kick_b, a pulse of about
-1 ns from rkick (res_xhigh_po_0p35, L 3 um), ckick (nfet_01v8, 2 x 2 um) and a NAND on vc. The kick must end
+When enable rises, stage 0 of chain b falls through its NMOS side with a full boost. In stage 0 of chain a,
+MQP lets go of nop, MPP pushes nbp to about 0.86 V (ss_100C_1v71, vc 0.635 V) and MP2 lifts node0 on that
+boosted rail. The held-low stage is also kicked high through MHH by kick_b, a pulse of about 1 ns from rkick (res_xhigh_po_0p35, L 3 um), ckick (nfet_01v8, 2 x 2 um) and a NAND on vc. The kick must end
 before the first edge comes round, and a kick of 2.7 ns stalled chain a at the typical corner. MUN and MHH
 let go two gates after enable (late_enable and preset_gate), so the held-high stage keeps CBN's charge for its
-launch. The two chains therefore start with one edge each, in antiphase, but at ss_100C_1v71 the chains drift
-apart in the first cycles and settle into antiphase only 30 to 50 ns after enable (figures).
+launch. At band 0 at ss_100C_1v71 the kick is too shallow to pass preset_gate, and the launch of chain a
+rests on CBP alone. The two chains start with one edge each, in antiphase, and reach full swing within 10.4 ns
+of enable at band 0 at every corner (figures).
 
 enable_ls converts ring_enable to the vc level. A thick-oxide inverter (nfet_g5v0d10v5 and pfet_g5v0d10v5,
 W 1 um, L 0.5 um) gives in_b, and thick-oxide pull-downs MNA (W 1 um) and MNB (W 2 um) drive a cross-coupled
 pair of pfet_01v8_lvt (MPA 0.42 um, MPB 8 um, L 0.35 um) on vc. Only the thick-oxide devices see vdd, so the
 1.8 V limit binds MPA and MPB alone, whose terminals stay within 0 to vc. Their worst pair read
-0.804 V at ff_n40C_1v89 over the start run. MPB is wide so that enable rises within about 1 ns at band 0.
+0.697 V at ff_n40C_1v89 over the start runs. MPB is wide so that enable rises within about 1 ns at band 0.
 
 Floorplan and wire loads
 ------------------------
@@ -253,69 +257,69 @@ Figures
      - ss_100C_1v71
      - ff_n40C_1v89
    * - 0.60
-     - stopped
-     - 77.0
-     - stopped
+     - 124.5
+     - 120.6
+     - 98.0
    * - 0.65
-     - stopped
-     - stopped
-     - stopped
+     - 173.0
+     - 164.3
+     - 159.2
    * - 0.70
-     - 145.8
-     - 157.3
-     - 63.2
+     - 222.2
+     - 204.9
+     - 223.2
    * - 0.75
-     - 196.7
-     - 198.0
-     - 147.4
+     - 271.7
+     - 245.1
+     - 287.5
    * - 0.80
-     - 248.6
-     - 239.9
-     - 219.4
+     - 320.7
+     - 284.7
+     - 350.6
    * - 0.85
-     - 300.3
-     - 281.1
-     - 290.0
+     - 368.6
+     - 323.3
+     - 411.5
    * - 0.90
-     - 351.3
-     - 321.6
-     - 358.4
+     - 414.7
+     - 360.8
+     - 469.7
    * - 0.95
-     - 400.9
-     - 361.0
-     - 424.3
+     - 459.0
+     - 396.8
+     - 525.0
    * - 1.00
-     - 449.0
-     - 399.3
-     - 487.4
+     - 501.3
+     - 431.3
+     - 577.3
    * - 1.05
-     - 495.5
-     - 436.3
-     - 547.7
+     - 541.6
+     - 464.3
+     - 626.8
    * - 1.10
      - aborted
-     - 472.1
-     - 605.1
+     - 495.7
+     - 673.3
    * - 1.15
-     - 583.0
-     - 506.5
-     - 659.5
+     - 615.9
+     - 525.6
+     - 717.1
    * - 1.20
-     - 624.1
-     - 539.5
-     - 711.2
+     - 650.1
+     - 554.0
+     - 758.3
    * - 1.25
-     - 663.4
-     - 571.2
-     - 760.2
+     - 682.5
+     - 580.9
+     - 797.0
    * - 1.30
-     - 700.9
-     - 601.7
-     - 806.8
+     - 713.0
+     - 606.4
+     - 833.3
    * - 1.35
-     - 736.9
-     - 630.8
-     - 851.1
+     - 741.8
+     - 630.5
+     - 867.6
 
 .. list-table:: Ring figures, benches/ring_design.sp, schematic
    :header-rows: 1
@@ -325,85 +329,90 @@ Figures
      - ss_100C_1v71
      - ff_n40C_1v89
    * - vc at the stress limit, worst pair 1.85 V (V)
-     - 1.233
-     - 1.173
-     - 1.334
+     - 0.942
+     - 0.933
+     - 0.970
    * - Top band's vc, the lower of that and 0.9 V (V)
      - 0.900
      - 0.900
      - 0.900
    * - Frequency at the top band (MHz)
-     - 351.3
-     - 321.6
-     - 358.4
+     - 414.7
+     - 360.8
+     - 469.7
    * - Worst pair at the top band, steady (V)
-     - 1.455
-     - 1.505
-     - 1.378
+     - 1.784
+     - 1.797
+     - 1.747
    * - Chain skew there, worst k (ps)
-     - 37.2
-     - 21.1
-     - 51.5
+     - 28.4
+     - 16.8
+     - 35.8
    * - Current from vc there (uA)
-     - 680
-     - 645
-     - 672
+     - 974
+     - 858
+     - 1086
    * - vc for 400 MHz (V)
-     - 0.949
-     - 1.001
-     - 0.932
+     - 0.884
+     - 0.955
+     - 0.841
    * - Chain skew at 400 MHz, worst k (ps)
-     - 31.2
-     - 14.7
-     - 45.3
+     - 30.0
+     - 14.0
+     - 44.3
    * - Current from vc at 400 MHz (uA)
-     - 820
-     - 900
-     - 777
+     - 922
+     - 1015
+     - 859
    * - Worst pair at 400 MHz, steady (V)
-     - 1.515
-     - 1.633
-     - 1.414
+     - 1.760
+     - 1.884
+     - 1.660
    * - vc for 180 MHz (V)
-     - 0.734
-     - 0.728
-     - 0.773
-   * - Lowest vc of the sweep above which every point runs (V)
-     - 0.70
-     - 0.70
-     - 0.70
-   * - Band-0 vc, 165 MHz (V)
-     - 0.719
-     - 0.709
-     - 0.762
-   * - Time to full swing after enable at band 0 (ns)
-     - 16.2
-     - 29.1
+     - 0.657
+     - 0.669
+     - 0.666
+   * - Time to full swing after enable at vc 0.635 V (ns)
+     - 8.0
+     - 10.4
      - 8.5
-   * - Worst pair in the first 50 ns after enable at band 0 (V)
-     - 1.405
-     - 1.463
-     - 1.473
-   * - Chain skew at band 0, 40 to 80 ns after enable, worst k (ps)
-     - 262
-     - 841
-     - 115
-   * - enable_ls thin-oxide worst pair over the start run (V)
-     - 0.763
-     - 0.752
-     - 0.804
+   * - Time to full swing after enable at vc 0.65 V (ns)
+     - 7.0
+     - 9.0
+     - 7.2
+   * - Frequency at vc 0.635 V (MHz)
+     - 158.4
+     - 152.0
+     - 140.4
+   * - Frequency at vc 0.65 V (MHz)
+     - 173.0
+     - 164.3
+     - 159.2
+   * - Worst pair in the first 50 ns after enable, vc 0.635 / 0.65 V (V)
+     - 1.594 / 1.616
+     - 1.690 / 1.724
+     - 1.564 / 1.581
+   * - Chain skew 40 to 80 ns after enable, vc 0.635 / 0.65 V, worst k (ps)
+     - 106 / 82
+     - -186 / -80
+     - 132 / 113
+   * - enable_ls thin-oxide worst pair over the start runs (V)
+     - 0.696
+     - 0.694
+     - 0.697
 
 "Runs" means a steady full swing 40 to 80 ns after enable from the operating point, and "aborted" a run that
 stopped at its first time point (timestep too small). The skew is node_k's
 rising mid-swing crossing minus node_b_k's falling one, averaged over four cycles; it is the same at every k
 within 0.1 ps and equals each node's distance from 50% duty.
 
-A 1 us run at ff_n40C_1v89 and vc 0.76 V (band 0, benches/ring_lowend.sp) gives 161.759 MHz, a node swing of
-1.2351 V (-0.275 to 0.960 V) and a chain skew of 117.1 ps both from 260 to 340 ns and from 800 ns to 1 us, so
+A 1 us run at ff_n40C_1v89 and vc 0.635 V (band 0, benches/ring_lowend.sp) gives 140.368 MHz, a node swing of
+1.3824 V (-0.435 to 0.948 V) and a chain skew of 123.7 ps both from 260 to 340 ns and from 800 ns to 1 us, so
 the ring neither fades nor latches and the chains stay in antiphase.
 
-A mismatch sample (tt_027C_1v80 with MC_MM_SWITCH=1, seed 7) runs at 164.8 MHz at vc 0.718 V and reaches
-full swing 20.6 ns after enable, with a skew of 189 ps left 40 to 80 ns after enable.
+A mismatch sample (tt_027C_1v80 with MC_MM_SWITCH=1, seed 7) reaches full swing 8.8 ns after enable at vc
+0.635 V and 7.6 ns at 0.65 V, with a skew of 264 and 163 ps left 40 to 80 ns after enable. It runs at 415.4
+MHz at vc 0.9 V with a worst pair of 1.797 V and a chain skew of 35.3 ps there.
 
 Running the bench
 -----------------
@@ -417,8 +426,8 @@ The benches need the cells netlisted as subcircuits, which `make design` does::
 
 The corner is set by the header on the deck's second line (build/header/tt_027C_1v80.spice, ss_100C_1v71.spice
 or ff_n40C_1v89.spice). The design bench sweeps vc, finds the vc where the worst pair of any ring_core device
-reaches 1.85 V, the vc for 180 MHz, 400 MHz and band 0 (165 MHz), and then runs the 400 MHz point, the top
-band at the lower of that vc and 0.9 V, and the start at band 0. The low-end bench runs 1 us at ff_n40C_1v89
+reaches 1.85 V and the vc for 180 MHz and 400 MHz, and then runs the 400 MHz point, the top band at the lower
+of that vc and 0.9 V, and the start at vc 0.635 V (band 0 of the tuning network) and 0.65 V. The low-end bench runs 1 us at ff_n40C_1v89
 with vc set at the head of its control section. A mismatch sample uses a copy of the header with
 MC_MM_SWITCH=1 and its own seed in the .option line. The kit draws the threshold shift of every MOSFET
 instance from AGAUSS scaled by its mismatch coefficient over the square root of W L, so one seed gives one

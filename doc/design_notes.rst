@@ -252,6 +252,25 @@ each node's duty from 50%, 48.7% at tt_027C_1v80 and 355 MHz (36.6 ps, steady fr
 run). A 30% change of MN2 or MP2 or of MNN moved it by less than 9 ps, and couplers of twice the width by
 2 ps, so the duty is set by the shape of the boosted edges rather than by the balance of the drivers.
 
+Chain skew with the 11 um capacitors and MQP of 3 um, benches/ring_design.sp with the sweep cut to 0.85 and
+0.9 V at tt_027C_1v80 (28.4 ps and 414.7 MHz at the top band before):
+
+1. MP2 from 3.7 to 4.4 um: 27.9 ps, 410.2 MHz. Not kept.
+2. MNN from 1.8 to 1.4 um: 33.5 ps, 396.9 MHz. Not kept.
+3. MPP from 5.1 to 6.1 um, the whole bench at every corner: 25.9, 14.6 and 33.2 ps at the top band (tt, ss,
+   ff) and 27.8, 12.0 and 42.0 ps at 400 MHz, at 419.2, 363.1 and 476.1 MHz with worst pairs of 1.751, 1.763
+   and 1.714 V. The start at vc 0.635 V took 7.9 ns at tt and 10.3 ns at ss, but at ss the skew left 40 to 80
+   ns after enable grew from 186 to 477 ps, and 2 to 3 ps is far from 10 ps. Not kept.
+4. MPP of 8.1 um: 22.4 ps and 416.5 MHz at tt, 11.0 ps and 358.6 MHz at ss. At vc 0.635 V the ring ran at
+   136.7 MHz at ss against 152.0 MHz before, because MPP's gate loads the previous node and lowers beta
+   (beta_high 0.36 against 0.43 at the top band at tt), so band 0 would move. Not kept.
+5. MPP of 11 and 14 um: 18.8 and 16.2 ps at 401.7 and 382.5 MHz at tt, 3.1% and 7.8% below the top band.
+   Not kept.
+
+A wider MPP pushes CBP earlier and moves the duty towards 50% by about 1 ps per 10% of its width at tt, while
+its gate load costs speed once it is more than about 60% wider, so sizing MPP alone cannot reach 10 ps at
+tt_027C_1v80 within the speed of the top band.
+
 Figures of the cell kept (11 um capacitors, MQP of 3 um; benches/ring_design.sp and benches/ring_lowend.sp,
 schematic, floorplan wire loads, couplers and two phase_ls stand-ins on every node), with every target of the
 two-chain ring:

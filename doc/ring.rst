@@ -184,8 +184,9 @@ point. This does no harm while every CBP is charged.
 
 When enable rises, stage 0 of chain b falls through its NMOS side with a full boost. In stage 0 of chain a,
 MQP lets go of nop, MPP pushes nbp to about 0.86 V (ss_100C_1v71, vc 0.635 V) and MP2 lifts node0 on that
-boosted rail. The held-low stage is also kicked high through MHH by kick_b, a pulse of about 1 ns from rkick (res_xhigh_po_0p35, L 3 um), ckick (nfet_01v8, 2 x 2 um) and a NAND on vc. The kick must end
-before the first edge comes round, and a kick of 2.7 ns stalled chain a at the typical corner. MUN and MHH
+boosted rail. The held-low stage is also kicked high through MHH by kick_b, a pulse of about 1 ns from
+rkick (res_xhigh_po_0p35, L 3 um), ckick (nfet_01v8, 2 x 2 um) and a NAND on vc. The kick must end before
+the first edge comes round, and a kick of 2.7 ns stalled chain a at the typical corner. MUN and MHH
 let go two gates after enable (late_enable and preset_gate), so the held-high stage keeps CBN's charge for its
 launch. At band 0 at ss_100C_1v71 the kick is too shallow to pass preset_gate, and the launch of chain a
 rests on CBP alone. The two chains start with one edge each, in antiphase, and reach full swing within 10.4 ns

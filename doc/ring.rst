@@ -428,8 +428,8 @@ The benches need the cells netlisted as subcircuits, which `make design` does::
 The corner is set by the header on the deck's second line (build/header/tt_027C_1v80.spice, ss_100C_1v71.spice
 or ff_n40C_1v89.spice). The design bench sweeps vc, finds the vc where the worst pair of any ring_core device
 reaches 1.85 V and the vc for 180 MHz and 400 MHz, and then runs the 400 MHz point, the top band at the lower
-of that vc and 0.9 V, and the start at vc 0.635 V (band 0 of the tuning network) and 0.65 V. The low-end bench runs 1 us at ff_n40C_1v89
-with vc set at the head of its control section. A mismatch sample uses a copy of the header with
+of that vc and 0.9 V, and the start at vc 0.635 V (band 0 of the tuning network) and 0.65 V. The low-end
+bench runs 1 us at ff_n40C_1v89 with vc set at the head of its control section. A mismatch sample uses a copy of the header with
 MC_MM_SWITCH=1 and its own seed in the .option line. The kit draws the threshold shift of every MOSFET
 instance from AGAUSS scaled by its mismatch coefficient over the square root of W L, so one seed gives one
 sample of every device.

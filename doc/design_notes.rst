@@ -247,6 +247,13 @@ at ss_100C_1v71 and vc 0.635 V unless stated:
    attempt 4, and MHL's drain loads every node. Not kept.
 6. MQP of 6 um with MHL of 1.2 um: 9.9 ns at ss. Not kept for 0.5 ns.
 
+The stand-in inputs of the bench understate the load of the real level shifters on the nodes. With ten
+phase_ls cells of the present netlist on the ring nodes, each driving a tspc_clock_load and 8.1 fF (a
+design-time deck with ideal vc through 10 ohm and the start measure of benches/ring_design.sp), the cell with
+MQP of 3 um reaches full swing in 8.1, 10.6 and 8.5 ns at vc 0.635 V (tt, ss, ff), in 9.2 ns at ss and
+0.65 V, and in 8.9, 8.8, 7.8 and 8.4 ns in the mismatch samples of seeds 7, 1, 2 and 3 at tt_027C_1v80, each
+in antiphase 70 ns after enable. The cell with MQP of 0.8 um took 53.4 ns at tt in the same deck.
+
 Chain skew. The skew of node_k's rising and node_b_k's falling mid-swing crossings equals the distance of
 each node's duty from 50%, 48.7% at tt_027C_1v80 and 355 MHz (36.6 ps, steady from 55 to 145 ns in a design
 run). A 30% change of MN2 or MP2 or of MNN moved it by less than 9 ps, and couplers of twice the width by

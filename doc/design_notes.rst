@@ -254,6 +254,14 @@ MQP of 3 um reaches full swing in 8.1, 10.6 and 8.5 ns at vc 0.635 V (tt, ss, ff
 0.65 V, and in 8.9, 8.8, 7.8 and 8.4 ns in the mismatch samples of seeds 7, 1, 2 and 3 at tt_027C_1v80, each
 in antiphase 70 ns after enable. The cell with MQP of 0.8 um took 53.4 ns at tt in the same deck.
 
+In the core (signoff start bench at tt_027C_1v80, schematic, C_C of 3 pF) the cell with MQP of 3 um reaches
+full swing in 13.7 ns, and the two mismatch samples in 18.4 and 22.3 ns, the second a miss. In both samples vc
+sags after enable, from 0.636 to 0.585 V and from 0.627 to 0.571 V, against 0.663 to 0.632 V in the nominal
+run, and the chains start 0.2 of a period out of step and close it over about 40 ns. The ring then sits below
+the vc at which it runs steadily: the ring deck with ten phase_ls cells takes 57.8 ns at tt and vc 0.575 V and
+53.0 ns in the sample of seed 2 at 0.595 V. The remaining miss lies in the vc that the follower holds at band 0
+when the ring starts, not in the launch of the chains.
+
 Chain skew. The skew of node_k's rising and node_b_k's falling mid-swing crossings equals the distance of
 each node's duty from 50%, 48.7% at tt_027C_1v80 and 355 MHz (36.6 ps, steady from 55 to 145 ns in a design
 run). A 30% change of MN2 or MP2 or of MNN moved it by less than 9 ps, and couplers of twice the width by

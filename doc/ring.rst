@@ -243,9 +243,8 @@ pF/um) and 77.89 aF/um for met2 (16.94e-6 pF/um^2 and 37.76e-6 pF/um).
 
 Inside the cell nop and non carry 1 fF and nbp and nbn 2 fF for their routes to the capacitors.
 
-C_C stays at 22 x 22 um of cap_mim_m3_1 (about 1 pF). Two chains draw twice the current at the same vc, so
-the ring's own resistance on vc is halved and a proportional current step reaches the ring at least as fast
-as with one chain.
+C_C is 38 x 38 um of cap_mim_m3_1 (about 3 pF), so the two chains' edges ripple vc by about a millivolt, and
+with the follower's 70 ohm a proportional step still reaches the ring within 1 ns.
 
 Figures
 -------

@@ -254,6 +254,133 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
        the typical and fast sets; the model rows exist and fail, because the present network follows the
        supply (CI run of commit e553cf4; signoff/pending).
 
+Findings of the review after the loop at every corner
+-----------------------------------------------------
+
+After the loop had run at the typical and fast corners, the ring core, phases, verification, logic and model,
+and structure were read again, and one more reading covered the changes (DR-25 to DR-40).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 38
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - DR-25
+     - The cell's worst pair is (1+2β) vc, so vc stops at 0.757 V and the ring runs 341 to 347 MHz at the slow
+       corner, about 324 MHz with wire loads.
+     - serious
+     - Light bootstrap capacitors, β about 0.55, pre-drivers shrunk with them, the low-end fade found and
+       fixed, floorplan wire loads.
+     - Built: two chains of the light cell (doc/ring.rst). The fade came from the standard-threshold
+       pre-driver MPN at -40 C and is fixed with an lvt device; a 1 us run at band 0 at the fast corner runs
+       without fade, latch or in-phase mode (benches/ring_lowend.sp). The top band at the 0.9 V ceiling on vc
+       is 414.7, 360.8 and 469.7 MHz on the ring bench (tt, ss, ff) and 423.0 MHz in the core at the typical
+       corner (loop bench's top-band run); range_high stays open at the slow corner after eight recorded
+       attempts (design notes, two-chain ring core).
+   * - DR-26
+     - A single-ended ring sensed against vmid leaves 57 ps of spacing error with no mismatch and up to 150 ps
+       with it; the shifter spreads 28 to 45 ps sigma.
+     - serious
+     - Pseudo-differential ring with weak couplers; ten identical phase_ls cells, each a crossing comparator
+       with gain.
+     - Built (spice/ring_phases.spice, doc/phase_ls.rst). Phases bench at the typical corner: 2.50 ps with no
+       mismatch (spacing_systematic met there), 17.9 to 46.8 ps over the mismatch samples that gave a figure.
+       The cell's delay sigma over 32 samples is 9.95 ps against 1.6 ps (make phase_ls_mismatch); spacing
+       stays open.
+   * - DR-27
+     - Enable and start devices on vdd inside the cell read 1.89 V at any vc, so ring_fmax's rule would stop
+       at vc = 0.
+     - serious
+     - ring_core holds only devices whose stress follows vc; the enable reaches it at vc level.
+     - Built: enable_ls converts ring_enable to a vc-level enable with thick-oxide devices on vdd (at most
+       0.80 V on its thin-oxide devices, ring bench); every signal of delay_cell swings within the node's
+       range. The stress figure covers ring_core, enable_ls, phase_ls and the follower, 1.8 V devices only.
+   * - DR-28
+     - vref spreads from 1.085 to 1.430 V over eight mismatch samples.
+     - serious
+     - Core driven through its resistors from the amplifier's output, offset sigma at most 0.73 mV.
+     - Comes with the bandgap's rebuild (signoff/pending, vref_mismatch). Phase samples still read at their
+       table top where vref is low.
+   * - DR-29
+     - The reset's floor and timer wait for vref, so it releases above 1.66 V at the cold crossings.
+     - minor
+     - Floor and timer biased from vdd, vref checked again at release.
+     - Comes with the reset's rebuild (signoff/pending, corner_crossings).
+   * - DR-30
+     - Wander and the carry figure come from ten-cycle segments restarted from the model.
+     - serious
+     - One continuous run of at least one modulator pattern.
+     - Comes with the loop at every corner on the two-chain ring (signoff/pending, wander).
+   * - DR-31
+     - model_match from one 50 ps step resolves the slope only to one proportional call.
+     - serious
+     - An ensemble of steps, or the mean corrections after late and early calls.
+     - Comes with the loop at every corner (signoff/pending, model_match).
+   * - DR-32
+     - Benches share results through a cache, and pending rows hide regressions at the corners where a row is
+       met.
+     - serious
+     - No shared results; rows of the project's own at the met corners.
+     - Built: pll/shared.py is gone and every bench makes what it reads (design notes, benches without shared
+       results); signoff/pll.toml holds a row of the project's own at the met corners of each row that is met
+       only at some.
+   * - DR-33
+     - Relock from a code six units stale takes 3.7 to 4.6 us; cal_fail and the sequencer disagree on the
+       codes.
+     - serious
+     - 16-cycle windows on every relock path; codes kept on cal_fail with the network at band 0.
+     - Comes with the loop at every corner (signoff/pending, model_stale_relock).
+   * - DR-34
+     - A coupler on the boosted outputs conducts backwards and drains the light capacitors.
+     - serious
+     - Couplers between the pre-driver outputs, which swing 0 to vc.
+     - Built: CMOS cross-coupled pairs on both pre-driver outputs of every stage. β read from the node swing
+       with the couplers in is 0.39 to 0.44 on the high side and about 0.59 on the low side at the top band (ring bench,
+       doc/ring.rst).
+   * - DR-35
+     - 460 MHz at the slow corner leaves 391 MHz after the 15% kept for extraction.
+     - serious
+     - At least 485 MHz at the slow corner with floorplan wire loads, couplers and both phase_ls inputs;
+       feed-forward before anything else.
+     - Missed: 360.8 MHz at the slow corner at vc 0.9 V (ring bench). Feed-forward pre-drivers gained about 3%
+       and lowered the swing (attempt 7), heavier capacitors gain 1 to 2% each (attempts 6 and 8). range_high
+       stays open at the slow corner.
+   * - DR-36
+     - A continuous wander run on the doubled ring may not fit 30 CPU minutes.
+     - serious
+     - Measure the doubled ring's CPU a cycle on a short run first.
+     - Measured on the in-lock segments of the loop bench at the typical corner (design notes, ring and phases
+       in the core); the loop runs at the typical corner only until its runs are sized from it.
+   * - DR-37
+     - Ten phase_ls with a 1.8 V output overshoot the 1.89 V supply by 40 to 55 mV.
+     - serious
+     - Output stage against its real load, or thick-oxide output devices driven by a stage within the limit.
+     - Built: thick-oxide output inverter, the rest on a local rail below vdd. The stress bench at the typical
+       corner and 1.89 V reads 1.863 V. The output itself goes up to 175 mV past vdd and 247 mV below ground
+       into the divider's thin-oxide clock input, which no row covers yet (signoff/pending).
+   * - DR-38
+     - The systematic line is spent by the skew residue alone; 80 steps read at 3 sigma.
+     - serious
+     - Chain skew at most 10 ps; phase_ls sigma at most 1.6 ps, read at 3.5 sigma.
+     - Chain skew 28 to 44 ps at 400 MHz (ring bench), missed after the attempts in the design notes; the
+       phases at the typical corner still read 2.50 ps with no mismatch. phase_ls sigma 9.95 ps over 32
+       samples, missed.
+   * - DR-39
+     - Stopped at the first reversal, the stale relock keeps about two units of error.
+     - minor
+     - Integral at the midpoint of the last two reversals, then the middle gear.
+     - Comes with the loop at every corner (signoff/pending, model_stale_relock).
+   * - DR-40
+     - The bandgap's pair area holds the offset only for an nfet pair; the reset's window widens with vref's
+       spread.
+     - minor
+     - nfet_01v8 pair or about 120 um² otherwise; reset window with mismatch 1.555 to 1.685 V.
+     - Comes with the bandgap and reset rebuild (signoff/pending, vref_mismatch).
+
 Cases from the second reading
 -----------------------------
 

@@ -43,6 +43,7 @@ SETTLE_STOP = 4e-6
 LOCK_HOLD_CYCLES = 32
 POINTS_PER_PERIOD = 100      # largest time step: this share of an oscillator period
 WORKERS = 8
+TRANSISTOR_RUNS = 5
 
 
 def log(text):
@@ -305,10 +306,10 @@ def run(ratio, saved=None):
         jobs.append(("carry", Start(band, carry_code, carry_values, carry_vc), f_carry, ratio / f_carry,
                      offset - START_OFFSET, WARM_CYCLES + CARRY_CYCLES, None))
         log(f"carry run: band {band} fine {whole + 1} {f_carry / 1e6:.3f} MHz on transistors")
-    # every run at once: the segments are the bench's longest wait, so none queues behind another;
-    # each segment's model replica starts as the segment does, with the lock flag low
-    with ThreadPoolExecutor(len(jobs) + len(segments) + 1) as pool:
-        started = [pool.submit(one, job) for job in jobs]
+    # the settling run and the replicas start at once; the transistor runs go at most TRANSISTOR_RUNS at a time,
+    # because a core deck of the two-chain ring holds about 0.9 GB and the sign-off runs other benches beside it
+    with ThreadPoolExecutor(len(segments) + 1) as pool, ThreadPoolExecutor(TRANSISTOR_RUNS) as transistors:
+        started = [transistors.submit(one, job) for job in jobs]
         settled = pool.submit(settling.run, folder / "settling_blocks", header, netlist, vdd, ratio, parameters, band,
                               code, start_values, vc_running, model.PERIOD, trim=trim)
         replicas = [pool.submit(model_in_lock, folder / "replicas", setup, name, band, seg_code, trim, error,

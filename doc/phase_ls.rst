@@ -172,40 +172,40 @@ The crossings of pll/headers.py, from make crossings (build/crossings/phase_ls_d
      - ss_100C_1v71_rclow
      - ff_n40C_1v89_rchigh
    * - rising delay, band 0 / top / 400 MHz (ps)
-     - 455.2 / 439.2 / 440.8
-     - 369.3 / 363.9 / 363.9
-     - 440.7 / 429.2 / 431.3
-     - 344.8 / 334.3 / 336.1
+     - 519.0 / 498.7 / 501.6
+     - 414.1 / 401.6 / 403.1
+     - 485.6 / 467.7 / 471.2
+     - 399.8 / 384.9 / 387.8
    * - falling delay at the top band (ps)
-     - 794.2
-     - 719.7
-     - 855.2
-     - 605.7
+     - 862.4
+     - 756.2
+     - 897.7
+     - 656.1
    * - edge split (ps)
-     - -6.14
-     - -0.84
-     - -2.63
-     - -4.16
+     - -7.15
+     - -1.59
+     - -3.04
+     - -4.95
    * - ten cells at 400 MHz (mW)
-     - 4.16
-     - 4.86
-     - 4.78
-     - 4.89
+     - 3.45
+     - 4.06
+     - 4.05
+     - 4.01
    * - input capacitance (fF)
-     - 2.92
-     - 3.57
-     - 3.44
-     - 3.11
+     - 1.90
+     - 2.35
+     - 2.26
+     - 2.04
    * - worst thin-oxide terminal pair (V)
-     - 1.779
-     - 1.801
-     - 1.883
-     - 1.883
+     - 1.777
+     - 1.765
+     - 1.860
+     - 1.879
    * - out above vdd / below ground (mV)
-     - 187 / -236
-     - 152 / -201
-     - 168 / -208
-     - 173 / -238
+     - 188 / -241
+     - 153 / -208
+     - 169 / -213
+     - 173 / -245
 
 The mismatch run is benches/phase_ls_mismatch.sp, one cell at 400 MHz and vc 0.75 V at the typical corner,
 run by make phase_ls_mismatch for seeds 1 to 32. Each run uses a copy of the corner header with

@@ -28,32 +28,32 @@ fine unit.
 
 ## State of the design
 
-The circuit repairs of the first loop's review are joined in pll_core: a bandgap (doc/bandgap.rst), the
-network's rail and unit bias on its vref with a replica clamp of the top band (doc/vc_dac.rst), a power-on
-reset that compares vdd against vref (doc/por.rst), the ring with an enable and a vmid divider
-(doc/ring.rst), and level shifters that compare each node against vmid (doc/phase_ls.rst). Each has a design
-bench under benches/ (`make design` writes what they include, `make crossings` runs them at four crossings).
-The benches of the sign-off run at every corner on them: the oscillator bench over every band, with the
-divider at the bands the search visits and the stress of every device of the ring core, the level shifters
-and the follower; the phase bench at the codes that give 400 MHz, which every run, mismatch sample or not, finds
-on its own circuit; a start bench from the
-ring's enable; a reset bench on supply ramps; an overlap bench under mismatch; and a stress bench at 1.89 V.
-The network now follows vref (vi moves about one fine unit over the supply range), the ring starts from
-its enable at every corner, and the reset releases at 1.61 to 1.62 V on a 10 us ramp at every corner through
-a supply floor of its own (CI run of 09ec97c, schematic). Missed in that run: the top band at the slow corner
-(362 MHz), the phase spacing (43 to 58 ps with no mismatch, from the ring's duty at vmid and the shifters),
-and the stress at the fast corner, at
-1.89 V and in the start, where a level shifter's output overshoots the 1.89 V supply by 40 to 55 mV through
-its gate-drain capacitance (three recorded attempts, out of reach with a thin-oxide output stage at that
-supply). The rows still open are in signoff/pending, and the design notes give the attempts.
+The ring core is two chains of five light bootstrapped cells (doc/ring.rst), held in antiphase by CMOS
+couplers on their pre-driver outputs and started from a held state by a vc-level enable (enable_ls, whose
+thick-oxide devices alone see vdd). Ten identical phase_ls cells (doc/phase_ls.rst) each sense a crossing of a
+node and its complement with a PMOS pair ahead of a thick-oxide output inverter, and phase j rises j tenths
+of a period after phase0 (spice/ring_phases.spice). The ring core's nets, the phase nets and the divider's
+input carry floorplan wire loads. The network clamps the top code's vc at 0.89 V, below the specification's
+0.9 V ceiling, and its span puts band 0 near vc 0.64 V (doc/vc_dac.rst). The bandgap, the power-on reset and
+the other blocks are as before (doc/bandgap.rst, doc/por.rst). Each block has a design bench under benches/
+(`make design` writes what they include, `make crossings` runs them at four crossings).
 
-Every analog block is a first-cut transistor schematic without wire loads (signoff/pending). No block is drawn yet. The
+The benches of the sign-off run at every corner on them, and none reads another's results: the oscillator
+bench over every band, with the divider at the bands the search visits and the stress of every 1.8 V device
+of the ring core, its enable, the phase_ls cells and the follower; the phase bench at the codes for 400 MHz,
+which every run, mismatch sample or not, finds on its own circuit; a start bench from the ring's enable; a
+stress bench at 1.89 V; the proportional bench; a reset bench; and an overlap bench under mismatch. The
+model bench runs at every corner and the loop bench at the typical corner only, until the loop's runs on the
+doubled ring are sized from its measured CPU a cycle. The rows still open, and why, are in signoff/pending,
+and the design notes give the attempts at every missed limit.
+
+The blocks outside the ring core and the phases carry no wire loads yet (signoff/pending). No block is drawn yet. The
 logic is complete: sequencer, band search with a Gray band count, three gears with hand-over, code store and
 relock, lock rules, standby, and the failure flags (doc/logic.rst). It is checked by a self-checking bench in
 Icarus around an analog model of each corner, and the loop is fitted at each corner into a behavioural
 model, with a Verilog-A oscillator and the logic through d_cosim, whose block parameters the model bench,
 and the loop bench on its own, measure on the transistors at the same corner. The loop bench uses the specification's two-run
-form at every corner: a settling run in which every block but the oscillator and the dividers is on
+form: a settling run in which every block but the oscillator and the dividers is on
 transistors, with the fitted Verilog-A oscillator and the behavioural divider, and an in-lock run of 80
 reference cycles with every block on transistors, run as eight segments side by side, each started from the
 model's state at its first cycle (design notes, loop bench at every corner). No single transistor run shows
@@ -182,8 +182,8 @@ pll/headers.py) and leaves each log in build/crossings; the design notes record 
 
 `make start-check` runs the start bench's deck at one corner (`CORNER`, typical by default) outside signoff,
 on the header and cells of `make design`, and fails with "start check failed" where the start stress
-exceeds 1.89 V or the start exceeds 20 ns. It judges the planted start slip (fault_start_tied) until
-start_stress is met at every corner.
+exceeds 1.89 V or the start exceeds 20 ns. It is a designer's check; with start_stress met at every corner
+the planted start slip (fault_start_tied) is judged by that row.
 
 The continuous integration script `.ci/run` installs make, g++ and python3-venv where they are missing,
 builds everything from source with `make clean` and `make test` (the virtual environment first, so that it

@@ -584,6 +584,15 @@ strips band 0 gives 148 to 156 MHz. C_C is 3 pF, with which the top band's vc ri
 either way (stress bench, typical corner), and a proportional step still reaches the ring through the
 follower's 70 ohm with a time constant of about 0.2 ns.
 
+Proportional units for the two chains. The model bench at the typical corner on the two-chain ring fitted
+the tracking, middle and acquisition steps at 4.88e-5, 1.95e-4 and 1.95e-3 of f, 0.6 of the single chain's,
+because the two chains and the wider follower halve the impedance that the units drive on vc; the relock
+from 400 to 300 MHz took 2.885 us and one modulator word did not lock (signoff sim model, typical corner).
+R1 and R2 of prop, which set the unit current, are now 0.6 of their length (1.65 and 2.31 um): the steps
+read 7.45e-5, 2.99e-4 and 2.99e-3, cold lock 6.37 us (typical) and 6.33 us (fast), and the relock 1.565 us
+and 1.507 us, still over 1.5 us, where the single chain gave 1.366 and 1.285 us; that gap is not traced yet.
+The proportional bench's step ratio stays at 0.971 at the typical corner (signoff sim prop).
+
 Loop logic
 ----------
 

@@ -1054,6 +1054,21 @@ Crossings
   buffer delays 346 to 531 ps with 36 to 74 ps edges. The reset in the same bench, with its bandgap, releases 2.1 to 7.3 us after
   vdd reaches 1.71 V on both ramps at every crossing, with rst_b below 0.104 V during the ramp.
 
+On the two-chain ring and the crossing phase_ls, `make crossings` was run again for benches/ring_design.sp and
+benches/phase_ls_design.sp (schematic, ideal vc for the ring, ideal inputs for phase_ls):
+
+* ring: at vc 0.9 V 481.1 MHz (ff, 100 C), 483.4 MHz (ff, -40 C, high passives), 353.1 MHz (ss, 100 C, low
+  passives) and 346.3 MHz (ss, -40 C), where the worst pair reaches 1.85 V at vc 0.893 V. At band 0's vc of
+  0.635 V the ring runs at 235.9 MHz at ff and 100 C, above the 180 MHz that band 0 must give, and it starts
+  within 3.7 to 10.9 ns at three crossings; at ss and -40 C it does not run at 0.60 or 0.65 V (0.70 V is the
+  lowest point of the sweep that runs) and so does not start at band 0. Chain skew 13.8 to 44.3 ps at 400 MHz.
+* phase_ls: rising delay at 400 MHz 387.8 to 501.6 ps, worst thin-oxide pair 1.765 to 1.879 V, ten cells 3.45
+  to 4.06 mW (doc/phase_ls.rst).
+
+The span's ends therefore need the corner spread at the crossings, which the single vref-referred span does
+not follow: band 0 must sit lower at ff and 100 C and higher at ss and -40 C. Both stay listed
+(corner_crossings in signoff/pending).
+
 The network, proportional and detector benches first stopped at their crossing runs: the network bench's
 instance of vc_dac met a plain subcircuit whose continued port lines `make design` had left commented out
 (fixed in the Makefile), the proportional bench read its header from an environment variable and gave prop

@@ -62,85 +62,40 @@ in signoff/pending; the design notes record the failures met and the attempts at
 
 ## Results
 
-Figures on schematics without wire loads, on the repaired blocks. Each names the bench that made it; model
-means the fitted behavioural loop, schematic the transistor circuits. "CI" is the clean-clone CI run of
-commit 2217865 (every bench at once at reltol 1e-3, SIGNOFF OPEN below); "sim" is `signoff sim
-signoff/pll.toml BENCH --corner ...` one bench at a time.
+Figures on the schematics of the two-chain ring, with floorplan wire loads on the ring core's nets and the
+phase nets. Each names the bench that made it; model means the fitted behavioural loop, schematic the
+transistor circuits. "sim" is `signoff sim signoff/pll.toml BENCH --corner ...`, one bench at a time, on the
+commits of this state (the loop bench's figures come with the CI run named below them).
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| Highest frequency, band 31, fine 15 | 414.0 MHz | 362.1 MHz | 461.1 MHz | at least 400 MHz | bench osc, schematic (CI) |
-| Lowest frequency, band 0, fine 0 | 81.7 MHz | 101.6 MHz | 60.2 MHz | at most 200 MHz | bench osc, schematic (CI) |
-| Smallest band overlap | 24.8% | 25.0% | 24.6% | at least 20% | bench osc, schematic (CI) |
-| Smallest band overlap, eight mismatch samples, on vi | 21.7% | | | at least 20% (own row) | bench overlap, schematic (CI) |
-| Divider miscounts at the bands the search visits | 0 | 0 | 0 | none | bench osc, schematic (CI) |
-| Stress, every terminal pair, top band | 1.852 V | 1.816 V | 1.941 V | at most 1.89 V | bench osc, schematic (CI) |
-| Stress, top band at 1.89 V | 1.941 V | 1.939 V | 1.941 V | at most 1.89 V (own row) | bench stress, schematic (CI) |
-| Move of vi at fine 8 over 1.71 to 1.89 V | 1.08 units | 0.92 units | 1.28 units | at most 4 units (own row) | bench osc, schematic (CI) |
-| Ring start to full swing after enable | 10.07 ns | 9.80 ns | 13.50 ns | at most 20 ns (own row) | bench start, schematic (CI) |
-| Ring start, two mismatch samples | 10.76, 10.07 ns | | | at most 20 ns (own row) | bench start, schematic (CI) |
-| Stress in the first 50 ns after enable | 1.885 V | 1.860 V | 1.936 V | at most 1.89 V (own row) | bench start, schematic (CI) |
-| Reset timer start on a 10 us ramp | 1.618 V | 1.622 V | 1.612 V | 1.58 to 1.66 V (own row) | bench por, schematic (CI) |
-| Reset delay after 1.62 V, shorter ramp | 3.76 us | 4.67 us | 3.13 us | at least 0.5 us (own row) | bench por, schematic (CI) |
-| Phase spacing error, no mismatch (at MHz) | 57.1 ps (398.7) | 44.4 ps (362.1) | 58.1 ps (400.2) | at most 5 ps (own row) | bench phases, schematic (CI) |
-| Phase spacing error, mismatch samples at the corner's codes (runs that gave a value) | 68.9 to 139.4 ps (8) | 57.7 to 131.2 ps (7) | 66.6 to 150.3 ps (7) | at most 20 ps | bench phases, schematic (CI) |
-| Proportional step, 300 ns over 5 ns | 0.996 | 1.010 | 1.000 | at most 1.2 | bench prop, schematic (CI) |
-| Cold start to lock at 400 MHz, worst of 3 start phases | 7.39 us | no lock (top band 362 MHz) | 5.99 us | at most 8 us | bench model, model (CI) |
-| Relock 400 to 300 MHz, stored codes | 1.366 us | no 400 MHz lock | 1.285 us | at most 1.5 us | bench model, model (CI) |
-| Relock from a code six units stale | 4.61 us | none | 3.81 us | at most 1.5 us (own row) | bench model, model (CI) |
-| Wander in lock, worst of 16 words (word); across a carry | 13.9 ps (14); 16.2 ps | none | 22.1 ps (2); 26.6 ps | | bench model, model (CI) |
-| Reference spur | -83.7 dBc | none | -76.6 dBc | at most -35 dBc (stretch) | bench model, model (CI) |
-| Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (CI) |
-| Lock at 400 MHz: settling run and 80-cycle in-lock run (lock_typical, lock_corners) | locked | no run (top band 362.7 MHz) | locked | locked | bench loop, schematic, with fitted oscillator and divider in the settling run (CI) |
-| Settling run from 200 ps in the middle gear: lock flag held from | 1.259 us | no run | 1.099 us | held 32 cycles | bench loop, schematic blocks with fitted oscillator and divider (CI) |
-| Wander in lock, 80 transistor cycles at the model's worst word (word) | 21.5 ps (15) | no run | 25.2 ps (6) | at most 40 ps | bench loop, schematic (CI) |
-| Wander across a carry of the fine code (crossings) | | | 19.9 ps (2) | at most 40 ps (own row) | bench loop, schematic (CI) |
-| Supply power in lock at 400 MHz | 4.087 mW | | 5.147 mW | at most 14 mW (typical) | bench loop, schematic (CI) |
-| Model against transistors on a 50 ps step (slew, transistors against model) | 1.9% (5.48, 5.38 ps a cycle) | no run | 28.6% (11.00, 8.55 ps a cycle) | at most 20% | bench loop, model and schematic (CI) |
-| Detector turning point (fb minus ref_clk) from the in-lock calls | -9.3 ps | no run | -5.1 ps | | bench loop, schematic (CI) |
-| In-lock segments' CPU, each at most; the loop bench's CPU | 343 s; 4592 s | 840 s (stops) | 377 s; 6110 s | 30 minutes a run | bench loop (CI) |
+| Highest frequency, band 31, fine 15 | 423.0 MHz | 363.5 MHz | 480.9 MHz | at least 400 MHz | tt: bench loop's top-band run; ss, ff: bench osc, schematic (sim) |
+| Lowest frequency, band 0, fine 0 | | 150.7 MHz | 141.5 MHz | at most 200 MHz | bench osc, schematic (sim) |
+| Smallest band overlap | | 25.0% | 24.7% | at least 20% | bench osc, schematic (sim) |
+| Smallest band overlap, eight mismatch samples, on vi | 21.4% | | | at least 20% (own row) | bench overlap, schematic (sim) |
+| Divider miscounts at the bands the search visits | | 0 | 0 | none | bench osc, schematic (sim) |
+| Stress, every terminal pair, top band | | 1.807 V | 1.832 V | at most 1.89 V | bench osc, schematic (sim) |
+| Stress, top band at 1.89 V | 1.863 V | 1.903 V | 1.832 V | at most 1.89 V (own row) | bench stress, schematic (sim) |
+| Move of vi at fine 8 over 1.71 to 1.89 V | | 0.71 units | 1.40 units | at most 4 units (own row) | bench osc, schematic (sim) |
+| Ring start to full swing after enable | 13.69 ns | 15.45 ns | 14.87 ns | at most 20 ns (own row) | bench start, schematic (sim) |
+| Ring start, two mismatch samples | 22.27, 18.40 ns | | | at most 20 ns (own row) | bench start, schematic (sim) |
+| Stress in the first 50 ns after enable | 1.799 V | 1.779 V | 1.868 V | at most 1.89 V | bench start, schematic (sim) |
+| Phase spacing error, no mismatch (at MHz) | 2.50 ps (399.6) | 1.15 ps (363.5, the table's top) | 2.79 ps (400.3) | at most 5 ps (own row) | bench phases, schematic (sim) |
+| Phase spacing error, mismatch samples at their own codes | 17.9 to 46.8 ps (5 of 8) | | | at most 20 ps | bench phases, schematic (sim) |
+| Proportional step, 300 ns over 5 ns | 0.971 | | | at most 1.2 | bench prop, schematic (sim) |
+| Cold start to lock at 400 MHz, worst of 3 start phases | 6.37 us | no lock (top band 363.5 MHz) | 6.33 us | at most 8 us | bench model, model (sim) |
+| Relock 400 to 300 MHz, stored codes | 1.565 us | no 400 MHz lock | 1.507 us | at most 1.5 us | bench model, model (sim) |
+| Relock from a code six units stale | 4.41 us | none | 4.87 us | at most 1.5 us (own row) | bench model, model (sim) |
+| Wander in lock, worst of 16 words (word); across a carry | 11.1 ps (14); 14.9 ps | none | 14.1 ps (14); 16.3 ps | | bench model, model (sim) |
+| Reference spur | -83.0 dBc | none | -82.0 dBc | at most -35 dBc (stretch) | bench model, model (sim) |
+| Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (sim) |
+| phase_ls delay sigma, 32 samples at 400 MHz | 9.95 ps | | | 1.6 ps (plan) | make phase_ls_mismatch, schematic |
 
-In the CI run of 2217865 the phase bench found the codes for 400 MHz once a corner, without mismatch, and
-read every mismatch sample at them: the samples ran there at 289 to 404 MHz at the typical corner, 263 to 402
-MHz at the slow corner and 273 to 404 MHz at the fast corner, because the bandgap's vref spreads from about
-1.07 to 1.43 V under mismatch and the network's span with it (design notes, bandgap under mismatch). Two of
-the 24 sample runs stopped on an operating point that the kit resistors' voltage coefficient sent out of range.
-Every run of the phase bench, mismatch sample or not, now finds its own codes from its own band ends and
-ring side runs, as the loop would. At the typical corner (sim, schematic) the eight samples then ran at
-302.4 to 403.0 MHz with spacing errors of 66.6 to 135.1 ps: three reached 400 MHz within 1%, and five stop
-at the top of their table, 302 to 378 MHz.
-
-CI time: the clean-clone CI run of commit 2217865 took 55.5 minutes in all (01:22 to 02:18 by the machine's
-clock), 3117 s of it in the sign-off's rows and 165 s in the faults, SIGNOFF OPEN, exit 0; its benches
-printed 22336 s of CPU (loop 11541 s at three corners, phases 3496 s, model 3024 s, osc 1945 s, prop 1330 s,
-start 619 s, stress 226 s, overlap 106 s, logic 50 s). The run of 2aa4dbf before it took about 122 minutes.
-What changed: every bench runs at reltol 1e-3, ngspice's default, in place of 1e-4; the loop's decks, which
-hold XSPICE devices, set xtrtol=7 so that ngspice does not cut trtol to 1 for them; and the model and loop
-benches share one set of block measurements at each corner (design notes, tolerance of the sign-off, with
-the figures that each change moved). The benches have shared no results since (design notes, sign-off run time).
-
-The model bench measures the network at all 512 codes (a staircase transient of the network and the bandgap,
-since signoff's ngspice starts every point of a dc sweep cold), the ring against vc from six transient runs,
-each gear's pair, the detector's offset and latency, and the dividers' delays, on the transistors, and the
-loop bench makes the same set itself. In the CI run of 2217865 the model bench took 1346 s of simulator CPU at the
-typical corner beside every other bench.
-
-The logic bench (bench logic, `make logic`) runs 42 cases at each of the three parameter sets in about
-150 s. At the typical and fast sets every case passes but the three relocks from a code six units stale,
-which take longer than 1.5 us. At the slow set the 23 cases that lock at ratio 8, or start from a lock
-there, fail because that set's band table tops out at 355 MHz. The band count's own cases (the reference swept over a mod_clk period in 50 ps steps, and
-every counting window of every run) show no count error, and the reset test leaves no output unknown.
-
-The loop bench in the clean-clone CI run of 2217865 (schematic): at the typical corner, preset band 30, fine
-code 11.9375 (word 15, the model's worst); the settling run held its lock flag from 1.259 us with a mean
-error of -1.8 ps in lock; the eight in-lock segments counted eight oscillator cycles in every feedback
-period and called both ways in each, with a detector turning point of -9.3 ps, which comes from fb's slower
-edge at the detector (design notes, loop bench at every corner). At the fast corner, band 28, fine 4.375
-(word 6), the settling run held lock from 1.099 us and the segments likewise. The bench took 4592 s of CPU
-(2809 s of wall) at the typical corner and 6110 s (2679 s) at the fast corner beside every other bench, each
-in-lock segment at most 377 s of CPU. The step's response on transistors matches the model within 1.9% at
-the typical corner but not at the fast corner (28.6%), so model_match is open (signoff/pending). At the slow
-corner the bench stops at the top band, 362.7 MHz on transistors.
+The phase bench finds the codes for 400 MHz in every run on its own circuit, mismatch samples included, from
+the network's band ends and two ring-side runs of that sample. Two of the five samples at the typical corner
+that gave a figure ran at their table's top below 400 MHz (362.7 and 353.5 MHz), because the bandgap's vref
+spreads under mismatch (signoff/pending, vref_mismatch); three samples of that run were stopped by the
+machine's memory running out while other benches ran beside them, so they gave no figure.
 
 ## Tools
 

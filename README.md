@@ -97,6 +97,12 @@ that gave a figure ran at their table's top below 400 MHz (362.7 and 353.5 MHz),
 spreads under mismatch (signoff/pending, vref_mismatch); three samples of that run were stopped by the
 machine's memory running out while other benches ran beside them, so they gave no figure.
 
+The logic bench (bench logic, `make logic`) runs 42 cases at each of the three parameter sets in
+tests/cases, which the model bench of the single-chain ring wrote. At the typical and fast sets every case
+passes but the three relocks from a code six units stale, which take longer than 1.5 us. At the slow set the
+23 cases that lock at ratio 8, or start from a lock there, fail because that set's band table tops out at
+355 MHz. The band count's own cases show no count error, and the reset test leaves no output unknown.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, OpenVAF, GNU make,

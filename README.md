@@ -65,18 +65,18 @@ in signoff/pending; the design notes record the failures met and the attempts at
 Figures on the schematics of the two-chain ring, with floorplan wire loads on the ring core's nets and the
 phase nets. Each names the bench that made it; model means the fitted behavioural loop, schematic the
 transistor circuits. "sim" is `signoff sim signoff/pll.toml BENCH --corner ...`, one bench at a time, on the
-commits of this state (the loop bench's figures come with the CI run named below them).
+commits of this state; "CI" is the clean-clone CI run of commit 9be2540, which ran every bench at once.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| Highest frequency, band 31, fine 15 | 423.0 MHz | 363.5 MHz | 480.9 MHz | at least 400 MHz | tt: bench loop's top-band run; ss, ff: bench osc, schematic (sim) |
-| Lowest frequency, band 0, fine 0 | | 150.7 MHz | 141.5 MHz | at most 200 MHz | bench osc, schematic (sim) |
-| Smallest band overlap | | 25.0% | 24.7% | at least 20% | bench osc, schematic (sim) |
+| Highest frequency, band 31, fine 15 | 422.9 MHz | 363.5 MHz | 480.9 MHz | at least 400 MHz | bench osc, schematic (tt: CI; ss, ff: sim) |
+| Lowest frequency, band 0, fine 0 | 158.9 MHz | 150.7 MHz | 141.5 MHz | at most 200 MHz | bench osc, schematic (tt: CI; ss, ff: sim) |
+| Smallest band overlap | 25.0% | 25.0% | 24.7% | at least 20% | bench osc, schematic (tt: CI; ss, ff: sim) |
 | Smallest band overlap, eight mismatch samples, on vi | 21.4% | | | at least 20% (own row) | bench overlap, schematic (sim) |
-| Divider miscounts at the bands the search visits | | 0 | 0 | none | bench osc, schematic (sim) |
-| Stress, every terminal pair, top band | | 1.807 V | 1.832 V | at most 1.89 V | bench osc, schematic (sim) |
+| Divider miscounts at the bands the search visits | 0 | 0 | 0 | none | bench osc, schematic (tt: CI; ss, ff: sim) |
+| Stress, every terminal pair, top band | 1.814 V | 1.807 V | 1.832 V | at most 1.89 V | bench osc, schematic (tt: CI; ss, ff: sim) |
 | Stress, top band at 1.89 V | 1.863 V | 1.903 V | 1.832 V | at most 1.89 V (own row) | bench stress, schematic (sim) |
-| Move of vi at fine 8 over 1.71 to 1.89 V | | 0.71 units | 1.40 units | at most 4 units (own row) | bench osc, schematic (sim) |
+| Move of vi at fine 8 over 1.71 to 1.89 V | 1.08 units | 0.71 units | 1.40 units | at most 4 units (own row) | bench osc, schematic (tt: CI; ss, ff: sim) |
 | Ring start to full swing after enable | 13.69 ns | 15.45 ns | 14.87 ns | at most 20 ns (own row) | bench start, schematic (sim) |
 | Ring start, two mismatch samples | 22.27, 18.40 ns | | | at most 20 ns (own row) | bench start, schematic (sim) |
 | Stress in the first 50 ns after enable | 1.799 V | 1.779 V | 1.868 V | at most 1.89 V | bench start, schematic (sim) |

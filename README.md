@@ -75,14 +75,14 @@ commits of this state; "CI" is the clean-clone CI run of commit 9be2540, which r
 | Smallest band overlap, eight mismatch samples, on vi | 21.4% | | | at least 20% (own row) | bench overlap, schematic (sim) |
 | Divider miscounts at the bands the search visits | 0 | 0 | 0 | none | bench osc, schematic (tt: CI; ss, ff: sim) |
 | Stress, every terminal pair, top band | 1.814 V | 1.807 V | 1.832 V | at most 1.89 V | bench osc, schematic (tt: CI; ss, ff: sim) |
-| Stress, top band at 1.89 V | 1.863 V | 1.903 V | 1.832 V | at most 1.89 V (own row) | bench stress, schematic (sim) |
+| Stress, top band at 1.89 V | 1.865 V | 1.904 V | 1.832 V | at most 1.89 V (own row) | bench stress, schematic (tt, ss: CI; ff: sim) |
 | Move of vi at fine 8 over 1.71 to 1.89 V | 1.08 units | 0.71 units | 1.40 units | at most 4 units (own row) | bench osc, schematic (tt: CI; ss, ff: sim) |
 | Ring start to full swing after enable | 13.69 ns | 15.45 ns | 14.87 ns | at most 20 ns (own row) | bench start, schematic (sim) |
 | Ring start, two mismatch samples | 22.27, 18.40 ns | | | at most 20 ns (own row) | bench start, schematic (sim) |
 | Stress in the first 50 ns after enable | 1.799 V | 1.779 V | 1.868 V | at most 1.89 V | bench start, schematic (sim) |
 | Phase spacing error, no mismatch (at MHz) | 2.50 ps (399.6) | 1.15 ps (363.5, the table's top) | 2.79 ps (400.3) | at most 5 ps (own row) | bench phases, schematic (sim) |
-| Phase spacing error, mismatch samples at their own codes | 17.9 to 46.8 ps (5 of 8) | | | at most 20 ps | bench phases, schematic (sim) |
-| Proportional step, 300 ns over 5 ns | 0.971 | | | at most 1.2 | bench prop, schematic (sim) |
+| Phase spacing error, mismatch samples at their own codes | 17.8 to 47.1 ps (7 of 8) | 18.6 to 49.0 ps (8 of 8) | 12.9 to 24.1 ps (7 of 8 read) | at most 20 ps | bench phases, schematic (CI) |
+| Proportional step, 300 ns over 5 ns | 0.971 | 0.974 | | at most 1.2 | bench prop, schematic (CI) |
 | Cold start to lock at 400 MHz, worst of 3 start phases | 6.37 us | no lock (top band 363.5 MHz) | 6.33 us | at most 8 us | bench model, model (sim) |
 | Relock 400 to 300 MHz, stored codes | 1.565 us | no 400 MHz lock | 1.507 us | at most 1.5 us | bench model, model (sim) |
 | Relock from a code six units stale | 4.41 us | none | 4.87 us | at most 1.5 us (own row) | bench model, model (sim) |
@@ -92,10 +92,11 @@ commits of this state; "CI" is the clean-clone CI run of commit 9be2540, which r
 | phase_ls delay sigma, 32 samples at 400 MHz | 9.95 ps | | | 1.6 ps (plan) | make phase_ls_mismatch, schematic |
 
 The phase bench finds the codes for 400 MHz in every run on its own circuit, mismatch samples included, from
-the network's band ends and two ring-side runs of that sample. Two of the five samples at the typical corner
-that gave a figure ran at their table's top below 400 MHz (362.7 and 353.5 MHz), because the bandgap's vref
-spreads under mismatch (signoff/pending, vref_mismatch); three samples of that run were stopped by the
-machine's memory running out while other benches ran beside them, so they gave no figure.
+the network's band ends and two ring-side runs of that sample. Where the bandgap's vref spreads low under
+mismatch a sample's table tops out below 400 MHz and it is read at its top (319.2 and 353.9 MHz for samples 1
+and 3 at the typical corner in the CI run of 9be2540; signoff/pending, vref_mismatch). Sample 2 at the typical
+corner stopped in that run on an operating point at which the kit resistor's model overflowed (8.7e201 in
+its voltage coefficient), so it gave no figure.
 
 The logic bench (bench logic, `make logic`) runs 42 cases at each of the three parameter sets in
 tests/cases, which the model bench of the single-chain ring wrote. At the typical and fast sets every case

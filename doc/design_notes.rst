@@ -593,6 +593,13 @@ read 7.45e-5, 2.99e-4 and 2.99e-3, cold lock 6.37 us (typical) and 6.33 us (fast
 and 1.507 us, still over 1.5 us, where the single chain gave 1.366 and 1.285 us; that gap is not traced yet.
 The proportional bench's step ratio stays at 0.971 at the typical corner (signoff sim prop).
 
+Memory of the core decks. A deck of pll_core on the two-chain ring holds about 0.9 GB in ngspice and a ring
+side deck about 0.47 GB (the kit's model cards take most of it). While several `signoff sim` runs went side by
+side with the loop bench on this machine (23 GB), the kernel stopped five ngspice runs for lack of memory,
+among them the loop bench's oscillator points and the start bench at two corners; those runs gave no figure
+and were run again. The loop bench now runs at most five transistor runs at once (TRANSISTOR_RUNS), and the
+clean-clone CI run of 9be2540 ran every bench at once with at most 12 GB in use at the times it was read.
+
 Loop logic
 ----------
 

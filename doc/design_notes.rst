@@ -600,6 +600,18 @@ among them the loop bench's oscillator points and the start bench at two corners
 and were run again. The loop bench now runs at most five transistor runs at once (TRANSISTOR_RUNS), and the
 clean-clone CI run of 9be2540 ran every bench at once with at most 12 GB in use at the times it was read.
 
+The loop bench on the two-chain ring (clean-clone CI run of 9be2540, typical corner, schematic): preset band
+29, fine 6.5, word 8; the settling run on the transistor blocks with the fitted oscillator held its lock
+flag from 1.219 us with a mean error of -2.99 ps; the eight in-lock segments counted eight oscillator cycles
+in every feedback period and called both ways, with errors of -6 to -17 ps around the detector's turning
+point of -10.0 ps outside the 50 ps step; wander 10.47 ps (model 15.76 ps), power 6.10 mW, the step's
+recovery 4.28 ps a cycle against the model's 3.67 ps (16.7%), latency 10.36 ns. The in-lock run failed its
+sign check: the error after early calls exceeded the error after late calls by 1.77 ps, under half of the
+model's 4.56 ps, so the bench printed locked = 0 and lock_typical failed in that run. Its cause is not traced
+yet. The segments took 420 to 492 s of CPU each for 12 reference cycles, 35 to 41 s a reference cycle on the
+doubled ring (DR-36), against 34 to 38 s for the single chain; the whole bench took 7936 s of CPU and 4172 s
+of wall time beside the other benches.
+
 Loop logic
 ----------
 

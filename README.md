@@ -90,6 +90,9 @@ commits of this state; "CI" is the clean-clone CI run of commit 9be2540, which r
 | Reference spur | -83.0 dBc | none | -82.0 dBc | at most -35 dBc (stretch) | bench model, model (sim) |
 | Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (sim) |
 | phase_ls delay sigma, 32 samples at 400 MHz | 9.95 ps | | | 1.6 ps (plan) | make phase_ls_mismatch, schematic |
+| Lock at 400 MHz: settling run held from; in-lock sign check | 1.219 us; failed (1.77 against the model's 4.56 ps), so locked = 0 | not run | not run | locked | bench loop, schematic with fitted oscillator in the settling run (CI) |
+| Wander in lock, 80 transistor cycles; power at 400 MHz | 10.47 ps; 6.10 mW | | | at most 40 ps; at most 14 mW | bench loop, schematic (CI) |
+| Model against transistors on the 50 ps step | 16.7% | | | at most 20% | bench loop, model and schematic (CI) |
 
 The phase bench finds the codes for 400 MHz in every run on its own circuit, mismatch samples included, from
 the network's band ends and two ring-side runs of that sample. Where the bandgap's vref spreads low under

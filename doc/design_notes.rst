@@ -610,7 +610,9 @@ sign check: the error after early calls exceeded the error after late calls by 1
 model's 4.56 ps, so the bench printed locked = 0 and lock_typical failed in that run. Its cause is not traced
 yet. The segments took 420 to 492 s of CPU each for 12 reference cycles, 35 to 41 s a reference cycle on the
 doubled ring (DR-36), against 34 to 38 s for the single chain; the whole bench took 7936 s of CPU and 4172 s
-of wall time beside the other benches.
+of wall time beside the other benches. That CI run took about 77 minutes in all (sign-off 4459 s), over the
+75 minutes of the plan, and ended SIGNOFF FAIL on lock_typical and lock_corners_met_corners alone; every other
+failed item was open in signoff/pending and the three faults were caught.
 
 Loop logic
 ----------

@@ -339,6 +339,10 @@ Proportional path
   fitted settling run overshot to -78 ps and did not lock within 4.3 us. The bias resistors R1 and R2 were
   cut to 0.55 of their length: the prop bench at the typical corner (signoff sim prop, band 31, fine 8) now
   gives 152.4 uV for the pair 5 ns after the toggle and a ratio of 1.012 at 300 ns.
+* On the two-chain ring the pairs reached 0.74 of the plan's steps after the first resize for the two
+  chains, and a 50 ps step then made 17 calls of one sign in a row before it recovered. R1 and R2 are now
+  1.12 and 1.57 um, which gives 0.0253%, 0.101% and 1.01% of f at 400 MHz at the typical corner (loop bench's
+  block measurements, signoff sim) and a prop bench toggle of 191.6 uV with a ratio of 0.971.
 
 Phase level shifter
 -------------------
@@ -613,6 +617,48 @@ doubled ring (DR-36), against 34 to 38 s for the single chain; the whole bench t
 of wall time beside the other benches. That CI run took about 77 minutes in all (sign-off 4459 s), over the
 75 minutes of the plan, and ended SIGNOFF FAIL on lock_typical and lock_corners_met_corners alone; every other
 failed item was open in signoff/pending and the three faults were caught.
+
+Attempts at lock_typical on the two-chain ring. The first is the CI run above (1.77 against 4.56 ps, 39%).
+
+* The error file of that run showed two faults of the bench. The 50 ps step's own change of error (-49 ps
+  between counted cycles 20 and 21) was counted as the change after the call at cycle 20, an early call in
+  both runs, so it took 1.09 ps from the transistor's separation and 1.22 ps from the model's. That change is
+  the reference's move, so the sign check now leaves it out in both runs. Next, vi fell by about 90 uV over
+  every segment's counted cycles, the same in all eight, because each segment started the network at its
+  operating point (vc_dac and the bandgap alone, ring stopped), and the running ring moves the regulator's
+  nodes of vc_dac by -115 uV (dither unit off) and +584 uV (on) at once, after which vi settles 200 to 290 uV
+  away over 150 to 350 ns (two 450 ns oscillator runs at band 29, fine 6, saving every started node). The
+  ring thus ran fast in the first counted cycles, where the calls were early, and slow at the end, which
+  pulled the error after early calls down. The two oscillator points now print the mean of every started
+  node over their last 10 ns, the segments, probe, short and settling runs start from those running values
+  weighed by the word, and the reference period is read over the points' last three reference periods. A
+  segment of the CI run started that way held vi within 25 uV from 40 ns on. Attempt 2 (signoff sim loop,
+  typical corner, schematic): separation 3.41 against 5.77 ps (59%, met), but 17 calls of one sign in a row
+  across the step (the step's recovery and the two early calls before it), which the bench counts against
+  its limit of 16, so locked = 0. The replicas inferred from the model's errors also hold 16 calls of one
+  sign there.
+* The proportional units gave 0.0185% of f for the tracking pair at 400 MHz (74.5 uV on vc, Kvco 0.99 GHz/V
+  at the lock point), 0.74 of the plan's 0.025%, and the middle and acquisition pairs the same share, so the
+  step's recovery took 12 cycles at 3.9 ps a cycle. R1 and R2 of prop are now 1.12 and 1.57 um (0.68 of
+  their length). Attempt 3 (signoff sim loop, typical corner, schematic): the pairs read 102.1 uV, 408 uV and
+  4.07 mV (0.0253%, 0.101% and 1.01%), the prop bench 191.6 uV for the toggle at 5 ns with a ratio of 0.971,
+  the step recovers in 9 cycles at 5.20 ps a cycle (model 5.60 ps, model_match 7.1%), at most 14 calls of
+  one sign, wander 15.61 ps, power 6.11 mW, 2164 s of CPU for the eight segments (253 to 286 s each, run
+  alone, 21 to 24 s a reference cycle) and 1280 s of wall for the bench. The separation failed, 3.23 against
+  7.00 ps (46%). The model bench with these units gives relock in 1.307 us (typical) and 1.346 us (fast),
+  now met, cold lock in 6.07 and 5.55 us, and the stale relock 6.71 and 6.51 us (signoff sim model). Its run
+  across a carry at the fast corner did not cross the carry in its window and printed the failed figure.
+
+Cause of the low separation, as far as traced. By the calls before and within each feedback period, the
+transistor's error changes by 2.8 ps a call (late and early calls both ways in the period against the same
+call twice) where the model's changes by 5.6 ps and its steps and Kvco give 5.1 ps. The sum of the eight
+phase0 periods in those feedback periods changes by 4.3 ps a call, 0.84 of the model's, and the divider's
+delay from the last phase0 edge to fb, 502.8 ps with a spread of 1.5 ps, moves against the correction by
+the rest. The divider's delay does not follow bb's level at the edge, and it follows the preceding eight
+periods only loosely (correlation -0.38). A toggle of the tracking pair on the ring side alone (the prop
+bench's deck, band 31, fine 8) moves the ring's crossing of node0 and node_b0 and phase0 alike, 0.44 ps a ns,
+as the pair's step and Kvco give. The phase0 periods also alternate by about 1.3 ps from one cycle to the
+next. The cause is not traced, so lock_typical stays open in signoff/pending with the figures above.
 
 Loop logic
 ----------

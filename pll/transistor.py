@@ -152,19 +152,43 @@ def initial_conditions(op_values, prefix="xcore.xvc_dac.", nodes=("vi",), bandga
     core's own op started cold can settle with the bandgap in a false state (vref 2.8 V at band 0, typical
     corner, in the start bench) and the transient then fails at its first time point.
     """
-    lines = []
     if op_values is None:
-        return lines
-    for name, volts in sorted(op_values.items()):
+        return []
+    return [f".ic v({node})={op_values[key]:.6g}" for key, node in held_nodes(op_values, prefix, nodes, bandgap, vref)]
+
+
+def held_nodes(op_values, prefix="xcore.xvc_dac.", nodes=("vi",), bandgap="xcore.xbandgap.", vref="xcore.vref"):
+    """(key, node) of each value that initial_conditions starts, in the same naming."""
+    pairs = []
+    for name in sorted(op_values):
         if name.startswith("xdac."):
-            lines.append(f".ic v({prefix}{name[len('xdac.'):]})={volts:.6g}")
+            pairs.append((name, prefix + name[len("xdac."):]))
         elif name.startswith("xbandgap."):
-            lines.append(f".ic v({bandgap}{name[len('xbandgap.'):]})={volts:.6g}")
+            pairs.append((name, bandgap + name[len("xbandgap."):]))
     if "vref" in op_values:
-        lines.append(f".ic v({vref})={op_values['vref']:.6g}")
-    for node in nodes:
-        lines.append(f".ic v({node})={op_values[node]:.6g}")
-    return lines
+        pairs.append(("vref", vref))
+    pairs += [(node, node) for node in nodes]
+    return pairs
+
+
+def snapshot_lines(op_values, window):
+    """Control lines that print the mean of each started node over window, after the transient, as snap_N."""
+    return [f"meas tran snap_{index} avg v({node}) from={window[0]:.4e} to={window[1]:.4e}"
+            for index, (_, node) in enumerate(held_nodes(op_values))]
+
+
+def parse_snapshot(text, op_values):
+    """{key: volts} of the running network and bandgap from the snap_N lines of a log (snapshot_lines)."""
+    found = dict(re.findall(r"(?m)^snap_(\d+)\s*=\s*(\S+)", text))
+    values = {}
+    for index, (key, node) in enumerate(held_nodes(op_values)):
+        if str(index) not in found:
+            raise RunError(f"the run printed no running value of {node}")
+        try:
+            values[key] = float(found[str(index)])
+        except ValueError:
+            raise RunError(f"garbled running value {found[str(index)]!r} of {node}") from None
+    return values
 
 
 OSCILLATOR_TRACES = ["v(phase0)", "v(fb)", "v(vc)", "v(vi)", "i(vsupply)"]
@@ -204,8 +228,9 @@ def vc_start(volts):
 
 
 def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, step, stop, data_file,
-                    vectors=OSCILLATOR_TRACES):
-    """pll_core with static codes, to read the oscillator frequency at one point."""
+                    vectors=OSCILLATOR_TRACES, snapshot=None):
+    """pll_core with static codes, to read the oscillator frequency at one point; with snapshot (a time window)
+    the log also shows the mean of each started node over that window (parse_snapshot)."""
     lines = _common("oscillator at static codes", folder, header, netlist, vdd, ratio)
     lines.append("vref ref_in 0 0")
     lines += [f"v{name}_in {name}_in 0 {vdd * level}" for name, level in levels.items() if name != "ring_enable"]
@@ -214,7 +239,12 @@ def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, step
     else:
         lines.append("vring_enable_in ring_enable_in 0 0")
     lines += initial_conditions(op_values)
-    lines += transient(step, stop, data_file, vectors)
+    control = transient(step, stop, data_file, vectors)
+    if snapshot is not None:
+        saved = " ".join(f"v({node})" for _, node in held_nodes(op_values) if f"v({node})" not in vectors)
+        control[2] += f" {saved}"
+        control[-2:-2] = snapshot_lines(op_values, snapshot)
+    lines += control
     return "\n".join(lines) + "\n"
 
 

@@ -349,18 +349,27 @@ def top_band(folder, header, netlist, vdd, ratio):
 
 
 OSC_WINDOW = (50e-9, 80e-9)
-# the ring's start pulls vi down, and at -40 C vi comes back over about 50 ns; a segment runs through the same
-# start, so the points that set the reference period are read over the span of a segment's counted cycles,
-# from the release's first warm cycle to its last counted one
-POINT_WINDOW = (START_EDGES[RELEASE_INDEX] + WARM_CYCLES * model.PERIOD,
-                START_EDGES[RELEASE_INDEX] + (WARM_CYCLES + SEGMENT_CYCLES) * model.PERIOD)
+# The network's operating point (vc_dac and the bandgap alone, the ring stopped) is not its running state: at
+# the typical corner, band 29, fine 6, the ring's start moves the regulator's nodes of vc_dac by -115 uV without
+# the dither unit and +584 uV with it at once, and vi then settles 200 to 290 uV away over 150 to 350 ns.
+# Segments started at the operating point ran fast at first and slowed by about 100 uV of vi over their
+# counted cycles, which pulled the error after early calls down and the separation of the sign check with
+# it (design notes, the loop bench on the two-chain ring). So the two points run for the span of a segment,
+# the network's nodes are read over their last POINT_SNAPSHOT and the segments start from those running
+# values; the reference period is read over POINT_WINDOW, the last three reference periods, where the
+# network is nearest to the state the segments start in. (A segment of the CI run of 9be2540 run again from
+# the running values held vi within 25 uV from 40 ns on, where it had fallen by 90 uV from 40 to 280 ns.)
+POINT_STOP = START_EDGES[RELEASE_INDEX] + (WARM_CYCLES + SEGMENT_CYCLES) * model.PERIOD
+POINT_WINDOW = (POINT_STOP - 3 * model.PERIOD, POINT_STOP)
+POINT_SNAPSHOT = (POINT_STOP - 10e-9, POINT_STOP)
 
 
-def oscillator(folder, header, netlist, vdd, ratio, point, op_values, vc, name, window=OSC_WINDOW):
+def oscillator(folder, header, netlist, vdd, ratio, point, op_values, vc, name, window=OSC_WINDOW, snapshot=None):
+    """Frequency and mean vc over window; with snapshot, also the running values of the started nodes."""
     band, fine, dither = point
     levels = transistor.control_levels(band, fine, dither=dither)
     deck = transistor.oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, 20e-12,
-                                      window[1], f"{name}.txt")
+                                      window[1], f"{name}.txt", snapshot=snapshot)
     if vc is not None:
         deck = deck.replace(".control", "\n".join(transistor.vc_start(vc)) + "\n.control", 1)
     folder.mkdir(parents=True, exist_ok=True)
@@ -370,20 +379,26 @@ def oscillator(folder, header, netlist, vdd, ratio, point, op_values, vc, name, 
     loopcheck.complete(t[-1], window[1], "")
     rising = measure.edges(t, traces["phase0"], vdd / 2)
     inside = t >= window[0]
-    return measure.frequency(rising, *window), float(np.mean(traces["vc"][inside]))
+    result = measure.frequency(rising, *window), float(np.mean(traces["vc"][inside]))
+    if snapshot is None:
+        return result
+    return (*result, transistor.parse_snapshot((folder / f"{name}.log").read_text(), op_values))
 
 
 def oscillator_points(folder, header, netlist, vdd, ratio, band, whole, curves):
-    """The transistor oscillator at (band, whole) without and with the dither unit, and the start values."""
+    """The transistor oscillator at (band, whole) without and with the dither unit, and the start values: the
+    network's running values at the end of each run (POINT_SNAPSHOT) and vc."""
     points = [(band, whole, 0), (band, whole, 1)]
     folder.mkdir(parents=True, exist_ok=True)
     values = transistor.dac_operating_points(folder, header, netlist, vdd, points, "osc_op")
     vc_guess = vc_below(curves, band, whole)
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(oscillator, folder, header, netlist, vdd, ratio, point, value, vc_guess,
-                            f"osc_{point[2]}", POINT_WINDOW) for point, value in zip(points, values)]
-        (f_plain, vc_plain), (f_dither, _) = (future.result() for future in runs)
-    return f_plain, f_dither, values, vc_plain - 0.002
+                            f"osc_{point[2]}", POINT_WINDOW, POINT_SNAPSHOT) for point, value in zip(points, values)]
+        (f_plain, vc_plain, plain), (f_dither, _, dithered) = (future.result() for future in runs)
+    log(f"network at band {band} fine {whole}: vi {values[0]['vi']:.6f} and {values[1]['vi']:.6f} V at the operating "
+        f"points, {plain['vi']:.6f} and {dithered['vi']:.6f} V running")
+    return f_plain, f_dither, [plain, dithered], vc_plain - 0.002
 
 
 def vc_below(curves, band, fine):
@@ -392,7 +407,7 @@ def vc_below(curves, band, fine):
 
 
 def network_start(points, code, whole):
-    """The network's start at a code: its operating points without and with the dither unit, weighed by the
+    """The network's start at a code: its running values without and with the dither unit, weighed by the
     modulator's word. C_F takes microseconds to charge to the dithered mean through R_F, so a run started at
     the whole units alone runs slow by the word's share of a unit for all of its cycles."""
     share = ((code >> 6) - (whole << 4)) / 16
@@ -517,11 +532,15 @@ def in_lock_figures(figures, folder, runs, segments, replicas, model_errors, vdd
                np.column_stack([np.arange(CYCLES), errors, calls, model_counted_errors]),
                header="counted cycle, transistor error (s), late call, model error (s)")
 
-    # the figures are printed when the sign check fails too, with in_lock_ok = 0
-    model_late, model_early = loopcheck.sign_check(model_counted_errors, model_counted_calls, skip)
+    # the figures are printed when the sign check fails too, with in_lock_ok = 0; the change of error across
+    # the step is the reference's move of STEP, not a correction, so that cycle has no change in either run
+    # (counted in the CI run of 9be2540, it fell after an early call in the transistor run and after an early
+    # call in the replica, and took 1.09 ps from the transistor's separation and 1.22 ps from the model's)
+    unmoved = skip | {step_index}
+    model_late, model_early = loopcheck.sign_check(model_counted_errors, model_counted_calls, unmoved)
     figures |= {"model_after_late_ps": model_late * 1e12, "model_after_early_ps": model_early * 1e12}
     try:
-        late, early = loopcheck.in_lock_check(errors, calls, skip, model_early - model_late)
+        late, early = loopcheck.in_lock_check(errors, calls, unmoved, model_early - model_late)
         figures |= {"after_late_ps": late * 1e12, "after_early_ps": early * 1e12, "in_lock_ok": 1}
     except loopcheck.LoopFailure as error:
         log(f"in-lock run fails its sign check: {error}")

@@ -18,12 +18,12 @@ C {lab_pin.sym} -420 -400 2 0 {name=l2 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -380 -370 0 0 {name=l3 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -380 -400 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {16 units, low bias impedance} -340 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 -280 0 0 {name=R1 L=1.65 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 -280 0 0 {name=R1 L=1.12 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -380 -310 0 0 {name=l5 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -380 -250 0 0 {name=l6 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -400 -280 2 0 {name=l7 sig_type=std_logic lab=vss}
-T {R1 and R2 set the unit current, scale both; 0.92 of the first cut, for the two chains of 0.9 mA at 400 MHz} -340 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 -180 0 0 {name=R2 L=2.31 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {R1 and R2 set the unit current, scale both; sized for the tracking pair at 0.025% of f at 400 MHz on the two chains} -340 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 -180 0 0 {name=R2 L=1.57 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -380 -210 0 0 {name=l8 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -380 -150 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -400 -180 2 0 {name=l10 sig_type=std_logic lab=vss}

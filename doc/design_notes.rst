@@ -658,7 +658,19 @@ the rest. The divider's delay does not follow bb's level at the edge, and it fol
 periods only loosely (correlation -0.38). A toggle of the tracking pair on the ring side alone (the prop
 bench's deck, band 31, fine 8) moves the ring's crossing of node0 and node_b0 and phase0 alike, 0.44 ps a ns,
 as the pair's step and Kvco give. The phase0 periods also alternate by about 1.3 ps from one cycle to the
-next. The cause is not traced, so lock_typical stays open in signoff/pending with the figures above.
+next. The delay from phase0 to fb also moves with the calls: over the eighty counted edges it reads
+503.45 ps where the call at that edge is early and 502.15 ps where it is late, and it shortens as fb comes
+within a few ps of ref (correlation -0.54 within 15 ps of the turning point), so each counted error moves by
+about 0.65 ps against its own call. Kickback from the detector onto fb does not explain it: the bbpd alone,
+driven through 100 and 1000 ohm with 100 ps edges and fb 1 to 6 ps either side of ref, crossed mid-swing at
+the same offset whichever way it decided (a design run in ngspice at the typical corner, schematic). Nor
+does the trace's 25 ps spacing of points: crossings found by a cubic through four points in place of a
+straight line give a separation of 3.13 ps from the same traces. The cause is not traced, so lock_typical stays open in signoff/pending with the figures above.
+
+The clean-clone CI run of 387d0ac gave the same loop figures as attempt 3 (the runs are deterministic), with
+the eight segments at 3059 s of CPU (at most 409 s each, 34 s a reference cycle beside the other benches) and
+the loop bench at 6215 s of CPU and 3262 s of wall time. The whole run took about 62 minutes (sign-off 3539
+s) and ended SIGNOFF OPEN, every failed item open in signoff/pending and the three faults caught.
 
 Loop logic
 ----------

@@ -82,7 +82,7 @@ commits of this state; "CI" is the clean-clone CI run of commit 9be2540, which r
 | Stress in the first 50 ns after enable | 1.799 V | 1.779 V | 1.868 V | at most 1.89 V | bench start, schematic (sim) |
 | Phase spacing error, no mismatch (at MHz) | 2.50 ps (399.6) | 1.15 ps (363.5, the table's top) | 2.79 ps (400.3) | at most 5 ps (own row) | bench phases, schematic (sim) |
 | Phase spacing error, mismatch samples at their own codes | 17.8 to 47.1 ps (7 of 8) | 18.6 to 49.0 ps (8 of 8) | 12.9 to 24.1 ps (7 of 8 read) | at most 20 ps | bench phases, schematic (CI) |
-| Proportional step, 300 ns over 5 ns | 0.971 | not run since R1 and R2 were cut | | at most 1.2 | bench prop, schematic (sim) |
+| Proportional step, 300 ns over 5 ns | 0.971 | 0.974 | 0.966 | at most 1.2 | bench prop, schematic (CI) |
 | Cold start to lock at 400 MHz, worst of 3 start phases | 6.07 us | no lock (top band 363.5 MHz) | 5.55 us | at most 8 us | bench model, model (sim) |
 | Relock 400 to 300 MHz, stored codes | 1.307 us | no 400 MHz lock | 1.346 us | at most 1.5 us | bench model, model (sim) |
 | Relock from a code six units stale | 6.71 us | none | 6.51 us | at most 1.5 us (own row) | bench model, model (sim) |
@@ -90,9 +90,9 @@ commits of this state; "CI" is the clean-clone CI run of commit 9be2540, which r
 | Reference spur | -79.7 dBc | none | -80.5 dBc | at most -35 dBc (stretch) | bench model, model (sim) |
 | Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (sim) |
 | phase_ls delay sigma, 32 samples at 400 MHz | 9.95 ps | | | 1.6 ps (plan) | make phase_ls_mismatch, schematic |
-| Lock at 400 MHz: settling run held from; in-lock sign check | 1.159 us; failed (3.23 against the model's 7.00 ps, 46%), so locked = 0 | not run | not run | locked | bench loop, schematic with fitted oscillator in the settling run (sim) |
-| Wander in lock, 80 transistor cycles; power at 400 MHz | 15.61 ps; 6.11 mW | | | at most 40 ps; at most 14 mW | bench loop, schematic (sim) |
-| Model against transistors on the 50 ps step | 7.1% | | | at most 20% | bench loop, model and schematic (sim) |
+| Lock at 400 MHz: settling run held from; in-lock sign check | 1.159 us; failed (3.23 against the model's 7.00 ps, 46%), so locked = 0 | not run | not run | locked | bench loop, schematic with fitted oscillator in the settling run (CI) |
+| Wander in lock, 80 transistor cycles; power at 400 MHz | 15.61 ps; 6.11 mW | | | at most 40 ps; at most 14 mW | bench loop, schematic (CI) |
+| Model against transistors on the 50 ps step | 7.1% | | | at most 20% | bench loop, model and schematic (CI) |
 
 The phase bench finds the codes for 400 MHz in every run on its own circuit, mismatch samples included, from
 the network's band ends and two ring-side runs of that sample. Where the bandgap's vref spreads low under

@@ -670,7 +670,10 @@ straight line give a separation of 3.13 ps from the same traces. The cause is no
 The clean-clone CI run of 387d0ac gave the same loop figures as attempt 3 (the runs are deterministic), with
 the eight segments at 3059 s of CPU (at most 409 s each, 34 s a reference cycle beside the other benches) and
 the loop bench at 6215 s of CPU and 3262 s of wall time. The whole run took about 62 minutes (sign-off 3539
-s) and ended SIGNOFF OPEN, every failed item open in signoff/pending and the three faults caught.
+s) and ended SIGNOFF OPEN, every failed item open in signoff/pending and the three faults caught. In that
+run the start bench's two mismatch samples at the typical corner reached full swing in 18.62 and 16.88 ns
+(22.27 and 18.40 ns in the CI run of 9be2540), so ring_start_mismatch is met and left signoff/pending; the
+cut of prop's R1 and R2 is the only circuit change between the two runs.
 
 Loop logic
 ----------

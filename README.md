@@ -65,27 +65,27 @@ in signoff/pending; the design notes record the failures met and the attempts at
 Figures on the schematics of the two-chain ring, with floorplan wire loads on the ring core's nets and the
 phase nets. Each names the bench that made it; model means the fitted behavioural loop, schematic the
 transistor circuits. "sim" is `signoff sim signoff/pll.toml BENCH --corner ...`, one bench at a time, on the
-commits of this state; "CI" is the clean-clone CI run of commit 9be2540, which ran every bench at once.
+commits of this state; "CI" is the clean-clone CI run of commit 387d0ac, which ran every bench at once.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| Highest frequency, band 31, fine 15 | 422.9 MHz | 363.5 MHz | 480.9 MHz | at least 400 MHz | bench osc, schematic (tt: CI; ss, ff: sim) |
-| Lowest frequency, band 0, fine 0 | 158.9 MHz | 150.7 MHz | 141.5 MHz | at most 200 MHz | bench osc, schematic (tt: CI; ss, ff: sim) |
-| Smallest band overlap | 25.0% | 25.0% | 24.7% | at least 20% | bench osc, schematic (tt: CI; ss, ff: sim) |
-| Smallest band overlap, eight mismatch samples, on vi | 21.4% | | | at least 20% (own row) | bench overlap, schematic (sim) |
-| Divider miscounts at the bands the search visits | 0 | 0 | 0 | none | bench osc, schematic (tt: CI; ss, ff: sim) |
-| Stress, every terminal pair, top band | 1.814 V | 1.807 V | 1.832 V | at most 1.89 V | bench osc, schematic (tt: CI; ss, ff: sim) |
-| Stress, top band at 1.89 V | 1.865 V | 1.904 V | 1.832 V | at most 1.89 V (own row) | bench stress, schematic (tt, ss: CI; ff: sim) |
-| Move of vi at fine 8 over 1.71 to 1.89 V | 1.08 units | 0.71 units | 1.40 units | at most 4 units (own row) | bench osc, schematic (tt: CI; ss, ff: sim) |
-| Ring start to full swing after enable | 13.69 ns | 15.45 ns | 14.87 ns | at most 20 ns (own row) | bench start, schematic (sim) |
-| Ring start, two mismatch samples | 22.27, 18.40 ns | | | at most 20 ns (own row) | bench start, schematic (sim) |
-| Stress in the first 50 ns after enable | 1.799 V | 1.779 V | 1.868 V | at most 1.89 V | bench start, schematic (sim) |
-| Phase spacing error, no mismatch (at MHz) | 2.50 ps (399.6) | 1.15 ps (363.5, the table's top) | 2.79 ps (400.3) | at most 5 ps (own row) | bench phases, schematic (sim) |
-| Phase spacing error, mismatch samples at their own codes | 17.8 to 47.1 ps (7 of 8) | 18.6 to 49.0 ps (8 of 8) | 12.9 to 24.1 ps (7 of 8 read) | at most 20 ps | bench phases, schematic (CI) |
+| Highest frequency, band 31, fine 15 | 424.0 MHz | 365.3 MHz | 482.0 MHz | at least 400 MHz | bench osc, schematic (CI) |
+| Lowest frequency, band 0, fine 0 | 162.1 MHz | 155.8 MHz | 150.1 MHz | at most 200 MHz | bench osc, schematic (CI) |
+| Smallest band overlap | 25.0% | 25.1% | 24.8% | at least 20% | bench osc, schematic (CI) |
+| Smallest band overlap, eight mismatch samples, on vi | 21.4% | | | at least 20% (own row) | bench overlap, schematic (CI) |
+| Divider miscounts at the bands the search visits | 0 | 0 | 0 | none | bench osc, schematic (CI) |
+| Stress, every terminal pair, top band | 1.815 V | 1.811 V | 1.833 V | at most 1.89 V | bench osc, schematic (CI) |
+| Stress, top band at 1.89 V | 1.865 V | 1.904 V | 1.833 V | at most 1.89 V (own row) | bench stress, schematic (CI) |
+| Move of vi at fine 8 over 1.71 to 1.89 V | 1.08 units | 0.71 units | 1.40 units | at most 4 units (own row) | bench osc, schematic (CI) |
+| Ring start to full swing after enable | 12.98 ns | 14.69 ns | 13.83 ns | at most 20 ns (own row) | bench start, schematic (CI) |
+| Ring start, two mismatch samples | 18.62, 16.88 ns | | | at most 20 ns (own row) | bench start, schematic (CI) |
+| Stress in the first 50 ns after enable | 1.804 V | 1.795 V | 1.869 V | at most 1.89 V | bench start, schematic (CI) |
+| Phase spacing error, no mismatch (at MHz) | 1.73 ps (400.1) | 1.52 ps (365.3, the table's top) | 1.81 ps (399.8) | at most 5 ps (own row) | bench phases, schematic (CI) |
+| Phase spacing error, mismatch samples at their own codes | 17.7 to 45.0 ps (7 of 8) | 18.7 to 48.9 ps (8 of 8) | 13.2 to 23.6 ps (7 of 8) | at most 20 ps | bench phases, schematic (CI) |
 | Proportional step, 300 ns over 5 ns | 0.971 | 0.974 | 0.966 | at most 1.2 | bench prop, schematic (CI) |
-| Cold start to lock at 400 MHz, worst of 3 start phases | 6.07 us | no lock (top band 363.5 MHz) | 5.55 us | at most 8 us | bench model, model (sim) |
-| Relock 400 to 300 MHz, stored codes | 1.307 us | no 400 MHz lock | 1.346 us | at most 1.5 us | bench model, model (sim) |
-| Relock from a code six units stale | 6.71 us | none | 6.51 us | at most 1.5 us (own row) | bench model, model (sim) |
+| Cold start to lock at 400 MHz, worst of 3 start phases | 6.07 us | no lock (top band 365.3 MHz) | 5.55 us | at most 8 us | bench model, model (CI) |
+| Relock 400 to 300 MHz, stored codes | 1.307 us | no 400 MHz lock | 1.346 us | at most 1.5 us | bench model, model (CI) |
+| Relock from a code six units stale | 6.71 us | none | 6.51 us | at most 1.5 us (own row) | bench model, model (CI) |
 | Wander in lock, worst of 16 words (word); across a carry | 12.9 ps (0); 17.0 ps | none | 19.3 ps (9); the run did not cross a carry | | bench model, model (sim) |
 | Reference spur | -79.7 dBc | none | -80.5 dBc | at most -35 dBc (stretch) | bench model, model (sim) |
 | Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (sim) |

@@ -198,15 +198,17 @@ OSCILLATOR_TRACES = ["v(phase0)", "v(fb)", "v(vc)", "v(vi)", "i(vsupply)"]
 RING_WINDOW = (40e-9, 70e-9)
 
 
-def transient(step, stop, data_file, vectors):
-    """Control lines of one transient run that writes the vectors to data_file.
+def transient(step, stop, data_file, vectors, saved=(), after=()):
+    """Control lines of one transient run that writes the vectors to data_file; saved are kept as well but not
+    written, and the after lines run once the transient is done.
 
     Only these vectors are saved, because ngspice otherwise keeps every node of the deck at every time point,
     which for the core adds about 28 kB a point (0.9 GB over the ten-cycle loop run).
     """
     listed = " ".join(vectors)
-    return [".control", "set num_threads=1", f"save {listed}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-            f"wrdata {data_file} {listed}", ".endc", ".end"]
+    kept = " ".join([*vectors, *saved])
+    return [".control", "set num_threads=1", f"save {kept}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+            f"wrdata {data_file} {listed}", *after, ".endc", ".end"]
 
 
 # vc starts this far below vi where no running vc has been read yet: a little more than the follower's running
@@ -239,12 +241,11 @@ def oscillator_deck(folder, header, netlist, vdd, ratio, levels, op_values, step
     else:
         lines.append("vring_enable_in ring_enable_in 0 0")
     lines += initial_conditions(op_values)
-    control = transient(step, stop, data_file, vectors)
+    saved, after = [], []
     if snapshot is not None:
-        saved = " ".join(f"v({node})" for _, node in held_nodes(op_values) if f"v({node})" not in vectors)
-        control[2] += f" {saved}"
-        control[-2:-2] = snapshot_lines(op_values, snapshot)
-    lines += control
+        saved = [f"v({node})" for _, node in held_nodes(op_values) if f"v({node})" not in vectors]
+        after = snapshot_lines(op_values, snapshot)
+    lines += transient(step, stop, data_file, vectors, saved, after)
     return "\n".join(lines) + "\n"
 
 

@@ -354,7 +354,7 @@ OSC_WINDOW = (50e-9, 80e-9)
 # the dither unit and +584 uV with it at once, and vi then settles 200 to 290 uV away over 150 to 350 ns.
 # Segments started at the operating point ran fast at first and slowed by about 100 uV of vi over their
 # counted cycles, which pulled the error after early calls down and the separation of the sign check with
-# it (design notes, the loop bench on the two-chain ring). So the two points run for the span of a segment,
+# it (design notes, ring and phases in the core). So the two points run for the span of a segment,
 # the network's nodes are read over their last POINT_SNAPSHOT and the segments start from those running
 # values; the reference period is read over POINT_WINDOW, the last three reference periods, where the
 # network is nearest to the state the segments start in. (A segment of the CI run of 9be2540 run again from

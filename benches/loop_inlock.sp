@@ -5,7 +5,8 @@ elevatedswing-pll closed loop on transistors, started in lock at preset codes
 * and the ring run at the preset from the start.
 *
 * pll/transistor_loop.py writes the three includes for each run (it writes nothing else here):
-*   loop_corner.inc  corner header, cell netlists, kit cells, ring_core and pll_core
+*   loop_corner.inc  corner header, cell netlists, kit cells, ring_core, and copies of ring_phases and pll_core
+*                    whose blocks reach vdd and vc through a 0 V source of their supply group
 *   loop_start.inc   supply, ratio pins, reference edges, preset straps, held codes, initial conditions
 *   loop_run.inc     tolerance, time step and stop time of the transient
 .include loop_corner.inc
@@ -55,6 +56,9 @@ adrive [h_coarse_hi_b0 h_coarse_hi_b1 h_coarse_hi_b2 h_coarse_lo_b0 h_coarse_lo_
 + fine_b6_in fine_b7_in fine_b8_in fine_b9_in fine_b10_in fine_b11_in fine_b12_in fine_b13_in fine_b14_in dither_b_in
 + bypass_in gear0_in gear1_in div_rst_b_in ring_enable_in] to_analog
 awatch [d_lock d_gear0 d_gear1 d_bypass] [lock_a gear0_a gear1_a bypass_a] to_analog
+afine [d_fine_b0 d_fine_b1 d_fine_b2 d_fine_b3 d_fine_b4 d_fine_b5 d_fine_b6 d_fine_b7 d_fine_b8 d_fine_b9 d_fine_b10
++ d_fine_b11 d_fine_b12 d_fine_b13 d_fine_b14] [fine_a0 fine_a1 fine_a2 fine_a3 fine_a4 fine_a5 fine_a6 fine_a7 fine_a8
++ fine_a9 fine_a10 fine_a11 fine_a12 fine_a13 fine_a14] to_analog
 .model to_digital adc_bridge(in_low={vdd_level/2} in_high={vdd_level/2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd_level} t_rise=100p t_fall=100p)
 
@@ -65,7 +69,19 @@ set num_threads=1
 set xtrtol=7
 * only the vectors that the bench reads, since ngspice otherwise keeps every node at every time point
 save v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) i(vsupply) v(phase0)
++ i(v.xcore.vsense_bias) i(v.xcore.vsense_network) i(v.xcore.vsense_follower) i(v.xcore.vsense_prop)
++ i(v.xcore.xphases.vsense_ring) i(v.xcore.xphases.vsense_phase_ls) i(v.xcore.xphases.vsense_vc_ring)
++ i(v.xcore.xphases.vsense_vc_phase_ls) i(v.xcore.vsense_divider) i(v.xcore.vsense_detector)
++ i(v.xcore.vsense_buffers)
++ v(fine_a0) v(fine_a1) v(fine_a2) v(fine_a3) v(fine_a4) v(fine_a5) v(fine_a6) v(fine_a7) v(fine_a8) v(fine_a9)
++ v(fine_a10) v(fine_a11) v(fine_a12) v(fine_a13) v(fine_a14)
 run
 wrdata loop.txt v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) i(vsupply) v(phase0)
++ i(v.xcore.vsense_bias) i(v.xcore.vsense_network) i(v.xcore.vsense_follower) i(v.xcore.vsense_prop)
++ i(v.xcore.xphases.vsense_ring) i(v.xcore.xphases.vsense_phase_ls) i(v.xcore.xphases.vsense_vc_ring)
++ i(v.xcore.xphases.vsense_vc_phase_ls) i(v.xcore.vsense_divider) i(v.xcore.vsense_detector)
++ i(v.xcore.vsense_buffers)
++ v(fine_a0) v(fine_a1) v(fine_a2) v(fine_a3) v(fine_a4) v(fine_a5) v(fine_a6) v(fine_a7) v(fine_a8) v(fine_a9)
++ v(fine_a10) v(fine_a11) v(fine_a12) v(fine_a13) v(fine_a14)
 .endc
 .end

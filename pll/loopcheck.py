@@ -9,7 +9,6 @@ MIN_CALLS = 3             # late and early calls each needed to show the correct
 MIN_SEPARATION = 1e-12    # error change after early calls less that after late calls, at least
 MIN_SHARE = 0.5           # and at least this share of the separation that the model shows on the same cycles
 LONGEST_RUN = 16          # the logic leaves lock after this many calls of one sign (ONE_SIGN_CYCLES)
-RECOVERY_BAND = 10e-12    # the step's recovery ends where the error is back within this of its mean before
 
 
 class LoopFailure(ValueError):
@@ -80,7 +79,7 @@ def sign_check(errors, late_calls, skip=()):
     """The change of error over the cycle after each call: late calls must pull fb earlier than early calls do.
 
     errors[k] is fb minus the reference at edge k and late_calls[k] the call made there; cycles in skip (the
-    first edge of each segment, whose predecessor lies in another run) have no change. Returns the mean
+    first edge of a run joined to another) have no change. Returns the mean
     changes after late and after early calls. A detector read late or stuck shows no such difference, or too
     few calls of one sign, or a run of one sign that the logic would take for a loss of lock.
     """
@@ -100,31 +99,6 @@ def sign_check(errors, late_calls, skip=()):
         raise LoopFailure(f"the error changes by {late_mean * 1e12:.2f} ps after late calls and "
                           f"{early_mean * 1e12:.2f} ps after early ones: the correction's sign is not shown")
     return late_mean, early_mean
-
-
-def recovery_end(errors, step_index, band=RECOVERY_BAND):
-    """First index from step_index on whose error is back within band of the mean error before the step."""
-    errors = np.asarray(errors, dtype=float)
-    before = np.mean(errors[:step_index])
-    for index in range(step_index, errors.size):
-        if abs(errors[index] - before) <= band:
-            return index
-    raise LoopFailure(f"the error did not come back within {band * 1e12:.0f} ps of its mean after the step")
-
-
-def slew(errors, step_index, end):
-    """Mean change of error a cycle over the step's recovery, from a straight line fit."""
-    cycles = np.arange(step_index, end + 1)
-    if cycles.size < 3:
-        raise LoopFailure("the step's recovery is shorter than three cycles")
-    return float(np.polyfit(cycles, np.asarray(errors, dtype=float)[step_index:end + 1], 1)[0])
-
-
-def wander(errors, step_index, end):
-    """Peak to peak of the errors outside the step's recovery [step_index, end)."""
-    errors = np.asarray(errors, dtype=float)
-    outside = np.concatenate([errors[:step_index], errors[end:]])
-    return measure.peak_to_peak(outside)
 
 
 def in_lock_check(errors, late_calls, skip=(), expected=None):

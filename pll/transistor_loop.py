@@ -1,14 +1,16 @@
 """The loop bench at one corner.
 
-1. The block measurements that fit the model (the model bench's own), and the top band on transistors.
+1. The top band on transistors, then the block measurements that fit the model (the model bench's own).
 2. Preset codes for the ratio's frequency from the fitted model; the model's worst modulator word there, from
    in-lock model runs at each word; the transistor oscillator at that code sets the reference period, so that
    the transistor loop locks on that word.
-3. Settling run in the model: preset codes, middle gear, 200 ps late, until the lock flag has held 32 cycles.
-4. In-lock run: the model from the preset in the tracking gear over 80 reference cycles with a 50 ps phase
-   step after cycle 20; the transistor loop (benches/loop_inlock.sp) runs the same cycles as segments side by
-   side, each started from the model's code and phase error a few cycles before its first counted cycle.
-5. A short transistor run started on the other side of the detector's turning point.
+3. Settling run on transistor blocks: preset codes, middle gear, 200 ps late, until the lock flag has held 32
+   cycles.
+4. In-lock run: one continuous transistor run (benches/loop_inlock.sp) from the preset in the tracking gear,
+   four cycles of lead and two patterns of the modulator's word; wander is its peak to peak, and the mean
+   changes of error after late and early calls are compared with the model's run from the same start.
+5. A short transistor run started on the other side of the detector's turning point, and at the fast corner
+   a run across a carry of the fine code.
 """
 
 import json
@@ -27,13 +29,16 @@ ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "build/cosim/pll_logic_cosim.so"
 MODEL_LOGIC = ROOT / "build/cosim/pll_model_cosim.so"
 
-CYCLES = 80                  # reference cycles of the in-lock run
-STEP_AFTER = 20              # the reference moves STEP later from cycle STEP_AFTER + 1 on
-SEGMENT_CYCLES = 10          # counted cycles of each transistor segment
-WARM_CYCLES = 2              # cycles each segment runs before its counted ones, left out of the figures
+WORD_CYCLES = 80             # reference cycles of the model's in-lock run at each word
+WORD_LEAD = 20               # of which the first are left out of its wander
+LEAD_CYCLES = 4              # cycles of the in-lock run before its counted ones
+COUNTED_CYCLES = 32          # two patterns of the modulator's word
+RUN_CYCLES = LEAD_CYCLES + COUNTED_CYCLES
+PATTERN_CYCLES = 16
+POINT_CYCLES = 12            # span of the oscillator points, after the release
 SHORT_CYCLES = 8
-CARRY_CYCLES = 10            # counted cycles of the run across a carry of the fine code
 CARRY_CORNERS = ("ff_n40C_1v89",)
+CARRY_BELOW = 16             # the carry run's start under the whole unit, in steps of the integral (1/1024)
 START_OFFSET = 15e-12        # the in-lock run starts this far late of the detector's turning point
 SHORT_START = 30e-12         # the short run starts this far early of it
 SETTLE_START = 200e-12
@@ -48,7 +53,13 @@ def log(text):
     print(f"* {text}", flush=True)
 
 
-LOOP_TRACES = ["ref", "fb", "lock", "gear0", "gear1", "bb", "vc", "vi", "supply", "phase0"]
+SENSES = ["bias", "network", "follower", "prop", "ring", "phase_ls", "vc_ring", "vc_phase_ls", "divider", "detector",
+          "buffers"]
+FINE_BITS = [f"fine{k}" for k in range(15)]
+LOOP_TRACES = ["ref", "fb", "lock", "gear0", "gear1", "bb", "vc", "vi", "supply", "phase0", *SENSES, *FINE_BITS]
+# the plan's power budget at 400 MHz, typical corner (mW)
+POWER_BUDGET = {"ring_follower": 2.2, "network": 0.6, "bias": 0.1, "prop": 0.2, "phase_ls": 5.2, "divider": 0.5,
+                "detector": 0.3}
 
 
 @dataclass
@@ -120,9 +131,9 @@ class ModelSetup:
     parameters: dict
 
 
-def model_edges(period, cycles, shift=0.0, step_from=None):
+def model_edges(period, cycles, shift=0.0):
     """The model deck's reference: the transistor deck's start edges and counted edges."""
-    return run_edges(period, cycles, shift, step_from)
+    return run_edges(period, cycles, shift)
 
 
 def model_scenario(name, setup, band, code, track, edges, trim, stop):
@@ -151,7 +162,7 @@ def model_counted(run, cycles):
     return reference, errors, calls, lock
 
 
-def model_in_lock(folder, setup, name, band, code, trim, start_error, cycles, step_from=None):
+def model_in_lock(folder, setup, name, band, code, trim, start_error, cycles):
     """A model run from the preset in the tracking gear, its first counted edge start_error behind fb."""
     probe_edges = model_edges(model.PERIOD, 2)
     probe = model_run(folder, setup, model_scenario(f"{name}_probe", setup, band, code, True, probe_edges, trim,
@@ -161,32 +172,12 @@ def model_in_lock(folder, setup, name, band, code, trim, start_error, cycles, st
     if not feedback.size:
         raise RunError(f"model probe {name}: no feedback edge after the release")
     shift = shift_for(feedback[0], 0.0, start_error, model.PERIOD)
-    edges = model_edges(model.PERIOD, cycles, shift, step_from)
+    edges = model_edges(model.PERIOD, cycles, shift)
     run = model_run(folder, setup, model_scenario(name, setup, band, code, True, edges, trim, edges[-1] + 12e-9))
     return run, model_counted(run, cycles + 1)
 
 
-def code_path(preset_code, calls, lock):
-    """The integral code at each counted cycle, from the calls: 4/1024 a cycle in tracking before the flag,
-    1/1024 after, up for late calls; the call of cycle k moves the code for cycle k + 1."""
-    codes = [float(preset_code)]
-    for call, held in zip(calls[:-1], lock[:-1]):
-        codes.append(codes[-1] + (1 if held else 4) * (1 if call else -1))
-    return np.array(codes)
-
-
-def carry_crossings(preset_code, calls, lock):
-    """Times the integral code crosses a whole fine unit over the calls."""
-    codes = code_path(preset_code, calls, lock)
-    return int(np.sum(np.diff(np.floor(codes / 1024)) != 0))
-
-
 # the bench
-
-# corners at which the bench runs: the in-lock segments of the two-chain ring have not yet been sized for
-# CI's time at the other corners
-RING_CORNERS = ("tt_027C_1v80",)
-
 
 def run(ratio, saved=None):
     """The whole bench; saved names a parameter set of an earlier run, in place of the block measurements
@@ -199,9 +190,6 @@ def run(ratio, saved=None):
         if not library.exists():
             raise RunError(f"{library} is missing; run make cosim")
     figures = {}
-    if corner not in RING_CORNERS:
-        raise RunError(f"the loop on the two-chain ring is run at {', '.join(RING_CORNERS)} only until its runs are "
-                       f"sized from the doubled ring's CPU a cycle, so {corner} is not run (signoff/pending)")
 
     # 1. the top of the range on transistors, then the model's block measurements
     # the top band comes first and alone, so that a corner whose range stops below the target (range_high)
@@ -230,7 +218,7 @@ def run(ratio, saved=None):
             code = whole << 10 | word << 6
             trim = target - curves.frequency(band, whole, word)
             word_runs[word] = pool.submit(model_in_lock, folder / "words", setup, f"word_{word}", band, code, trim,
-                                          offset + START_OFFSET, CYCLES)
+                                          offset + START_OFFSET, WORD_CYCLES)
         osc = pool.submit(oscillator_points, folder / "osc", header, netlist, vdd, ratio, band, whole, curves)
         if corner in CARRY_CORNERS:
             carry_osc = pool.submit(carry_point, folder / "carry_osc", header, netlist, vdd, ratio, band, whole + 1,
@@ -238,7 +226,7 @@ def run(ratio, saved=None):
         wanders = {}
         for word, future in word_runs.items():
             _, (_, errors, _, lock) = future.result()
-            wanders[word] = measure.peak_to_peak(errors[STEP_AFTER:CYCLES]) * 1e12
+            wanders[word] = measure.peak_to_peak(errors[WORD_LEAD:WORD_CYCLES]) * 1e12
         f_plain, f_dither, network_points, vc_running = osc.result()
     worst = max(wanders, key=wanders.get)
     log("model wander by word (ps): " + ", ".join(f"{word} {value:.1f}" for word, value in wanders.items()))
@@ -252,86 +240,65 @@ def run(ratio, saved=None):
                 "model_word_wander_pp_ps": wanders[worst], "reference_ppm": 1e6 * (period / model.PERIOD - 1),
                 "model_trim_khz": trim / 1e3, "fine_unit_pct": 100 * (f_dither - f_plain) / f_plain}
 
-    # 3. settling run in the model and 4. the model's in-lock run with the step
+    # 3. the model's settling and in-lock runs from the transistor runs' starts
+    start_error = offset + START_OFFSET
     with ThreadPoolExecutor(2) as pool:
         model_settling = pool.submit(settling_run, folder / "settling", setup, band, code, trim, offset)
-        model_lock = pool.submit(model_in_lock, folder / "model", setup, "in_lock", band, code, trim,
-                                 offset + START_OFFSET, CYCLES + WARM_CYCLES, STEP_AFTER + 1 + WARM_CYCLES)
+        model_lock = pool.submit(model_in_lock, folder / "model", setup, "in_lock", band, code, trim, start_error,
+                                 RUN_CYCLES)
         figures |= model_settling.result()
-        _, (_, model_errors, model_calls, model_lock_flags) = model_lock.result()
-    # model cycle index i is counted cycle i - WARM_CYCLES
-    codes = code_path(code, model_calls, model_lock_flags)
+        _, (_, model_errors, model_calls, _) = model_lock.result()
 
-    # 5. the transistor segments and the short run
-    corner_text = corner_include(folder, header, netlist)
+    # 4. the transistor runs: in lock, short, across a carry, and the settling run
+    corner_text = corner_include(folder, header, netlist, sensed=True)
     step = 1 / (POINTS_PER_PERIOD * f_code)
     start_values = network_start(network_points, code, whole)
-    probe = probe_run(folder, corner_text, Start(band, code, start_values, vc_running), period, vdd, ratio, step)
-    segments = []
-    for index in range(CYCLES // SEGMENT_CYCLES):
-        first = index * SEGMENT_CYCLES - WARM_CYCLES           # counted cycle at which the segment starts
-        i = first + WARM_CYCLES                                # its index in the model run
-        seg_code = int(round(codes[i]))
-        step_from = STEP_AFTER + 1 - first if first <= STEP_AFTER < first + WARM_CYCLES + SEGMENT_CYCLES else None
-        if step_from is not None and step_from < 0:
-            step_from = None
-        segments.append((f"segment_{index}", first, seg_code, model_errors[i], step_from))
-    short_error = offset - SHORT_START
+    start = Start(band, code, start_values, vc_running)
+    probe = probe_run(folder, corner_text, start, period, vdd, ratio, step)
 
     def one(job):
-        name, start, f_start, run_period, error, cycles, step_from = job
+        name, run_start, f_start, run_period, error, cycles = job
         # the first feedback edge after the release comes later by the ratio of the frequencies
         first_fb = probe["fb"] + (probe["fb"] - loopdeck.ENABLE_AT) * (f_code / f_start - 1)
-        edges = run_edges(run_period, cycles, shift_for(first_fb, probe["delay"], error, run_period), step_from)
+        edges = run_edges(run_period, cycles, shift_for(first_fb, probe["delay"], error, run_period))
         stop = edges[-1] + run_period / 2 + 3e-9
-        return transistor_run(folder, name, corner_text, start, edges, run_period, vdd, ratio, stop, step)
+        return transistor_run(folder, name, corner_text, run_start, edges, run_period, vdd, ratio, stop, step)
 
-    def at_code(seg_code):
-        return f_code * (1 + (seg_code - code) / 1024 * (f_dither - f_plain) / f_code)
-
-    jobs = [(name, Start(band, seg_code, network_start(network_points, seg_code, whole), vc_running),
-             at_code(seg_code), period, error, WARM_CYCLES + SEGMENT_CYCLES, step_from)
-            for name, _, seg_code, error, step_from in segments]
-    jobs.append(("short", Start(band, code, start_values, vc_running), f_code, period, short_error, SHORT_CYCLES, None))
+    jobs = [("in_lock", start, f_code, period, start_error, RUN_CYCLES),
+            ("short", start, f_code, period, offset - SHORT_START, SHORT_CYCLES)]
     if corner in CARRY_CORNERS:
         f_carry, carry_values, carry_vc = carry_osc.result()
-        carry_code = (whole + 1) << 10
-        # started early of the turning point, so that its first calls are early and take the code down
-        # across the carry from the whole unit
+        # the reference puts the lock point at the whole unit; the run starts CARRY_BELOW under it and late of
+        # the turning point, so that its calls take the code up across the carry and it then hunts about it
+        carry_code = ((whole + 1) << 10) - CARRY_BELOW
         jobs.append(("carry", Start(band, carry_code, carry_values, carry_vc), f_carry, ratio / f_carry,
-                     offset - START_OFFSET, WARM_CYCLES + CARRY_CYCLES, None))
+                     start_error, RUN_CYCLES))
         log(f"carry run: band {band} fine {whole + 1} {f_carry / 1e6:.3f} MHz on transistors")
-    # the settling run and the replicas start at once; the transistor runs go at most TRANSISTOR_RUNS at a time,
-    # because a core deck of the two-chain ring holds about 0.9 GB and the sign-off runs other benches beside it
-    with ThreadPoolExecutor(len(segments) + 1) as pool, ThreadPoolExecutor(TRANSISTOR_RUNS) as transistors:
-        started = [transistors.submit(one, job) for job in jobs]
+    # a core deck of the two-chain ring holds about 0.9 GB, and the sign-off runs other benches beside this one
+    with ThreadPoolExecutor(len(jobs) + 1) as pool:
+        started = [pool.submit(one, job) for job in jobs]
         settled = pool.submit(settling.run, folder / "settling_blocks", header, netlist, vdd, ratio, parameters, band,
                               code, start_values, vc_running, model.PERIOD, trim=trim)
-        replicas = [pool.submit(model_in_lock, folder / "replicas", setup, name, band, seg_code, trim, error,
-                                WARM_CYCLES + SEGMENT_CYCLES, step_from)
-                    for name, _, seg_code, error, step_from in segments]
-        results = [future.result() for future in started]
-        replicas = [future.result()[1] for future in replicas]
+        results = {job[0]: future.result() for job, future in zip(jobs, started)}
         figures |= settled.result()
     log(f"settling run (transistor blocks): settled {figures['settled']}, lock flag held from "
         f"{figures['settle_us']:.3f} us after the release, {figures['settle_cpu_s']:.0f} s CPU")
-    runs, short = results[:len(segments)], results[len(segments)]
     try:
-        in_lock_figures(figures, folder, runs, segments, replicas, model_errors, vdd, ratio, period)
+        in_lock_figures(figures, folder, results["in_lock"], model_errors, model_calls, vdd, ratio, period)
     except loopcheck.LoopFailure as error:
         log(f"in-lock run failed: {error}")
         figures["in_lock_ok"] = 0
-    figures |= short_figures(short, vdd, ratio, period, offset)
+    figures |= short_figures(results["short"], vdd, ratio, period, offset)
     if corner in CARRY_CORNERS:
         try:
-            figures |= carry_figures(results[-1], vdd, ratio, ratio / f_carry)
+            figures |= carry_figures(results["carry"], vdd, ratio, ratio / f_carry, whole + 1)
         except loopcheck.LoopFailure as error:
             log(f"carry run failed, so it gives no wander: {error}")
-    figures["inlock_cpu_s"] = sum(item.cpu for item in runs)
-    figures["segment_cpu_max_s"] = max(item.cpu for item in runs)
-    figures["short_cpu_s"] = short.cpu
+    figures["inlock_cpu_s"] = results["in_lock"].cpu
+    figures["inlock_cpu_per_cycle_s"] = results["in_lock"].cpu / RUN_CYCLES
+    figures["short_cpu_s"] = results["short"].cpu
     figures["locked"] = int(figures["settled"] == 1 and figures["in_lock_ok"] == 1 and figures["short_ok"] == 1)
-    log(f"segments took {figures['inlock_cpu_s']:.0f} s of CPU, at most {figures['segment_cpu_max_s']:.0f} s each")
+    log(f"in-lock run took {results['in_lock'].cpu:.0f} s of CPU for {RUN_CYCLES} reference cycles")
     figures |= clock.figures()
     return figures
 
@@ -354,7 +321,7 @@ OSC_WINDOW = (50e-9, 80e-9)
 # values; the reference period is read over POINT_WINDOW, the last three reference periods, where the
 # network is nearest to the state the segments start in. (A segment of the CI run of 9be2540 run again from
 # the running values held vi within 25 uV from 40 ns on, where it had fallen by 90 uV from 40 to 280 ns.)
-POINT_STOP = START_EDGES[RELEASE_INDEX] + (WARM_CYCLES + SEGMENT_CYCLES) * model.PERIOD
+POINT_STOP = START_EDGES[RELEASE_INDEX] + POINT_CYCLES * model.PERIOD
 POINT_WINDOW = (POINT_STOP - 3 * model.PERIOD, POINT_STOP)
 POINT_SNAPSHOT = (POINT_STOP - 10e-9, POINT_STOP)
 
@@ -415,23 +382,38 @@ def carry_point(folder, header, netlist, vdd, ratio, band, fine, curves):
     return frequency, values, vc - 0.002
 
 
-def carry_figures(result, vdd, ratio, period):
-    """The run across the carry: its code crosses between fine + 15/16 and the next whole unit."""
-    reference, errors, calls = counted(result, vdd, period, WARM_CYCLES + CARRY_CYCLES)
+def whole_units(result, edges, vdd):
+    """Whole fine units that the logic's thermometer bits (active low) drive at each edge."""
+    low = [np.interp(edges, result.t, result.traces[bit]) < vdd / 2 for bit in FINE_BITS]
+    return np.sum(low, axis=0)
+
+
+def carry_figures(result, vdd, ratio, period, carry_unit):
+    """The run across the carry: the logic's fine bits cross between carry_unit - 1 and carry_unit."""
+    reference, errors, calls = counted(result, vdd, period, RUN_CYCLES)
     flags(result, vdd, hold_end(result.edges, ratio))
-    counts = cycle_counts(result, (reference[WARM_CYCLES], reference[-1]), vdd, period)
-    counted_calls = calls[WARM_CYCLES:]
-    lock = np.interp(reference, result.t, result.traces["lock"]) > vdd / 2
-    crossings = carry_crossings(result.start.code, calls, lock)
+    counts = cycle_counts(result, (reference[LEAD_CYCLES], reference[-1]), vdd, period)
+    # the logic's bits reach the network only after the hold, so they are read at the counted edges alone
+    if hold_end(result.edges, ratio) > reference[LEAD_CYCLES]:
+        raise loopcheck.LoopFailure("carry run: the hold of the code lines ends after the first counted edge")
+    units = whole_units(result, reference[LEAD_CYCLES:] + period / 2, vdd)
+    crossings = int(np.sum(np.diff(units) != 0))
+    below, above = int(np.sum(units < carry_unit)), int(np.sum(units >= carry_unit))
     log(f"carry run: errors (ps) {np.round(errors * 1e12, 1).tolist()}, calls "
-        f"{''.join('L' if c else 'E' for c in calls)}, {result.cpu:.0f} s CPU")
+        f"{''.join('L' if c else 'E' for c in calls)}, whole units {units.tolist()}, {result.cpu:.0f} s CPU")
     if set(counts) != {ratio}:
         raise loopcheck.LoopFailure(f"carry run: feedback periods hold {sorted(set(counts))} oscillator cycles")
+    if set(units.tolist()) - {carry_unit - 1, carry_unit}:
+        raise loopcheck.LoopFailure(f"carry run: the fine bits left the two units around the carry ({sorted(set(units.tolist()))})")
     if crossings == 0:
-        raise loopcheck.LoopFailure("carry run: the code never crossed the whole unit, so its wander is not "
-                                    "the wander across a carry")
-    return {"carry_wander_pp_ps": measure.peak_to_peak(errors[WARM_CYCLES:]) * 1e12, "carry_crossings": crossings,
-            "carry_late_calls": int(np.sum(counted_calls)), "carry_early_calls": int(np.sum(~counted_calls)),
+        raise loopcheck.LoopFailure("carry run: the logic's fine bits never crossed the whole unit, so its wander is "
+                                    "not the wander across a carry")
+    if min(below, above) < PATTERN_CYCLES:
+        log(f"carry run: {below} counted cycles under the carry and {above} at or above it, so one side holds "
+            f"less than a pattern of the modulator's word")
+    return {"carry_wander_pp_ps": measure.peak_to_peak(errors[LEAD_CYCLES:]) * 1e12, "carry_crossings": crossings,
+            "carry_cycles_below": below, "carry_cycles_above": above,
+            "carry_late_calls": int(np.sum(calls[LEAD_CYCLES:])), "carry_early_calls": int(np.sum(~calls[LEAD_CYCLES:])),
             "carry_cpu_s": result.cpu}
 
 
@@ -493,66 +475,71 @@ def probe_run(folder, corner_text, start, period, vdd, ratio, step):
     return {"fb": float(feedback[0]), "delay": delay, "cpu": result.cpu}
 
 
-def in_lock_figures(figures, folder, runs, segments, replicas, model_errors, vdd, ratio, period):
-    """Figures of the segments, written into figures as they are found, so that a failure keeps those before it."""
-    errors, calls, skip, powers, durations, counts, flags_up = [], [], set(), [], [], [], 0
-    for result, (name, first, _, _, _) in zip(runs, segments):
-        reference, seg_errors, seg_calls = counted(result, vdd, period, WARM_CYCLES + SEGMENT_CYCLES)
-        skip.add(len(errors))
-        errors += list(seg_errors[WARM_CYCLES:])
-        calls += list(seg_calls[WARM_CYCLES:])
-        flags_up += flags(result, vdd, hold_end(result.edges, ratio))
-        window = reference[WARM_CYCLES], reference[-1]
-        counts += cycle_counts(result, window, vdd, period)
-        powers.append(-measure.mean_power(result.t, result.traces["supply"], vdd, *window))
-        durations.append(window[1] - window[0])
-        log(f"{name}: errors (ps) {np.round(seg_errors * 1e12, 1).tolist()}, calls "
-            f"{''.join('L' if c else 'E' for c in seg_calls)}, {result.cpu:.0f} s CPU")
-    errors, calls = np.array(errors), np.array(calls)
-    span = slice(WARM_CYCLES, WARM_CYCLES + SEGMENT_CYCLES)
-    model_counted_errors = np.concatenate([replica[1][span] for replica in replicas])
-    model_counted_calls = np.concatenate([replica[2][span] for replica in replicas])
-    step_index = STEP_AFTER + 1
-    figures.update({"count_min": min(counts), "count_max": max(counts), "lock_flag_runs": flags_up,
-                    "power_mw": 1e3 * float(np.sum(np.array(powers) * durations) / np.sum(durations)),
-                    "longest_one_sign": loopcheck.longest_run(calls)})
+def block_power(result, vdd, window):
+    """Supply power by block over window (mW). The follower's current into vc is counted with the blocks that
+    draw it: phase_ls's share goes to phase_ls, the rest to the ring chains with the follower."""
+    current = {name: measure.window_mean(result.t, result.traces[name], *window) for name in SENSES}
+    power = {"ring_follower": current["follower"] + current["ring"] - current["vc_phase_ls"],
+             "phase_ls": current["phase_ls"] + current["vc_phase_ls"], "network": current["network"],
+             "bias": current["bias"], "prop": current["prop"], "divider": current["divider"],
+             "detector": current["detector"], "buffers": current["buffers"]}
+    return {name: 1e3 * vdd * value for name, value in power.items()}
+
+
+def in_lock_figures(figures, folder, result, model_errors, model_calls, vdd, ratio, period):
+    """Figures of the continuous run, written into figures as they are found, so that a failure keeps those
+    before it."""
+    reference, errors, calls = counted(result, vdd, period, RUN_CYCLES)
+    lock_flag = flags(result, vdd, hold_end(result.edges, ratio))
+    window = reference[LEAD_CYCLES], reference[-1]
+    counts = cycle_counts(result, window, vdd, period)
+    blocks = block_power(result, vdd, window)
+    total = -1e3 * measure.mean_power(result.t, result.traces["supply"], vdd, *window)
+    counted_errors, counted_calls = errors[LEAD_CYCLES:], calls[LEAD_CYCLES:]
+    model_errors = np.asarray(model_errors[LEAD_CYCLES:RUN_CYCLES])
+    model_calls = np.asarray(model_calls[LEAD_CYCLES:RUN_CYCLES])
+    log(f"in-lock run: errors (ps) {np.round(errors * 1e12, 1).tolist()}, calls "
+        f"{''.join('L' if c else 'E' for c in calls)}, {result.cpu:.0f} s CPU")
+    log(f"model from the same start: errors (ps) {np.round(model_errors * 1e12, 1).tolist()}, calls "
+        f"{''.join('L' if c else 'E' for c in model_calls)}")
+    figures.update({"count_min": min(counts), "count_max": max(counts), "lock_flag_up": lock_flag,
+                    "power_mw": total, "longest_one_sign": loopcheck.longest_run(counted_calls)})
+    figures |= {f"power_{name}_mw": value for name, value in blocks.items()}
+    log("power by block (mW, the plan's budget in brackets): " + ", ".join(
+        f"{name} {value:.3f}" + (f" [{POWER_BUDGET[name]}]" if name in POWER_BUDGET else "")
+        for name, value in blocks.items()) + f"; sum {sum(blocks.values()):.3f}, supply {total:.3f}")
     if set(counts) != {ratio}:
         raise loopcheck.LoopFailure(f"feedback periods hold {sorted(set(counts))} oscillator cycles, not {ratio}")
     np.savetxt(folder / "in_lock_errors.txt",
-               np.column_stack([np.arange(CYCLES), errors, calls, model_counted_errors]),
-               header="counted cycle, transistor error (s), late call, model error (s)")
+               np.column_stack([np.arange(COUNTED_CYCLES), counted_errors, counted_calls, model_errors, model_calls]),
+               header="counted cycle, transistor error (s), late call, model error (s), model late call")
 
-    # the figures are printed when the sign check fails too, with in_lock_ok = 0; the change of error across
-    # the step is the reference's move of STEP, not a correction, so that cycle has no change in either run
-    # (counted in the CI run of 9be2540, it fell after an early call in the transistor run and after an early
-    # call in the replica, and took 1.09 ps from the transistor's separation and 1.22 ps from the model's)
-    unmoved = skip | {step_index}
-    model_late, model_early = loopcheck.sign_check(model_counted_errors, model_counted_calls, unmoved)
+    figures["wander_pp_ps"] = measure.peak_to_peak(counted_errors) * 1e12
+    figures["wander_first_pattern_pp_ps"] = measure.peak_to_peak(counted_errors[:PATTERN_CYCLES]) * 1e12
+    figures["wander_second_pattern_pp_ps"] = measure.peak_to_peak(counted_errors[PATTERN_CYCLES:]) * 1e12
+    figures["model_wander_pp_ps"] = measure.peak_to_peak(model_errors) * 1e12
+    figures["error_mean_ps"] = float(np.mean(counted_errors)) * 1e12
+    figures["model_error_mean_ps"] = float(np.mean(model_errors)) * 1e12
+
+    # the model is judged on the mean change of error after late and after early calls over the counted
+    # cycles of its run from the same start, against the transistor run's
+    model_late, model_early = loopcheck.sign_check(model_errors, model_calls)
     figures |= {"model_after_late_ps": model_late * 1e12, "model_after_early_ps": model_early * 1e12}
+    late, early = loopcheck.sign_check(counted_errors, counted_calls)
+    figures |= {"after_late_ps": late * 1e12, "after_early_ps": early * 1e12,
+                "model_error_pct": 100 * abs((early - late) - (model_early - model_late)) / (model_early - model_late)}
     try:
-        late, early = loopcheck.in_lock_check(errors, calls, unmoved, model_early - model_late)
-        figures |= {"after_late_ps": late * 1e12, "after_early_ps": early * 1e12, "in_lock_ok": 1}
+        loopcheck.in_lock_check(counted_errors, counted_calls, (), model_early - model_late)
+        figures["in_lock_ok"] = 1
     except loopcheck.LoopFailure as error:
         log(f"in-lock run fails its sign check: {error}")
         figures["in_lock_ok"] = 0
-    end = loopcheck.recovery_end(errors, step_index)
-    model_end = loopcheck.recovery_end(model_counted_errors, step_index)
-    figures["wander_pp_ps"] = loopcheck.wander(errors, step_index, end) * 1e12
-    figures["model_wander_pp_ps"] = loopcheck.wander(model_counted_errors, step_index, model_end) * 1e12
-    long_run = model_errors[WARM_CYCLES:WARM_CYCLES + CYCLES]
-    figures["model_run_wander_pp_ps"] = loopcheck.wander(long_run, step_index,
-                                                         loopcheck.recovery_end(long_run, step_index)) * 1e12
-    slew, model_slew = loopcheck.slew(errors, step_index, end), loopcheck.slew(model_counted_errors, step_index, model_end)
-    figures |= {"recovery_cycles": end - step_index, "model_recovery_cycles": model_end - step_index,
-                "slew_ps": slew * 1e12, "model_slew_ps": model_slew * 1e12,
-                "model_error_pct": 100 * abs(slew - model_slew) / abs(model_slew)}
-    figures["error_mean_ps"] = float(np.mean(errors)) * 1e12
-    turn, separable = loopcheck.decision_boundary(errors, calls)
+    turn, _ = loopcheck.decision_boundary(counted_errors, counted_calls)
     figures["detector_turn_ps"] = turn * 1e12
-    latency = [loopcheck.decision_latency(item.t, item.traces["ref"], item.traces["bb"], vdd) for item in runs]
-    figures["latency_ns"] = float(np.median(latency)) * 1e9
+    figures["latency_ns"] = loopcheck.decision_latency(result.t, result.traces["ref"], result.traces["bb"], vdd) * 1e9
     log(f"in-lock run: wander {figures['wander_pp_ps']:.2f} ps (model {figures['model_wander_pp_ps']:.2f} ps), "
-        f"step's slew {slew * 1e12:.2f} ps a cycle (model {model_slew * 1e12:.2f}), power {figures['power_mw']:.3f} mW")
+        f"after late calls {late * 1e12:.2f} ps, after early {early * 1e12:.2f} ps (model {model_late * 1e12:.2f}, "
+        f"{model_early * 1e12:.2f}), power {total:.3f} mW")
 
 
 def short_figures(result, vdd, ratio, period, offset):

@@ -82,20 +82,6 @@ def test_skipped_cycles_drop_the_change_across_a_segment_boundary():
     assert loopcheck.sign_check(moved, calls) != pytest.approx(plain)
 
 
-def test_wander_leaves_out_the_recovery_of_a_step():
-    errors = np.array([2, -3, 4, -2, 3, -50, -45, -40, -35, -30, -25, -20, -15, -10, -5, 0, 3, -2, 4, -3]) * 1e-12
-    end = loopcheck.recovery_end(errors, 5)
-    assert end == 14
-    assert loopcheck.wander(errors, 5, end) == pytest.approx(9e-12)
-    assert loopcheck.slew(errors, 5, end) == pytest.approx(5e-12)
-
-
-def test_a_step_that_never_recovers_fails():
-    errors = np.array([2, -3, 4, -50, -50, -50, -50]) * 1e-12
-    with pytest.raises(loopcheck.LoopFailure):
-        loopcheck.recovery_end(errors, 3)
-
-
 def test_counts_of_oscillator_cycles_in_each_feedback_period():
     dco = np.arange(0, 100e-9, 2.5e-9) + 0.1e-9
     fb = np.array([0.05e-9, 20.05e-9, 40.05e-9, 62.55e-9])
@@ -115,10 +101,26 @@ def test_the_network_starts_at_the_dithered_mean():
     assert network_start(points, 11 << 10, 11)["vi"] == pytest.approx(1.0)
 
 
-def test_a_carry_run_counts_its_crossings_of_a_whole_unit():
-    from pll.transistor_loop import carry_crossings
-    lock = np.zeros(10, dtype=bool)
-    # from a whole unit, late calls only move the code up, away from the carry
-    assert carry_crossings(5 << 10, np.ones(10, dtype=bool), lock) == 0
-    # an early first call takes it under the whole unit, and late calls bring it back
-    assert carry_crossings(5 << 10, np.array([False] + [True] * 9), lock) == 2
+def test_whole_units_count_the_active_low_fine_bits():
+    from types import SimpleNamespace
+
+    from pll.transistor_loop import FINE_BITS, whole_units
+    time = np.array([0.0, 10e-9, 10.1e-9, 30e-9])
+    # five units on before 10 ns, four after: bit 4 rises (active low) as the code crosses down
+    traces = {bit: np.full(4, 0.0 if k < 4 else 1.8) for k, bit in enumerate(FINE_BITS)}
+    traces[FINE_BITS[4]] = np.array([0.0, 0.0, 1.8, 1.8])
+    units = whole_units(SimpleNamespace(t=time, traces=traces), np.array([5e-9, 20e-9]), 1.8)
+    assert units.tolist() == [5, 4]
+
+
+def test_block_power_adds_up_to_the_sensed_supplies():
+    from types import SimpleNamespace
+
+    from pll.transistor_loop import SENSES, block_power
+    time = np.array([0.0, 1e-6])
+    currents = {name: 1e-4 * (k + 1) for k, name in enumerate(SENSES)}
+    traces = {name: np.full(2, value) for name, value in currents.items()}
+    power = block_power(SimpleNamespace(t=time, traces=traces), 1.8, (0.0, 1e-6))
+    vdd_sensed = sum(currents[name] for name in SENSES if not name.startswith("vc_"))
+    assert sum(power.values()) == pytest.approx(1e3 * 1.8 * vdd_sensed)
+    assert power["phase_ls"] == pytest.approx(1e3 * 1.8 * (currents["phase_ls"] + currents["vc_phase_ls"]))

@@ -104,7 +104,11 @@ hop; loss starts a relock from the present codes.
 cal_fail rises, and the codes hold, when the search ends outside the band table (band 31 more than 1/16
 slow, or band 1 more than 1/8 fast), when a band hop would pass band 0 or 31, or when the oscillator count
 stops for 8 reference cycles while the ring is enabled; in the last case vi returns to band 0 and the ring
-stops. Standby and reset clear it.
+stops. In lock, a fine code at an end of band 0 or 31 first starts a relock, and cal_fail rises when its
+acquisition meets the same end. The registers and the store keep the last band and fine code through the
+failure and through standby, while the network shows band 0 whenever the ring is stopped. Standby and reset
+clear cal_fail, and the release from standby relocks from the stored codes of the ratio then selected, or
+searches when it has none.
 
 Band count
 ----------
@@ -119,11 +123,13 @@ lock.
 Fine word
 ---------
 
-Each reference cycle writes the fine code, the 4-bit word and the modulator enable into one of eight slots
-and publishes the slot's Gray pointer on the same edge. The modulator side reads the slot that its
-two-flop synchronised pointer names and registers the fine thermometer and the dither bit from it on one
-mod_clk edge. A slot is rewritten eight reference cycles later, longer than the pointer takes to be read for
-any mod_clk above 17 MHz; below that the word does not change, because the search holds it.
+A reference edge at which the fine code, the 4-bit word or the modulator enable changes writes them into the
+next of eight slots and publishes that slot's Gray pointer on the same edge. An edge without a change
+writes nothing. The modulator side reads the slot that its two-flop synchronised pointer names and registers
+the fine thermometer and the dither bit from it on one mod_clk edge. A slot is rewritten eight changes
+later, longer than the pointer takes to be read for any mod_clk above 17 MHz. A pointer held through reset
+or standby therefore still names a slot that holds its own word when the ring starts at band 0, where
+mod_clk runs below 17 MHz and the codes load.
 
 Placement
 ---------
@@ -136,7 +142,10 @@ there, from 3.54 fF (a fine line) to 27.64 fF (coarse_hi_b2).
 Verification
 ------------
 
-benches/logic/pll_logic_tb.sv closes the loops around an analog model in SystemVerilog with the parameter
-sets of the three corners (tests/cases, written by pll/logic_cases.py from the model bench's measurements),
-and benches/logic/pll_reset_tb.sv checks for unknown outputs after reset. `make logic` runs both, and the
+benches/logic/pll_logic_tb.sv closes the loops around an analog model in SystemVerilog with the parameter sets
+of the three corners (tests/cases, written by pll/logic_cases.py from the model bench's measurements), and
+benches/logic/pll_reset_tb.sv checks for unknown outputs after reset. Besides its cases, the logic bench
+checks every mod_clk edge of every run: the slot that the modulator reads must still hold the word published
+with its pointer (otherwise a write could meet the read at another phase of the two clocks and tear the word),
+and every word held for a mod_clk period and a reference period must be read. `make logic` runs both, and the
 logic bench of signoff/pll.toml prints logic.failures, logic.count_failures and logic.unknown_outputs.

@@ -14,10 +14,11 @@ module pll_fine_path
     localparam int SLOTS = 8;
     localparam int WIDTH = FINE_BITS + WORD_BITS + 1;
 
-    // reference side: a new slot every cycle, its gray pointer published on the same edge
+    // reference side: a new word goes into the next slot, its gray pointer published on the same edge
     // The modulator reads a slot two mod_clk edges after it sees the pointer, so the slot has settled.
-    // A slot is rewritten eight reference cycles later, which is longer than the pointer takes to be
-    // read (one reference cycle and two mod_clk cycles) for any mod_clk above 17 MHz.
+    // A slot is rewritten eight words later, which is longer than the pointer takes to be read (one reference
+    // cycle and two mod_clk cycles) for any mod_clk above 17 MHz. A word that does not change is not written
+    // again, so a pointer held through reset or standby still names a slot that holds its own word.
     logic [SLOTS-1:0][WIDTH-1:0] slots;
     logic [2:0]                  written;
     logic [2:0]                  published;
@@ -27,7 +28,7 @@ module pll_fine_path
             slots     <= '0;
             written   <= '0;
             published <= '0;
-        end else begin
+        end else if ({modulate, code} != slots[written]) begin
             slots[written + 3'd1] <= {modulate, code};
             written               <= written + 3'd1;
             published             <= (written + 3'd1) ^ ((written + 3'd1) >> 1);

@@ -72,7 +72,7 @@ module pll_analog_model (
     bit  ring_dead         = 1'b0;
     event retime;
 
-    always @(span_scale or vi_offset_units or frequency_forced or supply) -> retime;
+    always @(span_scale or vi_offset_units or frequency_forced or supply or ring_dead) -> retime;
 
     // codes
     int band;
@@ -210,7 +210,8 @@ module pll_analog_model (
                 threshold = 0.5;
                 last_time = $realtime;
                 evaluate();
-                while (ring_enable === 1'b1) begin
+                // ring_dead also stops a running ring, with dco low and the divider's state frozen
+                while (ring_enable === 1'b1 && !ring_dead) begin
                     remaining = (threshold - phase) / frequency * 1e12;
                     fork
                         #(remaining < LONGEST_STEP ? remaining : LONGEST_STEP);

@@ -9,6 +9,10 @@ module pll_logic_tb;
     localparam int  ONE_SIGN_CYCLES  = 16;
     localparam int  PULL_IN_CYCLES   = 25;
 
+    // a stopped ring is found within 0.4 us: 8 cycles of a still count after its synchroniser, and the
+    // divider restart of the relock that the loss of lock may start first moves the count once
+    localparam int  DEAD_RING_CYCLES = 20;
+
     // the fine word must reach the modulator within this many reference cycles; two synchroniser
     // flops and a load at the slowest mod_clk (25 MHz) take up to 120 ns of it
     localparam int FINE_WORD_CYCLES = 8;
@@ -250,6 +254,8 @@ module pll_logic_tb;
     logic [8:0] word_at [0:HISTORY-1];
     longint     dco_edges_at [0:HISTORY-1];
     int         running_cycles = 0;
+    // the age limit holds from 25 MHz of mod_clk; a case that holds the ring slower sets slow_ring
+    bit         slow_ring = 1'b0;
     int         worst_word_age [0:3*SETS-1];
     int         word_changes [0:3*SETS-1];
     string      word_evidence [0:3*SETS-1];
@@ -283,6 +289,7 @@ module pll_logic_tb;
         #1;
         record_count();
         record_word();
+        record_publication();
         if (rst_b !== 1'b1) begin
             for (int r = 0; r < 3; r++)
                 stored_known[r] = 1'b0;
@@ -330,7 +337,7 @@ module pll_logic_tb;
         dco_edges_at[edge_index % HISTORY] = analog.dco_edges;
         running_cycles = (rst_b === 1'b1 && edge_index > 1 && analog.dco_edges > dco_edges_at[(edge_index - 1) % HISTORY])
                        ? running_cycles + 1 : 0;
-        if (running_cycles > FINE_WORD_CYCLES + 4 && div_ratio !== 2'd3 && !$isunknown(div_ratio)) begin
+        if (running_cycles > FINE_WORD_CYCLES + 4 && !slow_ring && div_ratio !== 2'd3 && !$isunknown(div_ratio)) begin
             slot = 3 * set_index + div_ratio;
             age = FINE_WORD_CYCLES + 3;
             for (int a = FINE_WORD_CYCLES + 2; a >= 0; a--)
@@ -346,6 +353,84 @@ module pll_logic_tb;
                     word_at[(edge_index - FINE_WORD_CYCLES) % HISTORY], word_at[edge_index % HISTORY]);
         end
     endtask
+
+    // fine word crossing to mod_clk
+    // The slot that the modulator reads must still hold the word published with its pointer, because a
+    // rewrite in between could meet the read at another phase of the two clocks and tear the word.
+    localparam int PUBLICATIONS = 256;
+    logic [2:0] published_last = '0;
+    int         publication = 0;
+    logic [8:0] publication_word [0:PUBLICATIONS-1];
+    real        publication_time [0:PUBLICATIONS-1];
+    int         meta_publication = 0, sync_publication = 0, read_publication = 0;
+    real        last_read = 0.0;
+    real        read_period = 0.0;
+    int         transfer_reads [0:SETS-1];
+    int         torn_reads [0:SETS-1];
+    int         lost_words [0:SETS-1];
+    real        slowest_read [0:SETS-1];
+    string      transfer_evidence [0:SETS-1];
+
+    task automatic record_publication();
+        // a read period spans no stop of the ring
+        if (ring_enable !== 1'b1)
+            last_read = 0.0;
+        if (rst_b !== 1'b1) begin
+            publication = 0;
+            publication_word[0] = '0;
+            publication_time[0] = $realtime;
+            published_last = '0;
+        end else if (dut.fine_path.published !== published_last) begin
+            publication++;
+            publication_word[publication % PUBLICATIONS] = captured_word;
+            publication_time[publication % PUBLICATIONS] = edge_time;
+            published_last = dut.fine_path.published;
+        end
+    endtask
+
+    task automatic transfer_fault(input string what);
+        if (transfer_evidence[set_index] == "")
+            transfer_evidence[set_index] = $sformatf("%s at %.3f ns: %s", case_name, $realtime / 1000.0, what);
+    endtask
+
+    always @(posedge mod_clk) begin
+        logic [8:0] read;
+        if (dut.mod_rst_b !== 1'b1 || rst_b !== 1'b1) begin
+            meta_publication = 0;
+            sync_publication = 0;
+            read_publication = 0;
+            last_read = 0.0;
+        end else begin
+            read = {dut.fine_path.enabled, dut.fine_path.fine, dut.fine_path.word};
+            read_period = last_read > 0.0 ? $realtime - last_read : 0.0;
+            last_read = $realtime;
+            transfer_reads[set_index]++;
+            if (read_period > slowest_read[set_index])
+                slowest_read[set_index] = read_period;
+            if (publication - sync_publication < PUBLICATIONS - 1 && read !== publication_word[sync_publication % PUBLICATIONS]) begin
+                torn_reads[set_index]++;
+                transfer_fault($sformatf("slot %0d read as %h, published as %h %.1f ns before",
+                                         dut.fine_path.slot, read, publication_word[sync_publication % PUBLICATIONS],
+                                         ($realtime - publication_time[sync_publication % PUBLICATIONS]) / 1000.0));
+            end
+            if (sync_publication < read_publication) begin
+                lost_words[set_index]++;
+                transfer_fault($sformatf("publication %0d read after %0d", sync_publication, read_publication));
+            end
+            for (int p = read_publication + 1; read_period > 0.0 && p < sync_publication && publication - p < PUBLICATIONS - 1; p++)
+                if (publication_time[(p + 1) % PUBLICATIONS] - publication_time[p % PUBLICATIONS] >= read_period + REFERENCE_PERIOD) begin
+                    lost_words[set_index]++;
+                    transfer_fault($sformatf("word %h held %.1f ns and never read, the modulator reading every %.1f ns",
+                                             publication_word[p % PUBLICATIONS],
+                                             (publication_time[(p + 1) % PUBLICATIONS] - publication_time[p % PUBLICATIONS]) / 1000.0,
+                                             read_period / 1000.0));
+                end
+            if (sync_publication > read_publication)
+                read_publication = sync_publication;
+            sync_publication = meta_publication;
+            meta_publication = publication;
+        end
+    end
 
     // divider releases, each timed against the reference edge
     real release_time = 0.0;
@@ -520,37 +605,30 @@ module pll_logic_tb;
         end_case();
     endtask
 
-    // calibration that cannot succeed
-    task automatic cal_fail_case(input string name, input real span, input bit dead);
+    // calibration that cannot succeed from a cold start, with the codes of its last trial expected in the
+    // registers: the span case's search ends at band 31, a dead ring fails in the first trial at band 16
+    task automatic cal_fail_case(input string name, input real span, input bit dead, input int band, input logic [7:0] word);
         bit failed = 1'b0;
-        int band_at_fail, fine_at_fail;
-        logic dither_at_fail;
+        int band_before = -1;
+        logic [7:0] word_before;
         begin_case(name);
         power_up(2'd2);
         analog.span_scale = span;
         analog.ring_dead = dead;
         for (int k = 0; k < COLD_LOCK_CYCLES && !failed; k++) begin
+            band_before = band_out();
+            word_before = captured_word[7:0];
             next_edge();
             failed = cal_fail === 1'b1;
         end
         check(failed, "cal_fail not raised within 8 us of reset");
         if (failed) begin
-            note($sformatf("cal_fail %.3f us after reset, band %0d, fine %0d", ($realtime - reset_release) * 1e-6, band_out(), fine_out()));
-            // the fine units follow one transfer later
-            band_at_fail = band_out();
-            for (int k = 0; k < 100 + FINE_WORD_CYCLES; k++) begin
-                next_edge();
-                if (k == FINE_WORD_CYCLES) begin
-                    fine_at_fail = fine_out();
-                    dither_at_fail = dither_b;
-                end
-                if (band_out() != band_at_fail || cal_fail !== 1'b1 || lock !== 1'b0
-                        || (k > FINE_WORD_CYCLES && (fine_out() != fine_at_fail || dither_b !== dither_at_fail))) begin
-                    fail_check($sformatf("after cal_fail: band %0d fine %0d dither_b %b cal_fail %b lock %b, was band %0d fine %0d",
-                                         band_out(), fine_out(), dither_b, cal_fail, lock, band_at_fail, fine_at_fail));
-                    break;
-                end
-            end
+            note($sformatf("cal_fail %.3f us after reset, band %0d word %h before it", ($realtime - reset_release) * 1e-6,
+                           band_before, word_before));
+            check(band_before == band && word_before == word,
+                  $sformatf("band %0d word %h before cal_fail, not band %0d word %h", band_before, word_before, band, word));
+            hold_failed(band, word, 0, dead);
+            failed_standby(band, word, 0, 2'd2);
         end
         analog.span_scale = 1.0;
         analog.ring_dead = 1'b0;
@@ -1164,6 +1242,440 @@ module pll_logic_tb;
         end_case();
     endtask
 
+    // failures: the codes held in the logic's registers and its store, against values the case expects
+    function automatic real band_frequency(input int band, input int fine);
+        return analog.oscillator_curve(analog.follower_curve(analog.vi_table[16 * band + fine]));
+    endfunction
+
+    // the store's entries, one by one, because a variable index into the packed store is not allowed here
+    function automatic logic store_valid_of(input int r);
+        case (r)
+            0: return dut.control.now.store_valid[0];
+            1: return dut.control.now.store_valid[1];
+            default: return dut.control.now.store_valid[2];
+        endcase
+    endfunction
+
+    function automatic int store_band_of(input int r);
+        case (r)
+            0: return dut.control.now.store_band[0];
+            1: return dut.control.now.store_band[1];
+            default: return dut.control.now.store_band[2];
+        endcase
+    endfunction
+
+    function automatic logic [7:0] store_word_of(input int r);
+        case (r)
+            0: return dut.control.now.store_code[0][13:6];
+            1: return dut.control.now.store_code[1][13:6];
+            default: return dut.control.now.store_code[2][13:6];
+        endcase
+    endfunction
+
+    // the store also takes the code at the edge where a ratio change or standby ends the lock, one tracking
+    // step past the bench's record, so the word may differ by one
+    task automatic check_store(input string when);
+        for (int r = 0; r < 3; r++) begin
+            if (stored_known[r])
+                check(store_valid_of(r) === 1'b1 && store_band_of(r) == stored_band[r] && word_distance(store_word_of(r), stored_word[r]) <= 1,
+                      $sformatf("%s: store of x%0d valid %b band %0d word %h, band %0d word %h at its last cycle in lock",
+                                when, ratio_of(r), store_valid_of(r), store_band_of(r), store_word_of(r), stored_band[r], stored_word[r]));
+            else
+                check(store_valid_of(r) === 1'b0,
+                      $sformatf("%s: store of x%0d valid, with no lock at x%0d since reset", when, ratio_of(r), ratio_of(r)));
+        end
+    endtask
+
+    task automatic check_held(input string when, input int band, input logic [7:0] word, input int spread);
+        check(dut.control.now.band == band && word_distance(dut.control.now.code[13:6], word) <= spread,
+              $sformatf("%s: registers hold band %0d word %h, band %0d word %h before the failure",
+                        when, dut.control.now.band, dut.control.now.code[13:6], band, word));
+        check_store(when);
+    endtask
+
+    // 100 cycles in the failed state; a running ring keeps the codes, a stopped one goes to band 0
+    task automatic hold_failed(input int band, input logic [7:0] word, input int spread, input bit stopping);
+        bit moved = 1'b0;
+        for (int k = 0; k < 100 && !moved; k++) begin
+            next_edge();
+            if (cal_fail !== 1'b1 || lock !== 1'b0 || band_out() != (stopping ? 0 : band)
+                    || (!stopping && k > FINE_WORD_CYCLES && fine_out() != word[7:4])) begin
+                moved = 1'b1;
+                fail_check($sformatf("after cal_fail: ring_enable %b band %0d fine %0d cal_fail %b lock %b, band %0d fine %0d before",
+                                     ring_enable, band_out(), fine_out(), cal_fail, lock, band, word[7:4]));
+            end
+        end
+        check(stopping || ring_enable === 1'b1, "the ring stopped after a failure with the ring running");
+        check_held("100 cycles after cal_fail", band, word, spread);
+    endtask
+
+    // standby from the failed state: vi to band 0, the ring stops, and the codes stay in the registers and the store
+    task automatic failed_standby(input int band, input logic [7:0] word, input int spread, input logic [1:0] next_ratio);
+        bit down = 1'b0;
+        longint edges_stopped;
+        @(posedge ref_clk);
+        #3000 standby = 1'b1;
+        ratio = next_ratio;
+        // a ring that is already stopped still waits out the 13 cycles for vi
+        for (int k = 0; k < 50 && !down; k++) begin
+            next_edge();
+            down = ring_enable === 1'b0 && k >= 16;
+        end
+        check(down && ring_enable === 1'b0, "the ring still enabled 1 us into standby");
+        analog.span_scale = 1.0;
+        analog.vi_offset_units = 0.0;
+        analog.ring_dead = 1'b0;
+        edges_stopped = analog.dco_edges;
+        cycles(30);
+        check(analog.dco_edges == edges_stopped, "the ring runs in standby");
+        check(band_out() == 0 && lock === 1'b0, $sformatf("in standby: band %0d lock %b", band_out(), lock));
+        check_held("in standby", band, word, spread);
+    endtask
+
+    // standby from the failed state: the ring stops at band 0 with the codes held, and the release relocks
+    // at relock_ratio from its stored codes
+    task automatic failed_standby_case(input string name, input bit ready, input int band, input logic [7:0] word,
+                                       input int spread, input logic [1:0] relock_ratio);
+        bit up = 1'b0;
+        bit loaded = 1'b0;
+        bit locked = 1'b0;
+        begin_case(name);
+        if (!ready || cal_fail !== 1'b1) begin
+            fail_check("not in the failed state");
+            end_case();
+            return;
+        end
+        check(stored_known[relock_ratio], $sformatf("no stored code for x%0d in this bench run", ratio_of(relock_ratio)));
+        failed_standby(band, word, spread, relock_ratio);
+        @(posedge ref_clk);
+        #3000 standby = 1'b0;
+        for (int k = 0; k < 20 && !loaded; k++) begin
+            next_edge();
+            up |= ring_enable === 1'b1;
+            if (band_out() != 0) begin
+                loaded = 1'b1;
+                check(up, "codes loaded before ring_enable");
+                check(cal_fail === 1'b0, "cal_fail still high as the codes load after standby");
+                check(band_out() == stored_band[relock_ratio] && word_distance(captured_word[7:0], stored_word[relock_ratio]) <= 1,
+                      $sformatf("band %0d word %h loaded after standby, band %0d word %h stored at x%0d", band_out(),
+                                captured_word[7:0], stored_band[relock_ratio], stored_word[relock_ratio], ratio_of(relock_ratio)));
+            end
+        end
+        check(up && loaded, "ring_enable or the codes never came back after standby");
+        wait_lock(RELOCK_CYCLES + 20, locked);
+        check(locked && $realtime - enable_rise_time <= 1.5e6 && div_ratio === relock_ratio,
+              pick(locked, $sformatf("lock %.3f us after ring_enable at x%0d", ($realtime - enable_rise_time) * 1e-6, ratio_of(div_ratio)),
+                   "no lock within 1.9 us of ring_enable after standby"));
+        if (locked)
+            note($sformatf("lock %.3f us after ring_enable", ($realtime - enable_rise_time) * 1e-6));
+        end_case();
+        if (locked)
+            cycles(40);
+    endtask
+
+    // after a lock at x6, x8 with the ring scaled so that the search keeps band 31 with its middle 4% slow;
+    // acquisition runs the fine code to the top, where the band hop would leave the table
+    task automatic hop_top_case();
+        bit locked;
+        bit searched = 1'b0;
+        bit failed = 1'b0;
+        int band_before = -1;
+        logic [7:0] word_before;
+        begin_case("cal_fail_hop_past_band_31");
+        cold_lock(2'd1, 0.0, locked);
+        if (!locked) begin
+            end_case();
+            failed_standby_case("standby_from_failed_hop_31", 1'b0, 0, '0, 0, 2'd1);
+            return;
+        end
+        cycles(40);
+        @(posedge ref_clk);
+        #3000 ratio = 2'd2;
+        for (int k = 0; k < 10 && lock === 1'b1; k++)
+            next_edge();
+        analog.span_scale = 0.96 * 400e6 / band_frequency(31, 8);
+        for (int k = 0; k < COLD_LOCK_CYCLES && !searched && cal_fail !== 1'b1; k++) begin
+            next_edge();
+            searched = gear === 2'd2;
+        end
+        check(searched && band_out() == 31,
+              $sformatf("the search ended at band %0d with cal_fail %b, not in acquisition at band 31", band_out(), cal_fail));
+        for (int k = 0; k < COLD_LOCK_CYCLES && !failed; k++) begin
+            band_before = band_out();
+            word_before = captured_word[7:0];
+            next_edge();
+            failed = cal_fail === 1'b1;
+        end
+        check(failed, "cal_fail not raised within 8 us of the search");
+        if (failed) begin
+            note($sformatf("cal_fail at band %0d word %h", band_before, word_before));
+            check(band_before == 31 && word_before >= 8'hfc,
+                  $sformatf("band %0d word %h before cal_fail, not band 31 within a quarter unit of the top", band_before, word_before));
+            hold_failed(31, 8'hff, 3, 1'b0);
+        end
+        end_case();
+        failed_standby_case("standby_from_failed_hop_31", failed, 31, 8'hff, 3, 2'd1);
+    endtask
+
+    // after a lock at x6, x8 with the ring scaled so that it locks in band 0 at fine code 10, then vi drifts
+    // up until the fine code reaches the bottom, where the band hop would leave the table
+    task automatic hop_bottom_case();
+        bit locked;
+        bit failed = 1'b0;
+        bit left = 1'b0;
+        int band_before = -1;
+        logic [7:0] word_before;
+        int band_lock;
+        int drift_cycles = 0;
+        int lock_cycles = -1;
+        begin_case("cal_fail_hop_past_band_0");
+        cold_lock(2'd1, 0.0, locked);
+        if (locked) begin
+            cycles(40);
+            @(posedge ref_clk);
+            #3000 ratio = 2'd2;
+            for (int k = 0; k < 10 && lock === 1'b1; k++)
+                next_edge();
+            analog.span_scale = 400e6 / band_frequency(0, 10);
+            wait_lock(COLD_LOCK_CYCLES, locked);
+            check(locked, "no lock at x8 in band 0 within 8 us");
+        end
+        if (!locked) begin
+            end_case();
+            failed_standby_case("standby_from_failed_hop_0", 1'b0, 0, '0, 0, 2'd1);
+            return;
+        end
+        cycles(40);
+        band_lock = band_out();
+        check(band_lock == 0, $sformatf("locked in band %0d, not band 0", band_lock));
+        for (int k = 0; k < 4 * COLD_LOCK_CYCLES && !failed; k++) begin
+            band_before = band_out();
+            word_before = captured_word[7:0];
+            next_edge();
+            analog.vi_offset_units += DRIFT_UNITS;
+            drift_cycles++;
+            if (!left && lock !== 1'b1)
+                lock_cycles = drift_cycles;
+            left |= lock !== 1'b1;
+            failed = cal_fail === 1'b1;
+        end
+        check(left, "lock held through the drift");
+        check(failed, "cal_fail not raised within 32 us of drift");
+        if (failed) begin
+            note($sformatf("cal_fail at band %0d word %h after %.2f units of drift, %0d cycles after lock fell", band_before,
+                           word_before, analog.vi_offset_units, drift_cycles - lock_cycles));
+            check(band_before == 0 && word_before < 8'h04,
+                  $sformatf("band %0d word %h before cal_fail, not band 0 within a quarter unit of the bottom", band_before, word_before));
+            hold_failed(0, 8'h00, 3, 1'b0);
+        end
+        // the drift stands for a supply change, which ends with the failure
+        analog.vi_offset_units = 0.0;
+        end_case();
+        failed_standby_case("standby_from_failed_hop_0", failed, 0, 8'h00, 3, 2'd1);
+    endtask
+
+    // the ring stops in lock at x6: lock falls, cal_fail rises, vi returns to band 0 and ring_enable falls
+    task automatic ring_stop_case();
+        bit locked;
+        bit left = 1'b0;
+        bit failed = 1'b0;
+        bit down = 1'b0;
+        int band_lock;
+        logic [7:0] word_lock;
+        int fail_cycles = 0;
+        int down_cycles = 0;
+        begin_case("ring_stop_in_lock_x6");
+        cold_lock(2'd1, 0.0, locked);
+        if (locked) begin
+            cycles(40);
+            check(lock === 1'b1 && stored_known[1], "lock fell before the ring stopped");
+        end
+        if (!locked || lock !== 1'b1) begin
+            end_case();
+            failed_standby_case("standby_from_failed_ring_x6", 1'b0, 0, '0, 0, 2'd1);
+            return;
+        end
+        band_lock = stored_band[1];
+        word_lock = stored_word[1];
+        @(posedge ref_clk);
+        #3000 analog.ring_dead = 1'b1;
+        for (int k = 0; k < 60 && !down; k++) begin
+            next_edge();
+            left |= lock !== 1'b1;
+            if (!failed && cal_fail === 1'b1) begin
+                failed = 1'b1;
+                fail_cycles = k + 1;
+            end
+            down = ring_enable === 1'b0;
+            down_cycles = k + 1;
+        end
+        check(left, "lock held with the ring stopped");
+        check(failed && fail_cycles <= DEAD_RING_CYCLES, pick(failed, $sformatf("cal_fail %0d cycles after the ring stopped", fail_cycles),
+                                                "no cal_fail within 60 cycles of the ring stopping"));
+        check(down, "ring_enable still high 60 cycles after the ring stopped");
+        check(band_out() == 0, $sformatf("band %0d with the ring stopped", band_out()));
+        note($sformatf("cal_fail %0d and ring_enable low %0d cycles after the ring stopped", fail_cycles, down_cycles));
+        check_held("with the ring stopped", band_lock, word_lock, 1);
+        end_case();
+        failed_standby_case("standby_from_failed_ring_x6", failed && down, band_lock, word_lock, 1, 2'd1);
+    endtask
+
+    // standby in the second trial of the search of x4, left at x6 through its stored codes
+    task automatic standby_search_case();
+        bit ready;
+        bit searching = 1'b0;
+        bit down = 1'b0;
+        bit up = 1'b0;
+        bit loaded = 1'b0;
+        bit locked = 1'b0;
+        bit started = 1'b0;
+        begin_case("standby_during_search");
+        from_lock(ready);
+        if (!ready || div_ratio !== 2'd1 || stored_known[0]) begin
+            if (ready)
+                fail_check($sformatf("x%0d locked, x4 %s stored, not the chain's x6 with no x4 code", ratio_of(div_ratio),
+                                     pick(stored_known[0], "already", "not")));
+            end_case();
+            return;
+        end
+        @(posedge ref_clk);
+        #3000 ratio = 2'd0;
+        for (int k = 0; k < 200 && !searching; k++) begin
+            next_edge();
+            started |= lock === 1'b0 && band_out() == 16;
+            searching = started && band_out() != 16;
+        end
+        check(searching, "the search of x4 never reached its second trial");
+        cycles(7);
+        check(gear === 2'd3 && cal_fail === 1'b0, $sformatf("gear %0d cal_fail %b in the search", gear, cal_fail));
+        @(posedge ref_clk);
+        #3000 standby = 1'b1;
+        for (int k = 0; k < 50 && !down; k++) begin
+            next_edge();
+            down = ring_enable === 1'b0;
+        end
+        check(down, "the ring still enabled 1 us into standby");
+        check(lock === 1'b0 && cal_fail === 1'b0 && band_out() == 0,
+              $sformatf("in standby: lock %b cal_fail %b band %0d", lock, cal_fail, band_out()));
+        check_store("in standby from the search");
+        ratio = 2'd1;
+        cycles(30);
+        @(posedge ref_clk);
+        #3000 standby = 1'b0;
+        for (int k = 0; k < 20 && !loaded; k++) begin
+            next_edge();
+            up |= ring_enable === 1'b1;
+            if (band_out() != 0) begin
+                loaded = 1'b1;
+                check(up, "codes loaded before ring_enable");
+                check(band_out() == stored_band[1] && word_distance(captured_word[7:0], stored_word[1]) <= 1,
+                      $sformatf("band %0d word %h loaded after standby, band %0d word %h stored at x6", band_out(),
+                                captured_word[7:0], stored_band[1], stored_word[1]));
+            end
+        end
+        check(up && loaded, "ring_enable or the codes never came back after standby");
+        wait_lock(RELOCK_CYCLES + 20, locked);
+        check(locked && $realtime - enable_rise_time <= 1.5e6 && div_ratio === 2'd1,
+              pick(locked, $sformatf("lock %.3f us after ring_enable at x%0d", ($realtime - enable_rise_time) * 1e-6, ratio_of(div_ratio)),
+                   "no lock within 1.9 us of ring_enable after standby"));
+        if (locked)
+            note($sformatf("lock %.3f us after ring_enable", ($realtime - enable_rise_time) * 1e-6));
+        end_case();
+        if (locked)
+            cycles(40);
+    endtask
+
+    // the slowest mod_clk of a search, band 0 at the fast corner, about 7.5 MHz: standby in the search of x8,
+    // left at x4, so the stored codes load while the ring is held at 60 MHz, with the modulator's pointer
+    // from before standby; the word must reach fine_b within a reference period and three mod_clk periods
+    localparam real SLOW_RING = 60e6;
+
+    task automatic slow_transfer_case();
+        bit ready;
+        bit searching = 1'b0;
+        bit started = 1'b0;
+        bit down = 1'b0;
+        bit loaded = 1'b0;
+        bit locked;
+        int reads, torn, lost;
+        logic [8:0] loaded_word;
+        real load_time;
+        real delivered = -1.0;
+        real slowest;
+        string evidence;
+        begin_case("fine_word_slowest_mod_clk");
+        from_lock(ready);
+        if (!ready || div_ratio !== 2'd0 || stored_known[2]) begin
+            if (ready)
+                fail_check($sformatf("x%0d locked, x8 %s stored, not the chain's x4 with no x8 code", ratio_of(div_ratio),
+                                     pick(stored_known[2], "already", "not")));
+            end_case();
+            return;
+        end
+        @(posedge ref_clk);
+        #3000 ratio = 2'd2;
+        for (int k = 0; k < 200 && !searching; k++) begin
+            next_edge();
+            started |= lock === 1'b0 && band_out() == 16;
+            searching = started && band_out() != 16;
+        end
+        check(searching, "the search of x8 never reached its second trial");
+        @(posedge ref_clk);
+        #3000 standby = 1'b1;
+        for (int k = 0; k < 50 && !down; k++) begin
+            next_edge();
+            down = ring_enable === 1'b0;
+        end
+        check(down, "the ring still enabled 1 us into standby");
+        ratio = 2'd0;
+        slow_ring = 1'b1;
+        analog.frequency_forced = SLOW_RING;
+        cycles(30);
+        reads = transfer_reads[set_index];
+        torn = torn_reads[set_index];
+        lost = lost_words[set_index];
+        slowest = slowest_read[set_index];
+        slowest_read[set_index] = 0.0;
+        evidence = transfer_evidence[set_index];
+        transfer_evidence[set_index] = "";
+        @(posedge ref_clk);
+        #3000 standby = 1'b0;
+        // through the wait for vi and into the relock's pull-in, which holds the code
+        for (int k = 0; k < 30; k++) begin
+            next_edge();
+            if (!loaded && band_out() != 0) begin
+                loaded = 1'b1;
+                loaded_word = captured_word;
+                load_time = edge_time;
+                check(band_out() == stored_band[0] && word_distance(captured_word[7:0], stored_word[0]) <= 1,
+                      $sformatf("band %0d word %h loaded, band %0d word %h stored at x4", band_out(), captured_word[7:0],
+                                stored_band[0], stored_word[0]));
+            end
+            if (loaded && delivered < 0.0 && {dut.fine_path.enabled, dut.fine_path.fine, dut.fine_path.word} === loaded_word
+                    && fine_out() == loaded_word[7:4])
+                delivered = $realtime;
+        end
+        check(loaded, "the codes never loaded after standby");
+        check(delivered >= 0.0 && delivered - load_time <= REFERENCE_PERIOD + 3.0 * 8.0 / SLOW_RING * 1e12,
+              pick(delivered >= 0.0, $sformatf("the loaded word reached the modulator %.1f ns after it was shown", ns(delivered - load_time)),
+                   "the loaded word never reached the modulator within 30 cycles"));
+        check(transfer_reads[set_index] - reads >= 3, $sformatf("only %0d modulator reads", transfer_reads[set_index] - reads));
+        check(torn_reads[set_index] == torn && lost_words[set_index] == lost,
+              $sformatf("%0d torn and %0d lost words at %.2f MHz of mod_clk, first %s", torn_reads[set_index] - torn,
+                        lost_words[set_index] - lost, SLOW_RING / 8e6, transfer_evidence[set_index]));
+        note($sformatf("%0d modulator reads, longest period %.1f ns, word delivered %.1f ns after it was shown",
+                       transfer_reads[set_index] - reads, ns(slowest_read[set_index]), ns(delivered - load_time)));
+        if (slowest > slowest_read[set_index])
+            slowest_read[set_index] = slowest;
+        if (evidence != "")
+            transfer_evidence[set_index] = evidence;
+        analog.frequency_forced = 0.0;
+        wait_lock(COLD_LOCK_CYCLES, locked);
+        slow_ring = 1'b0;
+        check(locked, "no lock within 8 us after the ring was released");
+        end_case();
+    endtask
+
     // the monitors' results for the set
     task automatic monitor_cases();
         for (int r = 0; r < 3; r++) begin
@@ -1177,6 +1689,12 @@ module pll_logic_tb;
                            word_changes[3 * set_index + r], worst_word_age[3 * set_index + r]));
             end_case();
         end
+        begin_case("fine_word_transfer");
+        check(transfer_reads[set_index] >= 1000, $sformatf("only %0d modulator reads", transfer_reads[set_index]));
+        check(torn_reads[set_index] == 0 && lost_words[set_index] == 0,
+              $sformatf("%0d torn and %0d lost words, first %s", torn_reads[set_index], lost_words[set_index], transfer_evidence[set_index]));
+        note($sformatf("%0d modulator reads, longest mod_clk period %.1f ns", transfer_reads[set_index], ns(slowest_read[set_index])));
+        end_case();
         begin_case("band_count_every_run");
         check(count_windows[set_index] >= 1000, $sformatf("only %0d count windows", count_windows[set_index]));
         check(worst_count_error[set_index] <= 1,
@@ -1195,8 +1713,8 @@ module pll_logic_tb;
         cold_lock_case(2'd2, 10e-9);
         cold_lock_case(2'd2, -10e-9);
         gear_shift_case();
-        cal_fail_case("cal_fail_span_0p7", 0.7, 1'b0);
-        cal_fail_case("cal_fail_ring_dead", 1.0, 1'b1);
+        cal_fail_case("cal_fail_span_0p7", 0.7, 1'b0, 31, 8'h80);
+        cal_fail_case("cal_fail_ring_dead", 1.0, 1'b1, 16, 8'h80);
 
         // ratio changes from one cold start
         begin_case("ratio_start_x8");
@@ -1225,6 +1743,16 @@ module pll_logic_tb;
                 cycles(40);
             standby_case(r);
         end
+
+        // failures and standby, each chain from its own cold start at x6
+        hop_top_case();
+        hop_bottom_case();
+        ring_stop_case();
+        standby_search_case();
+        first_change_case(2'd0);
+        // band 0 of the fast set is the slowest ring a search meets
+        if (set_name == "ff_n40C_1v89")
+            slow_transfer_case();
 
         monitor_cases();
     endtask

@@ -365,6 +365,7 @@ module pll_logic_tb;
     int         meta_publication = 0, sync_publication = 0, read_publication = 0;
     real        last_read = 0.0;
     real        read_period = 0.0;
+    real        reading_since = 0.0;
     int         transfer_reads [0:SETS-1];
     int         torn_reads [0:SETS-1];
     int         lost_words [0:SETS-1];
@@ -373,7 +374,7 @@ module pll_logic_tb;
 
     task automatic record_publication();
         // a read period spans no stop of the ring
-        if (ring_enable !== 1'b1)
+        if (ring_enable !== 1'b1 || analog.ring_dead)
             last_read = 0.0;
         if (rst_b !== 1'b1) begin
             publication = 0;
@@ -404,6 +405,8 @@ module pll_logic_tb;
             read = {dut.fine_path.enabled, dut.fine_path.fine, dut.fine_path.word};
             read_period = last_read > 0.0 ? $realtime - last_read : 0.0;
             last_read = $realtime;
+            if (read_period == 0.0)
+                reading_since = $realtime;
             transfer_reads[set_index]++;
             if (read_period > slowest_read[set_index])
                 slowest_read[set_index] = read_period;
@@ -417,8 +420,10 @@ module pll_logic_tb;
                 lost_words[set_index]++;
                 transfer_fault($sformatf("publication %0d read after %0d", sync_publication, read_publication));
             end
+            // a word that the ring's stop kept from the modulator is not lost
             for (int p = read_publication + 1; read_period > 0.0 && p < sync_publication && publication - p < PUBLICATIONS - 1; p++)
-                if (publication_time[(p + 1) % PUBLICATIONS] - publication_time[p % PUBLICATIONS] >= read_period + REFERENCE_PERIOD) begin
+                if (publication_time[p % PUBLICATIONS] >= reading_since
+                        && publication_time[(p + 1) % PUBLICATIONS] - publication_time[p % PUBLICATIONS] >= read_period + REFERENCE_PERIOD) begin
                     lost_words[set_index]++;
                     transfer_fault($sformatf("word %h held %.1f ns and never read, the modulator reading every %.1f ns",
                                              publication_word[p % PUBLICATIONS],
@@ -1375,17 +1380,17 @@ module pll_logic_tb;
 
     // after a lock at x6, x8 with the ring scaled so that the search keeps band 31 with its middle 4% slow;
     // acquisition runs the fine code to the top, where the band hop would leave the table
-    task automatic hop_top_case();
+    task automatic hop_search_case();
         bit locked;
         bit searched = 1'b0;
         bit failed = 1'b0;
         int band_before = -1;
         logic [7:0] word_before;
-        begin_case("cal_fail_hop_past_band_31");
+        begin_case("cal_fail_hop_past_band_31_after_search");
         cold_lock(2'd1, 0.0, locked);
         if (!locked) begin
             end_case();
-            failed_standby_case("standby_from_failed_hop_31", 1'b0, 0, '0, 0, 2'd1);
+            failed_standby_case("standby_from_failed_hop_past_band_31_after_search", 1'b0, 0, '0, 0, 2'd1);
             return;
         end
         cycles(40);
@@ -1414,21 +1419,23 @@ module pll_logic_tb;
             hold_failed(31, 8'hff, 3, 1'b0);
         end
         end_case();
-        failed_standby_case("standby_from_failed_hop_31", failed, 31, 8'hff, 3, 2'd1);
+        failed_standby_case("standby_from_failed_hop_past_band_31_after_search", failed, 31, 8'hff, 3, 2'd1);
     endtask
 
-    // after a lock at x6, x8 with the ring scaled so that it locks in band 0 at fine code 10, then vi drifts
-    // up until the fine code reaches the bottom, where the band hop would leave the table
-    task automatic hop_bottom_case();
+    // after a lock at x6, x8 with the ring scaled so that it locks in band 0 at fine code 10 (band 31 at 5),
+    // then vi drifts until the fine code reaches the end, where the band hop would leave the table
+    task automatic hop_lock_case(input bit top);
         bit locked;
         bit failed = 1'b0;
         bit left = 1'b0;
+        int end_band = top ? 31 : 0;
+        logic [7:0] end_word = top ? 8'hff : 8'h00;
         int band_before = -1;
         logic [7:0] word_before;
-        int band_lock;
         int drift_cycles = 0;
         int lock_cycles = -1;
-        begin_case("cal_fail_hop_past_band_0");
+        string name = $sformatf("hop_past_band_%0d_in_lock", end_band);
+        begin_case({"cal_fail_", name});
         cold_lock(2'd1, 0.0, locked);
         if (locked) begin
             cycles(40);
@@ -1436,23 +1443,22 @@ module pll_logic_tb;
             #3000 ratio = 2'd2;
             for (int k = 0; k < 10 && lock === 1'b1; k++)
                 next_edge();
-            analog.span_scale = 400e6 / band_frequency(0, 10);
+            analog.span_scale = 400e6 / band_frequency(end_band, top ? 5 : 10);
             wait_lock(COLD_LOCK_CYCLES, locked);
-            check(locked, "no lock at x8 in band 0 within 8 us");
+            check(locked, $sformatf("no lock at x8 in band %0d within 8 us", end_band));
         end
         if (!locked) begin
             end_case();
-            failed_standby_case("standby_from_failed_hop_0", 1'b0, 0, '0, 0, 2'd1);
+            failed_standby_case({"standby_from_failed_", name}, 1'b0, 0, '0, 0, 2'd1);
             return;
         end
         cycles(40);
-        band_lock = band_out();
-        check(band_lock == 0, $sformatf("locked in band %0d, not band 0", band_lock));
+        check(band_out() == end_band, $sformatf("locked in band %0d, not band %0d", band_out(), end_band));
         for (int k = 0; k < 4 * COLD_LOCK_CYCLES && !failed; k++) begin
             band_before = band_out();
             word_before = captured_word[7:0];
             next_edge();
-            analog.vi_offset_units += DRIFT_UNITS;
+            analog.vi_offset_units += top ? -DRIFT_UNITS : DRIFT_UNITS;
             drift_cycles++;
             if (!left && lock !== 1'b1)
                 lock_cycles = drift_cycles;
@@ -1464,14 +1470,15 @@ module pll_logic_tb;
         if (failed) begin
             note($sformatf("cal_fail at band %0d word %h after %.2f units of drift, %0d cycles after lock fell", band_before,
                            word_before, analog.vi_offset_units, drift_cycles - lock_cycles));
-            check(band_before == 0 && word_before < 8'h04,
-                  $sformatf("band %0d word %h before cal_fail, not band 0 within a quarter unit of the bottom", band_before, word_before));
-            hold_failed(0, 8'h00, 3, 1'b0);
+            check(band_before == end_band && word_distance(word_before, end_word) <= 3,
+                  $sformatf("band %0d word %h before cal_fail, not band %0d within a quarter unit of the end", band_before,
+                            word_before, end_band));
+            hold_failed(end_band, end_word, 3, 1'b0);
         end
         // the drift stands for a supply change, which ends with the failure
         analog.vi_offset_units = 0.0;
         end_case();
-        failed_standby_case("standby_from_failed_hop_0", failed, 0, 8'h00, 3, 2'd1);
+        failed_standby_case({"standby_from_failed_", name}, failed, end_band, end_word, 3, 2'd1);
     endtask
 
     // the ring stops in lock at x6: lock falls, cal_fail rises, vi returns to band 0 and ring_enable falls
@@ -1745,8 +1752,9 @@ module pll_logic_tb;
         end
 
         // failures and standby, each chain from its own cold start at x6
-        hop_top_case();
-        hop_bottom_case();
+        hop_search_case();
+        hop_lock_case(1'b0);
+        hop_lock_case(1'b1);
         ring_stop_case();
         standby_search_case();
         first_change_case(2'd0);

@@ -2142,3 +2142,106 @@ ff_n40C_1v89`, model fitted on the schematic, 1777 s of CPU) ran to its end: col
 us, stale relock 4.565 us (missed, listed), wander 19.5 ps, 21.5 ps across a carry, spur -81.6 dBc, lock held
 through the supply steps and the ramp; cold_lock_met_corners, relock_met_corners and both supply rows met
 there.
+
+Failure, standby and fine word cases of the logic bench
+-------------------------------------------------------
+
+The logic bench gained cases for the failure and standby rows of the plan, and a check of the fine word's
+crossing to mod_clk on every run. Each failed-calibration case now compares the band and fine code in the
+control registers and in the store with the values it expects from before the failure, and does so again in
+standby from the failed state, where the network shows band 0 with the ring stopped. Before, the dead-ring
+case read band 0 on the outputs after vi had gone to band 0 and compared it with band 0. The hop cases scale
+the model's oscillator curve (span_scale) so that x8 sits past an end of the band table, after a lock at x6
+has filled the store. Every figure below comes from the logic bench in Icarus around the analog model with
+the three parameter sets in tests/cases (`signoff sim signoff/pll.toml logic --out build/so/logic`, tree of
+this section), so from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 42 8 8 8
+
+   * - Case
+     - Expected
+     - tt
+     - ss
+     - ff
+   * - cal_fail_span_0p7, cal_fail_ring_dead
+     - registers at band 31 and word 80 (band 16 and 80 for the dead ring), store empty, held in standby
+     - pass
+     - pass
+     - pass
+   * - cal_fail_hop_past_band_31_after_search
+     - search keeps band 31 with its middle 4% slow, acquisition at the top, cal_fail with band 31 and a word
+       within a quarter unit of the top held
+     - pass
+     - pass
+     - pass
+   * - cal_fail_hop_past_band_0_in_lock, cal_fail_hop_past_band_31_in_lock
+     - lock in band 0 at fine code 10 (band 31 at 5), vi drifting 1/125 unit a cycle, cal_fail with the band and
+       a word within a quarter unit of the end held
+     - pass
+     - pass
+     - pass
+   * - ring_stop_in_lock_x6
+     - lock falls, cal_fail within 20 cycles, band 0 before ring_enable falls, lock codes held
+     - pass
+     - pass
+     - pass
+   * - standby_from_failed (four cases)
+     - ring stops at band 0 with the codes held, release loads the stored x6 codes and locks within 1.5 us
+     - pass
+     - pass
+     - pass
+   * - standby_during_search
+     - standby in the second trial of the x4 search, x6 store intact, release at x6 loads its codes and locks
+       within 1.5 us
+     - pass
+     - pass
+     - pass
+   * - first_ratio_x4_searches
+     - the abandoned x4 search leaves nothing behind: a whole search and a lock
+     - pass
+     - pass
+     - pass
+   * - fine_word_slowest_mod_clk (fast set)
+     - ring held at 60 MHz (mod_clk 7.5 MHz) while the stored codes load after standby, word on fine_b within
+       a reference period and three mod_clk periods, no torn or lost word
+     - not run
+     - not run
+     - pass
+   * - fine_word_transfer
+     - no torn or lost word at any mod_clk read of the set's run
+     - pass
+     - pass
+     - pass
+
+The run gave logic.failures = 36, count_failures = 0 and unknown_outputs = 0 over 159 cases (53, 52 and 54
+at the typical, slow and fast sets), against 37 failures over 125 cases on the tree before. Every new case
+passes. The misses are the ones listed before, less fine_word_x8 at the slow set, which now sees 883 word
+changes at x8 from the hop cases' scaled ring. That set's own band table still tops out at 355 MHz, and its
+other 22 cases at ratio 8 still fail. The bench took 73.7 s of CPU, against 69.3 s before.
+
+* The fine path wrote a slot on every reference cycle, so the slot that a stale pointer names could change
+  under the modulator's read. Out of reset the modulator reads slot 0 with pointer 0, and the search's word
+  reaches slot 0 within eight cycles of the ring's start, often before that read. After standby it reads with the pointer from before
+  the ring stopped, while the codes load into the slots at band 0. With the fine path of 31d912a the transfer
+  check found 47 such reads at each set (the first in cold_lock_x4_plus10ns, slot 0 read as 080 where the
+  reset left 000), and fine_word_slowest_mod_clk read slot 5 as 162 where 080 had been published 934.8 ns
+  before (logic bench of b76278b, model). A write could meet such a read edge at another phase of the two
+  clocks and tear the word. A slot is now written only when the fine code, the 4-bit word or the modulator
+  enable changes, so a held pointer still names a slot with its own word. The outputs are unchanged wherever
+  the pointer is fresh, because the slot of the last change holds the same word that an unchanged write
+  would have repeated. After the mend no torn or lost word was found at any set. At 7.5 MHz the loaded word
+  reached fine_b 380 ns after it was shown, beyond the 260 ns wait for vi. The relock's pull-in then holds
+  the code, and in the model the ring leaves band 0 within about 0.1 us (coarse_tau 33 ns at the fast set).
+* A search cannot end in band 0 with the target below band 0's fine range at the typical and fast sets. Its
+  last trial measures band 1, whose middle lies 13.7% and 21.6% above band 0's bottom, past the 1/8 limit;
+  at the slow set the window is about 0.4% wide. The hop past band 0 is therefore run from lock, with vi drifting.
+* In lock, a fine code held at an end of band 0 or 31 first starts a relock, and cal_fail rose when its
+  acquisition met the same end: 11 cycles after lock fell, and 167 cycles at the fast set's band 31.
+* The stopped ring was found 17 cycles after it stopped at every set, and ring_enable fell 30 cycles after.
+  The loss of lock comes first and its relock restarts the divider, which moves the count once, so the 8
+  still cycles start late. The case allows 20 cycles.
+* The store also takes the code of the edge at which a ratio change or standby ends the lock, one tracking
+  step past the bench's record of the last cycle in lock (word 66 against 65 at the fast set), so the store
+  check allows one step of the 8-bit word.

@@ -362,10 +362,16 @@ module pll_logic_tb;
     int         publication = 0;
     logic [8:0] publication_word [0:PUBLICATIONS-1];
     real        publication_time [0:PUBLICATIONS-1];
-    int         meta_publication = 0, sync_publication = 0, read_publication = 0;
+    int         meta_publication = 0, sync_publication = 0;
     real        last_read = 0.0;
     real        read_period = 0.0;
     real        reading_since = 0.0;
+    // a word held for a mod_clk period and a reference period must be read; runs of one word on the
+    // reference side are counted from the logic's outputs, so that a word never published is seen
+    int         word_run = 0;
+    logic [8:0] run_word [0:PUBLICATIONS-1];
+    real        run_start [0:PUBLICATIONS-1];
+    int         read_run = 0;
     int         transfer_reads [0:SETS-1];
     int         torn_reads [0:SETS-1];
     int         lost_words [0:SETS-1];
@@ -381,11 +387,21 @@ module pll_logic_tb;
             publication_word[0] = '0;
             publication_time[0] = $realtime;
             published_last = '0;
-        end else if (dut.fine_path.published !== published_last) begin
+            word_run = 0;
+            run_word[0] = '0;
+            run_start[0] = $realtime;
+            return;
+        end
+        if (dut.fine_path.published !== published_last) begin
             publication++;
             publication_word[publication % PUBLICATIONS] = captured_word;
             publication_time[publication % PUBLICATIONS] = edge_time;
             published_last = dut.fine_path.published;
+        end
+        if (captured_word !== run_word[word_run % PUBLICATIONS]) begin
+            word_run++;
+            run_word[word_run % PUBLICATIONS] = captured_word;
+            run_start[word_run % PUBLICATIONS] = edge_time;
         end
     endtask
 
@@ -396,10 +412,11 @@ module pll_logic_tb;
 
     always @(posedge mod_clk) begin
         logic [8:0] read;
+        int run;
         if (dut.mod_rst_b !== 1'b1 || rst_b !== 1'b1) begin
             meta_publication = 0;
             sync_publication = 0;
-            read_publication = 0;
+            read_run = 0;
             last_read = 0.0;
         end else begin
             read = {dut.fine_path.enabled, dut.fine_path.fine, dut.fine_path.word};
@@ -416,22 +433,27 @@ module pll_logic_tb;
                                          dut.fine_path.slot, read, publication_word[sync_publication % PUBLICATIONS],
                                          ($realtime - publication_time[sync_publication % PUBLICATIONS]) / 1000.0));
             end
-            if (sync_publication < read_publication) begin
+            // the run read is the one shown when the pointer that the modulator holds was published
+            run = -1;
+            for (int r = word_run; r >= read_run && run < 0 && word_run - r < PUBLICATIONS - 1; r--)
+                if (run_start[r % PUBLICATIONS] <= publication_time[sync_publication % PUBLICATIONS])
+                    run = r;
+            if (run < 0) begin
                 lost_words[set_index]++;
-                transfer_fault($sformatf("publication %0d read after %0d", sync_publication, read_publication));
+                transfer_fault($sformatf("word %h read after word %h", read, run_word[read_run % PUBLICATIONS]));
+            end else begin
+                // a word that the ring's stop kept from the modulator is not lost
+                for (int r = read_run + 1; read_period > 0.0 && r < run; r++)
+                    if (run_start[r % PUBLICATIONS] >= reading_since
+                            && run_start[(r + 1) % PUBLICATIONS] - run_start[r % PUBLICATIONS] >= read_period + REFERENCE_PERIOD) begin
+                        lost_words[set_index]++;
+                        transfer_fault($sformatf("word %h held %.1f ns and never read, the modulator reading every %.1f ns",
+                                                 run_word[r % PUBLICATIONS],
+                                                 (run_start[(r + 1) % PUBLICATIONS] - run_start[r % PUBLICATIONS]) / 1000.0,
+                                                 read_period / 1000.0));
+                    end
+                read_run = run;
             end
-            // a word that the ring's stop kept from the modulator is not lost
-            for (int p = read_publication + 1; read_period > 0.0 && p < sync_publication && publication - p < PUBLICATIONS - 1; p++)
-                if (publication_time[p % PUBLICATIONS] >= reading_since
-                        && publication_time[(p + 1) % PUBLICATIONS] - publication_time[p % PUBLICATIONS] >= read_period + REFERENCE_PERIOD) begin
-                    lost_words[set_index]++;
-                    transfer_fault($sformatf("word %h held %.1f ns and never read, the modulator reading every %.1f ns",
-                                             publication_word[p % PUBLICATIONS],
-                                             (publication_time[(p + 1) % PUBLICATIONS] - publication_time[p % PUBLICATIONS]) / 1000.0,
-                                             read_period / 1000.0));
-                end
-            if (sync_publication > read_publication)
-                read_publication = sync_publication;
             sync_publication = meta_publication;
             meta_publication = publication;
         end

@@ -2219,29 +2219,37 @@ The run gave logic.failures = 36, count_failures = 0 and unknown_outputs = 0 ove
 at the typical, slow and fast sets), against 37 failures over 125 cases on the tree before. Every new case
 passes. The misses are the ones listed before, less fine_word_x8 at the slow set, which now sees 883 word
 changes at x8 from the hop cases' scaled ring. That set's own band table still tops out at 355 MHz, and its
-other 22 cases at ratio 8 still fail. The bench took 73.7 s of CPU, against 69.3 s before.
+other 22 cases at ratio 8 still fail. The bench took 64 and 74 s of CPU in two runs of this tree, against
+69 s before.
+
+The lost-word check follows the runs of one word on the logic's outputs and takes the run that was shown
+when the modulator's pointer was published, so that a word which the fine path never published still
+counts. A copy of the fine path that published only every other slot failed it at every set, with 408 to
+616 lost words (logic bench, model).
 
 * The fine path wrote a slot on every reference cycle, so the slot that a stale pointer names could change
   under the modulator's read. Out of reset the modulator reads slot 0 with pointer 0, and the search's word
-  reaches slot 0 within eight cycles of the ring's start, often before that read. After standby it reads with the pointer from before
-  the ring stopped, while the codes load into the slots at band 0. With the fine path of 31d912a the transfer
-  check found 47 such reads at each set (the first in cold_lock_x4_plus10ns, slot 0 read as 080 where the
-  reset left 000), and fine_word_slowest_mod_clk read slot 5 as 162 where 080 had been published 934.8 ns
-  before (logic bench of b76278b, model). A write could meet such a read edge at another phase of the two
-  clocks and tear the word. A slot is now written only when the fine code, the 4-bit word or the modulator
-  enable changes, so a held pointer still names a slot with its own word. The outputs are unchanged wherever
-  the pointer is fresh, because the slot of the last change holds the same word that an unchanged write
-  would have repeated. After the mend no torn or lost word was found at any set. At 7.5 MHz the loaded word
-  reached fine_b 380 ns after it was shown, beyond the 260 ns wait for vi. The relock's pull-in then holds
-  the code, and in the model the ring leaves band 0 within about 0.1 us (coarse_tau 33 ns at the fast set).
+  reaches slot 0 within eight cycles of the ring's start, often before that read. After standby it reads with
+  the pointer from before the ring stopped, while the codes load into the slots at band 0. With the fine path
+  of 31d912a the transfer check found 50, 48 and 50 such reads at the three sets (the first in
+  cold_lock_x4_plus10ns, slot 0 read as 080 where the reset left 000), and fine_word_slowest_mod_clk read slot
+  1 as 162 where 080 had been published 948.2 ns before, for 41 failures in all (logic bench as committed with
+  this section, model). A write could meet such a read edge at another phase of the two clocks and tear the
+  word. A slot is now written only when the fine code, the 4-bit word or the modulator enable changes, so a
+  held pointer still names a slot with its own word. The outputs are unchanged wherever the pointer is fresh,
+  because the slot of the last change holds the same word that an unchanged write would have repeated. After
+  the mend no torn or lost word was found at any set. At 7.5 MHz the loaded word reached fine_b 380 ns after
+  it was shown, beyond the 260 ns wait for vi. The relock's pull-in then holds the code, and in the model the
+  ring leaves band 0 within about 0.1 us (coarse_tau 33 ns at the fast set).
 * A search cannot end in band 0 with the target below band 0's fine range at the typical and fast sets. Its
-  last trial measures band 1, whose middle lies 13.7% and 21.6% above band 0's bottom, past the 1/8 limit;
-  at the slow set the window is about 0.4% wide. The hop past band 0 is therefore run from lock, with vi drifting.
+  last trial measures band 1, whose middle lies 13.7% and 21.6% above band 0's bottom, past the 1/8 limit; at
+  the slow set the window is about 0.4% wide. The hop past band 0 is therefore run from lock, with vi
+  drifting.
 * In lock, a fine code held at an end of band 0 or 31 first starts a relock, and cal_fail rose when its
   acquisition met the same end: 11 cycles after lock fell, and 167 cycles at the fast set's band 31.
 * The stopped ring was found 17 cycles after it stopped at every set, and ring_enable fell 30 cycles after.
-  The loss of lock comes first and its relock restarts the divider, which moves the count once, so the 8
-  still cycles start late. The case allows 20 cycles.
+  The loss of lock comes first and its relock restarts the divider, which moves the count once, so the 8 still
+  cycles start late. The case allows 20 cycles.
 * The store also takes the code of the edge at which a ratio change or standby ends the lock, one tracking
-  step past the bench's record of the last cycle in lock (word 66 against 65 at the fast set), so the store
-  check allows one step of the 8-bit word.
+  step past the bench's record of the last cycle in lock (word 66 against 65 at the fast set, in a run before the
+  allowance), so the store check allows one step of the 8-bit word.

@@ -2251,5 +2251,5 @@ counts. A copy of the fine path that published only every other slot failed it a
   The loss of lock comes first and its relock restarts the divider, which moves the count once, so the 8 still
   cycles start late. The case allows 20 cycles.
 * The store also takes the code of the edge at which a ratio change or standby ends the lock, one tracking
-  step past the bench's record of the last cycle in lock (word 66 against 65 at the fast set, in a run before the
-  allowance), so the store check allows one step of the 8-bit word.
+  step past the bench's record of the last cycle in lock (word 66 against 65 at the fast set, in a run before
+  the allowance), so the store check allows one step of the 8-bit word.

@@ -355,8 +355,8 @@ module pll_logic_tb;
     endtask
 
     // fine word crossing to mod_clk
-    // The slot that the modulator reads must still hold the word published with its pointer, because a
-    // rewrite in between could meet the read at another phase of the two clocks and tear the word.
+    // the slot that the modulator reads must still hold the word published with its pointer, because a
+    // rewrite in between could meet the read at another phase of the two clocks and tear the word
     localparam int PUBLICATIONS = 256;
     logic [2:0] published_last = '0;
     int         publication = 0;

@@ -2219,7 +2219,7 @@ The run gave logic.failures = 36, count_failures = 0 and unknown_outputs = 0 ove
 at the typical, slow and fast sets), against 37 failures over 125 cases on the tree before. Every new case
 passes. The misses are the ones listed before, less fine_word_x8 at the slow set, which now sees 883 word
 changes at x8 from the hop cases' scaled ring. That set's own band table still tops out at 355 MHz, and its
-other 22 cases at ratio 8 still fail. The bench took 64 and 74 s of CPU in two runs of this tree, against
+other 22 cases at ratio 8 still fail. The bench took 64 to 74 s of CPU in three runs of this tree, against
 69 s before.
 
 The lost-word check follows the runs of one word on the logic's outputs and takes the run that was shown

@@ -2253,3 +2253,78 @@ counts. A copy of the fine path that published only every other slot failed it a
 * The store also takes the code of the edge at which a ratio change or standby ends the lock, one tracking
   step past the bench's record of the last cycle in lock (word 66 against 65 at the fast set, in a run before
   the allowance), so the store check allows one step of the 8-bit word.
+
+Loop bench on one continuous run at every corner
+------------------------------------------------
+
+The in-lock part of the loop bench is now one continuous transistor run from the preset codes in the tracking
+gear: four reference cycles of lead, then 32 counted cycles, two whole patterns of the modulator's word. It is
+never restarted from the model. Wander is the peak to peak of its counted errors. The 50 ps step, the eight
+segments and their model replicas are gone (DR-30, DR-31). model_match now compares the mean change of error
+after late calls and after early calls over the counted cycles with the model's run from the same start,
+word and trim: the figure is the difference of the two separations (early less late) over the model's. The
+same sign check decides lock_typical. Power is read over the counted cycles by block, from 0 V sources that
+the bench puts in the run folder's copies of pll_core and ring_phases, one for each supply group (the blocks
+themselves are unchanged), and the follower's current into vc is shared between the ring chains and phase_ls
+by phase_ls's own vc current. The run across a carry (fast corner) counts its crossings from the logic's own
+thermometer bits, read at each counted reference edge, and no longer from the calls.
+
+CPU per cycle on the doubled ring (DR-36). The 36-cycle run took 788 s of CPU at the typical corner and 700 s
+at the fast corner in design runs with the machine about two thirds loaded (21.9 and 19.5 s a cycle). The
+last CI run's segments (CI run of 81c2452) cost 392 to 468 s for twelve cycles with the run starts, about 37
+s a cycle under the sign-off's full load, so the 36-cycle run comes to about 1330 s, inside the 30 CPU
+minutes of a run. The two-pattern run and the carry run therefore go in CI at the corners where the loop
+locks.
+
+Design runs (`python -m pll.loop transistor` with the corner's header and cells of the CI run of 81c2452 and
+that run's fitted parameters, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Fast
+   * - Preset, worst word
+     - band 28, fine 3, word 0
+     - band 23, fine 5, word 15
+   * - Settled (lock flag held, after the release)
+     - 1.319 us
+     - 1.899 us
+   * - Wander over 32 counted cycles (first, second pattern)
+     - 11.22 ps (9.95, 6.39)
+     - 25.75 ps (14.20, 19.35)
+   * - Model's wander from the same start
+     - 14.62 ps
+     - 24.01 ps
+   * - Change after late / early calls
+     - -2.01 / +1.99 ps
+     - -3.19 / +3.45 ps
+   * - Model's
+     - -1.56 / +3.09 ps
+     - -3.58 / +4.07 ps
+   * - model_match
+     - 14.0%
+     - 13.3%
+   * - Mean error, detector's turning point
+     - -18.2 ps, -18.9 ps
+     - -14.0 ps, -14.0 ps
+   * - Power over the counted cycles
+     - 6.167 mW
+     - 6.988 mW
+
+The mean error sits 13.8 ps (typical) and 9.5 ps (fast) earlier than in the model, whose turning point comes
+from the detector bench alone (-6.04 ps at the typical corner). This is the delay from phase0 to fb that
+follows the call, found before on the segments; it shifts the lock point but not the size of the corrections.
+
+Power by block at the typical corner against the plan's budget: ring chains with the follower 1.515 mW (2.2),
+phase_ls 3.896 mW (5.2), network 0.393 mW (0.6), bandgap and reset 0.038 mW (0.1), proportional units 0.196
+mW (0.2), divider 0.093 mW (0.5), detector and reference buffer 0.032 mW (0.3), the kit buffers standing for
+the logic's interface 0.004 mW; the groups add up to the supply's 6.167 mW. At the fast corner the
+proportional units draw 0.245 mW, above their 0.2 mW line; the total is 6.988 mW.
+
+The first run across the carry started at the whole unit and early of the model's turning point, but the
+transistor loop's turning point lies about 8 ps earlier, so its calls were mostly late, the code rose away
+from the carry and the logic's bits never crossed it (the bench failed the run, as it must). The run now
+starts 16 steps of the integral under the whole unit and late of the turning point, so that its calls take
+the code up across the carry before it hunts about it.

@@ -197,8 +197,10 @@ def run(ratio, saved=None):
     f_top = top_band(folder / "top", header, netlist, vdd, ratio)
     figures["f_top_mhz"] = f_top / 1e6
     if f_top < target:
-        raise RunError(f"the top band reaches {f_top / 1e6:.2f} MHz at band 31, fine 15 on transistors, "
-                       f"below {target / 1e6:.0f} MHz, so the loop cannot lock at {corner}")
+        log(f"the top band reaches {f_top / 1e6:.2f} MHz at band 31, fine 15 on transistors, below "
+            f"{target / 1e6:.0f} MHz, so the loop cannot lock at {corner}: it is not run, and no lock, wander, "
+            f"power or model figure is printed")
+        return figures | clock.figures()
     if saved:
         parameters = json.loads(Path(saved).read_text())
     else:

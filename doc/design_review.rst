@@ -321,12 +321,18 @@ and structure were read again, and one more reading covered the changes (DR-25 t
      - Wander and the carry figure come from ten-cycle segments restarted from the model.
      - serious
      - One continuous run of at least one modulator pattern.
-     - Comes with the loop at every corner on the two-chain ring (signoff/pending, wander).
+     - Built: the loop bench's in-lock run is one continuous transistor run of four cycles of lead and two
+       patterns (32 counted cycles), never restarted from the model, at every corner where the loop locks; the
+       run across a carry at the fast corner counts its crossings from the logic's thermometer bits. State in
+       the README table (rows wander, wander_met_corners, carry_crossing_wander); the slow corner has no
+       400 MHz lock (range_high).
    * - DR-31
      - model_match from one 50 ps step resolves the slope only to one proportional call.
      - serious
      - An ensemble of steps, or the mean corrections after late and early calls.
-     - Comes with the loop at every corner (signoff/pending, model_match).
+     - Built: the mean changes of error after late and after early calls over the continuous run's 32
+       counted cycles, against the model's run from the same start, word and trim (rows model_match,
+       model_match_met_corners). State in the README table.
    * - DR-32
      - Benches share results through a cache, and pending rows hide regressions at the corners where a row is
        met.
@@ -360,8 +366,10 @@ and structure were read again, and one more reading covered the changes (DR-25 t
      - A continuous wander run on the doubled ring may not fit 30 CPU minutes.
      - serious
      - Measure the doubled ring's CPU a cycle on a short run first.
-     - Measured on the in-lock segments of the loop bench at the typical corner (design notes, ring and phases
-       in the core); the loop runs at the typical corner only until its runs are sized from it.
+     - Measured: the 36-cycle run takes 19.5 to 21.9 CPU s a cycle in design runs and about 37 s a cycle under
+       the sign-off's full load (the last segments), about 1330 s, within the 30 CPU minutes, so the
+       two-pattern run and the carry run are in CI (design notes, loop bench on one continuous run at every
+       corner).
    * - DR-37
      - Ten phase_ls with a 1.8 V output overshoot the 1.89 V supply by 40 to 55 mV.
      - serious

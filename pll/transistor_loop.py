@@ -2,8 +2,8 @@
 
 1. The top band on transistors, then the block measurements that fit the model (the model bench's own).
 2. Preset codes for the ratio's frequency from the fitted model; the model's worst modulator word there, from
-   in-lock model runs at each word; the transistor oscillator at that code sets the reference period, so that
-   the transistor loop locks on that word.
+   in-lock model runs at each word as long as the transistor run and from its start; the transistor
+   oscillator at that code sets the reference period, so that the transistor loop locks on that word.
 3. Settling run on transistor blocks: preset codes, middle gear, 200 ps late, until the lock flag has held 32
    cycles.
 4. In-lock run: one continuous transistor run (benches/loop_inlock.sp) from the preset in the tracking gear,
@@ -29,8 +29,6 @@ ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "build/cosim/pll_logic_cosim.so"
 MODEL_LOGIC = ROOT / "build/cosim/pll_model_cosim.so"
 
-WORD_CYCLES = 80             # reference cycles of the model's in-lock run at each word
-WORD_LEAD = 20               # of which the first are left out of its wander
 LEAD_CYCLES = 4              # cycles of the in-lock run before its counted ones
 COUNTED_CYCLES = 32          # two patterns of the modulator's word
 RUN_CYCLES = LEAD_CYCLES + COUNTED_CYCLES
@@ -38,7 +36,6 @@ PATTERN_CYCLES = 16
 POINT_CYCLES = 12            # span of the oscillator points, after the release
 SHORT_CYCLES = 8
 CARRY_CORNERS = ("ff_n40C_1v89",)
-CARRY_BELOW = 16             # the carry run's start under the whole unit, in steps of the integral (1/1024)
 START_OFFSET = 15e-12        # the in-lock run starts this far late of the detector's turning point
 SHORT_START = 30e-12         # the short run starts this far early of it
 SETTLE_START = 200e-12
@@ -220,15 +217,15 @@ def run(ratio, saved=None):
             code = whole << 10 | word << 6
             trim = target - curves.frequency(band, whole, word)
             word_runs[word] = pool.submit(model_in_lock, folder / "words", setup, f"word_{word}", band, code, trim,
-                                          offset + START_OFFSET, WORD_CYCLES)
+                                          offset + START_OFFSET, RUN_CYCLES)
         osc = pool.submit(oscillator_points, folder / "osc", header, netlist, vdd, ratio, band, whole, curves)
         if corner in CARRY_CORNERS:
             carry_osc = pool.submit(carry_point, folder / "carry_osc", header, netlist, vdd, ratio, band, whole + 1,
                                     curves)
-        wanders = {}
+        wanders, word_results = {}, {}
         for word, future in word_runs.items():
-            _, (_, errors, _, lock) = future.result()
-            wanders[word] = measure.peak_to_peak(errors[WORD_LEAD:WORD_CYCLES]) * 1e12
+            _, word_results[word] = future.result()
+            wanders[word] = measure.peak_to_peak(word_results[word][1][LEAD_CYCLES:RUN_CYCLES]) * 1e12
         f_plain, f_dither, network_points, vc_running = osc.result()
     worst = max(wanders, key=wanders.get)
     log("model wander by word (ps): " + ", ".join(f"{word} {value:.1f}" for word, value in wanders.items()))
@@ -242,16 +239,11 @@ def run(ratio, saved=None):
                 "model_word_wander_pp_ps": wanders[worst], "reference_ppm": 1e6 * (period / model.PERIOD - 1),
                 "model_trim_khz": trim / 1e3, "fine_unit_pct": 100 * (f_dither - f_plain) / f_plain}
 
-    # 3. the model's settling and in-lock runs from the transistor runs' starts
+    # 3. the model's run at the worst word is the in-lock run's model, from the same start, code and trim
     start_error = offset + START_OFFSET
-    with ThreadPoolExecutor(2) as pool:
-        model_settling = pool.submit(settling_run, folder / "settling", setup, band, code, trim, offset)
-        model_lock = pool.submit(model_in_lock, folder / "model", setup, "in_lock", band, code, trim, start_error,
-                                 RUN_CYCLES)
-        figures |= model_settling.result()
-        _, (_, model_errors, model_calls, _) = model_lock.result()
+    _, model_errors, model_calls, _ = word_results[worst]
 
-    # 4. the transistor runs: in lock, short, across a carry, and the settling run
+    # 4. the transistor runs (in lock, short, across a carry, settling) and the model's settling run
     corner_text = corner_include(folder, header, netlist, sensed=True)
     step = 1 / (POINTS_PER_PERIOD * f_code)
     start_values = network_start(network_points, code, whole)
@@ -259,29 +251,35 @@ def run(ratio, saved=None):
     probe = probe_run(folder, corner_text, start, period, vdd, ratio, step)
 
     def one(job):
-        name, run_start, f_start, run_period, error, cycles = job
-        # the first feedback edge after the release comes later by the ratio of the frequencies
-        first_fb = probe["fb"] + (probe["fb"] - loopdeck.ENABLE_AT) * (f_code / f_start - 1)
-        edges = run_edges(run_period, cycles, shift_for(first_fb, probe["delay"], error, run_period))
+        name, run_start, f_start, run_period, error, cycles, own_probe = job
+        if own_probe:
+            placed = probe_run(folder / f"{name}_probe", corner_text, run_start, run_period, vdd, ratio, step)
+            first_fb, delay = placed["fb"], placed["delay"]
+        else:
+            # the first feedback edge after the release comes later by the ratio of the frequencies
+            first_fb, delay = probe["fb"] + (probe["fb"] - loopdeck.ENABLE_AT) * (f_code / f_start - 1), probe["delay"]
+        edges = run_edges(run_period, cycles, shift_for(first_fb, delay, error, run_period))
         stop = edges[-1] + run_period / 2 + 3e-9
         return transistor_run(folder, name, corner_text, run_start, edges, run_period, vdd, ratio, stop, step)
 
-    jobs = [("in_lock", start, f_code, period, start_error, RUN_CYCLES),
-            ("short", start, f_code, period, offset - SHORT_START, SHORT_CYCLES)]
+    jobs = [("in_lock", start, f_code, period, start_error, RUN_CYCLES, False),
+            ("short", start, f_code, period, offset - SHORT_START, SHORT_CYCLES, False)]
     if corner in CARRY_CORNERS:
         f_carry, carry_values, carry_vc = carry_osc.result()
-        # the reference puts the lock point at the whole unit; the run starts CARRY_BELOW under it and late of
-        # the turning point, so that its calls take the code up across the carry and it then hunts about it
-        carry_code = ((whole + 1) << 10) - CARRY_BELOW
-        jobs.append(("carry", Start(band, carry_code, carry_values, carry_vc), f_carry, ratio / f_carry,
-                     start_error, RUN_CYCLES))
+        # the reference puts the lock point at the whole unit and the run starts there, at the model's turning
+        # point, so that the integral hunts about the carry; its own probe places the first edge, because the
+        # in-lock probe scaled to another frequency misses by up to 15 ps
+        carry_start = Start(band, (whole + 1) << 10, carry_values, carry_vc)
+        jobs.append(("carry", carry_start, f_carry, ratio / f_carry, offset, RUN_CYCLES, True))
         log(f"carry run: band {band} fine {whole + 1} {f_carry / 1e6:.3f} MHz on transistors")
     # a core deck of the two-chain ring holds about 0.9 GB, and the sign-off runs other benches beside this one
-    with ThreadPoolExecutor(len(jobs) + 1) as pool:
+    with ThreadPoolExecutor(len(jobs) + 2) as pool:
         started = [pool.submit(one, job) for job in jobs]
         settled = pool.submit(settling.run, folder / "settling_blocks", header, netlist, vdd, ratio, parameters, band,
                               code, start_values, vc_running, model.PERIOD, trim=trim)
+        model_settling = pool.submit(settling_run, folder / "settling", setup, band, code, trim, offset)
         results = {job[0]: future.result() for job, future in zip(jobs, started)}
+        figures |= model_settling.result()
         figures |= settled.result()
     log(f"settling run (transistor blocks): settled {figures['settled']}, lock flag held from "
         f"{figures['settle_us']:.3f} us after the release, {figures['settle_cpu_s']:.0f} s CPU")
@@ -395,10 +393,11 @@ def carry_figures(result, vdd, ratio, period, carry_unit):
     reference, errors, calls = counted(result, vdd, period, RUN_CYCLES)
     flags(result, vdd, hold_end(result.edges, ratio))
     counts = cycle_counts(result, (reference[LEAD_CYCLES], reference[-1]), vdd, period)
-    # the logic's bits reach the network only after the hold, so they are read at the counted edges alone
-    if hold_end(result.edges, ratio) > reference[LEAD_CYCLES]:
-        raise loopcheck.LoopFailure("carry run: the hold of the code lines ends after the first counted edge")
-    units = whole_units(result, reference[LEAD_CYCLES:] + period / 2, vdd)
+    # the logic's thermometer bits follow its code only once the fine word has crossed to mod_clk, which the
+    # hold of the code lines covers, so they are read at the counted edges after the hold
+    read = reference[LEAD_CYCLES:]
+    read = read[read > hold_end(result.edges, ratio)]
+    units = whole_units(result, read + period / 2, vdd)
     crossings = int(np.sum(np.diff(units) != 0))
     below, above = int(np.sum(units < carry_unit)), int(np.sum(units >= carry_unit))
     log(f"carry run: errors (ps) {np.round(errors * 1e12, 1).tolist()}, calls "

@@ -541,10 +541,6 @@ def scenarios(parameters, curves):
 
 # figures
 
-FAILED_WANDER_PS = PERIOD * 1e12
-FAILED_SPUR_DBC = 0.0
-
-
 def raised(events, start):
     """Words on cal_fail and ratio_error where either rose after start."""
     notes = []
@@ -557,28 +553,32 @@ def raised(events, start):
 
 
 def relock_figure(run, step):
-    """Relock time from the ratio change at step in us, and the reason where the loop did not relock."""
+    """Relock time from the ratio change at step in us, or None and the reason where the loop did not relock."""
     events = run.events
     length = (run.scenario.stop - step) * 1e6
     if not flag_held(*events["lock"], step - LOCK_HOLD, step):
-        return length, (f"{run.scenario.name}: not locked before the ratio change at {step * 1e6:.2f} us"
-                        f"{raised(events, 0.0)}")
+        return None, (f"{run.scenario.name}: not locked before the ratio change at {step * 1e6:.2f} us"
+                      f"{raised(events, 0.0)}")
     try:
         value = lock_time(*events["lock"], step, run.scenario.stop)
     except measure.MeasureError as error:
-        return length, f"{run.scenario.name}: {error}"
+        return None, f"{run.scenario.name}: {error}"
     if value is None:
-        return length, (f"{run.scenario.name}: the lock flag did not rise and hold within {length:.2f} us of the change"
-                        f"{raised(events, step)}")
+        return None, (f"{run.scenario.name}: the lock flag did not rise and hold within {length:.2f} us of the change"
+                      f"{raised(events, step)}")
     return value * 1e6, None
 
 
-def cold_figure(run):
-    length = (run.scenario.stop - RESET_END) * 1e6
-    value = lock_time(*run.events["lock"], RESET_END, run.scenario.stop)
+def cold_figure(run, stop=None):
+    """Lock time from the reset in us up to stop (the run's end by default), or None and the reason."""
+    stop = run.scenario.stop if stop is None else stop
+    length = (stop - RESET_END) * 1e6
+    times, levels = run.events["lock"]
+    before = times <= stop
+    value = lock_time(times[before], levels[before], RESET_END, stop)
     if value is None:
-        return length, (f"{run.scenario.name}: the lock flag did not rise and hold within {length:.2f} us of the reset"
-                        f"{raised(run.events, 0.0)}")
+        return None, (f"{run.scenario.name}: the lock flag did not rise and hold within {length:.2f} us of the reset"
+                      f"{raised(run.events, 0.0)}")
     return value * 1e6, None
 
 
@@ -634,9 +634,10 @@ def decision_latency(events):
 
 
 def supply_figure(run, first):
+    """1 where the lock flag held through the supply's move, 0 where it fell, None where it was not high before."""
     if not flag_held(*run.events["lock"], first - LOCK_HOLD, first):
-        return 0, (f"{run.scenario.name}: not locked before the supply moved at {first * 1e6:.2f} us"
-                   f"{raised(run.events, 0.0)}")
+        return None, (f"{run.scenario.name}: not locked before the supply moved at {first * 1e6:.2f} us"
+                      f"{raised(run.events, 0.0)}")
     if not flag_held(*run.events["lock"], first - LOCK_HOLD, run.scenario.stop):
         times, levels = run.events["lock"]
         fall = times[(times > first) & (levels == 0)][0]
@@ -693,25 +694,38 @@ def run_all(chosen, folder, parameter_text, osdi, vdd, max_step, workers):
 
 
 def figures(results, missing):
+    """Figures of the runs, and the names of scenarios that crashed.
+
+    A figure that no run measured is left out, with a comment line that gives the reason, so that its row shows
+    no value: a run's length in place of a lock time that never came would read as a measured time.
+    """
     printed = {}
     crashed = [name for name, result in results.items() if isinstance(result, Exception)]
 
     def ready(*names):
         return all(name in results and not isinstance(results[name], Exception) for name in names)
 
-    def chosen(values):
-        for _, reason in values:
-            if reason:
-                log(reason)
-        return worst([value if reason is None else None for value, reason in values])[0]
+    def chosen(figure, values):
+        """The worst value, or None with the reasons where a run measured nothing."""
+        reasons = [reason for _, reason in values if reason]
+        for reason in reasons:
+            log(reason)
+        if reasons:
+            log(f"{figure} is not printed: {len(reasons)} of {len(values)} runs measured no value")
+            return None
+        return worst([value for value, _ in values])[1]
+
+    def put(figure, value):
+        if value is not None:
+            printed[figure] = value
 
     cold = [f"cold_{k}" for k in range(len(START_PHASES))]
     if ready(*cold):
         values = [cold_figure(results[name]) for name in cold]
         for name, (value, reason) in zip(cold, values):
             log(f"{name}: start phase {results[name].scenario.start_phase:.2f}, "
-                f"{'lock after %.3f us' % value if reason is None else 'no lock'}")
-        printed["cold_lock_us"] = values[chosen(values)][0]
+                f"{'no lock' if reason else 'lock after %.3f us' % value}")
+        put("cold_lock_us", chosen("cold_lock_us", values))
         log(f"detector latency in the model: {decision_latency(results[cold[0]].events) * 1e9:.3f} ns")
 
     relock = [f"relock_{k}" for k in range(3)]
@@ -721,12 +735,19 @@ def figures(results, missing):
             scenario = results[name].scenario
             values.append(relock_figure(results[name], scenario.ratios[-1][0]))
             log(f"{name}: reference moved by {scenario.shifts[0][1] * 1e12:.0f} ps at the change, "
-                f"{'relock after %.3f us' % values[-1][0] if values[-1][1] is None else 'no relock'}")
-        printed["relock_us"] = values[chosen(values)][0]
+                f"{'no relock' if values[-1][1] else 'relock after %.3f us' % values[-1][0]}")
+        put("relock_us", chosen("relock_us", values))
+
+        # the first stretch of every relock run is a cold start at ratio 6, the same in all three
+        first = results[relock[0]]
+        value, reason = cold_figure(first, first.scenario.ratios[1][0])
+        log(f"cold start to 300 MHz, start phase {first.scenario.start_phase:.2f}, before the change to ratio 8 "
+            f"in {relock[0]}: {'no lock' if reason else 'lock after %.3f us' % value}")
+        put("cold_lock_300_us", chosen("cold_lock_300_us", [(value, reason)]))
 
     if "stale" in missing:
         log(missing["stale"])
-        printed["stale_relock_us"] = STALE_STOP * 1e6
+        log("stale_relock_us is not printed: no stale relock runs")
     stale = ["stale_slow", "stale_fast"]
     if ready(*stale):
         values = []
@@ -734,14 +755,13 @@ def figures(results, missing):
             run = results[name]
             values.append(relock_figure(run, run.scenario.ratios[-1][0]))
             log(f"{name}: ring moved by {run.scenario.trim[-1][1] / 1e6:.3f} MHz at the change to ratio 6, "
-                f"{'relock after %.3f us' % values[-1][0] if values[-1][1] is None else 'no relock'}")
-        printed["stale_relock_us"] = values[chosen(values)][0]
+                f"{'no relock' if values[-1][1] else 'relock after %.3f us' % values[-1][0]}")
+        put("stale_relock_us", chosen("stale_relock_us", values))
 
     words = [f"word_{k}" for k in range(16)]
     if "wander" in missing:
         log(missing["wander"])
-        printed |= {"wander_pp_ps": FAILED_WANDER_PS, "wander_word": 0, "carry_wander_pp_ps": FAILED_WANDER_PS,
-                    "spur_dbc": FAILED_SPUR_DBC}
+        log("wander_pp_ps, wander_word, carry_wander_pp_ps and spur_dbc are not printed: no in-lock runs")
     if ready(*words, "carry"):
         found = {}
         for name in [*words, "carry"]:
@@ -755,17 +775,24 @@ def figures(results, missing):
                     f"{found[name]['carries']} fine steps, mean error {found[name]['mean_ps']:.1f} ps, "
                     f"wander {found[name]['wander_ps']:.2f} ps, "
                     f"spur {found[name]['spur_dbc']:.1f} dBc")
-        index, value = worst([None if found[name] is None else found[name]["wander_ps"] for name in words])
-        printed["wander_pp_ps"] = FAILED_WANDER_PS if value is None else value
-        printed["wander_word"] = index
+        unlocked = [name for name in words if found[name] is None]
+        if unlocked:
+            log(f"wander_pp_ps and wander_word are not printed: {len(unlocked)} of 16 word runs were not in lock")
+        else:
+            index, value = worst([found[name]["wander_ps"] for name in words])
+            printed["wander_pp_ps"] = value
+            printed["wander_word"] = index
         carry = found["carry"]
-        if carry is not None and carry["carries"] == 0:
-            log("carry: the fine code did not cross a carry in the window")
-            carry = None
-        printed["carry_wander_pp_ps"] = FAILED_WANDER_PS if carry is None else carry["wander_ps"]
-        spurs = [found[name]["spur_dbc"] if found[name] else None for name in [*words, "carry"]]
-        index, value = worst(spurs)
-        printed["spur_dbc"] = FAILED_SPUR_DBC if value is None else value
+        if carry is None:
+            log("carry_wander_pp_ps is not printed: the carry run was not in lock")
+        elif carry["carries"] == 0:
+            log("carry_wander_pp_ps is not printed: the fine code did not cross a carry in the window")
+        else:
+            printed["carry_wander_pp_ps"] = carry["wander_ps"]
+        if unlocked or carry is None:
+            log("spur_dbc is not printed: a word or carry run was not in lock")
+        else:
+            printed["spur_dbc"] = worst([found[name]["spur_dbc"] for name in [*words, "carry"]])[1]
 
     for name, figure in (("supply_step", "supply_step_locked"), ("supply_ramp", "supply_ramp_locked")):
         if ready(name):
@@ -773,7 +800,9 @@ def figures(results, missing):
             value, reason = supply_figure(run, run.scenario.supply[1][0])
             if reason:
                 log(reason)
-            printed[figure] = value
+            if value is None:
+                log(f"{figure} is not printed: the loop was not in lock before the supply moved")
+            put(figure, value)
     return printed, crashed
 
 

@@ -276,3 +276,62 @@ def test_deck_hands_the_library_its_bits_top_first():
     inputs, outputs = (group.split() for group in re.findall(r"\[([^\]]*)\]", line))
     assert inputs == loopdeck.MODEL_INPUTS[::-1]
     assert outputs == loopdeck.MODEL_OUTPUTS[::-1]
+
+
+# figures of the runs
+
+def flags(lock_rise=None, stop=12 * US, cal_fail=None):
+    """Events of a cold run: the reference and bb toggling, lock rising at lock_rise, cal_fail at cal_fail."""
+    reference = np.arange(0.0, stop, 10e-9)
+    lock = ([0.0], [0]) if lock_rise is None else ([0.0, lock_rise], [0, 1])
+    failed = ([0.0], [0]) if cal_fail is None else ([0.0, cal_fail], [0, 1])
+    return {"ref_clk": (reference, np.arange(reference.size) % 2),
+            "bb": (reference + 10.5e-9, np.arange(reference.size) % 2),
+            "lock": tuple(map(np.array, lock)), "cal_fail": tuple(map(np.array, failed)),
+            "ratio_error": (np.array([0.0]), np.array([0]))}
+
+
+def cold_runs(rises):
+    runs = {}
+    for k, rise in enumerate(rises):
+        scenario = model.Scenario(f"cold_{k}", model.COLD_STOP, [(0.0, 8)], start_phase=model.START_PHASES[k])
+        runs[scenario.name] = model.Run(scenario, None, 0.0, flags(rise, cal_fail=None if rise else 3.4 * US),
+                                        np.array([0.0]), {})
+    return runs
+
+
+def test_cold_lock_is_the_slowest_of_the_three_starts(capsys):
+    printed, crashed = model.figures(cold_runs([5 * US, 6 * US, 5.5 * US]), {})
+    assert printed == {"cold_lock_us": pytest.approx(6 - model.RESET_END / US)}
+    assert crashed == []
+
+
+def test_a_start_that_never_locks_leaves_the_cold_lock_unprinted(capsys):
+    printed, _ = model.figures(cold_runs([5 * US, None, 5.5 * US]), {})
+    assert "cold_lock_us" not in printed
+    log = capsys.readouterr().out
+    assert "* cold_lock_us is not printed: 1 of 3 runs measured no value" in log
+    assert "cal_fail rose at 3.400 us" in log
+
+
+def supply_run(lock_events):
+    first = model.SETTLED + 1e-6
+    scenario = model.Scenario("supply_step", first + 3 * model.STEP_HOLD, [(0.0, 8)],
+                              supply=model.steps([(0.0, 1.8), (first, 1.82)]))
+    events = flags() | {"lock": tuple(map(np.array, lock_events))}
+    return {"supply_step": model.Run(scenario, None, 0.0, events, np.array([0.0]), {})}
+
+
+def test_supply_step_prints_a_fall_and_leaves_out_a_run_never_in_lock(capsys):
+    held, _ = model.figures(supply_run(([0.0, 6 * US], [0, 1])), {})
+    fell, _ = model.figures(supply_run(([0.0, 6 * US, 12 * US], [0, 1, 0])), {})
+    never, _ = model.figures(supply_run(([0.0], [0])), {})
+    assert (held, fell, never) == ({"supply_step_locked": 1}, {"supply_step_locked": 0}, {})
+    assert "supply_step_locked is not printed" in capsys.readouterr().out
+
+
+def test_missing_runs_print_no_stand_in_figures(capsys):
+    printed, _ = model.figures({}, {"stale": "no stale relock: no band", "wander": "no in-lock runs at 400 MHz"})
+    assert printed == {}
+    log = capsys.readouterr().out
+    assert "stale_relock_us is not printed" in log and "spur_dbc are not printed" in log

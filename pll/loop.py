@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from pll import behavioural, loopdeck, measure
-from pll.runner import Clock, RunError, run_ngspice
+from pll.runner import Clock, RunError, run_bench
 
 RELEASE_EDGE = 4           # reference edge at which the logic releases the divider for the middle gear
 START_ERROR = 200e-12      # feedback late by this much at the first compared edge
@@ -42,18 +42,22 @@ def lock_figures(time_axis, traces, release_time, period):
 
 
 def behavioural_run(folder, ratio=8, band=20, code=8 << 10, stop=3e-6, gains=behavioural.PLANNED):
+    """The probe run that finds the first feedback edge, then the lock run with the reference aligned to it,
+    each of benches/behavioural_loop.sp in its own folder."""
     library = Path("build/cosim/pll_model_cosim.so").resolve()
     if not library.exists():
         raise RunError(f"{library} is missing; run make cosim")
-    data = "traces.txt"
     probe_edges = loopdeck.reference_edges(RELEASE_EDGE + 4)
-    cpu = run_ngspice(behavioural.deck(library, ratio, band, code, probe_edges, probe_edges[-1], data, gains), folder, "probe")
-    t, traces = measure.read_columns(folder / data, behavioural.TRACES)
+    cpu, _ = run_bench("behavioural_loop", folder / "probe",
+                       behavioural.includes(library, ratio, band, code, probe_edges, probe_edges[-1], gains))
+    t, traces = measure.read_columns(folder / "probe/traces.txt", behavioural.TRACES)
     shift = aligned_shift(measure.edges(t, traces["fb"], 0.5))
     count = int(stop / loopdeck.REFERENCE_PERIOD) + 2
     edges = loopdeck.reference_edges(count, RELEASE_EDGE, shift)
-    cpu += run_ngspice(behavioural.deck(library, ratio, band, code, edges, stop, data, gains), folder, "lock")
-    t, traces = measure.read_columns(folder / data, behavioural.TRACES)
+    spent, _ = run_bench("behavioural_loop", folder / "lock",
+                         behavioural.includes(library, ratio, band, code, edges, stop, gains))
+    cpu += spent
+    t, traces = measure.read_columns(folder / "lock/traces.txt", behavioural.TRACES)
     release = loopdeck.reference_edges(RELEASE_EDGE + 1)[-1]
     figures, compared, errors = lock_figures(t, traces, release, loopdeck.REFERENCE_PERIOD)
     figures["cpu_s"] = cpu

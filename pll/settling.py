@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import loopcheck, measure, model, spicefiles, transistor
+from pll import loopcheck, measure, model, transistor
 from pll.loopinputs import RELEASE_INDEX, START_EDGES, Start, corner_include, run_edges, run_include, shift_for, start_include
-from pll.runner import RunError, run_bench, run_ngspice
+from pll.runner import RunError, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_LOGIC = ROOT / "build/cosim/pll_model_cosim.so"
@@ -23,26 +23,19 @@ TRACES = ["ref", "fb", "lock", "gear0", "gear1", "bb", "vc", "vi"]
 
 # the ring's load on vc
 
-def ring_load_deck(header, netlist, vdd, pairs):
-    """Operating points of the follower and the proportional pairs with vi and vc held at each fitted
-    follower point; the current into the vc source is what the ring drew there.
-
-    The pairs sit at the rest gear with bb high, as in the ring runs that fitted the follower curve, so that
-    their one unit each is counted as it was there. The deck must run under signoff's start-up file, as those
-    runs did: without ngbehavior=hsa the follower gave 10% more current at the same vi and vc.
-    """
+def ring_load_includes(folder, header, netlist, vdd, pairs):
+    """Includes of benches/ring_load.sp: the corner, the supply and the first point, and an operating point at
+    each (vi, vc) of the fitted follower curve, printed as point N."""
     vi, vc = pairs[0]
-    lines = [f"ring current at the fitted follower points, {GENERATED[2:]}", f'.include "{Path(header).resolve()}"',
-             f'.include "{Path(netlist).resolve()}"', '.include "load_kit_cells.spice"',
-             f"vsupply vdd 0 {vdd}", f"vvi vi 0 {vi:.6g}", f"vvc vc 0 {vc:.6g}", "xfollower vdd vi vc 0 follower",
-             f"vbb bb 0 {vdd}", "vbb_b bb_b 0 0", f"vgear0 gear0 0 {vdd}", f"vgear1 gear1 0 {vdd}",
-             "xprop vdd vc bb bb_b gear0 gear1 0 prop", ".control", "set num_threads=1"]
+    supply = [GENERATED, f".param supply={vdd} vi_first={vi:.6g} vc_first={vc:.6g}"]
+    points = [GENERATED, ".control"]
     for index, (vi, vc) in enumerate(pairs):
         if index:
-            lines += [f"alter vvi dc={vi:.6g}", f"alter vvc dc={vc:.6g}"]
-        lines += ["op", f"echo point {index}", "print v(vi) v(vc) i(vvc)"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+            points += [f"alter vvi dc={vi:.6g}", f"alter vvc dc={vc:.6g}"]
+        points += ["op", f"echo point {index}", "print v(vi) v(vc) i(vvc)"]
+    points.append(".endc")
+    return {"ring_load_corner.inc": transistor.corner_include(folder, header, Path(netlist)),
+            "ring_load_supply.inc": "\n".join(supply) + "\n", "ring_load_points.inc": "\n".join(points) + "\n"}
 
 
 def read_ring_load(text, pairs):
@@ -66,12 +59,15 @@ def read_ring_load(text, pairs):
 
 
 def ring_load(folder, header, netlist, vdd, parameters):
-    """[(vc, amps)] the ring draws at each point of the fitted follower curve, and the CPU seconds."""
+    """[(vc, amps)] the ring draws at each point of the fitted follower curve, and the CPU seconds.
+
+    The deck must run under signoff's start-up file, as the ring runs that fitted the curve did: without
+    ngbehavior=hsa the follower gave 10% more current at the same vi and vc.
+    """
     pairs = [tuple(pair) for pair in parameters["follower"]]
-    kit = spicefiles.missing_kit_cells(Path(netlist).read_text())
-    transistor.write_once(folder / "load_kit_cells.spice", kit)
-    cpu = run_ngspice(ring_load_deck(header, netlist, vdd, pairs), folder, "ring_load")
-    currents = read_ring_load((folder / "ring_load.log").read_text(), pairs)
+    where = Path(folder) / "ring_load"
+    cpu, _ = run_bench("ring_load", where, ring_load_includes(where, header, netlist, vdd, pairs))
+    currents = read_ring_load((where / "ring_load.log").read_text(), pairs)
     if any(not amps > 0 for amps in currents):
         raise RunError(f"the ring's current at the follower points is {currents}, not all positive")
     return [(vc, amps) for (_, vc), amps in zip(pairs, currents)], cpu

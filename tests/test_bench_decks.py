@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from pll import model_params, osc, spicefiles, transistor
+from pll import behavioural, loopdeck, model_params, osc, settling, spicefiles, transistor
 from pll.runner import BENCHES
 
 NETLIST = """.subckt vc_dac vdd vss vref vi {dac}
@@ -53,11 +53,16 @@ def written(deck, cells):
         return model_params.detector_includes(where, header, netlist, 1.8, [3.3e-9, 23.3e-9], 36e-9)
     if deck == "divider_delay":
         return model_params.divider_includes(where, header, netlist, 1.8, 0.87)
+    if deck == "behavioural_loop":
+        return behavioural.includes(folder / "library.so", 8, 20, 8 << 10, loopdeck.reference_edges(8), 1e-6)
+    if deck == "ring_load":
+        return settling.ring_load_includes(where, header, netlist, 1.8, [(1.0, 0.5), (1.2, 0.65)])
     edges, segments = osc.sweep_edges(np.array([400e6, 420e6]), 8)
     return osc.divider_includes(where, header, netlist, 1.8, 8, edges, segments[-1][1] + 1e-9)
 
 
-DECKS = ["dac_op", "core_point", "ring_side", "dac_sweep", "network_step", "detector", "divider_delay", "divider_sweep"]
+DECKS = ["dac_op", "core_point", "ring_side", "dac_sweep", "network_step", "detector", "divider_delay", "divider_sweep",
+         "behavioural_loop", "ring_load"]
 
 
 @pytest.mark.parametrize("deck", DECKS)

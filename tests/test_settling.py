@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from pll import loopdeck, runner, settling, transistor
+from pll import loopdeck, runner, settling, spicefiles, transistor
 from pll.loopinputs import RELEASE_INDEX, Start, run_edges
 from pll.runner import RunError
 from waveforms import clock
@@ -60,13 +60,14 @@ def test_core_instance_follows_the_subcircuit_ports():
 
 # includes
 
-def test_load_deck_holds_each_follower_point_in_turn():
-    deck = settling.ring_load_deck("header.spice", "cells.spice", 1.8, PAIRS)
-    assert deck.splitlines()[0].startswith("ring current")
-    assert "xfollower vdd vi vc 0 follower" in deck
-    assert "xprop vdd vc bb bb_b gear0 gear1 0 prop" in deck
-    assert "alter vvi dc=1.2" in deck and "alter vvc dc=0.65" in deck
-    assert deck.count("\nop\n") == 2
+def test_load_includes_hold_each_follower_point_in_turn(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicefiles, "missing_kit_cells", lambda *texts: "")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    includes = settling.ring_load_includes(tmp_path, "header.spice", tmp_path / "cells.spice", 1.8, PAIRS)
+    assert ".param supply=1.8 vi_first=1 vc_first=0.5" in includes["ring_load_supply.inc"]
+    points = includes["ring_load_points.inc"]
+    assert "alter vvi dc=1.2" in points and "alter vvc dc=0.65" in points
+    assert points.count("\nop\n") == 2 and points.rstrip().endswith(".endc")
 
 
 def point(index, vi, vc, current="4.5e-04"):

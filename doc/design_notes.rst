@@ -2142,3 +2142,80 @@ ff_n40C_1v89`, model fitted on the schematic, 1777 s of CPU) ran to its end: col
 us, stale relock 4.565 us (missed, listed), wander 19.5 ps, 21.5 ps across a carry, spur -81.6 dBc, lock held
 through the supply steps and the ramp; cold_lock_met_corners, relock_met_corners and both supply rows met
 there.
+
+Model bench figures and its planted circuit fault
+-------------------------------------------------
+
+Figures that no run measured
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At a corner without a 400 MHz lock the model bench printed the length of each run in place of a lock time
+that never came, 20000 ps for the wander and 0 dBc for the spur (at the slow corner of the CI run of 81c2452:
+cold lock 11.988 us, relock 4 us, stale relock 8 us). Such a figure is now left out, and a comment line gives
+the reason (for example "cold_lock_us is not printed: 3 of 3 runs measured no value"). A supply run that was
+not in lock before the supply moved prints no supply figure, while one whose lock flag fell still prints 0. A
+row whose figure is missing at a corner fails there with no value, which its pending entry holds open, and a
+stretch row notes it as not measured. The figure code was run again, before and after the change, on the
+saved runs of the CI run of 81c2452 (typical and slow corners) and of the fast corner's run after the network
+step deck's mend. At the typical and fast corners every figure came out the same. At the slow corner only
+cold_lock_300_us is printed.
+
+cold_lock_300_us is new and is printed at every corner. It is the cold start to 300 MHz that opens each relock
+run (ratio 6 from the reset, start phase 0.10), read up to the change to ratio 8: 5.353 us at the typical,
+6.053 us at the slow and 5.893 us at the fast corner (model, fitted on the schematic, same saved runs).
+
+Planted circuit fault
+~~~~~~~~~~~~~~~~~~~~~
+
+The fault fault_circuit_model must move a row of the model bench that is judged where it passes without it.
+relock_met_corners and cold_lock_met_corners are judged at the typical and fast corners. Design runs, each the
+model bench at the fast corner on a copy of the project with the slip in xschem/prop.sch and the netlist
+remade (`signoff sim signoff/pll.toml model --corner ff_n40C_1v89`, schematic), against 1.425 us relock and
+5.69 us cold lock without a slip:
+
+1. The acquisition pair's step mirror M34 at 4 units in place of 40. The fitted acquisition step fell from
+   4.47 to 2.41 mV, but relock moved only to 1.447 us and cold lock to 6.353 us, so neither row caught it.
+   The proportional cell has one bias for all pairs (R1 and R2), so there is no resistor of the acquisition
+   pair alone to slip.
+2. Before a second run, relock was run alone with the saved parameter set of the fast corner and the pair
+   steps scaled (`python3 -m pll.model --parameters ... --only relock_0,relock_1,relock_2`): every step at 1.4
+   times gave 1.425 us, at 0.78 times 1.466 us and at 0.7 times 1.726 us. The middle step at 0.55 or 2 times
+   gave 1.207 and 1.205 us, and the acquisition step at 2 times gave no lock at all. The tracking step at 0.55
+   times gave 1.885 us. The relock is not monotonic in the bias, so a slip of R1 or R2 was not chosen.
+3. The tracking pair's step device M14 drawn 10 um long in place of 1 um. The fitted tracking step fell from
+   0.1118 to 0.0611 mV, with the middle and acquisition steps unchanged. Relock took 1.605 us (1.605, 1.386 and
+   1.427 us for the three reference shifts), which relock_met_corners catches, and cold lock 6.793 us, within
+   its row. This run took 1886 s of CPU and 676 s of wall time, of which the block measurements took 1217 s
+   and 444 s.
+
+The third slip is tests/faults/prop_track_step_long.patch, and its [[fault]] remakes build/netlist/prop.spice.
+The same run at the typical corner (`signoff sim signoff/pll.toml model --corner tt_027C_1v80` on the copy)
+fitted a tracking step of 0.0556 mV against 0.1018 mV and gave relock 2.327 us against 1.347 us and cold lock
+7.013 us against 6.07 us (CI run of 81c2452), so the row catches it at both corners. It took 1550 s of CPU and
+531 s of wall time, of which the block measurements took 957 s and 327 s. Both runs ran alone, each with three
+ngspice processes, while other work shared the machine.
+
+The fault stage runs the model bench at both corners side by side, about 3440 s of CPU and, from these runs,
+about 11 minutes of wall time, where the faults of the CI run of 81c2452 took 280 s in all. That run's sign-off
+took 4346 s, so the added fault would bring it to about 79 minutes, over the 75 minutes that CI allows it. The
+whole fault stage (`signoff run signoff/pll.toml --only faults`) was not run, because it also repeats the clean
+runs of every faulted row and would run more ngspice processes than this machine's share allowed. No change
+to the model bench's run time was made.
+
+Behavioural loop and ring load as plain decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The behavioural loop of `python -m pll.loop behavioural` and the settling run's ring-load step now run
+benches/behavioural_loop.sp and benches/ring_load.sp, with the circuits, stimuli, read windows and options they
+had. Python writes only their includes: the gains, the start (reference edges, reset, the logic with its
+straps, the held codes and the starting path voltages) and the transient for the behavioural loop, and the
+corner, the supply with the first point, and a control block of one operating point for each follower point
+for the ring load. The behavioural loop's probe and lock runs go to folders of their own, and the ring load
+to a folder ring_load in the settling run's folder.
+
+Each was run once before and once after the change. The behavioural loop (planned gains, ratio 8, band 20)
+locked in both with settle_us 1.27963, first error 202.45 ps and lock error 12.2233 ps peak to peak, and its
+compared edges agree within 6e-15 s, since the fine path's resistance is now formed in the deck from its time
+constant. The ring load at the typical corner, with the header, netlists and parameter set of the loop bench's
+run in the CI run of 81c2452 and signoff's start-up file, gave the same six currents in every printed digit
+(0.27718 to 1.02329 mA), equal to that CI run's log.

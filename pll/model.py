@@ -666,7 +666,8 @@ def measured_parameters(folder):
     header, netlist, _ = spicefiles.signoff_inputs()
     corner, vdd, _ = spicefiles.corner()
     from pll import model_params
-    parameters = model_params.measure(folder / "blocks", header, netlist, vdd, log, workers=3)
+    # four at a time, so that the fault stage's two corners of this bench fill the machine's eight cores
+    parameters = model_params.measure(folder / "blocks", header, netlist, vdd, log, workers=4)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters, f"the block measurements at {corner}"
 
@@ -812,7 +813,7 @@ def main(argv=None):
                         help="a parameter set saved by an earlier run, in place of the block measurements")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--only", help="comma-separated scenario names, for design runs")
-    parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--library", default=str(LIBRARY), help="the logic and divider library for d_cosim")
     arguments = parser.parse_args(argv)
     try:

@@ -48,8 +48,8 @@ which every run, mismatch sample or not, finds on its own circuit; a start bench
 stress bench at 1.89 V; the proportional bench; a bandgap bench and a reset bench; and an overlap bench
 under mismatch. Each of them runs plain decks under benches/, into which Python writes only small include
 files (codes, start values, stop time) and from which it reads the results. The
-model bench runs at every corner and the loop bench at the typical corner only, until the loop's runs on the
-doubled ring are sized from its measured CPU a cycle. The rows still open, and why, are in signoff/pending,
+model bench and the loop bench run at every corner; at the slow corner, whose top band lies below 400 MHz,
+neither prints a lock, wander or power figure. The rows still open, and why, are in signoff/pending,
 and the design notes give the attempts at every missed limit.
 
 No block is drawn yet. The
@@ -58,12 +58,15 @@ relock, lock rules, standby, and the failure flags (doc/logic.rst). It is checke
 Icarus around an analog model of each corner, and the loop is fitted at each corner into a behavioural
 model, with a Verilog-A oscillator and the logic through d_cosim, whose block parameters the model bench,
 and the loop bench on its own, measure on the transistors at the same corner. The loop bench uses the specification's two-run
-form: a settling run in which every block but the oscillator and the dividers is on
-transistors, with the fitted Verilog-A oscillator and the behavioural divider, and an in-lock run of 80
-reference cycles with every block on transistors, run as eight segments side by side, each started from the
-model's state at its first cycle (design notes, loop bench at every corner). No single transistor run shows
-the loop settling from a phase error; the settling run shows that with the fitted oscillator. The rows still open, and why, are
-in signoff/pending; the design notes record the failures met and the attempts at missed limits.
+form: a settling run in which every block but the oscillator and the dividers is on transistors, with the
+fitted Verilog-A oscillator and the behavioural divider, and an in-lock run with every block on transistors:
+one continuous run of four reference cycles of lead and 32 counted cycles, two patterns of the modulator's
+word, at the model's worst word, never restarted from the model. Wander is its peak to peak. The model is
+judged on the mean changes of error after late and after early calls over those 32 cycles, against the
+model's run from the same start (model_match), and power is read there by block. At the fast corner a second
+run of the same length locks at a whole fine unit and counts its crossings of the carry from the logic's own
+bits. The rows still open, and why, are in signoff/pending; the design notes record the failures met and the
+attempts at missed limits.
 
 ## Results
 
@@ -111,11 +114,14 @@ output, vref stays within 1.2237 to 1.2446 V over the bandgap bench's eight samp
 three of the phase bench's 24 runs gave no figure (one at the slow corner, sample 6, on its band-end sweep's
 operating point), and its mismatch figures in the table are those of the CI run of 387d0ac.
 
-The logic bench (bench logic, `make logic`) runs 42 cases at each of the three parameter sets in
-tests/cases, which the model bench of the single-chain ring wrote. At the typical and fast sets every case
-passes but the three relocks from a code six units stale, which take longer than 1.5 us. At the slow set the
-23 cases that lock at ratio 8, or start from a lock there, fail because that set's band table tops out at
-355 MHz. The band count's own cases show no count error, and the reset test leaves no output unknown.
+The logic bench (bench logic, `make logic`) runs 52 to 54 cases at each of the three parameter sets in
+tests/cases, which the model bench of the single-chain ring wrote, and checks every mod_clk read of every run
+for a torn or lost fine word. At the typical and fast sets every case passes but the three relocks from a code
+six units stale, which take longer than 1.5 us. At the slow set the 22 cases that lock at ratio 8, or start
+from a lock there, fail because that set's band table tops out at 355 MHz. In the failed-calibration cases the
+band and fine code stay in the registers and the store through the failure and through standby, and the logic
+relocks from them. The band count's own cases show no count error, and the reset test leaves no output
+unknown.
 
 ## Tools
 

@@ -266,15 +266,29 @@ def run(ratio, saved=None):
             ("short", start, f_code, period, offset - SHORT_START, SHORT_CYCLES, False)]
     if corner in CARRY_CORNERS:
         f_carry, carry_values, carry_vc = carry_osc.result()
-        # the reference puts the lock point at the whole unit and the run starts there, at the model's turning
-        # point, so that the integral hunts about the carry; its own probe places the first edge, because the
-        # in-lock probe scaled to another frequency misses by up to 15 ps
         carry_start = Start(band, (whole + 1) << 10, carry_values, carry_vc)
-        jobs.append(("carry", carry_start, f_carry, ratio / f_carry, offset, RUN_CYCLES, True))
         log(f"carry run: band {band} fine {whole + 1} {f_carry / 1e6:.3f} MHz on transistors")
+
+    def carry_job(short_run):
+        # the reference puts the lock point at the whole unit and the run starts there, at the transistor loop's
+        # turning point read on the short run (the model's lies 8 to 13 ps later), so that the integral hunts
+        # about the carry; its own probe places the first edge, because the in-lock probe scaled to another
+        # frequency misses by up to 15 ps
+        try:
+            _, errors, calls = counted(short_run.result(), vdd, period, SHORT_CYCLES)
+            turn = loopcheck.decision_boundary(errors, calls)[0]
+        except (loopcheck.LoopFailure, measure.MeasureError) as error:
+            log(f"the short run gives no turning point ({error}), so the carry run starts at the model's")
+            turn = offset
+        log(f"carry run starts at the short run's turning point, {turn * 1e12:.1f} ps")
+        return one(("carry", carry_start, f_carry, ratio / f_carry, turn, RUN_CYCLES, True))
+
     # a core deck of the two-chain ring holds about 0.9 GB, and the sign-off runs other benches beside this one
-    with ThreadPoolExecutor(len(jobs) + 2) as pool:
+    with ThreadPoolExecutor(len(jobs) + 3) as pool:
         started = [pool.submit(one, job) for job in jobs]
+        if corner in CARRY_CORNERS:
+            jobs.append(("carry",))
+            started.append(pool.submit(carry_job, started[1]))
         settled = pool.submit(settling.run, folder / "settling_blocks", header, netlist, vdd, ratio, parameters, band,
                               code, start_values, vc_running, model.PERIOD, trim=trim)
         model_settling = pool.submit(settling_run, folder / "settling", setup, band, code, trim, offset)

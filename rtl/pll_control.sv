@@ -43,6 +43,8 @@ module pll_control
         logic                         fresh;
         logic                         hopped;
         logic                         reversed;
+        logic                         stale;
+        logic [CODE_BITS-1:0]         mark_code;
         logic [5:0]                   balanced_count;
         logic [CODE_BITS+4:0]         window_sum;
         logic signed [6:0]            window_ups;
@@ -234,6 +236,7 @@ module pll_control
         result.next_gear  = entered;
         result.relock     = relock;
         result.fresh      = 1'b0;
+        result.stale      = 1'b0;
         result.hopped     = 1'b0;
         result.reversed   = 1'b0;
         result.div_rst_b  = 1'b0;
@@ -280,6 +283,7 @@ module pll_control
         control_t result = given;
         result.step       = SEARCH;
         result.timer      = '0;
+        result.stale      = 1'b0;
         result.trial      = 3'd4;
         result.band       = SEARCH_BAND;
         result.code       = MID_CODE;
@@ -347,10 +351,14 @@ module pll_control
         logic [CODE_BITS-1:0] step = pulling_in ? '0 :
                                      current.gear == GEAR_TRACK && !current.lock ? CODE_BITS'(STEP_TRACK_SETTLE) :
                                      integral_step(current.gear);
-        logic [5:0] window = current.step == ACQUIRE ? 6'(ACQUIRE_WINDOW) :
-                             current.step == TRACK ? 6'(LOCK_WINDOW) :
-                             current.fresh ? 6'(RELOCK_WINDOW) : 6'(MIDDLE_WINDOW);
+        logic [2:0] window_bits = current.stale ? 3'(STALE_WINDOW_BITS) :
+                                  current.step == ACQUIRE ? 3'(ACQUIRE_WINDOW_BITS) :
+                                  current.step == TRACK ? 3'(LOCK_WINDOW_BITS) :
+                                  current.fresh ? 3'(RELOCK_WINDOW_BITS) : 3'(MIDDLE_WINDOW_BITS);
+        logic [5:0] window = 6'(1) << window_bits;
         logic window_done;
+        logic signed [CODE_BITS+5:0] pair_share;
+        logic signed [CODE_BITS+5:0] midpoint;
         logic [CODE_BITS:0] raised = {1'b0, current.code} + {1'b0, step};
         logic [CODE_BITS:0] lowered = {1'b0, current.code} - {1'b0, step};
         logic at_end = late ? raised[CODE_BITS] : lowered[CODE_BITS];
@@ -377,8 +385,14 @@ module pll_control
         sum_next   = current.window_sum + (CODE_BITS+5)'(current.code);
         ups_next   = current.window_ups + (late ? 7'sd1 : -7'sd1);
         window_done = balanced && current.balanced_count == window - 6'd1;
-        mean_code  = window == 6'd32 ? $signed((CODE_BITS+6)'(sum_next[CODE_BITS+4:5]))
-                                     : $signed((CODE_BITS+6)'(sum_next[CODE_BITS+3:4]));
+        mean_code  = $signed((CODE_BITS+6)'(sum_next >> window_bits));
+        // both prop codes are multiples of every window, so the shift divides exactly
+        pair_share = (CODE_BITS+6)'((ups_next * (current.step == ACQUIRE ? ACQUIRE_PROP_CODE : MIDDLE_PROP_CODE)) >>> window_bits);
+        // the run's mean code, as the integral ramps at one step a cycle between two reversals; the fine
+        // path's lag and the pair's share of the run move it as in every hand-over
+        midpoint   = $signed((CODE_BITS+6)'(({1'b0, current.mark_code} + {1'b0, current.code}) >> 1))
+                   + (current.bb_last ? (CODE_BITS+6)'(ACQUIRE_PROP_CODE - STEP_ACQUIRE * INTEGRAL_LAG_CYCLES)
+                                      : -(CODE_BITS+6)'(ACQUIRE_PROP_CODE - STEP_ACQUIRE * INTEGRAL_LAG_CYCLES));
 
         if (tracking) begin
             result.bb_last    = late;
@@ -489,8 +503,8 @@ module pll_control
             ACQUIRE: begin
                 if (current.relock) begin
                     // a reversal that bb answers within a few calls shows a fresh stored code, and the
-                    // middle gear takes it as it is; a stale one drifts through zero once and runs on, and
-                    // a full acquisition with its integral follows
+                    // middle gear takes it as it is; a stale one drifts through zero once and runs on, or
+                    // holds the phase off zero with the pair, and the integral runs from there
                     if (late != current.bb_last && current.run_length != '0) begin
                         result.reversed = 1'b1;
                         if (current.reversed) begin
@@ -501,12 +515,25 @@ module pll_control
                             result.relock = 1'b0;
                             result.fresh  = 1'b1;
                         end
-                    end else if ((current.reversed && !balanced) || current.timer == 9'(PULL_IN_CYCLES - 1)) begin
+                    end else if ((current.reversed && !balanced) || current.timer == 9'(pull_in_cycles(current.active_ratio) - 5'd1)) begin
                         result = clear_window(result);
-                        result.relock = 1'b0;
+                        result.relock    = 1'b0;
+                        result.stale     = 1'b1;
+                        result.mark_code = current.code;
+                    end
+                end else if (current.stale) begin
+                    // the first reversal after the integral ran ends the run, and the middle gear starts
+                    // from the run's mean
+                    if (late != current.bb_last) begin
+                        result = clear_window(result);
+                        result.code       = clamp_code(midpoint);
+                        result.shown_word = word_of(result.code);
+                        result.step       = MIDDLE;
+                        result.gear       = GEAR_MIDDLE;
+                        result.timer      = '0;
                     end
                 end else if (window_done && result.end_count == '0) begin
-                    handover = mean_code + (CODE_BITS+6)'(ups_next * ACQUIRE_PROP_CODE / ACQUIRE_WINDOW);
+                    handover = mean_code + pair_share;
                     result = clear_window(result);
                     result.code       = clamp_code(handover);
                     result.shown_word = word_of(result.code);
@@ -527,7 +554,7 @@ module pll_control
                 if (current.lock && phase_lost) begin
                     result = restart(result, GEAR_ACQUIRE, 1'b1);
                 end else if (window_done) begin
-                    handover = mean_code + (CODE_BITS+6)'(ups_next * MIDDLE_PROP_CODE / int'(window));
+                    handover = mean_code + pair_share;
                     result = clear_window(result);
                     result.fresh = 1'b0;
                     // the pair's mean share moves into the code, or tracking starts with a frequency error
@@ -542,14 +569,17 @@ module pll_control
                     result.timer  = '0;
                 end else if (current.lock && result.end_count == 4'(END_CYCLES)) begin
                     result = current.hopped ? restart(result, GEAR_ACQUIRE, 1'b1) : hop(result, current.band);
-                end else if (current.fresh && one_sign) begin
+                end else if ((current.fresh || current.stale) && one_sign) begin
                     // a stored code that the acquisition pair pulled in, but too stale for the middle pair:
-                    // the full acquisition with its integral, not the gear's time-out with the code frozen
+                    // the acquisition integral runs from the present code, which held the phase near zero
+                    // when the run began
                     result = clear_window(result);
-                    result.step  = ACQUIRE;
-                    result.gear  = GEAR_ACQUIRE;
-                    result.timer = '0;
-                    result.fresh = 1'b0;
+                    result.step      = ACQUIRE;
+                    result.gear      = GEAR_ACQUIRE;
+                    result.timer     = '0;
+                    result.fresh     = 1'b0;
+                    result.stale     = 1'b1;
+                    result.mark_code = current.code;
                 end else if (!current.lock && (current.timer == 9'(GEAR_TIMEOUT) || result.end_count == 4'(END_CYCLES))) begin
                     result = clear_window(result);
                     result.step  = ACQUIRE;
@@ -575,6 +605,7 @@ module pll_control
                 end else if (window_done) begin
                     result = clear_window(result);
                     result.lock  = 1'b1;
+                    result.stale = 1'b0;
                     result.phase = '0;
                 end else if (current.timer == 9'(GEAR_TIMEOUT) || result.end_count == 4'(END_CYCLES)) begin
                     result = clear_window(result);

@@ -30,14 +30,22 @@ package pll_pkg;
 
     localparam int BAND_STEP_CODE = 12 << FRACTION_BITS;
 
-    // hand-over windows: a gear's mean code is good to about its pair's step times four over the window
-    localparam int ACQUIRE_WINDOW  = 32;
-    localparam int MIDDLE_WINDOW   = 32;
+    // hand-over windows as powers of two, so that a window's mean code and its pair's share are shifts:
+    // a gear's mean code is good to about its pair's step times four over the window
+    localparam int ACQUIRE_WINDOW_BITS = 5;
+    localparam int MIDDLE_WINDOW_BITS  = 5;
     // after a relock pull-in the middle pair only settles the phase, with the stored code held
-    localparam int RELOCK_WINDOW   = 8;
-    localparam int LOCK_WINDOW     = 16;
-    // the acquisition pair alone pulls in one dco period at 200 MHz (5 ns) within 25 cycles
-    localparam int PULL_IN_CYCLES  = 25;
+    localparam int RELOCK_WINDOW_BITS  = 3;
+    // a stale stored code runs every gear on the lock window's length
+    localparam int STALE_WINDOW_BITS   = 4;
+    localparam int LOCK_WINDOW_BITS    = 4;
+    // the acquisition pair alone pulls in one dco period within 25 cycles at 200 MHz (5 ns), 17 at
+    // 300 MHz and 13 at 400 MHz
+    localparam int PULL_IN_CYCLES_4 = 25;
+    localparam int PULL_IN_CYCLES_6 = 17;
+    localparam int PULL_IN_CYCLES_8 = 13;
+    // the integral reaches the ring about seven reference cycles after a step
+    localparam int INTEGRAL_LAG_CYCLES = 7;
     localparam int RUN_LIMIT       = 4;
     localparam int ONE_SIGN_CYCLES = 16;
     localparam int END_CYCLES      = 8;
@@ -58,6 +66,14 @@ package pll_pkg;
     localparam logic [1:0] RATIO_4 = 2'd0;
     localparam logic [1:0] RATIO_6 = 2'd1;
     localparam logic [1:0] RATIO_8 = 2'd2;
+
+    function automatic logic [4:0] pull_in_cycles(input logic [1:0] ratio);
+        case (ratio)
+            RATIO_4: return 5'(PULL_IN_CYCLES_4);
+            RATIO_6: return 5'(PULL_IN_CYCLES_6);
+            default: return 5'(PULL_IN_CYCLES_8);
+        endcase
+    endfunction
 
     function automatic logic [3:0] ratio_value(input logic [1:0] ratio);
         case (ratio)

@@ -513,7 +513,7 @@ module pll_control
                             result.gear   = GEAR_MIDDLE;
                             result.timer  = '0;
                             result.relock = 1'b0;
-                            result.fresh  = 1'b1;
+                            result.fresh  = !current.stale;
                         end
                     end else if ((current.reversed && !balanced) || current.timer == 9'(pull_in_cycles(current.active_ratio) - 5'd1)) begin
                         result = clear_window(result);
@@ -522,14 +522,14 @@ module pll_control
                         result.mark_code = current.code;
                     end
                 end else if (current.stale) begin
-                    // the first reversal after the integral ran ends the run, and the middle gear starts
-                    // from the run's mean
+                    // the first reversal after the integral ran ends the run; the code takes the run's mean,
+                    // and the pair pulls in the phase that the fine path's lag left, as after a restart
                     if (late != current.bb_last) begin
                         result = clear_window(result);
                         result.code       = clamp_code(midpoint);
                         result.shown_word = word_of(result.code);
-                        result.step       = MIDDLE;
-                        result.gear       = GEAR_MIDDLE;
+                        result.relock     = 1'b1;
+                        result.reversed   = 1'b0;
                         result.timer      = '0;
                     end
                 end else if (window_done && result.end_count == '0) begin

@@ -44,6 +44,8 @@ module pll_control
         logic                         hopped;
         logic                         reversed;
         logic                         stale;
+        logic                         sweep;
+        logic                         swept;
         logic [CODE_BITS-1:0]         mark_code;
         logic [5:0]                   balanced_count;
         logic [CODE_BITS+4:0]         window_sum;
@@ -237,6 +239,8 @@ module pll_control
         result.relock     = relock;
         result.fresh      = 1'b0;
         result.stale      = 1'b0;
+        result.sweep      = 1'b0;
+        result.swept      = 1'b0;
         result.hopped     = 1'b0;
         result.reversed   = 1'b0;
         result.div_rst_b  = 1'b0;
@@ -284,6 +288,8 @@ module pll_control
         result.step       = SEARCH;
         result.timer      = '0;
         result.stale      = 1'b0;
+        result.sweep      = 1'b0;
+        result.swept      = 1'b0;
         result.trial      = 3'd4;
         result.band       = SEARCH_BAND;
         result.code       = MID_CODE;
@@ -349,6 +355,7 @@ module pll_control
         logic pulling_in = (current.step == ACQUIRE && current.relock) || (current.step == MIDDLE && current.fresh);
         // tracking takes steps of 1/256 unit until lock, to take up the hand-over's error sooner
         logic [CODE_BITS-1:0] step = pulling_in ? '0 :
+                                     current.sweep ? CODE_BITS'(STEP_ACQUIRE) :
                                      current.gear == GEAR_TRACK && !current.lock ? CODE_BITS'(STEP_TRACK_SETTLE) :
                                      integral_step(current.gear);
         logic [2:0] window_bits = current.stale ? 3'(STALE_WINDOW_BITS) :
@@ -359,6 +366,7 @@ module pll_control
         logic window_done;
         logic signed [CODE_BITS+5:0] pair_share;
         logic signed [CODE_BITS+5:0] midpoint;
+        logic signed [CODE_BITS+5:0] run_share;
         logic [CODE_BITS:0] raised = {1'b0, current.code} + {1'b0, step};
         logic [CODE_BITS:0] lowered = {1'b0, current.code} - {1'b0, step};
         logic at_end = late ? raised[CODE_BITS] : lowered[CODE_BITS];
@@ -390,9 +398,10 @@ module pll_control
         pair_share = (CODE_BITS+6)'((ups_next * (current.step == ACQUIRE ? ACQUIRE_PROP_CODE : MIDDLE_PROP_CODE)) >>> window_bits);
         // the run's mean code, as the integral ramps at one step a cycle between two reversals; the fine
         // path's lag and the pair's share of the run move it as in every hand-over
+        run_share  = current.step == ACQUIRE ? (CODE_BITS+6)'(ACQUIRE_PROP_CODE - STEP_ACQUIRE * INTEGRAL_LAG_CYCLES)
+                                             : (CODE_BITS+6)'(MIDDLE_PROP_CODE - STEP_ACQUIRE * INTEGRAL_LAG_CYCLES);
         midpoint   = $signed((CODE_BITS+6)'(({1'b0, current.mark_code} + {1'b0, current.code}) >> 1))
-                   + (current.bb_last ? (CODE_BITS+6)'(ACQUIRE_PROP_CODE - STEP_ACQUIRE * INTEGRAL_LAG_CYCLES)
-                                      : -(CODE_BITS+6)'(ACQUIRE_PROP_CODE - STEP_ACQUIRE * INTEGRAL_LAG_CYCLES));
+                   + (current.bb_last ? run_share : -run_share);
 
         if (tracking) begin
             result.bb_last    = late;
@@ -509,11 +518,13 @@ module pll_control
                         result.reversed = 1'b1;
                         if (current.reversed) begin
                             result = clear_window(result);
-                            result.step   = MIDDLE;
-                            result.gear   = GEAR_MIDDLE;
-                            result.timer  = '0;
-                            result.relock = 1'b0;
-                            result.fresh  = !current.stale;
+                            result.step      = MIDDLE;
+                            result.gear      = GEAR_MIDDLE;
+                            result.timer     = '0;
+                            result.relock    = 1'b0;
+                            result.fresh     = !current.stale;
+                            result.sweep     = current.stale && !current.swept;
+                            result.mark_code = current.code;
                         end
                     end else if ((current.reversed && !balanced) || current.timer == 9'(pull_in_cycles(current.active_ratio) - 5'd1)) begin
                         result = clear_window(result);
@@ -551,12 +562,27 @@ module pll_control
             end
 
             MIDDLE: begin
-                if (current.lock && phase_lost) begin
+                if (current.sweep && late != current.bb_last && current.run_length > 5'(RUN_LIMIT)) begin
+                    // a code that the acquisition pair brought back: the integral sweeps at the acquisition
+                    // step under the middle pair, and the reversal that ends its first long run sets the
+                    // code to the run's mean
+                    result = clear_window(result);
+                    result.code       = clamp_code(midpoint);
+                    result.shown_word = word_of(result.code);
+                    result.sweep      = 1'b0;
+                    result.swept      = 1'b1;
+                    result.step       = ACQUIRE;
+                    result.gear       = GEAR_ACQUIRE;
+                    result.relock     = 1'b1;
+                    result.reversed   = 1'b0;
+                    result.timer      = '0;
+                end else if (current.lock && phase_lost) begin
                     result = restart(result, GEAR_ACQUIRE, 1'b1);
                 end else if (window_done) begin
                     handover = mean_code + pair_share;
                     result = clear_window(result);
                     result.fresh = 1'b0;
+                    result.sweep = 1'b0;
                     // the pair's mean share moves into the code, or tracking starts with a frequency error
                     // as large as its own pair; a fresh stored code is better than any 8-cycle estimate
                     if (!current.lock && !current.fresh) begin
@@ -569,23 +595,29 @@ module pll_control
                     result.timer  = '0;
                 end else if (current.lock && result.end_count == 4'(END_CYCLES)) begin
                     result = current.hopped ? restart(result, GEAR_ACQUIRE, 1'b1) : hop(result, current.band);
-                end else if ((current.fresh || current.stale) && one_sign) begin
-                    // a stored code that the acquisition pair pulled in, but too stale for the middle pair:
-                    // the acquisition integral runs from the present code, which held the phase near zero
-                    // when the run began
+                end else if ((current.fresh || current.stale) && !current.sweep && one_sign) begin
+                    // a stored code too stale for the middle pair: the acquisition pair pulls the phase in
+                    // again, as after the restart, and the sweep follows
+                    result = clear_window(result);
+                    result.step     = ACQUIRE;
+                    result.gear     = GEAR_ACQUIRE;
+                    result.timer    = '0;
+                    result.fresh    = 1'b0;
+                    result.stale    = 1'b1;
+                    result.swept    = 1'b0;
+                    result.relock   = 1'b1;
+                    result.reversed = 1'b0;
+                end else if (!current.lock && (current.timer == 9'(GEAR_TIMEOUT) || result.end_count == 4'(END_CYCLES))) begin
                     result = clear_window(result);
                     result.step      = ACQUIRE;
                     result.gear      = GEAR_ACQUIRE;
                     result.timer     = '0;
-                    result.fresh     = 1'b0;
-                    result.stale     = 1'b1;
                     result.mark_code = current.code;
-                end else if (!current.lock && (current.timer == 9'(GEAR_TIMEOUT) || result.end_count == 4'(END_CYCLES))) begin
-                    result = clear_window(result);
-                    result.step  = ACQUIRE;
-                    result.gear  = GEAR_ACQUIRE;
-                    result.timer = '0;
                 end
+
+                // each reversal of the sweep starts a run
+                if (result.sweep && late != current.bb_last)
+                    result.mark_code = current.code;
             end
 
             TRACK: begin

@@ -398,9 +398,11 @@ module pll_control
         pair_share = (CODE_BITS+6)'((ups_next * (current.step == ACQUIRE ? ACQUIRE_PROP_CODE : MIDDLE_PROP_CODE)) >>> window_bits);
         // the run's mean code, as the integral ramps at one step a cycle between two reversals; the fine
         // path's lag and the pair's share of the run move it as in every hand-over
+        // a seek ends at the midpoint of its run; a sweep at its starting code moved by the run's error
         run_share  = current.step == ACQUIRE ? (CODE_BITS+6)'(ACQUIRE_PROP_CODE - STEP_ACQUIRE * INTEGRAL_LAG_CYCLES)
-                                             : (CODE_BITS+6)'(MIDDLE_PROP_CODE - STEP_ACQUIRE * INTEGRAL_LAG_CYCLES);
-        midpoint   = $signed((CODE_BITS+6)'(({1'b0, current.mark_code} + {1'b0, current.code}) >> 1))
+                                             : (CODE_BITS+6)'(MIDDLE_PROP_CODE) + (CODE_BITS+6)'(sweep_offset(current.run_length));
+        midpoint   = (current.step == ACQUIRE ? $signed((CODE_BITS+6)'(({1'b0, current.mark_code} + {1'b0, current.code}) >> 1))
+                                              : $signed((CODE_BITS+6)'(current.mark_code)))
                    + (current.bb_last ? run_share : -run_share);
 
         if (tracking) begin
@@ -516,7 +518,8 @@ module pll_control
                     // holds the phase off zero with the pair, and the integral runs from there
                     if (late != current.bb_last && current.run_length != '0) begin
                         result.reversed = 1'b1;
-                        if (current.reversed) begin
+                        // after a code step the ring only sees the new code once the fine path's lag has passed
+                        if (current.reversed && (!current.stale || current.timer >= 9'(INTEGRAL_LAG_CYCLES))) begin
                             result = clear_window(result);
                             result.step      = MIDDLE;
                             result.gear      = GEAR_MIDDLE;

@@ -75,6 +75,38 @@ package pll_pkg;
         endcase
     endfunction
 
+    // error of a sweep's starting code, from the length of its run, as code: the step times (n - 7)^2 / 2n,
+    // where the integral reaches the ring seven cycles late and the phase returns to zero after n calls
+    function automatic logic [10:0] sweep_offset(input logic [4:0] run);
+        case (run)
+            5'd8: return 11'd8;
+            5'd9: return 11'd28;
+            5'd10: return 11'd58;
+            5'd11: return 11'd93;
+            5'd12: return 11'd133;
+            5'd13: return 11'd177;
+            5'd14: return 11'd224;
+            5'd15: return 11'd273;
+            5'd16: return 11'd324;
+            5'd17: return 11'd376;
+            5'd18: return 11'd430;
+            5'd19: return 11'd485;
+            5'd20: return 11'd541;
+            5'd21: return 11'd597;
+            5'd22: return 11'd655;
+            5'd23: return 11'd712;
+            5'd24: return 11'd771;
+            5'd25: return 11'd829;
+            5'd26: return 11'd889;
+            5'd27: return 11'd948;
+            5'd28: return 11'd1008;
+            5'd29: return 11'd1068;
+            5'd30: return 11'd1129;
+            5'd31: return 11'd1189;
+            default: return '0;
+        endcase
+    endfunction
+
     function automatic logic [3:0] ratio_value(input logic [1:0] ratio);
         case (ratio)
             RATIO_4: return 4'd4;

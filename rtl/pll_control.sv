@@ -259,9 +259,29 @@ module pll_control
         result.band       = at_top(given.code) ? band + 5'd1 : band - 5'd1;
         result.code       = at_top(given.code) ? given.code - CODE_BITS'(BAND_STEP_CODE)
                                                : given.code + CODE_BITS'(BAND_STEP_CODE);
+        // a seek's mark moves with the code, so that its run spans both bands
+        result.mark_code  = at_top(given.code) ? clamp_code($signed({6'b0, given.mark_code}) - BAND_STEP_CODE)
+                                               : clamp_code($signed({6'b0, given.mark_code}) + BAND_STEP_CODE);
         result.shown_band = result.band;
         result.shown_word = word_of(result.code);
         result.end_count  = '0;
+        return result;
+    endfunction
+
+    // a hand-over code beyond an end of the fine range moves the band by one, as a hop does
+    function automatic control_t placed(input control_t given, input logic signed [CODE_BITS+5:0] value);
+        control_t result = given;
+        logic signed [CODE_BITS+5:0] moved = value;
+        if (value < 0 && given.band != 5'd0) begin
+            result.band = given.band - 5'd1;
+            moved       = value + (CODE_BITS+6)'(BAND_STEP_CODE);
+        end else if (value > $signed((CODE_BITS+6)'(CODE_MAX)) && given.band != 5'd31) begin
+            result.band = given.band + 5'd1;
+            moved       = value - (CODE_BITS+6)'(BAND_STEP_CODE);
+        end
+        result.code       = clamp_code(moved);
+        result.shown_band = result.band;
+        result.shown_word = word_of(result.code);
         return result;
     endfunction
 
@@ -356,6 +376,7 @@ module pll_control
         // tracking takes steps of 1/256 unit until lock, to take up the hand-over's error sooner
         logic [CODE_BITS-1:0] step = pulling_in ? '0 :
                                      current.sweep ? CODE_BITS'(STEP_ACQUIRE) :
+                                     current.step == ACQUIRE && current.stale ? CODE_BITS'(STEP_SEEK) :
                                      current.gear == GEAR_TRACK && !current.lock ? CODE_BITS'(STEP_TRACK_SETTLE) :
                                      integral_step(current.gear);
         logic [2:0] window_bits = current.stale ? 3'(STALE_WINDOW_BITS) :
@@ -399,7 +420,7 @@ module pll_control
         // the run's mean code, as the integral ramps at one step a cycle between two reversals; the fine
         // path's lag and the pair's share of the run move it as in every hand-over
         // a seek ends at the midpoint of its run; a sweep at its starting code moved by the run's error
-        run_share  = current.step == ACQUIRE ? (CODE_BITS+6)'(ACQUIRE_PROP_CODE - STEP_ACQUIRE * INTEGRAL_LAG_CYCLES)
+        run_share  = current.step == ACQUIRE ? (CODE_BITS+6)'(ACQUIRE_PROP_CODE - STEP_SEEK * INTEGRAL_LAG_CYCLES)
                                              : (CODE_BITS+6)'(MIDDLE_PROP_CODE) + (CODE_BITS+6)'(sweep_offset(current.run_length));
         midpoint   = (current.step == ACQUIRE ? $signed((CODE_BITS+6)'(({1'b0, current.mark_code} + {1'b0, current.code}) >> 1))
                                               : $signed((CODE_BITS+6)'(current.mark_code)))
@@ -529,23 +550,22 @@ module pll_control
                             result.sweep     = current.stale && !current.swept;
                             result.mark_code = current.code;
                         end
-                    end else if ((current.reversed && !balanced) || current.timer == 9'(pull_in_cycles(current.active_ratio) - 5'd1)) begin
+                    end else if ((current.reversed && !balanced && (!current.stale || current.timer >= 9'(INTEGRAL_LAG_CYCLES)))
+                                 || current.timer == 9'(pull_in_cycles(current.active_ratio) - 5'd1)) begin
                         result = clear_window(result);
                         result.relock    = 1'b0;
                         result.stale     = 1'b1;
+                        result.timer     = '0;
                         result.mark_code = current.code;
                     end
-                end else if (current.stale) begin
-                    // the first reversal after the integral ran ends the run; the code takes the run's mean,
-                    // and the pair pulls in the phase that the fine path's lag left, as after a restart
-                    if (late != current.bb_last) begin
-                        result = clear_window(result);
-                        result.code       = clamp_code(midpoint);
-                        result.shown_word = word_of(result.code);
-                        result.relock     = 1'b1;
-                        result.reversed   = 1'b0;
-                        result.timer      = '0;
-                    end
+                end else if (current.stale && late != current.bb_last && current.run_length > 5'(RUN_LIMIT)
+                             && current.timer > 9'(RUN_LIMIT)) begin
+                    // the reversal that ends the seek's first long run sets the code to the run's mean, and
+                    // the pair pulls in the phase that the fine path's lag left, as after a restart
+                    result = placed(clear_window(result), midpoint);
+                    result.relock   = 1'b1;
+                    result.reversed = 1'b0;
+                    result.timer    = '0;
                 end else if (window_done && result.end_count == '0) begin
                     handover = mean_code + pair_share;
                     result = clear_window(result);
@@ -555,6 +575,10 @@ module pll_control
                     result.gear       = GEAR_MIDDLE;
                     result.timer      = '0;
                 end
+
+                // each short run of a seek starts its run again
+                if (result.step == ACQUIRE && result.stale && !result.relock && late != current.bb_last)
+                    result.mark_code = current.code;
 
                 // band hop after eight cycles at an end
                 if (result.step == ACQUIRE && result.end_count == 4'(END_CYCLES)) begin
@@ -569,9 +593,7 @@ module pll_control
                     // a code that the acquisition pair brought back: the integral sweeps at the acquisition
                     // step under the middle pair, and the reversal that ends its first long run sets the
                     // code to the run's mean
-                    result = clear_window(result);
-                    result.code       = clamp_code(midpoint);
-                    result.shown_word = word_of(result.code);
+                    result = placed(clear_window(result), midpoint);
                     result.sweep      = 1'b0;
                     result.swept      = 1'b1;
                     result.step       = ACQUIRE;

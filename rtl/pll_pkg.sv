@@ -22,6 +22,8 @@ package pll_pkg;
     // an eighth of a unit, not the half unit first planned: the fine path reaches the ring about seven
     // reference cycles after a step, and a half unit a cycle over that delay outruns the 1% pair
     localparam int STEP_ACQUIRE = 128;
+    // a stale stored code's seek, whose overshoot the midpoint of its run takes back
+    localparam int STEP_SEEK    = 256;
 
     // proportional steps as integral code, for the hand-over at a gear shift (0.1% and 1% of f against a
     // fine unit of about 0.2%)

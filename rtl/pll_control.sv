@@ -260,8 +260,8 @@ module pll_control
         result.code       = at_top(given.code) ? given.code - CODE_BITS'(BAND_STEP_CODE)
                                                : given.code + CODE_BITS'(BAND_STEP_CODE);
         // a seek's mark moves with the code, so that its run spans both bands
-        result.mark_code  = at_top(given.code) ? clamp_code($signed({6'b0, given.mark_code}) - BAND_STEP_CODE)
-                                               : clamp_code($signed({6'b0, given.mark_code}) + BAND_STEP_CODE);
+        result.mark_code  = at_top(given.code) ? clamp_code($signed({6'b0, given.mark_code}) - (CODE_BITS+6)'(BAND_STEP_CODE))
+                                               : clamp_code($signed({6'b0, given.mark_code}) + (CODE_BITS+6)'(BAND_STEP_CODE));
         result.shown_band = result.band;
         result.shown_word = word_of(result.code);
         result.end_count  = '0;
@@ -386,8 +386,9 @@ module pll_control
         logic [5:0] window = 6'(1) << window_bits;
         logic window_done;
         logic signed [CODE_BITS+5:0] pair_share;
-        logic signed [CODE_BITS+5:0] midpoint;
+        logic [CODE_BITS:0] mark_sum = {1'b0, current.mark_code} + {1'b0, current.code};
         logic signed [CODE_BITS+5:0] run_share;
+        logic signed [CODE_BITS+5:0] midpoint;
         logic [CODE_BITS:0] raised = {1'b0, current.code} + {1'b0, step};
         logic [CODE_BITS:0] lowered = {1'b0, current.code} - {1'b0, step};
         logic at_end = late ? raised[CODE_BITS] : lowered[CODE_BITS];
@@ -414,15 +415,18 @@ module pll_control
         sum_next   = current.window_sum + (CODE_BITS+5)'(current.code);
         ups_next   = current.window_ups + (late ? 7'sd1 : -7'sd1);
         window_done = balanced && current.balanced_count == window - 6'd1;
+        // windows are powers of two, so the mean is a shift; both prop codes are multiples of every
+        // window, so the pair's share shifts exactly
         mean_code  = $signed((CODE_BITS+6)'(sum_next >> window_bits));
-        // both prop codes are multiples of every window, so the shift divides exactly
-        pair_share = (CODE_BITS+6)'((ups_next * (current.step == ACQUIRE ? ACQUIRE_PROP_CODE : MIDDLE_PROP_CODE)) >>> window_bits);
-        // the run's mean code, as the integral ramps at one step a cycle between two reversals; the fine
-        // path's lag and the pair's share of the run move it as in every hand-over
-        // a seek ends at the midpoint of its run; a sweep at its starting code moved by the run's error
+        pair_share = (CODE_BITS+6)'((ups_next * (current.step == ACQUIRE ? ACQUIRE_PROP_CODE : MIDDLE_PROP_CODE))
+                                    >>> window_bits);
+
+        // code for the run that a reversal ends: a seek takes the midpoint of the integral at the run's two
+        // reversals, less the fine path's lag; a sweep takes its starting code moved by the run's error
+        // from a table, not a division by the run's length; both add the pair's share of the run
         run_share  = current.step == ACQUIRE ? (CODE_BITS+6)'(ACQUIRE_PROP_CODE - STEP_SEEK * INTEGRAL_LAG_CYCLES)
-                                             : (CODE_BITS+6)'(MIDDLE_PROP_CODE) + (CODE_BITS+6)'(sweep_offset(current.run_length));
-        midpoint   = (current.step == ACQUIRE ? $signed((CODE_BITS+6)'(({1'b0, current.mark_code} + {1'b0, current.code}) >> 1))
+                                             : (CODE_BITS+6)'(MIDDLE_PROP_CODE + sweep_offset(current.run_length));
+        midpoint   = (current.step == ACQUIRE ? $signed((CODE_BITS+6)'(mark_sum[CODE_BITS:1]))
                                               : $signed((CODE_BITS+6)'(current.mark_code)))
                    + (current.bb_last ? run_share : -run_share);
 

@@ -372,7 +372,7 @@ module pll_control
         logic [COUNT_BITS-1:0] target = COUNT_BITS'(ratio_cycles) << 4;
         logic [COUNT_BITS-1:0] measured = inputs.count - current.count_start;
         // a relock pulls the phase in with the pair alone first, so that a fresh stored code stays put
-        logic pulling_in = (current.step == ACQUIRE && current.relock) || (current.step == MIDDLE && current.fresh);
+        logic pulling_in = (current.step == ACQUIRE && current.relock && !current.stale) || (current.step == MIDDLE && current.fresh);
         // tracking takes steps of 1/256 unit until lock, to take up the hand-over's error sooner
         logic [CODE_BITS-1:0] step = pulling_in ? '0 :
                                      current.sweep ? CODE_BITS'(STEP_ACQUIRE) :

@@ -2142,3 +2142,111 @@ ff_n40C_1v89`, model fitted on the schematic, 1777 s of CPU) ran to its end: col
 us, stale relock 4.565 us (missed, listed), wander 19.5 ps, 21.5 ps across a carry, spur -81.6 dBc, lock held
 through the supply steps and the ramp; cold_lock_met_corners, relock_met_corners and both supply rows met
 there.
+
+Relock from a stale code with 16-cycle windows
+----------------------------------------------
+
+The stale relock path was rebuilt around windows of 16 cycles and the midpoint of the integral at two
+reversals, and every division in the logic is now a shift. All figures below are from design runs of the
+model bench with the saved fitted parameter sets of the present schematic (`python3 -m pll.model
+--parameters ... --only ...`, the typical set from the CI run of 81c2452 and the fast set from the model run
+after the network step deck's mend), unless a sign-off run is named. Relock from a code six units stale
+asks for 1.5 us and stays missed.
+
+Divisions. The middle gear's hand-over divided the pair's share by the window (8 or 32) and the
+acquisition's by ACQUIRE_WINDOW. The windows are now given by their exponents, the mean code is the window's
+sum shifted right, and the pair's share is shifted by the same amount, which is exact because both prop
+codes (512 and 5120) are multiples of 32. The fresh relock's 8-cycle mean, which no hand-over uses, was
+taken as the sum over 16 and is now the sum over 8. The seek's midpoint is a shift by one, and the sweep's
+correction, which would divide by the run's length, comes from a table of the 32 run lengths.
+
+Path. The first pull-in is unchanged, so a fresh code relocks as before. A reversal that bb does not answer
+within four calls, or no reversal within the pull-in limit, now marks the code stale. The limit is the time
+the 1% pair takes to pull in one oscillator period, 25, 17 and 13 cycles at ratios 4, 6 and 8, in place of 25
+at every ratio. The seek, sweep and later pull-ins are described under Relock in the logic's reference
+section.
+
+Attempts, each with the logic as committed:
+
+1. At the seek's first reversal the code was set to the midpoint of its values at the run's two reversals,
+   less the fine path's lag (7 cycles of the step) and plus the pair's share, and the middle gear followed
+   at once (commit e770e9f). The estimate was close (fine 1 where 1.1 was needed at the typical corner), but
+   the ring still ran on the old code for the fine path's lag, the phase went 540 ps early, and the middle
+   pair's 16-call run sent the loop back to a seek that started 540 ps off zero, whose short run put the
+   pair's whole share into the code. No relock within 8 us in either direction at the typical corner.
+2. After the seek's hand-over the acquisition pair pulls in the phase again, as after the restart (commit
+   6aab333): 2.525 us for the fast-side code at the typical corner, no relock within 8 us for the slow side,
+   where the hand-over left the code about 0.8 unit low (read from the trace), more than the middle pair of
+   the fitted model holds at 300 MHz (about 0.6 unit).
+3. The middle pair with the integral sweeping at 1/8 unit a cycle, ended at the first long run by the
+   midpoint of that run, then a pull-in and the middle gear (commit f3a4f21): 2.685 and 2.545 us at the
+   typical corner.
+4. The pull-in waits out the fine path's lag of 7 cycles after a code step before it takes an answered
+   reversal, and the sweep's code is the run's starting code plus the middle pair's share plus 1/8 unit times
+   (n - 7)^2 / 2n for a run of n calls, the error that a run of that length shows when the integral reaches
+   the ring 7 cycles late (commit 9cb438d): 2.145 and 2.945 us at the typical corner.
+5. A seek step of 1/4 unit, a hand-over code past an end of the fine range moved to the next band, and a
+   seek ended only by a run of more than four calls that began at least five calls into the seek (commit
+   8422bce). At the fast corner the stored code sits 3.75 units from the bottom of its band and the six-unit
+   step needs the band below; before the band move a seek drove the code to the end, hopped, and lost the
+   phase by more than 5 ns. Typical corner 2.705 and 2.305 us, fast corner 3.445 and 2.605 us. The logic bench
+   failed one more check than before (below).
+6. The later pull-ins of a stale relock run the integral at the seek's step instead of holding it (commit
+   b545ead, the logic as it stands): typical corner 2.925 us (fast side) and 2.945 us (slow side), fast
+   corner 3.345 and 2.065 us, against 3.725 and 3.245 us at the typical corner with the logic of 31d912a
+   (design run) and 4.565 us at the fast corner (signoff sim). Cold lock and the fresh relock are unchanged:
+   6.073, 5.773 and 5.893 us and 1.345, 1.126 and 1.347 us at the typical corner, 5.633, 5.633 and 5.693 us and
+   1.425, 1.146 and 1.067 us at the fast corner.
+
+A fall-back from tracking to the middle gear on a run of 16 equal calls before lock was also tried and not
+kept: 2.925 and 5.085 us at the typical corner, 3.845 and 2.465 us at the fast corner.
+
+Where the cycles go, in reference cycles of 20 ns from the ratio change, for the final logic at the typical
+corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Step
+     - Fast side
+     - Slow side
+   * - ratio synchroniser, vi wait, restart
+     - 18
+     - 18
+   * - first pull-in, until the code is found stale
+     - 17
+     - 8
+   * - seek
+     - 23
+     - 18
+   * - pull-in after the seek
+     - 9
+     - 10
+   * - sweep, pull-in, middle gear
+     - 30
+     - 16
+   * - tracking until lock
+     - 48
+     - 77
+   * - total
+     - 145
+     - 147
+
+On the fast side the pair of the fitted model (about 1.4% of f at 300 MHz) almost equals the code's error, so
+the phase stays 1.4 ns early with no reversal until the pull-in limit, and the seek then has to pay that
+phase back through the fine path's lag. On both sides the 16-cycle middle window leaves more than the
+tracking pair of 0.025% holds, and the tracking gear's 1/256-unit step takes 48 and 77 cycles to settle.
+Even with every hand-over exact, the synchroniser, vi wait and restart (18 cycles), the pull-in limit at
+ratio 6 (17), a seek no shorter than the fine path's lag and the phase's return (about 15), and the middle
+and lock windows (32) come to about 82 cycles, 1.64 us, against the 75 cycles of the limit, because a fresh
+code whose phase starts one oscillator period early shows no reversal for up to 17 cycles either and cannot
+be told apart sooner.
+
+Logic bench (`signoff sim signoff/pll.toml logic`, Icarus): 37 failed checks with the logic of 31d912a and
+37 with the logic as it stands, in the same cases (the three stale relock cases at the typical and fast sets,
+and the 23 cases at ratio 8 at the slow set). The fast set's 8-to-6 case with the low stale code now locks
+1.717 us after the change, where it did not lock within 2.3 us. With the logic of attempt 5 the fast set's
+6-to-8 stale case also failed the check that the word moves between calls 25 and 28 without a reversal,
+because a seek that began at the 13-cycle limit had ended and its pull-in held the code; attempt 6 runs the
+integral there.

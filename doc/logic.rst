@@ -82,24 +82,71 @@ release, within one oscillator period of a reference edge, and the gears run:
      - 1/256 unit, 1/1024 in lock
      - 16 balanced cycles raise lock
 
-A cycle is balanced while the run of equal calls is at most four long. A gear that does not leave within
+Every window is a power of two, so that the mean code and the pair's share are shifts and no divider is
+built. A cycle is balanced while the run of equal calls is at most four long. A gear that does not leave within
 256 cycles falls back one gear, and acquisition falls back to the search. In acquisition a fine code within
 a quarter unit of an end for 8 cycles moves the band by one and the code by 12 units the other way. The
 integral steps are smaller than first planned because the fine path reaches the ring about seven reference
 cycles after a step (design notes, gear dynamics).
 
-The code store keeps a band, a code and a valid bit for each ratio, written every cycle in lock. A ratio
-that has held two cycles and differs from the active one loads its stored codes with bypass high, waits
-13 reference cycles for vi, restarts the divider and pulls the phase in with the acquisition pair alone.
-When bb reverses and answers within four calls, the middle pair settles the phase for 8 balanced cycles
-with the stored code held, and tracking follows. A reversal that is not answered, none within 25 cycles, or
-a run of 16 equal calls in that middle gear starts a full acquisition. A ratio without a valid entry is
-searched.
-
 In lock a run of 16 equal calls falls back to the middle gear with the lock flag held. Lock is lost when the
 phase counted from the oscillator and reference edges passes a quarter of a reference period plus one
 oscillator cycle (the count's uncertainty), or when the fine code reaches an end a second time after a band
 hop; loss starts a relock from the present codes.
+
+Relock
+------
+
+The code store keeps a band, a code and a valid bit for each ratio, written every cycle in lock. A ratio
+that has held two cycles and differs from the active one loads its stored codes with bypass high, waits
+13 reference cycles for vi, restarts the divider and pulls the phase in with the acquisition pair alone,
+with the integral held. When bb reverses and answers within four calls, the stored code is taken as fresh:
+the middle pair settles the phase for 8 balanced cycles with the code held, and tracking follows. A ratio
+without a valid entry is searched.
+
+A reversal that is not answered, or no reversal within the pull-in limit, shows a stale code. The pull-in
+limit is the time the 1% pair takes to pull in one oscillator period: 25 reference cycles at ratio 4, 17 at
+ratio 6 and 13 at ratio 8. A stale code is then corrected in the steps below, every window of them 16
+cycles long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 18 60
+
+   * - Step
+     - Pair
+     - Integral step
+     - Leaves after
+   * - seek
+     - 1%
+     - 1/4 unit
+     - the reversal that ends a run of more than four calls, at least five calls after the seek began; the
+       code becomes the midpoint of its values at the run's two reversals, less the step times the fine
+       path's lag of 7 cycles, plus the pair's share of the run (5 units)
+   * - pull-in
+     - 1%
+     - 1/4 unit
+     - a reversal answered within four calls, no sooner than 7 cycles after the code moved; a reversal that
+       is not answered, or none within the pull-in limit, seeks again
+   * - sweep
+     - 0.1%
+     - 1/8 unit
+     - the reversal that ends a run of more than four calls, followed by a pull-in; the code becomes the
+       code at the run's first reversal plus the pair's share (0.5 unit) and the run's error, 1/8 unit times
+       (n - 7)^2 / 2n for a run of n calls, from a table. 16 balanced cycles instead hand over as the
+       middle gear does
+   * - middle
+     - 0.1%
+     - 1/64 unit
+     - 16 balanced cycles, with the window's hand-over
+   * - tracking
+     - 0.025%
+     - 1/256 unit
+     - 16 balanced cycles raise lock
+
+A hand-over code beyond an end of the fine range moves the band by one and the code by 12 units the other
+way. A run of 16 equal calls in the middle gear, fresh or stale, starts the pull-in again, and a sweep
+follows it.
 
 cal_fail rises, and the codes hold, when the search ends outside the band table (band 31 more than 1/16
 slow, or band 1 more than 1/8 fast), when a band hop would pass band 0 or 31, or when the oscillator count

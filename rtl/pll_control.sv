@@ -418,8 +418,8 @@ module pll_control
         // windows are powers of two, so the mean is a shift; both prop codes are multiples of every
         // window, so the pair's share shifts exactly
         mean_code  = $signed((CODE_BITS+6)'(sum_next >> window_bits));
-        pair_share = (CODE_BITS+6)'((ups_next * (current.step == ACQUIRE ? ACQUIRE_PROP_CODE : MIDDLE_PROP_CODE))
-                                    >>> window_bits);
+        pair_share = current.step == ACQUIRE ? (CODE_BITS+6)'((ups_next * ACQUIRE_PROP_CODE) >>> window_bits)
+                                             : (CODE_BITS+6)'((ups_next * MIDDLE_PROP_CODE) >>> window_bits);
 
         // code for the run that a reversal ends: a seek takes the midpoint of the integral at the run's two
         // reversals, less the fine path's lag; a sweep takes its starting code moved by the run's error

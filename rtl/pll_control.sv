@@ -624,7 +624,7 @@ module pll_control
                     result.timer  = '0;
                 end else if (current.lock && result.end_count == 4'(END_CYCLES)) begin
                     result = current.hopped ? restart(result, GEAR_ACQUIRE, 1'b1) : hop(result, current.band);
-                end else if ((current.fresh || current.stale) && !current.sweep && one_sign) begin
+                end else if ((current.fresh || (current.stale && !current.swept)) && !current.sweep && one_sign) begin
                     // a stored code too stale for the middle pair: the acquisition pair pulls the phase in
                     // again, as after the restart, and the sweep follows
                     result = clear_window(result);

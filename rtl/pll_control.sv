@@ -373,11 +373,12 @@ module pll_control
         logic [COUNT_BITS-1:0] measured = inputs.count - current.count_start;
         // a relock pulls the phase in with the pair alone first, so that a fresh stored code stays put
         logic pulling_in = (current.step == ACQUIRE && current.relock && !current.stale) || (current.step == MIDDLE && current.fresh);
-        // tracking takes steps of 1/256 unit until lock, to take up the hand-over's error sooner
+        // tracking takes steps of 1/256 unit until lock, to take up the hand-over's error sooner, and 1/128
+        // after a stale code's 16-cycle middle window
         logic [CODE_BITS-1:0] step = pulling_in ? '0 :
                                      current.sweep ? CODE_BITS'(STEP_ACQUIRE) :
                                      current.step == ACQUIRE && current.stale ? CODE_BITS'(STEP_SEEK) :
-                                     current.gear == GEAR_TRACK && !current.lock ? CODE_BITS'(STEP_TRACK_SETTLE) :
+                                     current.gear == GEAR_TRACK && !current.lock ? CODE_BITS'(current.stale ? STEP_TRACK_SETTLE * 2 : STEP_TRACK_SETTLE) :
                                      integral_step(current.gear);
         logic [2:0] window_bits = current.stale ? 3'(STALE_WINDOW_BITS) :
                                   current.step == ACQUIRE ? 3'(ACQUIRE_WINDOW_BITS) :

@@ -2192,17 +2192,30 @@ Attempts, each with the logic as committed:
    phase by more than 5 ns. Typical corner 2.705 and 2.305 us, fast corner 3.445 and 2.605 us. The logic bench
    failed one more check than before (below).
 6. The later pull-ins of a stale relock run the integral at the seek's step instead of holding it (commit
-   b545ead, the logic as it stands): typical corner 2.925 us (fast side) and 2.945 us (slow side), fast
-   corner 3.345 and 2.065 us, against 3.725 and 3.245 us at the typical corner with the logic of 31d912a
-   (design run) and 4.565 us at the fast corner (signoff sim). Cold lock and the fresh relock are unchanged:
-   6.073, 5.773 and 5.893 us and 1.345, 1.126 and 1.347 us at the typical corner, 5.633, 5.633 and 5.693 us and
-   1.425, 1.146 and 1.067 us at the fast corner.
+   b545ead): typical corner 2.925 us (fast side) and 2.945 us (slow side), fast corner 3.345 and 2.065 us.
+   The whole model bench at the typical corner through sign-off (`signoff sim signoff/pll.toml model --corner
+   tt_027C_1v80`, model fitted on the schematic in that run) gave 4.325 us (slow side) and 3.225 us. Its
+   fitted set differs from the saved one by a fast fine path 6% slower (59.4 against 56.2 ns) and a tracking
+   path 2% faster, and on that set the logic of 31d912a gives 3.285 and 3.565 us (design run with that run's
+   parameters), so this attempt was worse there. The middle gear after the sweep held the phase 270 ps early
+   for 16 calls, its error being about the middle pair, and the fall-back to the pull-in and a second sweep
+   cost 22 cycles and left a worse code.
+7. The middle gear after a sweep no longer falls back on a run of 16 equal calls, because the sweep's code
+   only needs the phase pulled in (commit 45972a8): 3.225 and 2.625 us on the sign-off run's set, 2.925 and
+   2.945 us on the saved typical set, 3.345 and 2.065 us at the fast corner.
+8. Tracking settles at 1/128 unit instead of 1/256 after a stale code's 16-cycle middle window (commit
+   b658fb2, the logic as it stands): 3.225 and 2.625 us on the sign-off run's set, 2.765 and 2.565 us on the
+   saved typical set, 3.345 and 2.045 us at the fast corner, against 3.725 and 3.245 us on the saved typical
+   set with the logic of 31d912a (design run) and 4.565 us at the fast corner (signoff sim). Cold lock and the
+   fresh relock are unchanged at the fast corner: 5.633, 5.633 and 5.693 us and 1.425, 1.146 and 1.067 us
+   (design run; the typical corner's figures are from the sign-off run below).
 
-A fall-back from tracking to the middle gear on a run of 16 equal calls before lock was also tried and not
-kept: 2.925 and 5.085 us at the typical corner, 3.845 and 2.465 us at the fast corner.
+A fall-back from tracking to the middle gear on a run of 16 equal calls before lock was also tried on the
+logic of attempt 6 and not kept: 2.925 and 5.085 us at the typical corner, 3.845 and 2.465 us at the fast
+corner.
 
-Where the cycles go, in reference cycles of 20 ns from the ratio change, for the final logic at the typical
-corner:
+Where the cycles go, in reference cycles of 20 ns from the ratio change, for the final logic on the saved
+typical set:
 
 .. list-table::
    :header-rows: 1
@@ -2221,22 +2234,22 @@ corner:
      - 23
      - 18
    * - pull-in after the seek
-     - 9
+     - 10
      - 10
    * - sweep, pull-in, middle gear
      - 30
      - 16
    * - tracking until lock
-     - 48
-     - 77
+     - 40
+     - 58
    * - total
-     - 145
-     - 147
+     - 138
+     - 128
 
 On the fast side the pair of the fitted model (about 1.4% of f at 300 MHz) almost equals the code's error, so
 the phase stays 1.4 ns early with no reversal until the pull-in limit, and the seek then has to pay that
 phase back through the fine path's lag. On both sides the 16-cycle middle window leaves more than the
-tracking pair of 0.025% holds, and the tracking gear's 1/256-unit step takes 48 and 77 cycles to settle.
+tracking pair of 0.025% holds, and the tracking gear takes 40 and 58 cycles to settle even at 1/128 unit.
 Even with every hand-over exact, the synchroniser, vi wait and restart (18 cycles), the pull-in limit at
 ratio 6 (17), a seek no shorter than the fine path's lag and the phase's return (about 15), and the middle
 and lock windows (32) come to about 82 cycles, 1.64 us, against the 75 cycles of the limit, because a fresh
@@ -2245,8 +2258,8 @@ be told apart sooner.
 
 Logic bench (`signoff sim signoff/pll.toml logic`, Icarus): 37 failed checks with the logic of 31d912a and
 37 with the logic as it stands, in the same cases (the three stale relock cases at the typical and fast sets,
-and the 23 cases at ratio 8 at the slow set). The fast set's 8-to-6 case with the low stale code now locks
-1.717 us after the change, where it did not lock within 2.3 us. With the logic of attempt 5 the fast set's
+and the 23 cases at ratio 8 at the slow set). At the fast set the two cases with the low stale code now lock
+1.717 and 2.237 us after the change, where they did not lock within 2.3 us. With the logic of attempt 5 the fast set's
 6-to-8 stale case also failed the check that the word moves between calls 25 and 28 without a reversal,
 because a seek that began at the 13-cycle limit had ended and its pull-in held the code; attempt 6 runs the
 integral there.

@@ -141,12 +141,13 @@ cycles long.
      - 16 balanced cycles, with the window's hand-over
    * - tracking
      - 0.025%
-     - 1/256 unit
+     - 1/128 unit
      - 16 balanced cycles raise lock
 
 A hand-over code beyond an end of the fine range moves the band by one and the code by 12 units the other
-way. A run of 16 equal calls in the middle gear, fresh or stale, starts the pull-in again, and a sweep
-follows it.
+way. A run of 16 equal calls in the middle gear of a fresh code, or of a stale code before its sweep, starts
+the pull-in again, and a sweep follows it. After a sweep the middle gear keeps going, because its code only
+needs the phase pulled in.
 
 cal_fail rises, and the codes hold, when the search ends outside the band table (band 31 more than 1/16
 slow, or band 1 more than 1/8 fast), when a band hop would pass band 0 or 31, or when the oscillator count

@@ -2166,7 +2166,7 @@ the 1% pair takes to pull in one oscillator period, 25, 17 and 13 cycles at rati
 at every ratio. The seek, sweep and later pull-ins are described under Relock in the logic's reference
 section.
 
-Attempts, each with the logic as committed:
+Attempts, each with the logic as committed, figures for the fast-side code first and the slow-side code second:
 
 1. At the seek's first reversal the code was set to the midpoint of its values at the run's two reversals,
    less the fine path's lag (7 cycles of the step) and plus the pair's share, and the middle gear followed
@@ -2194,9 +2194,9 @@ Attempts, each with the logic as committed:
 6. The later pull-ins of a stale relock run the integral at the seek's step instead of holding it (commit
    b545ead): typical corner 2.925 us (fast side) and 2.945 us (slow side), fast corner 3.345 and 2.065 us.
    The whole model bench at the typical corner through sign-off (`signoff sim signoff/pll.toml model --corner
-   tt_027C_1v80`, model fitted on the schematic in that run) gave 4.325 us (slow side) and 3.225 us. Its
+   tt_027C_1v80`, model fitted on the schematic in that run) gave 3.225 and 4.325 us. Its
    fitted set differs from the saved one by a fast fine path 6% slower (59.4 against 56.2 ns) and a tracking
-   path 2% faster, and on that set the logic of 31d912a gives 3.285 and 3.565 us (design run with that run's
+   path 2% faster, and on that set the logic of 31d912a gives 3.565 and 3.285 us (design run with that run's
    parameters), so this attempt was worse there. The middle gear after the sweep held the phase 270 ps early
    for 16 calls, its error being about the middle pair, and the fall-back to the pull-in and a second sweep
    cost 22 cycles and left a worse code.

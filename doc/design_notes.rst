@@ -2166,7 +2166,8 @@ the 1% pair takes to pull in one oscillator period, 25, 17 and 13 cycles at rati
 at every ratio. The seek, sweep and later pull-ins are described under Relock in the logic's reference
 section.
 
-Attempts, each with the logic as committed, figures for the fast-side code first and the slow-side code second:
+Attempts, each with the logic as committed, with the figure for the fast-side code first and the slow-side
+code second:
 
 1. At the seek's first reversal the code was set to the midpoint of its values at the run's two reversals,
    less the fine path's lag (7 cycles of the step) and plus the pair's share, and the middle gear followed
@@ -2194,9 +2195,9 @@ Attempts, each with the logic as committed, figures for the fast-side code first
 6. The later pull-ins of a stale relock run the integral at the seek's step instead of holding it (commit
    b545ead): typical corner 2.925 us (fast side) and 2.945 us (slow side), fast corner 3.345 and 2.065 us.
    The whole model bench at the typical corner through sign-off (`signoff sim signoff/pll.toml model --corner
-   tt_027C_1v80`, model fitted on the schematic in that run) gave 3.225 and 4.325 us. Its
-   fitted set differs from the saved one by a fast fine path 6% slower (59.4 against 56.2 ns) and a tracking
-   path 2% faster, and on that set the logic of 31d912a gives 3.565 and 3.285 us (design run with that run's
+   tt_027C_1v80`, model fitted on the schematic in that run) gave 3.225 and 4.325 us. Its fitted set differs
+   from the saved one by a fast fine path 6% slower (59.4 against 56.2 ns) and a tracking path 2% faster, and
+   on that set the logic of 31d912a gives 3.565 and 3.285 us (design run with that run's
    parameters), so this attempt was worse there. The middle gear after the sweep held the phase 270 ps early
    for 16 calls, its error being about the middle pair, and the fall-back to the pull-in and a second sweep
    cost 22 cycles and left a worse code.
@@ -2259,7 +2260,16 @@ be told apart sooner.
 Logic bench (`signoff sim signoff/pll.toml logic`, Icarus): 37 failed checks with the logic of 31d912a and
 37 with the logic as it stands, in the same cases (the three stale relock cases at the typical and fast sets,
 and the 23 cases at ratio 8 at the slow set). At the fast set the two cases with the low stale code now lock
-1.717 and 2.237 us after the change, where they did not lock within 2.3 us. With the logic of attempt 5 the fast set's
-6-to-8 stale case also failed the check that the word moves between calls 25 and 28 without a reversal,
-because a seek that began at the 13-cycle limit had ended and its pull-in held the code; attempt 6 runs the
-integral there.
+1.717 and 2.237 us after the change, where they did not lock within 2.3 us. With the logic of attempt 5 the
+fast set's 6-to-8 stale case also failed the check that the word moves between calls 25 and 28 without a
+reversal, because a seek that began at the 13-cycle limit had ended and its pull-in held the code; attempt 6
+runs the integral there.
+
+The whole model bench with the final logic at the typical corner (`signoff sim signoff/pll.toml model
+--corner tt_027C_1v80`, model fitted on the schematic in that run, the same fitted set as in the sign-off run
+of attempt 6, 1519 s of CPU, 833 s of wall with at most two simulator processes) printed cold lock 5.993 us,
+relock 1.265 us, stale relock 3.225 us (fast side; 2.625 us slow side), wander 13.768 ps (word 15), 14.063 ps
+across a carry, spur -82.142 dBc, and the lock held through the supply steps and the ramp. cold_lock, relock,
+spur and both supply rows are met there, and model_stale_relock is missed. The logic of 31d912a gives the
+same cold lock and relock figures on that fitted set (design run with the library built from that commit):
+5.733, 5.993 and 5.873 us and 1.265, 1.206 and 1.187 us.

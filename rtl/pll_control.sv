@@ -43,6 +43,10 @@ module pll_control
         logic                         fresh;
         logic                         hopped;
         logic                         reversed;
+        logic                         stale;
+        logic                         sweep;
+        logic                         swept;
+        logic [CODE_BITS-1:0]         mark_code;
         logic [5:0]                   balanced_count;
         logic [CODE_BITS+4:0]         window_sum;
         logic signed [6:0]            window_ups;
@@ -234,6 +238,9 @@ module pll_control
         result.next_gear  = entered;
         result.relock     = relock;
         result.fresh      = 1'b0;
+        result.stale      = 1'b0;
+        result.sweep      = 1'b0;
+        result.swept      = 1'b0;
         result.hopped     = 1'b0;
         result.reversed   = 1'b0;
         result.div_rst_b  = 1'b0;
@@ -252,9 +259,29 @@ module pll_control
         result.band       = at_top(given.code) ? band + 5'd1 : band - 5'd1;
         result.code       = at_top(given.code) ? given.code - CODE_BITS'(BAND_STEP_CODE)
                                                : given.code + CODE_BITS'(BAND_STEP_CODE);
+        // a seek's mark moves with the code, so that its run spans both bands
+        result.mark_code  = at_top(given.code) ? clamp_code($signed({6'b0, given.mark_code}) - (CODE_BITS+6)'(BAND_STEP_CODE))
+                                               : clamp_code($signed({6'b0, given.mark_code}) + (CODE_BITS+6)'(BAND_STEP_CODE));
         result.shown_band = result.band;
         result.shown_word = word_of(result.code);
         result.end_count  = '0;
+        return result;
+    endfunction
+
+    // a hand-over code beyond an end of the fine range moves the band by one, as a hop does
+    function automatic control_t placed(input control_t given, input logic signed [CODE_BITS+5:0] value);
+        control_t result = given;
+        logic signed [CODE_BITS+5:0] moved = value;
+        if (value < 0 && given.band != 5'd0) begin
+            result.band = given.band - 5'd1;
+            moved       = value + (CODE_BITS+6)'(BAND_STEP_CODE);
+        end else if (value > $signed((CODE_BITS+6)'(CODE_MAX)) && given.band != 5'd31) begin
+            result.band = given.band + 5'd1;
+            moved       = value - (CODE_BITS+6)'(BAND_STEP_CODE);
+        end
+        result.code       = clamp_code(moved);
+        result.shown_band = result.band;
+        result.shown_word = word_of(result.code);
         return result;
     endfunction
 
@@ -280,6 +307,9 @@ module pll_control
         control_t result = given;
         result.step       = SEARCH;
         result.timer      = '0;
+        result.stale      = 1'b0;
+        result.sweep      = 1'b0;
+        result.swept      = 1'b0;
         result.trial      = 3'd4;
         result.band       = SEARCH_BAND;
         result.code       = MID_CODE;
@@ -342,15 +372,24 @@ module pll_control
         logic [COUNT_BITS-1:0] target = COUNT_BITS'(ratio_cycles) << 4;
         logic [COUNT_BITS-1:0] measured = inputs.count - current.count_start;
         // a relock pulls the phase in with the pair alone first, so that a fresh stored code stays put
-        logic pulling_in = (current.step == ACQUIRE && current.relock) || (current.step == MIDDLE && current.fresh);
-        // tracking takes steps of 1/256 unit until lock, to take up the hand-over's error sooner
+        logic pulling_in = (current.step == ACQUIRE && current.relock && !current.stale) || (current.step == MIDDLE && current.fresh);
+        // tracking takes steps of 1/256 unit until lock, to take up the hand-over's error sooner, and 1/128
+        // after a stale code's 16-cycle middle window
         logic [CODE_BITS-1:0] step = pulling_in ? '0 :
-                                     current.gear == GEAR_TRACK && !current.lock ? CODE_BITS'(STEP_TRACK_SETTLE) :
+                                     current.sweep ? CODE_BITS'(STEP_ACQUIRE) :
+                                     current.step == ACQUIRE && current.stale ? CODE_BITS'(STEP_SEEK) :
+                                     current.gear == GEAR_TRACK && !current.lock ? CODE_BITS'(current.stale ? STEP_TRACK_SETTLE * 2 : STEP_TRACK_SETTLE) :
                                      integral_step(current.gear);
-        logic [5:0] window = current.step == ACQUIRE ? 6'(ACQUIRE_WINDOW) :
-                             current.step == TRACK ? 6'(LOCK_WINDOW) :
-                             current.fresh ? 6'(RELOCK_WINDOW) : 6'(MIDDLE_WINDOW);
+        logic [2:0] window_bits = current.stale ? 3'(STALE_WINDOW_BITS) :
+                                  current.step == ACQUIRE ? 3'(ACQUIRE_WINDOW_BITS) :
+                                  current.step == TRACK ? 3'(LOCK_WINDOW_BITS) :
+                                  current.fresh ? 3'(RELOCK_WINDOW_BITS) : 3'(MIDDLE_WINDOW_BITS);
+        logic [5:0] window = 6'(1) << window_bits;
         logic window_done;
+        logic signed [CODE_BITS+5:0] pair_share;
+        logic [CODE_BITS:0] mark_sum = {1'b0, current.mark_code} + {1'b0, current.code};
+        logic signed [CODE_BITS+5:0] run_share;
+        logic signed [CODE_BITS+5:0] midpoint;
         logic [CODE_BITS:0] raised = {1'b0, current.code} + {1'b0, step};
         logic [CODE_BITS:0] lowered = {1'b0, current.code} - {1'b0, step};
         logic at_end = late ? raised[CODE_BITS] : lowered[CODE_BITS];
@@ -377,8 +416,20 @@ module pll_control
         sum_next   = current.window_sum + (CODE_BITS+5)'(current.code);
         ups_next   = current.window_ups + (late ? 7'sd1 : -7'sd1);
         window_done = balanced && current.balanced_count == window - 6'd1;
-        mean_code  = window == 6'd32 ? $signed((CODE_BITS+6)'(sum_next[CODE_BITS+4:5]))
-                                     : $signed((CODE_BITS+6)'(sum_next[CODE_BITS+3:4]));
+        // windows are powers of two, so the mean is a shift; both prop codes are multiples of every
+        // window, so the pair's share shifts exactly
+        mean_code  = $signed((CODE_BITS+6)'(sum_next >> window_bits));
+        pair_share = current.step == ACQUIRE ? (CODE_BITS+6)'((ups_next * ACQUIRE_PROP_CODE) >>> window_bits)
+                                             : (CODE_BITS+6)'((ups_next * MIDDLE_PROP_CODE) >>> window_bits);
+
+        // code for the run that a reversal ends: a seek takes the midpoint of the integral at the run's two
+        // reversals, less the fine path's lag; a sweep takes its starting code moved by the run's error
+        // from a table, not a division by the run's length; both add the pair's share of the run
+        run_share  = current.step == ACQUIRE ? (CODE_BITS+6)'(ACQUIRE_PROP_CODE - STEP_SEEK * INTEGRAL_LAG_CYCLES)
+                                             : (CODE_BITS+6)'(MIDDLE_PROP_CODE + sweep_offset(current.run_length));
+        midpoint   = (current.step == ACQUIRE ? $signed((CODE_BITS+6)'(mark_sum[CODE_BITS:1]))
+                                              : $signed((CODE_BITS+6)'(current.mark_code)))
+                   + (current.bb_last ? run_share : -run_share);
 
         if (tracking) begin
             result.bb_last    = late;
@@ -489,24 +540,39 @@ module pll_control
             ACQUIRE: begin
                 if (current.relock) begin
                     // a reversal that bb answers within a few calls shows a fresh stored code, and the
-                    // middle gear takes it as it is; a stale one drifts through zero once and runs on, and
-                    // a full acquisition with its integral follows
+                    // middle gear takes it as it is; a stale one drifts through zero once and runs on, or
+                    // holds the phase off zero with the pair, and the integral runs from there
                     if (late != current.bb_last && current.run_length != '0) begin
                         result.reversed = 1'b1;
-                        if (current.reversed) begin
+                        // after a code step the ring only sees the new code once the fine path's lag has passed
+                        if (current.reversed && (!current.stale || current.timer >= 9'(INTEGRAL_LAG_CYCLES))) begin
                             result = clear_window(result);
-                            result.step   = MIDDLE;
-                            result.gear   = GEAR_MIDDLE;
-                            result.timer  = '0;
-                            result.relock = 1'b0;
-                            result.fresh  = 1'b1;
+                            result.step      = MIDDLE;
+                            result.gear      = GEAR_MIDDLE;
+                            result.timer     = '0;
+                            result.relock    = 1'b0;
+                            result.fresh     = !current.stale;
+                            result.sweep     = current.stale && !current.swept;
+                            result.mark_code = current.code;
                         end
-                    end else if ((current.reversed && !balanced) || current.timer == 9'(PULL_IN_CYCLES - 1)) begin
+                    end else if ((current.reversed && !balanced && (!current.stale || current.timer >= 9'(INTEGRAL_LAG_CYCLES)))
+                                 || current.timer == 9'(pull_in_cycles(current.active_ratio) - 5'd1)) begin
                         result = clear_window(result);
-                        result.relock = 1'b0;
+                        result.relock    = 1'b0;
+                        result.stale     = 1'b1;
+                        result.timer     = '0;
+                        result.mark_code = current.code;
                     end
+                end else if (current.stale && late != current.bb_last && current.run_length > 5'(RUN_LIMIT)
+                             && current.timer > 9'(RUN_LIMIT)) begin
+                    // the reversal that ends the seek's first long run sets the code to the run's mean, and
+                    // the pair pulls in the phase that the fine path's lag left, as after a restart
+                    result = placed(clear_window(result), midpoint);
+                    result.relock   = 1'b1;
+                    result.reversed = 1'b0;
+                    result.timer    = '0;
                 end else if (window_done && result.end_count == '0) begin
-                    handover = mean_code + (CODE_BITS+6)'(ups_next * ACQUIRE_PROP_CODE / ACQUIRE_WINDOW);
+                    handover = mean_code + pair_share;
                     result = clear_window(result);
                     result.code       = clamp_code(handover);
                     result.shown_word = word_of(result.code);
@@ -514,6 +580,10 @@ module pll_control
                     result.gear       = GEAR_MIDDLE;
                     result.timer      = '0;
                 end
+
+                // each short run of a seek starts its run again
+                if (result.step == ACQUIRE && result.stale && !result.relock && late != current.bb_last)
+                    result.mark_code = current.code;
 
                 // band hop after eight cycles at an end
                 if (result.step == ACQUIRE && result.end_count == 4'(END_CYCLES)) begin
@@ -524,12 +594,25 @@ module pll_control
             end
 
             MIDDLE: begin
-                if (current.lock && phase_lost) begin
+                if (current.sweep && late != current.bb_last && current.run_length > 5'(RUN_LIMIT)) begin
+                    // a code that the acquisition pair brought back: the integral sweeps at the acquisition
+                    // step under the middle pair, and the reversal that ends its first long run sets the
+                    // code to the run's mean
+                    result = placed(clear_window(result), midpoint);
+                    result.sweep      = 1'b0;
+                    result.swept      = 1'b1;
+                    result.step       = ACQUIRE;
+                    result.gear       = GEAR_ACQUIRE;
+                    result.relock     = 1'b1;
+                    result.reversed   = 1'b0;
+                    result.timer      = '0;
+                end else if (current.lock && phase_lost) begin
                     result = restart(result, GEAR_ACQUIRE, 1'b1);
                 end else if (window_done) begin
-                    handover = mean_code + (CODE_BITS+6)'(ups_next * MIDDLE_PROP_CODE / int'(window));
+                    handover = mean_code + pair_share;
                     result = clear_window(result);
                     result.fresh = 1'b0;
+                    result.sweep = 1'b0;
                     // the pair's mean share moves into the code, or tracking starts with a frequency error
                     // as large as its own pair; a fresh stored code is better than any 8-cycle estimate
                     if (!current.lock && !current.fresh) begin
@@ -542,20 +625,29 @@ module pll_control
                     result.timer  = '0;
                 end else if (current.lock && result.end_count == 4'(END_CYCLES)) begin
                     result = current.hopped ? restart(result, GEAR_ACQUIRE, 1'b1) : hop(result, current.band);
-                end else if (current.fresh && one_sign) begin
-                    // a stored code that the acquisition pair pulled in, but too stale for the middle pair:
-                    // the full acquisition with its integral, not the gear's time-out with the code frozen
+                end else if ((current.fresh || (current.stale && !current.swept)) && !current.sweep && one_sign) begin
+                    // a stored code too stale for the middle pair: the acquisition pair pulls the phase in
+                    // again, as after the restart, and the sweep follows
                     result = clear_window(result);
-                    result.step  = ACQUIRE;
-                    result.gear  = GEAR_ACQUIRE;
-                    result.timer = '0;
-                    result.fresh = 1'b0;
+                    result.step     = ACQUIRE;
+                    result.gear     = GEAR_ACQUIRE;
+                    result.timer    = '0;
+                    result.fresh    = 1'b0;
+                    result.stale    = 1'b1;
+                    result.swept    = 1'b0;
+                    result.relock   = 1'b1;
+                    result.reversed = 1'b0;
                 end else if (!current.lock && (current.timer == 9'(GEAR_TIMEOUT) || result.end_count == 4'(END_CYCLES))) begin
                     result = clear_window(result);
-                    result.step  = ACQUIRE;
-                    result.gear  = GEAR_ACQUIRE;
-                    result.timer = '0;
+                    result.step      = ACQUIRE;
+                    result.gear      = GEAR_ACQUIRE;
+                    result.timer     = '0;
+                    result.mark_code = current.code;
                 end
+
+                // each reversal of the sweep starts a run
+                if (result.sweep && late != current.bb_last)
+                    result.mark_code = current.code;
             end
 
             TRACK: begin
@@ -575,6 +667,7 @@ module pll_control
                 end else if (window_done) begin
                     result = clear_window(result);
                     result.lock  = 1'b1;
+                    result.stale = 1'b0;
                     result.phase = '0;
                 end else if (current.timer == 9'(GEAR_TIMEOUT) || result.end_count == 4'(END_CYCLES)) begin
                     result = clear_window(result);

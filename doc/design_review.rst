@@ -241,9 +241,11 @@ one reviewer each on circuits, logic, verification and structure, and a last rev
        pair first pulls the phase in alone for up to 25 cycles, because an integral running through the
        pull-in winds up by the phase error of the restart (design notes, gear dynamics); the integral runs
        when no reversal came.
-     - Logic bench cases with a stored code six units off, and the model's stale relock row. Exist and fail
-       in the CI run of commit e553cf4: 3.89 us at the typical corner and 4.11 us at the fast one against
-       1.5 us, after three recorded attempts (design notes; signoff/pending).
+     - Logic bench cases with a stored code six units off, and the model's stale relock row. Changed in
+       design since: once an unanswered reversal or the pull-in limit shows a stale code, the acquisition
+       integral runs from the end of the pull-in at 1/4 unit a cycle (the seek, doc/logic.rst). Exist and fail:
+       3.225 us at the typical corner (signoff sim) and 3.345 us at the fast corner (design run) against
+       1.5 us, model, after eight recorded attempts (design notes; signoff/pending).
    * - DR-24
      - A supply step of 4 to 6 mV in tracking gives 32 one-sign cycles while the phase has moved 9 ps, so
        lock is declared lost.
@@ -346,7 +348,13 @@ and structure were read again, and one more reading covered the changes (DR-25 t
        codes.
      - serious
      - 16-cycle windows on every relock path; codes kept on cal_fail with the network at band 0.
-     - Comes with the loop at every corner (signoff/pending, model_stale_relock).
+     - Built for the stale path: 16-cycle windows in the seek, sweep, middle and tracking steps, and a pull-in
+       limit of 25, 17 and 13 cycles at ratios 4, 6 and 8 in place of 25; the fresh path keeps its 8-cycle
+       middle window, because 16 would put the fast corner's fresh relock (1.425 us) over 1.5 us. The codes
+       kept on cal_fail exist and pass: the logic bench's failed-calibration cases compare the band and fine
+       code in the registers and the store with their values before the failure, and again in standby with the
+       network at band 0, at every parameter set (logic bench, model). model_stale_relock is still missed
+       (signoff/pending), with the cycle count in the design notes.
    * - DR-34
      - A coupler on the boosted outputs conducts backwards and drains the light capacitors.
      - serious
@@ -388,7 +396,10 @@ and structure were read again, and one more reading covered the changes (DR-25 t
      - Stopped at the first reversal, the stale relock keeps about two units of error.
      - minor
      - Integral at the midpoint of the last two reversals, then the middle gear.
-     - Comes with the loop at every corner (signoff/pending, model_stale_relock).
+     - Built: at the seek's first long run the code is set to the midpoint of the integral at that run's two
+       reversals, less the fine path's lag, plus the pair's share, followed by a pull-in and a sweep under the
+       middle pair. model_stale_relock exists and fails: 3.225 us at the typical corner (signoff sim) and
+       3.345 us at the fast corner (design run), model.
    * - DR-40
      - The bandgap's pair area holds the offset only for an nfet pair; the reset's window widens with vref's
        spread.

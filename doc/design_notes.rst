@@ -2323,11 +2323,26 @@ mW (0.2), divider 0.093 mW (0.5), detector and reference buffer 0.032 mW (0.3), 
 the logic's interface 0.004 mW; the groups add up to the supply's 6.167 mW. At the fast corner the
 proportional units draw 0.245 mW, above their 0.2 mW line; the total is 6.988 mW.
 
-The first run across the carry started at the whole unit and early of the model's turning point, but the
-transistor loop's turning point lies about 8 ps earlier, so its calls were mostly late, the code rose away
-from the carry and the logic's bits never crossed it (the bench failed the run, as it must). The run now
-starts 16 steps of the integral under the whole unit and late of the turning point, so that its calls take
-the code up across the carry before it hunts about it.
+The run across the carry (fast corner, band 23, the reference from the oscillator point at fine 6 with no
+dither, 405.851 MHz) has not crossed the whole unit in three attempts, so it prints no wander and
+carry_crossing_wander stays listed:
+
+1. Started at the whole unit, 15 ps early of the model's turning point, placed from the in-lock run's probe
+   scaled to the carry's frequency. The first error came out -11.9 ps, not the -21 ps asked for, late of the
+   transistor loop's turning point (-14.0 ps), and the code rose away from the carry (22 late and 14 early
+   calls). The logic's bits also read no unit over the lead, since they follow the code only once the fine
+   word has crossed to mod_clk, so the bench now reads them at the counted edges after the hold.
+2. Started 16 steps of 1/1024 under the whole unit, 15 ps late of the model's turning point: nine late calls
+   at 4 steps each took the code over the carry before the hold ended, and it stayed above (one counted edge
+   below, 29 above, 21.3 ps peak to peak over the run).
+3. Started at the whole unit, at the turning point read on the short run (-14.0 ps), with the carry run's own
+   probe: first error -13.3 ps as asked, but five late calls in the first six cycles and calls of 22 late to
+   14 early over the run kept the code above the carry at every counted edge.
+
+The in-lock runs at both corners show the same excess of late calls: the oscillator point that sets the
+reference runs about 3e-5 faster than the closed loop at the same code, so the integral climbs about 0.8 steps
+a cycle. The next start to try is about 24 steps under the whole unit at the transistor loop's turning point,
+so that this drift takes the code across near the middle of the counted cycles.
 
 Model bench figures and its planted circuit fault
 -------------------------------------------------

@@ -2551,3 +2551,16 @@ across a carry, spur -82.142 dBc, and the lock held through the supply steps and
 spur and both supply rows are met there, and model_stale_relock is missed. The logic of 31d912a gives the
 same cold lock and relock figures on that fitted set (design run with the library built from that commit):
 5.733, 5.993 and 5.873 us and 1.265, 1.206 and 1.187 us.
+
+Clean-clone CI run of e662575
+-----------------------------
+
+The clean-clone CI run of e662575 (HOME empty, `bash .ci/run`), the first with the loop bench at every corner
+on its continuous runs and with the model bench's planted fault, ran far past the plan's 75 minutes. Under the
+sign-off's full load (load average 13 to 25 on the eight cores) the fast corner's loop bench took about 14
+minutes of wall time for its top band, its block measurements 1758 s of CPU and 874 s of wall time, and its
+two 12-cycle oscillator points about 14 CPU minutes each, against about 5 alone; 68 minutes into the sign-off
+the start, overlap, reset and bandgap benches had not begun. The slow corner's loop bench read a top band of
+371.90 MHz and stopped there, printing no lock figure. Its end is not recorded here (ci_time in
+signoff/pending). The loop bench's CPU can come down by running its top band beside the block measurements
+and by fewer concurrent threads in its word runs, and the CI as a whole needs about a quarter less CPU.

@@ -74,9 +74,9 @@ Figures on the schematics of the two-chain ring, with floorplan wire loads on ev
 bench that made it; model means the fitted behavioural loop, schematic the transistor circuits. "sim" is
 `signoff sim signoff/pll.toml BENCH --corner ...`, one bench at a time; "CI" is the clean-clone CI run of
 commit 81c2452, which ran every bench at once; "design run" is the loop bench's own command
-(`python -m pll.loop transistor`) with the corner's header, cells and fitted parameters of that CI run. The
-loop bench's rows come from design runs of the continuous in-lock run, since the clean-clone CI run of this
-state (commit e662575) had not ended when these figures were written. Rows without a figure of these runs keep
+(`python -m pll.loop transistor`) with the corner's header, cells and fitted parameters of that CI run. "CI of
+e662575" is the clean-clone CI run of that commit, the first with the continuous in-lock run at every
+corner; it had not ended when these figures were written, so the fast corner's loop figures are design runs. Rows without a figure of these runs keep
 the earlier run's.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
@@ -106,10 +106,10 @@ the earlier run's.
 | vref, eight mismatch samples | 1.2237 to 1.2446 V | | | within 2% of 1.2354 V (own row) | bench bandgap, schematic (CI) |
 | Reset release on a 10 us ramp; delay after 1.62 V | 1.617 V; 3.51 us | 1.617 V; 4.61 us | 1.609 V; 2.69 us | 1.58 to 1.66 V; at least 0.5 us | bench por, schematic (CI) |
 | phase_ls delay sigma, 32 samples at 400 MHz | 9.95 ps | | | 1.6 ps (plan) | make phase_ls_mismatch, schematic |
-| Lock at 400 MHz: settling run held from; in-lock sign check | 1.319 us; met, locked = 1 (design run) | not run (top band 371.9 MHz) | 1.899 us; met, locked = 1 (design run) | locked | bench loop, schematic with fitted oscillator in the settling run (design runs) |
-| Wander in lock, one continuous run of 32 counted cycles (worst word) | 11.22 ps (0) (design run) | not run | 25.75 ps (15) (design run) | at most 40 ps | bench loop, schematic (design runs) |
-| Power at 400 MHz over the counted cycles | 6.17 mW (design run) | not run | 6.99 mW (design run) | at most 14 mW (typical) | bench loop, schematic (design runs) |
-| Model against transistors: mean changes after late and early calls | 14.0% (design run) | not run | 13.3% (design run) | at most 20% | bench loop, model and schematic (design runs) |
+| Lock at 400 MHz: settling run held from; in-lock sign check | 1.179 us; met, locked = 1 (CI of e662575) | not run (top band 371.9 MHz, CI of e662575) | 1.899 us; met, locked = 1 (design run) | locked | bench loop, schematic with fitted oscillator in the settling run |
+| Wander in lock, one continuous run of 32 counted cycles (worst word) | 18.82 ps (11) (CI of e662575) | not run | 25.75 ps (15) (design run) | at most 40 ps | bench loop, schematic |
+| Power at 400 MHz over the counted cycles | 6.135 mW (CI of e662575) | not run | 6.99 mW (design run) | at most 14 mW (typical) | bench loop, schematic |
+| Model against transistors: mean changes after late and early calls | 15.3% (CI of e662575) | not run | 13.3% (design run) | at most 20% | bench loop, model and schematic |
 | Wander across a carry of the fine code | | | no crossing in three attempts | at most 40 ps | bench loop, schematic (design runs) |
 
 The phase bench finds the codes for 400 MHz in every run on its own circuit, mismatch samples included, from

@@ -112,6 +112,12 @@ the earlier run's.
 | Model against transistors: mean changes after late and early calls | 15.3% (CI of e662575) | not run | 13.3% (design run) | at most 20% | bench loop, model and schematic |
 | Wander across a carry of the fine code | | | no crossing in three attempts | at most 40 ps | bench loop, schematic (design runs) |
 
+At the typical corner (loop bench, CI of e662575) the 6.135 mW of the continuous run split by block against
+the plan's budget as follows: ring chains with the follower 1.493 mW (2.2), phase_ls 3.887 mW (5.2), network
+0.393 mW (0.6), bandgap and reset 0.038 mW (0.1), proportional units 0.196 mW (0.2), divider 0.092 mW (0.5),
+detector and reference buffer 0.031 mW (0.3), and the kit buffers of the logic's interface 0.005 mW. The
+in-lock run took 1233 s of CPU for its 36 cycles (34.3 s a cycle under the sign-off's load).
+
 The phase bench finds the codes for 400 MHz in every run on its own circuit, mismatch samples included, from
 the network's band ends and two ring-side runs of that sample. With the bandgap driven from its amplifier's
 output, vref stays within 1.2237 to 1.2446 V over the bandgap bench's eight samples. In the CI run of 81c2452

@@ -2560,7 +2560,11 @@ on its continuous runs and with the model bench's planted fault, ran far past th
 sign-off's full load (load average 13 to 25 on the eight cores) the fast corner's loop bench took about 14
 minutes of wall time for its top band, its block measurements 1758 s of CPU and 874 s of wall time, and its
 two 12-cycle oscillator points about 14 CPU minutes each, against about 5 alone; 68 minutes into the sign-off
-the start, overlap, reset and bandgap benches had not begun. The slow corner's loop bench read a top band of
+the start, overlap, reset and bandgap benches had not begun, and 114 minutes after the start the fast
+corner's carry run was still going. The typical corner's loop bench took 5626 s of CPU and 4698 s of wall
+time: settled 1.179 us, wander 18.82 ps at word 11 (model 18.87 ps), model_match 15.3%, power 6.135 mW, the
+in-lock run 1233 s of CPU for 36 cycles (34.3 s a cycle). The slow corner's loop bench read a top band of
 371.90 MHz and stopped there, printing no lock figure. Its end is not recorded here (ci_time in
-signoff/pending). The loop bench's CPU can come down by running its top band beside the block measurements
-and by fewer concurrent threads in its word runs, and the CI as a whole needs about a quarter less CPU.
+signoff/pending). The loop bench's wall time can come down by running its top band beside the block
+measurements and the carry run beside the short run, and its load by fewer concurrent threads in its word
+runs.

@@ -67,11 +67,6 @@ CORE_GROUPS = {"xref_buf": "detector", "xbbpd": "detector", "xbandgap": "bias", 
                "xfollower": "follower", "xprop": "prop", "xphases": "phases", "xdiv_": "divider", "xload": "divider",
                "xbuf_": "buffers", "xlogic_": "buffers"}
 PHASE_GROUPS = {"xenable_ls": "ring", "xring": "ring", "xphase_ls": "phase_ls"}
-SENSES = {"bias": "v.xcore.vsense_bias", "network": "v.xcore.vsense_network", "follower": "v.xcore.vsense_follower",
-          "prop": "v.xcore.vsense_prop", "ring": "v.xcore.xphases.vsense_ring",
-          "phase_ls": "v.xcore.xphases.vsense_phase_ls", "vc_ring": "v.xcore.xphases.vsense_vc_ring",
-          "vc_phase_ls": "v.xcore.xphases.vsense_vc_phase_ls", "divider": "v.xcore.vsense_divider",
-          "detector": "v.xcore.vsense_detector", "buffers": "v.xcore.vsense_buffers"}
 
 
 def _statements(text):

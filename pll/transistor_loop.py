@@ -277,22 +277,21 @@ def run(ratio, saved=None):
         try:
             _, errors, calls = counted(short_run.result(), vdd, period, SHORT_CYCLES)
             turn = loopcheck.decision_boundary(errors, calls)[0]
+            log(f"carry run starts at the short run's turning point, {turn * 1e12:.1f} ps")
         except (loopcheck.LoopFailure, measure.MeasureError) as error:
             log(f"the short run gives no turning point ({error}), so the carry run starts at the model's")
             turn = offset
-        log(f"carry run starts at the short run's turning point, {turn * 1e12:.1f} ps")
         return one(("carry", carry_start, f_carry, ratio / f_carry, turn, RUN_CYCLES, True))
 
     # a core deck of the two-chain ring holds about 0.9 GB, and the sign-off runs other benches beside this one
     with ThreadPoolExecutor(len(jobs) + 3) as pool:
-        started = [pool.submit(one, job) for job in jobs]
+        started = {job[0]: pool.submit(one, job) for job in jobs}
         if corner in CARRY_CORNERS:
-            jobs.append(("carry",))
-            started.append(pool.submit(carry_job, started[1]))
+            started["carry"] = pool.submit(carry_job, started["short"])
         settled = pool.submit(settling.run, folder / "settling_blocks", header, netlist, vdd, ratio, parameters, band,
                               code, start_values, vc_running, model.PERIOD, trim=trim)
         model_settling = pool.submit(settling_run, folder / "settling", setup, band, code, trim, offset)
-        results = {job[0]: future.result() for job, future in zip(jobs, started)}
+        results = {name: future.result() for name, future in started.items()}
         figures |= model_settling.result()
         figures |= settled.result()
     log(f"settling run (transistor blocks): settled {figures['settled']}, lock flag held from "

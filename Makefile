@@ -14,7 +14,7 @@ RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_band_count.sv rtl/pll_fine_p
 COSIM := build/cosim/pll_logic_cosim.so
 MODEL_COSIM := build/cosim/pll_model_cosim.so
 
-.PHONY: all venv netlist cosim design bench-files crossings phase_ls_mismatch por_mismatch start-check test typ corners behavioural model logic budget step layout datasheet clean
+.PHONY: all venv netlist cosim design bench-files phase-start vc-top crossings phase_ls_mismatch por_mismatch start-check test typ corners loop-long behavioural model logic budget step layout datasheet clean
 
 all: venv netlist cosim
 
@@ -130,6 +130,16 @@ $(MODEL_COSIM): $(RTL) model/pll_divider.sv rtl/cosim/pll_model_cosim.sv
 start-check: design
 	$(PYTHON) -m pll.start --check $(CORNER)
 
+# make phase-start: the phase bench's start values (pll/phase_start.json) from its search's two ring side runs at
+# each nominal corner, a design run outside signoff
+phase-start: design
+	$(PYTHON) -m pll.phases --write-start
+
+# make vc-top: the loop bench's top run (band 31, fine 15, dither unit on, pll_core's loads) at every corner and
+# at the crossings of supply and temperature in pll/vc_top.py; frequency and mean vc of each
+vc-top: design
+	$(PYTHON) -m pll.vc_top
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -143,6 +153,11 @@ typ: all
 corners: all
 	status=0; for corner in tt_027C_1v80 ss_100C_1v71 ff_n40C_1v89; do \
 		signoff sim signoff/pll.toml loop --corner $$corner || status=1; done; exit $$status
+
+# the loop bench at the fast corner with the run across a carry of the fine code, which exceeds the sign-off's
+# 30 minutes a run
+loop-long: all
+	PLL_LOOP_LONG=1 signoff sim signoff/pll.toml loop --corner ff_n40C_1v89
 
 # the model at the corners, then the logic bench's parameter sets from its measurements
 MODEL_CORNERS ?= tt_027C_1v80

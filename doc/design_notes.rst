@@ -2568,3 +2568,304 @@ in-lock run 1233 s of CPU for 36 cycles (34.3 s a cycle). The slow corner's loop
 signoff/pending). The loop bench's wall time can come down by running its top band beside the block
 measurements and the carry run beside the short run, and its load by fewer concurrent threads in its word
 runs.
+
+Relock from stored codes at every change moment
+-----------------------------------------------
+
+The relock from 400 to 300 MHz with stored codes depended on when the ratio changed. The model bench changed
+the ratio back to 6 at one moment, 18 us into each of its three runs, and moved only the reference, so every
+run met the limit cycles at nearly the same point. It now changes the ratio at twelve moments 64 ns apart (0
+to 0.704 us after 18 us, reference not moved), and relock_us is the slowest of them. Design runs below use
+the fitted sets of this section's sign-off runs before the change of the logic (`signoff sim
+signoff/pll.toml model --corner ...`, model fitted on the schematic), with `python3 -m pll.model --parameters
+... --only relock_0,...,relock_11` and the logic library built from each attempt.
+
+With the logic as it was (commit 5bd15f3), the twelve moments gave 1.141 to 1.809 us at the typical corner,
+four of them over 1.5 us, and 1.129 to 1.181 us at the fast corner. The three runs of the old form gave
+1.485 and 1.287 us. The runs over the limit lost their time in two places, read from the traces of bb, gear,
+bypass, vi and the phase error at each reference edge:
+
+* The acquisition pair of a fresh code hands over to the middle gear at an answered reversal, where the
+  phase lies anywhere within one acquisition step (about 280 ps at 300 MHz) of the turning point. Where it
+  lay far, the middle pair took 9 to 13 calls of one sign to pull it in, and its 8-cycle window only began
+  after that run.
+* Bypass fell at the hand-over to tracking. With bypass high the fine node follows the modulator's dither
+  through the fast path, about 0.3 fine units from peak to peak at the typical corner's word, and C_F took the
+  sample of that ripple at the moment bypass fell. Where that moment came just after a dither pulse, vi sat
+  0.12 to 0.14 mV (about 0.13 fine units, nearly one tracking pair) above its mean and relaxed with the 314
+  ns of the tracking path, so the tracking gear ran calls of one sign in runs of five and its 16-cycle lock
+  window started again.
+
+Attempts, each a design run of the twelve moments at both corners unless marked, with the logic bench
+(`signoff sim signoff/pll.toml logic`) on the tree with its new cases:
+
+1. The fresh middle gear handed over to tracking only on a call equal to the one before it, which would
+   leave the phase within half a middle step if the limit cycle were two late and two early calls: 1.141 to
+   1.729 us at the typical corner. Under the detector's half-period retiming every edge of that limit cycle
+   leaves the phase at one of the same two values, so the call's kind tells nothing; the logic bench's
+   ratio_change_8_6 at the typical set moved from 1.157 to 1.597 us. Not kept.
+2. Bypass falling at the divider's restart of every relock, so that C_F settles through the whole pull-in:
+   1.141 to 1.425 us at the typical corner and 1.141 to 1.341 us at the fast corner, where the code step of
+   the ratio change, not yet settled on the fast path after the 13-cycle wait, then relaxed on the slow one.
+   Five more logic bench checks failed (standby releases at the typical and slow sets). Not kept.
+3. Bypass falling at the fresh code's hand-over to the middle gear: 1.141 to 1.429 us at the typical corner,
+   the slowest runs now those of the long middle pull-in.
+4. The fresh middle gear also handing over at the reversal that ends its first run of more than four calls,
+   alone: 1.141 to 1.645 us at the typical corner and 1.041 to 1.241 us at the fast corner; with bypass at the
+   restart (attempt 2): 1.141 to 1.353 and 1.001 to 1.337 us.
+5. Attempts 3 and 4 together: 1.141 to 1.297 us at the typical corner and 0.981 to 1.217 us at the fast
+   corner. The logic bench's new cases, the ratio changes both ways at six later moments, passed at the
+   typical and fast sets but one: ratio_change_6_8_delayed_702ns at the typical set stayed in acquisition
+   after an answered reversal and did not lock. Its pull-in saw its first reversal at the eleventh cycle and
+   the answer at the fourteenth, after the 13-cycle limit of ratio 8, and the limit marked the code stale
+   although the reversal had come within it (with the logic as it was, ratio_change_6_8_delayed_468ns did
+   the same).
+6. Attempt 5 with the pull-in limit judging only a pull-in that has seen no reversal, as the logic's
+   reference section states the rule (the logic as it stands): the twelve moments as in attempt 5, and every
+   new case of the logic bench passes at the typical and fast sets.
+
+The model bench through sign-off with the logic as it stands (`signoff sim signoff/pll.toml model --corner
+tt_027C_1v80` and `--corner ff_n40C_1v89`, model fitted on the schematic in each run; 4501 and 5204 s of
+CPU with three model benches sharing the machine) gave relock 1.141 to 1.297 us at the typical corner and
+0.981 to 1.217 us at the fast corner over the twelve moments, so relock_us is 1.297 and 1.217 us. Every other
+figure equals that of the same bench with the logic of 5bd15f3 on the same fitted sets (sign-off runs at the
+start of this work, whose relock rows had the three runs of the old form): cold lock 6.233 and 5.513 us, cold
+start to 300 MHz 5.513 and 6.053 us, stale relock 3.045 and 3.545 us (missed, listed), wander 13.245 ps
+(word 9) and 19.16 ps (word 15), 17.416 and 22.833 ps across a carry, spur -80.18 and -80.40 dBc, and the lock
+held through the supply steps and the ramp at both corners. The logic bench (`signoff sim signoff/pll.toml
+logic`) failed 49 checks, against 51 with the logic of 5bd15f3 and the same cases: the six relocks from a stale
+code at the typical and fast sets, and the 34 cases at the slow set that lock at ratio 8 or start from a lock
+there. The fresh ratio changes at the typical and fast sets relocked within 0.926 to 1.300 us.
+
+The planted fault of the proportional cell (tests/faults/prop_track_step_long.patch, tracking step 0.0556 in
+place of 0.1018 mV) on the present logic, through the same sign-off command on a patched copy at the typical
+corner: relock_us 2.121 us (1.141 to 2.121 us), which relock_met_corners catches, and cold lock 6.333 us.
+
+Run slots for the sign-off's ngspice runs
+-----------------------------------------
+
+The project's CI stopped the run of 6521d70 at its limit of 7200 s. signoff hands each bench one core and
+runs eight benches at once, but the loop, model, phase and oscillator benches each run several ngspice
+processes in threads, so the machine ran two to three processes a core. In that run the loop bench's chain
+at the typical corner took 7430 s of wall time, its in-lock run 47.6 s of CPU a cycle against 21.9 s alone.
+A 100 ns ring side run, run alone here, took 97 s of CPU (5014 time points, all at the 20 ps step, 20499
+iterations, 63 s of it loading the devices), and eight copies at once 155 s each.
+
+Every ngspice run of the project's benches now takes one of the machine's slots first (pll/runner.py,
+build/ngspice_slots: one a core, each a file locked by its holder, so that a killed bench's places are found
+free). The loop and model benches, whose runs follow one another, go first; the rest keep three slots while
+they have runs waiting, because with the loop and model first everywhere the oscillator bench took 4196 s of
+its 4500 s time-out. The benches whose runs wait behind them have longer time-outs (signoff/pll.toml). The
+model bench runs eight scenarios at once and the block measurements six runs, since a worker past the free
+slots only waits. No file holds a result: a slot file is empty and says only that a run holds a core.
+
+The clean-clone CI run of 6f8c648 (the slots with class 0 first everywhere; HOME empty, `bash .ci/run`) was
+stopped at 106 minutes of its sign-off, with two to three design runs of the top code beside it at nice 5
+for most of that time. By then: the loop bench at the typical corner had ended in 5457 s of wall time (7980
+s of CPU) against 7430 s in the run of 6521d70, with the same figures (locked, wander 18.82 ps); its in-lock
+run took 1899 s of CPU for 36 cycles, so the runs are no cheaper beside seven others of the core's size than
+in the crowd, and the saving is in the chain's waits. The model bench took 3664, 2419 and 4299 s of CPU
+(typical, slow, fast) against 4563, 2822 and 5324 s; the oscillator bench 1438, 1404 and 2044 s of CPU
+against 1804, 1828 and 2856 s, in about 4100 s of wall time each against about 2000 s, since its runs waited
+behind the chains. The fast corner's loop bench was in its carry run and the phase bench's fast samples,
+the proportional, start, stress and overlap benches and the fault stage had not run, so that run gives no
+whole time.
+
+Top code's vc and the clamp divider
+-----------------------------------
+
+The clamp divider, 0.7295 vref, was set for a bandgap of 1.22 V, and the rebuilt bandgap gives 1.230 to
+1.235 V at the three corners. The row vc_top reads the loop bench's top run: pll_core at band 31, fine 15
+with the dither unit held on (a sixteenth of a unit above the modulator's top word), the ring at pll_core's
+loads and prop at its rest gear, mean vc 50 to 80 ns after the enable. `make vc-top` runs the same at the
+corners and at four crossings of supply and temperature, each process with its corner's resistors and
+capacitors, under signoff's ngspice settings (pll/vc_top.py). A first pass without them (ngbehavior=hsa
+left out) read 438.38 MHz and 0.9089 V at the typical corner; with them the same run gave 434.14 MHz and
+0.9045 V, as the loop bench's top run in the CI run of 6f8c648 (434.136 MHz), so the settings now sit in
+pll/runner.py for every design run that starts ngspice outside signoff.
+
+Runs (make vc-top, schematic, mean vc of the top code and its frequency):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Divider 28.40 and 76.60 um (0.7295 vref)
+     - 29.70 and 75.30 um
+     - 30.00 and 75.00 um (0.7143 vref)
+   * - tt_027C_1v80
+     - 0.9045 V, 434.14 MHz
+     - 0.8912 V, 421.12 MHz
+     - 0.8881 V, 418.07 MHz
+   * - ss_100C_1v71
+     -
+     -
+     - 0.8843 V, 358.98 MHz
+   * - ff_n40C_1v89
+     -
+     -
+     - 0.8885 V, 475.55 MHz
+   * - ss, -40 C, 1.71 V
+     -
+     -
+     - 0.8880 V, 360.61 MHz
+   * - ss, -40 C, 1.89 V
+     -
+     -
+     - 0.8894 V, 360.91 MHz
+   * - ff, 100 C, 1.71 V
+     -
+     -
+     - 0.8890 V, 477.20 MHz
+   * - ff, 100 C, 1.89 V
+     - 0.9112 V, 496.69 MHz
+     - 0.8983 V, 484.82 MHz
+     - 0.8953 V, 482.07 MHz
+
+Attempt 1, 1.30 um moved from the lower resistor to the upper, lowered vc by 13 mV, less than the 15 mV that
+the length ratio gives, and left 1.7 mV below the ceiling at the hot, fast, high-supply crossing. Attempt 2,
+30.00 and 75.00 um, met the row at all seven points (4.7 mV below the ceiling at that crossing, 11.9 mV at the
+typical corner). In the clean-clone CI run of 110bf42 the loop bench's top run read the same figures (0.8881 V,
+418.07 MHz at the typical corner; 0.8843 V, 358.98 MHz at the slow), the oscillator bench a top band of 417.40
+and 358.54 MHz (typical, slow), the model bench at the typical corner cold lock 6.233 us and relock 1.209 us.
+But ten operating points printed the kit resistors' range error ("out of range for ^", a high-value poly
+resistor evaluated at about 1e160 V in a step of source or gmin stepping), which the runner counts as a
+failed run: the network's operating points at three codes of the block measurements at the fast corner, in
+the loop and the model bench alike, two of the oscillator bench's at the fast corner, and two of the phase
+bench's typical samples (one in a ring side run's gmin stepping, in a phase_ls resistor). The loop and model
+benches failed at the fast corner, so the divider went back to 28.40 and 76.60 um, and the run was stopped.
+Run by hand, one of those decks (the fast corner's band 31, fine 15) printed the error and still ended its
+source stepping at the right point, and with gmin stepping allowed ahead of source stepping it gave the same
+point within 0.5 uV with no error; that was tried on that one deck only, not on the other nine, so it is no
+mend yet.
+
+Neither divider covers vref's spread under mismatch: the eight samples of vref_mismatch, at the typical
+corner, reach +0.74%, about 6.5 mV more on the clamp; with attempt 2 that spread at the hot, fast,
+high-supply crossing would put vc 1.8 mV over the ceiling (an estimate; no mismatch sample of the top run was
+made). The top band at the slow corner falls with vc: attempt 2 took it from 371.9 to 359.0 MHz in the loop
+bench's top run and from 371.3 to 358.5 MHz in the oscillator bench (3.4%; range_high stays open).
+vc_top stays in signoff/pending with the present divider's figures. The next attempt is attempt 2's divider
+with the network's operating points made robust first (gmin stepping ahead of source stepping in the
+network's decks, checked at every corner and mismatch sample for the same points).
+
+Run slots with a share kept for the other benches
+-------------------------------------------------
+
+With class 1 keeping three slots while it has runs waiting (clean-clone CI runs of 110bf42, stopped at about
+44 minutes of its sign-off, and of 8cad852, still running when this was written), the oscillator bench took
+1586, 1747 and 1918 s of wall time (typical, slow, fast; 8cad852) against about 4100 s with class 0 first
+everywhere, and the phase samples at the typical corner 460 to 776 s against 876 to 2257 s. The chains paid
+for it: in the run of 8cad852 the model bench took 3710, 3082 and 3691 s of wall time against 2222, 1649 and
+2238 s, and the loop bench's block measurements 2174 and 2862 s (typical, fast) against 1517 and 1203 s. The
+model bench's figures there equal those of the runs before the slots (typical: cold lock 6.233 us, relock
+1.297 us, stale relock 3.045 us, wander 13.245 ps; fast: 5.513, 1.217, 3.545 us, 19.16 ps), and so do the
+oscillator bench's (433.34, 371.35 and 494.95 MHz at the top band). Which share gives the shortest whole
+sign-off is not known yet: no run with either share has reached its end here.
+
+Sign-off run time on the two-chain ring
+---------------------------------------
+
+The project's CI stopped at its 7200 s in every submission since the ring was doubled, and no clean-clone
+run here reached its end. The clean-clone run of 8cad852 shows why: by 5660 s of its sign-off the benches had
+used about 46200 s of CPU (eight slots full), with the loop benches still in their in-lock runs, the fast
+corner's carry run, half the fast phase samples, the nominal phase runs and the proportional, start,
+stress, overlap, reset and bandgap benches to come, about 59500 s for the rows in all, then the fault stage
+with the model bench at two corners. Throughput, not one chain, set the time. Where the CPU went (CPU under
+the sign-off's load, that run): model bench 4184, 2590 and 4781 s (typical, slow, fast), of which the block
+measurements about 2900 s at the typical corner; phase samples 360 to 980 s each, about 14000 s for the 24;
+oscillator bench 1569 to 2276 s; the loop bench's chain at the typical corner about 8000 s.
+
+Measured here on single decks (design runs, schematic):
+
+* A ring side run of the block measurements (band 28, fine 15, typical corner, 100 ns) has 4349 circuit
+  equations and 480 MB; alone at a 40 ps step it took 86 s, and eight copies at once 129 to 144 s each (1.57
+  times). A phase sample's core run (50 ns, 897 MB) took 122 s alone and 161 to 174 s as one of eight (1.39
+  times), so the machine gives about 5.5 runs' worth at once and the work itself has to shrink.
+* Each such run spends 16 to 18 s (ring side) on its operating point: direct Newton does not converge in 400
+  iterations, and gmin stepping, source stepping, fewer gmin steps and rshunt=1e12 were no faster. vntol=1e-5,
+  abstol=1e-10 and Gear integration did not lower the iterations of the transient (about four a time point).
+* A 40 ps largest step in place of 20 ps took 18% less CPU in the ring side run and moved its frequency by
+  -0.014%; in the core run 11% less, +0.012% and +0.9 ps of spacing error.
+* The ring side runs of the block measurements, read again from the traces of design runs of the model bench
+  at the typical and fast corners: 30 to 60 ns against 60 to 100 ns, band 31 fine 15 +0.004 and +0.006%, the
+  target band's ends -0.009 to +0.002%, band 21 fine 8 -0.015 and -0.013%, band 11 fine 8 -0.04%, band 0
+  -0.09 and -0.11%, the supply runs -0.008 to -0.002% (their gain, a difference of 0.02%, moves by up to a
+  fifth). Run on to 400 ns the typical corner's band 28, fine 15 read 408.005, 407.996 and 408.001 MHz at 30
+  to 60, 60 to 100 and 300 to 400 ns: this deck's cold start is settled from 30 ns. Started with vc 42 mV
+  below its running value (.ic), the same run read 409.16 MHz at 20 to 40 ns and came within 0.001% only after
+  200 ns, so the block runs keep their cold start.
+* The oscillator bench's top band and gain runs, read again from the traces of the run of 8cad852: 30 to 50 ns
+  against 40 to 70 ns, the top within 0.008% and its stress within 0.2 mV at every corner, the gain runs within
+  0.08% (band 8 at the slow corner).
+
+Changes, each with what it moves:
+
+* Phase bench: a committed file of start values (pll/phase_start.json, vi at 400 MHz and the slope at each
+  nominal corner, written by make phase-start from the search's two ring side runs: 1.44500, 1.51008 and
+  1.40996 V; 796.5, 636.0 and 1012.0 MHz/V) gives the first codes through the run's own band ends, and the
+  run's own core runs move them (along the start slope, then between its two nearest points), at most
+  three. The two ring side runs of every run are gone; a corner without start values searches as before.
+* Loop bench: the carry run is the make target loop-long, as the plan puts it in CI only where a run's
+  measured CPU fits 30 minutes, and the sign-off's in-lock runs of its length took 1714 to 1899 s;
+  carry_crossing_wander leaves the configuration and stays listed. The in-lock run was cut to one pattern of
+  the modulator's word (20 cycles) in the CI run of da5f2d9 and went back to two (below). The loop bench's
+  block measurements leave out the network's supply
+  sweeps, the two ring runs 20 mV either side of the supply and band 0's run: its model runs hold the
+  supply at nominal, where the model's supply terms vanish, and stay near the target band; the set says so
+  (supply_gains_measured false), and the model bench refuses such a set.
+* Block measurements: ring runs from band 21 up read 30 to 60 ns and stop at 60 ns; bands 0 and 11 and the
+  supply runs keep their windows.
+* Oscillator and stress benches: the top band and the gain runs read 30 to 50 ns and stop at 50 ns.
+* Proportional bench: its two 380 ns runs took steps of up to 40 ps in the CI run of da5f2d9, and went back to
+  20 ps (below).
+* The planted fault of the proportional cell is judged on a row of its own at the typical corner,
+  relock_typical (the same figure as relock_met_corners there), so that the fault stage runs the model bench
+  at one corner.
+
+Two clean-clone CI runs (HOME empty, `bash .ci/run`) followed. The first, of 94b36c0, had class 0 for the loop
+and model benches alike. At about 65 minutes a kill by process name, meant for a test deck run beside it,
+also ended two of its ngspice runs (the fast corner's loop bench and one fast phase sample), so it was
+stopped, all but its typical corner's loop bench, which ran to its end; its model benches had ended with the
+figures below. The second, of da5f2d9, put the loop bench alone in
+class 0 and ran to the end of its rows: 6814 s for the rows, 48695 s of bench CPU (loop 16941 s, of which
+6696 s typical and 10024 s fast; model 10348 s; phases 10011 s over 26 runs; osc 4916 s; prop 3543 s; start
+1630 s; stress 891 s; overlap 225 s; logic 190 s), against about 59500 s before. The typical corner's loop
+bench took 3723 s of wall time (5540 s with class 0 shared), its block measurements 725 s (1781 s); the fast
+corner's took 5391 s, its in-lock run 1827 s of CPU for 20 cycles, its settling run 1625 s and its short run
+1196 s. The phase samples took 170 to 230 s of CPU at the typical and slow corners (360 to 540 s before) and
+420 to 700 s at the fast corner, where the core deck's operating point takes about 400 s: dynamic gmin stepping
+fails there and true gmin stepping follows. Run again with source stepping alone (gminsteps=0), one fast
+sample's deck reached the same point in 170 s (spacing 30.4973 against 30.4964 ps, 398.7918 against 398.7921
+MHz); at the typical corner source stepping was slower than gmin stepping (over 130 s against 32 s). That
+change is not made yet.
+
+Figures of the run of da5f2d9 (schematic; model fitted on the schematic):
+
+* Model bench: cold lock 5.953 and 5.713 us (typical, fast; 6.233 and 5.513 us before), relock 1.365 and 1.165
+  us, the slowest of twelve moments (1.165 to 1.365 us and 0.945 to 1.165 us), stale relock 2.825 and 3.205 us
+  (listed), wander 14.16 and 19.69 ps, spur -80.6 and -77.5 dBc, lock held through the supply steps and the
+  ramp at both; cold start to 300 MHz 5.353, 6.213 and 6.113 us. The runs of 94b36c0 gave the same.
+* Oscillator bench: top band 433.33, 371.38 and 494.97 MHz, stress 1.8224, 1.8243 and 1.8362 V, smallest
+  overlap 24.88, 25.06 and 24.72%, as before within 0.01%.
+* Phase bench: no mismatch 2.27, 1.47 and 1.83 ps, as before; samples 18.6 to 34.4 ps (8 of 8), 19.7 to 35.8
+  ps (7 of 8) and 15.7 to 30.5 ps (8 of 8). Every typical sample and five of the eight fast ones took one core
+  run; fast sample 8 took three (377.7, 418.7, 408.8 MHz) and read its phases 2.2% off, so a fourth run may now
+  follow.
+* Proportional bench at 40 ps steps: step ratio 0.917, 0.969 and 0.984 against 0.968, 0.970 and 0.964 at 20
+  ps, so it went back to 20 ps.
+* Loop bench over one pattern: typical corner locked, wander 12.58 ps, model_match 13.7%, 6.133 mW, settled
+  1.159 us; fast corner locked, wander 22.86 ps, 7.032 mW, settled 1.179 us, but model_match 146%: over 16
+  cycles the transistor run's mean changes after late and early calls were -5.68 and +5.08 ps and the model's
+  -2.32 and +2.06 ps, where the two-pattern runs gave -3.19 and +3.45 against -3.58 and +4.07 ps. The plan
+  asks for about 70 cycles of such averages, so the in-lock run is back to two patterns; it has not run in CI
+  on the present block measurements (the loop bench's set without the supply and band 0 runs, the upper bands
+  read 30 to 60 ns).
+
+The fault stage of that run took 746 s, its four faults side by side; the model bench on the patched copy
+took 741 s of wall time. All four were caught, but fault_circuit_model only just: the planted tracking step
+moved the typical corner's relock to 1.509 us against 1.365 us, 9 ns over the row's 1.5 us, where on the
+earlier fit it gave 2.121 us against 1.297 us. The sign-off took 7562 s in all (rows 6814 s), so even with
+one pattern the run is over the CI's 7200 s and far over the plan's 75 minutes (ci_time in signoff/pending).
+The next steps measured here: source stepping for the fast corner's core decks (about 230 s less per run), and
+a shorter chain for the fast corner's loop bench, whose settling and short runs cost as much as its in-lock
+run.

@@ -324,10 +324,10 @@ and structure were read again, and one more reading covered the changes (DR-25 t
      - serious
      - One continuous run of at least one modulator pattern.
      - Built: the loop bench's in-lock run is one continuous transistor run of four cycles of lead and two
-       patterns (32 counted cycles), never restarted from the model, at every corner where the loop locks; the
-       run across a carry at the fast corner counts its crossings from the logic's thermometer bits. State in
-       the README table (rows wander, wander_met_corners, carry_crossing_wander); the slow corner has no
-       400 MHz lock (range_high).
+       patterns (32 counted cycles), never restarted from the model, at every corner where the loop locks;
+       make loop-long runs the run across a carry at the fast corner, which counts its crossings from the
+       logic's thermometer bits. State in the README table (rows wander, wander_met_corners) and
+       signoff/pending (carry_crossing_wander); the slow corner has no 400 MHz lock (range_high).
    * - DR-31
      - model_match from one 50 ps step resolves the slope only to one proportional call.
      - serious
@@ -374,10 +374,10 @@ and structure were read again, and one more reading covered the changes (DR-25 t
      - A continuous wander run on the doubled ring may not fit 30 CPU minutes.
      - serious
      - Measure the doubled ring's CPU a cycle on a short run first.
-     - Measured: the 36-cycle run takes 19.5 to 21.9 CPU s a cycle in design runs and about 37 s a cycle under
-       the sign-off's full load (the last segments), about 1330 s, within the 30 CPU minutes, so the
-       two-pattern run and the carry run are in CI (design notes, loop bench on one continuous run at every
-       corner).
+     - Measured: the 36-cycle run takes 19.5 to 21.9 CPU s a cycle in design runs but took 1714 to 1899 s
+       under the sign-off's full load, past the 30 CPU minutes. The carry run is the make target loop-long;
+       over one pattern model_match read 146% at the fast corner, so the in-lock run keeps two (ci_time in
+       signoff/pending; design notes, sign-off run time on the two-chain ring).
    * - DR-37
      - Ten phase_ls with a 1.8 V output overshoot the 1.89 V supply by 40 to 55 mV.
      - serious
@@ -490,3 +490,11 @@ Findings of design work
        contribution, and a slip before lock restarts the window instead of leaving tracking.
      - Behavioural loop (`make behavioural`) and the loop bench's fitted settling run lock from a 200 ps
        start through the shift.
+   * - DW-4
+     - Relock with stored codes missed 1.5 us at some ratio-change moments.
+     - Bypass falls at the fresh middle gear, which also hands over when its pull-in ends.
+     - relock_met_corners, slowest of twelve moments; exists and passes.
+   * - DW-5
+     - The top code's running vc sits above 0.9 V: the clamp was set for a 1.22 V vref.
+     - Clamp divider 0.7143 vref, once the network's operating points converge with it.
+     - vc_top, make vc-top; exists, open in signoff/pending.

@@ -97,17 +97,24 @@ hop; loss starts a relock from the present codes.
 Relock
 ------
 
-The code store keeps a band, a code and a valid bit for each ratio, written every cycle in lock. A ratio
-that has held two cycles and differs from the active one loads its stored codes with bypass high, waits
-13 reference cycles for vi, restarts the divider and pulls the phase in with the acquisition pair alone,
-with the integral held. When bb reverses and answers within four calls, the stored code is taken as fresh:
-the middle pair settles the phase for 8 balanced cycles with the code held, and tracking follows. A ratio
-without a valid entry is searched.
+The code store keeps a band, a code and a valid bit for each ratio, written every cycle in lock. A ratio that
+has held two cycles and differs from the active one loads its stored codes with bypass high, waits 13
+reference cycles for vi, restarts the divider and pulls the phase in with the acquisition pair alone, with the
+integral held. When bb reverses within the pull-in limit and answers within four calls, the stored code is
+taken as fresh, and the middle pair settles the phase with the code held. Bypass falls there, so that C_F has
+the middle gear's cycles to settle from the sample of the modulator's ripple that it takes when it is
+connected; were bypass to fall at the hand-over to tracking, that sample would reach tracking as a frequency
+step of up to one tracking pair. The middle gear hands over to tracking after 8 balanced cycles, or at the
+reversal that ends its first run of more than four calls: that run pulls in the phase that the acquisition
+pair left, up to one acquisition step, and at its reversal the phase lies within one middle step of the
+turning point. Over twelve moments of the change from 400 to 300 MHz, 64 ns apart, the model bench relocks
+within 1.141 to 1.297 us at the typical corner and 0.981 to 1.217 us at the fast corner (`signoff sim
+signoff/pll.toml model`, model fitted on the schematic). A ratio without a valid entry is searched.
 
-A reversal that is not answered, or no reversal within the pull-in limit, shows a stale code. The pull-in
-limit is the time the 1% pair takes to pull in one oscillator period: 25 reference cycles at ratio 4, 17 at
-ratio 6 and 13 at ratio 8. A stale code is then corrected in the steps below, every window of them 16
-cycles long.
+A reversal that is not answered within four calls, or no reversal within the pull-in limit, shows a stale
+code. The pull-in limit is the time the 1% pair takes to pull in one oscillator period: 25 reference
+cycles at ratio 4, 17 at ratio 6 and 13 at ratio 8. A stale code is then corrected in the steps below,
+every window of them 16 cycles long, with bypass high.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +199,10 @@ Verification
 
 benches/logic/pll_logic_tb.sv closes the loops around an analog model in SystemVerilog with the parameter sets
 of the three corners (tests/cases, written by pll/logic_cases.py from the model bench's measurements), and
-benches/logic/pll_reset_tb.sv checks for unknown outputs after reset. Besides its cases, the logic bench
-checks every mod_clk edge of every run: the slot that the modulator reads must still hold the word published
-with its pointer (otherwise a write could meet the read at another phase of the two clocks and tear the word),
-and every word held for a mod_clk period and a reference period must be read. `make logic` runs both, and the
-logic bench of signoff/pll.toml prints logic.failures, logic.count_failures and logic.unknown_outputs.
+benches/logic/pll_reset_tb.sv checks for unknown outputs after reset. Its ratio changes with stored codes run
+both ways at seven moments 117 ns apart, so that the hand-overs meet the limit cycles at different points.
+Besides its cases, the logic bench checks every mod_clk edge of every run: the slot that the modulator reads
+must still hold the word published with its pointer (otherwise a write could meet the read at another phase of
+the two clocks and tear the word), and every word held for a mod_clk period and a reference period must be
+read. `make logic` runs both, and the logic bench of signoff/pll.toml prints logic.failures,
+logic.count_failures and logic.unknown_outputs.

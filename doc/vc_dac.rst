@@ -285,7 +285,8 @@ in the sections above were made before this change, with the single chain's span
      - Reason
    * - vclamp divider
      - res_xhigh_po_0p35, 28.40 and 76.60 um
-     - 0.7295 vref, 0.89 V, so the top code stays below 0.9 V of vc at 1.89 V
+     - 0.7295 vref, set for a vref of 1.22 V; with the bandgap's 1.230 to 1.235 V the top code's running vc
+       lies above 0.9 V (Top code's vc, below)
    * - R_S
      - 23 strips of the R_L poly, 14.2 um each
      - band 0 near vc 0.64 V, where the ring runs at every corner
@@ -304,3 +305,31 @@ reads vi from 1.140 V at band 0 to 1.480 V at the top, vc 0.897 V at the top cod
 and a top band of 402.9 MHz with the first phase_ls input pair, and the smallest overlap 24.9%. The network's
 decks now go straight to source stepping for their operating point (.option noopiter), because with the new
 divider the direct trial at the slow corner evaluated a kit resistor at about 1e206 V and printed an error.
+
+Top code's vc
+-------------
+
+The replica follower holds its source a little above vclamp, and on the running ring prop's rest current into
+vc (the same in every gear) and the dither unit add a few millivolts more, the most at the fast process, hot
+and at 1.89 V. The row vc_top reads the loop bench's top run (pll_core at band 31, fine 15 with the dither
+unit held on, prop at its rest gear, mean vc 50 to 80 ns after the enable), and `make vc-top` the same run at
+the corners and four crossings. With the divider of 0.7295 vref (design runs, make vc-top, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Point
+     - vc at the top code
+     - Top code's frequency
+   * - tt_027C_1v80
+     - 0.9045 V
+     - 434.14 MHz
+   * - ff, 100 C, 1.89 V
+     - 0.9112 V
+     - 496.69 MHz
+
+Both lie above the specification's 0.9 V, so vc_top is open in signoff/pending. A divider of 30.00 and 75.00
+um (0.7143 vref) gave 0.8843 to 0.8953 V over the three corners and four crossings, but the network's
+operating points then stopped on the kit resistors' range error at the fast corner, so it is not in the
+schematic yet (design notes, top code's vc and the clamp divider).

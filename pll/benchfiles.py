@@ -5,7 +5,7 @@ import tomllib
 
 import numpy as np
 
-from pll import model_params, osc, transistor
+from pll import model_params, osc, spicefiles, transistor
 from pll.runner import write_includes
 
 ROOT = transistor.ROOT
@@ -28,8 +28,7 @@ def main(argv):
     header = ROOT / f"build/header/{corner}.spice"
     cells = tomllib.loads((ROOT / "signoff/pll.toml").read_text())["library"]["cells"]
     FOLDER.mkdir(parents=True, exist_ok=True)
-    netlist = FOLDER / "cells.spice"
-    netlist.write_text("".join((ROOT / f"build/netlist/{cell}.sub.spice").read_text() for cell in cells))
+    netlist = spicefiles.design_netlist(FOLDER / "cells.spice", cells)
 
     op_values = transistor.dac_operating_points(FOLDER, header, netlist, vdd, [(*TOP, 0)], "dac_op")[0]
     decks = {

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from pll import behavioural, loopdeck, measure
-from pll.runner import Clock, RunError, run_bench
+from pll.runner import Clock, RunError, run_bench, set_slot_class
 
 RELEASE_EDGE = 4           # reference edge at which the logic releases the divider for the middle gear
 START_ERROR = 200e-12      # feedback late by this much at the first compared edge
@@ -84,6 +84,8 @@ def main(argv=None):
         return 0
     # the corner bench: a run that fails prints locked = 0 with its reason and ends with exit 1
     from pll import loopcheck, transistor_loop
+    # the transistor runs follow one another and make the sign-off's longest chain: first in the slot queue
+    set_slot_class(0)
     clock = Clock()
     try:
         figures = transistor_loop.run(arguments.ratio, arguments.parameters)

@@ -424,6 +424,11 @@ SETTLED = 9.5e-6            # the loop is expected in lock from here in the runs
 WORD_STOP = SETTLED + 2.5e-6
 RELOCK_WAIT = 9e-6          # time given to each cold lock before the next ratio change
 RELOCK_STOP = 4e-6          # run after the last ratio change
+# the change back to ratio 6 at twelve moments 64 ns apart, 0.704 us in all: where the middle gear's limit
+# cycle stands at the hand-over to tracking depends on that moment, and 64 ns moves it by 3.2 reference and
+# 19.2 oscillator periods at 300 MHz
+RELOCK_CHANGES = 12
+RELOCK_SPACING = 64e-9
 STALE_STOP = 8e-6
 STEP_HOLD = 2e-6
 RAMP_TIME = 10e-6
@@ -496,17 +501,25 @@ def scenarios(parameters, curves):
     for k, start_phase in enumerate(START_PHASES):
         found[f"cold_{k}"] = Scenario(f"cold_{k}", COLD_STOP, cold, start_phase=start_phase)
 
-    # ratio 6 first, so that the store holds a code for it when 8 goes back to 6
+    # ratio 6 first, so that the store holds a code for it when 8 goes back to 6; every relock run starts
+    # alike and changes back to 6 at its own moment. Where the fitted model holds no 400 MHz lock point only
+    # the first runs, for its cold start to 300 MHz
     step_up, step_down = RELOCK_WAIT, 2 * RELOCK_WAIT
-    sequence = [(0.0, 6), (step_up, 8), (step_down, 6)]
-    fast_period = 1 / (50e6 * 6)
-    for k in range(3):
-        found[f"relock_{k}"] = Scenario(f"relock_{k}", step_down + RELOCK_STOP, sequence, start_phase=phase,
-                                        shifts=[(step_down, k * fast_period / 3)])
+    try:
+        lock_point(curves, 400e6, 8)
+        changes = RELOCK_CHANGES
+    except Failure as error:
+        missing["relock"] = f"no relock from 400 MHz: {error}"
+        changes = 1
+    for k in range(changes):
+        change = step_down + k * RELOCK_SPACING
+        found[f"relock_{k}"] = Scenario(f"relock_{k}", change + RELOCK_STOP, [(0.0, 6), (step_up, 8), (change, 6)],
+                                        start_phase=phase)
     try:
         unit = unit_frequency(curves, 300e6, 6)
         for name, sign in (("stale_slow", -1), ("stale_fast", 1)):
-            found[name] = Scenario(name, step_down + STALE_STOP, sequence, start_phase=phase,
+            found[name] = Scenario(name, step_down + STALE_STOP, [(0.0, 6), (step_up, 8), (step_down, 6)],
+                                   start_phase=phase,
                                    trim=steps([(0.0, 0.0), (step_down, sign * STALE_UNITS * unit)]))
     except Failure as error:
         missing["stale"] = f"no stale relock: {error}"
@@ -666,8 +679,9 @@ def measured_parameters(folder):
     header, netlist, _ = spicefiles.signoff_inputs()
     corner, vdd, _ = spicefiles.corner()
     from pll import model_params
-    # four at a time, so that the fault stage's two corners of this bench fill the machine's eight cores
-    parameters = model_params.measure(folder / "blocks", header, netlist, vdd, log, workers=4)
+    # six at a time: the runs take the machine's ngspice slots (pll/runner.py), so a worker more than a slot
+    # only waits
+    parameters = model_params.measure(folder / "blocks", header, netlist, vdd, log, workers=6)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters, f"the block measurements at {corner}"
 
@@ -729,17 +743,21 @@ def figures(results, missing):
         put("cold_lock_us", chosen("cold_lock_us", values))
         log(f"detector latency in the model: {decision_latency(results[cold[0]].events) * 1e9:.3f} ns")
 
-    relock = [f"relock_{k}" for k in range(3)]
-    if ready(*relock):
+    relock = [f"relock_{k}" for k in range(RELOCK_CHANGES)]
+    if "relock" in missing:
+        log(missing["relock"])
+        log("relock_us is not printed: no relock runs")
+    elif ready(*relock):
         values = []
         for name in relock:
             scenario = results[name].scenario
             values.append(relock_figure(results[name], scenario.ratios[-1][0]))
-            log(f"{name}: reference moved by {scenario.shifts[0][1] * 1e12:.0f} ps at the change, "
-                f"{'no relock' if values[-1][1] else 'relock after %.3f us' % values[-1][0]}")
+            log(f"{name}: change to ratio 6 {(scenario.ratios[-1][0] - 2 * RELOCK_WAIT) * 1e9:.0f} ns after "
+                f"{2 * RELOCK_WAIT * 1e6:.0f} us, {'no relock' if values[-1][1] else 'relock after %.3f us' % values[-1][0]}")
         put("relock_us", chosen("relock_us", values))
 
-        # the first stretch of every relock run is a cold start at ratio 6, the same in all three
+    # the first stretch of every relock run is a cold start at ratio 6, the same in all
+    if ready(relock[0]):
         first = results[relock[0]]
         value, reason = cold_figure(first, first.scenario.ratios[1][0])
         log(f"cold start to 300 MHz, start phase {first.scenario.start_phase:.2f}, before the change to ratio 8 "
@@ -813,7 +831,8 @@ def main(argv=None):
                         help="a parameter set saved by an earlier run, in place of the block measurements")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--only", help="comma-separated scenario names, for design runs")
-    parser.add_argument("--workers", type=int, default=4)
+    # the runs take the machine's ngspice slots (pll/runner.py), so eight workers fill the slots left free
+    parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--library", default=str(LIBRARY), help="the logic and divider library for d_cosim")
     arguments = parser.parse_args(argv)
     try:
@@ -824,13 +843,18 @@ def main(argv=None):
 
 
 def _run(arguments):
-    from pll.runner import Clock
+    from pll.runner import Clock, set_slot_class
+    # the loop bench's chain of runs is the sign-off's longest, so it alone goes first in the slot queue; the
+    # model bench's runs queue with the other benches' (design notes, sign-off run time on the two-chain ring)
+    set_slot_class(1)
     clock = Clock()
     if arguments.parameters:
         folder = Path(arguments.folder or "build/model/run")
         folder.mkdir(parents=True, exist_ok=True)
         parameters = json.loads(Path(arguments.parameters).read_text())
         source = f"the saved set {arguments.parameters}"
+        if not parameters.get("supply_gains_measured", True):
+            raise Failure(f"{source} holds no supply gains (a set of the loop bench, made at a fixed supply)")
     else:
         folder = Path(arguments.folder or spicefiles.signoff_inputs()[2])
         folder.mkdir(parents=True, exist_ok=True)

@@ -18,18 +18,26 @@ SUPPLY_STEP = 20e-3
 
 # oscillator points across the range; two more bracket the target band once these give its estimate
 SPREAD = [(31, 15), (21, 8), (11, 8), (0, 0)]
+LOW_CODE = (0, 0)
+MIN_POINTS = 5
 # band 0 runs near 60 MHz at the fast corner, so it is read over a longer window that holds at least three
 # cycles down to 50 MHz
 LOW_BAND_WINDOW = (80e-9, 140e-9)
-# the model is fitted on ring runs read 60 to 100 ns after the start: read 40 to 70 ns, as the oscillator
-# bench reads, the top band runs 0.06% slower, and that alone moved the model's relock at the typical corner
-# from 1.33 to 1.59 us (design notes, sign-off run time)
+# the model is fitted on ring runs read 60 to 100 ns after the start. The runs from band SHORT_BAND up, which
+# settle sooner, are read 30 to 60 ns: in the block measurements of design runs at the typical and fast
+# corners these read within 0.015% of 60 to 100 ns, the target band's ends and the top within 0.009%, while
+# bands 11 and 0 read 0.04% and 0.1% low there and keep their windows; the supply runs keep 60 to 100 ns,
+# since their gain is a difference of 0.02% (design notes, sign-off run time on the two-chain ring)
 FIT_WINDOW = (60e-9, 100e-9)
+SHORT_FIT_WINDOW = (30e-9, 60e-9)
+SHORT_BAND = 21
 
 
 def window_for(code):
     """The reading window of a ring run at (band, fine)."""
-    return LOW_BAND_WINDOW if code[0] == 0 else FIT_WINDOW
+    if code[0] == 0:
+        return LOW_BAND_WINDOW
+    return SHORT_FIT_WINDOW if code[0] >= SHORT_BAND else FIT_WINDOW
 
 
 # proportional pairs: bb falls at TOGGLE, and vc is read one ring cycle around PROP_BEFORE and PROP_AFTER
@@ -194,19 +202,22 @@ def vi_table(folder, header, netlist, vdd):
         return np.concatenate([sweep.result() for sweep in sweeps]).reshape(32, 17)[:, 1:]
 
 
-def network_table(folder, header, netlist, vdd, workers=2):
+def network_table(folder, header, netlist, vdd, workers=2, supply_runs=True):
     """vi_table, dither_vi and vi_supply_gain, from the staircase sweeps and sweeps of fine 8 of every band
-    SUPPLY_STEP either side of the supply."""
+    SUPPLY_STEP either side of the supply; without supply_runs the gain is not measured and is 0."""
     middle = [(band, 8, 0) for band in range(32)]
     with ThreadPoolExecutor(workers) as pool:
         sweeps = vi_sweeps(folder, header, netlist, vdd, pool)
         supply = [pool.submit(code_sweep, folder, header, netlist, middle, vdd + sign * SUPPLY_STEP,
-                              f"network_supply_{label}") for sign, label in ((1, "high"), (-1, "low"))]
+                              f"network_supply_{label}") for sign, label in ((1, "high"), (-1, "low"))
+                  if supply_runs]
         vi = np.concatenate([sweep.result() for sweep in sweeps]).reshape(32, 17)
-        high, low = (sweep.result() for sweep in supply)
+        gain = np.zeros(32)
+        if supply_runs:
+            high, low = (sweep.result() for sweep in supply)
+            gain = (high - low) / (2 * SUPPLY_STEP)
     table = vi[:, 1:]
     dither = vi[:, 0] - table[:, 0]
-    gain = (high - low) / (2 * SUPPLY_STEP)
     return table, dither, gain
 
 
@@ -502,8 +513,16 @@ def divider_run(folder, header, netlist, vdd, vc):
 
 # the whole set
 
-def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers: int = 3) -> dict:
-    """The model's parameter set at the corner that signoff runs, from transistor runs in folder."""
+def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers: int = 3,
+            fixed_supply: bool = False) -> dict:
+    """The model's parameter set at the corner that signoff runs, from transistor runs in folder.
+
+    With fixed_supply (the loop bench, whose model runs hold the supply at its nominal value and stay near
+    the target band), the runs that only those conditions leave unused are not made: the supply sweeps of
+    the network and the ring runs SUPPLY_STEP either side of the supply, whose gains the model multiplies by
+    the supply's move from nominal (none there), and band 0's run, which only places the curves' low end.
+    The gains are then 0 and supply_gains_measured is false, so the model bench refuses the set.
+    """
     corner, _, temperature = spicefiles.corner()
     process = os.environ.get("SIGNOFF_PROCESS")
     if not process:
@@ -513,11 +532,12 @@ def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers:
     clock = Clock()
     with ThreadPoolExecutor(workers) as pool:
         try:
-            table_future = pool.submit(network_table, folder, header, netlist, vdd)
+            table_future = pool.submit(network_table, folder, header, netlist, vdd, supply_runs=not fixed_supply)
 
             # spread of the oscillator, first the two points that place the target
+            spread = [code for code in SPREAD if not (fixed_supply and code == LOW_CODE)]
             runs = {code: pool.submit(ring_run, folder, header, netlist, vdd, *code, f"osc_{code[0]}_{code[1]}",
-                                      stop=window_for(code)[1]) for code in SPREAD}
+                                      stop=window_for(code)[1]) for code in spread}
             detector = pool.submit(detector_search, folder, header, netlist, vdd, log)
             table, dither, supply_gain = table_future.result()
             points = {code: ring_figures(*runs[code].result(), vdd, window=window_for(code)) for code in SPREAD[:2]}
@@ -535,10 +555,15 @@ def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers:
             # the target band's ends; the end nearer the target also serves the supply and proportional runs
             for code in [(band, 0), (band, 15)]:
                 if code not in runs:
-                    runs[code] = pool.submit(ring_run, folder, header, netlist, vdd, *code, f"osc_{code[0]}_{code[1]}")
+                    runs[code] = pool.submit(ring_run, folder, header, netlist, vdd, *code, f"osc_{code[0]}_{code[1]}",
+                                             stop=window_for(code)[1])
+            # the curves need five points: band 0 comes back where the target band's ends repeat a spread point
+            if len(runs) < MIN_POINTS:
+                runs[LOW_CODE] = pool.submit(ring_run, folder, header, netlist, vdd, *LOW_CODE, "osc_0_0",
+                                             stop=window_for(LOW_CODE)[1])
             divider = pool.submit(divider_run, folder, header, netlist, vdd, vc_guess(vi_target))
             supply = {sign: pool.submit(ring_run, folder, header, netlist, vdd + sign * SUPPLY_STEP, band, fine,
-                                        f"supply_{sign:+d}") for sign in (1, -1)}
+                                        f"supply_{sign:+d}") for sign in (1, -1) if not fixed_supply}
             toggled = {name: pool.submit(ring_run, folder, header, netlist, vdd, band, fine, f"prop_{name}",
                                          stop=PROP_STOP, gear=gear, toggle=TOGGLE)
                        for name, gear in GEARS.items()}
@@ -549,6 +574,7 @@ def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers:
                 if code not in points:
                     points[code] = ring_figures(*run.result(), vdd, window=window_for(code))
             shifted = {sign: ring_figures(*supply[sign].result(), vdd + sign * SUPPLY_STEP) for sign in supply}
+            supply_gain_f = ((shifted[1]["f"] - shifted[-1]["f"]) / (2 * SUPPLY_STEP)) if shifted else 0.0
             still = runs[(band, fine)].result()
             prop = {name: pair_step(still, toggled[name].result(), vdd) for name in GEARS}
             taus = {name: future.result() for name, future in steps.items()}
@@ -569,7 +595,8 @@ def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers:
         **taus,
         "follower": [[point["vi"], point["vc"]] for point in ordered],
         "oscillator": [[point["vc"], point["f"]] for point in sorted(ordered, key=lambda point: point["vc"])],
-        "oscillator_supply_gain": (shifted[1]["f"] - shifted[-1]["f"]) / (2 * SUPPLY_STEP),
+        "oscillator_supply_gain": supply_gain_f,
+        "supply_gains_measured": not fixed_supply,
         "prop_vc": prop,
         "detector_offset": detector_offset,
         "detector_latency": detector_latency,

@@ -1,36 +1,117 @@
-"""The ngspice runner that every bench shares."""
+"""The ngspice runner that every bench shares, and the pool of run slots that keeps the project's ngspice
+processes at one a core across every bench that runs at once."""
 
+import contextlib
+import fcntl
 import os
 import shutil
 import subprocess
+import threading
 import time
 from pathlib import Path
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 
 
 class RunError(RuntimeError):
     pass
 
 
-def run_ngspice(deck_text, folder, name):
-    """Run one deck in folder and return its CPU seconds.
+# Run slots. signoff hands each bench one core, and a bench runs several ngspice processes in threads, so
+# that the sign-off ran two to three of them a core and a chain of runs (the loop bench's) waited its turn at
+# every step. Every ngspice run of the project's benches first takes a slot of build/ngspice_slots: at most
+# one run a core holds one, and a waiting run takes the first free slot in order of its class, then of its
+# arrival, except that class 1 keeps CLASS_1_SLOTS of the slots while it has runs waiting: signoff starts a
+# bench's time-out when it starts the bench, and in the clean-clone CI run of 6f8c648, where class 0 went
+# first everywhere, the oscillator bench took 4196 s of its 4500 s. Each slot and each waiting place is a
+# file locked by its owner, so that the places of a killed bench are found free and removed. What the slots
+# gave in that run is in the design notes (run slots for the sign-off's ngspice runs).
+SLOTS = ROOT / "build/ngspice_slots"
+SLOT_POLL_S = 0.2
+CLASS_1_SLOTS = 3
+# class 0 runs go first: the loop bench's, whose runs follow one another in the sign-off's longest chain; class 1
+# is the rest
+_slot_class = {"value": 1}
 
-    Standard output and messages go to NAME.log and NAME.err apart, because ngspice's notes on the error
-    stream otherwise cut into printed values.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    log, messages = folder / f"{name}.log", folder / f"{name}.err"
-    started = child_cpu()
-    with open(log, "w") as out, open(messages, "w") as err:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
-    cpu = child_cpu() - started
-    text = (log.read_text(errors="replace") + messages.read_text(errors="replace")).lower()
-    if done.returncode != 0 or "simulation interrupted" in text or "\nerror" in text or text.startswith("error"):
-        raise RunError(f"ngspice failed on {deck}; see {log} and {messages}")
-    return cpu
+
+def set_slot_class(value):
+    """Class of this process's ngspice runs in the slot queue: 0 for the loop bench's chain, 1 otherwise."""
+    _slot_class["value"] = int(value)
+
+
+def slot_count():
+    return len(os.sched_getaffinity(0))
+
+
+@contextlib.contextmanager
+def _pool_mutex():
+    with open(SLOTS / ".mutex", "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def _live_places():
+    """(running, waiting) place names, waiting in queue order; places whose owner is gone are removed.
+    Called under the pool's mutex."""
+    running, waiting = [], []
+    for path in SLOTS.iterdir():
+        if path.name.startswith("."):
+            continue
+        try:
+            probe = os.open(path, os.O_RDWR)
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(probe, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            path.unlink(missing_ok=True)          # nobody holds it: its owner has ended
+            continue
+        except BlockingIOError:
+            pass
+        finally:
+            os.close(probe)
+        (running if path.name.startswith("run-") else waiting).append(path.name)
+    return running, sorted(waiting)
+
+
+def _next_in_line(running, waiting):
+    """The waiting place that takes the next free slot, or None while every slot is held."""
+    if len(running) >= slot_count() or not waiting:
+        return None
+    first_of_1 = next((name for name in waiting if name.startswith("wait-1-")), None)
+    held_by_1 = sum(name.startswith("run-1-") for name in running)
+    if first_of_1 and held_by_1 < min(CLASS_1_SLOTS, slot_count()):
+        return first_of_1
+    return waiting[0]
+
+
+@contextlib.contextmanager
+def run_slot():
+    """Hold one of the machine's ngspice slots for the body."""
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    tag = f"{_slot_class['value']}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    place = SLOTS / f"wait-{tag}"
+    with _pool_mutex():
+        handle = os.open(place, os.O_CREAT | os.O_RDWR)
+        fcntl.flock(handle, fcntl.LOCK_EX)
+    try:
+        while True:
+            with _pool_mutex():
+                running, waiting = _live_places()
+                if _next_in_line(running, waiting) == place.name:
+                    taken = SLOTS / f"run-{tag}"
+                    os.rename(place, taken)
+                    place = taken
+                    break
+            time.sleep(SLOT_POLL_S)
+        yield
+    finally:
+        with _pool_mutex():
+            place.unlink(missing_ok=True)
+            os.close(handle)
 
 
 def child_cpu():
@@ -62,7 +143,7 @@ def run_deck(folder, deck, name):
     A non-zero exit, an abort message or an error line raises RunError.
     """
     log, messages = folder / f"{name}.log", folder / f"{name}.err"
-    with open(log, "w") as out, open(messages, "w") as err:
+    with run_slot(), open(log, "w") as out, open(messages, "w") as err:
         child = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err)
         _, status, usage = os.wait4(child.pid, 0)
     code = os.waitstatus_to_exitcode(status)
@@ -73,6 +154,19 @@ def run_deck(folder, deck, name):
         reason = f"exit {code}" if code else ", ".join(found) or "an error line"
         raise RunError(f"ngspice failed on {folder / deck} ({reason}); see {log} and {messages}")
     return usage.ru_utime + usage.ru_stime, text
+
+
+# signoff starts ngspice with these settings (its .spiceinit, HSPICE compatibility mode among them); a design
+# run outside signoff takes the same, since without ngbehavior=hsa the ring runs about 1% fast (design notes,
+# behavioural model)
+SIGNOFF_STARTUP = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def use_signoff_startup(folder):
+    """Have every later ngspice run of this process start with signoff's settings, from folder/.spiceinit."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SIGNOFF_STARTUP)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
 
 def write_includes(folder, includes):

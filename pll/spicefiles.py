@@ -4,6 +4,7 @@ import os
 import re
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -105,3 +106,10 @@ def mosfets_under(cells, cell, path, nets, selected, inside=False):
             found += mosfets_under(cells, model, name, [net(word) for word in words[1:-1]], selected,
                                    inside or model in selected)
     return found
+
+
+def design_netlist(path, cells):
+    """Write the cells' design-time netlists (make design's build/netlist/CELL.sub.spice) to path, in order, for
+    runs outside signoff; return path."""
+    path.write_text("".join((ROOT / f"build/netlist/{cell}.sub.spice").read_text() for cell in cells))
+    return path

@@ -1,13 +1,12 @@
 """Start bench: pll_core at band 0, the ring with no initial conditions and enabled; time to full swing and stress."""
 
-import os
 import sys
 import tomllib
 
 import numpy as np
 
 from pll import loopdeck, measure, osc, spicefiles, transistor
-from pll.runner import Clock
+from pll.runner import Clock, use_signoff_startup
 
 STRESS_WINDOW = 50e-9
 # the run ends 80 ns after time zero: the traces of the CI run of 09ec97c, cut at 80 ns instead of 150 ns, gave
@@ -98,12 +97,8 @@ def check(corner):
     rows = {row["name"]: row for row in config["spec"]}
     folder = root / "build/start_check" / corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                       "set ngbehavior=hsa\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((root / f"build/netlist/{cell}.sub.spice").read_text()
-                                for cell in config["library"]["cells"]))
+    use_signoff_startup(folder)
+    netlist = spicefiles.design_netlist(folder / "cells.spice", config["library"]["cells"])
     header = root / f"build/header/{corner}.spice"
     start_time, worst, where = start_run(folder, header, netlist, float(corners[corner]["vdd"]))
     stress_limit, time_limit = rows["start_stress"]["max"], rows["ring_start"]["max"] * 1e-9

@@ -176,8 +176,11 @@ def parse_snapshot(text, op_values):
 OSCILLATOR_TRACES = ["v(phase0)", "v(fb)", "v(vc)", "v(vi)", "i(vsupply)"]
 
 # the cell's bootstrap capacitors are restored within a half cycle, so the ring settles in about 30 ns;
-# benches read 40 to 70 ns after start (band 0 longer, see model_params.window_for)
-RING_WINDOW = (40e-9, 70e-9)
+# benches read 30 to 50 ns after start (band 0 longer, see model_params.window_for): the oscillator bench's top
+# band read there is within 0.008% of its read 40 to 70 ns, its stress within 0.2 mV, and its three gain runs
+# within 0.08% (the traces of the clean-clone CI run of 8cad852 at every corner, read again; design notes,
+# sign-off run time on the two-chain ring)
+RING_WINDOW = (30e-9, 50e-9)
 
 # vc starts this far below vi where no running vc has been read yet: a little more than the follower's running
 # drop at the corners seen (0.578 V at the typical corner's top band), since vc settles fast from below its

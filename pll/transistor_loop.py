@@ -9,11 +9,17 @@
 4. In-lock run: one continuous transistor run (benches/loop_inlock.sp) from the preset in the tracking gear,
    four cycles of lead and two patterns of the modulator's word; wander is its peak to peak, and the mean
    changes of error after late and early calls are compared with the model's run from the same start.
-5. A short transistor run started on the other side of the detector's turning point, and at the fast corner
-   a run across a carry of the fine code.
+5. A short transistor run started on the other side of the detector's turning point.
+
+The run across a carry of the fine code is the make target loop-long (PLL_LOOP_LONG=1), at the fast corner: the
+plan puts it in CI only where its measured CPU fits 30 minutes a run, and the sign-off's in-lock runs of the same
+length took 1714 to 1899 s. The in-lock run keeps its two patterns in the sign-off although it takes as long,
+because over one pattern the mean changes after late and early calls are too few to compare with the model:
+model_match read 146% at the fast corner (design notes, sign-off run time on the two-chain ring).
 """
 
 import json
+import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,12 +36,15 @@ LOGIC = ROOT / "build/cosim/pll_logic_cosim.so"
 MODEL_LOGIC = ROOT / "build/cosim/pll_model_cosim.so"
 
 LEAD_CYCLES = 4              # cycles of the in-lock run before its counted ones
-COUNTED_CYCLES = 32          # two patterns of the modulator's word
-RUN_CYCLES = LEAD_CYCLES + COUNTED_CYCLES
 PATTERN_CYCLES = 16
+# make loop-long (PLL_LOOP_LONG=1) adds the carry run at the fast corner
+LONG = os.environ.get("PLL_LOOP_LONG") == "1"
+PATTERNS = 2
+COUNTED_CYCLES = PATTERNS * PATTERN_CYCLES
+RUN_CYCLES = LEAD_CYCLES + COUNTED_CYCLES
 POINT_CYCLES = 12            # span of the oscillator points, after the release
 SHORT_CYCLES = 8
-CARRY_CORNERS = ("ff_n40C_1v89",)
+CARRY_CORNERS = ("ff_n40C_1v89",) if LONG else ()
 START_OFFSET = 15e-12        # the in-lock run starts this far late of the detector's turning point
 SHORT_START = 30e-12         # the short run starts this far early of it
 SETTLE_START = 200e-12
@@ -191,8 +200,10 @@ def run(ratio, saved=None):
     # 1. the top of the range on transistors, then the model's block measurements
     # the top band comes first and alone, so that a corner whose range stops below the target (range_high)
     # ends the bench before the block measurements
-    f_top = top_band(folder / "top", header, netlist, vdd, ratio)
+    f_top, vc_top = top_band(folder / "top", header, netlist, vdd, ratio)
     figures["f_top_mhz"] = f_top / 1e6
+    figures["top_vc_v"] = vc_top
+    log(f"top code on transistors: {f_top / 1e6:.2f} MHz, mean vc {vc_top:.4f} V")
     if f_top < target:
         log(f"the top band reaches {f_top / 1e6:.2f} MHz at band 31, fine 15 on transistors, below "
             f"{target / 1e6:.0f} MHz, so the loop cannot lock at {corner}: it is not run, and no lock, wander, "
@@ -201,7 +212,7 @@ def run(ratio, saved=None):
     if saved:
         parameters = json.loads(Path(saved).read_text())
     else:
-        parameters = model_params.measure(folder / "blocks", header, netlist, vdd, log, workers=4)
+        parameters = model_params.measure(folder / "blocks", header, netlist, vdd, log, workers=6, fixed_supply=True)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     setup = model_setup(folder, parameters)
     curves = setup.curves
@@ -317,10 +328,12 @@ def run(ratio, saved=None):
 
 
 def top_band(folder, header, netlist, vdd, ratio):
-    """Frequency of the top code on transistors: band 31, fine 15, dither on."""
+    """Frequency and mean vc of the top code on transistors: pll_core at band 31, fine 15, the dither unit held
+    on (a sixteenth of a unit above the modulator's top word, 15/16) and prop at its rest gear, whose current
+    into vc is that of every gear; read over OSC_WINDOW."""
     folder.mkdir(parents=True, exist_ok=True)
     values = transistor.dac_operating_points(folder, header, netlist, vdd, [(31, 15, 1)], "top_op")[0]
-    return oscillator(folder, header, netlist, vdd, ratio, (31, 15, 1), values, None, "top")[0]
+    return oscillator(folder, header, netlist, vdd, ratio, (31, 15, 1), values, None, "top")
 
 
 OSC_WINDOW = (50e-9, 80e-9)
@@ -529,8 +542,9 @@ def in_lock_figures(figures, folder, result, model_errors, model_calls, vdd, rat
                header="counted cycle, transistor error (s), late call, model error (s), model late call")
 
     figures["wander_pp_ps"] = measure.peak_to_peak(counted_errors) * 1e12
-    figures["wander_first_pattern_pp_ps"] = measure.peak_to_peak(counted_errors[:PATTERN_CYCLES]) * 1e12
-    figures["wander_second_pattern_pp_ps"] = measure.peak_to_peak(counted_errors[PATTERN_CYCLES:]) * 1e12
+    for index in range(PATTERNS):
+        figures[f"wander_pattern_{index + 1}_pp_ps"] = measure.peak_to_peak(
+            counted_errors[index * PATTERN_CYCLES:(index + 1) * PATTERN_CYCLES]) * 1e12
     figures["model_wander_pp_ps"] = measure.peak_to_peak(model_errors) * 1e12
     figures["error_mean_ps"] = float(np.mean(counted_errors)) * 1e12
     figures["model_error_mean_ps"] = float(np.mean(model_errors)) * 1e12

@@ -552,11 +552,17 @@ module pll_control
                             result.timer     = '0;
                             result.relock    = 1'b0;
                             result.fresh     = !current.stale;
+                            // a fresh code is held from here, so C_F is connected at once: the middle gear's
+                            // cycles let it settle from the sample of the modulator's ripple that it takes
+                            // when bypass falls, which would otherwise reach tracking as a frequency step of
+                            // up to a tracking pair
+                            result.bypass    = current.stale;
                             result.sweep     = current.stale && !current.swept;
                             result.mark_code = current.code;
                         end
                     end else if ((current.reversed && !balanced && (!current.stale || current.timer >= 9'(INTEGRAL_LAG_CYCLES)))
-                                 || current.timer == 9'(pull_in_cycles(current.active_ratio) - 5'd1)) begin
+                                 // the pull-in limit judges only a pull-in with no reversal yet
+                                 || (!current.reversed && current.timer == 9'(pull_in_cycles(current.active_ratio) - 5'd1))) begin
                         result = clear_window(result);
                         result.relock    = 1'b0;
                         result.stale     = 1'b1;
@@ -608,7 +614,9 @@ module pll_control
                     result.timer      = '0;
                 end else if (current.lock && phase_lost) begin
                     result = restart(result, GEAR_ACQUIRE, 1'b1);
-                end else if (window_done) begin
+                end else if (window_done || (current.fresh && late != current.bb_last && current.run_length > 5'(RUN_LIMIT))) begin
+                    // a fresh code also hands over at the reversal that ends the middle pair's pull-in of
+                    // the phase that the acquisition pair left, where the phase is within one middle step
                     handover = mean_code + pair_share;
                     result = clear_window(result);
                     result.fresh = 1'b0;
@@ -637,10 +645,12 @@ module pll_control
                     result.swept    = 1'b0;
                     result.relock   = 1'b1;
                     result.reversed = 1'b0;
+                    result.bypass   = 1'b1;
                 end else if (!current.lock && (current.timer == 9'(GEAR_TIMEOUT) || result.end_count == 4'(END_CYCLES))) begin
                     result = clear_window(result);
                     result.step      = ACQUIRE;
                     result.gear      = GEAR_ACQUIRE;
+                    result.bypass    = 1'b1;
                     result.timer     = '0;
                     result.mark_code = current.code;
                 end

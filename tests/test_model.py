@@ -335,3 +335,55 @@ def test_missing_runs_print_no_stand_in_figures(capsys):
     assert printed == {}
     log = capsys.readouterr().out
     assert "stale_relock_us is not printed" in log and "spur_dbc are not printed" in log
+
+
+def test_relock_runs_change_the_ratio_at_twelve_moments_over_seven_tenths_of_a_microsecond():
+    parameters = parameter_set()
+    parameters["oscillator"] = [[0.3, 150e6], [0.6, 350e6], [0.9, 550e6]]
+    chosen, missing = model.scenarios(parameters, model.Curves(parameters))
+    relock = [chosen[f"relock_{k}"] for k in range(model.RELOCK_CHANGES)]
+    changes = [scenario.ratios[-1][0] for scenario in relock]
+    assert "relock" not in missing and len(relock) >= 12 and f"relock_{model.RELOCK_CHANGES}" not in chosen
+    assert max(changes) - min(changes) >= 0.7 * US
+    assert all(scenario.ratios[:-1] == relock[0].ratios[:-1] and scenario.ratios[-1][1] == 6 for scenario in relock)
+    assert all(scenario.stop == change + model.RELOCK_STOP for scenario, change in zip(relock, changes))
+
+
+def test_without_a_400_mhz_lock_point_only_the_first_relock_run_is_made(capsys):
+    parameters = parameter_set()
+    chosen, missing = model.scenarios(parameters, model.Curves(parameters))
+    assert "relock_0" in chosen and "relock_1" not in chosen and "relock" in missing
+    model.figures({}, missing)
+    assert "relock_us is not printed" in capsys.readouterr().out
+
+
+def relock_runs(rises):
+    """Relock runs locked before their change, each relocking rises[k] after it (None: never)."""
+    runs = {}
+    for k, rise in enumerate(rises):
+        change = 2 * model.RELOCK_WAIT + k * model.RELOCK_SPACING
+        scenario = model.Scenario(f"relock_{k}", change + model.RELOCK_STOP, [(0.0, 6), (model.RELOCK_WAIT, 8),
+                                                                             (change, 6)])
+        lock = ([0.0, 5 * US, change + 40e-9] + ([] if rise is None else [change + rise]),
+                [0, 1, 0] + ([] if rise is None else [1]))
+        runs[scenario.name] = model.Run(scenario, None, 0.0, flags(stop=scenario.stop) | {"lock": tuple(map(np.array, lock))},
+                                        np.array([0.0]), {})
+    return runs
+
+
+def test_relock_is_the_slowest_of_the_change_moments(capsys):
+    rises = [1.1 * US] * model.RELOCK_CHANGES
+    rises[7] = 1.45 * US
+    printed, _ = model.figures(relock_runs(rises), {})
+    assert printed["relock_us"] == pytest.approx(1.45)
+    rises[3] = None
+    printed, _ = model.figures(relock_runs(rises), {})
+    assert "relock_us" not in printed
+    assert "relock_us is not printed: 1 of 12 runs measured no value" in capsys.readouterr().out
+
+
+def test_model_bench_refuses_a_set_without_supply_gains(tmp_path, capsys):
+    path = tmp_path / "loop_set.json"
+    path.write_text('{"supply_gains_measured": false, "vdd": 1.8}')
+    assert model.main(["--parameters", str(path), "--folder", str(tmp_path / "run")]) == 1
+    assert "holds no supply gains" in capsys.readouterr().err

@@ -254,3 +254,34 @@ def test_summary_beyond_the_range_reads_at_its_top():
     assert figures["f_near_target_mhz"] == pytest.approx(450)
     assert figures["band_near_target"] == 31
     assert figures["fine_unit_pct"] == pytest.approx(100 * 0.87e6 / 450e6, rel=1e-3)
+
+
+def test_window_for_reads_the_upper_bands_early_and_the_low_ones_late():
+    assert model_params.window_for((0, 0)) == model_params.LOW_BAND_WINDOW
+    assert model_params.window_for((11, 8)) == model_params.FIT_WINDOW
+    assert model_params.window_for((model_params.SHORT_BAND - 1, 15)) == model_params.FIT_WINDOW
+    assert model_params.window_for((model_params.SHORT_BAND, 0)) == model_params.SHORT_FIT_WINDOW
+    assert model_params.window_for((31, 15)) == model_params.SHORT_FIT_WINDOW
+    # every window ends where its run stops and holds at least 30 ns
+    for window in (model_params.LOW_BAND_WINDOW, model_params.FIT_WINDOW, model_params.SHORT_FIT_WINDOW):
+        assert window[1] - window[0] >= 30e-9
+
+
+def test_network_table_leaves_the_supply_sweeps_out_at_a_fixed_supply(monkeypatch):
+    swept = []
+
+    def fake_sweep(folder, header, netlist, points, supply, name):
+        swept.append((name, supply))
+        # vi rises with the supply by 10 mV a volt at every point
+        return np.array([1.0 + 0.01 * supply + 0.001 * k for k in range(len(points))])
+
+    monkeypatch.setattr(model_params, "code_sweep", fake_sweep)
+    table, dither, gain = model_params.network_table(None, None, None, 1.8)
+    assert gain == pytest.approx(np.full(32, 0.01))
+    assert sorted(name for name, _ in swept) == ["network_supply_high", "network_supply_low", "network_sweep_0",
+                                                "network_sweep_1"]
+    swept.clear()
+    table_fixed, dither_fixed, gain_fixed = model_params.network_table(None, None, None, 1.8, supply_runs=False)
+    assert sorted(name for name, _ in swept) == ["network_sweep_0", "network_sweep_1"]
+    assert np.all(gain_fixed == 0)
+    assert np.array_equal(table_fixed, table) and np.array_equal(dither_fixed, dither)

@@ -668,8 +668,11 @@ module pll_logic_tb;
 
     // a ratio change to a stored code: codes with bypass high, 0.25 us, divider released on a reference
     // edge, the acquisition pair alone until bb reverses and answers within four calls, then the middle gear;
-    // without such a reversal in the pull-in the acquisition integral runs; lock within 1.5 us
-    task automatic relock_case(input string name, input logic [1:0] target, input real stale_units);
+    // without such a reversal in the pull-in the acquisition integral runs; lock within 1.5 us. The change
+    // comes 3 ns after a reference edge and delay_ps later, which sets where the limit cycles stand at each
+    // hand-over
+    task automatic relock_case(input string name, input logic [1:0] target, input real stale_units,
+                               input real delay_ps = 0.0);
         bit ready;
         real start, load_time;
         bit loaded = 1'b0;
@@ -704,7 +707,7 @@ module pll_logic_tb;
         expected_word = stored_word[target];
         check(known, "no stored code for the target ratio in this bench run");
         @(posedge ref_clk);
-        #3000;
+        #(3000.0 + delay_ps);
         ratio = target;
         analog.vi_offset_units += stale_units;
         start = $realtime;
@@ -1754,6 +1757,11 @@ module pll_logic_tb;
         relock_case("ratio_change_6_8", 2'd2, 0.0);
         relock_case("ratio_change_8_6", 2'd1, 0.0);
         relock_case("ratio_change_6_8_again", 2'd2, 0.0);
+        // the same changes at six later moments, 117 ns apart (5.85 reference periods), both ways
+        for (int k = 1; k <= 6; k++) begin
+            relock_case($sformatf("ratio_change_8_6_delayed_%0dns", 117 * k), 2'd1, 0.0, 117000.0 * k);
+            relock_case($sformatf("ratio_change_6_8_delayed_%0dns", 117 * k), 2'd2, 0.0, 117000.0 * k);
+        end
         relock_case("ratio_change_8_6_stale_low", 2'd1, -6.0);
         relock_case("ratio_change_6_8_stale_low", 2'd2, 0.0);
         relock_case("ratio_change_8_6_stale_high", 2'd1, 6.0);

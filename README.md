@@ -33,8 +33,10 @@ couplers on their pre-driver outputs and started from a held state by a vc-level
 thick-oxide devices alone see vdd). Ten identical phase_ls cells (doc/phase_ls.rst) each sense a crossing of a
 node and its complement with a PMOS pair ahead of a thick-oxide output inverter, and phase j rises j tenths
 of a period after phase0 (spice/ring_phases.spice). The ring core's nets, the phase nets and the divider's
-input carry floorplan wire loads. The network clamps the top code's vc at 0.89 V, below the specification's
-0.9 V ceiling, and its span puts band 0 near vc 0.64 V (doc/vc_dac.rst). The bandgap's core is driven through
+input carry floorplan wire loads. The network's clamp, 0.7295 vref, holds the top code's running vc near the
+specification's 0.9 V ceiling but not below it: 0.9045 V at the typical corner and 0.9112 V at ff, 100 C,
+1.89 V (make vc-top, schematic; vc_top in signoff/pending). Its span puts band 0 near vc 0.64 V
+(doc/vc_dac.rst). The bandgap's core is driven through
 its resistors from its amplifier's output, so the amplifier's offset alone sets vref's spread
 (doc/bandgap.rst). The power-on reset biases its supply floor and timer from a branch on vdd and checks vref
 again at its output (doc/por.rst). Every block carries the wire loads of a floorplan of the whole IP drawn on
@@ -63,10 +65,10 @@ fitted Verilog-A oscillator and the behavioural divider, and an in-lock run with
 one continuous run of four reference cycles of lead and 32 counted cycles, two patterns of the modulator's
 word, at the model's worst word, never restarted from the model. Wander is its peak to peak. The model is
 judged on the mean changes of error after late and after early calls over those 32 cycles, against the
-model's run from the same start (model_match), and power is read there by block. At the fast corner a second
-run of the same length locks at a whole fine unit and counts its crossings of the carry from the logic's own
-bits. The rows still open, and why, are in signoff/pending; the design notes record the failures met and the
-attempts at missed limits.
+model's run from the same start (model_match), and power is read there by block. `make loop-long` runs, at
+the fast corner, a run of the same length that locks at a whole fine unit and counts its crossings of the
+carry from the logic's own bits; it exceeds the 30 CPU minutes that a run of the sign-off may take. The rows still open, and why, are in
+signoff/pending; the design notes record the failures met and the attempts at missed limits.
 
 ## Results
 
@@ -76,32 +78,34 @@ bench that made it; model means the fitted behavioural loop, schematic the trans
 commit 81c2452, which ran every bench at once; "design run" is the loop bench's own command
 (`python -m pll.loop transistor`) with the corner's header, cells and fitted parameters of that CI run. "CI of
 e662575" is the clean-clone CI run of that commit, the first with the continuous in-lock run at every
-corner; it had not ended when these figures were written, so the fast corner's loop figures are design runs. Rows without a figure of these runs keep
-the earlier run's.
+corner. "CI of da5f2d9" is the clean-clone CI run of that commit, whose in-lock runs covered one pattern of
+the modulator's word (design notes, sign-off run time on the two-chain ring); its loop figures are not those of
+the two-pattern run that the bench makes now. Rows without a figure of these runs keep the earlier run's.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| Highest frequency, band 31, fine 15 | 433.3 MHz | 371.3 MHz | 494.9 MHz | at least 400 MHz | bench osc, schematic (CI) |
+| Highest frequency, band 31, fine 15 | 433.3 MHz | 371.4 MHz | 495.0 MHz | at least 400 MHz | bench osc, schematic (CI of da5f2d9) |
 | Lowest frequency, band 0, fine 0 | 167.0 MHz | 159.1 MHz | 156.6 MHz | at most 200 MHz | bench osc, schematic (CI) |
 | Smallest band overlap | 24.9% | 25.1% | 24.7% | at least 20% | bench osc, schematic (CI) |
 | Smallest band overlap, eight mismatch samples, on vi | 22.1% | | | at least 20% (own row) | bench overlap, schematic (CI) |
 | Divider miscounts at the bands the search visits | 0 | 0 | 0 | none | bench osc, schematic (CI) |
 | Stress, every terminal pair, top band | 1.822 V | 1.824 V | 1.836 V | at most 1.89 V | bench osc, schematic (CI) |
 | Stress, top band at 1.89 V | 1.868 V | 1.907 V | 1.836 V | at most 1.89 V (own row) | bench stress, schematic (CI) |
-| Move of vi at fine 8 over 1.71 to 1.89 V | 1.40 units | 1.00 units | 1.73 units | at most 4 units (own row) | bench osc, schematic (CI) |
+| Top code's running vc: band 31, fine 15, dither unit on, prop at rest, pll_core's loads | 0.9045 V | 0.9005 V | 0.9051 V | at most 0.9 V (own row, open) | bench loop, schematic (CI run of 8cad852); 0.9112 V at ff, 100 C, 1.89 V (make vc-top) |
+| Move of vi at fine 8 over 1.71 to 1.89 V, largest of any band, vi falling with the supply | 1.40 units | 1.00 units | 1.73 units | at most 4 units (own row) | bench osc, schematic (CI) |
 | Ring start to full swing after enable | 12.71 ns | 14.53 ns | 13.40 ns | at most 20 ns (own row) | bench start, schematic (CI) |
 | Ring start, two mismatch samples | 12.86, 12.48 ns | | | at most 20 ns (own row) | bench start, schematic (CI) |
 | Stress in the first 50 ns after enable | 1.806 V | 1.800 V | 1.869 V | at most 1.89 V | bench start, schematic (CI) |
 | Phase spacing error, no mismatch | 2.27 ps | 1.47 ps (at the table's top) | 1.83 ps | at most 5 ps (own row) | bench phases, schematic (CI) |
-| Phase spacing error, mismatch samples at their own codes | 17.7 to 45.0 ps (7 of 8) | 18.7 to 48.9 ps (8 of 8) | 13.2 to 23.6 ps (7 of 8) | at most 20 ps | bench phases, schematic (CI of 387d0ac) |
+| Phase spacing error, mismatch samples at their own codes | 18.6 to 34.4 ps (8 of 8) | 19.7 to 35.8 ps (7 of 8) | 15.7 to 30.5 ps (8 of 8) | at most 20 ps | bench phases, schematic (CI of da5f2d9) |
 | Proportional step, 300 ns over 5 ns | 0.968 | 0.970 | 0.964 | at most 1.2 | bench prop, schematic (CI) |
-| Cold start to lock at 400 MHz, worst of 3 start phases | 6.07 us | no lock (top band 371.3 MHz) | 5.69 us (sim, after the mend) | at most 8 us | bench model, model (CI) |
-| Relock 400 to 300 MHz, stored codes | 1.347 us | no 400 MHz lock | 1.425 us (sim) | at most 1.5 us | bench model, model (CI) |
-| Relock from a code six units stale | 3.23 us (sim) | none | 3.35 us (design run) | at most 1.5 us (own row) | bench model, model (sim; design run on the fast corner's saved fitted set) |
-| Cold start to 300 MHz | 5.353 us | 6.053 us | 5.893 us | none | bench model, model (saved runs of the CI run of 81c2452 and of the fast corner's sim) |
-| Wander in lock, worst of 16 words (word); across a carry | 14.1 ps (14); 16.9 ps | none | 19.5 ps; 21.5 ps (sim) | | bench model, model (CI) |
-| Reference spur | -82.6 dBc | none | -81.6 dBc (sim) | at most -35 dBc (stretch) | bench model, model (CI) |
-| Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes (sim) | held (own rows) | bench model, model (CI) |
+| Cold start to lock at 400 MHz from the release of rst_b, worst of 3 start phases | 5.953 us | no lock (top band 371.4 MHz) | 5.713 us | at most 8 us | bench model, model (CI of da5f2d9) |
+| Relock 400 to 300 MHz, stored codes, slowest of 12 change moments over 0.704 us | 1.365 us | no 400 MHz lock | 1.165 us | at most 1.5 us | bench model, model (CI of da5f2d9) |
+| Relock from a code six units stale | 2.825 us | none | 3.205 us | at most 1.5 us (own row) | bench model, model (CI of da5f2d9) |
+| Cold start to 300 MHz | 5.353 us | 6.213 us | 6.113 us | none | bench model, model (CI of da5f2d9) |
+| Wander in lock, worst of 16 words (word); across a carry | 14.16 ps (0); 17.48 ps | none | 19.69 ps (0); 23.27 ps | | bench model, model (CI of da5f2d9) |
+| Reference spur | -80.6 dBc | none | -77.5 dBc | at most -35 dBc (stretch) | bench model, model (CI of da5f2d9) |
+| Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (CI of da5f2d9) |
 | vref, 40 us after a 10 us ramp | 1.2354 V | 1.2300 V | 1.2331 V | within 2% of 1.2354 V (own row) | bench bandgap, schematic (CI) |
 | vref, eight mismatch samples | 1.2237 to 1.2446 V | | | within 2% of 1.2354 V (own row) | bench bandgap, schematic (CI) |
 | Reset release on a 10 us ramp; delay after 1.62 V | 1.617 V; 3.51 us | 1.617 V; 4.61 us | 1.609 V; 2.69 us | 1.58 to 1.66 V; at least 0.5 us | bench por, schematic (CI) |
@@ -118,17 +122,22 @@ the plan's budget as follows: ring chains with the follower 1.493 mW (2.2), phas
 detector and reference buffer 0.031 mW (0.3), and the kit buffers of the logic's interface 0.005 mW. The
 in-lock run took 1233 s of CPU for its 36 cycles (34.3 s a cycle under the sign-off's load).
 
-The phase bench finds the codes for 400 MHz in every run on its own circuit, mismatch samples included, from
-the network's band ends and two ring-side runs of that sample. With the bandgap driven from its amplifier's
-output, vref stays within 1.2237 to 1.2446 V over the bandgap bench's eight samples. In the CI run of 81c2452
-three of the phase bench's 24 runs gave no figure (one at the slow corner, sample 6, on its band-end sweep's
-operating point), and its mismatch figures in the table are those of the CI run of 387d0ac.
+The phase bench finds the codes for 400 MHz in every run on its own circuit, mismatch samples included: start
+values for each corner (pll/phase_start.json, from `make phase-start`) give the first codes through the
+run's own band ends, and the run's own core runs move them until one lies within 1% of 400 MHz. With the bandgap driven from its amplifier's
+output, vref stays within 1.2237 to 1.2446 V over the bandgap bench's eight samples. In the CI run of da5f2d9
+one of the phase bench's 24 runs gave no figure (the slow corner's sample 6, on its band-end sweep's operating
+point). The runs at the typical corner and the fast corner's nominal run and five of its samples reached 398
+to 403 MHz in their first core run; two fast samples took a second run, and fast sample 8 read its phases after
+three at 408.8 MHz, 2.2% off (from 377.7 and 418.7 MHz); the slow corner's runs read at the table's top.
 
-The logic bench (bench logic, `make logic`) runs 52 to 54 cases at each of the three parameter sets in
+The logic bench (bench logic, `make logic`) runs 64 to 66 cases at each of the three parameter sets in
 tests/cases, which the model bench of the single-chain ring wrote, and checks every mod_clk read of every run
-for a torn or lost fine word. At the typical and fast sets every case passes but the three relocks from a code
-six units stale, which take longer than 1.5 us. At the slow set the 22 cases that lock at ratio 8, or start
-from a lock there, fail because that set's band table tops out at 355 MHz. In the failed-calibration cases the
+for a torn or lost fine word. Its ratio changes with stored codes run both ways at seven moments, 117 ns
+apart. At the typical and fast sets every case passes but the three relocks from a code six units stale,
+which take longer than 1.5 us; the fresh ratio changes relock within 0.926 to 1.300 us (`signoff sim signoff/pll.toml
+logic`). At the slow set the 34 cases that lock at ratio 8, or start from a lock there, fail because that
+set's band table tops out at 355 MHz. In the failed-calibration cases the
 band and fine code stay in the registers and the store through the failure and through standby, and the logic
 relocks from them. The band count's own cases show no count error, and the reset test leaves no output
 unknown.
@@ -161,7 +170,9 @@ builds it again.
 bench and the reset test in Icarus. `make model` runs the model bench at the typical corner
 (`MODEL_CORNERS="tt_027C_1v80 ss_100C_1v71 ff_n40C_1v89"` for all three) and writes the logic bench's
 parameter sets in tests/cases from its measurements. `make corners` runs the loop bench at every corner and
-fails if it fails at any; at the slow corner it stops at once, since the top band there lies below 400 MHz. The targets `make budget`, `make step`,
+fails if it fails at any; at the slow corner it stops at once, since the top band there lies below 400 MHz.
+`make loop-long` runs the loop bench at the fast corner with the run across a carry. `make phase-start` writes the phase bench's start values
+(pll/phase_start.json) from its search's two ring side runs at each nominal corner. The targets `make budget`, `make step`,
 `make layout` and `make datasheet` are not built yet and fail with a message.
 
 `make design` writes what the design benches under benches/ include: each cell as a plain subcircuit
@@ -186,7 +197,8 @@ the planted start slip (fault_start_tied) is judged by that row.
 The continuous integration script `.ci/run` installs make, g++ and python3-venv where they are missing,
 builds everything from source with `make clean` and `make test` (the virtual environment first, so that it
 exists before the sign-off), then runs `signoff run signoff/pll.toml` whole and prints signoff/pending. It
-runs with an empty HOME too.
+runs with an empty HOME too. It does not yet fit its time: the clean-clone run of da5f2d9 took 7562 s for the
+sign-off alone, with the in-lock runs over one pattern (ci_time in signoff/pending).
 
 ## Files
 

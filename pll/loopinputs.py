@@ -126,7 +126,8 @@ def corner_include(folder, header, netlist, sensed=False):
         upper = sensed_levels(folder)
     paths = [Path(header).resolve(), Path(netlist).resolve(), (folder / "kit_cells.spice").resolve(),
              *(path.resolve() for path in upper)]
-    return "\n".join([GENERATED, *(f'.include "{path}"' for path in paths)]) + "\n"
+    lines = [GENERATED, *(f'.include "{path}"' for path in paths), spicefiles.operating_point_options()]
+    return "\n".join(line for line in lines if line) + "\n"
 
 
 def start_include(start, edges, period, vdd, ratio, track=True):

@@ -6,16 +6,17 @@
    oscillator at that code sets the reference period, so that the transistor loop locks on that word.
 3. Settling run on transistor blocks: preset codes, middle gear, 200 ps late, until the lock flag has held 32
    cycles.
-4. In-lock run: one continuous transistor run (benches/loop_inlock.sp) from the preset in the tracking gear,
-   four cycles of lead and two patterns of the modulator's word; wander is its peak to peak, and the mean
-   changes of error after late and early calls are compared with the model's run from the same start.
-5. A short transistor run started on the other side of the detector's turning point.
+4. Two in-lock runs side by side, each one continuous transistor run (benches/loop_inlock.sp) from the preset in
+   the tracking gear, four cycles of lead and one pattern of the modulator's word: the first starts late of
+   the detector's turning point and gives wander and power, the second starts early of it, and its first calls
+   must be early and pull fb later. The mean changes of error after late and early calls over the counted
+   cycles of both are compared with the model's runs from the same starts.
 
 The run across a carry of the fine code is the make target loop-long (PLL_LOOP_LONG=1), at the fast corner: the
-plan puts it in CI only where its measured CPU fits 30 minutes a run, and the sign-off's in-lock runs of the same
-length took 1714 to 1899 s. The in-lock run keeps its two patterns in the sign-off although it takes as long,
-because over one pattern the mean changes after late and early calls are too few to compare with the model:
-model_match read 146% at the fast corner (design notes, sign-off run time on the two-chain ring).
+plan puts it in CI only where its measured CPU fits 30 minutes a run, and the sign-off's in-lock runs of two
+patterns took 1714 to 1899 s. The in-lock runs are one pattern each for the same reason, and side by side, so
+that the comparison with the model still rests on 32 counted cycles (over one pattern alone model_match read
+146% at the fast corner; design notes, sign-off run time on the two-chain ring).
 """
 
 import json
@@ -39,14 +40,13 @@ LEAD_CYCLES = 4              # cycles of the in-lock run before its counted ones
 PATTERN_CYCLES = 16
 # make loop-long (PLL_LOOP_LONG=1) adds the carry run at the fast corner
 LONG = os.environ.get("PLL_LOOP_LONG") == "1"
-PATTERNS = 2
-COUNTED_CYCLES = PATTERNS * PATTERN_CYCLES
+COUNTED_CYCLES = PATTERN_CYCLES
 RUN_CYCLES = LEAD_CYCLES + COUNTED_CYCLES
 POINT_CYCLES = 12            # span of the oscillator points, after the release
-SHORT_CYCLES = 8
+EARLY_CYCLES = 8             # first cycles of the early run, which must pull fb later
 CARRY_CORNERS = ("ff_n40C_1v89",) if LONG else ()
-START_OFFSET = 15e-12        # the in-lock run starts this far late of the detector's turning point
-SHORT_START = 30e-12         # the short run starts this far early of it
+START_OFFSET = 15e-12        # the late in-lock run starts this far late of the detector's turning point
+EARLY_START = 30e-12         # the early one this far early of it
 SETTLE_START = 200e-12
 SETTLE_STOP = 4e-6
 LOCK_HOLD_CYCLES = 32
@@ -250,11 +250,11 @@ def run(ratio, saved=None):
                 "model_word_wander_pp_ps": wanders[worst], "reference_ppm": 1e6 * (period / model.PERIOD - 1),
                 "model_trim_khz": trim / 1e3, "fine_unit_pct": 100 * (f_dither - f_plain) / f_plain}
 
-    # 3. the model's run at the worst word is the in-lock run's model, from the same start, code and trim
-    start_error = offset + START_OFFSET
-    _, model_errors, model_calls, _ = word_results[worst]
+    # 3. the model's runs at the worst word are the in-lock runs' models, from the same starts, code and trim
+    starts = {"in_lock": offset + START_OFFSET, "early": offset - EARLY_START}
+    model_runs = {"in_lock": word_results[worst]}
 
-    # 4. the transistor runs (in lock, short, across a carry, settling) and the model's settling run
+    # 4. the transistor runs (in lock late and early, across a carry, settling) and the model's settling run
     corner_text = corner_include(folder, header, netlist, sensed=True)
     step = 1 / (POINTS_PER_PERIOD * f_code)
     start_values = network_start(network_points, code, whole)
@@ -273,56 +273,63 @@ def run(ratio, saved=None):
         stop = edges[-1] + run_period / 2 + 3e-9
         return transistor_run(folder, name, corner_text, run_start, edges, run_period, vdd, ratio, stop, step)
 
-    jobs = [("in_lock", start, f_code, period, start_error, RUN_CYCLES, False),
-            ("short", start, f_code, period, offset - SHORT_START, SHORT_CYCLES, False)]
+    jobs = [(name, start, f_code, period, error, RUN_CYCLES, False) for name, error in starts.items()]
     if corner in CARRY_CORNERS:
         f_carry, carry_values, carry_vc = carry_osc.result()
         carry_start = Start(band, (whole + 1) << 10, carry_values, carry_vc)
         log(f"carry run: band {band} fine {whole + 1} {f_carry / 1e6:.3f} MHz on transistors")
 
-    def carry_job(short_run):
+    def carry_job(early_run):
         # the reference puts the lock point at the whole unit and the run starts there, at the transistor loop's
-        # turning point read on the short run (the model's lies 8 to 13 ps later), so that the integral hunts
-        # about the carry; its own probe places the first edge, because the in-lock probe scaled to another
-        # frequency misses by up to 15 ps
+        # turning point read on the early run's first cycles (the model's lies 8 to 13 ps later), so that the
+        # integral hunts about the carry; its own probe places the first edge, because the in-lock probe scaled
+        # to another frequency misses by up to 15 ps
         try:
-            _, errors, calls = counted(short_run.result(), vdd, period, SHORT_CYCLES)
+            _, errors, calls = counted(early_run.result(), vdd, period, EARLY_CYCLES)
             turn = loopcheck.decision_boundary(errors, calls)[0]
-            log(f"carry run starts at the short run's turning point, {turn * 1e12:.1f} ps")
+            log(f"carry run starts at the early run's turning point, {turn * 1e12:.1f} ps")
         except (loopcheck.LoopFailure, measure.MeasureError) as error:
-            log(f"the short run gives no turning point ({error}), so the carry run starts at the model's")
+            log(f"the early run gives no turning point ({error}), so the carry run starts at the model's")
             turn = offset
         return one(("carry", carry_start, f_carry, ratio / f_carry, turn, RUN_CYCLES, True))
 
     # a core deck of the two-chain ring holds about 0.9 GB, and the sign-off runs other benches beside this one
-    with ThreadPoolExecutor(len(jobs) + 3) as pool:
+    with ThreadPoolExecutor(len(jobs) + 4) as pool:
         started = {job[0]: pool.submit(one, job) for job in jobs}
         if corner in CARRY_CORNERS:
-            started["carry"] = pool.submit(carry_job, started["short"])
+            started["carry"] = pool.submit(carry_job, started["early"])
         settled = pool.submit(settling.run, folder / "settling_blocks", header, netlist, vdd, ratio, parameters, band,
                               code, start_values, vc_running, model.PERIOD, trim=trim)
         model_settling = pool.submit(settling_run, folder / "settling", setup, band, code, trim, offset)
+        early_model = pool.submit(model_in_lock, folder / "words", setup, "early", band, code, trim, starts["early"],
+                                  RUN_CYCLES)
+        model_runs["early"] = early_model.result()[1]
         results = {name: future.result() for name, future in started.items()}
         figures |= model_settling.result()
         figures |= settled.result()
     log(f"settling run (transistor blocks): settled {figures['settled']}, lock flag held from "
         f"{figures['settle_us']:.3f} us after the release, {figures['settle_cpu_s']:.0f} s CPU")
     try:
-        in_lock_figures(figures, folder, results["in_lock"], model_errors, model_calls, vdd, ratio, period)
+        in_lock_figures(figures, folder, results, model_runs, vdd, ratio, period)
     except loopcheck.LoopFailure as error:
-        log(f"in-lock run failed: {error}")
+        log(f"in-lock runs failed: {error}")
         figures["in_lock_ok"] = 0
-    figures |= short_figures(results["short"], vdd, ratio, period, offset)
+    try:
+        figures |= early_figures(results["early"], vdd, ratio, period)
+    except loopcheck.LoopFailure as error:
+        log(f"early run failed: {error}")
+        figures["early_ok"] = 0
     if corner in CARRY_CORNERS:
         try:
             figures |= carry_figures(results["carry"], vdd, ratio, ratio / f_carry, whole + 1)
         except loopcheck.LoopFailure as error:
             log(f"carry run failed, so it gives no wander: {error}")
-    figures["inlock_cpu_s"] = results["in_lock"].cpu
+    for name in starts:
+        figures[f"{name}_cpu_s"] = results[name].cpu
     figures["inlock_cpu_per_cycle_s"] = results["in_lock"].cpu / RUN_CYCLES
-    figures["short_cpu_s"] = results["short"].cpu
-    figures["locked"] = int(figures["settled"] == 1 and figures["in_lock_ok"] == 1 and figures["short_ok"] == 1)
-    log(f"in-lock run took {results['in_lock'].cpu:.0f} s of CPU for {RUN_CYCLES} reference cycles")
+    figures["locked"] = int(figures["settled"] == 1 and figures["in_lock_ok"] == 1 and figures["early_ok"] == 1)
+    log("in-lock runs took " + ", ".join(f"{results[name].cpu:.0f} s ({name})" for name in starts)
+        + f" of CPU for {RUN_CYCLES} reference cycles each")
     figures |= clock.figures()
     return figures
 
@@ -513,77 +520,85 @@ def block_power(result, vdd, window):
     return {name: 1e3 * vdd * value for name, value in power.items()}
 
 
-def in_lock_figures(figures, folder, result, model_errors, model_calls, vdd, ratio, period):
-    """Figures of the continuous run, written into figures as they are found, so that a failure keeps those
-    before it."""
-    reference, errors, calls = counted(result, vdd, period, RUN_CYCLES)
-    lock_flag = flags(result, vdd, hold_end(result.edges, ratio))
-    window = reference[LEAD_CYCLES], reference[-1]
-    counts = cycle_counts(result, window, vdd, period)
-    blocks = block_power(result, vdd, window)
-    total = -1e3 * measure.mean_power(result.t, result.traces["supply"], vdd, *window)
-    counted_errors, counted_calls = errors[LEAD_CYCLES:], calls[LEAD_CYCLES:]
-    model_errors = np.asarray(model_errors[LEAD_CYCLES:RUN_CYCLES])
-    model_calls = np.asarray(model_calls[LEAD_CYCLES:RUN_CYCLES])
-    log(f"in-lock run: errors (ps) {np.round(errors * 1e12, 1).tolist()}, calls "
-        f"{''.join('L' if c else 'E' for c in calls)}, {result.cpu:.0f} s CPU")
-    log(f"model from the same start: errors (ps) {np.round(model_errors * 1e12, 1).tolist()}, calls "
-        f"{''.join('L' if c else 'E' for c in model_calls)}")
-    figures.update({"count_min": min(counts), "count_max": max(counts), "lock_flag_up": lock_flag,
-                    "power_mw": total, "longest_one_sign": loopcheck.longest_run(counted_calls)})
-    figures |= {f"power_{name}_mw": value for name, value in blocks.items()}
-    log("power by block (mW, the plan's budget in brackets): " + ", ".join(
-        f"{name} {value:.3f}" + (f" [{POWER_BUDGET[name]}]" if name in POWER_BUDGET else "")
-        for name, value in blocks.items()) + f"; sum {sum(blocks.values()):.3f}, supply {total:.3f}")
-    if set(counts) != {ratio}:
-        raise loopcheck.LoopFailure(f"feedback periods hold {sorted(set(counts))} oscillator cycles, not {ratio}")
-    np.savetxt(folder / "in_lock_errors.txt",
-               np.column_stack([np.arange(COUNTED_CYCLES), counted_errors, counted_calls, model_errors, model_calls]),
-               header="counted cycle, transistor error (s), late call, model error (s), model late call")
+def in_lock_figures(figures, folder, results, model_runs, vdd, ratio, period):
+    """Figures of the late and early in-lock runs, written into figures as they are found, so that a failure
+    keeps those before it. Wander and power come from the late run; the model is judged on both."""
+    pooled = {"errors": [], "calls": [], "model_errors": [], "model_calls": []}
+    for name, model_run in model_runs.items():
+        result = results[name]
+        reference, errors, calls = counted(result, vdd, period, RUN_CYCLES)
+        lock_flag = flags(result, vdd, hold_end(result.edges, ratio))
+        window = reference[LEAD_CYCLES], reference[-1]
+        counts = cycle_counts(result, window, vdd, period)
+        model_errors = np.asarray(model_run[1][LEAD_CYCLES:RUN_CYCLES])
+        model_calls = np.asarray(model_run[2][LEAD_CYCLES:RUN_CYCLES])
+        log(f"{name} run: errors (ps) {np.round(errors * 1e12, 1).tolist()}, calls "
+            f"{''.join('L' if c else 'E' for c in calls)}, {result.cpu:.0f} s CPU")
+        log(f"model from the same start: errors (ps) {np.round(model_errors * 1e12, 1).tolist()}, calls "
+            f"{''.join('L' if c else 'E' for c in model_calls)}")
+        if set(counts) != {ratio}:
+            raise loopcheck.LoopFailure(f"{name} run: feedback periods hold {sorted(set(counts))} oscillator cycles, "
+                                        f"not {ratio}")
+        counted_errors, counted_calls = errors[LEAD_CYCLES:], calls[LEAD_CYCLES:]
+        np.savetxt(folder / f"{name}_errors.txt",
+                   np.column_stack([np.arange(COUNTED_CYCLES), counted_errors, counted_calls, model_errors,
+                                    model_calls]),
+                   header="counted cycle, transistor error (s), late call, model error (s), model late call")
+        for key, values in zip(pooled, (counted_errors, counted_calls, model_errors, model_calls)):
+            pooled[key].append(values)
+        if name != "in_lock":
+            continue
 
-    figures["wander_pp_ps"] = measure.peak_to_peak(counted_errors) * 1e12
-    for index in range(PATTERNS):
-        figures[f"wander_pattern_{index + 1}_pp_ps"] = measure.peak_to_peak(
-            counted_errors[index * PATTERN_CYCLES:(index + 1) * PATTERN_CYCLES]) * 1e12
-    figures["model_wander_pp_ps"] = measure.peak_to_peak(model_errors) * 1e12
-    figures["error_mean_ps"] = float(np.mean(counted_errors)) * 1e12
-    figures["model_error_mean_ps"] = float(np.mean(model_errors)) * 1e12
+        blocks = block_power(result, vdd, window)
+        total = -1e3 * measure.mean_power(result.t, result.traces["supply"], vdd, *window)
+        figures.update({"count_min": min(counts), "count_max": max(counts), "lock_flag_up": lock_flag,
+                        "power_mw": total, "longest_one_sign": loopcheck.longest_run(counted_calls)})
+        figures |= {f"power_{name}_mw": value for name, value in blocks.items()}
+        log("power by block (mW, the plan's budget in brackets): " + ", ".join(
+            f"{name} {value:.3f}" + (f" [{POWER_BUDGET[name]}]" if name in POWER_BUDGET else "")
+            for name, value in blocks.items()) + f"; sum {sum(blocks.values()):.3f}, supply {total:.3f}")
+        figures["wander_pp_ps"] = measure.peak_to_peak(counted_errors) * 1e12
+        figures["model_wander_pp_ps"] = measure.peak_to_peak(model_errors) * 1e12
+        figures["error_mean_ps"] = float(np.mean(counted_errors)) * 1e12
+        figures["model_error_mean_ps"] = float(np.mean(model_errors)) * 1e12
+        turn, _ = loopcheck.decision_boundary(counted_errors, counted_calls)
+        figures["detector_turn_ps"] = turn * 1e12
+        figures["latency_ns"] = loopcheck.decision_latency(result.t, result.traces["ref"], result.traces["bb"],
+                                                           vdd) * 1e9
 
     # the model is judged on the mean change of error after late and after early calls over the counted
-    # cycles of its run from the same start, against the transistor run's
-    model_late, model_early = loopcheck.sign_check(model_errors, model_calls)
+    # cycles of its runs from the same starts, against the transistor runs'; the runs are joined end to end,
+    # and the change across the join is left out
+    joined = {key: np.concatenate(values) for key, values in pooled.items()}
+    joins = [COUNTED_CYCLES * k for k in range(1, len(model_runs))]
+    model_late, model_early = loopcheck.sign_check(joined["model_errors"], joined["model_calls"], joins)
     figures |= {"model_after_late_ps": model_late * 1e12, "model_after_early_ps": model_early * 1e12}
-    late, early = loopcheck.sign_check(counted_errors, counted_calls)
+    late, early = loopcheck.sign_check(joined["errors"], joined["calls"], joins)
     figures |= {"after_late_ps": late * 1e12, "after_early_ps": early * 1e12,
                 "model_error_pct": 100 * abs((early - late) - (model_early - model_late)) / (model_early - model_late)}
     try:
-        loopcheck.in_lock_check(counted_errors, counted_calls, (), model_early - model_late)
+        loopcheck.in_lock_check(joined["errors"], joined["calls"], joins, model_early - model_late)
         figures["in_lock_ok"] = 1
     except loopcheck.LoopFailure as error:
-        log(f"in-lock run fails its sign check: {error}")
+        log(f"in-lock runs fail their sign check: {error}")
         figures["in_lock_ok"] = 0
-    turn, _ = loopcheck.decision_boundary(counted_errors, counted_calls)
-    figures["detector_turn_ps"] = turn * 1e12
-    figures["latency_ns"] = loopcheck.decision_latency(result.t, result.traces["ref"], result.traces["bb"], vdd) * 1e9
-    log(f"in-lock run: wander {figures['wander_pp_ps']:.2f} ps (model {figures['model_wander_pp_ps']:.2f} ps), "
+    log(f"in-lock runs: wander {figures['wander_pp_ps']:.2f} ps (model {figures['model_wander_pp_ps']:.2f} ps), "
         f"after late calls {late * 1e12:.2f} ps, after early {early * 1e12:.2f} ps (model {model_late * 1e12:.2f}, "
-        f"{model_early * 1e12:.2f}), power {total:.3f} mW")
+        f"{model_early * 1e12:.2f}), power {figures['power_mw']:.3f} mW")
 
 
-def short_figures(result, vdd, ratio, period, offset):
-    """The short run starts early of the turning point: the first calls must be early and pull fb later."""
-    _, errors, calls = counted(result, vdd, period, SHORT_CYCLES)
-    flags(result, vdd, hold_end(result.edges, ratio))
-    log(f"short run: errors (ps) {np.round(errors * 1e12, 1).tolist()}, calls {''.join('L' if c else 'E' for c in calls)}")
+def early_figures(result, vdd, ratio, period):
+    """The early run starts early of the turning point: its first calls must be early and pull fb later."""
+    _, errors, calls = counted(result, vdd, period, EARLY_CYCLES)
     first_late = int(np.argmax(calls)) if np.any(calls) else calls.size
     rise = float(np.mean(np.diff(errors[:first_late + 1]))) if first_late else float("nan")
-    figures = {"short_ok": 1, "short_first_error_ps": errors[0] * 1e12, "short_rise_ps": rise * 1e12,
-               "short_early_calls": first_late}
+    figures = {"early_ok": 1, "early_first_error_ps": errors[0] * 1e12, "early_rise_ps": rise * 1e12,
+               "early_calls_first": first_late}
     if first_late < loopcheck.MIN_CALLS:
-        log(f"the short run started {SHORT_START * 1e12:.0f} ps early of the turning point made {first_late} early "
+        log(f"the early run started {EARLY_START * 1e12:.0f} ps early of the turning point made {first_late} early "
             f"calls before its first late one")
-        figures["short_ok"] = 0
+        figures["early_ok"] = 0
     elif rise < loopcheck.MIN_SEPARATION:
-        log(f"after early calls the short run's error moved by {rise * 1e12:.2f} ps a cycle, not later")
-        figures["short_ok"] = 0
+        log(f"after early calls the early run's error moved by {rise * 1e12:.2f} ps a cycle, not later")
+        figures["early_ok"] = 0
     return figures

@@ -115,3 +115,55 @@ def test_class_1_keeps_its_share_of_the_slots(monkeypatch):
     assert runner._next_in_line(["run-0-a"] * 8, waiting) is None
     # no class 1 waiting: class 0 in its order
     assert runner._next_in_line(["run-1-a"], waiting[:2]) == "wait-0-01-1-1"
+
+
+def fake_ngspice(tmp_path, monkeypatch, outcomes):
+    """Stand-in for run_deck: each call takes the next outcome, a log text or None for a clean run, and keeps
+    the includes that the deck saw."""
+    seen = []
+
+    def run_deck(folder, deck, name):
+        seen.append((folder / "corner.inc").read_text())
+        text = outcomes.pop(0)
+        (folder / f"{name}.log").write_text(text or "")
+        if text is not None:
+            raise runner.RunError("failed")
+        return 1.0, ""
+
+    monkeypatch.setattr(runner, "run_deck", run_deck)
+    monkeypatch.setattr(runner, "BENCHES", tmp_path)
+    (tmp_path / "deck.sp").write_text("deck\n")
+    return seen
+
+
+def test_a_fast_deck_runs_again_with_gmin_stepping_where_source_stepping_fails(tmp_path, monkeypatch):
+    seen = fake_ngspice(tmp_path, monkeypatch, ["Warning: source stepping failed\nrun simulation(s) aborted", None])
+    includes = {"corner.inc": f".include h\n{runner.spicefiles.FAST_PROCESS_OPTIONS}\n"}
+    runner.run_bench("deck", tmp_path / "run", includes)
+    assert runner.spicefiles.FAST_PROCESS_OPTIONS in seen[0]
+    assert seen[1] == ".include h\n"
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    seen = fake_ngspice(tmp_path, monkeypatch, ["timestep too small", None])
+    includes = {"corner.inc": f".include h\n{runner.spicefiles.FAST_PROCESS_OPTIONS}\n"}
+    with pytest.raises(runner.RunError):
+        runner.run_bench("deck", tmp_path / "run", includes)
+    assert len(seen) == 1
+
+
+def test_a_deck_without_the_option_is_not_run_again(tmp_path, monkeypatch):
+    seen = fake_ngspice(tmp_path, monkeypatch, ["Warning: source stepping failed", None])
+    with pytest.raises(runner.RunError):
+        runner.run_bench("deck", tmp_path / "run", {"corner.inc": ".include h\n"})
+    assert len(seen) == 1
+
+
+def test_only_the_fast_process_starts_from_source_stepping(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert runner.spicefiles.operating_point_options() == ".option gminsteps=0"
+    for process in ("tt", "ss"):
+        monkeypatch.setenv("SIGNOFF_PROCESS", process)
+        assert runner.spicefiles.operating_point_options() == ""
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    assert runner.spicefiles.operating_point_options() == ""

@@ -126,8 +126,7 @@ def corner_include(folder, header, netlist, sensed=False):
         upper = sensed_levels(folder)
     paths = [Path(header).resolve(), Path(netlist).resolve(), (folder / "kit_cells.spice").resolve(),
              *(path.resolve() for path in upper)]
-    lines = [GENERATED, *(f'.include "{path}"' for path in paths), spicefiles.operating_point_options()]
-    return "\n".join(line for line in lines if line) + "\n"
+    return "\n".join([GENERATED, *(f'.include "{path}"' for path in paths)]) + "\n"
 
 
 def start_include(start, edges, period, vdd, ratio, track=True):

@@ -10,8 +10,6 @@ import threading
 import time
 from pathlib import Path
 
-from pll import spicefiles
-
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
@@ -188,20 +186,4 @@ def run_bench(deck, folder, includes):
     for stale in folder.glob("*.txt"):
         stale.unlink()
     shutil.copyfile(BENCHES / f"{deck}.sp", folder / f"{deck}.sp")
-    try:
-        return run_deck(folder, f"{deck}.sp", deck)
-    except RunError:
-        # a deck whose operating point source stepping alone does not reach runs again with gmin stepping
-        plain = {name: text.replace(spicefiles.FAST_PROCESS_OPTIONS + "\n", "") for name, text in includes.items()}
-        if plain == includes or not source_stepping_failed(folder, deck):
-            raise
-    write_includes(folder, plain)
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
     return run_deck(folder, f"{deck}.sp", deck)
-
-
-def source_stepping_failed(folder, deck):
-    text = "".join(path.read_text(errors="replace") for path in (folder / f"{deck}.log", folder / f"{deck}.err")
-                   if path.exists())
-    return "source stepping failed" in text.lower()

@@ -63,18 +63,6 @@ def corner():
         raise RuntimeError(f"{missing} is not set; run under signoff") from None
 
 
-# At the fast process the operating point of a deck with the core fails dynamic gmin stepping and then takes
-# 200 to 400 s of true gmin stepping, where source stepping reaches it in about 50 s (design notes, sign-off
-# run time on the two-chain ring). The two points differ only in the divider's count and the detector's
-# latch, which the transient sets anyway.
-FAST_PROCESS_OPTIONS = ".option gminsteps=0"
-
-
-def operating_point_options():
-    """Option line for the process that signoff runs, or an empty string."""
-    return FAST_PROCESS_OPTIONS if os.environ.get("SIGNOFF_PROCESS") == "ff" else ""
-
-
 def _plain_words(line):
     """Instance name, nets and cell of a line, up to its first parameter (values may hold quoted spaces)."""
     words = []

@@ -52,8 +52,7 @@ def corner_include(folder, header, netlist, levels=(), calls=""):
     write_once(folder / "kit_cells.spice", kit)
     paths = [f'"{Path(header).resolve()}"', f'"{Path(netlist).resolve()}"', '"kit_cells.spice"',
              *(f'"{path}"' for path in levels)]
-    lines = [GENERATED, *(f".include {path}" for path in paths), spicefiles.operating_point_options()]
-    return "\n".join(line for line in lines if line) + "\n"
+    return "\n".join([GENERATED, *(f".include {path}" for path in paths)]) + "\n"
 
 
 def write_once(path, text):

@@ -8,7 +8,7 @@ elevatedswing-pll settling run, transistor blocks around the model's oscillator 
 *   settle_corner.inc      corner header, cell netlists and the kit cells they lack
 *   settle_parameters.inc  the fitted model (oscillator(x), divider_delay, ...) and the ring's current ring_current(x)
 *   settle_start.inc       supply, ratio pins, reference edges, preset straps, held codes, initial conditions
-*   settle_run.inc         tolerance, time step and stop time of the transient
+*   settle_run.inc         tolerance, time step and stop time of the transient, and the rate of held
 .include settle_corner.inc
 .include settle_parameters.inc
 .include settle_start.inc
@@ -133,6 +133,11 @@ adrive [h_coarse_hi_b0 h_coarse_hi_b1 h_coarse_hi_b2 h_coarse_lo_b0 h_coarse_lo_
 + fine_b6_in fine_b7_in fine_b8_in fine_b9_in fine_b10_in fine_b11_in fine_b12_in fine_b13_in fine_b14_in dither_b_in
 + bypass_in gear0_in gear1_in div_rst_b_in ring_enable_in] to_analog
 awatch [d_lock d_gear0 d_gear1] [lock_a gear0_a gear1_a] to_analog
+
+* held rises at held_rate (settle_run.inc) while the lock flag is up and falls to ground within nanoseconds once
+* it drops; the run stops where it reaches 1 V, the flag then having held for the cycles that the bench asks
+bheld 0 held i = v(lock_a) > vdd_level/2 ? held_rate : -1e-3*v(held)
+cheld held 0 1p
 .model to_digital adc_bridge(in_low={vdd_level/2} in_high={vdd_level/2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd_level} t_rise=100p t_fall=100p)
 
@@ -142,8 +147,9 @@ set num_threads=1
 * XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; xtrtol keeps the default of 7
 * that the oscillator runs without XSPICE devices use, so the reference period they set holds here too
 set xtrtol=7
-save v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi)
+save v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) v(held)
+stop when v(held) > 1
 run
-wrdata settle.txt v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi)
+wrdata settle.txt v(ref_clk) v(fb) v(lock_a) v(gear0_a) v(gear1_a) v(bb) v(vc) v(vi) v(held)
 .endc
 .end

@@ -136,6 +136,15 @@ ABORTS = ("simulation interrupted", "aborted", "timestep too small", "doanalyses
           "too many iterations", "fatal", "cannot open shared library")
 
 
+def without_requested_stop(text):
+    """The messages with the lines that a deck's own breakpoint (stop when) prints as it ends the run left out;
+    any other message stays."""
+    if "condition met: stop" not in text.lower():
+        return text
+    return "\n".join(line for line in text.split("\n")
+                     if line.strip().lower() not in ("doanalyses: pause requested", "run simulation interrupted"))
+
+
 def run_deck(folder, deck, name):
     """Run a deck that already lies in folder; return its own CPU seconds and the text of its messages.
 
@@ -148,7 +157,7 @@ def run_deck(folder, deck, name):
         _, status, usage = os.wait4(child.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace") + messages.read_text(errors="replace")
-    lowered = text.lower()
+    lowered = without_requested_stop(text).lower()
     found = [word for word in ABORTS if word in lowered]
     if code != 0 or found or "\nerror" in lowered or lowered.startswith("error"):
         reason = f"exit {code}" if code else ", ".join(found) or "an error line"

@@ -115,3 +115,13 @@ def test_class_1_keeps_its_share_of_the_slots(monkeypatch):
     assert runner._next_in_line(["run-0-a"] * 8, waiting) is None
     # no class 1 waiting: class 0 in its order
     assert runner._next_in_line(["run-1-a"], waiting[:2]) == "wait-0-01-1-1"
+
+
+def test_a_requested_stop_is_no_abort_but_other_messages_stay():
+    text = ("1 : condition met: stop  when v(held) > 1\ndoAnalyses: pause requested\nrun simulation interrupted\n"
+            "timestep too small\n")
+    kept = runner.without_requested_stop(text).lower()
+    assert "run simulation interrupted" not in kept and "pause requested" not in kept
+    assert "timestep too small" in kept
+    plain = "doAnalyses: pause requested\nrun simulation interrupted\n"
+    assert runner.without_requested_stop(plain) == plain

@@ -166,3 +166,39 @@ def test_probe_without_feedback_fails():
     time, reference = clock(edges, 60e-9, width=1.5e-9)
     with pytest.raises(RunError):
         settling.probe_figures(time, {"ref": reference, "fb": np.zeros_like(time)}, edges, 1.8)
+
+
+STOP_LINES = "1 : condition met: stop  when v(held) > 1\ndoAnalyses: pause requested\nrun simulation interrupted\n"
+
+
+def test_a_run_stopped_by_its_held_flag_ends_there():
+    t = np.linspace(0, 2e-6, 201)
+    traces = {"held": np.clip((t - 1e-6) / 0.68e-6, 0, None)}
+    cut = t <= 1.68e-6 + 1e-12
+    end = settling.run_end(t[cut], {"held": traces["held"][cut]}, 4e-6, STOP_LINES)
+    assert end == pytest.approx(1.68e-6)
+
+
+def test_a_run_that_ends_early_without_the_held_flag_fails():
+    t = np.linspace(0, 2e-6, 201)
+    with pytest.raises(settling.loopcheck.LoopFailure):
+        settling.run_end(t, {"held": np.full(t.size, 0.4)}, 4e-6, STOP_LINES)
+    with pytest.raises(settling.loopcheck.LoopFailure):
+        settling.run_end(t, {"held": np.full(t.size, 1.0)}, 4e-6, "timestep too small\n")
+
+
+def test_a_run_to_its_stop_time_ends_there():
+    t = np.linspace(0, 4e-6, 401)
+    assert settling.run_end(t, {"held": np.zeros(t.size)}, 4e-6, "") == 4e-6
+
+
+def test_the_held_rate_reaches_one_volt_after_the_held_cycles():
+    text = settling.settle_run_include(5e-11, 4e-6, PERIOD)
+    rate = float(re.search(r"held_rate=(\S+)", text)[1])
+    assert rate * settling.HELD_CYCLES * PERIOD / 1e-12 == pytest.approx(settling.HELD_VOLTS, rel=1e-5)
+
+
+def test_the_deck_stops_on_held_and_writes_it():
+    lines = deck_lines()
+    assert any(line.startswith("stop when v(held) > 1") for line in lines)
+    assert any(line.startswith("wrdata settle.txt") and line.endswith("v(held)") for line in lines)

@@ -159,13 +159,14 @@ corners: all
 loop-long: all
 	PLL_LOOP_LONG=1 signoff sim signoff/pll.toml loop --corner ff_n40C_1v89
 
-# the model at the corners, then the logic bench's parameter sets from its measurements
+# the model at the corners, then the logic bench's parameter sets from its measurements; where the top band lies
+# below 400 MHz (the slow corner) the sign-off's model bench stops after its first ring runs, and this one runs on
 MODEL_CORNERS ?= tt_027C_1v80
 MODEL_RUNS := build/signoff/pll.sim.model/spec/model
 
 model: all
 	for corner in $(MODEL_CORNERS); do \
-		signoff sim signoff/pll.toml model --corner $$corner || exit 1; \
+		PLL_MODEL_WHOLE=1 signoff sim signoff/pll.toml model --corner $$corner || exit 1; \
 		$(PYTHON) -m pll.logic_cases $(MODEL_RUNS)/$$corner/model_parameters.json || exit 1; done
 
 logic: venv

@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import os
 import subprocess
 import sys
 import time
@@ -20,6 +21,9 @@ OSCILLATOR_SOURCE = ROOT / "model/dco.va"
 LIBRARY = ROOT / "build/cosim/pll_model_cosim.so"
 
 PERIOD = 20e-9
+TARGET = 400e6
+# make model (PLL_MODEL_WHOLE=1) measures and runs every scenario where the top band lies below TARGET too
+WHOLE = os.environ.get("PLL_MODEL_WHOLE") == "1"
 FIRST_EDGE = 5e-9
 RESET_END = 12e-9
 RATIO_CODE = {4: 0, 6: 1, 8: 2}
@@ -681,7 +685,8 @@ def measured_parameters(folder):
     from pll import model_params
     # six at a time: the runs take the machine's ngspice slots (pll/runner.py), so a worker more than a slot
     # only waits
-    parameters = model_params.measure(folder / "blocks", header, netlist, vdd, log, workers=6)
+    parameters = model_params.measure(folder / "blocks", header, netlist, vdd, log, workers=6,
+                                      stop_below=None if WHOLE else TARGET)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters, f"the block measurements at {corner}"
 
@@ -858,7 +863,17 @@ def _run(arguments):
     else:
         folder = Path(arguments.folder or spicefiles.signoff_inputs()[2])
         folder.mkdir(parents=True, exist_ok=True)
-        parameters, source = measured_parameters(folder)
+        from pll.model_params import TopBelowTarget
+        try:
+            parameters, source = measured_parameters(folder)
+        except TopBelowTarget as below:
+            # every scenario but the cold start to 300 MHz needs a lock at 400 MHz, so the sign-off spends no
+            # block measurements where no row can be met; make model runs on
+            log(f"{below}, below {TARGET / 1e6:.0f} MHz, so the model cannot lock at 400 MHz here: the bench stops "
+                f"and prints no figure of the loop (make model MODEL_CORNERS=... runs it on)")
+            for name, value in clock.figures().items():
+                print(f"{name} = {value:.6g}")
+            return 0
     library = Path(arguments.library).resolve()
     if not library.exists():
         raise RunError(f"{library} is missing; run make cosim")

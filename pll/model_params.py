@@ -33,6 +33,14 @@ SHORT_FIT_WINDOW = (30e-9, 60e-9)
 SHORT_BAND = 21
 
 
+class TopBelowTarget(RuntimeError):
+    """The top band's ring run lies below the frequency that the caller needs."""
+
+    def __init__(self, frequency):
+        super().__init__(f"band 31, fine 15 runs at {frequency / 1e6:.2f} MHz")
+        self.frequency = frequency
+
+
 def window_for(code):
     """The reading window of a ring run at (band, fine)."""
     if code[0] == 0:
@@ -514,7 +522,7 @@ def divider_run(folder, header, netlist, vdd, vc):
 # the whole set
 
 def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers: int = 3,
-            fixed_supply: bool = False) -> dict:
+            fixed_supply: bool = False, stop_below: float | None = None) -> dict:
     """The model's parameter set at the corner that signoff runs, from transistor runs in folder.
 
     With fixed_supply (the loop bench, whose model runs hold the supply at its nominal value and stay near
@@ -522,6 +530,9 @@ def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers:
     the network and the ring runs SUPPLY_STEP either side of the supply, whose gains the model multiplies by
     the supply's move from nominal (none there), and band 0's run, which only places the curves' low end.
     The gains are then 0 and supply_gains_measured is false, so the model bench refuses the set.
+
+    With stop_below, a top band (band 31, fine 15) below that frequency raises TopBelowTarget once the first
+    ring runs are read, and the runs not yet started are dropped.
     """
     corner, _, temperature = spicefiles.corner()
     process = os.environ.get("SIGNOFF_PROCESS")
@@ -542,6 +553,8 @@ def measure(folder: Path, header: Path, netlist: Path, vdd: float, log, workers:
             table, dither, supply_gain = table_future.result()
             points = {code: ring_figures(*runs[code].result(), vdd, window=window_for(code)) for code in SPREAD[:2]}
             upper, lower = (points[code] for code in SPREAD[:2])
+            if stop_below is not None and upper["f"] < stop_below:
+                raise TopBelowTarget(upper["f"])
             slope = (upper["f"] - lower["f"]) / (upper["vi"] - lower["vi"])
             vi_target = float(np.clip(upper["vi"] + (TARGET - upper["f"]) / slope, table[0, 0], table[31, 15]))
             band, position = choose_codes(table, vi_target)

@@ -285,3 +285,31 @@ def test_network_table_leaves_the_supply_sweeps_out_at_a_fixed_supply(monkeypatc
     assert sorted(name for name, _ in swept) == ["network_sweep_0", "network_sweep_1"]
     assert np.all(gain_fixed == 0)
     assert np.array_equal(table_fixed, table) and np.array_equal(dither_fixed, dither)
+
+
+def test_a_top_band_below_the_target_stops_the_measurements_before_the_target_band(monkeypatch, tmp_path):
+    started = []
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_TEMP", "100")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    table = np.array([[0.9 + 0.01 * band + 0.001 * fine for fine in range(16)] for band in range(32)])
+    monkeypatch.setattr(model_params, "network_table",
+                        lambda *args, **kwargs: (table, np.full(32, 0.001), np.zeros(32)))
+    monkeypatch.setattr(model_params, "detector_search", lambda *args: (0.0, 1e-8, 0.0))
+
+    def fake_ring(folder, header, netlist, vdd, band, fine, name, stop=0, **options):
+        started.append(name)
+        return band, fine
+
+    def fake_figures(band, fine, vdd, window=None):
+        # 371 MHz at the top, as the slow corner's ring
+        return {"f": 250e6 + 121e6 * band / 31 * (0.5 + fine / 30), "vi": float(table[band, fine]), "vc": 0.5 + band / 100,
+                "follower_current": 1e-3}
+
+    monkeypatch.setattr(model_params, "ring_run", fake_ring)
+    monkeypatch.setattr(model_params, "ring_figures", fake_figures)
+    with pytest.raises(model_params.TopBelowTarget) as raised:
+        model_params.measure(tmp_path, None, None, 1.71, lambda text: None, stop_below=400e6)
+    assert raised.value.frequency == pytest.approx(371e6)
+    assert not any(name.startswith(("prop_", "supply_")) for name in started)

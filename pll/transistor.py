@@ -128,15 +128,16 @@ POR_NODESETS = [".nodeset v(xcore.xpor.top)=0 v(xcore.xpor.sense)=0 v(xcore.xpor
 
 
 def initial_conditions(op_values, prefix="xcore.xvc_dac.", nodes=("vi",), bandgap="xcore.xbandgap.",
-                       vref="xcore.vref"):
-    """.ic lines for the network's and the bandgap's inner nodes and the named core nodes from operating point
-    values, or none. The bandgap's are given as well, because under signoff's HSPICE compatibility mode the
-    core's own op started cold can settle with the bandgap in a false state (vref 2.8 V at band 0, typical
-    corner, in the start bench) and the transient then fails at its first time point.
+                       vref="xcore.vref", keyword=".ic"):
+    """.ic lines (or .nodeset lines, with keyword) for the network's and the bandgap's inner nodes and the named
+    core nodes from operating point values, or none. The bandgap's are given as well, because under signoff's
+    HSPICE compatibility mode the core's own op started cold can settle with the bandgap in a false state (vref
+    2.8 V at band 0, typical corner, in the start bench) and the transient then fails at its first time point.
     """
     if op_values is None:
         return []
-    return [f".ic v({node})={op_values[key]:.6g}" for key, node in held_nodes(op_values, prefix, nodes, bandgap, vref)]
+    return [f"{keyword} v({node})={op_values[key]:.6g}"
+            for key, node in held_nodes(op_values, prefix, nodes, bandgap, vref)]
 
 
 def held_nodes(op_values, prefix="xcore.xvc_dac.", nodes=("vi",), bandgap="xcore.xbandgap.", vref="xcore.vref"):
@@ -211,7 +212,10 @@ def core_includes(folder, header, netlist, vdd, ratio, levels, op_values, step, 
         start.append(enable_source("vring_enable_in", "ring_enable_in", vdd))
     else:
         start.append("vring_enable_in ring_enable_in 0 0")
-    start += initial_conditions(op_values)
+    # the network's own operating point guides the core's as node sets: held there as .ic lines, the core's op
+    # took 213 s at the fast corner (true gmin stepping) against 50 s, and 26 s against 18 s at the typical
+    # corner, and settled within 20 uV of the same point (design notes, operating points of the core decks)
+    start += initial_conditions(op_values, keyword=".nodeset")
     start += vc_start(vc)
     kept, measures = list(vectors), [GENERATED]
     if snapshot is not None:

@@ -92,3 +92,16 @@ def test_core_run_saves_the_snapshot_nodes_but_writes_the_vectors_alone(cells):
     assert "set written = ( v(phase0) v(fb) v(vc) v(vi) i(vsupply) )" in run
     assert "v(xcore.xvc_dac.x)" in run and "v(xcore.xbandgap.y)" in run
     assert includes["core_measures.inc"].count("meas tran snap_") == 4
+
+
+def test_core_decks_guide_the_network_by_node_sets_and_start_vc_held(cells):
+    folder, header, netlist = cells
+    op_values = {"vi": 1.2, "vref": 1.22, "xdac.x": 0.5, "xbandgap.y": 0.7}
+    start = transistor.core_includes(folder / "core", header, netlist, 1.8, 8, transistor.control_levels(3, 4),
+                                     op_values, 20e-12, 70e-9, vc=0.61)["core_start.inc"]
+    assert ".nodeset v(xcore.xvc_dac.x)=0.5" in start and ".nodeset v(xcore.xbandgap.y)=0.7" in start
+    assert ".nodeset v(xcore.vref)=1.22" in start and ".nodeset v(vi)=1.2" in start
+    assert ".ic v(vc)=0.61" in start
+    assert not [line for line in start.split("\n") if line.startswith(".ic") and "v(vc)" not in line]
+    side = transistor.ring_includes(folder / "side", header, netlist, 1.8, 3, 4, op_values, 100e-9)["ring_start.inc"]
+    assert ".ic v(xvc_dac.x)=0.5" in side

@@ -137,12 +137,19 @@ ABORTS = ("simulation interrupted", "aborted", "timestep too small", "doanalyses
 
 
 def without_requested_stop(text):
-    """The messages with the lines that a deck's own breakpoint (stop when) prints as it ends the run left out;
-    any other message stays."""
-    if "condition met: stop" not in text.lower():
-        return text
-    return "\n".join(line for line in text.split("\n")
-                     if line.strip().lower() not in ("doanalyses: pause requested", "run simulation interrupted"))
+    """The messages with the lines that a deck's own breakpoint (stop when) prints as it ends the run left out:
+    the analysis's report of the pause, which with XSPICE devices in the deck reads 'too many iterations
+    without convergence', and 'run simulation interrupted', each within four lines of 'condition met'. Any
+    other message stays."""
+    lines = text.split("\n")
+    dropped = set()
+    for index, line in enumerate(lines):
+        if "condition met: stop" in line.lower():
+            for following in range(index + 1, min(index + 5, len(lines))):
+                words = lines[following].strip().lower()
+                if words.startswith("doanalyses:") or words == "run simulation interrupted":
+                    dropped.add(following)
+    return "\n".join(line for index, line in enumerate(lines) if index not in dropped)
 
 
 def run_deck(folder, deck, name):

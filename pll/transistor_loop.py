@@ -250,9 +250,8 @@ def run(ratio, saved=None):
                 "model_word_wander_pp_ps": wanders[worst], "reference_ppm": 1e6 * (period / model.PERIOD - 1),
                 "model_trim_khz": trim / 1e3, "fine_unit_pct": 100 * (f_dither - f_plain) / f_plain}
 
-    # 3. the model's runs at the worst word are the in-lock runs' models, from the same starts, code and trim
+    # 3. the in-lock runs' starts, late and early of the model's turning point (its detector offset)
     starts = {"in_lock": offset + START_OFFSET, "early": offset - EARLY_START}
-    model_runs = {"in_lock": word_results[worst]}
 
     # 4. the transistor runs (in lock late and early, across a carry, settling) and the model's settling run
     corner_text = corner_include(folder, header, netlist, sensed=True)
@@ -301,14 +300,29 @@ def run(ratio, saved=None):
         settled = pool.submit(settling.run, folder / "settling_blocks", header, netlist, vdd, ratio, parameters, band,
                               code, start_values, vc_running, model.PERIOD, trim=trim)
         model_settling = pool.submit(settling_run, folder / "settling", setup, band, code, trim, offset)
-        early_model = pool.submit(model_in_lock, folder / "words", setup, "early", band, code, trim, starts["early"],
-                                  RUN_CYCLES)
-        model_runs["early"] = early_model.result()[1]
         results = {name: future.result() for name, future in started.items()}
         figures |= model_settling.result()
-        figures |= settled.result()
-    log(f"settling run (transistor blocks): settled {figures['settled']}, lock flag held from "
-        f"{figures['settle_us']:.3f} us after the release, {figures['settle_cpu_s']:.0f} s CPU")
+        try:
+            figures |= settled.result()
+            log(f"settling run (transistor blocks): settled {figures['settled']}, lock flag held from "
+                f"{figures['settle_us']:.3f} us after the release, {figures['settle_cpu_s']:.0f} s CPU")
+        except (loopcheck.LoopFailure, RunError, measure.MeasureError) as error:
+            # the in-lock runs' figures are still read; locked stays 0
+            log(f"settling run failed: {error}")
+            figures["settled"] = 0
+    # 5. the model's runs at the same word, code and trim, each started as far from the model's turning point
+    # as the transistor run was from the transistor loop's: at the fast corner the two turning points lie 11 ps
+    # apart, and from the same start the transistor runs spent their counted cycles pulling in where the model's
+    # did not (model_match 49% against 12.7% from the shifted starts; design notes, sign-off run time: the
+    # in-lock runs)
+    turn = transistor_turn(results, vdd, period, offset)
+    figures |= {"turn_ps": turn * 1e12, "model_turn_ps": offset * 1e12}
+    with ThreadPoolExecutor(len(starts)) as pool:
+        shifted = {name: pool.submit(model_in_lock, folder / "model_runs", setup, name, band, code, trim,
+                                     offset + error - turn, RUN_CYCLES) for name, error in starts.items()}
+        model_runs = {name: future.result()[1] for name, future in shifted.items()}
+    log(f"transistor loop's turning point {turn * 1e12:.2f} ps, the model's {offset * 1e12:.2f} ps; the model's runs "
+        "start as far from it as the transistor runs did from theirs")
     try:
         in_lock_figures(figures, folder, results, model_runs, vdd, ratio, period)
     except loopcheck.LoopFailure as error:
@@ -518,6 +532,21 @@ def block_power(result, vdd, window):
              "bias": current["bias"], "prop": current["prop"], "divider": current["divider"],
              "detector": current["detector"], "buffers": current["buffers"]}
     return {name: 1e3 * vdd * value for name, value in power.items()}
+
+
+def transistor_turn(results, vdd, period, fallback):
+    """The transistor loop's turning point over the counted cycles of the in-lock runs, or fallback (logged)
+    where their calls do not give one."""
+    errors, calls = [], []
+    try:
+        for result in results.values():
+            _, run_errors, run_calls = counted(result, vdd, period, RUN_CYCLES)
+            errors.append(run_errors[LEAD_CYCLES:])
+            calls.append(run_calls[LEAD_CYCLES:])
+        return loopcheck.decision_boundary(np.concatenate(errors), np.concatenate(calls))[0]
+    except (loopcheck.LoopFailure, measure.MeasureError) as error:
+        log(f"the in-lock runs give no turning point ({error}), so the model's runs start where theirs did")
+        return fallback
 
 
 def in_lock_figures(figures, folder, results, model_runs, vdd, ratio, period):

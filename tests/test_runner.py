@@ -125,3 +125,9 @@ def test_a_requested_stop_is_no_abort_but_other_messages_stay():
     assert "timestep too small" in kept
     plain = "doAnalyses: pause requested\nrun simulation interrupted\n"
     assert runner.without_requested_stop(plain) == plain
+    # with XSPICE devices ngspice reports the pause under another code's message
+    xspice = ("10: condition met: stop  when v(held) > 1\ndoAnalyses: Too many iterations without convergence\n\n"
+              "run simulation interrupted\n")
+    assert "too many iterations" not in runner.without_requested_stop(xspice).lower()
+    late = "10: condition met: stop  when v(held) > 1\n\n\n\n\n\ndoAnalyses: Too many iterations without convergence\n"
+    assert "too many iterations" in runner.without_requested_stop(late).lower()

@@ -2869,3 +2869,77 @@ one pattern the run is over the CI's 7200 s and far over the plan's 75 minutes (
 The next steps measured here: source stepping for the fast corner's core decks (about 230 s less per run), and
 a shorter chain for the fast corner's loop bench, whose settling and short runs cost as much as its in-lock
 run.
+
+Sign-off run time: operating points, in-lock runs and the slow corner's model
+-----------------------------------------------------------------------------
+
+The head after the run of da5f2d9 (two-pattern in-lock run, proportional bench at 20 ps) would have needed
+about 51000 s of bench CPU, and the fast corner's loop chain about 6400 s with its 36-cycle in-lock run, so the
+sign-off could not fit the CI's 7200 s. Design runs of this section (signoff sim, schematic, the machine shared
+with other design runs) found where the fast corner's time went and what could go.
+
+Operating points at the fast corner. Every core deck there (pll_core on transistors: the oscillator, phase,
+start and stress benches and the loop bench's top, oscillator points and in-lock runs) failed dynamic gmin
+stepping and took true gmin stepping: 213 s for the top band's deck alone, against 26 s at the typical corner.
+Tried on that deck and on phase decks:
+
+* Source stepping alone (gminsteps=0) on every deck of the fast corner: 50 s on the top band's deck, but it
+  failed on 7 of 18 phase core decks, where ngspice then took its transient operating point, which left the
+  network's set source at 1.3867 V against 1.3635 V, so one sample read 418.3 MHz at fine 6 against 405.3 MHz
+  at fine 12 and its search stopped; a network step deck of the loop bench stopped on the kit resistor's range
+  error. Taken back.
+* spice3 gmin stepping (gminsteps=10): failed on all four decks tried, then source stepping as above.
+* gmin of 1e-11 and 1e-10, rshunt of 1e12 and 1e10, itl1=1000, the sparse solver in place of KLU, the whole
+  operating point as node sets, and the divider and detector's nodes held at their operating point: every one
+  still failed dynamic gmin stepping (itl1=1000 took 290 s).
+* The top band's deck with the divider, with the reset, or with the code buffers replaced by ties: dynamic gmin
+  stepping still failed.
+* The network's and the bandgap's 121 .ic lines (their own operating point, from benches/dac_op.sp) given as
+  .nodeset lines: 50 s in place of 213 s at the fast corner and 18 s in place of 26 s at the typical corner,
+  at the same point within 20 uV on every analog node (the divider's count and the detector's latch came out
+  in another of their states, which the transient sets anyway). With one .ic line left on vc (the loop bench's
+  oscillator points) it took 88 s, through source stepping after true gmin stepping failed.
+
+The core decks now take the network's operating point as node sets (pll/transistor.py). The oscillator bench
+gave 494.969 and 433.411 MHz at band 31, fine 15 (fast, typical; 494.973 and 433.33 MHz before), the same stress
+and overlap, and the start bench 12.71, 14.53 and 13.40 ns (as before). The ring side decks of the block
+measurements keep their .ic lines: they reach their operating point by dynamic gmin stepping at every corner,
+and the model's fit, on which the planted proportional fault is caught by 9 ns, stays as it was. The loop
+bench's in-lock decks keep theirs too, because they start the network at its running values; at the fast
+corner their operating point takes about 6 minutes (true gmin stepping fails, source stepping completes).
+
+Settling run. It ran a fixed 4 us after the release. It now stops through a breakpoint of its deck once an
+integrator (held, 1 pF) that rises only while the lock flag is up has reached 1 V, 34 reference cycles after the
+flag's last rise. At the typical corner it stopped 1.863 us after the start of its run, against 4.024 us, and
+gave the same settling (1.159 us after the release). With XSPICE devices in the deck ngspice reports the pause
+as 'too many iterations without convergence'; the runner reads that line as the stop only where it follows the
+breakpoint's own message, and the bench only where held has reached 1 V at the end of the trace.
+
+Model bench at the slow corner. Its top band lies below 400 MHz (371.36 MHz from its first ring run), so none
+of its rows can be met there; it now stops after its first ring runs (866 s of CPU in a design run, against
+2336 s in the CI run of da5f2d9). The cold start to 300 MHz at the slow corner is no longer in the sign-off;
+make model runs the whole bench there.
+
+In-lock runs. The 36-cycle run does not fit: at the fast corner it alone would take about 3700 s under the
+sign-off's load, after about 2700 s of the chain before it. The plan puts one pattern in CI for wander, and
+over one pattern the comparison with the model failed at the fast corner (146%). The loop bench now makes two
+one-pattern runs side by side, one started 15 ps late and one 30 ps early of the model's turning point, and
+compares the mean changes of error after late and early calls over the 32 counted cycles of both; wander and
+power come from the late run. The early run replaces the short run, whose first-call check it keeps.
+Read again from the traces of design runs (typical corner: band 28, fine 3, word 7; fast corner: band 23,
+fine 5, word 2):
+
+* The transistor loop's turning point lies far from the model's, which is the detector bench's offset: -17.78
+  against -6.04 ps at the typical corner and -14.70 against -5.31 ps at the fast corner (the model's own runs
+  turn at -5.40 ps there). From the same starts the transistor runs spend their first counted cycles pulling
+  in from 26 ps late or 19 ps early of their turning point, where the model's start 15 ps and 30 ps off.
+* Model's runs from the same starts: 0.1% at the typical corner, 49% at the fast corner (transistor -4.59 and
+  +5.37 ps after late and early calls, model -2.36 and +4.32 ps).
+* Model's runs started as far from the model's turning point as the transistor runs were from theirs (the
+  bench's method now): 4.7% at the typical corner, 34.6% at the fast corner (model -2.34 and +5.07 ps). Read
+  with the late run's turning point alone (-16.41 ps) the fast corner gave 12.7%; that choice has no reason
+  behind it beyond the figure, so it is not used.
+
+At the fast corner the transistor loop's mean correction after late calls is about twice the model's in both
+readings, so model_match there is open, and the row model_match_met_corners holds the typical corner only.
+Wander over the late run: 12.58 ps (typical) and 22.86 ps (fast), supply power 6.13 and 7.03 mW.

@@ -214,7 +214,8 @@ def core_includes(folder, header, netlist, vdd, ratio, levels, op_values, step, 
         start.append("vring_enable_in ring_enable_in 0 0")
     # the network's own operating point guides the core's as node sets: held there as .ic lines, the core's op
     # took 213 s at the fast corner (true gmin stepping) against 50 s, and 26 s against 18 s at the typical
-    # corner, and settled within 20 uV of the same point (design notes, operating points of the core decks)
+    # corner, and settled within 20 uV of the same point (design notes, sign-off run time: operating points, in-lock
+    # runs and the slow corner's model)
     start += initial_conditions(op_values, keyword=".nodeset")
     start += vc_start(vc)
     kept, measures = list(vectors), [GENERATED]

@@ -8,15 +8,16 @@
    cycles.
 4. Two in-lock runs side by side, each one continuous transistor run (benches/loop_inlock.sp) from the preset in
    the tracking gear, four cycles of lead and one pattern of the modulator's word: the first starts late of
-   the detector's turning point and gives wander and power, the second starts early of it, and its first calls
-   must be early and pull fb later. The mean changes of error after late and early calls over the counted
-   cycles of both are compared with the model's runs from the same starts.
+   the model's turning point and gives wander and power, the second starts early of it, and its first calls
+   must be early and pull fb later.
+5. The model's runs from the same offsets to its own turning point; the mean changes of error after late and
+   early calls over the counted cycles of both pairs of runs are compared.
 
 The run across a carry of the fine code is the make target loop-long (PLL_LOOP_LONG=1), at the fast corner: the
 plan puts it in CI only where its measured CPU fits 30 minutes a run, and the sign-off's in-lock runs of two
 patterns took 1714 to 1899 s. The in-lock runs are one pattern each for the same reason, and side by side, so
-that the comparison with the model still rests on 32 counted cycles (over one pattern alone model_match read
-146% at the fast corner; design notes, sign-off run time on the two-chain ring).
+that the comparison with the model still rests on 32 counted cycles (design notes, sign-off run time: operating
+points, in-lock runs and the slow corner's model).
 """
 
 import json
@@ -311,10 +312,9 @@ def run(ratio, saved=None):
             log(f"settling run failed: {error}")
             figures["settled"] = 0
     # 5. the model's runs at the same word, code and trim, each started as far from the model's turning point
-    # as the transistor run was from the transistor loop's: at the fast corner the two turning points lie 11 ps
-    # apart, and from the same start the transistor runs spent their counted cycles pulling in where the model's
-    # did not (model_match 49% against 12.7% from the shifted starts; design notes, sign-off run time: the
-    # in-lock runs)
+    # (its detector offset) as the transistor run was from the transistor loop's, read over both runs: the two
+    # turning points lie 9 to 12 ps apart at the typical and fast corners, so from the same start the transistor
+    # runs spent more of their counted cycles pulling in than the model's did
     turn = transistor_turn(results, vdd, period, offset)
     figures |= {"turn_ps": turn * 1e12, "model_turn_ps": offset * 1e12}
     with ThreadPoolExecutor(len(starts)) as pool:

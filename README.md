@@ -51,7 +51,8 @@ stress bench at 1.89 V; the proportional bench; a bandgap bench and a reset benc
 under mismatch. Each of them runs plain decks under benches/, into which Python writes only small include
 files (codes, start values, stop time) and from which it reads the results. The
 model bench and the loop bench run at every corner; at the slow corner, whose top band lies below 400 MHz,
-neither prints a lock, wander or power figure. The rows still open, and why, are in signoff/pending,
+the loop bench stops after its top band's run and the model bench after its first ring runs, and neither
+prints a lock, wander or power figure (`make model` runs the whole model bench there). The rows still open, and why, are in signoff/pending,
 and the design notes give the attempts at every missed limit.
 
 No block is drawn yet. The
@@ -61,12 +62,14 @@ Icarus around an analog model of each corner, and the loop is fitted at each cor
 model, with a Verilog-A oscillator and the logic through d_cosim, whose block parameters the model bench,
 and the loop bench on its own, measure on the transistors at the same corner. The loop bench uses the specification's two-run
 form: a settling run in which every block but the oscillator and the dividers is on transistors, with the
-fitted Verilog-A oscillator and the behavioural divider, and an in-lock run with every block on transistors:
-one continuous run of four reference cycles of lead and 32 counted cycles, two patterns of the modulator's
-word, at the model's worst word, never restarted from the model. Wander is its peak to peak. The model is
-judged on the mean changes of error after late and after early calls over those 32 cycles, against the
-model's run from the same start (model_match), and power is read there by block. `make loop-long` runs, at
-the fast corner, a run of the same length that locks at a whole fine unit and counts its crossings of the
+fitted Verilog-A oscillator and the behavioural divider, which stops once the lock flag has held 34 cycles,
+and two in-lock runs side by side with every block on transistors, each one continuous run of four reference
+cycles of lead and 16 counted cycles (one pattern of the modulator's word) at the model's worst word, never
+restarted from the model, one started 15 ps late and one 30 ps early of the model's turning point. Wander is
+the late run's peak to peak, and power is read there by block. The model is judged on the mean changes of
+error after late and after early calls over the 32 counted cycles of both, against the model's runs started
+as far from the model's turning point as the transistor runs were from the transistor loop's (model_match).
+`make loop-long` runs, at the fast corner, a run that locks at a whole fine unit and counts its crossings of the
 carry from the logic's own bits; it exceeds the 30 CPU minutes that a run of the sign-off may take. The rows still open, and why, are in
 signoff/pending; the design notes record the failures met and the attempts at missed limits.
 

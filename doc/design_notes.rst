@@ -2941,5 +2941,26 @@ fine 5, word 2):
   behind it beyond the figure, so it is not used.
 
 At the fast corner the transistor loop's mean correction after late calls is about twice the model's in both
-readings, so model_match there is open, and the row model_match_met_corners holds the typical corner only.
-Wander over the late run: 12.58 ps (typical) and 22.86 ps (fast), supply power 6.13 and 7.03 mW.
+readings. Wander over the late run: 12.58 ps (typical) and 22.86 ps (fast), supply power 6.13 and 7.03 mW.
+
+A clean-clone CI run of 1cf7916 (HOME empty, `bash .ci/run`), whose row model_match_met_corners held the
+typical corner alone, was stopped at 57 minutes, once its loop bench at the typical corner had ended: locked,
+settled 1.159 us after the release (the settling run stopped at 1.839 us), wander 10.70 ps, 6.134 mW, the
+transistor loop's turning point -17.95 ps against the model's -6.04 ps, and model_match 38.1% (transistor
+-3.11 and +3.30 ps after late and early calls, model -2.02 and +2.63 ps), where the traces of the design run
+above gave 4.7%. The two runs differ in the oscillator points, which now take the network's operating point as
+node sets, so the in-lock runs started from running values a few tens of microvolts apart. A figure that moves
+from 5% to 38% on such a change cannot hold a 20% row; the plan asks for about 70 cycles or an ensemble of
+eight steps, and neither fits CI's time beside the other runs (the fast corner's chain alone would pass
+6000 s with a 36-cycle run). So no own row holds model_match at any corner now, and the specification's row
+stays open (signoff/pending). Three readings were made of it on runs that fit CI: the same starts (0.1% and
+49%), the shifted starts (4.7% and 34.6%), and the shifted starts in CI (38.1% at the typical corner).
+
+The same run showed the first figures of the other changes: the oscillator bench took 1101, 952 and 1220 s of
+CPU (typical, slow, fast; 4916 s in all in the run of da5f2d9), the model bench 2947, 845 and 3367 s, the loop
+bench at the typical corner 6298 s (its in-lock runs 1300 and 1312 s, 65 s a cycle). The oscillator bench's
+figures were those of the design runs above. Seven of the eight typical phase samples took two core runs
+(268 to 316 s of CPU, against about 135 s for one): the first code, from the sample's band ends read on the
+network's own decks, landed 2 to 6% off 400 MHz in the core deck, which now settles the network to the
+core's own point, where the .ic lines before held it at the network deck's point at the start of the run. The
+typical samples read 18.0 to 33.7 ps and the slow ones 19.7 to 35.8 ps (six of eight had ended).

@@ -323,18 +323,19 @@ and structure were read again, and one more reading covered the changes (DR-25 t
      - Wander and the carry figure come from ten-cycle segments restarted from the model.
      - serious
      - One continuous run of at least one modulator pattern.
-     - Built: the loop bench's in-lock run is one continuous transistor run of four cycles of lead and two
-       patterns (32 counted cycles), never restarted from the model, at every corner where the loop locks;
-       make loop-long runs the run across a carry at the fast corner, which counts its crossings from the
-       logic's thermometer bits. State in the README table (rows wander, wander_met_corners) and
-       signoff/pending (carry_crossing_wander); the slow corner has no 400 MHz lock (range_high).
+     - Built: wander is read on one continuous transistor run of four cycles of lead and one pattern (16
+       counted cycles), never restarted from the model, at every corner where the loop locks; make loop-long
+       runs the run across a carry at the fast corner, which counts its crossings from the logic's
+       thermometer bits. State in the README table (rows wander, wander_met_corners) and signoff/pending
+       (carry_crossing_wander); the slow corner has no 400 MHz lock (range_high).
    * - DR-31
      - model_match from one 50 ps step resolves the slope only to one proportional call.
      - serious
      - An ensemble of steps, or the mean corrections after late and early calls.
-     - Built: the mean changes of error after late and after early calls over the continuous run's 32
-       counted cycles, against the model's run from the same start, word and trim (rows model_match,
-       model_match_met_corners). State in the README table.
+     - Built over fewer cycles than the fix asks: the mean changes of error after late and after early calls
+       over the 32 counted cycles of two one-pattern runs, against the model's runs from the same offsets to
+       its turning point (row model_match). The figure does not repeat within the row's 20% (4.7% and 38.1% at
+       the typical corner), so it stays open in signoff/pending and no own row holds it.
    * - DR-32
      - Benches share results through a cache, and pending rows hide regressions at the corners where a row is
        met.
@@ -375,9 +376,9 @@ and structure were read again, and one more reading covered the changes (DR-25 t
      - serious
      - Measure the doubled ring's CPU a cycle on a short run first.
      - Measured: the 36-cycle run takes 19.5 to 21.9 CPU s a cycle in design runs but took 1714 to 1899 s
-       under the sign-off's full load, past the 30 CPU minutes. The carry run is the make target loop-long;
-       over one pattern model_match read 146% at the fast corner, so the in-lock run keeps two (ci_time in
-       signoff/pending; design notes, sign-off run time on the two-chain ring).
+       under the sign-off's full load, past the 30 CPU minutes. The carry run is the make target loop-long,
+       and the sign-off's in-lock runs are two one-pattern runs side by side, 1300 and 1312 s at the typical
+       corner (design notes, sign-off run time: operating points, in-lock runs and the slow corner's model).
    * - DR-37
      - Ten phase_ls with a 1.8 V output overshoot the 1.89 V supply by 40 to 55 mV.
      - serious

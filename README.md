@@ -81,9 +81,9 @@ bench that made it; model means the fitted behavioural loop, schematic the trans
 commit 81c2452, which ran every bench at once; "design run" is the loop bench's own command
 (`python -m pll.loop transistor`) with the corner's header, cells and fitted parameters of that CI run. "CI of
 e662575" is the clean-clone CI run of that commit, the first with the continuous in-lock run at every
-corner. "CI of da5f2d9" is the clean-clone CI run of that commit, whose in-lock runs covered one pattern of
-the modulator's word (design notes, sign-off run time on the two-chain ring); its loop figures are not those of
-the two-pattern run that the bench makes now. Rows without a figure of these runs keep the earlier run's.
+corner. "CI of da5f2d9" is the clean-clone CI run of that commit. "CI of d0de9d0" is the clean-clone CI run
+of that commit, the first with the two one-pattern in-lock runs and the core decks' node sets (design notes,
+sign-off run time: operating points, in-lock runs and the slow corner's model). Rows without a figure of these runs keep the earlier run's.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -113,17 +113,17 @@ the two-pattern run that the bench makes now. Rows without a figure of these run
 | vref, eight mismatch samples | 1.2237 to 1.2446 V | | | within 2% of 1.2354 V (own row) | bench bandgap, schematic (CI) |
 | Reset release on a 10 us ramp; delay after 1.62 V | 1.617 V; 3.51 us | 1.617 V; 4.61 us | 1.609 V; 2.69 us | 1.58 to 1.66 V; at least 0.5 us | bench por, schematic (CI) |
 | phase_ls delay sigma, 32 samples at 400 MHz | 9.95 ps | | | 1.6 ps (plan) | make phase_ls_mismatch, schematic |
-| Lock at 400 MHz: settling run held from; in-lock sign check | 1.179 us; met, locked = 1 (CI of e662575) | not run (top band 371.9 MHz, CI of e662575) | 1.899 us; met, locked = 1 (design run) | locked | bench loop, schematic with fitted oscillator in the settling run |
-| Wander in lock, one continuous run of 32 counted cycles (worst word) | 18.82 ps (11) (CI of e662575) | not run | 25.75 ps (15) (design run) | at most 40 ps | bench loop, schematic |
-| Power at 400 MHz over the counted cycles | 6.135 mW (CI of e662575) | not run | 6.99 mW (design run) | at most 14 mW (typical) | bench loop, schematic |
-| Model against transistors: mean changes after late and early calls | 15.3% (CI of e662575) | not run | 13.3% (design run) | at most 20% | bench loop, model and schematic |
+| Lock at 400 MHz: settling run held from; in-lock sign check | 1.159 us; met, locked = 1 | not run (top band 371.4 MHz) | 1.119 us; met, locked = 1 | locked | bench loop, schematic with fitted oscillator in the settling run (CI of d0de9d0) |
+| Wander in lock, one continuous run of 16 counted cycles after 4 of lead (worst word) | 10.70 ps (7) | not run | 18.57 ps (2) | at most 40 ps | bench loop, schematic (CI of d0de9d0) |
+| Power at 400 MHz over the counted cycles | 6.134 mW | not run | 7.035 mW | at most 14 mW (typical) | bench loop, schematic (CI of d0de9d0) |
+| Model against transistors: mean changes after late and early calls, two one-pattern runs | 38.1% | not run | 26.9% | at most 20% (open) | bench loop, model and schematic (CI of d0de9d0) |
 | Wander across a carry of the fine code | | | no crossing in three attempts | at most 40 ps | bench loop, schematic (design runs) |
 
-At the typical corner (loop bench, CI of e662575) the 6.135 mW of the continuous run split by block against
-the plan's budget as follows: ring chains with the follower 1.493 mW (2.2), phase_ls 3.887 mW (5.2), network
+At the typical corner (loop bench, CI of d0de9d0) the 6.134 mW of the late in-lock run split by block against
+the plan's budget as follows: ring chains with the follower 1.492 mW (2.2), phase_ls 3.887 mW (5.2), network
 0.393 mW (0.6), bandgap and reset 0.038 mW (0.1), proportional units 0.196 mW (0.2), divider 0.092 mW (0.5),
 detector and reference buffer 0.031 mW (0.3), and the kit buffers of the logic's interface 0.005 mW. The
-in-lock run took 1233 s of CPU for its 36 cycles (34.3 s a cycle under the sign-off's load).
+in-lock runs took 875 and 943 s of CPU for their 20 cycles each (44 to 47 s a cycle under the sign-off's load).
 
 The phase bench finds the codes for 400 MHz in every run on its own circuit, mismatch samples included: start
 values for each corner (pll/phase_start.json, from `make phase-start`) give the first codes through the

@@ -2964,3 +2964,20 @@ figures were those of the design runs above. Seven of the eight typical phase sa
 network's own decks, landed 2 to 6% off 400 MHz in the core deck, which now settles the network to the
 core's own point, where the .ic lines before held it at the network deck's point at the start of the run. The
 typical samples read 18.0 to 33.7 ps and the slow ones 19.7 to 35.8 ps (six of eight had ended).
+
+The clean-clone CI run of d0de9d0 (HOME empty, `bash .ci/run`, model_match held by no own row) ended SIGNOFF
+OPEN, exit 0: every failing item is listed in signoff/pending. The sign-off took 3942 s (rows 3501 s, faults
+440 s, all four faults caught; the planted proportional fault moved relock_typical to 1.509 us), against 7562 s
+for da5f2d9, with 27196 s of bench CPU against 48695 s: loop 10139 (typical 4612, fast 5334, slow 193), model
+5430 (2166, 2602, 662), phases 4985, prop 2744, osc 2554, start 797, stress 370, logic 93, overlap 84. The fast
+corner's loop bench took 2796 s of wall time (5391 s before), its in-lock runs 1189 and 1157 s of CPU and its
+settling run stopped 1.799 us after its start.
+
+Its figures: the loop at the typical and fast corners locked (settled 1.159 and 1.119 us after the release),
+wander 10.70 and 18.57 ps, 6.134 and 7.035 mW, model_match 38.1% and 26.9% (open), turning points -17.95 and
+-14.51 ps against the model's -6.04 and -5.31 ps. The model bench gave the figures of da5f2d9 at the typical and
+fast corners (relock 1.365 and 1.165 us, cold lock 5.953 and 5.713 us, stale relock 2.825 and 3.205 us). The
+phase samples read 18.0 to 33.7 ps (typical, 8 of 8), 19.7 to 35.8 ps (slow, 7 of 8) and 16.5 to 30.4 ps (fast,
+7 of 8); with the network at the core's own point most typical and fast samples took two core runs, and the fast
+corner's sample 5 stopped on its second code's network operating point (the kit resistor's range error in
+source stepping, as the slow corner's sample 6 on its band ends).

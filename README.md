@@ -100,7 +100,7 @@ sign-off run time: operating points, in-lock runs and the slow corner's model). 
 | Ring start, two mismatch samples | 12.86, 12.48 ns | | | at most 20 ns (own row) | bench start, schematic (CI) |
 | Stress in the first 50 ns after enable | 1.806 V | 1.800 V | 1.869 V | at most 1.89 V | bench start, schematic (CI) |
 | Phase spacing error, no mismatch | 2.27 ps | 1.47 ps (at the table's top) | 1.83 ps | at most 5 ps (own row) | bench phases, schematic (CI) |
-| Phase spacing error, mismatch samples at their own codes | 18.6 to 34.4 ps (8 of 8) | 19.7 to 35.8 ps (7 of 8) | 15.7 to 30.5 ps (8 of 8) | at most 20 ps | bench phases, schematic (CI of da5f2d9) |
+| Phase spacing error, mismatch samples at their own codes | 18.0 to 33.7 ps (8 of 8) | 19.7 to 35.8 ps (7 of 8) | 16.5 to 30.4 ps (7 of 8) | at most 20 ps | bench phases, schematic (CI of d0de9d0) |
 | Proportional step, 300 ns over 5 ns | 0.968 | 0.970 | 0.964 | at most 1.2 | bench prop, schematic (CI) |
 | Cold start to lock at 400 MHz from the release of rst_b, worst of 3 start phases | 5.953 us | no lock (top band 371.4 MHz) | 5.713 us | at most 8 us | bench model, model (CI of da5f2d9) |
 | Relock 400 to 300 MHz, stored codes, slowest of 12 change moments over 0.704 us | 1.365 us | no 400 MHz lock | 1.165 us | at most 1.5 us | bench model, model (CI of da5f2d9) |
@@ -128,11 +128,12 @@ in-lock runs took 875 and 943 s of CPU for their 20 cycles each (44 to 47 s a cy
 The phase bench finds the codes for 400 MHz in every run on its own circuit, mismatch samples included: start
 values for each corner (pll/phase_start.json, from `make phase-start`) give the first codes through the
 run's own band ends, and the run's own core runs move them until one lies within 1% of 400 MHz. With the bandgap driven from its amplifier's
-output, vref stays within 1.2237 to 1.2446 V over the bandgap bench's eight samples. In the CI run of da5f2d9
-one of the phase bench's 24 runs gave no figure (the slow corner's sample 6, on its band-end sweep's operating
-point). The runs at the typical corner and the fast corner's nominal run and five of its samples reached 398
-to 403 MHz in their first core run; two fast samples took a second run, and fast sample 8 read its phases after
-three at 408.8 MHz, 2.2% off (from 377.7 and 418.7 MHz); the slow corner's runs read at the table's top.
+output, vref stays within 1.2237 to 1.2446 V over the bandgap bench's eight samples. In the CI run of d0de9d0
+two of the phase bench's 24 sample runs gave no figure, both on the kit resistor's range error in the network's
+operating point (the slow corner's sample 6 on its band-end sweep, the fast corner's sample 5 on its second
+code). The nominal runs reached 400 MHz within 1% in their first core run; most typical and fast samples
+took a second, because the core deck settles the network to its own operating point, which the band ends,
+read on the network's own decks, place 2 to 6% off; the slow corner's runs read at the table's top.
 
 The logic bench (bench logic, `make logic`) runs 64 to 66 cases at each of the three parameter sets in
 tests/cases, which the model bench of the single-chain ring wrote, and checks every mod_clk read of every run

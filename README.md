@@ -97,7 +97,7 @@ sign-off run time: operating points, in-lock runs and the slow corner's model). 
 | Top code's running vc: band 31, fine 15, dither unit on, prop at rest, pll_core's loads | 0.9045 V | 0.9005 V | 0.9051 V | at most 0.9 V (own row, open) | bench loop, schematic (CI run of 8cad852); 0.9112 V at ff, 100 C, 1.89 V (make vc-top) |
 | Move of vi at fine 8 over 1.71 to 1.89 V, largest of any band, vi falling with the supply | 1.40 units | 1.00 units | 1.73 units | at most 4 units (own row) | bench osc, schematic (CI) |
 | Ring start to full swing after enable | 12.71 ns | 14.53 ns | 13.40 ns | at most 20 ns (own row) | bench start, schematic (CI) |
-| Ring start, two mismatch samples | 12.86, 12.48 ns | | | at most 20 ns (own row) | bench start, schematic (CI) |
+| Ring start, two mismatch samples | 11.79, 12.76 ns | | | at most 20 ns (own row) | bench start, schematic (CI of d0de9d0) |
 | Stress in the first 50 ns after enable | 1.806 V | 1.800 V | 1.869 V | at most 1.89 V | bench start, schematic (CI) |
 | Phase spacing error, no mismatch | 2.27 ps | 1.47 ps (at the table's top) | 1.83 ps | at most 5 ps (own row) | bench phases, schematic (CI) |
 | Phase spacing error, mismatch samples at their own codes | 18.0 to 33.7 ps (8 of 8) | 19.7 to 35.8 ps (7 of 8) | 16.5 to 30.4 ps (7 of 8) | at most 20 ps | bench phases, schematic (CI of d0de9d0) |
@@ -105,7 +105,7 @@ sign-off run time: operating points, in-lock runs and the slow corner's model). 
 | Cold start to lock at 400 MHz from the release of rst_b, worst of 3 start phases | 5.953 us | no lock (top band 371.4 MHz) | 5.713 us | at most 8 us | bench model, model (CI of da5f2d9) |
 | Relock 400 to 300 MHz, stored codes, slowest of 12 change moments over 0.704 us | 1.365 us | no 400 MHz lock | 1.165 us | at most 1.5 us | bench model, model (CI of da5f2d9) |
 | Relock from a code six units stale | 2.825 us | none | 3.205 us | at most 1.5 us (own row) | bench model, model (CI of da5f2d9) |
-| Cold start to 300 MHz | 5.353 us | 6.213 us | 6.113 us | none | bench model, model (CI of da5f2d9) |
+| Cold start to 300 MHz | 5.353 us | 6.213 us | 6.113 us | none | bench model, model (CI of da5f2d9); the slow corner's now in make model alone |
 | Wander in lock, worst of 16 words (word); across a carry | 14.16 ps (0); 17.48 ps | none | 19.69 ps (0); 23.27 ps | | bench model, model (CI of da5f2d9) |
 | Reference spur | -80.6 dBc | none | -77.5 dBc | at most -35 dBc (stretch) | bench model, model (CI of da5f2d9) |
 | Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (CI of da5f2d9) |

@@ -2944,7 +2944,7 @@ At the fast corner the transistor loop's mean correction after late calls is abo
 readings. Wander over the late run: 12.58 ps (typical) and 22.86 ps (fast), supply power 6.13 and 7.03 mW.
 
 A clean-clone CI run of 1cf7916 (HOME empty, `bash .ci/run`), whose row model_match_met_corners held the
-typical corner alone, was stopped at 57 minutes, once its loop bench at the typical corner had ended: locked,
+typical corner alone, was stopped at 58 minutes, once its loop bench at the typical corner had ended: locked,
 settled 1.159 us after the release (the settling run stopped at 1.839 us), wander 10.70 ps, 6.134 mW, the
 transistor loop's turning point -17.95 ps against the model's -6.04 ps, and model_match 38.1% (transistor
 -3.11 and +3.30 ps after late and early calls, model -2.02 and +2.63 ps), where the traces of the design run

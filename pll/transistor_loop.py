@@ -563,8 +563,8 @@ def in_lock_figures(figures, folder, results, model_runs, vdd, ratio, period):
         model_calls = np.asarray(model_run[2][LEAD_CYCLES:RUN_CYCLES])
         log(f"{name} run: errors (ps) {np.round(errors * 1e12, 1).tolist()}, calls "
             f"{''.join('L' if c else 'E' for c in calls)}, {result.cpu:.0f} s CPU")
-        log(f"model from the same start: errors (ps) {np.round(model_errors * 1e12, 1).tolist()}, calls "
-            f"{''.join('L' if c else 'E' for c in model_calls)}")
+        log(f"model from the same offset to its turning point: errors (ps) "
+            f"{np.round(model_errors * 1e12, 1).tolist()}, calls {''.join('L' if c else 'E' for c in model_calls)}")
         if set(counts) != {ratio}:
             raise loopcheck.LoopFailure(f"{name} run: feedback periods hold {sorted(set(counts))} oscillator cycles, "
                                         f"not {ratio}")
@@ -596,8 +596,8 @@ def in_lock_figures(figures, folder, results, model_runs, vdd, ratio, period):
                                                            vdd) * 1e9
 
     # the model is judged on the mean change of error after late and after early calls over the counted
-    # cycles of its runs from the same starts, against the transistor runs'; the runs are joined end to end,
-    # and the change across the join is left out
+    # cycles of its runs from the same offsets to its turning point, against the transistor runs'; the runs are
+    # joined end to end, and the change across the join is left out
     joined = {key: np.concatenate(values) for key, values in pooled.items()}
     joins = [COUNTED_CYCLES * k for k in range(1, len(model_runs))]
     model_late, model_early = loopcheck.sign_check(joined["model_errors"], joined["model_calls"], joins)

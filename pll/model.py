@@ -21,8 +21,7 @@ OSCILLATOR_SOURCE = ROOT / "model/dco.va"
 LIBRARY = ROOT / "build/cosim/pll_model_cosim.so"
 
 PERIOD = 20e-9
-TARGET = 400e6
-# make model (PLL_MODEL_WHOLE=1) measures and runs every scenario where the top band lies below TARGET too
+# make model (PLL_MODEL_WHOLE=1) measures and runs every scenario where the top band lies below 400 MHz too
 WHOLE = os.environ.get("PLL_MODEL_WHOLE") == "1"
 FIRST_EDGE = 5e-9
 RESET_END = 12e-9
@@ -686,7 +685,7 @@ def measured_parameters(folder):
     # six at a time: the runs take the machine's ngspice slots (pll/runner.py), so a worker more than a slot
     # only waits
     parameters = model_params.measure(folder / "blocks", header, netlist, vdd, log, workers=6,
-                                      stop_below=None if WHOLE else TARGET)
+                                      stop_below=None if WHOLE else model_params.TARGET)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters, f"the block measurements at {corner}"
 
@@ -869,7 +868,7 @@ def _run(arguments):
         except TopBelowTarget as below:
             # every scenario but the cold start to 300 MHz needs a lock at 400 MHz, so the sign-off spends no
             # block measurements where no row can be met; make model runs on
-            log(f"{below}, below {TARGET / 1e6:.0f} MHz, so the model cannot lock at 400 MHz here: the bench stops "
+            log(f"{below}, below 400 MHz, so the model cannot lock there: the bench stops "
                 f"and prints no figure of the loop (make model MODEL_CORNERS=... runs it on)")
             for name, value in clock.figures().items():
                 print(f"{name} = {value:.6g}")

@@ -10,8 +10,10 @@ elevatedswing-pll vc_dac and bandgap operating point at one code
 * without a hint near its output the bandgap's op can settle in a false state (vi 0.63 V at band 0 at the
 * typical corner)
 .nodeset v(vref)=1.22
-* the bandgap's op fails gmin stepping and only source stepping finds it, so gmin stepping is skipped
-.option gminsteps=0 noopiter
+* gmin stepping runs ahead of source stepping: source stepping alone drove the clamp divider's kit resistor
+* to about 1e160 V at some codes and corners, where the kit's expression prints a range error (design notes,
+* top code's vc and the clamp divider)
+.option noopiter
 
 xbandgap vdd 0 vref bandgap
 xdac vdd 0 vref vi coarse_hi_b0 coarse_hi_b1 coarse_hi_b2 coarse_lo_b0 coarse_lo_b1 coarse_lo_b2 coarse_lo_b3

@@ -11,9 +11,9 @@ elevatedswing-pll vc_dac and bandgap over a staircase of codes
 
 * without a hint near its output the bandgap's op can settle in a false state
 .nodeset v(vref)=1.22
-* the first point's op fails gmin stepping, and at the slow corner its direct trials evaluated a kit resistor
-* at 1e171 to 1e206 V and printed an error; source stepping alone finds it
-.option gminsteps=0 noopiter
+* the first point's op skips the direct trials, which at the slow corner evaluated a kit resistor at 1e171 to
+* 1e206 V and printed an error, and runs gmin stepping ahead of source stepping, as benches/dac_op.sp does
+.option noopiter
 .include sweep_codes.inc
 
 xbandgap vdd 0 vref bandgap

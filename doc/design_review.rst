@@ -496,6 +496,6 @@ Findings of design work
      - Bypass falls at the fresh middle gear, which also hands over when its pull-in ends.
      - relock_met_corners, slowest of twelve moments; exists and passes.
    * - DW-5
-     - The top code's running vc sits above 0.9 V: the clamp was set for a 1.22 V vref.
-     - Clamp divider 0.7143 vref, once the network's operating points converge with it.
-     - vc_top, make vc-top; exists, open in signoff/pending.
+     - The top code's vc sat above 0.9 V: the clamp was set for a 1.22 V vref.
+     - Clamp 0.7143 vref; network operating points by gmin stepping before source stepping.
+     - vc_top, make vc-top: 0.8843 to 0.8953 V, schematic; passes. Mismatch open.

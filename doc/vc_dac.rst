@@ -284,9 +284,9 @@ in the sections above were made before this change, with the single chain's span
      - Size
      - Reason
    * - vclamp divider
-     - res_xhigh_po_0p35, 28.40 and 76.60 um
-     - 0.7295 vref, set for a vref of 1.22 V; with the bandgap's 1.230 to 1.235 V the top code's running vc
-       lies above 0.9 V (Top code's vc, below)
+     - res_xhigh_po_0p35, 30.00 and 75.00 um
+     - 0.7143 vref, for the bandgap's 1.230 to 1.235 V, counting the replica's offset and prop's rest
+       current, so the top code's running vc stays below 0.9 V (Top code's vc, below)
    * - R_S
      - 23 strips of the R_L poly, 14.2 um each
      - band 0 near vc 0.64 V, where the ring runs at every corner
@@ -303,8 +303,10 @@ in the sections above were made before this change, with the single chain's span
 With these values the oscillator bench at the typical corner (`signoff sim signoff/pll.toml osc`, schematic)
 reads vi from 1.140 V at band 0 to 1.480 V at the top, vc 0.897 V at the top code, a lowest band of 148.1 MHz
 and a top band of 402.9 MHz with the first phase_ls input pair, and the smallest overlap 24.9%. The network's
-decks now go straight to source stepping for their operating point (.option noopiter), because with the new
-divider the direct trial at the slow corner evaluated a kit resistor at about 1e206 V and printed an error.
+decks skip the direct trial for their operating point and run gmin stepping ahead of source stepping
+(.option noopiter): the direct trial at the slow corner, and source stepping alone at some codes and
+corners, drove a kit resistor of the clamp divider to 1e160 V or more, where the kit's expression prints a
+range error (design notes, top code's vc and the clamp divider).
 
 Top code's vc
 -------------
@@ -313,7 +315,8 @@ The replica follower holds its source a little above vclamp, and on the running 
 vc (the same in every gear) and the dither unit add a few millivolts more, the most at the fast process, hot
 and at 1.89 V. The row vc_top reads the loop bench's top run (pll_core at band 31, fine 15 with the dither
 unit held on, prop at its rest gear, mean vc 50 to 80 ns after the enable), and `make vc-top` the same run at
-the corners and four crossings. With the divider of 0.7295 vref (design runs, make vc-top, schematic):
+the corners and four crossings. With the divider of 0.7143 vref (design run of f3bf0a7, make vc-top,
+schematic):
 
 .. list-table::
    :header-rows: 1
@@ -323,13 +326,29 @@ the corners and four crossings. With the divider of 0.7295 vref (design runs, ma
      - vc at the top code
      - Top code's frequency
    * - tt_027C_1v80
-     - 0.9045 V
-     - 434.14 MHz
+     - 0.8881 V
+     - 418.08 MHz
+   * - ss_100C_1v71
+     - 0.8843 V
+     - 359.02 MHz
+   * - ff_n40C_1v89
+     - 0.8887 V
+     - 475.72 MHz
+   * - ss, -40 C, 1.71 V
+     - 0.8880 V
+     - 360.58 MHz
+   * - ss, -40 C, 1.89 V
+     - 0.8894 V
+     - 360.91 MHz
+   * - ff, 100 C, 1.71 V
+     - 0.8890 V
+     - 477.22 MHz
    * - ff, 100 C, 1.89 V
-     - 0.9112 V
-     - 496.69 MHz
+     - 0.8953 V
+     - 482.07 MHz
 
-Both lie above the specification's 0.9 V, so vc_top is open in signoff/pending. A divider of 30.00 and 75.00
-um (0.7143 vref) gave 0.8843 to 0.8953 V over the three corners and four crossings, but the network's
-operating points then stopped on the kit resistors' range error at the fast corner, so it is not in the
-schematic yet (design notes, top code's vc and the clamp divider).
+The highest, at the fast process, hot and at 1.89 V, lies 4.7 mV below the specification's 0.9 V. vref's
+spread under mismatch is not in these runs: the eight samples of the row vref_mismatch lie within -0.95% and
++0.74% of the typical value (sigma 7.7 mV). Scaled by the divider, +0.74% would take that point about 2 mV
+over the ceiling and three sigma about 12 mV over (estimates; no mismatch sample of the top run has been
+made; vc_top_mismatch in signoff/pending).

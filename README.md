@@ -33,9 +33,10 @@ couplers on their pre-driver outputs and started from a held state by a vc-level
 thick-oxide devices alone see vdd). Ten identical phase_ls cells (doc/phase_ls.rst) each sense a crossing of a
 node and its complement with a PMOS pair ahead of a thick-oxide output inverter, and phase j rises j tenths
 of a period after phase0 (spice/ring_phases.spice). The ring core's nets, the phase nets and the divider's
-input carry floorplan wire loads. The network's clamp, 0.7295 vref, holds the top code's running vc near the
-specification's 0.9 V ceiling but not below it: 0.9045 V at the typical corner and 0.9112 V at ff, 100 C,
-1.89 V (make vc-top, schematic; vc_top in signoff/pending). Its span puts band 0 near vc 0.64 V
+input carry floorplan wire loads. The network's clamp, 0.7143 vref, holds the top code's running vc below the
+specification's 0.9 V ceiling: 0.8843 to 0.8953 V over the three corners and four crossings of supply and
+temperature, the highest at ff, 100 C, 1.89 V (make vc-top, design run of f3bf0a7, schematic); vref's
+mismatch is not in that run (vc_top_mismatch in signoff/pending). Its span puts band 0 near vc 0.64 V
 (doc/vc_dac.rst). The bandgap's core is driven through
 its resistors from its amplifier's output, so the amplifier's offset alone sets vref's spread
 (doc/bandgap.rst). The power-on reset biases its supply floor and timer from a branch on vdd and checks vref

@@ -11,8 +11,8 @@ xpor vdd vref rst_b 0 por
 xload rst_b 0 0 vdd vdd rst_load sky130_fd_sc_hd__buf_2
 
 * the network's bias branch, copied from vc_dac: the clamp divider, its filter gate and the two gates on vclamp
-xrda vclamp vref 0 sky130_fd_pr__res_xhigh_po_0p35 L=28.40 mult=1 m=1
-xrdb 0 vclamp 0 sky130_fd_pr__res_xhigh_po_0p35 L=76.60 mult=1 m=1
+xrda vclamp vref 0 sky130_fd_pr__res_xhigh_po_0p35 L=30.00 mult=1 m=1
+xrdb 0 vclamp 0 sky130_fd_pr__res_xhigh_po_0p35 L=75.00 mult=1 m=1
 xmdv 0 vclamp 0 0 sky130_fd_pr__nfet_01v8 L=5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 + sa=0 sb=0 sd=0 mult=2 m=2
 xmlb 0 vclamp 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036

@@ -12,8 +12,8 @@ xbandgap vdd vss vref bandgap
 * the reset's gates and wire as 0.2 pF, the network's clamp divider and its filter gate as in vc_dac, and a
 * current drawn only in the load check
 cload vref 0 0.2p
-xrda vclamp vref 0 sky130_fd_pr__res_xhigh_po_0p35 L=28.40 mult=1 m=1
-xrdb 0 vclamp 0 sky130_fd_pr__res_xhigh_po_0p35 L=76.60 mult=1 m=1
+xrda vclamp vref 0 sky130_fd_pr__res_xhigh_po_0p35 L=30.00 mult=1 m=1
+xrdb 0 vclamp 0 sky130_fd_pr__res_xhigh_po_0p35 L=75.00 mult=1 m=1
 xmdv 0 vclamp 0 0 sky130_fd_pr__nfet_01v8 L=5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 + sa=0 sb=0 sd=0 mult=2 m=2
 iload vref 0 0

@@ -2782,6 +2782,25 @@ band, which misses already, and take the typical corner's top band from 418 MHz 
 (estimates scaled from attempts 1 and 2). It stays
 listed as vc_top_mismatch in signoff/pending.
 
+The clean-clone CI run of 645195a (HOME empty, bash .ci/run) ended SIGNOFF OPEN, with every failure on the
+pending list and all four faults caught, in 4180 s of sign-off. vc_top read 0.8881, 0.8843 and 0.8887 V in
+the loop bench's top runs. No run printed the range error: all 24 of the phase bench's mismatch samples gave
+a spacing figure (22 of 24 in the CI run of d0de9d0, where two stopped on the error), 19.1 to 33.7, 19.6
+to 35.9 and 16.4 to 30.3 ps at the typical, slow and fast corners. The oscillator bench read top bands of
+417.3, 358.5 and 474.9 MHz and lowest bands of 158.6, 152.1 and 146.6 MHz, and the loop locked at the typical
+and fast corners (settled 1.179 and 1.239 us, wander 9.22 and 19.70 ps, 6.128 mW at the typical corner). The
+model bench's cold lock rose from 5.953 and 5.713 us (CI run of da5f2d9) to 6.233 and 6.793 us, still within 8
+us, and relock read 1.189 and 1.209 us against 1.5 us, at the typical and fast corners.
+
+One figure went from a miss to no figure. At the fast corner the model bench's relock from a code six units
+slow printed none: 400 MHz now lies at band 25, fine 2.5 and 300 MHz at band 15, fine 9.8, so the stored 300
+MHz code, band 15 fine 9, six units slow, has to cross into band 16. The logic made the hop about 1.1 us
+after the change; the fine code then walked from 0 to 7, fell back to 1 at the next gear change and rose one
+unit in about 1.3 us from there, and the lock flag had not risen when the run ended 8 us after the change (model bench in that CI run, stale_slow's events). The run
+six units fast relocked after 2.725 us. The row model_stale_relock was missed at that corner before (3.205 us)
+and stays in signoff/pending; the slow walk after a band hop is the logic's, and the band table only moved
+the stored code next to a band's end.
+
 Run slots with a share kept for the other benches
 -------------------------------------------------
 

@@ -300,13 +300,12 @@ in the sections above were made before this change, with the single chain's span
      - nfet_01v8_lvt, 400/0.5 um in 80 fingers
      - about 70 ohm at the top band's current
 
-With these values the oscillator bench at the typical corner (`signoff sim signoff/pll.toml osc`, schematic)
-reads vi from 1.140 V at band 0 to 1.480 V at the top, vc 0.897 V at the top code, a lowest band of 148.1 MHz
-and a top band of 402.9 MHz with the first phase_ls input pair, and the smallest overlap 24.9%. The network's
-decks skip the direct trial for their operating point and run gmin stepping ahead of source stepping
-(.option noopiter): the direct trial at the slow corner, and source stepping alone at some codes and
-corners, drove a kit resistor of the clamp divider to 1e160 V or more, where the kit's expression prints a
-range error (design notes, top code's vc and the clamp divider).
+With these values the oscillator bench at the typical corner (clean-clone CI run of 645195a, schematic) reads
+vi from 1.129 V at band 0 to 1.467 V at the top, a lowest band of 158.6 MHz and a top band of 417.3 MHz, and
+the smallest overlap 25.0%. The network's decks skip the direct trial for their operating point and run gmin
+stepping ahead of source stepping (.option noopiter): the direct trial at the slow corner, and source stepping
+alone at some codes and corners, drove a kit resistor of the clamp divider to 1e160 V or more, where the kit's
+expression prints a range error (design notes, top code's vc and the clamp divider).
 
 Top code's vc
 -------------

@@ -79,61 +79,59 @@ signoff/pending; the design notes record the failures met and the attempts at mi
 Figures on the schematics of the two-chain ring, with floorplan wire loads on every block. Each names the
 bench that made it; model means the fitted behavioural loop, schematic the transistor circuits. "sim" is
 `signoff sim signoff/pll.toml BENCH --corner ...`, one bench at a time; "CI" is the clean-clone CI run of
-commit 81c2452, which ran every bench at once; "design run" is the loop bench's own command
-(`python -m pll.loop transistor`) with the corner's header, cells and fitted parameters of that CI run. "CI of
-e662575" is the clean-clone CI run of that commit, the first with the continuous in-lock run at every
-corner. "CI of da5f2d9" is the clean-clone CI run of that commit. "CI of d0de9d0" is the clean-clone CI run
-of that commit, the first with the two one-pattern in-lock runs and the core decks' node sets (design notes,
-sign-off run time: operating points, in-lock runs and the slow corner's model). Rows without a figure of these runs keep the earlier run's.
+commit 645195a, the first with the clamp of 0.7143 vref, which ran every bench at once. "CI of 81c2452" is
+the clean-clone CI run of that commit; the bandgap and reset rows keep its figures, since the bandgap bench
+at the typical corner read the same after the clamp's change (its divider's total length, vref's load, is
+unchanged). "CI of d0de9d0" is the clean-clone CI run of that commit.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| Highest frequency, band 31, fine 15 | 433.3 MHz | 371.4 MHz | 495.0 MHz | at least 400 MHz | bench osc, schematic (CI of da5f2d9) |
-| Lowest frequency, band 0, fine 0 | 167.0 MHz | 159.1 MHz | 156.6 MHz | at most 200 MHz | bench osc, schematic (CI) |
-| Smallest band overlap | 24.9% | 25.1% | 24.7% | at least 20% | bench osc, schematic (CI) |
-| Smallest band overlap, eight mismatch samples, on vi | 22.1% | | | at least 20% (own row) | bench overlap, schematic (CI) |
+| Highest frequency, band 31, fine 15 | 417.3 MHz | 358.5 MHz | 474.9 MHz | at least 400 MHz | bench osc, schematic (CI) |
+| Lowest frequency, band 0, fine 0 | 158.6 MHz | 152.1 MHz | 146.6 MHz | at most 200 MHz | bench osc, schematic (CI) |
+| Smallest band overlap | 25.0% | 25.1% | 24.8% | at least 20% | bench osc, schematic (CI) |
+| Smallest band overlap, eight mismatch samples, on vi | 22.0% | | | at least 20% (own row) | bench overlap, schematic (CI) |
 | Divider miscounts at the bands the search visits | 0 | 0 | 0 | none | bench osc, schematic (CI) |
-| Stress, every terminal pair, top band | 1.822 V | 1.824 V | 1.836 V | at most 1.89 V | bench osc, schematic (CI) |
-| Stress, top band at 1.89 V | 1.868 V | 1.907 V | 1.836 V | at most 1.89 V (own row) | bench stress, schematic (CI) |
-| Top code's running vc: band 31, fine 15, dither unit on, prop at rest, pll_core's loads | 0.9045 V | 0.9005 V | 0.9051 V | at most 0.9 V (own row, open) | bench loop, schematic (CI run of 8cad852); 0.9112 V at ff, 100 C, 1.89 V (make vc-top) |
-| Move of vi at fine 8 over 1.71 to 1.89 V, largest of any band, vi falling with the supply | 1.40 units | 1.00 units | 1.73 units | at most 4 units (own row) | bench osc, schematic (CI) |
-| Ring start to full swing after enable | 12.71 ns | 14.53 ns | 13.40 ns | at most 20 ns (own row) | bench start, schematic (CI) |
-| Ring start, two mismatch samples | 11.79, 12.76 ns | | | at most 20 ns (own row) | bench start, schematic (CI of d0de9d0) |
-| Stress in the first 50 ns after enable | 1.806 V | 1.800 V | 1.869 V | at most 1.89 V | bench start, schematic (CI) |
-| Phase spacing error, no mismatch | 2.27 ps | 1.47 ps (at the table's top) | 1.83 ps | at most 5 ps (own row) | bench phases, schematic (CI) |
-| Phase spacing error, mismatch samples at their own codes | 18.0 to 33.7 ps (8 of 8) | 19.7 to 35.8 ps (7 of 8) | 16.5 to 30.4 ps (7 of 8) | at most 20 ps | bench phases, schematic (CI of d0de9d0) |
-| Proportional step, 300 ns over 5 ns | 0.968 | 0.970 | 0.964 | at most 1.2 | bench prop, schematic (CI) |
-| Cold start to lock at 400 MHz from the release of rst_b, worst of 3 start phases | 5.953 us | no lock (top band 371.4 MHz) | 5.713 us | at most 8 us | bench model, model (CI of da5f2d9) |
-| Relock 400 to 300 MHz, stored codes, slowest of 12 change moments over 0.704 us | 1.365 us | no 400 MHz lock | 1.165 us | at most 1.5 us | bench model, model (CI of da5f2d9) |
-| Relock from a code six units stale | 2.825 us | none | 3.205 us | at most 1.5 us (own row) | bench model, model (CI of da5f2d9) |
-| Cold start to 300 MHz | 5.353 us | 6.213 us | 6.113 us | none | bench model, model (CI of da5f2d9); the slow corner's now in make model alone |
-| Wander in lock, worst of 16 words (word); across a carry | 14.16 ps (0); 17.48 ps | none | 19.69 ps (0); 23.27 ps | | bench model, model (CI of da5f2d9) |
-| Reference spur | -80.6 dBc | none | -77.5 dBc | at most -35 dBc (stretch) | bench model, model (CI of da5f2d9) |
-| Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (CI of da5f2d9) |
-| vref, 40 us after a 10 us ramp | 1.2354 V | 1.2300 V | 1.2331 V | within 2% of 1.2354 V (own row) | bench bandgap, schematic (CI) |
-| vref, eight mismatch samples | 1.2237 to 1.2446 V | | | within 2% of 1.2354 V (own row) | bench bandgap, schematic (CI) |
-| Reset release on a 10 us ramp; delay after 1.62 V | 1.617 V; 3.51 us | 1.617 V; 4.61 us | 1.609 V; 2.69 us | 1.58 to 1.66 V; at least 0.5 us | bench por, schematic (CI) |
+| Stress, every terminal pair, top band | 1.812 V | 1.800 V | 1.831 V | at most 1.89 V | bench osc, schematic (CI) |
+| Stress, top band at 1.89 V | 1.863 V | 1.901 V | 1.831 V | at most 1.89 V (own row) | bench stress, schematic (CI) |
+| Top code's running vc: band 31, fine 15, dither unit on, prop at rest, pll_core's loads | 0.8881 V | 0.8843 V | 0.8887 V | at most 0.9 V (own row) | bench loop, schematic (CI); 0.8953 V at ff, 100 C, 1.89 V, the highest of four crossings (make vc-top, design run of f3bf0a7) |
+| Move of vi at fine 8 over 1.71 to 1.89 V, largest of any band, vi falling with the supply | 1.45 units | 1.03 units | 1.78 units | at most 4 units (own row) | bench osc, schematic (CI) |
+| Ring start to full swing after enable | 13.37 ns | 15.19 ns | 14.23 ns | at most 20 ns (own row) | bench start, schematic (CI) |
+| Ring start, two mismatch samples | 12.38, 13.43 ns | | | at most 20 ns (own row) | bench start, schematic (CI) |
+| Stress in the first 50 ns after enable | 1.803 V | 1.789 V | 1.869 V | at most 1.89 V | bench start, schematic (CI) |
+| Phase spacing error, no mismatch | 1.67 ps | 1.41 ps (at the table's top) | 2.54 ps | at most 5 ps (own row) | bench phases, schematic (CI) |
+| Phase spacing error, mismatch samples at their own codes | 19.1 to 33.7 ps (8 of 8) | 19.6 to 35.9 ps (8 of 8, at the table's top) | 16.4 to 30.3 ps (8 of 8) | at most 20 ps | bench phases, schematic (CI) |
+| Proportional step, 300 ns over 5 ns | 0.968 | 0.973 | 0.966 | at most 1.2 | bench prop, schematic (CI) |
+| Cold start to lock at 400 MHz from the release of rst_b, worst of 3 start phases | 6.233 us | no lock (top band 358.5 MHz) | 6.793 us | at most 8 us | bench model, model (CI) |
+| Relock 400 to 300 MHz, stored codes, slowest of 12 change moments over 0.704 us | 1.189 us | no 400 MHz lock | 1.209 us | at most 1.5 us | bench model, model (CI) |
+| Relock from a code six units stale | 3.285 us | none | no relock within 8 us (six units slow); 2.725 us (six units fast) | at most 1.5 us (own row) | bench model, model (CI) |
+| Cold start to 300 MHz | 6.393 us | in make model alone | 6.713 us | none | bench model, model (CI) |
+| Wander in lock, worst of 16 words (word); across a carry | 12.64 ps (0); 16.70 ps | none | 25.81 ps (14); 21.27 ps | | bench model, model (CI) |
+| Reference spur | -81.9 dBc | none | -79.2 dBc | at most -35 dBc (stretch) | bench model, model (CI) |
+| Lock held through 20 mV supply steps, and a 1.71 to 1.89 V ramp | yes, yes | no lock | yes, yes | held (own rows) | bench model, model (CI) |
+| vref, 40 us after a 10 us ramp | 1.2354 V | 1.2300 V | 1.2331 V | within 2% of 1.2354 V (own row) | bench bandgap, schematic (CI of 81c2452) |
+| vref, eight mismatch samples | 1.2237 to 1.2446 V | | | within 2% of 1.2354 V (own row) | bench bandgap, schematic (CI of 81c2452) |
+| Reset release on a 10 us ramp; delay after 1.62 V | 1.617 V; 3.51 us | 1.617 V; 4.61 us | 1.609 V; 2.69 us | 1.58 to 1.66 V; at least 0.5 us | bench por, schematic (CI of 81c2452) |
 | phase_ls delay sigma, 32 samples at 400 MHz | 9.95 ps | | | 1.6 ps (plan) | make phase_ls_mismatch, schematic |
-| Lock at 400 MHz: settling run held from; in-lock sign check | 1.159 us; met, locked = 1 | not run (top band 371.4 MHz) | 1.119 us; met, locked = 1 | locked | bench loop, schematic with fitted oscillator in the settling run (CI of d0de9d0) |
-| Wander in lock, one continuous run of 16 counted cycles after 4 of lead (worst word) | 10.70 ps (7) | not run | 18.57 ps (2) | at most 40 ps | bench loop, schematic (CI of d0de9d0) |
-| Power at 400 MHz over the counted cycles | 6.134 mW | not run | 7.035 mW | at most 14 mW (typical) | bench loop, schematic (CI of d0de9d0) |
-| Model against transistors: mean changes after late and early calls, two one-pattern runs | 38.1% | not run | 26.9% | at most 20% (open) | bench loop, model and schematic (CI of d0de9d0) |
+| Lock at 400 MHz: settling run held from; in-lock sign check | 1.179 us; met, locked = 1 | not run (top band 358.5 MHz) | 1.239 us; met, locked = 1 | locked | bench loop, schematic with fitted oscillator in the settling run (CI) |
+| Wander in lock, one continuous run of 16 counted cycles after 4 of lead (worst word) | 9.22 ps (13) | not run | 19.70 ps (5) | at most 40 ps | bench loop, schematic (CI) |
+| Power at 400 MHz over the counted cycles | 6.128 mW | not run | 7.030 mW | at most 14 mW (typical) | bench loop, schematic (CI) |
+| Model against transistors: mean changes after late and early calls, two one-pattern runs | 7.9% | not run | 64.9% | at most 20% (open) | bench loop, model and schematic (CI) |
 | Wander across a carry of the fine code | | | no crossing in three attempts | at most 40 ps | bench loop, schematic (design runs) |
 
-At the typical corner (loop bench, CI of d0de9d0) the 6.134 mW of the late in-lock run split by block against
-the plan's budget as follows: ring chains with the follower 1.492 mW (2.2), phase_ls 3.887 mW (5.2), network
-0.393 mW (0.6), bandgap and reset 0.038 mW (0.1), proportional units 0.196 mW (0.2), divider 0.092 mW (0.5),
-detector and reference buffer 0.031 mW (0.3), and the kit buffers of the logic's interface 0.005 mW. The
-in-lock runs took 875 and 943 s of CPU for their 20 cycles each (44 to 47 s a cycle under the sign-off's load).
+At the typical corner (loop bench, CI) the 6.128 mW of the late in-lock run split by block against the
+plan's budget as follows: ring chains with the follower 1.493 mW (2.2), phase_ls 3.887 mW (5.2), network
+0.386 mW (0.6), bandgap and reset 0.038 mW (0.1), proportional units 0.196 mW (0.2), divider 0.092 mW (0.5),
+detector and reference buffer 0.031 mW (0.3), and the kit buffers of the logic's interface 0.004 mW. The
+in-lock runs took 1021 and 1105 s of CPU for their 20 cycles each (51 to 55 s a cycle under the sign-off's load).
 
 The phase bench finds the codes for 400 MHz in every run on its own circuit, mismatch samples included: start
 values for each corner (pll/phase_start.json, from `make phase-start`) give the first codes through the
 run's own band ends, and the run's own core runs move them until one lies within 1% of 400 MHz. With the bandgap driven from its amplifier's
 output, vref stays within 1.2237 to 1.2446 V over the bandgap bench's eight samples. In the CI run of d0de9d0
 two of the phase bench's 24 sample runs gave no figure, both on the kit resistor's range error in the network's
-operating point (the slow corner's sample 6 on its band-end sweep, the fast corner's sample 5 on its second
-code). The nominal runs reached 400 MHz within 1% in their first core run; most typical and fast samples
-took a second, because the core deck settles the network to its own operating point, which the band ends,
+operating point; since the network's decks run gmin stepping ahead of source stepping, all 24 gave a
+figure (CI). The nominal runs reached 400 MHz within 1% in their first core run; most typical and fast
+samples took a second, because the core deck settles the network to its own operating point, which the band ends,
 read on the network's own decks, place 2 to 6% off; the slow corner's runs read at the table's top.
 
 The logic bench (bench logic, `make logic`) runs 64 to 66 cases at each of the three parameter sets in

@@ -2744,27 +2744,27 @@ corner, reach +0.74%, about 6.5 mV more on the clamp; with attempt 2 that spread
 high-supply crossing would put vc 1.8 mV over the ceiling (an estimate; no mismatch sample of the top run was
 made). The top band at the slow corner falls with vc: attempt 2 took it from 371.9 to 359.0 MHz in the loop
 bench's top run and from 371.3 to 358.5 MHz in the oscillator bench (3.4%; range_high stays open).
-Attempt 3 kept attempt 2's divider and mended the network's operating points first. A scan of benches/dac_op.sp
-(bands 0 to 31, fine 0 and 15, the three corners and the four crossings of make vc-top, 448 operating points
-a scan, design runs) under the decks' setting then, source stepping alone (gminsteps=0 noopiter), printed the
-kit resistor's range error at 12 points with the old divider (fast and slow corners and crossings, at codes
-with no pattern) and at 29 with the new one (25 of them at the fast corner). All 29 name the body
-expression of the lower divider resistor (xrdb) during source stepping, and 10 of them warn first of a
-singular matrix at vclamp. vclamp's only paths at dc are the two resistors, and the kit's body expression
-for res_xhigh_po turns negative above about 700 V across the 75 um strip (its factor 1.1228 - 0.1228
-sqrt(1 + x^2) crosses zero), so the likely path is a Newton step that throws vclamp far off, after which
-the node loses its conductance and runs away (an inference from the logs and the model text). With gmin stepping ahead of source stepping and the direct trial still skipped
-(.option noopiter, as benches/network_step.sp had), both dividers gave no error at any of the 448 points, and
-the new divider none at 3584 (every code at the seven points). vi agreed with the source stepping results
-within 0.31 mV at every point both found (the amplifiers' internal nodes within 0.9 mV, inside reltol). With
-the same setting in benches/dac_sweep.sp, the first operating points of 672 short staircases (every band's
-dither point, and fine 8 at 20 mV either side of the supply, at the seven points) gave no error and vi within
-0.56 mV of source stepping, which printed the error in 2. On the headers of the 24 mismatch samples of the
-phase bench in the CI run of d0de9d0, 1536 operating points (bands 0 to 31, fine 0 and 15) and the 24
-band-end sweeps gave no error; in that CI run, with the old divider and source stepping alone, the slow
-corner's sample 6 had stopped on its band-end sweep and the fast corner's sample 5 on an operating point,
-both on this error. A run of dac_op took 0.76 s against 0.88 s on average, so gmin stepping no longer costs
-time on the rebuilt bandgap.
+Attempt 3 kept attempt 2's divider and mended the network's operating points first. A scan of
+benches/dac_op.sp (bands 0 to 31, fine 0 and 15, the three corners and the four crossings of make vc-top, 448
+operating points a scan, design runs) under the decks' setting then, source stepping alone (gminsteps=0
+noopiter), printed the kit resistor's range error at 12 points with the old divider (fast and slow corners and
+crossings, at codes with no pattern) and at 29 with the new one (25 of them at the fast corner). All 29 name
+the body expression of the lower divider resistor (xrdb) during source stepping, and 10 of them warn first of
+a singular matrix at vclamp. vclamp's only paths at dc are the two resistors, and the kit's body expression
+for res_xhigh_po turns negative above about 700 V across the 75 um strip (its factor 1.1228 - 0.1228 sqrt(1 +
+x^2) crosses zero), so the likely path is a Newton step that throws vclamp far off, after which the node loses
+its conductance and runs away (an inference from the logs and the model text). With gmin stepping ahead of
+source stepping and the direct trial still skipped (.option noopiter, as benches/network_step.sp had), both
+dividers gave no error at any of the 448 points, and the new divider none at 3584 (every code at the seven
+points). vi agreed with the source stepping results within 0.31 mV at every point both found (the amplifiers'
+internal nodes within 0.9 mV, inside reltol). With the same setting in benches/dac_sweep.sp, the first
+operating points of 672 short staircases (every band's dither point, and fine 8 at 20 mV either side of the
+supply, at the seven points) gave no error and vi within 0.56 mV of source stepping, which printed the error
+in 2. On the headers of the 24 mismatch samples of the phase bench in the CI run of d0de9d0, 1536 operating
+points (bands 0 to 31, fine 0 and 15) and the 24 band-end sweeps gave no error; in that CI run, with the old
+divider and source stepping alone, the slow corner's sample 6 had stopped on its band-end sweep and the fast
+corner's sample 5 on an operating point, both on this error. A run of dac_op took 0.76 s against 0.88 s on
+average, so gmin stepping no longer costs time on the rebuilt bandgap.
 
 make vc-top on the new divider with the new setting (design run of f3bf0a7, schematic) read 0.8881, 0.8843
 and 0.8887 V at the typical, slow and fast corners and 0.8880, 0.8894, 0.8890 and 0.8953 V at the four
@@ -2775,12 +2775,11 @@ typical, slow and fast corners against 1.868, 1.907 and 1.836 V in the CI run of
 stress_high_supply did not worsen, and the oscillator bench at the slow corner (signoff sim, f3bf0a7) a top
 band of 358.51 MHz against 371.3 MHz listed for range_high, 3.4% lower, within the tenth allowed.
 
-vref's spread under mismatch stays uncovered: the eight samples of vref_mismatch span -0.95% to +0.74%
-(sigma 7.7 mV), and three sigma on the clamp would put the hot, fast, high-supply crossing about 12 mV over
-the ceiling (an estimate). Lowering the clamp by that much would cost about 3% more of the slow corner's top
-band, which misses already, and take the typical corner's top band from 418 MHz to near 405 MHz
-(estimates scaled from attempts 1 and 2). It stays
-listed as vc_top_mismatch in signoff/pending.
+vref's spread under mismatch stays uncovered: the eight samples of vref_mismatch span -0.95% to +0.74% (sigma
+7.7 mV), and three sigma on the clamp would put the hot, fast, high-supply crossing about 12 mV over the
+ceiling (an estimate). Lowering the clamp by that much would cost about 3% more of the slow corner's top band,
+which misses already, and take the typical corner's top band from 418 MHz to near 405 MHz (estimates scaled
+from attempts 1 and 2). It stays listed as vc_top_mismatch in signoff/pending.
 
 The clean-clone CI run of 645195a (HOME empty, bash .ci/run) ended SIGNOFF OPEN, with every failure on the
 pending list and all four faults caught, in 4180 s of sign-off. vc_top read 0.8881, 0.8843 and 0.8887 V in
@@ -2794,12 +2793,12 @@ us, and relock read 1.189 and 1.209 us against 1.5 us, at the typical and fast c
 
 One figure went from a miss to no figure. At the fast corner the model bench's relock from a code six units
 slow printed none: 400 MHz now lies at band 25, fine 2.5 and 300 MHz at band 15, fine 9.8, so the stored 300
-MHz code, band 15 fine 9, six units slow, has to cross into band 16. The logic made the hop about 1.1 us
-after the change; the fine code then walked from 0 to 7, fell back to 1 at the next gear change and rose one
-unit in about 1.3 us from there, and the lock flag had not risen when the run ended 8 us after the change (model bench in that CI run, stale_slow's events). The run
-six units fast relocked after 2.725 us. The row model_stale_relock was missed at that corner before (3.205 us)
-and stays in signoff/pending; the slow walk after a band hop is the logic's, and the band table only moved
-the stored code next to a band's end.
+MHz code, band 15 fine 9, six units slow, has to cross into band 16. The logic made the hop about 1.1 us after
+the change; the fine code then walked from 0 to 7, fell back to 1 at the next gear change and rose one unit in
+about 1.3 us from there, and the lock flag had not risen when the run ended 8 us after the change (model bench
+in that CI run, stale_slow's events). The run six units fast relocked after 2.725 us. The row
+model_stale_relock was missed at that corner before (3.205 us) and stays in signoff/pending; the slow walk
+after a band hop is the logic's, and the band table only moved the stored code next to a band's end.
 
 Run slots with a share kept for the other benches
 -------------------------------------------------

@@ -347,7 +347,7 @@ schematic):
      - 482.07 MHz
 
 The highest, at the fast process, hot and at 1.89 V, lies 4.7 mV below the specification's 0.9 V. vref's
-spread under mismatch is not in these runs: the eight samples of the row vref_mismatch lie within -0.95% and
-+0.74% of the typical value (sigma 7.7 mV). Scaled by the divider, +0.74% would take that point about 2 mV
-over the ceiling and three sigma about 12 mV over (estimates; no mismatch sample of the top run has been
-made; vc_top_mismatch in signoff/pending).
+spread under mismatch is not in these runs: the eight samples of the row vref_mismatch lie from 0.95% below to
+0.74% above the typical value (sigma 7.7 mV). Scaled by the divider, the highest sample would take that point
+about 2 mV over the ceiling and three sigma about 12 mV over (estimates; no mismatch sample of the top run has
+been made; vc_top_mismatch in signoff/pending).

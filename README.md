@@ -80,9 +80,10 @@ Figures on the schematics of the two-chain ring, with floorplan wire loads on ev
 bench that made it; model means the fitted behavioural loop, schematic the transistor circuits. "sim" is
 `signoff sim signoff/pll.toml BENCH --corner ...`, one bench at a time; "CI" is the clean-clone CI run of
 commit 645195a, the first with the clamp of 0.7143 vref, which ran every bench at once. "CI of 81c2452" is
-the clean-clone CI run of that commit; the bandgap and reset rows keep its figures, since the bandgap bench
-at the typical corner read the same after the clamp's change (its divider's total length, vref's load, is
-unchanged). "CI of d0de9d0" is the clean-clone CI run of that commit.
+the clean-clone CI run of that commit; the bandgap and reset rows keep its figures, since the reset's deck
+holds no part of the network and the bandgap bench at the typical corner read the same after the clamp's
+change (its divider's total length, vref's load, is unchanged). "CI of d0de9d0" is the clean-clone CI run of
+that commit. "design run" is a run outside signoff, by the make target or command named.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|

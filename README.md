@@ -132,8 +132,8 @@ output, vref stays within 1.2237 to 1.2446 V over the bandgap bench's eight samp
 two of the phase bench's 24 sample runs gave no figure, both on the kit resistor's range error in the network's
 operating point; since the network's decks run gmin stepping ahead of source stepping, all 24 gave a
 figure (CI). The nominal runs reached 400 MHz within 1% in their first core run; most typical and fast
-samples took a second, because the core deck settles the network to its own operating point, which the band ends,
-read on the network's own decks, place 2 to 6% off; the slow corner's runs read at the table's top.
+samples took a second, because the core deck settles the network to its own operating point, which the band
+ends, read on the network's own decks, place 2 to 6% off; the slow corner's runs read at the table's top.
 
 The logic bench (bench logic, `make logic`) runs 64 to 66 cases at each of the three parameter sets in
 tests/cases, which the model bench of the single-chain ring wrote, and checks every mod_clk read of every run
@@ -201,8 +201,8 @@ the planted start slip (fault_start_tied) is judged by that row.
 The continuous integration script `.ci/run` installs make, g++ and python3-venv where they are missing,
 builds everything from source with `make clean` and `make test` (the virtual environment first, so that it
 exists before the sign-off), then runs `signoff run signoff/pll.toml` whole and prints signoff/pending. It
-runs with an empty HOME too. It does not yet fit its time: the clean-clone run of da5f2d9 took 7562 s for the
-sign-off alone, with the in-lock runs over one pattern (ci_time in signoff/pending).
+runs with an empty HOME too. In the clean-clone runs of 645195a and 8a8a662 the sign-off alone took 4180 and
+3320 s.
 
 ## Files
 
